@@ -1,0 +1,215 @@
+import numpy as np
+
+PS_PER_S = 1e12
+MW_PER_W = 1e3
+
+UNDECIDED_LOW = 0.3
+UNDECIDED_HIGH = 0.7
+LOCK_MEAN_ERROR = 0.5
+LOCK_INTEG_MOVE = 64
+GAIN_SKEW_PS = 20.0
+
+
+def _array(name, values, minimum=1, ndim=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if array.ndim != ndim:
+        raise ValueError(f"{name} must be {ndim}-D, got shape {array.shape}")
+    if array.shape[-1] < minimum:
+        raise ValueError(f"{name} has {array.shape[-1]} points, needs at least {minimum}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or infinity")
+    return array
+
+
+def _scalar(name, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(number):
+        raise ValueError(f"{name} is {number}")
+    return number
+
+
+def _increasing(name, array):
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+
+
+def _waveform(t, v, minimum=2):
+    t = _array("t", t, minimum)
+    v = _array("v", v, minimum)
+    if len(t) != len(v):
+        raise ValueError(f"t has {len(t)} points and v has {len(v)}")
+    _increasing("t", t)
+    return t, v
+
+
+def edge_times(t, v, level, rising=True):
+    t, v = _waveform(t, v)
+    level = _scalar("level", level)
+
+    # a sample exactly at the level counts as high, so rising and falling edges alternate
+    high = v >= level
+    if rising:
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    if not len(index):
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:g}")
+
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def periods(edges):
+    edges = _array("edges", edges, 2)
+    _increasing("edges", edges)
+    return np.diff(edges)
+
+
+def skew_ps(ref_edges, line_edges, window):
+    """Line edge minus reference edge in ps, positive when the line is late.
+
+    A reference edge with no line edge within +-window gets NaN, and the
+    number of those is returned beside the array. Raises if none match.
+    """
+    ref_edges = _array("ref_edges", ref_edges)
+    line_edges = _array("line_edges", line_edges)
+    _increasing("ref_edges", ref_edges)
+    _increasing("line_edges", line_edges)
+    window = _scalar("window", window)
+    if window <= 0:
+        raise ValueError(f"window must be positive, got {window}")
+
+    after = np.searchsorted(line_edges, ref_edges)
+    before = np.clip(after - 1, 0, len(line_edges) - 1)
+    after = np.clip(after, 0, len(line_edges) - 1)
+    early = line_edges[before] - ref_edges
+    late = line_edges[after] - ref_edges
+    skew = np.where(np.abs(early) <= np.abs(late), early, late)
+
+    missed = np.abs(skew) > window
+    if np.all(missed):
+        raise ValueError(f"no line edge within {window * PS_PER_S:g} ps of any reference edge")
+    skew = np.where(missed, np.nan, skew * PS_PER_S)
+    return skew, int(np.count_nonzero(missed))
+
+
+def bus_value(samples, vdd):
+    samples = _array("samples", samples, ndim=2)
+    vdd = _scalar("vdd", vdd)
+    if vdd <= 0:
+        raise ValueError(f"vdd must be positive, got {vdd}")
+    bits = samples.shape[0]
+    if not 1 <= bits <= 62:
+        raise ValueError(f"samples has {bits} bits, expected 1 to 62")
+
+    undecided = (samples > UNDECIDED_LOW * vdd) & (samples < UNDECIDED_HIGH * vdd)
+    if np.any(undecided):
+        bit, column = np.argwhere(undecided)[0]
+        raise ValueError(f"bit {bit} at sample {column} is undecided ({samples[bit, column]:.3f} V)")
+
+    weights = np.left_shift(np.int64(1), np.arange(bits, dtype=np.int64))
+    return (samples > vdd / 2).astype(np.int64).T @ weights
+
+
+def sample_at(t, v, times):
+    t, v = _waveform(t, v)
+    times = _array("times", np.atleast_1d(times))
+    outside = (times < t[0]) | (times > t[-1])
+    if np.any(outside):
+        raise ValueError(f"time {times[outside][0]:.6e} is outside {t[0]:.6e} to {t[-1]:.6e}")
+    return np.interp(times, t, v)
+
+
+def lock_judgement(errors, codes, integ, preset_integ, window=32):
+    errors = _array("errors", errors)
+    codes = _array("codes", codes)
+    integ = _array("integ", integ)
+    preset_integ = _scalar("preset_integ", preset_integ)
+    if isinstance(window, bool) or not isinstance(window, (int, np.integer)) or window <= 0:
+        raise ValueError(f"window must be a positive integer, got {window!r}")
+    if not len(errors) == len(codes) == len(integ):
+        raise ValueError(f"errors, codes and integ differ in length ({len(errors)}, {len(codes)}, {len(integ)})")
+    if len(errors) < window:
+        raise ValueError(f"{len(errors)} cycles, the judgement needs at least {window}")
+    if np.any(codes != np.round(codes)):
+        raise ValueError("codes are not integers")
+
+    mean_error = float(np.mean(errors[-window:]))
+    code_values = sorted(int(code) for code in np.unique(codes[-window:]))
+    excursion = float(np.max(np.abs(integ - preset_integ)))
+    integ_moved = excursion >= LOCK_INTEG_MOVE
+
+    # a frozen filter can hold the code still, so the integrator must also have left its preset
+    steady_code = len(code_values) == 1 or (len(code_values) == 2 and code_values[1] - code_values[0] == 1)
+    locked = abs(mean_error) <= LOCK_MEAN_ERROR and steady_code and integ_moved
+    details = {"mean_error": mean_error, "code_values": code_values, "integ_moved": integ_moved,
+               "integ_excursion": excursion}
+    return bool(locked), details
+
+
+def dj_ps(edges, window_start):
+    edges = _array("edges", edges, 2)
+    _increasing("edges", edges)
+    window_start = _scalar("window_start", window_start)
+
+    kept = edges[edges >= window_start]
+    if len(kept) < 3:
+        raise ValueError(f"{len(kept)} edges after {window_start:.6e} s, at least 3 are needed")
+    period = np.diff(kept)
+    return float((period.max() - period.min()) * PS_PER_S)
+
+
+def power_mw(t, v_supply, i_supply, t_start, t_end):
+    """Mean power delivered by a supply source, in mW.
+
+    i_supply is the ngspice branch current of the source, which is negative
+    while the source delivers power, so a positive result is power drawn by
+    the circuit. v_supply may be a single number for a constant supply.
+    """
+    t = _array("t", t, 2)
+    _increasing("t", t)
+    if np.ndim(v_supply) == 0:
+        v_supply = np.full(len(t), _scalar("v_supply", v_supply))
+    else:
+        v_supply = _array("v_supply", v_supply, 2)
+    i_supply = _array("i_supply", i_supply, 2)
+    if not len(t) == len(v_supply) == len(i_supply):
+        raise ValueError(f"t, v_supply and i_supply differ in length ({len(t)}, {len(v_supply)}, {len(i_supply)})")
+    t_start = _scalar("t_start", t_start)
+    t_end = _scalar("t_end", t_end)
+    if not t[0] <= t_start < t_end <= t[-1]:
+        raise ValueError(f"interval {t_start:.6e} to {t_end:.6e} is empty or outside {t[0]:.6e} to {t[-1]:.6e}")
+
+    # integrate the product sample by sample, then cut the ends by interpolation
+    power = v_supply * -i_supply
+    inside = (t > t_start) & (t < t_end)
+    grid = np.concatenate(([t_start], t[inside], [t_end]))
+    values = np.interp(grid, t, power)
+    energy = np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2
+    return float(energy / (t_end - t_start) * MW_PER_W)
+
+
+def converter_gain(skews_ps, codes):
+    """Code per ps from -20 to +20 ps of skew, and the count of steps where the code falls."""
+    skews_ps = _array("skews_ps", skews_ps, 2)
+    codes = _array("codes", codes, 2)
+    if len(skews_ps) != len(codes):
+        raise ValueError(f"skews_ps has {len(skews_ps)} points and codes has {len(codes)}")
+    order = np.argsort(skews_ps, kind="stable")
+    skews_ps = skews_ps[order]
+    codes = codes[order]
+    if np.any(np.diff(skews_ps) == 0):
+        raise ValueError("skews_ps repeats a value")
+    if skews_ps[0] > -GAIN_SKEW_PS or skews_ps[-1] < GAIN_SKEW_PS:
+        raise ValueError(f"skews_ps spans {skews_ps[0]:g} to {skews_ps[-1]:g} ps, not -20 to +20")
+
+    low, high = np.interp([-GAIN_SKEW_PS, GAIN_SKEW_PS], skews_ps, codes)
+    gain = float((high - low) / (2 * GAIN_SKEW_PS))
+    reversals = int(np.count_nonzero(np.diff(codes) < 0))
+    return gain, reversals

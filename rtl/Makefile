@@ -1,0 +1,57 @@
+ROOT        := $(abspath $(CURDIR)/..)
+BUILD       := $(ROOT)/build/cosim
+OBJ         := $(BUILD)/obj
+NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
+
+VERILATOR   ?= verilator
+YOSYS       ?= yosys
+JOBS        ?= 2
+
+SOURCES     := $(CURDIR)/hs_filter.sv $(CURDIR)/hs_filter_cosim.sv
+COSIM       := $(BUILD)/hs_filter_cosim.so
+
+.PHONY: all cosim lint synth clean
+
+all: cosim
+
+cosim: $(COSIM)
+
+# same steps as ngspice's vlnggen script, which cannot name the library after
+# a .sv source
+$(COSIM): $(SOURCES) $(BUILD)/verilator_shim.cpp
+	rm -rf $(OBJ)
+	$(VERILATOR) --cc --Mdir $(OBJ) --prefix Vlng --top-module hs_filter_cosim $(SOURCES)
+	echo "/* generated */" > $(OBJ)/inouts.h
+	sed -n 's/^ *VL_IN\([0-9]*\)(&\([A-Za-z0-9_]*\),\([0-9]*\),\([0-9]*\));.*/VL_DATA(\1,\2,\3,\4)/p' \
+		$(OBJ)/Vlng.h > $(OBJ)/inputs.h
+	sed -n 's/^ *VL_OUT\([0-9]*\)(&\([A-Za-z0-9_]*\),\([0-9]*\),\([0-9]*\));.*/VL_DATA(\1,\2,\3,\4)/p' \
+		$(OBJ)/Vlng.h > $(OBJ)/outputs.h
+	test "$$(wc -l < $(OBJ)/inputs.h)" -eq 1 && test "$$(wc -l < $(OBJ)/outputs.h)" -eq 1
+	$(VERILATOR) --cc --build --exe -j $(JOBS) --Mdir $(OBJ) --prefix Vlng --top-module hs_filter_cosim \
+		-CFLAGS -fpic -CFLAGS -I$(NGSPICE_SRC) \
+		$(NGSPICE_SRC)/verilator_main.cpp $(BUILD)/verilator_shim.cpp $(SOURCES)
+	g++ -shared $(OBJ)/verilator_shim.o $(OBJ)/verilated.o $(OBJ)/verilated_threads.o \
+		$(OBJ)/Vlng__ALL.a -pthread -lpthread -o $@
+
+# The stock shim builds its bit masks from an int, so input bits above 31
+# (clk and everything after it) land on the wrong bit. The masks are widened
+# to 64 bits, and the Verilator context is kept alive for the whole run
+# instead of being freed when setup returns.
+$(BUILD)/verilator_shim.cpp: $(NGSPICE_SRC)/verilator_shim.cpp
+	mkdir -p $(BUILD)
+	sed -e 's/(1 << /(1ULL << /g' \
+		-e 's/const std::unique_ptr<VerilatedContext> contextp{new VerilatedContext};/VerilatedContext *contextp = new VerilatedContext;/' \
+		-e 's/new Vlng{contextp.get()}/new Vlng{contextp}/' \
+		$< > $@.tmp
+	! grep -q -e '(1 << ' -e 'unique_ptr<VerilatedContext>' -e 'contextp.get()' $@.tmp
+	mv $@.tmp $@
+
+lint:
+	$(VERILATOR) --lint-only -Wall --top-module hs_filter $(CURDIR)/hs_filter.sv
+	$(VERILATOR) --lint-only -Wall --top-module hs_filter_cosim $(SOURCES)
+
+synth:
+	$(YOSYS) -q -p "read_slang $(CURDIR)/hs_filter.sv; synth -top hs_filter; check -assert"
+
+clean:
+	rm -rf $(BUILD)

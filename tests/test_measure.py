@@ -1,0 +1,338 @@
+import subprocess
+
+import numpy as np
+import pytest
+
+from hipspan.measure import (bus_value, converter_gain, dj_ps, edge_times, lock_judgement, periods, power_mw,
+                             sample_at, skew_ps)
+from hipspan.wave import read_wrdata
+
+NS = 1e-9
+PS = 1e-12
+
+
+# edges
+
+def test_edge_times_ramp():
+    t = np.array([0, 1, 2, 3, 4]) * NS
+    v = np.array([0, 0.6, 1.2, 1.8, 0.0])
+    assert edge_times(t, v, 0.9) == pytest.approx([1.5 * NS])
+    assert edge_times(t, v, 0.9, rising=False) == pytest.approx([3.5 * NS])
+
+
+def test_edge_times_sine():
+    frequency = 800e6
+    t = np.linspace(0.1 * PS, 5 / frequency, 4001)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * frequency * t)
+    rising = edge_times(t, v, 0.9)
+    falling = edge_times(t, v, 0.9, rising=False)
+    assert rising == pytest.approx(np.arange(1, 5) / frequency, abs=0.01 * PS)
+    assert falling == pytest.approx((np.arange(5) + 0.5) / frequency, abs=0.01 * PS)
+
+
+def test_edge_at_sample_counts_once():
+    t = np.arange(5) * NS
+    assert edge_times(t, [0, 0.9, 0.9, 1.8, 1.8], 0.9) == pytest.approx([1 * NS])
+    assert len(edge_times(t, [0, 0.9, 0, 0.9, 0], 0.9, rising=False)) == 2
+
+
+@pytest.mark.parametrize("t, v", [
+    ([0, 1, 2], [0, 1]),
+    ([0, 1, 2], [0, 0.5, 0.8]),
+    ([0, 1, 1], [0, 1, 0]),
+    ([0, 1, 2], [0, np.nan, 1.8]),
+    ([0], [1.8]),
+    ([], []),
+    ("garbled", [0, 1]),
+])
+def test_edge_times_bad(t, v):
+    with pytest.raises(ValueError):
+        edge_times(t, v, 0.9)
+
+
+def test_periods():
+    assert np.array_equal(periods([0, 1, 3, 6]), [1, 2, 3])
+    with pytest.raises(ValueError):
+        periods([1.0])
+    with pytest.raises(ValueError):
+        periods([0, 2, 1])
+
+
+# skew
+
+REF = np.array([0, 20, 40]) * NS
+
+
+def test_skew_sign():
+    skew, missed = skew_ps(REF, REF + [5 * PS, -7 * PS, 12 * PS], 50 * PS)
+    assert skew == pytest.approx([5, -7, 12])
+    assert missed == 0
+
+
+@pytest.mark.parametrize("early, late, expected", [(-3, 8, -3), (-8, 3, 3)])
+def test_skew_picks_nearest(early, late, expected):
+    line = np.sort(np.concatenate([REF + early * PS, REF + late * PS]))
+    skew, missed = skew_ps(REF, line, 50 * PS)
+    assert skew == pytest.approx([expected] * 3)
+    assert missed == 0
+
+
+def test_skew_unmatched_is_nan():
+    skew, missed = skew_ps(REF, REF + [5 * PS, 60 * PS, -9 * PS], 50 * PS)
+    assert skew[0] == pytest.approx(5) and skew[2] == pytest.approx(-9)
+    assert np.isnan(skew[1])
+    assert missed == 1
+
+
+def test_skew_none_matched():
+    with pytest.raises(ValueError, match="no line edge"):
+        skew_ps(REF, REF + 60 * PS, 50 * PS)
+
+
+@pytest.mark.parametrize("window", [0, -1 * PS, np.nan])
+def test_skew_bad_window(window):
+    with pytest.raises(ValueError):
+        skew_ps(REF, REF, window)
+
+
+def test_skew_empty():
+    with pytest.raises(ValueError):
+        skew_ps(REF, [], 50 * PS)
+
+
+# bus and sampling
+
+def test_bus_value_bit_order():
+    bits = np.array([[1, 0, 1, 0],
+                     [0, 0, 1, 1],
+                     [0, 1, 1, 0]])
+    samples = np.where(bits == 1, 1.75, 0.04)
+    assert bus_value(samples, 1.8).tolist() == [1, 4, 7, 2]
+
+
+def test_bus_value_margins():
+    samples = np.array([[0.53, 1.27]])
+    assert bus_value(samples, 1.8).tolist() == [0, 1]
+
+
+@pytest.mark.parametrize("voltage", [0.55, 0.9, 1.25])
+def test_bus_value_undecided(voltage):
+    samples = np.array([[1.8, 0.0], [0.0, voltage]])
+    with pytest.raises(ValueError, match="bit 1 at sample 1"):
+        bus_value(samples, 1.8)
+
+
+@pytest.mark.parametrize("samples, vdd", [([0.0, 1.8], 1.8), ([[0.0, 1.8]], 0), ([[0.0, np.nan]], 1.8),
+                                          (np.zeros((2, 0)), 1.8)])
+def test_bus_value_bad(samples, vdd):
+    with pytest.raises(ValueError):
+        bus_value(samples, vdd)
+
+
+def test_sample_at():
+    t = np.array([0, 1, 2]) * NS
+    v = np.array([0, 1.8, 0.6])
+    assert sample_at(t, v, [0.25 * NS, 1.5 * NS]) == pytest.approx([0.45, 1.2])
+    assert sample_at(t, v, 2 * NS) == pytest.approx([0.6])
+    with pytest.raises(ValueError, match="outside"):
+        sample_at(t, v, [2.1 * NS])
+    with pytest.raises(ValueError):
+        sample_at(t, v, [])
+
+
+# lock
+
+PRESET = 0x8000
+
+
+def settling(cycles=120, codes=(130, 131)):
+    integ = PRESET + 300 * (1 - np.exp(-np.arange(cycles) / 10))
+    code = np.resize(codes, cycles)
+    errors = np.resize([0.5, -0.5], cycles) + 10 * np.exp(-np.arange(cycles) / 10)
+    return errors, code, integ
+
+
+def test_frozen_filter_is_not_locked():
+    cycles = 120
+    locked, details = lock_judgement(np.full(cycles, 5.0), np.full(cycles, 128), np.full(cycles, PRESET), PRESET)
+    assert not locked
+    assert details["mean_error"] == 5.0
+    assert details["code_values"] == [128]
+    assert not details["integ_moved"]
+
+
+def test_frozen_filter_with_small_error_is_not_locked():
+    cycles = 120
+    errors = np.resize([0.5, -0.5, 1.5, -1.5], cycles)
+    locked, details = lock_judgement(errors, np.full(cycles, 128), np.full(cycles, PRESET + 3), PRESET)
+    assert not locked
+    assert abs(details["mean_error"]) <= 0.5 and not details["integ_moved"]
+
+
+def test_settled_loop_is_locked():
+    locked, details = lock_judgement(*settling(), PRESET)
+    assert locked
+    assert details["code_values"] == [130, 131]
+    assert details["integ_moved"]
+
+
+def test_three_codes_are_not_locked():
+    locked, details = lock_judgement(*settling(codes=(130, 131, 132)), PRESET)
+    assert not locked
+    assert details["code_values"] == [130, 131, 132]
+
+
+def test_codes_apart_are_not_locked():
+    locked, _ = lock_judgement(*settling(codes=(131, 129)), PRESET)
+    assert not locked
+
+
+@pytest.mark.parametrize("offset, expected", [(0.6, False), (-0.6, False), (0.45, True), (-0.45, True)])
+def test_lock_mean_error_both_signs(offset, expected):
+    errors, codes, integ = settling()
+    locked, details = lock_judgement(errors + offset, codes, integ, PRESET)
+    assert locked is expected
+    assert details["mean_error"] == pytest.approx(offset, abs=1e-3)
+
+
+@pytest.mark.parametrize("move, expected", [(64, True), (-64, True), (63, False), (-63, False)])
+def test_integrator_move_either_direction(move, expected):
+    errors, codes, _ = settling()
+    integ = np.full(len(codes), PRESET)
+    integ[10] += move
+    locked, details = lock_judgement(errors, codes, integ, PRESET)
+    assert details["integ_moved"] is expected and locked is expected
+
+
+def test_lock_window_only_counts_last_cycles():
+    errors, codes, integ = settling()
+    codes[:-32] = 90
+    assert lock_judgement(errors, codes, integ, PRESET)[0]
+    codes[-32] = 90
+    assert not lock_judgement(errors, codes, integ, PRESET)[0]
+
+
+def test_lock_bad_input():
+    errors, codes, integ = settling(cycles=31)
+    with pytest.raises(ValueError, match="at least 32"):
+        lock_judgement(errors, codes, integ, PRESET)
+    errors, codes, integ = settling()
+    with pytest.raises(ValueError, match="differ in length"):
+        lock_judgement(errors[1:], codes, integ, PRESET)
+    with pytest.raises(ValueError, match="not integers"):
+        lock_judgement(errors, codes + 0.5, integ, PRESET)
+    with pytest.raises(ValueError):
+        lock_judgement(errors, codes, integ, np.nan)
+    with pytest.raises(ValueError):
+        lock_judgement(errors, codes, integ, PRESET, window=0)
+
+
+# jitter
+
+def clock(period_list, start=0.0):
+    return start + np.concatenate([[0], np.cumsum(period_list)])
+
+
+@pytest.mark.parametrize("order", [(1260, 1245), (1245, 1260)])
+def test_dj(order):
+    period_list = np.full(40, 1250.0) * PS
+    period_list[3] = 1400 * PS
+    period_list[20] = order[0] * PS
+    period_list[30] = order[1] * PS
+    edges = clock(period_list)
+    assert dj_ps(edges, edges[10]) == pytest.approx(15, abs=1e-6)
+    assert dj_ps(edges, 0) == pytest.approx(155, abs=1e-6)
+
+
+def test_dj_bad():
+    edges = clock(np.full(10, 1250 * PS))
+    with pytest.raises(ValueError, match="at least 3"):
+        dj_ps(edges, edges[-2])
+    with pytest.raises(ValueError):
+        dj_ps(edges[::-1], 0)
+
+
+# power
+
+def test_power_constant():
+    t = np.linspace(0, 10 * NS, 11)
+    assert power_mw(t, 1.8, np.full(11, -1e-3), 0, 10 * NS) == pytest.approx(1.8)
+    assert power_mw(t, np.full(11, 1.8), np.full(11, 1e-3), 0, 10 * NS) == pytest.approx(-1.8)
+
+
+def test_power_ramp_and_partial_interval():
+    t = np.array([0, 0.3, 1.0]) * NS
+    current = -2e-3 * t / NS
+    assert power_mw(t, 1.0, current, 0, 1 * NS) == pytest.approx(1.0)
+    assert power_mw(t, 1.0, current, 0.5 * NS, 1 * NS) == pytest.approx(1.5)
+    assert power_mw(t, 1.0, current, 0.1 * NS, 0.2 * NS) == pytest.approx(0.3)
+
+
+def test_power_from_ngspice(tmp_path):
+    deck = tmp_path / "supply.sp"
+    data = tmp_path / "supply.txt"
+    deck.write_text(f"""supply convention check
+vdd supply 0 dc 1.8
+r1 supply 0 1k
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 10n
+wrdata {data} v(supply) i(vdd)
+.endc
+.end
+""")
+    subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True, timeout=60)
+    t, vectors = read_wrdata(data, ["v(supply)", "i(vdd)"])
+    assert power_mw(t, vectors["v(supply)"], vectors["i(vdd)"], 2 * NS, 8 * NS) == pytest.approx(3.24, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, end", [(5 * NS, 5 * NS), (6 * NS, 5 * NS), (-1 * NS, 5 * NS), (0, 11 * NS)])
+def test_power_bad_interval(start, end):
+    t = np.linspace(0, 10 * NS, 11)
+    with pytest.raises(ValueError, match="interval"):
+        power_mw(t, 1.8, np.full(11, -1e-3), start, end)
+
+
+def test_power_bad_input():
+    t = np.linspace(0, 10 * NS, 11)
+    with pytest.raises(ValueError, match="differ in length"):
+        power_mw(t, 1.8, np.full(10, -1e-3), 0, 10 * NS)
+    with pytest.raises(ValueError):
+        power_mw(t, np.nan, np.full(11, -1e-3), 0, 10 * NS)
+
+
+# converter
+
+SKEWS = np.arange(-20, 21, 2.0)
+
+
+def test_converter_gain():
+    gain, reversals = converter_gain(SKEWS, 15.5 + 0.4 * SKEWS)
+    assert gain == pytest.approx(0.4)
+    assert reversals == 0
+
+
+def test_converter_gain_sign_and_order():
+    order = np.random.default_rng(7).permutation(len(SKEWS))
+    gain, _ = converter_gain(SKEWS[order], (15.5 + 0.4 * SKEWS)[order])
+    assert gain == pytest.approx(0.4)
+    gain, reversals = converter_gain(SKEWS, 15.5 - 0.4 * SKEWS)
+    assert gain == pytest.approx(-0.4)
+    assert reversals == len(SKEWS) - 1
+
+
+def test_converter_reversal():
+    codes = 15.5 + 0.4 * SKEWS
+    codes[12] = codes[10]
+    gain, reversals = converter_gain(SKEWS, codes)
+    assert gain == pytest.approx(0.4)
+    assert reversals == 1
+
+
+@pytest.mark.parametrize("skews", [np.arange(-18, 21, 2.0), np.arange(-20, 19, 2.0),
+                                   np.concatenate([[-20, -20], np.arange(-18, 21, 2.0)])])
+def test_converter_gain_bad_sweep(skews):
+    with pytest.raises(ValueError):
+        converter_gain(skews, np.zeros(len(skews)))
