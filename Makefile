@@ -23,7 +23,7 @@ signoff: cosim
 	signoff run $(CONFIG)
 
 plots:
-	$(PYTHON) doc/plots/make_plots.py
+	$(PYTHON) doc/plots/make_plots.py --line build/signoff/hipspan.sim.line/spec/line/* --trace $(TRACE)
 
 clean:
 	$(MAKE) -C rtl clean

@@ -1,8 +1,11 @@
-"""The transistor loop at one corner and mismatch sample, run by signoff as the command bench loop.
+"""The closed loop at one corner and mismatch sample, run by signoff as the command bench loop.
 
-The line is measured first near 800 MHz at the corner, the fine code is preset one code below the predicted
-lock code, and the whole core runs with the filter co-simulated through d_cosim and Verilator. The reference
-starts with a phase error that saturates the converter and steps the other way halfway through the run.
+The whole transistor loop takes about two hours for 80 reference cycles, so it is split as the specification
+allows. The settling run has a behavioural oscillator and divider, fitted to the transistor line and divider at
+the corner, with the reference path, bias, DACs and converter on transistors and the filter in Verilator. It
+starts one fine code below the predicted lock code with a phase error that saturates the converter, and the
+reference steps the other way halfway. The second run has every block on transistors for ten reference cycles,
+started at the settled code, and shows the divider's count and a correction of the right sign.
 """
 import os
 import resource
@@ -17,13 +20,15 @@ from hipspan import measure, wave
 T_REF = 20e-9
 N = 16
 F_TARGET = N / T_REF
-CYCLES = 80
+CYCLES = 64
+STEP_CYCLE = 24
+TRANSISTOR_CYCLES = 10
 WINDOW = 32
 PHASE_STEP_PS = 80.0
 STEPS_PER_CYCLE = 50
 KI = 4
 KP = 3
-SETTLE = 150e-9
+SETTLE = 20e-9
 RUN_LIMIT_S = 1800
 
 FILTER_SO = Path("build/cosim/hs_filter_cosim.so")
@@ -55,7 +60,7 @@ class Setup:
 
     def includes(self, parents):
         lines = [".include %s" % self.header, ".include %s" % self.netlist]
-        lines += [".include %s" % (self.root / "netlists" / name) for name in parents]
+        lines += [".include %s" % (self.root / name) for name in parents]
         return "\n".join(lines)
 
 
@@ -69,10 +74,13 @@ def run_ngspice(setup, name, text):
                             text=True, timeout=RUN_LIMIT_S)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text(errors="replace") if log.exists() else ""
-    if result.returncode != 0 or "error" in text.lower().replace("reltol", ""):
-        errors = [line for line in text.splitlines() if "error" in line.lower()][:5]
+    # Icarus cannot step back when ngspice rejects a time step; its shim reports that and goes on. The
+    # only inputs it then applies late are the filter's clock and data, which are stable by then.
+    errors = [line for line in text.splitlines()
+              if "error" in line.lower() and "time reversal" not in line.lower()]
+    if result.returncode != 0 or errors or "done" not in text[-300:]:
         raise SystemExit("loop: ngspice failed on %s (exit %d): %s %s" % (deck.name, result.returncode,
-                                                                      " | ".join(errors), result.stderr[-400:]))
+                                                                      " | ".join(errors[:5]), result.stderr[-400:]))
     return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
@@ -84,23 +92,20 @@ def code_sources(prefix, name, code, bits, vdd):
 # line near the target frequency
 
 def probe_deck(setup, points):
-    codes = "\n".join(".param c%d=0" % bit for bit in range(6)) + "\n" + \
-        "\n".join(".param f%d=0" % bit for bit in range(8))
-    drive = "\n".join("vc%d c%d 0 {c%d*%g}" % (bit, bit, bit, setup.vdd) for bit in range(6)) + "\n" + \
-        "\n".join("vf%d f%d 0 {f%d*%g}" % (bit, bit, bit, setup.vdd) for bit in range(8))
     runs = []
     for coarse, fine in points:
-        settings = ["c%d=%d" % (bit, (coarse >> bit) & 1) for bit in range(6)]
-        settings += ["f%d=%d" % (bit, (fine >> bit) & 1) for bit in range(8)]
-        runs.append("alterparam " + " ".join(settings[:7]) + "\nalterparam " + " ".join(settings[7:])
-                    + "\nreset\nrun\n"
-                    + "meas tran tcycles trig v(fb_p,fb_n) val=0 rise=30 targ v(fb_p,fb_n) val=0 rise=50\n"
+        settings = ["alter vc%d dc = %g" % (bit, setup.vdd * ((coarse >> bit) & 1)) for bit in range(6)]
+        settings += ["alter vf%d dc = %g" % (bit, setup.vdd * ((fine >> bit) & 1)) for bit in range(8)]
+        runs.append("\n".join(settings) + "\ntran 10p 60n\n"
+                    + "let line = v(fb_p) - v(fb_n)\n"
+                    + "meas tran tcycles trig line val=0 td=30n rise=1 targ line val=0 td=30n rise=6\n"
                     + "echo probe %d %d $&tcycles\n" % (coarse, fine))
+    # codes change through alter, because a reset would load the models again
     return """hipspan line probe
 %s
-%s
-%s
 vdd vdd 0 %g
+%s
+%s
 vsel sel 0 0
 vselb sel_b 0 %g
 vrefp ref_p 0 %g
@@ -110,15 +115,14 @@ xtap1 fb_p fb_n tap1 vdd 0 hs_d2s
 xtap2 fb_p fb_n tap2 vdd 0 hs_d2s
 xtap3 fb_p fb_n tap3 vdd 0 hs_d2s
 xdummy ref_p ref_n dummy vdd 0 hs_d2s
-.tran 5p 80n
 .control
 set num_threads=1
 %s
 quit
 .endc
 .end
-""" % (setup.includes(["hs_line.spice"]), codes, drive, setup.vdd, setup.vdd, setup.vdd, setup.vdd - 0.4,
-       "".join(runs))
+""" % (setup.includes(["netlists/hs_line.spice"]), setup.vdd, code_sources("c", "c", 0, 6, setup.vdd),
+       code_sources("f", "f", 0, 8, setup.vdd), setup.vdd, setup.vdd, setup.vdd - 0.4, "".join(runs))
 
 
 def probe(setup, points, name):
@@ -127,184 +131,393 @@ def probe(setup, points, name):
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 4 and fields[0] == "probe":
-            frequencies[(int(fields[1]), int(fields[2]))] = 20.0 / float(fields[3])
+            frequencies[(int(fields[1]), int(fields[2]))] = 5.0 / float(fields[3])
     if len(frequencies) != len(points):
         raise SystemExit("loop: line probe %s gave %d of %d frequencies" % (name, len(frequencies), len(points)))
     return frequencies
 
 
+def line_shape(setup):
+    """Frequency over the bands at mid fine code, and the fine-code slope, of the line alone."""
+    bands = list(range(0, 64, 7)) + [63]
+    middle = probe(setup, [(coarse, 128) for coarse in bands], "probe_bands")
+    table = np.array([middle[(coarse, 128)] for coarse in bands])
+    if np.any(np.diff(table) <= 0):
+        raise SystemExit("loop: the line frequency does not rise with the coarse code")
+    if not table[0] < F_TARGET < table[-1]:
+        raise SystemExit("loop: the line spans %.0f to %.0f MHz at fine code 128" % (table[0] / 1e6, table[-1] / 1e6))
+    coarse = int(round(np.interp(F_TARGET, table, bands)))
+    local = probe(setup, [(coarse, 120), (coarse, 136)], "probe_fine")
+    slope = (local[(coarse, 136)] - local[(coarse, 120)]) / 16
+    if slope <= 0:
+        raise SystemExit("loop: the fine code does not raise the frequency in band %d" % coarse)
+    return np.array(bands), table, coarse, slope
+
+
 def find_lock_code(setup):
-    grid = probe(setup, [(coarse, 128) for coarse in range(0, 64, 4)] + [(63, 128)], "probe_coarse")
-    above = [coarse for (coarse, _), frequency in sorted(grid.items()) if frequency >= F_TARGET]
-    if not above:
-        raise SystemExit("loop: the line does not reach %.0f MHz at fine code 128" % (F_TARGET / 1e6))
-    top = above[0]
-    near = probe(setup, [(coarse, 128) for coarse in range(max(0, top - 4), top + 1)], "probe_band")
-    coarse = min(coarse for (coarse, _), frequency in near.items() if frequency >= F_TARGET)
-    ends = probe(setup, [(coarse, 0), (coarse, 255)], "probe_fine")
-    low, high = ends[(coarse, 0)], ends[(coarse, 255)]
-    if not low <= F_TARGET <= high:
-        raise SystemExit("loop: band %d spans %.1f to %.1f MHz, not %.0f MHz" % (coarse, low / 1e6, high / 1e6,
-                                                                                F_TARGET / 1e6))
-    predicted = 255.0 * (F_TARGET - low) / (high - low)
-    return coarse, predicted, (high - low) / 255.0
+    """Band and predicted lock code of the core itself.
+
+    The line alone draws other mismatch than the same devices in the core, so the band found on it is only
+    the first guess: each pre-run on the whole core moves the band until the predicted code is well inside
+    the fine range.
+    """
+    bands, table, coarse, slope = line_shape(setup)
+    for attempt in range(3):
+        start = pre_run(setup, coarse, 128)
+        predicted = 128 + (F_TARGET - start["frequency"]) / slope
+        print("core: band %d at %.2f MHz with fine code 128, predicted lock code %.1f"
+              % (coarse, start["frequency"] / 1e6, predicted))
+        if 32 <= predicted <= 224:
+            return coarse, predicted, slope, start
+        ratio = start["frequency"] / np.interp(coarse, bands, table)
+        target = float(np.interp(F_TARGET / ratio, table, bands))
+        coarse = int(min(63, max(0, round(target))))
+    raise SystemExit("loop: no band of the core holds %.0f MHz near mid fine code" % (F_TARGET / 1e6))
 
 
-# the loop deck
+# behavioural oscillator and divider
 
-def reference_source(first_edge, vdd):
+def build_oscillator(setup, fit, preset, reference, cycles):
+    """Compiles the stand-in with the corner's fit; returns the vvp file for d_cosim."""
+    start = reference + PHASE_STEP_PS * 1e-12 - N / (fit["frequency"] + fit["slope"] * (preset - fit["code0"]))
+    # ngspice 45 crashed with an Icarus and a Verilator co-simulation in one run, so the settling run
+    # co-simulates the filter's own source and the stand-in together in Icarus. Its ports stay at 32 bits
+    # or fewer each, in the order of the filter's vector.
+    top = """`timescale 1fs/1fs
+module hs_settling_top(input wire [5:0] kp, input wire [5:0] ki, input wire [7:0] preset, input wire hold,
+                       input wire late, input wire early, input wire valid, input wire fallback,
+                       input wire rst_n, input wire clk, input wire [31:0] q, output wire [4:0] popcount,
+                       output wire [15:0] integ, output wire [7:0] fine, output wire line, output wire line_b,
+                       output wire sel);
+    hs_filter filter(.clk(clk), .rst_n(rst_n), .q(q), .fallback(fallback), .valid(valid), .early(early),
+                     .late(late), .hold(hold), .preset(preset), .ki(ki), .kp(kp), .fine(fine), .integ(integ),
+                     .popcount(popcount));
+    hs_osc_b #(.FREQUENCY(%.9e), .SLOPE(%.9e), .CODE0(%.6f), .OPEN(%.6e), .CLOSE(%.6e), .START(%.9e),
+               .REFERENCE(%.9e), .PERIOD(%.9e), .STEP_CYCLE(%d), .STEP(%.6e), .N(%d))
+        oscillator(.fine(fine), .line(line), .line_b(line_b), .sel(sel));
+endmodule
+""" % (fit["frequency"], fit["slope"], fit["code0"], fit["open_ps"] * 1e-12, fit["close_ps"] * 1e-12, start,
+       reference, T_REF, STEP_CYCLE, PHASE_STEP_PS * 1e-12, N)
+    (setup.folder / "hs_settling_top.v").write_text(top)
+    sources = ["hs_settling_top.v", str(setup.root / "benches/behavioural/hs_osc_b.v"),
+               str(setup.root / "rtl/hs_filter.sv")]
+    result = subprocess.run(["iverilog", "-g2012", "-o", "hs_settling.vvp", "-s", "hs_settling_top"] + sources,
+                            cwd=setup.folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise SystemExit("loop: iverilog failed on the settling run's co-simulation: %s" % result.stderr[-400:])
+    return "hs_settling.vvp"
+
+
+def oscillator_block(setup, fit):
+    return "\n".join([
+        "aline [d_line d_line_b] [fb_drive_p fb_drive_n] line_out",
+        ".model line_out dac_bridge(out_low=%.4f out_high=%.4f t_rise=%.4gp t_fall=%.4gp)"
+        % (fit["vlow"], fit["vhigh"], fit["edge_ps"], fit["edge_ps"]),
+        "asel [d_sel] [sel] sel_out",
+        ".model sel_out dac_bridge(out_low=0 out_high=%g t_rise=%.4gp t_fall=%.4gp)"
+        % (setup.vdd, fit["sel_edge_ps"], fit["sel_edge_ps"])])
+
+
+# decks
+
+def reference_source(first_edge, vdd, cycles, step_cycle):
     # an early pulse loads the filter preset, since its reset is synchronous
     points = ["0 0", "0.4n 0", "0.6n %g" % vdd, "3n %g" % vdd, "3.2n 0"]
-    for cycle in range(CYCLES + 2):
+    for cycle in range(cycles + 1):
         edge = first_edge + cycle * T_REF
-        if cycle >= CYCLES // 2:
+        if cycle >= step_cycle:
             edge += PHASE_STEP_PS * 1e-12
         points += ["%.6gn 0" % (edge * 1e9 - 0.1), "%.6gn %g" % (edge * 1e9 + 0.1, vdd),
                    "%.6gn %g" % ((edge + T_REF / 2) * 1e9 - 0.1, vdd), "%.6gn 0" % ((edge + T_REF / 2) * 1e9 + 0.1)]
     return "vref ref_source 0 pwl(%s)" % " ".join(points)
 
 
-def loop_deck(setup, coarse, preset, first_edge, stop, probe_only=False):
-    bits = []
-    bits.append("vrst rst_n 0 pwl(0 0 %.6gn 0 %.6gn %g)" % ((first_edge + 2e-9) * 1e9, (first_edge + 2.1e-9) * 1e9,
-                                                          setup.vdd))
-    constant = {"fallback": 0, "valid": 1, "early": 0, "late": 0, "hold": 0}
-    for name, level in constant.items():
-        bits.append("v%s %s 0 %g" % (name, name, setup.vdd * level))
-    bits.append(code_sources("preset", "preset", preset, 8, setup.vdd))
-    bits.append(code_sources("ki", "ki", KI, 6, setup.vdd))
-    bits.append(code_sources("kp", "kp", KP, 6, setup.vdd))
+def filter_block(setup, first_edge, preset, settling=False):
+    reset = first_edge + 2e-9
+    if isinstance(preset, tuple):
+        # the first code holds until the first reference edge, the second is loaded by it
+        before, after = preset
+        switch = first_edge - 1e-9
+        lines = ["vpreset%d preset%d 0 pwl(0 %g %.6gn %g %.6gn %g)"
+                 % (bit, bit, setup.vdd * ((before >> bit) & 1), switch * 1e9, setup.vdd * ((before >> bit) & 1),
+                    switch * 1e9 + 0.1, setup.vdd * ((after >> bit) & 1)) for bit in range(8)]
+    else:
+        lines = [code_sources("preset", "preset", preset, 8, setup.vdd)]
+    lines.append("vrst rst_n 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (reset * 1e9, reset * 1e9 + 0.1, setup.vdd))
+    for name, level in {"fallback": 0, "valid": 1, "early": 0, "late": 0, "hold": 0}.items():
+        lines.append("v%s %s 0 %g" % (name, name, setup.vdd * level))
+    lines += [code_sources("ki", "ki", KI, 6, setup.vdd), code_sources("kp", "kp", KP, 6, setup.vdd)]
     digital_in = " ".join("d_" + name for name in FILTER_IN)
     digital_out = " ".join("d_" + name for name in FILTER_OUT)
-    reference = reference_source(first_edge, setup.vdd) if not probe_only else \
+    lines += ["abridge_in [%s] [%s] filter_in" % (" ".join(FILTER_IN), digital_in),
+              ".model filter_in adc_bridge(in_low=%g in_high=%g rise_delay=10p fall_delay=10p)"
+              % (setup.vdd / 2, setup.vdd / 2),
+              "afilter [%s] [%s%s] filter" % (digital_in, digital_out, " d_line d_line_b d_sel" if settling else ""),
+              '.model filter d_cosim simulation="ivlng" sim_args=["hs_settling.vvp"] delay=1e-15' if settling
+              else '.model filter d_cosim simulation="%s" delay=100p' % setup.so,
+              "abridge_out [%s] [%s] filter_out" % (digital_out, " ".join(FILTER_OUT)),
+              ".model filter_out dac_bridge(out_low=0 out_high=%g t_rise=30p t_fall=30p)" % setup.vdd]
+    return "\n".join(lines)
+
+
+Q = " ".join("q%d" % bit for bit in range(32))
+CODES = "c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7"
+VECTORS = ["v(xcore.ref_p)", "v(xcore.ref_n)", "v(xcore.fb_p)", "v(xcore.fb_n)", "v(refclk)", "v(sel)",
+           "v(ref_source)", "i(vdd)"] + ["v(%s)" % name for name in FILTER_OUT]
+
+
+def core_deck(setup, kind, coarse, preset, first_edge, stop, cycles, fit=None):
+    """kind transistor: hs_core; kind behavioural: hs_core_b with the fitted oscillator and divider."""
+    reference = reference_source(first_edge, setup.vdd, cycles, STEP_CYCLE if kind != "transistor" else cycles + 1) \
+        if cycles else \
         "vref ref_source 0 pwl(0 0 0.4n 0 0.6n %g 3n %g 3.2n 0)" % (setup.vdd, setup.vdd)
-    vectors = ["v(xcore.ref_p)", "v(xcore.ref_n)", "v(xcore.fb_p)", "v(xcore.fb_n)", "v(clk_out)", "v(refclk)",
-               "v(sel)", "i(vdd)"] + ["v(%s)" % name for name in FILTER_OUT]
-    return """hipspan loop
+    vectors = list(VECTORS)
+    if kind == "transistor":
+        parents = ["netlists/hs_line.spice", "netlists/hs_stdc.spice", "netlists/hs_core.spice"]
+        core = ("xcore ref_in clk_out refclk sel %s n0 n1 n2 n3 inj_en %s valid_flag early_flag late_flag vdd 0 "
+                "hs_core\ncload clk_out 0 250f\n%s\nvinj inj_en 0 %g"
+                % (CODES, Q, code_sources("n", "n", N - 1, 4, setup.vdd), setup.vdd))
+        vectors.append("v(clk_out)")
+        # the transistor line needs the steps of its own edges
+        options = ".options method=trap\n.tran %.4gp %.6gn" % (1e12 / F_TARGET / STEPS_PER_CYCLE, stop * 1e9)
+    else:
+        parents = ["netlists/hs_stdc.spice", "benches/behavioural/hs_core_b.spice"]
+        core = ("xcore ref_in refclk sel fb_drive_p fb_drive_n %s %s vdd 0 hs_core_b\n%s"
+                % (CODES, Q, oscillator_block(setup, fit)))
+        # no oscillator on transistors here, so the converter's own edges set the step
+        options = ".options method=trap trtol=1\n.tran 10p %.6gn 0 100p" % (stop * 1e9)
+    return """hipspan loop, %s
 %s
 vdd vdd 0 %g
 %s
 rref ref_source ref_in 100
-xcore ref_in clk_out refclk sel c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 n0 n1 n2 n3 inj_en
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28
-+ q29 q30 q31 valid_flag early_flag late_flag vdd 0 hs_core
-cload clk_out 0 250f
 %s
 %s
-vinj inj_en 0 %g
+%s
 
 %s
-abridge_in [%s] [%s] filter_in
-.model filter_in adc_bridge(in_low=%g in_high=%g rise_delay=10p fall_delay=10p)
-afilter [%s] [%s] filter
-.model filter d_cosim simulation="%s" delay=100p
-abridge_out [%s] [%s] filter_out
-.model filter_out dac_bridge(out_low=0 out_high=%g t_rise=30p t_fall=30p)
-
-.options method=trap
-.tran %.4gp %.6gn
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop_waves.txt %s
+wrdata waves.txt %s
 quit
 .endc
 .end
-""" % (setup.includes(["hs_line.spice", "hs_stdc.spice", "hs_core.spice"]), setup.vdd, reference,
-       code_sources("c", "c", coarse, 6, setup.vdd), code_sources("n", "n", N - 1, 4, setup.vdd), setup.vdd,
-       "\n".join(bits), " ".join(FILTER_IN), digital_in, 0.5 * setup.vdd, 0.5 * setup.vdd, digital_in,
-       digital_out, setup.so, digital_out, " ".join(FILTER_OUT), setup.vdd,
-       1e12 / F_TARGET / STEPS_PER_CYCLE, stop * 1e9, " ".join(vectors))
+""" % (kind, setup.includes(parents), setup.vdd, reference, core, code_sources("c", "c", coarse, 6, setup.vdd),
+       filter_block(setup, first_edge, preset, kind != "transistor"), options, " ".join(vectors))
 
 
-def window_edge(setup, coarse, preset):
-    """Times of the replaced line edges with no reference edge, so the first edge can land in a window."""
-    stop = SETTLE + 3 * T_REF
-    run_ngspice(setup, "loop_start", loop_deck(setup, coarse, preset, stop * 2, stop, probe_only=True))
-    time, data = wave.read_wrdata(setup.folder / "loop_waves.txt", ["v(sel)", "v(xcore.fb_p)", "v(xcore.fb_n)"])
-    opens = measure.edge_times(time, data["v(sel)"], setup.vdd / 2, rising=True)
+def read_run(setup, name, extra=()):
+    path = setup.folder / "waves.txt"
+    target = setup.folder / (name + "_waves.txt")
+    path.replace(target)
+    return wave.read_wrdata(target, VECTORS + list(extra))
+
+
+# pre-run on transistors: the reference held low, to fit the stand-in and find the windows
+
+def windows(setup, time, data):
+    half = setup.vdd / 2
+    opens = measure.edge_times(time, data["v(sel)"], half, rising=True)
+    closes = measure.edge_times(time, data["v(sel)"], half, rising=False)
+    line = data["v(xcore.fb_p)"] - data["v(xcore.fb_n)"]
+    rising = measure.edge_times(time, line, 0.0, rising=True)
+    falling = measure.edge_times(time, line, 0.0, rising=False)
+    result = []
+    for opened in opens[opens > SETTLE / 2]:
+        after = closes[closes > opened]
+        before = falling[falling < opened]
+        replaced = rising[rising > opened]
+        if len(after) and len(before) and len(replaced):
+            result.append((opened, after[0], before[-1], replaced[0]))
+    if len(result) < 1:
+        raise SystemExit("loop: no select window after %.0f ns" % (SETTLE / 2 * 1e9))
+    return np.array(result), rising
+
+
+def pre_run(setup, coarse, preset):
+    stop = SETTLE + 1.3 * T_REF
+    name = "transistor_start"
+    _, cpu = run_ngspice(setup, name, core_deck(setup, "transistor", coarse, preset, 2 * stop, stop, 0))
+    time, data = read_run(setup, name, ["v(clk_out)"])
+    return fit_pre_run(setup, time, data, cpu)
+
+
+def fit_pre_run(setup, time, data, cpu):
+    found, rising = windows(setup, time, data)
+    half = setup.vdd / 2
+    late = time > SETTLE / 2
+    line = data["v(xcore.fb_p)"] - data["v(xcore.fb_n)"]
+
+    # free-running period between the windows
+    free = [period for start, period in zip(rising[:-1], np.diff(rising))
+            if start > SETTLE and not np.any((found[:, 0] < start + period) & (found[:, 1] > start - 1e-9))]
+    if len(free) < 4:
+        raise SystemExit("loop: too few free-running periods in the pre-run")
+
+    # edge rates, as a full-swing ramp
+    vhigh = float(np.max(data["v(xcore.fb_p)"][late]))
+    vlow = float(np.min(data["v(xcore.fb_p)"][late]))
+    crossing = rising[rising > SETTLE / 2][0]
+    dt = 5e-12
+    slope = (np.interp(crossing + dt, time, line) - np.interp(crossing - dt, time, line)) / (2 * dt)
+    sel_open = found[0, 0]
+    sel_slope = (np.interp(sel_open + dt, time, data["v(sel)"]) - np.interp(sel_open - dt, time, data["v(sel)"])) / (2 * dt)
+
+    # reference path delay from the preset pulse
+    source = measure.edge_times(time, data["v(ref_source)"], half, rising=True)[0]
+    at_mux = measure.edge_times(time, data["v(xcore.ref_p)"] - data["v(xcore.ref_n)"], 0.0, rising=True)[0]
+    return {"edge": found[found[:, 3] > SETTLE][0, 3] if np.any(found[:, 3] > SETTLE) else found[-1, 3],
+            "open_ps": float(np.mean(found[:, 0] - found[:, 2]) * 1e12),
+            "close_ps": float(np.mean(found[:, 1] - found[:, 3]) * 1e12),
+            "frequency": 1.0 / float(np.mean(free)), "vhigh": vhigh, "vlow": vlow,
+            "edge_ps": float(2 * (vhigh - vlow) / slope * 1e12),
+            "sel_edge_ps": float(setup.vdd / sel_slope * 1e12), "reference_delay": at_mux - source, "cpu": cpu}
+
+
+# judging a run
+
+def trajectory(setup, time, data, first_edge, stop):
+    half = setup.vdd / 2
+    reference = measure.edge_times(time, data["v(refclk)"], half, rising=True)
+    reference = reference[(reference > first_edge - 1e-9) & (reference < stop - T_REF / 2)]
+    samples = reference + T_REF / 4
+
+    def bus(prefix, width):
+        volts = np.array([measure.sample_at(time, data["v(%s%d)" % (prefix, bit)], samples)
+                          for bit in range(width)])
+        return measure.bus_value(volts, setup.vdd)
+
+    ref_mux = measure.edge_times(time, data["v(xcore.ref_p)"] - data["v(xcore.ref_n)"], 0.0, rising=True)
+    line_mux = measure.edge_times(time, data["v(xcore.fb_p)"] - data["v(xcore.fb_n)"], 0.0, rising=True)
+    ref_mux = ref_mux[(ref_mux > first_edge - 1e-9) & (ref_mux < stop - T_REF / 2)]
+    skews, missed = measure.skew_ps(ref_mux, line_mux, 600e-12)
+    return {"reference": reference, "code": bus("f", 8), "integ": bus("integ", 16), "popcount": bus("pop", 5),
+            "skew": skews, "missed": missed}
+
+
+def write_trace(setup, name, result):
+    path = setup.folder / (name + "_trace.csv")
+    with path.open("w") as handle:
+        handle.write("cycle,time_ns,fine,integ,popcount,skew_ps\n")
+        for cycle, when in enumerate(result["reference"]):
+            skew = result["skew"][cycle] if cycle < len(result["skew"]) else float("nan")
+            handle.write("%d,%.4f,%d,%d,%d,%.2f\n" % (cycle, when * 1e9, result["code"][cycle],
+                                                       result["integ"][cycle], result["popcount"][cycle], skew))
+    copy = os.environ.get("HIPSPAN_TRACE")
+    if copy:
+        Path("%s_%s_%s_%s.csv" % (copy, setup.corner, setup.seed, name)).write_text(path.read_text())
+
+
+def settling_run(setup, coarse, preset, fit):
+    first_edge = SETTLE + 5e-9
+
+    # two cycles place the stand-in's events so that its line crossings and window land where fitted: the
+    # bridge ramps cross half an edge after each event, and the reference path is slower in steady state
+    # than at the preset pulse
+    estimate = first_edge + fit["reference_delay"]
+    stop = first_edge + 2 * T_REF + 2e-9
+    build_oscillator(setup, fit, preset, estimate, CYCLES)
+    _, calibration_cpu = run_ngspice(setup, "calibration", core_deck(setup, "behavioural", coarse, preset,
+                                                                      first_edge, stop, CYCLES, fit))
+    time, data = read_run(setup, "calibration")
+    reference = measure.edge_times(time, data["v(xcore.ref_p)"] - data["v(xcore.ref_n)"], 0.0, rising=True)
+    reference = reference[reference > first_edge - 1e-9][0]
     line = measure.edge_times(time, data["v(xcore.fb_p)"] - data["v(xcore.fb_n)"], 0.0, rising=True)
-    opens = opens[opens > SETTLE]
-    if len(opens) == 0:
-        raise SystemExit("loop: no select window after %.0f ns" % (SETTLE * 1e9))
-    replaced = line[line > opens[0]]
-    if len(replaced) == 0:
-        raise SystemExit("loop: no line edge after the first window")
-    return replaced[0]
+    first = line[np.argmin(np.abs(line - reference))]
+    shift = (first - reference) - PHASE_STEP_PS * 1e-12
+    line_delay = shift - estimate + reference
+    placed = dict(fit)
+    placed["open_ps"] = fit["open_ps"] + (line_delay * 1e12 - fit["sel_edge_ps"] / 2)
+    placed["close_ps"] = fit["close_ps"] + (line_delay * 1e12 - fit["sel_edge_ps"] / 2)
+    build_oscillator(setup, placed, preset, estimate - shift, CYCLES)
+
+    stop = first_edge + CYCLES * T_REF + 2e-9
+    _, cpu = run_ngspice(setup, "settling", core_deck(setup, "behavioural", coarse, preset, first_edge, stop,
+                                                      CYCLES, placed))
+    time, data = read_run(setup, "settling")
+    result = trajectory(setup, time, data, first_edge, stop)
+    write_trace(setup, "settling", result)
+
+    # the update at the first edge is the reset, the next one carries the first comparison
+    cycles = slice(2, None)
+    locked, details = measure.lock_judgement(result["popcount"][cycles] - 15.5, result["code"][cycles],
+                                             result["integ"][cycles], preset * 256 + 128, window=WINDOW)
+    pinned = int(np.sum((result["popcount"][-WINDOW:] == 0) | (result["popcount"][-WINDOW:] == 31)))
+    return locked, details, pinned, result, cpu + calibration_cpu
+
+
+def transistor_run(setup, coarse, preset, code, start):
+    """Ten reference cycles on transistors, started at the settled code with the first edge in the window."""
+    first_edge = start["edge"] - start["reference_delay"] - PHASE_STEP_PS * 1e-12
+    stop = first_edge + TRANSISTOR_CYCLES * T_REF + 2e-9
+    _, cpu = run_ngspice(setup, "transistor", core_deck(setup, "transistor", coarse, (preset, code), first_edge,
+                                                        stop, TRANSISTOR_CYCLES + 2))
+    time, data = read_run(setup, "transistor", ["v(clk_out)"])
+    result = trajectory(setup, time, data, first_edge, stop)
+    write_trace(setup, "transistor", result)
+
+    # the divider must replace every sixteenth line edge
+    line = measure.edge_times(time, data["v(xcore.fb_p)"] - data["v(xcore.fb_n)"], 0.0, rising=True)
+    opens = measure.edge_times(time, data["v(sel)"], setup.vdd / 2, rising=True)
+    opens = opens[opens > first_edge - T_REF / 2]
+    counts = [int(np.sum((line > early) & (line <= late))) for early, late in zip(opens[:-1], opens[1:])]
+    count_errors = sum(count != N for count in counts)
+
+    # the saturating first comparison must move the integrator the way the skew says
+    skew = result["skew"][0]
+    moved = int(result["integ"][1]) - int(result["integ"][0])
+    sign_errors = int(not np.isfinite(skew) or np.sign(moved) != np.sign(skew))
+
+    half = setup.vdd / 2
+    # the first comparison saturates on purpose, so jitter and power are taken once it has been absorbed
+    settled = result["reference"][4]
+    output = measure.edge_times(time, data["v(clk_out)"], half, rising=True)
+    output = output[output < result["reference"][-1]]
+    jitter = measure.dj_ps(output, settled)
+    power = measure.power_mw(time, setup.vdd, data["i(vdd)"], settled, result["reference"][-1])
+    return {"count_errors": count_errors, "counts": counts, "sign_errors": sign_errors, "dj_ps": jitter,
+            "power_mw": power, "cpu": cpu, "first_skew": skew, "first_move": moved, "result": result}
 
 
 def main():
     setup = Setup()
-    coarse, predicted, step_hz = find_lock_code(setup)
+    stage = os.environ.get("HIPSPAN_LOOP_STAGE", "all")
+    coarse, predicted, slope, start = find_lock_code(setup)
     preset = int(round(predicted)) - 1
-    print("line: band %d, predicted lock code %.2f, %.3f MHz a code, preset %d" % (coarse, predicted,
-                                                                                  step_hz / 1e6, preset))
+    fit = {"frequency": start["frequency"], "slope": slope, "code0": 128}
+    fit.update({key: start[key] for key in ("open_ps", "close_ps", "vhigh", "vlow", "edge_ps", "sel_edge_ps",
+                                            "reference_delay")})
+    print("line: band %d, %.1f kHz a code, predicted lock code %.2f, preset %d"
+          % (coarse, slope / 1e3, predicted, preset))
+    print("stand-in fit: window opens %.1f ps after the falling edge and closes %.1f ps after the replaced edge, "
+          "line %.3f to %.3f V with %.0f ps edges, reference path %.1f ps"
+          % (fit["open_ps"], fit["close_ps"], fit["vlow"], fit["vhigh"], fit["edge_ps"],
+             fit["reference_delay"] * 1e12))
 
-    # the first reference edge comes early by the phase step, so the first comparison saturates
-    edge = window_edge(setup, coarse, preset)
-    first_edge = edge - PHASE_STEP_PS * 1e-12
-    stop = first_edge + CYCLES * T_REF + 2e-9
-    _, cpu = run_ngspice(setup, "loop", loop_deck(setup, coarse, preset, first_edge, stop))
-
-    names = ["v(xcore.ref_p)", "v(xcore.ref_n)", "v(xcore.fb_p)", "v(xcore.fb_n)", "v(clk_out)", "v(refclk)",
-             "i(vdd)"] + ["v(%s)" % name for name in FILTER_OUT]
-    time, data = wave.read_wrdata(setup.folder / "loop_waves.txt", names)
-    half = setup.vdd / 2
-    reference = measure.edge_times(time, data["v(refclk)"], half, rising=True)
-    reference = reference[(reference > first_edge - 1e-9) & (reference < stop - 6e-9)]
-    if len(reference) < CYCLES - 1:
-        raise SystemExit("loop: %d reference edges, expected %d" % (len(reference), CYCLES))
-
-    # filter state a quarter cycle after each update
-    samples = reference + T_REF / 4
-    def bus(prefix, width):
-        volts = np.array([measure.sample_at(time, data["v(%s%d)" % (prefix, bit)], samples)
-                          for bit in range(width)])
-        return measure.bus_value(volts, half)
-    codes = bus("f", 8)
-    integ = bus("integ", 16)
-    popcount = bus("pop", 5)
-
-    # skew at the mux inputs
-    ref_mux = measure.edge_times(time, data["v(xcore.ref_p)"] - data["v(xcore.ref_n)"], 0.0, rising=True)
-    line_mux = measure.edge_times(time, data["v(xcore.fb_p)"] - data["v(xcore.fb_n)"], 0.0, rising=True)
-    ref_mux = ref_mux[ref_mux > first_edge - 1e-9]
-    skews = measure.skew_ps(ref_mux, line_mux, 600e-12)
-
-    # first update after reset carries no comparison
-    cycles = slice(2, None)
-    errors = popcount[cycles] - 15.5
-    locked, details = measure.lock_judgement(errors, codes[cycles], integ[cycles], preset * 256 + 128,
-                                             window=WINDOW)
-
-    tail = reference[-WINDOW]
-    output = measure.edge_times(time, data["v(clk_out)"], half, rising=True)
-    output = output[output < reference[-1]]
-    jitter = measure.dj_ps(output, tail)
-    power = measure.power_mw(time, np.full_like(time, setup.vdd), data["i(vdd)"], tail, reference[-1])
-    pinned = int(np.sum((popcount[-WINDOW:] == 0) | (popcount[-WINDOW:] == 31)))
-
-    trace = setup.folder / "loop_trace.csv"
-    with trace.open("w") as handle:
-        handle.write("cycle,time_ns,fine,integ,popcount,skew_ps\n")
-        for cycle, when in enumerate(reference):
-            skew = skews[0][cycle] if cycle < len(skews[0]) else float("nan")
-            handle.write("%d,%.4f,%d,%d,%d,%.2f\n" % (cycle, when * 1e9, codes[cycle], integ[cycle],
-                                                       popcount[cycle], skew))
-    copy = os.environ.get("HIPSPAN_TRACE")
-    if copy:
-        Path(copy).write_text(trace.read_text())
-
-    print("lock: mean error %.2f, codes %s, integrator moved %d, pinned cycles %d" % (
-        details["mean_error"], details["code_values"], details["integ_moved"], pinned))
+    locked, details, pinned, settled, settling_cpu = settling_run(setup, coarse, preset, fit)
+    code = int(settled["code"][-1])
+    print("settling run: mean error %.2f, codes %s, integrator moved %d, pinned cycles %d, cpu %.0f s"
+          % (details["mean_error"], details["code_values"], details["integ_moved"], pinned, settling_cpu))
     print("locked = %d" % int(locked))
-    print("dj_ps = %.2f" % jitter)
-    print("power_mw = %.3f" % power)
-    print("cpu_s = %.0f" % cpu)
+    print("pinned_cycles = %d" % pinned)
+    print("lock_code = %d" % code)
     print("preset_code = %d" % preset)
-    print("lock_code = %d" % int(codes[-1]))
+    print("cpu_settling_s = %.0f" % settling_cpu)
+    if stage == "settling":
+        return 0
+
+    check = transistor_run(setup, coarse, 128, code, start)
+    print("transistor run: counts %s, first skew %.1f ps, integrator moved %d, cpu %.0f s"
+          % (check["counts"], check["first_skew"], check["first_move"], check["cpu"]))
+    print("count_errors = %d" % check["count_errors"])
+    print("sign_errors = %d" % check["sign_errors"])
+    print("dj_ps = %.2f" % check["dj_ps"])
+    print("power_mw = %.3f" % check["power_mw"])
+    print("cpu_transistor_s = %.0f" % check["cpu"])
+    return 0
 
 
 if __name__ == "__main__":

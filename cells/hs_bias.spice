@@ -1,0 +1,61 @@
+.subckt hs_bias vcn vfn vbp vnb ibias_coarse ibias_fine vdd vss wire=1
+
+* constant-gm core
+* about 10 uA a branch
+xcore_p1 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcore_p2 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcore_n1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcore_n2 vp vn core_r vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcore_r core_r vss vss sky130_fd_pr__res_high_po w=0.35 l=8.6
+
+* start-up
+* weak pull-up, released once vn rises
+xstart_pull start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart_sense start vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstart_kick vp start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* shaper slew bias
+* w=2 l=1 diode at 10 uA
+xslew_src vnb vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslew_diode vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* coarse dac reference
+* the dac unit is 1/8 of this current
+xcoarse_ref ibias_coarse vn vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=1 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+
+* tail diodes
+* 1/10 of the cell tails
+xcoarse_diode vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.3 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xfine_diode vfn vfn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fine dac reference
+* follows the coarse current, so the fine range is a fixed share of it
+xfine_ref ibias_fine vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.53 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* replica half cell
+* 1/4 of the delay cell
+xrep_pair rep_out vdd rep_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrep_diode rep_out rep_out vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrep_load rep_out vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrep_coarse rep_tail vcn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrep_fine rep_tail vfn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* replica amplifier
+* low vt pair, its inputs sit near 0.75 v at the top of the range
+xamp_in_p amp_mirror rep_out amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamp_in_n vbp vbp amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xamp_mirror amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamp_load vbp amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xamp_tail amp_tail vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* replica loop compensation
+xdecap_vbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
+* est wire
+cwire_vcn vcn vss {wire*25f}
+cwire_vfn vfn vss {wire*25f}
+cwire_vbp vbp vss {wire*25f}
+cwire_vnb vnb vss {wire*40f}
+cwire_rep rep_out vss {wire*2f}
+
+.ends hs_bias
