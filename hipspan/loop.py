@@ -20,8 +20,8 @@ from hipspan import measure, wave
 T_REF = 20e-9
 N = 16
 F_TARGET = N / T_REF
-CYCLES = 64
-STEP_CYCLE = 24
+CYCLES = 48
+STEP_CYCLE = 12
 TRANSISTOR_CYCLES = 10
 WINDOW = 32
 PHASE_STEP_PS = 80.0
