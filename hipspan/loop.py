@@ -8,7 +8,7 @@ reference steps the other way halfway. The second run has every block on transis
 started at the settled code, and shows the divider's count and a correction of the right sign.
 """
 import os
-import resource
+import concurrent.futures
 import subprocess
 import sys
 from pathlib import Path
@@ -68,20 +68,19 @@ def run_ngspice(setup, name, text):
     deck = setup.folder / (name + ".sp")
     log = setup.folder / (name + ".log")
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=setup.folder,
-                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
-                            text=True, timeout=RUN_LIMIT_S)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=setup.folder,
+                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace") if log.exists() else ""
     # Icarus cannot step back when ngspice rejects a time step; its shim reports that and goes on. The
     # only inputs it then applies late are the filter's clock and data, which are stable by then.
     errors = [line for line in text.splitlines()
               if "error" in line.lower() and "time reversal" not in line.lower()]
-    if result.returncode != 0 or errors or "done" not in text[-300:]:
-        raise SystemExit("loop: ngspice failed on %s (exit %d): %s %s" % (deck.name, result.returncode,
-                                                                      " | ".join(errors[:5]), result.stderr[-400:]))
-    return text, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    if process.returncode != 0 or errors or "done" not in text[-300:]:
+        raise SystemExit("loop: ngspice failed on %s (exit %d): %s" % (deck.name, process.returncode,
+                                                                   " | ".join(errors[:5])))
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def code_sources(prefix, name, code, bits, vdd):
@@ -266,7 +265,7 @@ VECTORS = ["v(xcore.ref_p)", "v(xcore.ref_n)", "v(xcore.fb_p)", "v(xcore.fb_n)",
            "v(ref_source)", "i(vdd)"] + ["v(%s)" % name for name in FILTER_OUT]
 
 
-def core_deck(setup, kind, coarse, preset, first_edge, stop, cycles, fit=None):
+def core_deck(setup, name, kind, coarse, preset, first_edge, stop, cycles, fit=None):
     """kind transistor: hs_core; kind behavioural: hs_core_b with the fitted oscillator and divider."""
     reference = reference_source(first_edge, setup.vdd, cycles, STEP_CYCLE if kind != "transistor" else cycles + 1) \
         if cycles else \
@@ -301,19 +300,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata waves.txt %s
+wrdata %s_waves.txt %s
 quit
 .endc
 .end
 """ % (kind, setup.includes(parents), setup.vdd, reference, core, code_sources("c", "c", coarse, 6, setup.vdd),
-       filter_block(setup, first_edge, preset, kind != "transistor"), options, " ".join(vectors))
+       filter_block(setup, first_edge, preset, kind != "transistor"), options, name, " ".join(vectors))
 
 
 def read_run(setup, name, extra=()):
-    path = setup.folder / "waves.txt"
-    target = setup.folder / (name + "_waves.txt")
-    path.replace(target)
-    return wave.read_wrdata(target, VECTORS + list(extra))
+    return wave.read_wrdata(setup.folder / (name + "_waves.txt"), VECTORS + list(extra))
 
 
 # pre-run on transistors: the reference held low, to fit the stand-in and find the windows
@@ -340,7 +336,7 @@ def windows(setup, time, data):
 def pre_run(setup, coarse, preset):
     stop = SETTLE + 1.3 * T_REF
     name = "transistor_start"
-    _, cpu = run_ngspice(setup, name, core_deck(setup, "transistor", coarse, preset, 2 * stop, stop, 0))
+    _, cpu = run_ngspice(setup, name, core_deck(setup, name, "transistor", coarse, preset, 2 * stop, stop, 0))
     time, data = read_run(setup, name, ["v(clk_out)"])
     return fit_pre_run(setup, time, data, cpu)
 
@@ -420,7 +416,7 @@ def settling_run(setup, coarse, preset, fit):
     estimate = first_edge + fit["reference_delay"]
     stop = first_edge + 2 * T_REF + 2e-9
     build_oscillator(setup, fit, preset, estimate, CYCLES)
-    _, calibration_cpu = run_ngspice(setup, "calibration", core_deck(setup, "behavioural", coarse, preset,
+    _, calibration_cpu = run_ngspice(setup, "calibration", core_deck(setup, "calibration", "behavioural", coarse, preset,
                                                                       first_edge, stop, CYCLES, fit))
     time, data = read_run(setup, "calibration")
     reference = measure.edge_times(time, data["v(xcore.ref_p)"] - data["v(xcore.ref_n)"], 0.0, rising=True)
@@ -435,7 +431,7 @@ def settling_run(setup, coarse, preset, fit):
     build_oscillator(setup, placed, preset, estimate - shift, CYCLES)
 
     stop = first_edge + CYCLES * T_REF + 2e-9
-    _, cpu = run_ngspice(setup, "settling", core_deck(setup, "behavioural", coarse, preset, first_edge, stop,
+    _, cpu = run_ngspice(setup, "settling", core_deck(setup, "settling", "behavioural", coarse, preset, first_edge, stop,
                                                       CYCLES, placed))
     time, data = read_run(setup, "settling")
     result = trajectory(setup, time, data, first_edge, stop)
@@ -453,7 +449,7 @@ def transistor_run(setup, coarse, preset, code, start):
     """Ten reference cycles on transistors, started at the settled code with the first edge in the window."""
     first_edge = start["edge"] - start["reference_delay"] - PHASE_STEP_PS * 1e-12
     stop = first_edge + TRANSISTOR_CYCLES * T_REF + 2e-9
-    _, cpu = run_ngspice(setup, "transistor", core_deck(setup, "transistor", coarse, (preset, code), first_edge,
+    _, cpu = run_ngspice(setup, "transistor", core_deck(setup, "transistor", "transistor", coarse, (preset, code), first_edge,
                                                         stop, TRANSISTOR_CYCLES + 2))
     time, data = read_run(setup, "transistor", ["v(clk_out)"])
     result = trajectory(setup, time, data, first_edge, stop)
@@ -497,7 +493,15 @@ def main():
           % (fit["open_ps"], fit["close_ps"], fit["vlow"], fit["vhigh"], fit["edge_ps"],
              fit["reference_delay"] * 1e12))
 
-    locked, details, pinned, settled, settling_cpu = settling_run(setup, coarse, preset, fit)
+    # the two runs are independent, so they run side by side, each ngspice on one thread
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, setup, coarse, preset, fit)
+        transistor = None
+        if stage != "settling":
+            transistor = pool.submit(transistor_run, setup, coarse, 128, int(round(predicted)), start)
+        locked, details, pinned, settled, settling_cpu = settling.result()
+        check = transistor.result() if transistor else None
+
     code = int(settled["code"][-1])
     print("settling run: mean error %.2f, codes %s, integrator moved %d, pinned cycles %d, cpu %.0f s"
           % (details["mean_error"], details["code_values"], details["integ_moved"], pinned, settling_cpu))
@@ -506,10 +510,9 @@ def main():
     print("lock_code = %d" % code)
     print("preset_code = %d" % preset)
     print("cpu_settling_s = %.0f" % settling_cpu)
-    if stage == "settling":
+    if check is None:
         return 0
 
-    check = transistor_run(setup, coarse, 128, code, start)
     print("transistor run: counts %s, first skew %.1f ps, integrator moved %d, cpu %.0f s"
           % (check["counts"], check["first_skew"], check["first_move"], check["cpu"]))
     print("count_errors = %d" % check["count_errors"])
