@@ -146,17 +146,24 @@ Loop bench
 The whole core on transistors runs about two hours for 80 reference cycles, so the loop bench
 (``python3 -m hipspan.loop``) uses the split run of the specification. At each corner and mismatch sample it:
 
-1. measures the line alone near 800 MHz (band, fine-code slope) with short free-running runs;
-2. runs the whole transistor core for about 46 ns with the reference held low, which fits the window edges,
-   the line's levels and edge rate, the reference path delay and the core's own frequency;
-3. runs the settling run: 80 reference cycles with the reference path, bias, DACs and converter on
+1. measures the line alone over the bands at mid fine code and its fine-code slope, with short free-running
+   runs;
+2. runs the whole transistor core for about 46 ns with the reference held low, which gives the core's own
+   frequency, the window edges, the line's levels and edge rate, and the reference path delay. The line
+   alone draws other mismatch than the same devices in the core, so the band is moved and the pre-run
+   repeated (at most three times) until the predicted lock code lies between 32 and 224;
+3. runs the settling run: 48 reference cycles with the reference path, bias, DACs and converter on
    transistors, the line and divider as the event-driven stand-in ``benches/behavioural/hs_osc_b.v`` fitted
-   in step 2, and the filter co-simulated. It starts one fine code below the predicted lock code with a
-   phase error of 80 ps, and the reference steps 80 ps the other way halfway;
-4. runs ten reference cycles with every block on transistors, started at the settled code with the same
-   phase error, and checks the divider's count and the sign of the first correction.
+   in step 2, and the filter's source co-simulated in Icarus. It starts one fine code below the predicted
+   lock code with a phase error of 80 ps, and at cycle 12 the reference steps 80 ps the other way, so the
+   last 32 cycles follow its recovery. Two short cycles first place the stand-in's events so that its line
+   crossings land where the fit says;
+4. runs, side by side with step 3, ten reference cycles with every block on transistors and the filter
+   co-simulated through Verilator, started at the predicted lock code with the same phase error, and checks
+   the divider's count and the sign of the first correction.
 
-``locked`` comes from the settling run. It is 1 when, over the last 32 cycles, the mean converter error
+``locked`` comes from the settling run (schematic with the stand-in). It is 1 when, over the last 32 cycles, the mean converter error
 (popcount minus 15.5) is within half a code, the fine code takes at most two adjacent values, and the
 integrator has moved at least 64 LSB from its preset. ``dj_ps`` (the peak-to-peak period of the output clock)
-and ``power_mw`` come from the transistor run, after its first four cycles.
+and ``power_mw`` come from the transistor run (schematic), after its first four cycles. The logic's own
+power is not in ``power_mw``, because the filter runs in co-simulation.

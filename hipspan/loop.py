@@ -1,11 +1,11 @@
 """The closed loop at one corner and mismatch sample, run by signoff as the command bench loop.
 
 The whole transistor loop takes about two hours for 80 reference cycles, so it is split as the specification
-allows. The settling run has a behavioural oscillator and divider, fitted to the transistor line and divider at
-the corner, with the reference path, bias, DACs and converter on transistors and the filter in Verilator. It
-starts one fine code below the predicted lock code with a phase error that saturates the converter, and the
-reference steps the other way halfway. The second run has every block on transistors for ten reference cycles,
-started at the settled code, and shows the divider's count and a correction of the right sign.
+allows. The settling run has a behavioural oscillator and divider, fitted to the transistor core at the corner,
+with the reference path, bias, DACs and converter on transistors and the filter co-simulated. It starts one fine
+code below the predicted lock code with a phase error that saturates the converter, and the reference steps the
+other way at cycle 12. The second run has every block on transistors for ten reference cycles, started at the
+predicted lock code, and shows the divider's count and a correction of the right sign.
 """
 import os
 import concurrent.futures
@@ -138,13 +138,12 @@ def probe(setup, points, name):
 
 def line_shape(setup):
     """Frequency over the bands at mid fine code, and the fine-code slope, of the line alone."""
-    bands = list(range(0, 64, 7)) + [63]
+    bands = list(range(0, 63, 7)) + [63]
     middle = probe(setup, [(coarse, 128) for coarse in bands], "probe_bands")
     table = np.array([middle[(coarse, 128)] for coarse in bands])
     if np.any(np.diff(table) <= 0):
         raise SystemExit("loop: the line frequency does not rise with the coarse code")
-    if not table[0] < F_TARGET < table[-1]:
-        raise SystemExit("loop: the line spans %.0f to %.0f MHz at fine code 128" % (table[0] / 1e6, table[-1] / 1e6))
+    # the core draws other mismatch, so a line that misses the target alone only moves the first guess to an end
     coarse = int(round(np.interp(F_TARGET, table, bands)))
     local = probe(setup, [(coarse, 120), (coarse, 136)], "probe_fine")
     slope = (local[(coarse, 136)] - local[(coarse, 120)]) / 16
@@ -169,9 +168,12 @@ def find_lock_code(setup):
         if 32 <= predicted <= 224:
             return coarse, predicted, slope, start
         ratio = start["frequency"] / np.interp(coarse, bands, table)
-        target = float(np.interp(F_TARGET / ratio, table, bands))
-        coarse = int(min(63, max(0, round(target))))
-    raise SystemExit("loop: no band of the core holds %.0f MHz near mid fine code" % (F_TARGET / 1e6))
+        target = int(min(63, max(0, round(float(np.interp(F_TARGET / ratio, table, bands))))))
+        if target == coarse:
+            break
+        coarse = target
+    raise SystemExit("loop: no band of the core holds %.0f MHz near mid fine code (band %d runs at %.1f MHz "
+                     "at fine code 128)" % (F_TARGET / 1e6, coarse, start["frequency"] / 1e6))
 
 
 # behavioural oscillator and divider
