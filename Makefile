@@ -2,9 +2,18 @@ CONFIG  := signoff/hipspan.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all cosim loop test signoff line stdc window plots clean
+.PHONY: all setup cosim loop test signoff line stdc window plots clean
 
 all: cosim
+
+# packages from the registries; ngspice, Verilator, Icarus, Yosys and signoff come with the machine
+setup:
+	apt-get update -qq
+	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make g++ >/dev/null
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	for tool in ngspice verilator iverilog yosys signoff; do \
+		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
 
 cosim:
 	$(MAKE) -C rtl cosim

@@ -27,7 +27,10 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
      - blocking
      - The window opens from the falling line edge before the N-th rising edge and closes from the N-th
        rising edge.
-     - window bench at 400 and 800 MHz, every corner. Covered now. See the note on the open edge below.
+     - window bench at 400 and 800 MHz, every corner, rows window_open_800, window_close_800,
+       window_open_400, window_close_400 and divider_count. Covered now. At 400 MHz the open edge is held to
+       the multiplexer's need (at least 150 ps clear of both line edges), because no fixed delay meets
+       475 ps at both frequencies.
    * - DR3
      - Counting div for 32 cycles resolves 1.9 coarse steps at N = 16, so the search can end a band too
        high and the integrator rails.
@@ -75,7 +78,8 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
      - At 200 steps a cycle the loop run takes 15 to 29 minutes.
      - serious
      - The loop run uses 50 steps a cycle and prints its own CPU time.
-     - loop run (cpu_s). Covered now.
+     - loop bench (cpu_settling_s, cpu_transistor_s). Covered now. The whole transistor loop measured about
+       two hours for 80 cycles, so the loop bench uses the split run.
    * - R1
      - Temperature drift takes the fine code to a rail in lock, the band moves one step, and recentring the
        fine code leaves the line about 233 ps slow a cycle, so lock is lost.
@@ -94,8 +98,8 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
      - No bench exercises the sign arbiter, so fallback could ship inverted or dead.
      - serious
      - The stdc bench records the retimed sign output over the skew sweep and counts wrong signs.
-     - stdc bench (sign_errors, sign_threshold_ps), every corner. Covered now. The fallback loop run is
-       milestone 4, listed as pending.
+     - stdc bench, row sign_polarity (sign_errors), five samples at every corner. Covered now. The
+       fallback loop run is milestone 4, listed as pending.
    * - R4
      - The calibration dither alternates every cycle, faster than the bias settles, so G reads low and the
        gains come out too high.

@@ -14,7 +14,8 @@ edge has passed the multiplexer inputs and at least 150 ps before the replaced e
 while it switches, so a wider window at 400 MHz makes no glitch. It does widen the range over which a slipped
 reference edge still reads as valid, which the logic of milestone 2 must allow for.
 
-The window bench prints the open and close at both frequencies and every corner (schematic):
+The window bench prints the open and close at both frequencies and every corner (schematic, window bench,
+``signoff sim`` at tt, ss and ff):
 
 .. list-table::
    :header-rows: 1
@@ -25,17 +26,17 @@ The window bench prints the open and close at both frequencies and every corner 
      - open at 400 MHz (ps before)
      - close at 400 MHz (ps after)
    * - tt
-     - 361.8
-     - 297.0
-     - 986.8
-     - 297.2
+     - 360.4
+     - 279.7
+     - 985.4
+     - 279.9
    * - ss
-     - 275.9
-     - 395.3
-     - 901.8
-     - 395.5
+     - 273.6
+     - 363.8
+     - 899.0
+     - 364.1
    * - ff
-     - 421.5
-     - 234.6
-     - 1046.5
-     - 234.6
+     - 421.1
+     - 224.3
+     - 1046.0
+     - 224.3

@@ -43,14 +43,18 @@ listed in `signoff/pending`.
 On a fresh machine, the main job (the transistor loop at the typical corner, both mismatch samples) is
 
 ```
-make loop
+make setup loop
 ```
 
 and the tests are
 
 ```
-make test
+make setup test
 ```
+
+`make setup` installs the packages that the project imports (numpy and pytest from PyPI, make and g++ from
+Debian) and fails if a tool that comes with the machine (ngspice, Verilator, Icarus, Yosys, signoff) is
+missing.
 
 `make cosim` builds the filter's co-simulation library (Verilator, through ngspice's d_cosim), `make line`,
 `make stdc` and `make window` run one block bench (`CORNER=ss` or `ff` for another corner), and
