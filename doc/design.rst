@@ -152,11 +152,11 @@ The whole core on transistors runs about two hours for 80 reference cycles, so t
    frequency, the window edges, the line's levels and edge rate, and the reference path delay. The line
    alone draws other mismatch than the same devices in the core, so the band is moved and the pre-run
    repeated (at most three times) until the predicted lock code lies between 32 and 224;
-3. runs the settling run: 48 reference cycles with the reference path, bias, DACs and converter on
+3. runs the settling run: 40 reference cycles with the reference path, bias, DACs and converter on
    transistors, the line and divider as the event-driven stand-in ``benches/behavioural/hs_osc_b.v`` fitted
    in step 2, and the filter's source co-simulated in Icarus. It starts one fine code below the predicted
-   lock code with a phase error of 80 ps, and at cycle 12 the reference steps 80 ps the other way, so the
-   last 32 cycles follow its recovery. Two short cycles first place the stand-in's events so that its line
+   lock code with a phase error of 80 ps, and at cycle 8 the reference steps 80 ps the other way. The lock
+   window (the last 32 cycles) therefore holds the step and its recovery. Two short cycles first place the stand-in's events so that its line
    crossings land where the fit says;
 4. runs, side by side with step 3, ten reference cycles with every block on transistors and the filter
    co-simulated through Verilator, started at the predicted lock code with the same phase error, and checks

@@ -4,7 +4,7 @@ The whole transistor loop takes about two hours for 80 reference cycles, so it i
 allows. The settling run has a behavioural oscillator and divider, fitted to the transistor core at the corner,
 with the reference path, bias, DACs and converter on transistors and the filter co-simulated. It starts one fine
 code below the predicted lock code with a phase error that saturates the converter, and the reference steps the
-other way at cycle 12. The second run has every block on transistors for ten reference cycles, started at the
+other way at cycle 8. The second run has every block on transistors for ten reference cycles, started at the
 predicted lock code, and shows the divider's count and a correction of the right sign.
 """
 import os
@@ -20,8 +20,8 @@ from hipspan import measure, wave
 T_REF = 20e-9
 N = 16
 F_TARGET = N / T_REF
-CYCLES = 48
-STEP_CYCLE = 12
+CYCLES = 40
+STEP_CYCLE = 8
 TRANSISTOR_CYCLES = 10
 WINDOW = 32
 PHASE_STEP_PS = 80.0
@@ -138,7 +138,7 @@ def probe(setup, points, name):
 
 def line_shape(setup):
     """Frequency over the bands at mid fine code, and the fine-code slope, of the line alone."""
-    bands = list(range(0, 63, 7)) + [63]
+    bands = [0, 13, 26, 39, 52, 63]
     middle = probe(setup, [(coarse, 128) for coarse in bands], "probe_bands")
     table = np.array([middle[(coarse, 128)] for coarse in bands])
     if np.any(np.diff(table) <= 0):

@@ -26,13 +26,19 @@ layout. Figures not met are listed in `signoff/pending` with their reason.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
+| range_low | at most 400 MHz | 259.9 (tt), 289.1 (ss), 353.6 (ff) MHz | schematic, line bench, no mismatch |
+| range_high | at least 800 MHz | 890.6 (tt), 974.8 (ss), 989.3 (ff) MHz; 750.4 MHz in tt sample 2 | schematic, line bench, no mismatch and three samples |
+| band_overlap | at least 16 codes | 139.6 (tt), 68.5 (ss), 132.1 (ff); -2.1 in ss sample 2 | schematic, line bench, no mismatch and three samples |
 | converter_gain | at least 0.2 code/ps | 0.6 to 0.75 code/ps | schematic, stdc bench at tt, five samples |
 | converter_monotonic | no reversal | 0 | schematic, stdc bench at tt, five samples |
-| range_low, range_high | 400 to 800 MHz | 259.9 to 890.6 MHz | schematic, line bench at tt without mismatch |
-| band_overlap | at least 16 codes | 139.6 codes | schematic, line bench at tt without mismatch |
-| window (800 MHz) | 150 to 475 ps | open 361.8, close 297.0 ps | schematic, window bench at tt |
+| sign_polarity (own) | no wrong sign at 10 ps | 0, 1, 0, 0, 0 | schematic, stdc bench at tt, five samples |
+| window (own, 800 MHz) | 150 to 475 ps | open 273.6 to 421.1, close 224.3 to 363.8 ps | schematic, window bench at tt, ss, ff |
+| power | at most 12 mW | line alone 4.55 mW at 803.6 MHz | schematic, line helper run at tt (not the loop bench) |
 
-Every other row is listed in `signoff/pending`.
+LOOP_TABLE
+
+The line, converter and window figures come from `signoff sim` runs of their benches; the sample figures
+come from a whole `signoff run` that was stopped after the line bench. Every other row is listed in `signoff/pending`.
 
 ## Use
 
