@@ -221,9 +221,14 @@ def oscillator_block(setup, fit):
 
 # decks
 
-def reference_source(first_edge, vdd, cycles, step_cycle):
+def reference_source(first_edge, vdd, cycles, step_cycle, clear=False):
     # an early pulse loads the filter preset, since its reset is synchronous
     points = ["0 0", "0.4n 0", "0.6n %g" % vdd, "3n %g" % vdd, "3.2n 0"]
+    if clear:
+        # the windows before the first edge leave the line gate set, and only a falling reference edge
+        # clears it; no window is open at this pulse, so nothing is injected
+        points += ["%.6gn 0" % ((first_edge - 6e-9) * 1e9), "%.6gn %g" % ((first_edge - 5.8e-9) * 1e9, vdd),
+                   "%.6gn %g" % ((first_edge - 3.2e-9) * 1e9, vdd), "%.6gn 0" % ((first_edge - 3e-9) * 1e9)]
     for cycle in range(cycles + 1):
         edge = first_edge + cycle * T_REF
         if cycle >= step_cycle:
@@ -269,7 +274,8 @@ VECTORS = ["v(xcore.ref_p)", "v(xcore.ref_n)", "v(xcore.fb_p)", "v(xcore.fb_n)",
 
 def core_deck(setup, name, kind, coarse, preset, first_edge, stop, cycles, fit=None):
     """kind transistor: hs_core; kind behavioural: hs_core_b with the fitted oscillator and divider."""
-    reference = reference_source(first_edge, setup.vdd, cycles, STEP_CYCLE if kind != "transistor" else cycles + 1) \
+    reference = reference_source(first_edge, setup.vdd, cycles,
+                                 STEP_CYCLE if kind != "transistor" else cycles + 1, kind == "transistor") \
         if cycles else \
         "vref ref_source 0 pwl(0 0 0.4n 0 0.6n %g 3n %g 3.2n 0)" % (setup.vdd, setup.vdd)
     vectors = list(VECTORS)
