@@ -1,0 +1,45 @@
+First transistor run of the loop
+================================
+
+Ten reference cycles with every block on transistors and the filter in Verilator, N = 16, tt, both mismatch
+samples (loop bench, transistor run, schematic, run on the loop bench of commit 287746b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - band, start code
+     - divide count
+     - skew after cycle 4
+     - popcount after cycle 4
+     - dj_ps
+     - power (mW)
+   * - 1
+     - 63, 104
+     - 16 in all 10 windows
+     - +10.7 to +12.3 ps
+     - 15 to 18
+     - 29.7
+     - 8.35
+   * - 2
+     - 54, 93
+     - 16 in all 10 windows
+     - -20.2 to -9.7 ps
+     - 0
+     - 59.8
+     - 8.49
+
+In sample 1 the loop holds the code at 103 with the integrator within 20 LSB, and the skew sits at the
+converter's own offset in the core (about +11 ps). In sample 2 the code was still falling one code every two
+cycles at the end, each step the right way (line early, code down), so ten cycles were too few to settle
+from that start.
+
+The first comparison read a popcount of 0 in both samples although the line edge was 76 and 83 ps late. The
+windows before the first reference edge had set the line gate, and nothing had reset it, because only a
+falling reference edge clears it and the reference had been held low. The transistor run now has a
+reference pulse 6 ns before the first edge, outside every window, whose falling edge clears both gates.
+
+deterministic_jitter fails in both samples. In sample 1 the replaced cycle is 26 ps shorter than the others,
+more than the 11 ps offset, so the output path (differential-to-CMOS converter and output buffer) treats the
+injected edge differently from the ring's own. Both the offset and that difference must come down; this is
+the first recorded attempt at the row.
