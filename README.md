@@ -33,13 +33,12 @@ layout. Figures not met are listed in `signoff/pending` with their reason.
 | converter_monotonic | no reversal | 0 | schematic, stdc bench at tt, five samples |
 | sign_polarity (own) | no wrong sign at 10 ps | 0, 1, 0, 0, 0 | schematic, stdc bench at tt, five samples |
 | window (own, 800 MHz) | 150 to 475 ps | open 273.6 to 421.1, close 224.3 to 363.8 ps | schematic, window bench at tt, ss, ff |
-| power | at most 12 mW | line alone 4.55 mW at 803.6 MHz | schematic, line helper run at tt (not the loop bench) |
+| power | at most 12 mW | 8.35 and 8.49 mW at 800 MHz into 250 fF, analog core only | schematic, loop bench transistor run at tt, commit 287746b |
+| deterministic_jitter | at most 20 ps | 29.7 and 59.8 ps | schematic, loop bench transistor run at tt, commit 287746b |
 
-The loop bench at tt (schematic; loop bench of commit 287746b, both mismatch samples) gave, from its ten
-cycles with every block on transistors: a divide count of 16 in every window, 8.35 and 8.49 mW
-(power, limit 12 mW, analog core only), and dj_ps of 29.7 and 59.8 ps (limit 20 ps). Sample 1 held its code
-with the skew at the converter's offset of about +11 ps, and sample 2 was still moving its code the right way
-after ten cycles. LOCK_RESULT
+In the loop bench's ten cycles with every block on transistors (tt, both samples) the divider counted 16 in
+every window. Sample 1 held its code with the skew at the converter's offset of about +11 ps, and sample 2
+was still moving its code the right way after ten cycles. LOCK_RESULT
 
 The line, converter and window figures come from `signoff sim` runs of their benches; the sample figures
 come from a whole `signoff run` that was stopped after the line bench. Every other row is listed in `signoff/pending`.
