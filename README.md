@@ -38,7 +38,7 @@ layout. Figures not met are listed in `signoff/pending` with their reason.
 
 In the loop bench's ten cycles with every block on transistors (tt, both samples) the divider counted 16 in
 every window. Sample 1 held its code with the skew at the converter's offset of about +11 ps, and sample 2
-was still moving its code the right way after ten cycles. LOCK_RESULT
+was still moving its code the right way after ten cycles. The settling run that judges lock had not finished when this page was written, so lock_typical stays on the pending list.
 
 The line, converter and window figures come from `signoff sim` runs of their benches; the sample figures
 come from a whole `signoff run` that was stopped after the line bench. Every other row is listed in `signoff/pending`.
