@@ -38,7 +38,7 @@ layout. Figures not met are listed in `signoff/pending` with their reason.
 
 In the loop bench's ten cycles with every block on transistors (tt, both samples) the divider counted 16 in
 every window. Sample 1 held its code with the skew at the converter's offset of about +11 ps, and sample 2
-was still moving its code the right way after ten cycles. The settling run that judges lock had not finished when this page was written, so lock_typical stays on the pending list.
+was still moving its code the right way after ten cycles. The 48-cycle settling run (commit 287746b) judged sample 2 locked and sample 1 not locked (codes 99 and 100, mean error -1.09 against 0.5), so lock_typical stays on the pending list. The committed bench uses 40 cycles to fit the CI budget and has not completed a run.
 
 The line, converter and window figures come from `signoff sim` runs of their benches; the sample figures
 come from a whole `signoff run` that was stopped after the line bench. Every other row is listed in `signoff/pending`.
