@@ -130,16 +130,21 @@ while run lt 134
   if tmax lt 8e-12
     let tmax = 8e-12
   end
-  tran 10p 24n 0 $&tmax
+  * band edges run 18 ns and are read after 6 ns, or 24 ns after a band below 450 MHz so that at least
+  * three periods are read. The slope and bare runs take 24 ns and are read after 10 ns.
+  let slow = (festimate lt 450) or (run lt 2)
+  let tstop = 18n + 6n*((run ge 128) or slow)
+  let tread = 6n + 4n*(run ge 128)
+  tran 10p $&tstop 0 $&tmax
 
-  * period of fb_p - fb_n from interpolated rising crossings after 10 ns
+  * period of fb_p - fb_n from interpolated rising crossings after tread
   let dv = v(fb_p) - v(fb_n)
   let n = length(dv)
   let before = dv[0,n-2]
   let after = dv[1,n-1]
   let t0 = time[0,n-2]
   let t1 = time[1,n-1]
-  let rising = (before lt 0) and (after ge 0) and (t0 gt 10n)
+  let rising = (before lt 0) and (after ge 0) and (t0 gt tread)
   let crossing = t0 - before*(t1 - t0)/(after - before + 1e-30)
   let count = mean(rising)*length(rising)
   let last = vecmax(crossing*rising)

@@ -110,7 +110,8 @@ late and raises the fine code.
    * - reset
      - synchronous, active low, loads ``preset * 256 + 128``
    * - gains in the loop bench
-     - ki = 4, kp = 3 (G Ki = 0.03 G and G Kp = 0.023 G, with G in converter codes a fine code)
+     - ki = 6, kp = 5, so G Ki = 0.14 and G Kp = 0.12 at G = 3 converter codes a fine code; four times
+       higher for the first eight cycles of the settling run
 
 In ngspice the filter is co-simulated through d_cosim. The co-simulation top ``hs_filter_cosim`` has one
 59-bit input vector (q, clock, reset, fallback, valid, early, late, hold, preset, ki, kp) and one 29-bit
@@ -152,15 +153,19 @@ The whole core on transistors runs about two hours for 80 reference cycles, so t
    frequency, the window edges, the line's levels and edge rate, and the reference path delay. The line
    alone draws other mismatch than the same devices in the core, so the band is moved and the pre-run
    repeated (at most three times) until the predicted lock code lies between 32 and 224;
-3. runs the settling run: 40 reference cycles with the reference path, bias, DACs and converter on
+3. runs the settling run: 60 reference cycles with the reference path, bias, DACs and converter on
    transistors, the line and divider as the event-driven stand-in ``benches/behavioural/hs_osc_b.v`` fitted
    in step 2, and the filter's source co-simulated in Icarus. It starts one fine code below the predicted
-   lock code with a phase error of 80 ps, and at cycle 8 the reference steps 80 ps the other way. The lock
-   window (the last 32 cycles) therefore holds the step and its recovery. Two short cycles first place the stand-in's events so that its line
-   crossings land where the fit says;
+   lock code with a phase error of 80 ps. The gains are four times higher for the first eight cycles, as in
+   the sequencer's pull-in step, and at cycle 10 the reference steps 80 ps the other way. The lock window
+   (the last 32 cycles) starts after the step has been absorbed. The stand-in sends the circuit only the
+   last three line periods before each replaced edge, because nothing else in the run reads the line. Two
+   short cycles first place the stand-in's events so that its line crossings land where the fit says;
 4. runs, side by side with step 3, ten reference cycles with every block on transistors and the filter
    co-simulated through Verilator, started at the predicted lock code with the same phase error, and checks
-   the divider's count and the sign of the first correction.
+   the divider's count and the sign of the first correction. A reference pulse that falls 10 ns before the
+   first edge clears the converter's gates, so both ramps start from the same precharge as in every later
+   cycle.
 
 ``locked`` comes from the settling run (schematic with the stand-in). It is 1 when, over the last 32 cycles, the mean converter error
 (popcount minus 15.5) is within half a code, the fine code takes at most two adjacent values, and the

@@ -3,9 +3,12 @@
 The whole transistor loop takes about two hours for 80 reference cycles, so it is split as the specification
 allows. The settling run has a behavioural oscillator and divider, fitted to the transistor core at the corner,
 with the reference path, bias, DACs and converter on transistors and the filter co-simulated. It starts one fine
-code below the predicted lock code with a phase error that saturates the converter, and the reference steps the
-other way at cycle 8. The second run has every block on transistors for ten reference cycles, started at the
-predicted lock code, and shows the divider's count and a correction of the right sign.
+code below the predicted lock code with a phase error that saturates the converter, with the gains four times
+higher for eight cycles as in the sequencer's pull-in step, and the reference steps the other way at cycle 10.
+Lock is judged over the last 32 of 60 cycles, after the step has been absorbed: a saturated cycle moves the fine
+code by about 1.3 codes at the calibrated gains, so a window that holds the step often shows three codes (design
+note "Phase step inside the lock window"). The second run has every block on transistors for ten reference
+cycles, started at the predicted lock code, and shows the divider's count and a correction of the right sign.
 """
 import os
 import concurrent.futures
@@ -20,14 +23,19 @@ from hipspan import measure, wave
 T_REF = 20e-9
 N = 16
 F_TARGET = N / T_REF
-CYCLES = 40
-STEP_CYCLE = 8
+CYCLES = 60
+STEP_CYCLE = 10
+BOOST_CYCLES = 8
+BOOST = 4
 TRANSISTOR_CYCLES = 10
 WINDOW = 32
 PHASE_STEP_PS = 80.0
 STEPS_PER_CYCLE = 50
-KI = 4
-KP = 3
+# line periods that the stand-in sends before each replaced edge
+KEEP_PERIODS = 3
+# G Ki = 0.14 and G Kp = 0.12 of the plan at a converter gain G of 3 codes a fine code; the error is in half codes
+KI = 6
+KP = 5
 SETTLE = 20e-9
 RUN_LIMIT_S = 1800
 
@@ -194,11 +202,11 @@ module hs_settling_top(input wire [5:0] kp, input wire [5:0] ki, input wire [7:0
                      .late(late), .hold(hold), .preset(preset), .ki(ki), .kp(kp), .fine(fine), .integ(integ),
                      .popcount(popcount));
     hs_osc_b #(.FREQUENCY(%.9e), .SLOPE(%.9e), .CODE0(%.6f), .OPEN(%.6e), .CLOSE(%.6e), .START(%.9e),
-               .REFERENCE(%.9e), .PERIOD(%.9e), .STEP_CYCLE(%d), .STEP(%.6e), .N(%d))
+               .REFERENCE(%.9e), .PERIOD(%.9e), .STEP_CYCLE(%d), .STEP(%.6e), .N(%d), .KEEP(%d))
         oscillator(.fine(fine), .line(line), .line_b(line_b), .sel(sel));
 endmodule
 """ % (fit["frequency"], fit["slope"], fit["code0"], fit["open_ps"] * 1e-12, fit["close_ps"] * 1e-12, start,
-       reference, T_REF, STEP_CYCLE, PHASE_STEP_PS * 1e-12, N)
+       reference, T_REF, STEP_CYCLE, PHASE_STEP_PS * 1e-12, N, KEEP_PERIODS)
     (setup.folder / "hs_settling_top.v").write_text(top)
     sources = ["hs_settling_top.v", str(setup.root / "benches/behavioural/hs_osc_b.v"),
                str(setup.root / "rtl/hs_filter.sv")]
@@ -226,9 +234,10 @@ def reference_source(first_edge, vdd, cycles, step_cycle, clear=False):
     points = ["0 0", "0.4n 0", "0.6n %g" % vdd, "3n %g" % vdd, "3.2n 0"]
     if clear:
         # the windows before the first edge leave the line gate set, and only a falling reference edge
-        # clears it; no window is open at this pulse, so nothing is injected
-        points += ["%.6gn 0" % ((first_edge - 6e-9) * 1e9), "%.6gn %g" % ((first_edge - 5.8e-9) * 1e9, vdd),
-                   "%.6gn %g" % ((first_edge - 3.2e-9) * 1e9, vdd), "%.6gn 0" % ((first_edge - 3e-9) * 1e9)]
+        # clears it. The pulse falls 10 ns ahead of the first edge, so both ramps recharge as long as in
+        # every later cycle, and no window is open at its rising edge, so nothing is injected.
+        points += ["%.6gn 0" % ((first_edge - 16e-9) * 1e9), "%.6gn %g" % ((first_edge - 15.8e-9) * 1e9, vdd),
+                   "%.6gn %g" % ((first_edge - 10.2e-9) * 1e9, vdd), "%.6gn 0" % ((first_edge - 10e-9) * 1e9)]
     for cycle in range(cycles + 1):
         edge = first_edge + cycle * T_REF
         if cycle >= step_cycle:
@@ -252,7 +261,17 @@ def filter_block(setup, first_edge, preset, settling=False):
     lines.append("vrst rst_n 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (reset * 1e9, reset * 1e9 + 0.1, setup.vdd))
     for name, level in {"fallback": 0, "valid": 1, "early": 0, "late": 0, "hold": 0}.items():
         lines.append("v%s %s 0 %g" % (name, name, setup.vdd * level))
-    lines += [code_sources("ki", "ki", KI, 6, setup.vdd), code_sources("kp", "kp", KP, 6, setup.vdd)]
+    if settling:
+        # the sequencer's pull-in step: gains four times higher for the first cycles, then the calibrated ones
+        switch = (first_edge + (BOOST_CYCLES + 0.5) * T_REF) * 1e9
+        for name, gain in (("ki", KI), ("kp", KP)):
+            for bit in range(6):
+                before = setup.vdd * (((BOOST * gain) >> bit) & 1)
+                after = setup.vdd * ((gain >> bit) & 1)
+                lines.append("v%s%d %s%d 0 pwl(0 %g %.6gn %g %.6gn %g)"
+                             % (name, bit, name, bit, before, switch, before, switch + 0.1, after))
+    else:
+        lines += [code_sources("ki", "ki", KI, 6, setup.vdd), code_sources("kp", "kp", KP, 6, setup.vdd)]
     digital_in = " ".join("d_" + name for name in FILTER_IN)
     digital_out = " ".join("d_" + name for name in FILTER_OUT)
     lines += ["abridge_in [%s] [%s] filter_in" % (" ".join(FILTER_IN), digital_in),

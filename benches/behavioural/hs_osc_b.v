@@ -3,7 +3,9 @@
 // Stand-in for the line and the divider in the settling run. Edge times are those at the multiplexer
 // inputs, so the multiplexer delay cancels. The reference edges are scheduled from the bench's own source
 // and the measured delay of the transistor reference path, because an adc_bridge would quantise them to
-// the analog time step.
+// the analog time step. Only the last KEEP periods before each replaced edge reach the outputs: nothing in
+// the settling run reads the line elsewhere, and every edge sent costs small analog steps in all its
+// transistors.
 module hs_osc_b #(
     parameter real FREQUENCY = 800.0e6,
     parameter real SLOPE = 150.0e3,
@@ -15,7 +17,8 @@ module hs_osc_b #(
     parameter real PERIOD = 20.0e-9,
     parameter integer STEP_CYCLE = 40,
     parameter real STEP = 80.0e-12,
-    parameter integer N = 16
+    parameter integer N = 16,
+    parameter integer KEEP = 3
 ) (
     input  wire [7:0] fine,
     output reg        line,
@@ -57,15 +60,21 @@ module hs_osc_b #(
         forever begin
             for (k = 1; k <= N; k = k + 1) begin
                 next = next + half_period(fine);
-                #((next - now()) * 1.0e15) line = 1'b0;
-                line_b = 1'b1;
+                #((next - now()) * 1.0e15);
+                if (k > N - KEEP) begin
+                    line = 1'b0;
+                    line_b = 1'b1;
+                end
                 if (k == N) begin
                     opened = next + OPEN;
                     #((opened - now()) * 1.0e15) sel = 1'b1;
                 end
                 next = next + half_period(fine);
-                #((next - now()) * 1.0e15) line = 1'b1;
-                line_b = 1'b0;
+                #((next - now()) * 1.0e15);
+                if (k > N - KEEP) begin
+                    line = 1'b1;
+                    line_b = 1'b0;
+                end
             end
 
             // the multiplexer passes the reference while the window is open

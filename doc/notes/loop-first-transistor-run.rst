@@ -36,8 +36,17 @@ from that start.
 
 The first comparison read a popcount of 0 in both samples although the line edge was 76 and 83 ps late. The
 windows before the first reference edge had set the line gate, and nothing had reset it, because only a
-falling reference edge clears it and the reference had been held low. The transistor run now has a
+falling reference edge clears it and the reference had been held low. The transistor run then got a
 reference pulse 6 ns before the first edge, outside every window, whose falling edge clears both gates.
+
+That was not enough: the first comparison of the next tt run still read 0 with the line 79 and 84 ps late,
+and moved the integrator the wrong way (sign_errors = 1 in both samples). A two-cycle run with the converter's
+inner nodes saved showed both gates firing in the right order, 69 ps apart, but the line ramp crossed 741 ps
+after its gate and the reference ramp 880 ps after its own. The pulse's falling edge came only 3 ns before the
+first edge, and the line ramp had been discharged since the window before, so the two ramps started from
+different precharge levels. The pulse now falls 10 ns before the first edge, as long as the ramps recharge in
+every later cycle. On the same two cycles both ramps then crossed 876 and 882 ps after their gates, and every
+arbiter read the line late.
 
 deterministic_jitter fails in both samples. In sample 1 the replaced cycle is 26 ps shorter than the others,
 more than the 11 ps offset, so the output path (differential-to-CMOS converter and output buffer) treats the

@@ -15,14 +15,14 @@ DOC = Path(__file__).resolve().parent.parent
 def tuning(folders, output):
     figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for folder in folders:
-        table = np.loadtxt(Path(folder) / "line_bands.txt", comments="#")
+        table = np.loadtxt(Path(folder) / "line_bands.txt", skiprows=1)
         corner = Path(folder).name.split("_")[0]
         lines = axis.plot(table[:, 0], table[:, 1], label="%s fine 0" % corner)
         axis.plot(table[:, 0], table[:, 2], linestyle="--", color=lines[0].get_color(), label="%s fine 255" % corner)
     axis.axhspan(400, 800, color="0.9", zorder=0)
     axis.set_xlabel("coarse code")
     axis.set_ylabel("frequency (MHz)")
-    axis.set_title("line tuning, loaded schematic (line bench)")
+    axis.set_title("line tuning, loaded schematic, line bench without mismatch")
     axis.legend(fontsize=7, ncol=2)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()

@@ -1,0 +1,38 @@
+CI run time
+===========
+
+Failure: the CI run of the previous submission did not finish within its 120 minutes. The deck benches came
+first (line 9 runs of about 12 minutes, stdc 15 runs of about 14 minutes, window 3 runs), about 40 minutes on
+eight cores, and then the six loop runs (tt, ss and ff, two samples each) at about 75 minutes each, with two
+ngspice processes each.
+
+Cause: every run was slower than it needed to be, and the settling run sent the circuit every edge of the
+stand-in line although only the edges near the select window reach anything that the run reads.
+
+Fixes, each checked on one deck before it was taken:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Check
+     - Effect
+   * - ngspice's KLU solver for every simulation (``[spice] options``)
+     - settling deck of two cycles: same popcounts, integrator and edges to 0.1 ps; stdc at tt, five
+       samples: the same codes at every skew
+     - settling deck 280 to 141 s; stdc runs about 14 to 11.5 minutes on a loaded machine
+   * - line bench band-edge runs of 18 ns read after 6 ns, in place of 24 ns read after 10 ns (the slope and
+       bare runs keep 24 ns)
+     - tt without mismatch: fmin 259.16 against 259.9 MHz, fmax 890.44 against 890.6 MHz, overlap 139.1
+       against 139.6 codes, skew per code at 800 MHz 4.19 against 4.19 ps
+     - about 12 to 9 minutes a run
+   * - the settling run's stand-in sends only the last three line periods before each replaced edge
+     - two-cycle settling deck
+     - 141 to 95 s on a loaded machine
+
+Device bypass (``bypass=1``) saved another 20 percent but moved a popcount near the converter's centre by two
+codes on the same deck, and ``reltol=2e-3`` moved it by five, so neither is used. Removing the settling run's
+100 ps step limit made it slower (361 s).
+
+The specification aims CI at 30 minutes, and the plan's design review holds the whole CI run to 30 minutes
+on eight cores. The six split loop runs alone take about 40 minutes of wall time, so that aim is not met.

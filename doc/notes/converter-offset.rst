@@ -1,0 +1,87 @@
+Converter common-path offset
+============================
+
+The converter's centre (the skew at a code of 15.5) and the sign arbiter's threshold both follow the
+offset of the common path, which is made of the tap, edge gate and shaper of the reference side against
+those of the line side. In the last stdc run on the present cells (five samples at tt, schematic) the centres
+were -0.3/0.3, -6.5/-5.7, -6.8/-6.8, -2.3/-2.3 and -1.7/-2.5 ps. The sign thresholds were -4/-2, -11/-9, -5, -1 and -1 ps at
+400/800 MHz, and sample 2 read one wrong sign at -10 ps.
+
+Breakdown
+---------
+
+A scratch testbench holds the converter without its retime flops and drives both taps with the same edge
+(zero skew, line at 400 MHz, 7.5 ns reference as in the stdc bench). It reads the 0.9 V crossing of each
+tap and edge gate output and the falling 1.2, 0.9 and 0.6 V crossings of each ramp in the fourth
+reference cycle. Each figure below is the line side minus the reference side, over 20 fixed seeds with the
+kit's mismatch on (schematic, tt, ``ngspice -b`` on the scratch deck with ``set ngbehavior=hsa``).
+
+=============================== ========= ==========
+Part                            Mean (ps) Sigma (ps)
+=============================== ========= ==========
+taps (hs_d2s)                   0.7       2.7
+edge gates                      1.0       2.1
+shapers to the 1.2 V crossing   1.5       2.9
+ramps at 1.2 V                  3.2       4.3
+ramps at 0.9 V                  3.4       4.9
+ramps at 0.6 V                  4.1       6.1
+=============================== ========= ==========
+
+The spread grows as the ramps fall, so part of the shaper's share is a slope difference (about 2.2 ps
+sigma between the 1.2 and 0.6 V crossings, near 0.8% of the current) and not a delay. The kit models
+mismatch as a threshold shift of sigma 3.36 mV um (nfet) and 5.86 mV um (pfet) over the square root of
+the area. For short and narrow nfets this is scaled up further (about four times at 0.42/0.15).
+
+Switching mismatch off in every cell but the shapers (mult=1e8 on the other cells' devices in a scratch
+copy, third reference cycle, 12 seeds) left a shaper-only offset of up to 9 ps at the 1.2 V crossing. The
+source's gate-source capacitance pulls vnb and the local bias down by about 70 mV when the switch closes,
+and vnb is still recovering at the next edge of the 7.5 ns bench reference. In the worst seed the two local
+bias nodes differed by about 2 mV just before the edge, which is about 2% of the ramp current. The cause
+of that difference was not isolated.
+
+The sign arbiter's NOR gates trip at 0.70 V in a DC sweep (the small arbiters at 0.92 V). In a transient
+with two ramps of 2.2 mV/ps its outputs only leave ground once the inputs are below about 0.3 V, so the
+sign decision is taken near the bottom of the ramps, where the slope difference of the two shapers has
+added to the offset. A DC trip-point sweep of 40 instances gave a static offset sigma of 3.3 mV for the
+former 6/0.6 pfets and 3/0.6 nfets (schematic, tt).
+
+Trial
+-----
+
+One sizing was tried and is not kept. The sign arbiter had every device at twice its former width (pfets
+12/0.6, nfets 6/0.6, an estimated 2.3 mV of static offset sigma by area). The shaper source was 110/1 (55 times the 10 uA
+vnb diode) to hold the slope with the larger sign arbiter on both ramps, and the shaper input inverter was
+2/4. The edge gate and hs_d2s were unchanged. The stdc testbench (``signoff sim signoff/hipspan.toml stdc
+--corner tt``, five samples, schematic) gave the following figures. The centre is the skew at a code of
+15.5, interpolated from stdc_codes.txt.
+
+====== =========== ============= =================== =============== ============
+Sample Gain        Reversals     Sign errors         Sign threshold  Centre
+       (code/ps)                                     (ps)            (ps)
+====== =========== ============= =================== =============== ============
+1      0.575/0.625 0/0           0/0                 -3/-3           -0.2/1.0
+2      0.575/0.625 1/0           1/1                 -11/-11         -5.5/-6.5
+3      0.65/0.65   0/0           0/0                 -3/-7           -7.0/-7.0
+4      0.725/0.725 0/0           0/0                 -1/-1           -3.2/-3.2
+5      0.55/0.65   0/0           0/0                 1/1             0.3/-0.3
+====== =========== ============= =================== =============== ============
+
+Pairs are 400/800 MHz. The centres did not move, which agrees with the breakdown above because the trial
+changed neither the taps nor the shaper bias. The sign thresholds did not come closer to the centres.
+Sample 2 kept one wrong sign at -10 ps and gained a reversal at the first sweep point (code 8 at -20 ps,
+7 at -18 ps at 400 MHz). The converter supply power rose from 1.14 to 1.23 to 1.25 mW. The cells are
+therefore left as they were.
+
+Next steps
+----------
+
+* The shaper's local bias must recover fully between edges, or the bias kick must be made smaller.
+  Candidates are a lower filter resistance (a wider high_po resistor) and a switch placement or source
+  gate area that draws less charge from the bias. This must be checked at the 20 ns reference as well,
+  because the 7.5 ns bench reference leaves less time to recover.
+* The sign arbiter should decide near the level where the small arbiters decide (about 0.9 V) and not at
+  the foot of the ramp. Stronger pfets against the nfets raise its trip point. Its area then sets its
+  own offset.
+* The taps alone give 2.7 ps sigma between the two sides. A common-path sigma of 2 ps needs a change to
+  hs_d2s, which is outside this work.
+* The edge gates give 2.1 ps sigma between the two sides and have not been resized.
