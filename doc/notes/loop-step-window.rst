@@ -93,6 +93,9 @@ Runs at tt, both samples (loop bench, settling run, schematic):
    * - the same with only the last three line periods sent and KLU
      - locked, mean error 0.06, codes 99 and 100
      - not locked, mean error 0.56, codes 89 and 90
+   * - 60 cycles, otherwise the same (the committed bench)
+     - locked, mean error 0.00, codes 99 and 100
+     - locked, mean error 0.25, codes 89 and 90
 
 In sample 2 the converter is steep at the lock code (popcount 18 at code 89 and 12 at code 90, 3 ps apart),
 so the integrator creeps at 2.5 converter codes of error for several cycles after the step. At 50 cycles the

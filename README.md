@@ -22,26 +22,37 @@ converter cannot be calibrated, a single large sign arbiter acts as a bang-bang 
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic, the model or an extracted
-layout. Figures not met are listed in `signoff/pending` with their reason.
+layout. Figures not met are listed in `signoff/pending` with their reason. "Line bench" and "stdc bench"
+figures come from `signoff sim signoff/hipspan.toml BENCH --corner C` on the bench of this commit, with
+`--samples 0` (no mismatch) or the row's own fixed-seed samples; the loop figures from
+`signoff sim signoff/hipspan.toml loop --corner tt` (both samples).
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| range_low | at most 400 MHz | 259.9 (tt), 289.1 (ss), 353.6 (ff) MHz | schematic, line bench, no mismatch |
-| range_high | at least 800 MHz | 890.6 (tt), 974.8 (ss), 989.3 (ff) MHz; 750.4 MHz in tt sample 2 | schematic, line bench, no mismatch and three samples |
-| band_overlap | at least 16 codes | 139.6 (tt), 68.5 (ss), 132.1 (ff); -2.1 in ss sample 2 | schematic, line bench, no mismatch and three samples |
+| range_low | at most 400 MHz | 259.4 (tt), 288.4 (ss), 352.0 (ff) MHz; 208.7 to 292.3 MHz in three tt samples | schematic, line bench, no mismatch and three samples |
+| range_high | at least 800 MHz | 890.4 (tt), 974.6 (ss), 990.1 (ff) MHz; 750.2 to 930.8 MHz in three tt samples | schematic, line bench, no mismatch and three samples |
+| band_overlap | at least 16 codes | 139.2 (tt), 68.0 (ss), 132.5 (ff); 95.4 to 124.1 in three tt samples | schematic, line bench, no mismatch and three samples |
 | converter_gain | at least 0.2 code/ps | 0.6 to 0.75 code/ps | schematic, stdc bench at tt, five samples |
 | converter_monotonic | no reversal | 0 | schematic, stdc bench at tt, five samples |
 | sign_polarity (own) | no wrong sign at 10 ps | 0, 1, 0, 0, 0 | schematic, stdc bench at tt, five samples |
-| window (own, 800 MHz) | 150 to 475 ps | open 273.6 to 421.1, close 224.3 to 363.8 ps | schematic, window bench at tt, ss, ff |
-| power | at most 12 mW | 8.35 and 8.49 mW at 800 MHz into 250 fF, analog core only | schematic, loop bench transistor run at tt, commit 287746b |
-| deterministic_jitter | at most 20 ps | 29.7 and 59.8 ps | schematic, loop bench transistor run at tt, commit 287746b |
+| window (own, 800 MHz) | 150 to 475 ps | open 273.6 to 421.1, close 224.3 to 363.8 ps | schematic, window bench at tt, ss, ff (commit 8c9c4d7) |
+| lock_typical | locked | locked in both samples: mean error 0.00 and 0.25 codes, fine codes 99/100 and 89/90 | schematic with the stand-in, loop bench settling run at tt, two samples |
+| power | at most 12 mW | 8.35 and 8.49 mW at 800 MHz into 250 fF, analog core only | schematic, loop bench transistor run at tt, two samples |
+| deterministic_jitter | at most 20 ps | 31.4 and 61.7 ps | schematic, loop bench transistor run at tt, two samples |
+| loop_count (own) | 16 in every window | 16 in all ten windows, both samples | schematic, loop bench transistor run at tt |
+| loop_sign (own) | first correction with the skew | right sign in both samples (line 81 and 85 ps late, integrator +186) | schematic, loop bench transistor run at tt |
 
-In the loop bench's ten cycles with every block on transistors (tt, both samples) the divider counted 16 in
-every window. Sample 1 held its code with the skew at the converter's offset of about +11 ps, and sample 2
-was still moving its code the right way after ten cycles. The 48-cycle settling run (commit 287746b) judged sample 2 locked and sample 1 not locked (codes 99 and 100, mean error -1.09 against 0.5), so lock_typical stays on the pending list. The committed bench uses 40 cycles to fit the CI budget and has not completed a run.
+The settling run starts one fine code below the predicted lock code with the line 80 ps late, pulls in with the
+gains four times higher for eight cycles, takes an 80 ps reference step the other way at cycle 10, and is
+judged over its last 32 of 60 cycles. Both samples settle with the skew at the converter's own offset in the
+core (about +14 ps in sample 1 and +10 ps in sample 2), which is the main part of the deterministic jitter.
 
-The line, converter and window figures come from `signoff sim` runs of their benches; the sample figures
-come from a whole `signoff run` that was stopped after the line bench. Every other row is listed in `signoff/pending`.
+The transistor run (ten cycles with every block on transistors, filter in Verilator) took 1,210 and 1,190 s
+of CPU, and the settling run 1,390 and 1,348 s, each on one thread of a loaded eight-core machine.
+The fine skew per code is 4.06 to 4.31 ps at 800 MHz (ss to ff) and up to 6.90 ps at 400 MHz (ff), against
+the plan's budgets of 4 and 6 ps.
+The tuning curves are in `doc/line_tuning.png` and the lock transient in `doc/loop_lock.png`, both written
+by `doc/plots/make_plots.py` from the runs above.
 
 ## Use
 
@@ -55,7 +66,8 @@ On a fresh machine, the main job (the transistor loop at the typical corner, bot
 make setup loop
 ```
 
-and the tests are
+It runs the two samples side by side, each with two single-threaded ngspice runs, and takes about
+40 minutes on eight cores. The tests are
 
 ```
 make setup test
@@ -68,7 +80,9 @@ missing.
 `make cosim` builds the filter's co-simulation library (Verilator, through ngspice's d_cosim), `make line`,
 `make stdc` and `make window` run one block bench (`CORNER=ss` or `ff` for another corner), and
 `make signoff` runs every check. `bash .ci/run` installs what it uses, builds, runs the tests and signs off
-every configuration in `signoff/`.
+every configuration in `signoff/`. A whole CI run takes about 80 minutes on eight cores, most of it in the
+six split loop runs. `make plots` rewrites the PNG plots in `doc/` from run folders and needs matplotlib,
+which the project does not install.
 
 ## Layout of the repository
 
