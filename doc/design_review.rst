@@ -80,7 +80,7 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
      - The loop run uses 50 steps a cycle and prints its own CPU time.
      - loop bench (cpu_settling_s, cpu_transistor_s). Covered now. The whole transistor loop measured about
        two hours for 80 cycles, so the loop bench uses the split run. The whole CI run is not held to
-       30 minutes: the six split loop runs alone take about 40 minutes of wall time (design note "CI run time").
+       30 minutes: it took 4,907 s, the six split loop runs about 48 minutes of it (design note "CI run time").
    * - R1
      - Temperature drift takes the fine code to a rail in lock, the band moves one step, and recentring the
        fine code leaves the line about 233 ps slow a cycle, so lock is lost.

@@ -461,6 +461,10 @@ def settling_run(setup, coarse, preset, fit):
     _, cpu = run_ngspice(setup, "settling", core_deck(setup, "settling", "behavioural", coarse, preset, first_edge, stop,
                                                       CYCLES, placed))
     time, data = read_run(setup, "settling")
+    # the stand-in sends KEEP_PERIODS rising edges a cycle, so fewer means that it stopped
+    line = measure.edge_times(time, data["v(xcore.fb_p)"] - data["v(xcore.fb_n)"], 0.0, rising=True)
+    if len(line) < KEEP_PERIODS * CYCLES:
+        raise SystemExit("loop: the stand-in sent %d line edges in %d cycles" % (len(line), CYCLES))
     result = trajectory(setup, time, data, first_edge, stop)
     write_trace(setup, "settling", result)
 

@@ -67,7 +67,7 @@ module hs_osc_b #(
                 end
                 if (k == N) begin
                     opened = next + OPEN;
-                    #((opened - now()) * 1.0e15) sel = 1'b1;
+                    sel <= #((opened - now()) * 1.0e15) 1'b1;
                 end
                 next = next + half_period(fine);
                 #((next - now()) * 1.0e15);
@@ -77,9 +77,10 @@ module hs_osc_b #(
                 end
             end
 
-            // the multiplexer passes the reference while the window is open
+            // the multiplexer passes the reference while the window is open. The window may close after the
+            // next line edge is due (at ss), so its edges are scheduled and never waited for.
             closed = next + CLOSE;
-            #((closed - now()) * 1.0e15) sel = 1'b0;
+            sel <= #((closed - now()) * 1.0e15) 1'b0;
             reference_edge = reference_near(next);
             if (reference_edge >= opened && reference_edge <= closed)
                 next = reference_edge;

@@ -34,5 +34,10 @@ Device bypass (``bypass=1``) saved another 20 percent but moved a popcount near 
 codes on the same deck, and ``reltol=2e-3`` moved it by five, so neither is used. Removing the settling run's
 100 ps step limit made it slower (361 s).
 
+The whole CI run of commit 7d2d159 (``bash .ci/run`` in a clean clone) then took 4,907 s on eight cores,
+with other simulations on the same machine for its last 20 minutes: the line, stdc and window benches about
+34 minutes, the six loop runs about 48 minutes after them, each about 12 minutes of line probes and core
+pre-runs followed by the settling and transistor runs side by side.
+
 The specification aims CI at 30 minutes, and the plan's design review holds the whole CI run to 30 minutes
-on eight cores. The six split loop runs alone take about 40 minutes of wall time, so that aim is not met.
+on eight cores. That aim is not met. On a two-core machine the same run would not fit the 120-minute limit.

@@ -22,37 +22,47 @@ converter cannot be calibrated, a single large sign arbiter acts as a bang-bang 
 ## Results
 
 Each figure names the run that made it and whether it comes from the schematic, the model or an extracted
-layout. Figures not met are listed in `signoff/pending` with their reason. "Line bench" and "stdc bench"
-figures come from `signoff sim signoff/hipspan.toml BENCH --corner C` on the bench of this commit, with
-`--samples 0` (no mismatch) or the row's own fixed-seed samples; the loop figures from
-`signoff sim signoff/hipspan.toml loop --corner tt` (both samples).
+layout. Figures not met are listed in `signoff/pending` with their reason. "CI run" is `bash .ci/run` in a
+clean clone of commit 7d2d159, whose benches and cells are those of this commit (the settling run's stand-in
+was mended after it, see below). "No mismatch" figures come from `signoff sim signoff/hipspan.toml line
+--corner C --samples 0` on this commit's bench.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| range_low | at most 400 MHz | 259.4 (tt), 288.4 (ss), 352.0 (ff) MHz; 208.7 to 292.3 MHz in three tt samples | schematic, line bench, no mismatch and three samples |
-| range_high | at least 800 MHz | 890.4 (tt), 974.6 (ss), 990.1 (ff) MHz; 750.2 to 930.8 MHz in three tt samples | schematic, line bench, no mismatch and three samples |
-| band_overlap | at least 16 codes | 139.2 (tt), 68.0 (ss), 132.5 (ff); 95.4 to 124.1 in three tt samples | schematic, line bench, no mismatch and three samples |
-| converter_gain | at least 0.2 code/ps | 0.6 to 0.75 code/ps | schematic, stdc bench at tt, five samples |
-| converter_monotonic | no reversal | 0 | schematic, stdc bench at tt, five samples |
-| sign_polarity (own) | no wrong sign at 10 ps | 0, 1, 0, 0, 0 | schematic, stdc bench at tt, five samples |
-| window (own, 800 MHz) | 150 to 475 ps | open 273.6 to 421.1, close 224.3 to 363.8 ps | schematic, window bench at tt, ss, ff (commit 8c9c4d7) |
-| lock_typical | locked | locked in both samples: mean error 0.00 and 0.25 codes, fine codes 99/100 and 89/90 | schematic with the stand-in, loop bench settling run at tt, two samples |
-| power | at most 12 mW | 8.35 and 8.49 mW at 800 MHz into 250 fF, analog core only | schematic, loop bench transistor run at tt, two samples |
-| deterministic_jitter | at most 20 ps | 31.4 and 61.7 ps | schematic, loop bench transistor run at tt, two samples |
-| loop_count (own) | 16 in every window | 16 in all ten windows, both samples | schematic, loop bench transistor run at tt |
-| loop_sign (own) | first correction with the skew | right sign in both samples (line 81 and 85 ps late, integrator +186) | schematic, loop bench transistor run at tt |
+| range_low | at most 400 MHz | 259.4 (tt), 288.4 (ss), 352.0 (ff) MHz; 208.7 to 407.5 MHz over the nine samples, 407.5 at ff sample 1 | schematic, line bench, no mismatch, and CI run with three samples a corner |
+| range_high | at least 800 MHz | 890.4 (tt), 974.6 (ss), 990.1 (ff) MHz; 750.2 to 1056 MHz over the nine samples, 750.2 at tt sample 2 | schematic, line bench, no mismatch and CI run |
+| band_overlap | at least 16 codes | 139.2 (tt), 68.0 (ss), 132.5 (ff); -2.4 to 132.7 over the nine samples, -2.4 at ss sample 2 | schematic, line bench, no mismatch and CI run |
+| converter_gain | at least 0.2 code/ps | 0.575 to 0.75 code/ps | schematic, stdc bench, CI run, five samples a corner |
+| converter_monotonic | no reversal | one reversal at 400 MHz in ss sample 2 and ff samples 2 and 4, none elsewhere | schematic, stdc bench, CI run |
+| sign_polarity (own) | no wrong sign at 10 ps | one wrong sign in sample 2 at every corner, none elsewhere | schematic, stdc bench, CI run |
+| window (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | open 273.6 to 421.1, close 224.3 to 363.8 ps at 800 MHz; open 899 to 1046, close 224.3 to 364.1 ps at 400 MHz | schematic, window bench, CI run at tt, ss, ff |
+| lock_typical | locked | locked in both samples: mean error 0.00 and 0.06 codes, fine codes 99/100 and 89/90 (CI run before the stand-in was mended: 0.00 and 0.25) | schematic with the stand-in line, loop bench settling run, `signoff sim ... loop --corner tt` |
+| lock_corners | locked at every corner | locked in both samples at tt (0.00, 0.06), ss (0.12, 0.00) and ff (-0.12, 0.06 mean error) | schematic with the stand-in line, loop bench settling run, `signoff sim ... loop --corner C` with the mended stand-in |
+| power | at most 12 mW | 8.35 and 8.49 mW at 800 MHz into 250 fF, analog core only | schematic, loop bench transistor run at tt, CI run |
+| deterministic_jitter | at most 20 ps | 31.4 and 61.7 (tt), 34.2 and 63.1 (ss), 73.4 and 268.6 ps (ff) | schematic, loop bench transistor run, CI run |
+| loop_count (own) | 16 in every window | 16 in all ten windows, every corner and sample | schematic, loop bench transistor run, CI run |
+| loop_sign (own) | first correction with the skew | right sign at every corner and sample | schematic, loop bench transistor run, CI run |
 
 The settling run starts one fine code below the predicted lock code with the line 80 ps late, pulls in with the
 gains four times higher for eight cycles, takes an 80 ps reference step the other way at cycle 10, and is
-judged over its last 32 of 60 cycles. Both samples settle with the skew at the converter's own offset in the
-core (about +14 ps in sample 1 and +10 ps in sample 2), which is the main part of the deterministic jitter.
+judged over its last 32 of 60 cycles. At tt both samples settle with the skew at the converter's own offset
+in the core (about +14 ps in sample 1 and +10 ps in sample 2), which is the main part of the deterministic
+jitter. At ff sample 2 the transistor run starts about seven codes from lock, so its ten cycles are still
+pulling in and its jitter (268.6 ps) is that of the pull-in.
 
-The transistor run (ten cycles with every block on transistors, filter in Verilator) took 1,210 and 1,190 s
-of CPU, and the settling run 1,390 and 1,348 s, each on one thread of a loaded eight-core machine.
-The fine skew per code is 4.06 to 4.31 ps at 800 MHz (ss to ff) and up to 6.90 ps at 400 MHz (ff), against
-the plan's budgets of 4 and 6 ps.
-The tuning curves are in `doc/line_tuning.png` and the lock transient in `doc/loop_lock.png`, both written
-by `doc/plots/make_plots.py` from the runs above.
+In the CI run the settling run's stand-in stopped after its first select window at ss, because the window
+there closes after the next line edge is due (design note "Stand-in stopped at ss"), so both ss samples read
+not locked. With the stand-in mended, `signoff sim signoff/hipspan.toml loop --corner ss` locked both samples
+(mean error 0.12 and 0.00, codes 84/85 and 76/77), and at tt it kept both locked with the same codes.
+
+At tt the transistor run (ten cycles with every block on transistors, filter in Verilator) took 1,069 and
+1,050 s of CPU and the settling run 1,523 and 1,496 s in the CI run, each on one thread. The whole CI run took
+4,907 s on eight cores, while other runs shared the machine for its last 20 minutes.
+The fine skew per code is 4.06 to 4.31 ps at 800 MHz (ss to ff) and up to 6.90 ps at 400 MHz (ff) without
+mismatch, against the plan's budgets of 4 and 6 ps.
+The tuning curves are in `doc/line_tuning.png` (no mismatch) and the lock transient in `doc/loop_lock.png`
+(settling run at tt, sample 2, from `signoff sim signoff/hipspan.toml loop --corner tt`), both written by
+`doc/plots/make_plots.py`.
 
 ## Use
 
