@@ -21,14 +21,20 @@ Fixes, each checked on one deck before it was taken:
      - settling deck of two cycles: same popcounts, integrator and edges to 0.1 ps; stdc at tt, five
        samples: the same codes at every skew
      - settling deck 280 to 141 s; stdc runs about 14 to 11.5 minutes on a loaded machine
-   * - line bench band-edge runs of 18 ns read after 6 ns, in place of 24 ns read after 10 ns (the slope and
-       bare runs keep 24 ns)
-     - tt without mismatch: fmin 259.16 against 259.9 MHz, fmax 890.44 against 890.6 MHz, overlap 139.1
+   * - line bench band-edge runs of 18 ns read after 6 ns, in place of 24 ns read after 10 ns, kept at 24 ns
+       after a band below 450 MHz (the slope and bare runs keep 24 ns)
+     - tt without mismatch: fmin 259.36 against 259.9 MHz, fmax 890.44 against 890.6 MHz, overlap 139.2
        against 139.6 codes, skew per code at 800 MHz 4.19 against 4.19 ps
      - about 12 to 9 minutes a run
    * - the settling run's stand-in sends only the last three line periods before each replaced edge
      - two-cycle settling deck
      - 141 to 95 s on a loaded machine
+
+The first version of the shorter line runs used 18 ns for every band. Below about 245 MHz that leaves fewer
+than three rising edges in the read window, and one such band voids every figure of the run: tt sample 2,
+whose lowest band runs at 208.7 MHz, printed none. The band runs now keep 24 ns after a band below 450 MHz,
+and that sample prints its figures again (``signoff sim signoff/hipspan.toml line --corner tt``, three
+samples, schematic).
 
 Device bypass (``bypass=1``) saved another 20 percent but moved a popcount near the converter's centre by two
 codes on the same deck, and ``reltol=2e-3`` moved it by five, so neither is used. Removing the settling run's
