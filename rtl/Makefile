@@ -8,6 +8,8 @@ YOSYS       ?= yosys
 JOBS        ?= 2
 
 SOURCES     := $(CURDIR)/hs_filter.sv $(CURDIR)/hs_filter_cosim.sv
+MODULES     := hs_filter hs_regs hs_band_search hs_gain_cal hs_lock_detect hs_sequencer
+LOGIC       := $(MODULES:%=$(CURDIR)/%.sv) $(CURDIR)/hs_logic.sv
 COSIM       := $(BUILD)/hs_filter_cosim.so
 
 .PHONY: all cosim lint synth clean
@@ -47,11 +49,19 @@ $(BUILD)/verilator_shim.cpp: $(NGSPICE_SRC)/verilator_shim.cpp
 	mv $@.tmp $@
 
 lint:
-	$(VERILATOR) --lint-only -Wall --top-module hs_filter $(CURDIR)/hs_filter.sv
+	for module in $(MODULES); do \
+		$(VERILATOR) --lint-only -Wall --top-module $$module $(CURDIR)/$$module.sv || exit 1; \
+	done
 	$(VERILATOR) --lint-only -Wall --top-module hs_filter_cosim $(SOURCES)
+	$(VERILATOR) --lint-only -Wall --top-module hs_logic $(LOGIC)
 
+# a latch anywhere fails the run
 synth:
-	$(YOSYS) -q -p "read_slang $(CURDIR)/hs_filter.sv; synth -top hs_filter; check -assert"
+	mkdir -p $(ROOT)/build/synth
+	$(YOSYS) -q -l $(ROOT)/build/synth/hs_logic.log -p "read_slang $(LOGIC); synth -top hs_logic; \
+		check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; \
+		tee -o $(ROOT)/build/synth/hs_logic.stat stat"
+	grep -q "cells" $(ROOT)/build/synth/hs_logic.stat
 
 clean:
 	rm -rf $(BUILD)

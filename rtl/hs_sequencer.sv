@@ -1,0 +1,444 @@
+module hs_sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        restart,
+    input  logic [1:0]  mode,
+    input  logic [4:0]  popcount,
+    input  logic        sign,
+    input  logic        valid,
+    input  logic        early,
+    input  logic        late,
+    input  logic        slip_fast,
+    input  logic        slip_slow,
+    input  logic [7:0]  filter_fine,
+    input  logic [5:0]  manual_coarse,
+    input  logic [7:0]  manual_fine,
+    input  logic [5:0]  preset_ki,
+    input  logic [5:0]  preset_kp,
+    output logic        search_start,
+    input  logic        search_done,
+    input  logic [5:0]  search_coarse,
+    input  logic [7:0]  search_fine,
+    input  logic [7:0]  step,
+    input  logic [7:0]  search_code,
+    output logic        cal_start,
+    output logic        cal_cancel,
+    input  logic        cal_centring,
+    input  logic        cal_freeze,
+    input  logic [7:0]  cal_fine,
+    input  logic        cal_done,
+    input  logic        cal_pass,
+    input  logic [5:0]  cal_ki,
+    input  logic [5:0]  cal_kp,
+    output logic        lock_enable,
+    output logic        lock_clear,
+    input  logic        lock_lost,
+    input  logic        lock_steady,
+    input  logic [12:0] lock_sum,
+    output logic [7:0]  step_used,
+    output logic [5:0]  coarse,
+    output logic [7:0]  fine,
+    output logic        inj_en,
+    output logic        fallback,
+    output logic        filter_rst_n,
+    output logic [7:0]  filter_preset,
+    output logic [5:0]  ki,
+    output logic [5:0]  kp,
+    output logic        lost,
+    output logic [3:0]  state_code,
+    output logic        trimmed
+);
+
+    localparam logic [1:0] AUTOMATIC      = 2'd0;
+    localparam logic [1:0] FORCE_FALLBACK = 2'd2;
+    localparam logic [1:0] MANUAL_CODES   = 2'd3;
+
+    localparam logic [8:0] STARTUP_CYCLES = 9'd50;
+    localparam logic [8:0] PULLIN_LIMIT   = 9'd256;
+    localparam logic [3:0] QUIET_CYCLES   = 4'd8;
+    localparam logic [8:0] FLAG_RANGE     = 9'd24;
+    localparam logic [5:0] SLIP_STEPS     = 6'd4;
+    localparam logic [5:0] SLIP_QUIET     = 6'd32;
+
+    typedef enum logic [2:0] {STARTUP, SEARCH, PULLIN, CALIBRATE, TRACK, MANUAL} state_t;
+
+    state_t     state;
+    logic [8:0]  timer;
+    logic [3:0]  quiet;
+    logic [7:0]  code;
+    logic [5:0]  band;
+    logic        run;
+    logic        calibrated;
+    logic        sign_seen;
+    logic        sign_before;
+    logic        valid_before;
+    logic        trim_started;
+    logic [12:0] first_sum;
+    logic [7:0]  step_trimmed;
+    logic [7:0]  start_code;
+    logic [5:0]  start_band;
+    logic [7:0]  anchor;
+    logic [5:0]  since_slip;
+    logic        pending_fast;
+    logic [5:0]  since_valid;
+    logic        pending_slow;
+    logic        slip_raise;
+
+    logic        saturated;
+    logic        raise;
+    logic        lower;
+    logic        running;
+    logic [7:0]  current;
+    logic        top_rail;
+    logic        bottom_rail;
+    logic        move_up;
+    logic        move_down;
+    logic        beyond_end;
+    logic [7:0]  moved_down;
+    logic [7:0]  moved_up;
+    logic        pullin_step;
+    logic        track_move;
+    logic        reversal;
+    logic        restart_now;
+    logic        pullin_expired;
+    logic        may_raise;
+    logic        may_lower;
+    logic        slip_search;
+    logic        slip_expected;
+    logic        slip_fast_kept;
+    logic        slip_slow_kept;
+    logic        step_up;
+    logic        step_down;
+    logic [7:0]  code_next;
+    logic        trim_start;
+    logic        trim_end;
+    logic [7:0]  first_average;
+    logic        trim_up;
+    logic        trim_can_up;
+    logic        trim_can_down;
+    logic        trim_move;
+    logic [7:0]  trim_code;
+    logic [12:0] sum_difference;
+    logic [8:0]  step_measured;
+
+    // pull-in direction: the flags outside the window, the rails or the sign arbiter inside it
+    assign saturated = popcount == 5'd0 || popcount == 5'd31;
+    always_comb begin
+        if (!valid) begin
+            // both flags put the window half a reference period away, where either way closes in
+            raise = early;
+            lower = late && !early;
+        end else if (fallback) begin
+            raise = sign;
+            lower = !sign;
+        end else begin
+            raise = popcount == 5'd31;
+            lower = popcount == 5'd0;
+        end
+    end
+
+    // band move at a rail, the fine code shifted by the measured step
+    assign running     = run && !cal_freeze;
+    assign current     = running ? filter_fine : cal_freeze ? cal_fine : code;
+    assign top_rail    = current == 8'd255;
+    assign bottom_rail = current == 8'd0;
+    assign step_used   = trimmed ? step_trimmed : step;
+    assign moved_down  = current > step_used ? current - step_used : 8'd0;
+    assign moved_up    = 9'(current) + 9'(step_used) > 9'd255 ? 8'd255 : current + step_used;
+    assign pullin_step = state == PULLIN && !running;
+    assign track_move  = (state == CALIBRATE && running) || state == TRACK;
+    assign move_up     = ((pullin_step && step_up) || track_move) && top_rail;
+    assign move_down   = ((pullin_step && step_down) || track_move) && bottom_rail;
+    assign beyond_end  = (move_up && band == 6'd63) || (move_down && band == 6'd0);
+
+    // the first valid cycle after a slip holds an edge that was not injected, so its sign is
+    // not used and a reversal needs three valid cycles in a row
+    assign reversal    = valid && valid_before && sign_seen && sign != sign_before;
+    assign lost        = beyond_end || (state == TRACK && lock_lost);
+    assign restart_now = restart || lost;
+
+    // outside the window the flags give the side of the phase, not of the frequency, and stepping on them
+    // alone circles the lock code. Held within 24 codes of the counted code, the line walks the phase into
+    // the window slowly enough to be caught there.
+    assign may_raise = 9'(code) < 9'(anchor) + FLAG_RANGE;
+    assign may_lower = 9'(code) + FLAG_RANGE > 9'(anchor);
+
+    // the line slips a whole cycle against the reference only with a frequency error, so a slip gives
+    // the sign of the frequency, which the flags do not. Each slip steps the code for four cycles, and
+    // the flags take over once 32 cycles pass without a slip. A slip that the flags' own offset from
+    // the anchor explains is expected and left alone.
+    // a capture edge close to the reference edge reads one line cycle over and then one under, so a slip
+    // is held for a cycle and dropped when the opposite one follows. Slips count only after 32 cycles
+    // without a valid one, when the flags alone have not brought the edge into the window.
+    assign slip_fast_kept = pending_fast && !slip_slow && since_valid >= SLIP_QUIET;
+    assign slip_slow_kept = pending_slow && !slip_fast && since_valid >= SLIP_QUIET;
+    assign slip_search    = since_slip < SLIP_QUIET;
+    assign slip_expected  = !slip_search && ((slip_fast_kept && code > anchor)
+                                          || (slip_slow_kept && code < anchor));
+    always_comb begin
+        if (valid) begin
+            step_up   = raise;
+            step_down = lower;
+        end else if (slip_search) begin
+            step_up   = since_slip < SLIP_STEPS && slip_raise;
+            step_down = since_slip < SLIP_STEPS && !slip_raise;
+        end else begin
+            step_up   = raise && may_raise;
+            step_down = lower && may_lower;
+        end
+    end
+
+    // an expired pull-in starts again from the counted codes, because a stuck converter will have run
+    // the code far from them
+    assign pullin_expired = state == PULLIN && !fallback && timer == PULLIN_LIMIT - 9'd1
+                         && !(valid && !saturated && quiet == QUIET_CYCLES - 4'd1);
+
+    // the counted step is good to a count in 32 N, some 20% at N = 8, so the first steady window
+    // moves the band once toward mid scale and the second one gives the step from the loop itself
+    assign trim_start     = state == TRACK && lock_steady && !trim_started && !move_up && !move_down;
+    assign trim_end       = state == TRACK && lock_steady && trim_started && !trimmed && !move_up && !move_down;
+    // the band that takes the code toward mid scale, if its code stays 16 inside the fine range,
+    // otherwise the counted step is kept
+    assign first_average  = 8'((14'(lock_sum) + 14'd16) >> 5);
+    assign trim_can_up    = band != 6'd63 && 9'(first_average) >= 9'(step) + 9'd16;
+    assign trim_can_down  = band != 6'd0 && 9'(first_average) + 9'(step) <= 9'd239;
+    assign trim_up        = trim_can_up && (first_average >= 8'd128 || !trim_can_down);
+    assign trim_move      = trim_can_up || trim_can_down;
+    assign trim_code      = trim_up ? first_average - step : first_average + step;
+    assign sum_difference = first_sum > lock_sum ? first_sum - lock_sum : lock_sum - first_sum;
+    assign step_measured  = 9'((14'(sum_difference) + 14'd16) >> 5);
+
+    always_comb begin
+        code_next = code;
+        case (state)
+            STARTUP: code_next = 8'd128;
+            SEARCH:  code_next = search_done ? search_code : 8'd128;
+            PULLIN:
+                if (pullin_expired)
+                    code_next = start_code;
+                else if (move_up)
+                    code_next = moved_down;
+                else if (move_down)
+                    code_next = moved_up;
+                else if (step_up)
+                    code_next = code + 8'd1;
+                else if (step_down)
+                    code_next = code - 8'd1;
+            MANUAL:  code_next = manual_fine;
+            default:
+                if (trim_start && trim_move)
+                    code_next = trim_code;
+                else if (move_up)
+                    code_next = moved_down;
+                else if (move_down)
+                    code_next = moved_up;
+                else
+                    code_next = current;
+        endcase
+        if (restart_now)
+            code_next = 8'd128;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= STARTUP;
+            timer        <= '0;
+            quiet        <= '0;
+            code         <= 8'd128;
+            band         <= 6'd32;
+            run          <= 1'b0;
+            fallback     <= 1'b0;
+            calibrated   <= 1'b0;
+            sign_seen    <= 1'b0;
+            sign_before  <= 1'b0;
+            valid_before <= 1'b0;
+            trim_started <= 1'b0;
+            trimmed      <= 1'b0;
+            first_sum    <= '0;
+            step_trimmed <= '0;
+            start_code   <= 8'd128;
+            start_band   <= 6'd32;
+            anchor       <= 8'd128;
+            since_slip   <= SLIP_QUIET;
+            pending_fast <= 1'b0;
+            pending_slow <= 1'b0;
+            since_valid  <= '0;
+            slip_raise   <= 1'b0;
+        end else if (restart_now) begin
+            state        <= STARTUP;
+            timer        <= '0;
+            quiet        <= '0;
+            code         <= 8'd128;
+            band         <= 6'd32;
+            run          <= 1'b0;
+            fallback     <= 1'b0;
+            calibrated   <= 1'b0;
+            sign_seen    <= 1'b0;
+            trim_started <= 1'b0;
+            trimmed      <= 1'b0;
+        end else begin
+            code         <= code_next;
+            valid_before <= valid;
+            if (state != PULLIN || pullin_expired || move_up || move_down || (!valid && slip_search))
+                anchor <= code_next;
+            if (state != PULLIN || valid)
+                since_valid <= '0;
+            else if (since_valid != 6'd63)
+                since_valid <= since_valid + 6'd1;
+            pending_fast <= state == PULLIN && !valid && slip_fast && !pending_slow;
+            pending_slow <= state == PULLIN && !valid && slip_slow && !pending_fast;
+            if (state != PULLIN || valid)
+                since_slip <= SLIP_QUIET;
+            else if ((slip_fast_kept || slip_slow_kept) && !slip_expected) begin
+                since_slip <= '0;
+                slip_raise <= slip_slow_kept;
+            end else if (slip_search)
+                since_slip <= since_slip + 6'd1;
+            if (move_up)
+                band <= band + 6'd1;
+            else if (move_down)
+                band <= band - 6'd1;
+
+            case (state)
+                STARTUP: begin
+                    timer <= timer + 9'd1;
+                    if (mode == MANUAL_CODES)
+                        state <= MANUAL;
+                    else if (timer == STARTUP_CYCLES - 9'd1) begin
+                        timer <= '0;
+                        state <= SEARCH;
+                    end
+                end
+
+                SEARCH:
+                    if (search_done) begin
+                        band       <= search_coarse;
+                        start_band <= search_coarse;
+                        start_code <= search_code;
+                        fallback   <= mode == FORCE_FALLBACK;
+                        quiet      <= '0;
+                        timer      <= '0;
+                        sign_seen  <= 1'b0;
+                        state      <= PULLIN;
+                    end
+
+                PULLIN: begin
+                    sign_seen   <= valid && valid_before;
+                    sign_before <= sign;
+                    if (fallback) begin
+                        if (reversal) begin
+                            run   <= 1'b1;
+                            state <= TRACK;
+                        end
+                    end else begin
+                        timer <= timer + 9'd1;
+                        quiet <= (valid && !saturated) ? quiet + 4'd1 : 4'd0;
+                        if (valid && !saturated && quiet == QUIET_CYCLES - 4'd1) begin
+                            run   <= 1'b1;
+                            timer <= '0;
+                            if (mode == AUTOMATIC && !trim_started)
+                                state <= CALIBRATE;
+                            else
+                                state <= TRACK;
+                        end else if (pullin_expired) begin
+                            // only automatic mode falls back, a forced stochastic mode tries again
+                            band      <= start_band;
+                            timer     <= '0;
+                            quiet     <= '0;
+                            sign_seen <= 1'b0;
+                            fallback  <= mode == AUTOMATIC;
+                        end
+                    end
+                end
+
+                CALIBRATE:
+                    if (cal_done) begin
+                        if (cal_pass) begin
+                            calibrated <= 1'b1;
+                            state      <= TRACK;
+                        end else begin
+                            run       <= 1'b0;
+                            fallback  <= 1'b1;
+                            sign_seen <= 1'b0;
+                            state     <= PULLIN;
+                        end
+                    end
+
+                TRACK:
+                    if (trim_start && !trim_move) begin
+                        trim_started <= 1'b1;
+                        trimmed      <= 1'b1;
+                        step_trimmed <= step;
+                    end else if (trim_start) begin
+                        trim_started <= 1'b1;
+                        first_sum    <= lock_sum;
+                        band         <= trim_up ? band + 6'd1 : band - 6'd1;
+                        run          <= 1'b0;
+                        quiet        <= '0;
+                        timer        <= '0;
+                        sign_seen    <= 1'b0;
+                        state        <= PULLIN;
+                    end else if (trim_end) begin
+                        trimmed <= 1'b1;
+                        if (step_measured != 9'd0 && step_measured <= 9'd255)
+                            step_trimmed <= step_measured[7:0];
+                        else
+                            step_trimmed <= step;
+                    end
+
+                default: ;
+            endcase
+        end
+    end
+
+    assign search_start = !restart_now && state == STARTUP && timer == STARTUP_CYCLES - 9'd1
+                        && mode != MANUAL_CODES;
+    assign cal_start    = !restart_now && state == PULLIN && !fallback && mode == AUTOMATIC && !trim_started
+                        && valid && !saturated && quiet == QUIET_CYCLES - 4'd1;
+    assign cal_cancel   = restart_now;
+    assign lock_enable  = state == TRACK;
+    assign lock_clear   = move_up || move_down;
+
+    // the filter follows the next code while it is not running, so it takes over without a step
+    assign filter_rst_n = running && !restart_now && !move_up && !move_down && !(trim_start && trim_move);
+    always_comb begin
+        if (cal_freeze)
+            filter_preset = cal_fine;
+        else
+            filter_preset = code_next;
+    end
+
+    assign ki = calibrated ? cal_ki : preset_ki;
+    assign kp = calibrated ? cal_kp : preset_kp;
+
+    always_comb begin
+        case (state)
+            SEARCH: begin
+                coarse = search_coarse;
+                fine   = search_fine;
+            end
+            MANUAL: begin
+                coarse = manual_coarse;
+                fine   = manual_fine;
+            end
+            default: begin
+                coarse = band;
+                fine   = current;
+            end
+        endcase
+    end
+    assign inj_en = state == PULLIN || state == CALIBRATE || state == TRACK || state == MANUAL;
+
+    always_comb begin
+        case (state)
+            STARTUP:   state_code = 4'd0;
+            SEARCH:    state_code = 4'd1;
+            PULLIN:    state_code = 4'd2;
+            CALIBRATE: state_code = cal_centring ? 4'd3 : 4'd4;
+            TRACK:     state_code = 4'd5;
+            MANUAL:    state_code = 4'd6;
+            default:   state_code = 4'd15;
+        endcase
+    end
+
+endmodule
