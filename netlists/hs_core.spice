@@ -13,7 +13,7 @@ xline ref_p ref_n sel sel_b c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 fb_p fb_n 
 xd2s_out fb_p fb_n clk_line vdd vss hs_d2s
 xoutbuf clk_line clk_out vdd vss hs_outbuf
 xd2s_div fb_p fb_n clk_div vdd vss hs_d2s
-xdivider clk_div n0 n1 n2 n3 inj_en refclk sel sel_b valid early late cnt0 cnt1 cnt2 cnt3 div vdd vss hs_divider
+xdivider clk_div n0 n1 n2 n3 inj_en refclk sel sel_b valid early late cnt0 cnt1 cnt2 cnt3 wrap0 wrap1 div vdd vss hs_divider
 
 * reference side gets the same two extra taps as the line side, so both mux inputs see one load
 xd2s_dummy1 ref_p ref_n dummy1 vdd vss hs_d2s
