@@ -1,0 +1,289 @@
+import math
+
+import numpy as np
+import pytest
+
+from hipspan import model, model_bench
+from hipspan.model import Params, Plant, T_REF
+
+
+def popcount(word):
+    return bin(word & 0x7fffffff).count("1")
+
+
+# linear analysis against closed forms
+
+def integrator(gain, delay_s=0.0):
+    return lambda f: gain * np.exp(-2j * np.pi * f * delay_s) / (2j * np.pi * f * T_REF)
+
+
+def test_integrator_loop_bandwidth_and_margin():
+    gain = 0.2
+    figures = model.loop_figures(integrator(gain))
+    assert figures["bandwidth_hz"] == pytest.approx(gain / (2 * np.pi * T_REF), rel=1e-3)
+    assert figures["phase_margin_deg"] == pytest.approx(90, abs=0.01)
+    assert figures["gain_margin_db"] == math.inf
+    assert figures["peaking_db"] == pytest.approx(0, abs=1e-6)
+
+
+def test_double_gain_doubles_bandwidth():
+    single = model.loop_figures(integrator(0.1))["bandwidth_hz"]
+    double = model.loop_figures(integrator(0.2))["bandwidth_hz"]
+    assert double / single == pytest.approx(2, rel=2e-3)
+
+
+def test_delayed_integrator_margins():
+    gain, delay = 0.1, 2 * T_REF
+    figures = model.loop_figures(integrator(gain, delay))
+    crossover = gain / T_REF
+    assert figures["phase_margin_deg"] == pytest.approx(90 - math.degrees(crossover * delay), abs=0.05)
+    assert figures["gain_margin_db"] == pytest.approx(-20 * math.log10(2 * gain * delay / (math.pi * T_REF)),
+                                                      abs=0.05)
+
+
+def test_sampled_integrator_closed_form():
+    gain = 0.3
+    figures = model.loop_figures(lambda f: model.open_loop_sampled(f, gain, 0.0, delay=0))
+    theta = math.acos(((1 + gain) ** 2 + 1 - 2 * gain ** 2) / (2 * (1 + gain)))
+    assert figures["bandwidth_hz"] == pytest.approx(theta / (2 * np.pi * T_REF), rel=1e-3)
+    crossing = 2 * math.asin(gain / 2)
+    assert figures["phase_margin_deg"] == pytest.approx(90 + math.degrees(crossing) / 2, abs=0.02)
+
+
+def test_planned_loop_against_its_stability_limit():
+    # with two cycles of delay the loop is stable only while 1 - (G Kp)^2 > G Ki
+    stable = model.loop_figures(lambda f: model.open_loop_sampled(f, 0.14, 0.125))
+    assert stable["phase_margin_deg"] > 55
+    assert stable["gain_margin_db"] > 6
+    edge = model.loop_figures(lambda f: model.open_loop_sampled(f, 1 - 0.5 ** 2 - 0.01, 0.5))
+    assert edge["gain_margin_db"] == pytest.approx(0, abs=0.3)
+
+
+def test_loop_gain_factor_of_two_moves_bandwidth():
+    single = model.analyse(0.14, 0.125)
+    double = model.analyse(0.28, 0.25)
+    assert double["sampled"]["bandwidth_hz"] > 1.6 * single["sampled"]["bandwidth_hz"]
+    assert double["sampled"]["phase_margin_deg"] < single["sampled"]["phase_margin_deg"] - 5
+
+
+def test_worst_picks_in_both_orders():
+    def result(bandwidth, margin, error):
+        return {"sampled": {"bandwidth_hz": bandwidth, "phase_margin_deg": margin, "gain_margin_db": 10.0,
+                            "peaking_db": 0.0}, "bandwidth_error_pct": error, "margin_error_deg": error}
+    near_low = result(0.6e6, 80.0, 1.0)
+    central = result(1.1e6, 60.0, 3.0)
+    for order in ([near_low, central], [central, near_low]):
+        figures = model_bench.worst(order)
+        assert figures["bandwidth_hz"] == 0.6e6
+        assert figures["phase_margin_deg"] == 60.0
+        assert figures["bandwidth_error_pct"] == 3.0
+    near_high = result(2.3e6, 70.0, 0.0)
+    for order in ([near_high, central], [central, near_high]):
+        assert model_bench.worst(order)["bandwidth_hz"] == 2.3e6
+
+
+def test_worst_lock_takes_the_later_of_codes_and_flag():
+    fast = {"lock_us": 10.0, "lock_flag_us": 18.0, "fallback": False}
+    slow = {"lock_us": 20.0, "lock_flag_us": 19.0, "fallback": False}
+    never = {"lock_us": 12.0, "lock_flag_us": None, "fallback": False}
+    assert model_bench.worst_lock([fast, slow]) == 20.0
+    assert model_bench.worst_lock([slow, fast]) == 20.0
+    assert model_bench.worst_lock([fast]) == 18.0
+    assert model_bench.worst_lock([never, fast]) == model_bench.LOCK_RUN_US
+    with pytest.raises(ValueError):
+        model_bench.worst_lock([])
+
+
+def test_stochastic_lock_counts_fallback_as_not_locked():
+    stochastic = {"lock_us": 12.0, "lock_flag_us": 13.0, "fallback": False}
+    handed = {"lock_us": 9.0, "lock_flag_us": 10.0, "fallback": True}
+    for order in ([stochastic, handed], [handed, stochastic]):
+        assert model_bench.worst_lock(order, stochastic=True) == model_bench.LOCK_RUN_US
+        assert model_bench.worst_lock(order) == 13.0
+
+
+# calibration and gains
+
+def test_calibrated_gain_is_the_slope():
+    # 31 thresholds 1 ps apart and no noise: 1 code a ps, so 4 ps a code reads G = 4
+    params = Params.synthetic(noise_ps=0.0)
+    params.thresholds_ps = np.arange(31) - 15.0
+    assert model.calibrated_gain(params, 4.0) == pytest.approx(4.0, abs=0.01)
+    assert model.calibrated_gain(params, 2.0) == pytest.approx(2.0, abs=0.01)
+
+
+def test_scaled_gains_and_fallback():
+    assert model.scaled_gains(4.0) == (4, 4)
+    assert model.scaled_gains(2.0) == (9, 8)
+    assert model.scaled_gains(40.0) is None
+    assert model.scaled_gains(0.0) is None
+
+
+def test_loop_at_synthetic_meets_its_plan():
+    result = model.loop_at(Params.synthetic(sigma_ps=10, ps_per_code=4), 16)
+    assert 0.5e6 < result["sampled"]["bandwidth_hz"] < 2.5e6
+    assert result["ps_per_code"] == pytest.approx(4.0, rel=0.05)
+
+
+# fit inputs
+
+def test_params_rejects_garbled_inputs():
+    good = Params.synthetic()
+    fields = dict(coarse_codes=good.coarse_codes, fine_codes=good.fine_codes, frequency=good.frequency,
+                  fine_level=good.fine_level, thresholds_ps=good.thresholds_ps,
+                  sign_threshold_ps=0.0, window_open_ps=300.0, window_close_ps=300.0)
+    Params(**fields)
+    for name, value in (("thresholds_ps", good.thresholds_ps[:30]),
+                        ("thresholds_ps", np.where(np.arange(31) == 3, np.nan, good.thresholds_ps)),
+                        ("fine_level", np.zeros(256)),
+                        ("fine_level", good.fine_level[:255]),
+                        ("frequency", good.frequency[:, :1]),
+                        ("frequency", -good.frequency),
+                        ("coarse_codes", good.coarse_codes[::-1]),
+                        ("sign_threshold_ps", "garbled")):
+        with pytest.raises(ValueError):
+            Params(**dict(fields, **{name: value}))
+
+
+def test_fit_thresholds_recovers_steps_in_any_order():
+    skews = np.arange(-40.0, 40.1, 2.5)
+    truth = np.linspace(-30, 30, 32)
+    words = np.array([sum(int(skew > level) << bit for bit, level in enumerate(truth)) for skew in skews])
+    for order in (np.arange(len(skews)), np.arange(len(skews))[::-1]):
+        found, misfits = model_bench.fit_thresholds(skews[order], words[order])
+        assert misfits == 0
+        assert np.all(np.abs(found - truth) <= 1.25)
+    # an arbiter that never changes is placed just outside the sweep
+    words_low = words | 1
+    found, _ = model_bench.fit_thresholds(skews, words_low)
+    assert found[0] <= -41.25
+
+
+def test_fit_thresholds_rejects_bad_input():
+    skews = np.arange(-10.0, 10.1, 2.5)
+    with pytest.raises(ValueError):
+        model_bench.fit_thresholds(skews, np.zeros(len(skews) - 1))
+    with pytest.raises(ValueError):
+        model_bench.fit_thresholds(np.where(skews == 0, np.nan, skews), np.zeros(len(skews)))
+    with pytest.raises(ValueError):
+        model_bench.fit_thresholds(skews, np.full(len(skews), 1 << 33))
+
+
+def test_window_edges_known_signal():
+    step = 1e-12
+    time_s = np.arange(0, 30e-9, step)
+    frequency = 800e6
+    line = np.sin(2 * np.pi * frequency * time_s)
+    # a window from 200 ps after a falling crossing to 300 ps after the next rising crossing
+    falling = (np.arange(1, 24) - 0.5) / frequency
+    select = np.zeros_like(time_s)
+    for edge in falling[falling > 7e-9][::8]:
+        select[(time_s >= edge + 200e-12) & (time_s < edge + 0.5 / frequency + 300e-12)] = 1.8
+    opens, closes = model_bench.window_edges(time_s, line, select, 1.8)
+    assert len(opens) >= 2
+    assert np.allclose(opens, 200, atol=2) and np.allclose(closes, 300, atol=2)
+    assert model_bench.line_frequency(time_s, line) == pytest.approx(frequency, rel=1e-4)
+
+
+def test_stopped_ring_fails():
+    time_s = np.arange(0, 30e-9, 1e-12)
+    line = np.where(time_s < 5e-9, np.sin(2 * np.pi * 800e6 * time_s), 0.1)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.line_frequency(time_s, line)
+
+
+def test_read_line_fails_on_missing_runs(tmp_path):
+    class Folder:
+        folder = tmp_path
+    text = "\n".join("probe %d %d %d" % (index, coarse, fine) for index, (coarse, fine) in
+                     enumerate((c, f) for c in model_bench.COARSE_PROBES for f in model_bench.FINE_PROBES))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_line(Folder, text.rsplit("\n", 1)[0])
+    # every probe listed, but no fine DAC level
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_line(Folder, text)
+
+
+def test_read_line_fails_on_garbled_levels(tmp_path):
+    class Folder:
+        folder = tmp_path
+    probes = "\n".join("probe %d %d %d" % (index, coarse, fine) for index, (coarse, fine) in
+                       enumerate((c, f) for c in model_bench.COARSE_PROBES for f in model_bench.FINE_PROBES))
+    levels = ["level %d %g" % (code, code * 4e-8) for code in range(256)]
+    for garbled in (levels[:255], levels[:9] + ["level 9 1.2e-0x"] + levels[10:],
+                    levels[:9] + ["level 9 nan"] + levels[10:]):
+        with pytest.raises(model_bench.BenchError):
+            model_bench.read_line(Folder, "\n".join(garbled + [probes]))
+
+
+# plant
+
+def locked_codes(params, n_ratio):
+    return model.lock_point(params, n_ratio)
+
+
+def test_plant_skew_follows_the_line_period():
+    params = Params.synthetic(ps_per_code=4)
+    coarse, fine = locked_codes(params, 16)
+    plant = Plant(params, 16, seed=2)
+    for _ in range(200):
+        out = plant.cycle(coarse, fine, 15, True)
+        if out["valid"]:
+            break
+    assert out["valid"]
+    for offset in (+5, -5):
+        out = plant.cycle(coarse, fine + offset, 15, True)
+        expected = (16 / params.line_frequency(coarse, fine + offset) - T_REF) * 1e12
+        assert out["skew_ps"] == pytest.approx(expected, abs=0.01)
+        # a higher code runs faster, so the line edge comes early and few arbiters read 1
+        assert (popcount(out["q"]) < 15) == (offset > 0)
+        assert bool(out["q"] >> 31) == (offset < 0)
+
+
+def test_plant_counts_line_cycles():
+    params = Params.synthetic()
+    plant = Plant(params, 12, seed=1)
+    frequency = params.line_frequency(20, 128)
+    previous = plant.cycle(20, 128, 11, False)
+    totals = []
+    for _ in range(20):
+        out = plant.cycle(20, 128, 11, False)
+        wraps = (model.gray_decode(out["wrap"]) - model.gray_decode(previous["wrap"])) % 4
+        totals.append(12 * wraps + previous["count"] - out["count"])
+        previous = out
+    assert np.mean(totals) == pytest.approx(frequency * T_REF, abs=0.1)
+    assert max(totals) - min(totals) <= 1
+
+
+def test_plant_flags_give_the_sign_outside_the_window():
+    params = Params.synthetic(ps_per_code=4)
+    coarse, fine = locked_codes(params, 16)
+    period = 1 / params.line_frequency(coarse, fine)
+    # the ring's edge half a line period late or early stays outside the window, so the flags hold
+    for offset, flag, other in ((+0.5, "early", "late"), (-0.5, "late", "early")):
+        plant = Plant(params, 16, seed=1)
+        _, counter, wraps = plant.state
+        plant.state = (offset * period, counter, wraps)
+        readings = [plant.cycle(coarse, fine, 15, True) for _ in range(20)]
+        assert all(out[flag] and not out[other] and not out["valid"] for out in readings)
+        assert all(math.isnan(out["skew_ps"]) for out in readings)
+
+
+def test_plant_rejects_bad_codes():
+    plant = Plant(Params.synthetic())
+    with pytest.raises(ValueError):
+        plant.cycle(64, 128, 15, True)
+    with pytest.raises(ValueError):
+        plant.cycle(32, 256, 15, True)
+    with pytest.raises(ValueError):
+        plant.cycle(32, 128, 16, True)
+
+
+def test_dither_saturation_selects_fallback():
+    params = Params.synthetic(sigma_ps=10, noise_ps=0.0)
+    # thresholds span about +-21 ps, so a 4 ps dither never saturates and a 40 ps one always does
+    assert model.dither_saturation(params, 4.0) == 0.0
+    assert model.dither_saturation(params, 40.0) == 1.0
+    wide = Params.synthetic(sigma_ps=10, ps_per_code=40)
+    with pytest.raises(ValueError, match="saturate"):
+        model.loop_at(wide, 16)
