@@ -2,7 +2,7 @@ CONFIG  := signoff/hipspan.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all setup cosim loop test signoff line stdc window plots clean
+.PHONY: all setup cosim loop test signoff line stdc window model logic reset lint synth plots clean
 
 all: cosim
 
@@ -10,7 +10,7 @@ all: cosim
 setup:
 	apt-get update -qq
 	DEBIAN_FRONTEND=noninteractive apt-get install -y -qq --no-install-recommends make g++ >/dev/null
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest cocotb
 	for tool in ngspice verilator iverilog yosys signoff; do \
 		command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
@@ -22,8 +22,14 @@ cosim:
 loop: cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-line stdc window:
+line stdc window model:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+logic reset:
+	signoff sim $(CONFIG) $@
+
+lint synth:
+	$(MAKE) -C rtl $@
 
 test: cosim
 	$(PYTHON) -m pytest -q tests

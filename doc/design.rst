@@ -55,9 +55,10 @@ blocks only.
      - in out vdd vss
      - tapered inverters into 250 fF
    * - hs_divider
-     - clk n0..n3 inj_en ref sel sel_b valid early late cnt0..cnt3 div vdd vss
-     - TSPC divide-by-N counter (N = n + 1) with the select window and the valid, early and late flags.
-       cnt0 to cnt3 are held low until the count capture is built.
+     - clk n0..n3 inj_en ref sel sel_b valid early late cnt0..cnt3 wrap0 wrap1 div vdd vss
+     - TSPC divide-by-N counter (N = n + 1) with the select window, the valid, early and late flags and
+       the count capture. cnt0 to cnt3 (the down-counter state) and wrap0, wrap1 (a Gray count of reloads)
+       are captured together once a reference cycle and hold until the next capture.
    * - hs_edge_gate
      - in en rst out vdd vss
      - passes the first rising edge of in while en is high and holds it until the falling edge of rst
@@ -129,6 +130,26 @@ The arbiters decide within 2 ns of the reference edge, the retime flops sample o
 and the filter updates on the next rising edge, so the code acts two reference cycles after the skew that
 caused it.
 
+The divider samples ref on every rising line edge. On the falling line edge after the first one that sees
+ref high, it captures the down-counter state and the wrap count, which steps on the reload edge itself, so
+both come from the same line edge. The capture is about 1.5 line cycles after the rising reference edge at
+most, well before the falling reference edge on which the logic reads it. Between two captures the line
+ran N times the wrap difference (modulo 4) plus the first count minus the second.
+
+.. list-table::
+   :header-rows: 1
+
+   * - wrap1 wrap0
+     - 00
+     - 01
+     - 11
+     - 10
+   * - reloads (modulo 4)
+     - 0
+     - 1
+     - 2
+     - 3
+
 The logic of the second milestone (sequencer, band search, gain calibration, lock detection and registers)
 must also keep these rules, which came from the design review:
 
@@ -140,6 +161,350 @@ must also keep these rules, which came from the design review:
   only settled cycles are correlated.
 - The divider captures its wrap count on the same line edge as its count, and both are read on the falling
   reference edge. early and late change near the rising reference edge and are read on the falling one too.
+
+Logic
+-----
+
+``rtl/hs_logic.sv`` holds the filter, the sequencer, the band search, the gain calibration, the lock detector
+and the register file. Every register updates on the rising reference edge, except five flops that take the
+divider's valid, early, late, count and wrap on the falling edge, because the divider changes them near the
+rising one. The retimed arbiters (``q``) are already stable at the rising edge. ``rst_n`` clears every
+register asynchronously. The filter keeps its synchronous reset, which the sequencer drives so that the filter
+loads the sequencer's code in every cycle in which it does not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 6 6 60
+
+   * - Port
+     - Dir
+     - Width
+     - Function
+   * - ``clk``
+     - in
+     - 1
+     - reference clock, rising edge
+   * - ``rst_n``
+     - in
+     - 1
+     - reset, active low, asserted asynchronously and released synchronously
+   * - ``q``
+     - in
+     - 32
+     - retimed arbiters: bits 30 to 0 the converter, bit 31 the sign arbiter (1: line late, raise the code)
+   * - ``valid``, ``early``, ``late``
+     - in
+     - 1 each
+     - window flags of the last reference edge, taken on the falling edge
+   * - ``count``
+     - in
+     - 4
+     - divider state captured on the first line edge after the reference edge, taken on the falling edge
+   * - ``wrap``
+     - in
+     - 2
+     - Gray-coded divider reloads, captured with ``count``
+   * - ``reg_addr``, ``reg_wdata``
+     - in
+     - 4, 16
+     - register address and write data
+   * - ``reg_write``, ``reg_read``
+     - in
+     - 1 each
+     - write and read strobes, one cycle each
+   * - ``reg_rdata``
+     - out
+     - 16
+     - read data, combinational from ``reg_addr``
+   * - ``fine``, ``coarse``
+     - out
+     - 8, 6
+     - DAC codes
+   * - ``n``
+     - out
+     - 4
+     - divider setting, N - 1
+   * - ``inj_en``
+     - out
+     - 1
+     - injection enable, low during start-up and band search
+   * - ``trim``
+     - out
+     - 4
+     - shaper slew trim
+   * - ``lock``
+     - out
+     - 1
+     - lock indicator
+
+Sequence
+~~~~~~~~
+
+The sequencer starts after reset, after a loss of lock, after a write that changes N or the mode, and after a
+restart write. Its state is readable in the status register.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 60
+
+   * - State
+     - Step
+     - Action
+   * - 0
+     - start-up
+     - 50 cycles at coarse 32 and fine 128, injection off
+   * - 1
+     - band search
+     - successive approximation over the coarse bits at fine 128, then the fine ends of the chosen band, then
+       two divisions (338 cycles)
+   * - 2
+     - pull-in
+     - injection on, the code steps one code a cycle from the sign
+   * - 3
+     - centring
+     - filter at the preset gains until the mean error is within half a code
+   * - 4
+     - dither
+     - filter frozen, fine code moved by one code each way, gains solved
+   * - 5
+     - tracking
+     - filter running, lock detection, band moves at a rail
+   * - 6
+     - manual
+     - manual codes applied open loop, injection on
+
+**Band search.** Each coarse bit is held for 8 cycles of settling and 32 of counting. The line cycles between
+two captures are N times the wraps (Gray-decoded, modulo 4) plus the count before less the count now, and the
+sum over the 32 cycles is compared with 32 N. A count below 32 N keeps the bit, and a tie reads as too fast.
+The search records the count of every trial, and the band found and the band above it are always among the
+trials, so their counts give the step between two bands (at band 0 or 63, bands 1 and 2 or 62 and 63 do). Of
+these two bands, the one whose count lies nearer 32 N is used, so that the lock code lands near mid scale. The
+chosen band is then counted at fine 0 and at fine 255. The coarse step in fine codes is 255 times the band
+difference over the fine span, and the starting code is 255 times the target's distance above the fine-0 count
+over the same span. Both divisions give one quotient bit a cycle. A line whose span or band difference is not
+positive leaves 128 for both.
+
+**Pull-in.** Pull-in starts at the counted code and steps the code by at most one a cycle. In a valid cycle
+the step follows the reading: up with the converter at 31 (stochastic) or the sign arbiter set (fallback),
+down at 0 or with the sign arbiter clear, and none for an unsaturated converter. Outside the window the flags
+only give the side of the reference period on which the window lies, so stepping on them alone makes the code
+circle the lock code. Two rules take their place there. A reference cycle in which the free-running line
+counts more or fewer than N cycles is a slip, which gives the sign of the frequency error, and the code steps
+that way in each of the next four cycles. Slips count only after 32 cycles without a valid cycle, and a slip
+followed at once by the opposite one comes from a capture edge next to the reference edge and is dropped. Once
+32 cycles pass without such a slip, the flags step the code (up for early, or for early and late together,
+down for late), but never more than 24 codes from the code at which the last slip steps ended. That offset
+walks the phase of the line into the window at a rate that the window can catch, and the slips that it causes
+itself are not counted. In stochastic mode the filter takes over with the preset gains after eight valid
+unsaturated cycles in a row. After 256 cycles without that, fallback is selected and pull-in starts again from
+the band and code of the search, because a stuck converter will have run the code far away. In fallback,
+pull-in ends at the first sign reversal between valid cycles. The first valid cycle after invalid ones is not
+used for the sign, because its edge slipped in without being injected. A code that reaches a rail during
+pull-in moves the band, as in tracking.
+
+**Gain calibration.** In automatic mode the filter runs at the preset gains until the error summed over the
+last 32 cycles is within 32 half codes, which is a mean within half a code. The sum is judged every eight
+cycles, and after 256 cycles without success fallback is selected. Once the loop is centred, the filter is
+held at the mean fine code of those 32 cycles, rounded and kept within 1 to 254. With a small kp the loop
+alternates between two codes by moving its integrator across a code boundary, so the integrator alone can sit
+a whole code away from that mean. The fine code is moved to the centre plus one and minus one for eight cycles
+each, 16 times each over 256 cycles. Only the last four cycles of each hold are summed. Cycles outside the
+window count as popcount 31 (early) or 0, and as saturated. Because a higher code gives an earlier line edge
+and a lower popcount, G is the fall of the popcount per fine code:
+
+.. math::
+
+   128\,G = S_{-} - S_{+}
+
+where S is the popcount summed over the 64 settled cycles of each polarity. The gains are
+ki = round(17.92 / G) and kp = round(16 / G), found one bit a cycle. Fallback is selected when more than 32 of
+the 128 settled cycles are saturated, or when G ki / 128 lies outside 0.1 to 0.18.
+
+**Lock.** The lock detector takes windows of 32 cycles. A window is steady when every code in it is within 2
+codes of the window's mean. The counted step is good to one count in 32 N and can be 20% off at N = 8, so the
+first steady window is used to measure it in the loop. The band moves one step toward the side that brings the
+code nearer mid scale (only if the new code stays 16 codes inside the fine range), pull-in repeats there, and
+the next steady window gives the step as the difference of the two window means. ``lock`` is asserted at that
+window and stays asserted until the sequence restarts. When no neighbour band keeps the code 16 codes inside
+the range, the counted step is kept and ``lock`` is asserted at the first steady window.
+
+In tracking, a fine code of 255 moves the band up by one and a code of 0 moves it down, and the filter is
+reloaded with the code shifted by the measured step, so the line frequency is kept. A move beyond band 0 or
+63 is a loss of lock, as are 16 invalid cycles in a row, and 64 equal signs in a row in fallback. A loss of
+lock sets the sticky bit and restarts the sequence.
+
+Registers
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 50 18
+
+   * - Addr
+     - Register
+     - Fields
+     - Reset
+   * - 0
+     - control
+     - [4:0] N (8 to 16), [6:5] mode (0 automatic, 1 forced stochastic, 2 forced fallback, 3 manual),
+       [7] restart (reads 0)
+     - N 16, mode 0
+   * - 1
+     - gains
+     - [5:0] preset ki (1 to 63), [11:6] preset kp
+     - ki 2, kp 2
+   * - 2
+     - manual
+     - [5:0] coarse, [13:6] fine
+     - 32, 128
+   * - 3
+     - trim
+     - [3:0] slew trim
+     - 8
+   * - 4
+     - status (read only)
+     - [0] lock, [1] loss of lock (sticky), [2] error (sticky), [3] fallback, [7:4] state
+     - 0
+   * - 5
+     - codes (read only)
+     - [5:0] coarse, [13:6] fine, as applied
+     - coarse 32, fine 128
+   * - 6
+     - calibration (read only)
+     - [7:0] G in popcount codes per fine code (5.3 fixed point), [15:8] coarse step in fine codes
+     - 0
+   * - 7
+     - scaled gains (read only)
+     - [5:0] ki, [11:6] kp from calibration, 0 when calibration did not pass
+     - 0
+
+A write is ignored and sets the sticky error bit when it goes to address 4 or above, when it sets a reserved
+bit, when N lies outside 8 to 16, or when ki is 0. A write that changes N or the mode, or that sets the restart
+bit, restarts the sequence at the edge that takes it. Manual mode skips the sequence and applies the manual
+codes one cycle later. A status read (``reg_read`` at address 4) clears both sticky bits at its edge, except
+a bit set by an event at the same edge.
+
+The preset gains are used before calibration, in forced stochastic mode and in fallback. With two cycles of
+delay the loop is stable while 1 - (G kp / 128)^2 > G ki / 128, and ki = kp = 2 meet this up to G = 39.6,
+1.7 times the largest G that calibration accepts (23.04). Forced stochastic mode never selects fallback, and
+its pull-in limit only starts pull-in again from the codes of the search.
+
+Verification
+~~~~~~~~~~~~
+
+``make -C rtl lint`` runs Verilator with ``-Wall`` on every module and on ``hs_logic``. ``make -C rtl synth``
+synthesises ``hs_logic`` with Yosys (``read_slang``) and fails on a latch or on any ``check`` finding. The reset
+bench (``python3 -m hipspan.reset``, signoff bench ``reset``) holds reset for five cycles with every input
+at 0, releases it and checks every output bit, and the read data at all 16 addresses, for x or z over 400
+cycles. It prints ``unknown_outputs``.
+
+Model
+-----
+
+``hipspan/model.py`` is the sampled loop model: one update per reference cycle, with the line, divider and
+converter of one corner and mismatch sample fitted from short block runs. ``Plant.cycle`` takes the logic's
+codes just after reference edge k and returns what the analog side shows at edge k+1 (the retimed arbiters,
+the window flags, the divider's count and wrap, and the skew), so the logic acts on it two cycles after the
+skew that caused it. The model bench (``python3 -m hipspan.model_bench``) makes the fits and prints the
+linear figures and the lock times, with cocotb driving ``hs_logic`` around the Plant in Icarus.
+
+Each line of the plant reads as one of these equations. Times are at the multiplexer inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Equation
+   * - line period
+     - T_L = 1 / f(c, u(m)), with f interpolated linearly over the band c and as a parabola over the fine DAC
+       current u at code m
+   * - ring edge
+     - t_(i+1) = t_i + T_L, or the reference edge where it falls inside the window of a replaced edge
+   * - window
+     - opens t_open after the falling ring edge before the replaced edge, closes t_close after that edge
+   * - divider
+     - down-counter stepped by every ring edge (a replaced edge is still counted), reloaded with N - 1, wrap
+       count Gray-coded
+   * - skew
+     - s_k = t_replaced - t_ref,k, valid only when the reference rose inside the window
+   * - flags
+     - early = reference high at window open, late = reference low at window close, held until the next window
+   * - converter
+     - q_j = 1 when s_k + n_k > theta_j (j = 0..30), q_31 from the sign threshold, n_k normal with 2.3 ps rms
+       (the ring's jitter budget)
+
+A line edge that is not replaced lets the phase run on, so a frequency error slips through the window and the
+flags then give the sign of the phase. The edges after each reference edge are computed again in the next
+cycle with the new codes, because the codes change at the reference edge.
+
+The linear analysis takes the lock point of each N (the band and code nearest mid scale where N / f = T_ref),
+the skew per fine code there, and the gains that calibration would set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Equation
+   * - calibrated G
+     - (P(s0 + d) - P(s0 - d)) / 2, P the expected popcount, s0 its centre, d the skew of one fine code
+   * - gains
+     - ki = round(0.14 * 128 / G), kp = round(0.125 * 128 / G), fallback when no ki in 1..63 gives
+       G ki / 128 within 0.1 to 0.18, or when more than a quarter of the dither cycles saturate
+   * - small-signal gain
+     - g = P'(s0) d, the slope at the centre times the code step
+   * - sampled open loop
+     - L(z) = z^-2 g (ki / (1 - z^-1) + kp) / 128
+   * - continuous open loop
+     - L(s) = exp(-2 s T_ref) g (ki / (s T_ref) + kp) / 128
+   * - bandwidth
+     - highest frequency below 25 MHz where \|L / (1 + L)\| is within 3 dB (half power)
+
+Phase margin is the least over every unity-gain crossing and gain margin the least over every -180 degree
+crossing. The bench evaluates N = 8, 12 and 16 and prints the bandwidth nearest a limit of the row, the least
+phase margin, and the largest differences between the sampled and continuous figures. Note that the
+continuous integrator lacks the half-cycle lead of the sampled one, so the two differ by 7 to 12% in bandwidth
+and 3.8 to 5.1 degrees in phase margin at the gains of the tt samples (design note "Continuous linearisation
+misses the integrator's half-cycle lead").
+
+Calibration reads a secant over one code either side, while the loop is linearised on the slope at the centre.
+The two agree while a code step is small against the threshold spread. A fine step several times the spread
+makes the secant low and the gains high. Such a step also saturates the dither, and the model then selects
+fallback as calibration does, when more than a quarter of the dither cycles read a popcount of 0 or 31 (the
+probability of that is taken from the thresholds and the edge noise). The fault ``fine_tail_width`` (fine
+tails ten times too wide) does this at every ratio of tt sample 1.
+
+The bench runs three decks at each corner and sample, each with its own mismatch draw, because a draw follows
+the deck and not the device. None of its figures is compared with a run of another deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Deck
+     - Content and fit
+   * - line
+     - hs_line with the replica cell and its three taps. An operating point at each fine code, with the ring
+       parked on the held reference, gives the fine DAC current at every code (drain current of the fine tail
+       diode), then 12
+       transients of 18 ns (24 ns at coarse 0) give the frequency at coarse 0, 21, 42 and 63 and fine 0, 128
+       and 255, read from the rising crossings after 6 ns.
+   * - window
+     - hs_divider at N = 8 on an 800 MHz line with a multiplexer as its select load. The open and close delays
+       are the means over the windows after 6 ns.
+   * - converter
+     - hs_stdc with vnb from hs_bias at the 20 ns reference, one settling cycle and eight skews from -21 to
+       +21 ps in 6 ps steps, three line edges about each reference edge. Each arbiter's step is placed in its
+       interval, the arbiters that share an interval are spread evenly over it, and those that never change
+       are placed at normal quantiles beyond the sweep.
+
+Lock time is measured by ``hipspan.harness.cold_start`` from the write of the control register after reset.
+It ends at the later of two cycles: the first from which the band is final and the fine code stays within 2
+codes of its final mean, and the one in which the lock output is asserted for good. The bench prints the worst
+of N = 8, 12 and 16, in automatic mode (``lock_stochastic_us``) and with fallback forced
+(``lock_bangbang_us``). A run that has not locked after 40 us is printed as 40 us, and so is an automatic run
+in which calibration selected fallback, because it never locked in stochastic mode.
 
 Loop bench
 ----------
