@@ -213,3 +213,63 @@ def converter_gain(skews_ps, codes):
     gain = float((high - low) / (2 * GAIN_SKEW_PS))
     reversals = int(np.count_nonzero(np.diff(codes) < 0))
     return gain, reversals
+
+
+def _sweep(skews_ps, values, name):
+    skews_ps = _array("skews_ps", skews_ps, 2)
+    values = _array(name, values, 2)
+    if len(skews_ps) != len(values):
+        raise ValueError(f"skews_ps has {len(skews_ps)} points and {name} has {len(values)}")
+    order = np.argsort(skews_ps, kind="stable")
+    skews_ps = skews_ps[order]
+    if np.any(np.diff(skews_ps) == 0):
+        raise ValueError("skews_ps repeats a value")
+    return skews_ps, values[order]
+
+
+def code_centre_ps(skews_ps, codes, level=15.5):
+    """Skew in ps where the code crosses level, interpolated between sweep points.
+
+    A sweep with reversals can cross more than once, and the mean of its crossings is returned.
+    """
+    skews_ps, codes = _sweep(skews_ps, codes, "codes")
+    level = _scalar("level", level)
+    below = codes < level
+    crossings = []
+    for index in np.flatnonzero(below[:-1] != below[1:]):
+        low, high = codes[index], codes[index + 1]
+        share = (level - low) / (high - low)
+        crossings.append(skews_ps[index] + share * (skews_ps[index + 1] - skews_ps[index]))
+    if not crossings:
+        side = "below" if below[0] else "above"
+        raise ValueError(f"the code stays {side} {level:g} from {skews_ps[0]:g} to {skews_ps[-1]:g} ps")
+    return float(np.mean(crossings))
+
+
+def _signs(skews_ps, signs):
+    skews_ps, signs = _sweep(skews_ps, signs, "signs")
+    if np.any((signs != 0) & (signs != 1)):
+        raise ValueError("signs must be 0 or 1")
+    return skews_ps, signs
+
+
+def sign_errors(skews_ps, signs, least_skew_ps=10.0):
+    """Sweep points at least least_skew_ps from zero where the sign (1 for a late line) is wrong."""
+    skews_ps, signs = _signs(skews_ps, signs)
+    judged = np.abs(skews_ps) >= least_skew_ps
+    return int(np.count_nonzero(judged & (signs != (skews_ps > 0))))
+
+
+def sign_threshold_ps(skews_ps, signs):
+    """Skew in ps midway across the last step where the sign turns from 0 to 1.
+
+    A sweep that starts at 1 puts it half a step below the sweep, one that ends at 0 half a step above.
+    """
+    skews_ps, signs = _signs(skews_ps, signs)
+    if signs[0] == 1:
+        return float(skews_ps[0] - (skews_ps[1] - skews_ps[0]) / 2)
+    if signs[-1] == 0:
+        return float(skews_ps[-1] + (skews_ps[-1] - skews_ps[-2]) / 2)
+    rising = np.flatnonzero((signs[:-1] == 0) & (signs[1:] == 1))
+    index = rising[-1]
+    return float((skews_ps[index] + skews_ps[index + 1]) / 2)

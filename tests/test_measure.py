@@ -3,8 +3,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from hipspan.measure import (bus_value, converter_gain, dj_ps, edge_times, lock_judgement, periods, power_mw,
-                             sample_at, skew_ps)
+from hipspan.measure import (bus_value, code_centre_ps, converter_gain, dj_ps, edge_times, lock_judgement, periods,
+                             power_mw, sample_at, sign_errors, sign_threshold_ps, skew_ps)
 from hipspan.wave import read_wrdata
 
 NS = 1e-9
@@ -336,3 +336,63 @@ def test_converter_reversal():
 def test_converter_gain_bad_sweep(skews):
     with pytest.raises(ValueError):
         converter_gain(skews, np.zeros(len(skews)))
+
+
+def test_code_centre():
+    assert code_centre_ps(SKEWS, 15.5 + 0.5 * (SKEWS - 3)) == pytest.approx(3.0)
+    assert code_centre_ps(SKEWS, 15.5 + 0.5 * (SKEWS + 7)) == pytest.approx(-7.0)
+
+
+def test_code_centre_integer_codes():
+    codes = 15 + (SKEWS - 4) / 2
+    assert code_centre_ps(SKEWS, codes) == pytest.approx(5.0)
+
+
+def test_code_centre_order():
+    order = np.random.default_rng(3).permutation(len(SKEWS))
+    assert code_centre_ps(SKEWS[order], (15.5 + 0.5 * (SKEWS - 3))[order]) == pytest.approx(3.0)
+
+
+def test_code_centre_reversal():
+    codes = 15 + (SKEWS - 4) / 2
+    codes[SKEWS == 0] = 16
+    # crossings at -0.25, 0.5 and 5 ps
+    assert code_centre_ps(SKEWS, codes) == pytest.approx(1.75)
+
+
+@pytest.mark.parametrize("codes", [np.full(21, 15.0), np.full(21, 16.0)])
+def test_code_centre_outside_sweep(codes):
+    with pytest.raises(ValueError, match="stays"):
+        code_centre_ps(SKEWS, codes)
+
+
+@pytest.mark.parametrize("skews, codes", [(SKEWS, SKEWS[:-1]), (SKEWS, np.where(SKEWS == 0, np.nan, SKEWS)),
+                                          (np.zeros(21), SKEWS)])
+def test_code_centre_garbled(skews, codes):
+    with pytest.raises(ValueError):
+        code_centre_ps(skews, codes)
+
+
+def test_sign_errors():
+    signs = (SKEWS > 0).astype(float)
+    assert sign_errors(SKEWS, signs) == 0
+    signs[SKEWS == -10] = 1
+    signs[SKEWS == -8] = 1
+    assert sign_errors(SKEWS, signs) == 1
+    assert sign_errors(SKEWS, 1 - (SKEWS > 0)) == 12
+
+
+def test_sign_threshold():
+    assert sign_threshold_ps(SKEWS, (SKEWS > -5).astype(float)) == pytest.approx(-5.0)
+    assert sign_threshold_ps(SKEWS, (SKEWS > 7).astype(float)) == pytest.approx(7.0)
+    assert sign_threshold_ps(SKEWS, np.ones(21)) == pytest.approx(-21.0)
+    assert sign_threshold_ps(SKEWS, np.zeros(21)) == pytest.approx(21.0)
+    order = np.random.default_rng(5).permutation(len(SKEWS))
+    assert sign_threshold_ps(SKEWS[order], (SKEWS > 7).astype(float)[order]) == pytest.approx(7.0)
+
+
+def test_signs_garbled():
+    with pytest.raises(ValueError, match="0 or 1"):
+        sign_errors(SKEWS, np.full(21, 0.5))
+    with pytest.raises(ValueError):
+        sign_threshold_ps(SKEWS, np.ones(20))
