@@ -72,7 +72,8 @@ blocks only.
      - large arbiter for the bang-bang decision
    * - hs_retime
      - d0..d31 clk q0..q31 vdd vss
-     - TSPC flops that sample on the falling edge of clk
+     - TSPC flops that sample on the falling edge of clk. A weak keeper holds each output node while clk
+       is high, when the flop leaves it without a DC path.
 
 .. list-table:: Parents
    :header-rows: 1
@@ -172,3 +173,34 @@ The whole core on transistors runs about two hours for 80 reference cycles, so t
 integrator has moved at least 64 LSB from its preset. ``dj_ps`` (the peak-to-peak period of the output clock)
 and ``power_mw`` come from the transistor run (schematic), after its first four cycles. The logic's own
 power is not in ``power_mw``, because the filter runs in co-simulation.
+
+Converter bench
+---------------
+
+The stdc bench (``benches/stdc.sp``) holds hs_stdc at the loop's 20 ns reference with vnb from hs_bias. The
+bias block and both DACs run with codes near lock at tt (coarse 8 at 400 MHz and 54 at 800 MHz, fine 100),
+and capacitors stand for the gates of the line on vcn, vfn and vbp. vnb has no DC path to the codes. Each
+reference cycle is one skew point. Four cycles settle the bias before the sweep, then 21 cycles sweep the
+skew from -20 to +20 ps in 2 ps steps with the line at 400 MHz, and after one more settling cycle the same
+sweep runs at 800 MHz. The line sends one period a cycle, whose rising edge lies at the skew point, because
+a burst of up to 20 periods before that edge moved the line tap's delay by under 0.01 ps. The retimed
+outputs are read 1.25 ns before the next rising refclk edge. The deck writes ``stdc_codes.txt`` and
+``python3 -m hipspan.stdc`` prints the figures once for each frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - gain_code_per_ps
+     - code at +20 ps minus code at -20 ps, over 40 ps
+   * - reversals
+     - steps of the sweep where the code falls
+   * - sign_errors
+     - points at least 10 ps from zero where the retimed sign arbiter disagrees with the skew
+   * - sign_threshold_ps
+     - midpoint of the last step where the sign turns to 1
+   * - offset_ps
+     - skew where the code crosses 15.5, interpolated, the mean of all crossings when there are several
+   * - cpu_s
+     - CPU seconds of the run

@@ -85,3 +85,69 @@ Next steps
 * The taps alone give 2.7 ps sigma between the two sides. A common-path sigma of 2 ps needs a change to
   hs_d2s, which is outside this work.
 * The edge gates give 2.1 ps sigma between the two sides and have not been resized.
+
+At the loop's reference
+-----------------------
+
+The stdc bench now runs at the 20 ns reference with vnb from hs_bias and the DACs at codes near lock. The
+offset is printed as ``offset_ps``, the skew where the code crosses 15.5, and the specification's limit
+for it is 6 ps in magnitude in every sample at every corner. The figures below come from ``signoff sim
+signoff/hipspan.toml stdc --corner tt`` (five samples, schematic, cells of this note's last attempt not
+included). Pairs are 400/800 MHz.
+
+====== =========== ========== =========== =============== ============
+Sample Gain        Reversals  Sign errors Sign threshold  Offset
+       (code/ps)                          (ps)            (ps)
+====== =========== ========== =========== =============== ============
+1      0.65/0.65   0/0        0/0         -1/-1           1.7/1.7
+2      0.575/0.575 0/0        0/0         -9/-9           -5.5/-5.5
+3      0.725/0.725 0/0        0/0         -3/-3           -6.5/-6.5
+4      0.7/0.725   0/0        0/0         1/1             -2.5/-2.5
+5      0.65/0.65   0/0        0/0         -1/1            -2.5/-3.0
+====== =========== ========== =========== =============== ============
+
+The centres are close to those of the 7.5 ns bench with the ideal slew bias (-0.3, -6.5, -6.8, -2.3 and
+-1.7 ps at 400 MHz), so neither the reference period nor the real bias moves the converter's own offset by
+more than about 2 ps. Sample 3 misses the limit by 0.5 ps. The bench does not reproduce the +10 to +14 ps
+with which the loop settled at tt, so that part of the loop's offset comes from outside the converter as
+the bench drives it, for example from the different swing and slope of the replica cell's output and the
+line at the two taps. That has not been measured.
+
+Before the first reference edge vnb sits at its DC value of 0.785 V. Each ramp kick then leaves it higher
+before the next edge, and it settles near 0.834 V with about 0.62 of the remaining step left after each
+20 ns cycle. After the four settling cycles vnb is still about 10 mV low at the first sweep point (-20 ps),
+where the code is far from 15.5, and within about 0.1 mV at the centre of the 400 MHz sweep (tt sample 1
+of a hand copy of the deck, vnb 0.5 ns before each of the first eight edges).
+
+Breakdown of sample 3
+~~~~~~~~~~~~~~~~~~~~~
+
+signoff's own deck of tt sample 3 was rerun by hand for six cycles with zero skew (the same mismatch draw,
+with ``SPICE_USERINIT_DIR`` at signoff's start-up file). Each figure is the line side minus the reference
+side at the 0.9 V crossing of each stage's output, less that of the stage before (schematic, tt).
+
+==================================== ===============
+Stage                                Line minus ref
+                                     (ps)
+==================================== ===============
+taps (hs_d2s)                        3.4
+edge gates                           2.4
+shaper input buffer                  -1.2
+ramp to 1.2 V                        0.2
+ramp from 1.2 to 0.9 V               0.1
+total at 0.9 V                       4.9
+==================================== ===============
+
+The rest of the -6.5 ps lies in the mean threshold of the 31 arbiters, whose sigma over 31 draws is about
+1.4 ps. In this sample the taps and the edge gates set the offset, and the shapers do not.
+
+Attempt 1 at the tap
+~~~~~~~~~~~~~~~~~~~~
+
+hs_d2s had its mirror pfets at 3/0.3 (from 1.5/0.15), the first restoring inverter at 2/4 (from 1/2), and
+in a second step its tail at 3/1 (from 1.5/0.5), each four times the area or twice the width at the same
+ratio. The input pair was left alone, because its gates load the line and the reference. The breakdown of
+tt sample 3 then read 2.9 and 2.8 ps for the taps and 4.7 and 4.5 ps in total at 0.9 V, from 3.4 and
+4.9 ps. The gain of about 0.4 ps does not bring the sample inside 6 ps, so the cell is left as it was. The
+tap's remaining part must then come from the input pair or the output inverter, and the pair cannot grow
+without more load on the line.
