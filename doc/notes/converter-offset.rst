@@ -106,7 +106,7 @@ Sample Gain        Reversals  Sign errors Sign threshold  Offset
 5      0.65/0.65   0/0        0/0         -1/1            -2.5/-3.0
 ====== =========== ========== =========== =============== ============
 
-At ss and ff three samples each were run in the time available (``signoff sim signoff/hipspan.toml stdc
+At ss and ff the first three samples each were run in the time available (``signoff sim signoff/hipspan.toml stdc
 --corner ss --samples 3`` and the same with ``--corner ff``, schematic):
 
 ====== ====== =========== ========== =========== =============== ============
@@ -118,6 +118,7 @@ ss     2      0.625/0.625 1/1        0/0         -7/-7           -5.5/-5.5
 ss     3      0.675/0.65  0/0        0/0         -5/-5           -7.0/-7.5
 ff     1      0.625/0.625 0/0        0/0         -1/-1           1.0/0.5
 ff     2      0.55/0.525  0/0        1/1         -11/-11         -7.0/-6.5
+ff     3      0.65/0.65   0/0        0/0         1/1             -5.5/-5.0
 ====== ====== =========== ========== =========== =============== ============
 
 The offset misses the limit in tt sample 3, ss sample 3 and ff sample 2. The reversals at ss are numerical

@@ -16,7 +16,7 @@ ss samples 1 and 2 were rerun by hand up to the 400 MHz point at 12 ps (the same
 
    * - Run
      - Codes at 2, 4, 6, 8, 10, 12 ps
-     - CPU (s)
+     - CPU (s), 18 cycles unless marked
    * - sample 1 as in the bench (trtol 1, step limit 1 ns)
      - 14, 19, 19, 21, 20, 24
      - full run 548

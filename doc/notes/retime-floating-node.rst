@@ -14,8 +14,8 @@ reference period, so the fault lies in the cell and not in the bench.
 
 Fix: each flop has a weak keeper, an inverter from q back to z (nfet 0.42/2, pfet 0.42/1). The flop's
 pull-up (pfet 0.84/0.15) and pull-down stack (two nfets 0.42/0.15) are about nine and ten times stronger,
-so they still set z on the sampling edge. With the keeper, z0 reads 0 V at ff sample 4 and the operating
-point converges by source stepping, without the transient fallback.
+so they still set z on the sampling edge. With the keeper, z0 reads 0 V at ff and the operating point
+converges by source stepping in all five samples, without the transient fallback.
 
 Runs (schematic, an ``op`` of the stdc bench alone on a hand copy of the deck, seeds as signoff's samples,
 with ``SPICE_USERINIT_DIR`` at signoff's start-up file):
@@ -31,7 +31,7 @@ with ``SPICE_USERINIT_DIR`` at signoff's start-up file):
        z0 at 1.07 to 1.12 V
      - gmin stepping in every sample, z0 near 1.71 V through the pfet's leakage at 125 C
    * - with keeper
-     - sample 4: gmin stepping failed, source stepping converged, z0 at 0 V
+     - source stepping in every sample, z0 at 0 V
      - not rerun
 
 gmin stepping still fails at ff with the keeper. What is left at mid rail there is the set of internal
