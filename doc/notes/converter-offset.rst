@@ -92,8 +92,8 @@ At the loop's reference
 The stdc bench now runs at the 20 ns reference with vnb from hs_bias and the DACs at codes near lock. The
 offset is printed as ``offset_ps``, the skew where the code crosses 15.5, and the specification's limit
 for it is 6 ps in magnitude in every sample at every corner. The figures below come from ``signoff sim
-signoff/hipspan.toml stdc --corner tt`` (five samples, schematic, cells of this note's last attempt not
-included). Pairs are 400/800 MHz.
+signoff/hipspan.toml stdc --corner tt`` (five samples, schematic, the committed cells, which do not
+include the attempt below). Pairs are 400/800 MHz.
 
 ====== =========== ========== =========== =============== ============
 Sample Gain        Reversals  Sign errors Sign threshold  Offset
