@@ -210,5 +210,6 @@ else
   echo "line: $&stopped runs did not oscillate, no figures"
 end
 echo "bands used at 400 and 800 MHz: $&band400 and $&band800"
+shell env PYTHONPATH=$ROOT python3 -m hipspan.cpu
 .endc
 .end

@@ -216,6 +216,6 @@ echo "open_ps_400 = $open400"
 echo "close_ps_400 = $close400"
 echo "count_errors = $errors"
 echo "divider_power_mw_800 = $power800"
-shell sh $ROOT/benches/cpu_time.sh
+shell env PYTHONPATH=$ROOT python3 -m hipspan.cpu
 .endc
 .end
