@@ -37,13 +37,16 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
      - serious
      - The divider captures its count on the first line edge after each reference edge. A tie reads as too
        fast, and a fine code at a rail moves the band one step.
-     - Logic case sweeping the target across one band. Milestone 2.
+     - logic bench cases band_search_n8, band_search_n12 and band_search_n16 (400 runs each, 20 positions
+       and 20 counter phases), model's plant. Covered, met.
    * - DR4
      - A two-code calibration dither spans about two threshold sigmas at N = 8, so many draws saturate and
        select fallback, and the others read G low.
      - serious
      - Dither by one code for 256 cycles and judge saturation at that amplitude. G Kp is 0.125.
-     - Logic case with a converter of 8 ps sigma and 8 ps a code. Milestone 2.
+     - logic bench case calibration, ten draws at 8 ps sigma and 8 ps a code. Open: one draw has G = 11.6,
+       where no integer ki gives G Ki within 0.1 to 0.18, so the rule selects fallback, and one reads G at
+       0.83 of the centre slope (design note "Calibration case against the gain rule").
    * - DR5
      - The proof run could not fail. A frozen filter held the code within two of its average, and the first
        injection cleared the preset phase.
@@ -67,13 +70,16 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
      - A residual of one band drifts the edge out of the window, the sign reverses, and pull-in ends early.
      - serious
      - valid, early and late from two flops in the divider. The converter is read only in valid cycles.
-     - Logic case turning injection on at residuals of 0.2 to 1.0 band. Milestone 2.
+     - logic bench cases injection_stochastic and injection_fallback (200 runs each). Open: 20 and 23 runs
+       at N = 8 with the line 0.6 to 1.0 band fast do not lock within 25 us (design note "Pull-in from a
+       band off").
    * - DR9
      - In fallback every error is full scale, so the saturation rule fires loss of lock soon after lock.
      - serious
      - In fallback pull-in ends at the first valid sign reversal, and loss of lock is 64 equal signs in a
        row, 16 invalid cycles in a row, or a band move beyond either end.
-     - Failing-calibration and forced-fallback cases holding lock for 100 us. Milestone 2.
+     - logic bench cases calibration_fails (code stuck at 31 and toggling 0 and 31, N = 8, 12, 16) and
+       fallback_forced. Covered, met.
    * - DR10
      - At 200 steps a cycle the loop run takes 15 to 29 minutes.
      - serious
@@ -87,14 +93,15 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
      - serious
      - The coarse step is measured in fine codes at start-up. On a band move in lock the fine code is shifted
        by that amount instead of recentred.
-     - Drift case across a band move, checking skew and lock. Milestone 2, listed as pending.
+     - logic bench case drift (six runs, one or two band moves each, worst skew 5.9 to 8.0 ps). Covered,
+       met.
    * - R2
      - With the code always 0 or 31, step 3 never sees eight unsaturated valid cycles, so the step that
        selects fallback is never entered.
      - serious
      - Step 3 has a cycle limit in stochastic mode. When it expires, fallback is selected and step 3 is
        repeated there.
-     - Logic cases with the code stuck at 31 and toggling between 0 and 31. Milestone 2, listed as pending.
+     - logic bench case calibration_fails. Covered, met.
    * - R3
      - No bench exercises the sign arbiter, so fallback could ship inverted or dead.
      - serious
@@ -107,11 +114,12 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
      - serious
      - The filter is frozen during calibration, each dither polarity is held for at least eight cycles, and
        only settled cycles are correlated. The model carries the measured settling of the bias.
-     - Logic case with the measured bias settling. Milestone 2, listed as pending.
+     - The logic holds each polarity eight cycles and correlates the last four. Open: the model's plant has
+       no bias settling yet, so no logic case exercises it.
    * - R5
      - The band search combines a line count and a wrap count taken at different instants, so a reference
        edge next to a wrap reads 8 cycles off.
      - serious
      - The divider captures the wrap count on the same line edge as the count, and both are read on the
        falling reference edge.
-     - Bench case with the reference edge next to a wrap. Milestone 2, listed as pending.
+     - window bench, own row count_capture, at tt, ss and ff. Covered, met (schematic, no mismatch).
