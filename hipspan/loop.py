@@ -37,6 +37,10 @@ KEEP_PERIODS = 3
 KI = 6
 KP = 5
 SETTLE = 20e-9
+# least distance in fine codes between the two pre-runs that give the core's slope
+SLOPE_SPAN = 24
+# codes that the transistor run may move from its start in cycles 4 to 10
+TRANSISTOR_CODE_SPAN = 2
 RUN_LIMIT_S = 1800
 
 FILTER_SO = Path("build/cosim/hs_filter_cosim.so")
@@ -161,11 +165,11 @@ def line_shape(setup):
 
 
 def find_lock_code(setup):
-    """Band and predicted lock code of the core itself.
+    """Band, fine slope and predicted lock code of the core itself.
 
-    The line alone draws other mismatch than the same devices in the core, so the band found on it is only
-    the first guess: each pre-run on the whole core moves the band until the predicted code is well inside
-    the fine range.
+    The line alone draws other mismatch than the same devices in the core, so its band table is only the
+    first guess: each pre-run on the whole core moves the band until the predicted code is well inside the
+    fine range, and a second pre-run at another fine code gives the core's own slope.
     """
     bands, table, coarse, slope = line_shape(setup)
     for attempt in range(3):
@@ -174,14 +178,29 @@ def find_lock_code(setup):
         print("core: band %d at %.2f MHz with fine code 128, predicted lock code %.1f"
               % (coarse, start["frequency"] / 1e6, predicted))
         if 32 <= predicted <= 224:
-            return coarse, predicted, slope, start
+            break
         ratio = start["frequency"] / np.interp(coarse, bands, table)
         target = int(min(63, max(0, round(float(np.interp(F_TARGET / ratio, table, bands))))))
         if target == coarse:
             break
         coarse = target
-    raise SystemExit("loop: no band of the core holds %.0f MHz near mid fine code (band %d runs at %.1f MHz "
-                     "at fine code 128)" % (F_TARGET / 1e6, coarse, start["frequency"] / 1e6))
+    if not 32 <= predicted <= 224:
+        raise SystemExit("loop: no band of the core holds %.0f MHz near mid fine code (band %d runs at %.1f MHz "
+                         "at fine code 128)" % (F_TARGET / 1e6, coarse, start["frequency"] / 1e6))
+
+    # the fine slope of the core itself, from a second pre-run near the predicted code
+    offset = predicted - 128
+    second = int(round(predicted)) if abs(offset) >= SLOPE_SPAN else 128 + int(np.copysign(SLOPE_SPAN, offset))
+    near = pre_run(setup, coarse, second, "transistor_slope")
+    core_slope = (near["frequency"] - start["frequency"]) / (second - 128)
+    if core_slope <= 0:
+        raise SystemExit("loop: the fine code does not raise the core's frequency in band %d" % coarse)
+    predicted = second + (F_TARGET - near["frequency"]) / core_slope
+    print("core: fine code %d runs at %.2f MHz, %.1f kHz a code (line alone %.1f), predicted lock code %.1f"
+          % (second, near["frequency"] / 1e6, core_slope / 1e3, slope / 1e3, predicted))
+    if not 2 <= predicted <= 253:
+        raise SystemExit("loop: the predicted lock code %.1f is outside the fine range" % predicted)
+    return coarse, predicted, core_slope, start, (second, near["frequency"])
 
 
 # behavioural oscillator and divider
@@ -360,9 +379,8 @@ def windows(setup, time, data):
     return np.array(result), rising
 
 
-def pre_run(setup, coarse, preset):
+def pre_run(setup, coarse, preset, name="transistor_start"):
     stop = SETTLE + 1.3 * T_REF
-    name = "transistor_start"
     _, cpu = run_ngspice(setup, name, core_deck(setup, name, "transistor", coarse, preset, 2 * stop, stop, 0))
     time, data = read_run(setup, name, ["v(clk_out)"])
     return fit_pre_run(setup, time, data, cpu)
@@ -493,6 +511,12 @@ def transistor_run(setup, coarse, preset, code, start):
     counts = [int(np.sum((line > early) & (line <= late))) for early, late in zip(opens[:-1], opens[1:])]
     count_errors = sum(count != N for count in counts)
 
+    # started in lock, so the code must stay near its start once the first comparison is absorbed
+    moved_codes = int(np.max(np.abs(result["code"][4:] - code)))
+    if moved_codes > TRANSISTOR_CODE_SPAN:
+        raise SystemExit("loop: the transistor run moved %d codes from its start code %d in cycles 4 to 10 "
+                         "(codes %s), so it did not start in lock" % (moved_codes, code, list(result["code"])))
+
     # the saturating first comparison must move the integrator the way the skew says
     skew = result["skew"][0]
     moved = int(result["integ"][1]) - int(result["integ"][0])
@@ -512,12 +536,12 @@ def transistor_run(setup, coarse, preset, code, start):
 def main():
     setup = Setup()
     stage = os.environ.get("HIPSPAN_LOOP_STAGE", "all")
-    coarse, predicted, slope, start = find_lock_code(setup)
+    coarse, predicted, slope, start, (code0, frequency0) = find_lock_code(setup)
     preset = int(round(predicted)) - 1
-    fit = {"frequency": start["frequency"], "slope": slope, "code0": 128}
+    fit = {"frequency": frequency0, "slope": slope, "code0": code0}
     fit.update({key: start[key] for key in ("open_ps", "close_ps", "vhigh", "vlow", "edge_ps", "sel_edge_ps",
                                             "reference_delay")})
-    print("line: band %d, %.1f kHz a code, predicted lock code %.2f, preset %d"
+    print("core: band %d, %.1f kHz a code, predicted lock code %.2f, preset %d"
           % (coarse, slope / 1e3, predicted, preset))
     print("stand-in fit: window opens %.1f ps after the falling edge and closes %.1f ps after the replaced edge, "
           "line %.3f to %.3f V with %.0f ps edges, reference path %.1f ps"
