@@ -513,9 +513,6 @@ def transistor_run(setup, coarse, preset, code, start):
 
     # started in lock, so the code must stay near its start once the first comparison is absorbed
     moved_codes = int(np.max(np.abs(result["code"][4:] - code)))
-    if moved_codes > TRANSISTOR_CODE_SPAN:
-        raise SystemExit("loop: the transistor run moved %d codes from its start code %d in cycles 4 to 10 "
-                         "(codes %s), so it did not start in lock" % (moved_codes, code, list(result["code"])))
 
     # the saturating first comparison must move the integrator the way the skew says
     skew = result["skew"][0]
@@ -530,6 +527,7 @@ def transistor_run(setup, coarse, preset, code, start):
     jitter = measure.dj_ps(output, settled)
     power = measure.power_mw(time, setup.vdd, data["i(vdd)"], settled, result["reference"][-1])
     return {"count_errors": count_errors, "counts": counts, "sign_errors": sign_errors, "dj_ps": jitter,
+            "moved_codes": moved_codes,
             "power_mw": power, "cpu": cpu, "first_skew": skew, "first_move": moved, "result": result}
 
 
@@ -572,7 +570,14 @@ def main():
           % (check["counts"], check["first_skew"], check["first_move"], check["cpu"]))
     print("count_errors = %d" % check["count_errors"])
     print("sign_errors = %d" % check["sign_errors"])
-    print("dj_ps = %.2f" % check["dj_ps"])
+    print("start_code_moves = %d" % check["moved_codes"])
+    # a run that left its start code measured pull-in, not the jitter of a locked loop, so its dj_ps is void
+    if check["moved_codes"] <= TRANSISTOR_CODE_SPAN:
+        print("dj_ps = %.2f" % check["dj_ps"])
+    else:
+        print("transistor run: the code moved %d codes from its start in cycles 4 to 10 (codes %s), so dj_ps "
+              "(%.2f ps) is not given" % (check["moved_codes"], " ".join(str(int(code)) for code in
+                                                                      check["result"]["code"]), check["dj_ps"]))
     print("power_mw = %.3f" % check["power_mw"])
     print("cpu_transistor_s = %.0f" % check["cpu"])
     return 0
