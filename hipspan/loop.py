@@ -303,7 +303,7 @@ def core_deck(setup, name, kind, coarse, preset, first_edge, stop, cycles, fit=N
         core = ("xcore ref_in clk_out refclk sel %s n0 n1 n2 n3 inj_en %s valid_flag early_flag late_flag vdd 0 "
                 "hs_core\ncload clk_out 0 250f\n%s\nvinj inj_en 0 %g"
                 % (CODES, Q, code_sources("n", "n", N - 1, 4, setup.vdd), setup.vdd))
-        vectors.append("v(clk_out)")
+        vectors += TRANSISTOR_VECTORS
         # the transistor line needs the steps of its own edges
         options = ".options method=trap\n.tran %.4gp %.6gn" % (1e12 / F_TARGET / STEPS_PER_CYCLE, stop * 1e9)
     else:
@@ -333,6 +333,12 @@ quit
 .end
 """ % (kind, setup.includes(parents), setup.vdd, reference, core, code_sources("c", "c", coarse, 6, setup.vdd),
        filter_block(setup, first_edge, preset, kind != "transistor"), options, name, " ".join(vectors))
+
+
+BIAS_NETS = ["vcn", "vfn", "vbp"]
+TRANSISTOR_VECTORS = ["v(clk_out)"] + ["v(xcore.%s)" % net for net in BIAS_NETS]
+# the one-period bias mean is followed this long after each reference edge
+BIAS_SPAN = 3e-9
 
 
 def read_run(setup, name, extra=()):
@@ -482,7 +488,7 @@ def transistor_run(setup, coarse, preset, code, start):
     stop = first_edge + TRANSISTOR_CYCLES * T_REF + 2e-9
     _, cpu = run_ngspice(setup, "transistor", core_deck(setup, "transistor", "transistor", coarse, (preset, code), first_edge,
                                                         stop, TRANSISTOR_CYCLES + 2))
-    time, data = read_run(setup, "transistor", ["v(clk_out)"])
+    time, data = read_run(setup, "transistor", TRANSISTOR_VECTORS)
     result = trajectory(setup, time, data, first_edge, stop)
     write_trace(setup, "transistor", result)
 
@@ -505,8 +511,46 @@ def transistor_run(setup, coarse, preset, code, start):
     output = output[output < result["reference"][-1]]
     jitter = measure.dj_ps(output, settled)
     power = measure.power_mw(time, setup.vdd, data["i(vdd)"], settled, result["reference"][-1])
+
+    # period breakdown against both reference edges
+    injected = measure.edge_times(time, data["v(xcore.ref_p)"] - data["v(xcore.ref_n)"], 0.0, rising=True)
+    falling = measure.edge_times(time, data["v(refclk)"], half, rising=False)
+    rows = measure.period_table(output, line, injected, result["reference"], falling, settled)
+    write_periods(setup, rows)
+    deviation = measure.largest_deviation_ps(rows)
+    replaced = [row["deviation"] * 1e12 for row in rows if row["replaced"]]
+
+    # bias movement at the falling edges, and at the rising edges that leave the fine code alone
+    period = float(np.median([row["period"] for row in rows]))
+    last = result["reference"][-1] - BIAS_SPAN - period
+    steady = [edge for cycle, edge in enumerate(result["reference"])
+              if cycle >= 5 and result["code"][cycle] == result["code"][cycle - 1]]
+    edges = sorted([edge for edge in steady if edge <= last]
+                   + [edge for edge in falling if settled <= edge <= last])
+    bias = {net: measure.bias_movement_mv(time, data["v(xcore.%s)" % net], edges, period, BIAS_SPAN)
+            for net in BIAS_NETS}
     return {"count_errors": count_errors, "counts": counts, "sign_errors": sign_errors, "dj_ps": jitter,
-            "power_mw": power, "cpu": cpu, "first_skew": skew, "first_move": moved, "result": result}
+            "power_mw": power, "cpu": cpu, "first_skew": skew, "first_move": moved, "result": result,
+            "period_dev_ps": deviation, "replaced_ps": replaced, "bias_mv": bias, "bias_edges": len(edges)}
+
+
+def write_periods(setup, rows):
+    path = setup.folder / "transistor_periods.csv"
+    with path.open("w") as handle:
+        handle.write("end_ns,period_ps,deviation_ps,after_rise_ns,after_fall_ns,replaced\n")
+        for row in rows:
+            handle.write("%.4f,%.2f,%.2f,%.4f,%.4f,%d\n" % (row["end"] * 1e9, row["period"] * 1e12,
+                                                         row["deviation"] * 1e12, row["after_rise"] * 1e9,
+                                                         row["after_fall"] * 1e9, int(row["replaced"])))
+
+
+def report_settling(locked, details, pinned, settled, cpu):
+    print("settling run: mean error %.2f, codes %s, integrator moved %d, pinned cycles %d, cpu %.0f s"
+          % (details["mean_error"], details["code_values"], details["integ_moved"], pinned, cpu))
+    print("locked = %d" % int(locked))
+    print("pinned_cycles = %d" % pinned)
+    print("lock_code = %d" % int(settled["code"][-1]))
+    print("cpu_settling_s = %.0f" % cpu)
 
 
 def main():
@@ -519,6 +563,7 @@ def main():
                                             "reference_delay")})
     print("line: band %d, %.1f kHz a code, predicted lock code %.2f, preset %d"
           % (coarse, slope / 1e3, predicted, preset))
+    print("preset_code = %d" % preset)
     print("stand-in fit: window opens %.1f ps after the falling edge and closes %.1f ps after the replaced edge, "
           "line %.3f to %.3f V with %.0f ps edges, reference path %.1f ps"
           % (fit["open_ps"], fit["close_ps"], fit["vlow"], fit["vhigh"], fit["edge_ps"],
@@ -526,30 +571,27 @@ def main():
 
     # the two runs are independent, so they run side by side, each ngspice on one thread
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, setup, coarse, preset, fit)
+        settling = pool.submit(settling_run, setup, coarse, preset, fit) if stage != "transistor" else None
         transistor = None
         if stage != "settling":
             transistor = pool.submit(transistor_run, setup, coarse, 128, int(round(predicted)), start)
-        locked, details, pinned, settled, settling_cpu = settling.result()
         check = transistor.result() if transistor else None
-
-    code = int(settled["code"][-1])
-    print("settling run: mean error %.2f, codes %s, integrator moved %d, pinned cycles %d, cpu %.0f s"
-          % (details["mean_error"], details["code_values"], details["integ_moved"], pinned, settling_cpu))
-    print("locked = %d" % int(locked))
-    print("pinned_cycles = %d" % pinned)
-    print("lock_code = %d" % code)
-    print("preset_code = %d" % preset)
-    print("cpu_settling_s = %.0f" % settling_cpu)
+        if settling:
+            report_settling(*settling.result())
     if check is None:
         return 0
 
     print("transistor run: counts %s, first skew %.1f ps, integrator moved %d, cpu %.0f s"
           % (check["counts"], check["first_skew"], check["first_move"], check["cpu"]))
+    print("transistor run: replaced cycles %s ps from the median period, bias moved by %s over %d edges"
+          % (" ".join("%+.1f" % value for value in check["replaced_ps"]),
+             ", ".join("%s %.3f mV" % item for item in check["bias_mv"].items()), check["bias_edges"]))
     print("count_errors = %d" % check["count_errors"])
     print("sign_errors = %d" % check["sign_errors"])
     print("dj_ps = %.2f" % check["dj_ps"])
     print("power_mw = %.3f" % check["power_mw"])
+    print("period_dev_ps = %.2f" % check["period_dev_ps"])
+    print("bias_move_mv = %.3f" % max(check["bias_mv"].values()))
     print("cpu_transistor_s = %.0f" % check["cpu"])
     return 0
 

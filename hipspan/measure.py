@@ -2,6 +2,7 @@ import numpy as np
 
 PS_PER_S = 1e12
 MW_PER_W = 1e3
+MV_PER_V = 1e3
 
 UNDECIDED_LOW = 0.3
 UNDECIDED_HIGH = 0.7
@@ -213,3 +214,92 @@ def converter_gain(skews_ps, codes):
     gain = float((high - low) / (2 * GAIN_SKEW_PS))
     reversals = int(np.count_nonzero(np.diff(codes) < 0))
     return gain, reversals
+
+
+def period_table(output_edges, line_edges, injected, rising_ref, falling_ref, window_start):
+    """Every output period from window_start on, with its place against both reference edges.
+
+    The injected edge reaches the line taps half a period after it passes the multiplexer, so the replaced
+    cycle is the output period that ends on the first line rising edge more than half a period after each
+    injected edge.
+    """
+    output_edges = _array("output_edges", output_edges, 3)
+    line_edges = _array("line_edges", line_edges, 3)
+    injected = _array("injected", injected)
+    rising_ref = _array("rising_ref", rising_ref)
+    falling_ref = _array("falling_ref", falling_ref)
+    for name, edges in (("output_edges", output_edges), ("line_edges", line_edges), ("injected", injected),
+                        ("rising_ref", rising_ref), ("falling_ref", falling_ref)):
+        _increasing(name, edges)
+    window_start = _scalar("window_start", window_start)
+
+    kept = output_edges[output_edges >= window_start]
+    if len(kept) < 3:
+        raise ValueError(f"{len(kept)} output edges after {window_start:.6e} s, at least 3 are needed")
+    line_period = float(np.median(np.diff(line_edges)))
+
+    # each output edge comes from the last line edge before it
+    source = np.searchsorted(line_edges, kept) - 1
+    if np.any(source < 0):
+        raise ValueError("an output edge comes before every line edge")
+    delay = kept - line_edges[source]
+    if np.any(delay >= line_period):
+        raise ValueError(f"an output edge trails its line edge by {delay.max() * PS_PER_S:.1f} ps, a period or more")
+
+    replaced_lines = set()
+    for edge in injected:
+        later = np.flatnonzero(line_edges > edge + line_period / 2)
+        if len(later):
+            replaced_lines.add(int(later[0]))
+
+    period = np.diff(kept)
+    median = float(np.median(period))
+    rows = []
+    for end, value, line_index in zip(kept[1:], period, source[1:]):
+        rise = rising_ref[rising_ref < end]
+        fall = falling_ref[falling_ref < end]
+        rows.append({"end": float(end), "period": float(value), "deviation": float(value - median),
+                     "after_rise": float(end - rise[-1]) if len(rise) else float("nan"),
+                     "after_fall": float(end - fall[-1]) if len(fall) else float("nan"),
+                     "replaced": int(line_index) in replaced_lines})
+    return rows
+
+
+def largest_deviation_ps(rows):
+    """Largest deviation from the median of any period outside the replaced cycles, in ps."""
+    others = [row["deviation"] for row in rows if not row["replaced"]]
+    if not others:
+        raise ValueError("no period outside the replaced cycles")
+    if len(others) == len(rows):
+        raise ValueError("no replaced cycle found")
+    return float(np.max(np.abs(others)) * PS_PER_S)
+
+
+def bias_movement_mv(t, v, edges, period, span):
+    """Largest movement of a bias net's one-period mean after any of the edges, in mV.
+
+    The one-period mean cancels the ring's own ripple at its frequency, and its change is what shifts the
+    ring's phase. The reference is the mean over the period that ends 0.1 ns before each edge.
+    """
+    t, v = _waveform(t, v)
+    edges = _array("edges", edges)
+    period = _scalar("period", period)
+    span = _scalar("span", span)
+    if period <= 0 or span <= 0:
+        raise ValueError(f"period and span must be positive, got {period} and {span}")
+    guard = 0.1e-9
+    if edges[0] - guard - period < t[0] or edges[-1] + span + period > t[-1]:
+        raise ValueError("an edge lies too close to the start or end of the waveform")
+
+    integral = np.concatenate(([0.0], np.cumsum((v[1:] + v[:-1]) * np.diff(t) / 2)))
+
+    def mean_before(times):
+        return (np.interp(times, t, integral) - np.interp(times - period, t, integral)) / period
+
+    worst = 0.0
+    for edge in edges:
+        reference = mean_before(edge - guard)
+        # the mean of the period after each point, so that the window reaches past the edge
+        points = np.linspace(edge - guard, edge + span, 400) + period
+        worst = max(worst, float(np.max(np.abs(mean_before(points) - reference))))
+    return worst * MV_PER_V

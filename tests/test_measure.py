@@ -3,8 +3,8 @@ import subprocess
 import numpy as np
 import pytest
 
-from hipspan.measure import (bus_value, converter_gain, dj_ps, edge_times, lock_judgement, periods, power_mw,
-                             sample_at, skew_ps)
+from hipspan.measure import (bias_movement_mv, bus_value, converter_gain, dj_ps, edge_times, largest_deviation_ps,
+                             lock_judgement, period_table, periods, power_mw, sample_at, skew_ps)
 from hipspan.wave import read_wrdata
 
 NS = 1e-9
@@ -336,3 +336,125 @@ def test_converter_reversal():
 def test_converter_gain_bad_sweep(skews):
     with pytest.raises(ValueError):
         converter_gain(skews, np.zeros(len(skews)))
+
+
+# period breakdown
+
+T_LINE = 1250 * PS
+OUTPUT_DELAY = 400 * PS
+
+
+def breakdown_case(short_after_fall=-28.0, replaced_change=5.0):
+    """Three reference cycles of 16 line periods, each injected edge on a line edge.
+
+    The period that ends about 1.8 ns after each falling reference edge is off by short_after_fall ps, the
+    replaced cycle by replaced_change ps, and every output edge trails its line edge by 400 ps.
+    """
+    periods_ps = []
+    for cycle in range(3):
+        for index in range(16):
+            value = 1250.0
+            if index == 1:
+                value += replaced_change
+            if index == 9:
+                value += short_after_fall
+            periods_ps.append(value)
+    line = 18.75 * NS + np.concatenate(([0.0], np.cumsum(periods_ps))) * PS
+    output = line + OUTPUT_DELAY
+    injected = line[[1, 17, 33]]
+    rising = injected - 200 * PS
+    falling = rising + 10 * NS
+    return output, line, injected, rising, falling
+
+
+def test_period_table_places_the_short_period():
+    output, line, injected, rising, falling = breakdown_case()
+    rows = period_table(output, line, injected, rising, falling, 20 * NS)
+    replaced = [row for row in rows if row["replaced"]]
+    short = [row for row in rows if row["deviation"] < -10 * PS]
+    assert len(replaced) == 3
+    assert all(row["period"] == pytest.approx(1255 * PS, abs=0.01 * PS) for row in replaced)
+    assert all(row["after_rise"] == pytest.approx(1855 * PS, abs=0.01 * PS) for row in replaced)
+    assert len(short) == 3
+    assert all(row["deviation"] == pytest.approx(-28 * PS, abs=0.01 * PS) for row in short)
+    assert all(row["after_fall"] == pytest.approx(1827 * PS, abs=0.01 * PS) for row in short)
+    assert largest_deviation_ps(rows) == pytest.approx(28, abs=0.01)
+
+
+@pytest.mark.parametrize("short, replaced, expected", [(-28.0, 5.0, 28.0), (3.0, -40.0, 3.0), (-2.0, 9.0, 2.0)])
+def test_largest_deviation_leaves_out_the_replaced_cycle(short, replaced, expected):
+    output, line, injected, rising, falling = breakdown_case(short, replaced)
+    rows = period_table(output, line, injected, rising, falling, 20 * NS)
+    assert largest_deviation_ps(rows) == pytest.approx(expected, abs=0.01)
+
+
+def test_largest_deviation_either_sign_and_order():
+    rows = [{"deviation": value * PS, "replaced": flag}
+            for value, flag in ((1.0, False), (-6.0, False), (4.0, False), (30.0, True))]
+    assert largest_deviation_ps(rows) == pytest.approx(6.0)
+    assert largest_deviation_ps(rows[::-1]) == pytest.approx(6.0)
+    rows[1]["deviation"] = 6.0 * PS
+    rows[2]["deviation"] = -4.0 * PS
+    assert largest_deviation_ps(rows) == pytest.approx(6.0)
+
+
+def test_period_table_bad():
+    output, line, injected, rising, falling = breakdown_case()
+    with pytest.raises(ValueError):
+        period_table(output, line, injected, rising, falling, 80 * NS)
+    with pytest.raises(ValueError):
+        period_table(output[::-1], line, injected, rising, falling, 20 * NS)
+    with pytest.raises(ValueError, match="a period or more"):
+        period_table(output + 2 * T_LINE, line, injected, rising, falling, 20 * NS)
+    with pytest.raises(ValueError):
+        period_table(output, line, [], rising, falling, 20 * NS)
+    with pytest.raises(ValueError):
+        period_table(output, "garbled", injected, rising, falling, 20 * NS)
+    with pytest.raises(ValueError, match="no replaced cycle"):
+        largest_deviation_ps(period_table(output, line, [90 * NS], rising, falling, 20 * NS))
+    with pytest.raises(ValueError, match="no period outside"):
+        largest_deviation_ps([{"deviation": 0.0, "replaced": True}])
+
+
+# bias movement
+
+def bias_case(steps_mv):
+    """A bias net with 5 mV of ripple at the ring's period, and a step after each edge."""
+    t = np.arange(0, 20 * NS, 2 * PS)
+    v = 0.7 + 0.005 * np.sin(2 * np.pi * t / T_LINE)
+    edges = np.array([5.0, 12.0]) * NS
+    for edge, step in zip(edges, steps_mv):
+        v = v + np.where(t > edge + 0.3 * NS, step * 1e-3, 0.0)
+    return t, v, edges
+
+
+def test_bias_ripple_reads_nothing():
+    t, v, edges = bias_case([0.0, 0.0])
+    assert bias_movement_mv(t, v, edges, T_LINE, 3 * NS) < 0.01
+
+
+@pytest.mark.parametrize("steps, expected", [([2.0, -0.5], 2.0), ([-0.5, 2.0], 2.0), ([0.0, -3.0], 3.0)])
+def test_bias_step_either_order(steps, expected):
+    t, v, edges = bias_case(steps)
+    assert bias_movement_mv(t, v, edges, T_LINE, 3 * NS) == pytest.approx(expected, rel=0.02)
+
+
+def test_bias_pulse_reads_its_area():
+    # 10 mV for 125 ps is 1 mV over one period
+    t, v, edges = bias_case([0.0, 0.0])
+    v = v + np.where((t > 5.5 * NS) & (t <= 5.5 * NS + 125 * PS), 0.010, 0.0)
+    assert bias_movement_mv(t, v, edges, T_LINE, 3 * NS) == pytest.approx(1.0, rel=0.05)
+
+
+def test_bias_bad():
+    t, v, edges = bias_case([0.0, 0.0])
+    with pytest.raises(ValueError):
+        bias_movement_mv(t, v, [19 * NS], T_LINE, 3 * NS)
+    with pytest.raises(ValueError):
+        bias_movement_mv(t, v, [0.5 * NS], T_LINE, 3 * NS)
+    with pytest.raises(ValueError):
+        bias_movement_mv(t, v[:-1], edges, T_LINE, 3 * NS)
+    with pytest.raises(ValueError):
+        bias_movement_mv(t, v, edges, -T_LINE, 3 * NS)
+    with pytest.raises(ValueError):
+        bias_movement_mv(t, v, [], T_LINE, 3 * NS)
