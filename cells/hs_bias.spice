@@ -20,8 +20,9 @@ xslew_src vnb vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xslew_diode vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * coarse dac reference
-* the dac unit is 1/8 of this current
-xcoarse_ref ibias_coarse vn vss vss sky130_fd_pr__nfet_01v8 w=1.03 l=1 ad=0.2987 as=0.2987 pd=2.64 ps=2.64
+* the dac unit is 1/8 of this current. 3% above the first cut to make up for the drain switches of the
+* multiplexer, which slowed the line by 4%
+xcoarse_ref ibias_coarse vn vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70
 
 * tail diodes
 * 1/10 of the cell tails

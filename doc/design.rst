@@ -37,7 +37,9 @@ blocks only.
      - symmetric-load cell with a coarse tail (vcn) and a fine tail (vfn), tails at twice minimum length
    * - hs_mux
      - ref_p ref_n fb_p fb_n sel sel_b vcn vfn vbp out_p out_n vdd vss
-     - two input pairs on one symmetric load, tail steered by sel (high selects the reference)
+     - two input pairs on one symmetric load, tail steered by sel (high selects the reference). Each pair
+       reaches the outputs through drain switches on the same select, so the unselected pair is cut from
+       the outputs
    * - hs_bias
      - vcn vfn vbp vnb ibias_coarse ibias_fine vdd vss
      - constant-gm reference with start-up, DAC diode loads, replica amplifier for vbp, and vnb (an
@@ -86,8 +88,8 @@ blocks only.
      - two hs_d2s taps, two hs_edge_gate, two hs_shaper, 31 hs_arbiter, hs_sign_arbiter and hs_retime.
        q0 to q30 are the arbiters and q31 the sign arbiter, high when the reference edge came first.
    * - hs_core
-     - hs_refbuf, the replica hs_delay_cell, hs_line, four hs_d2s with two dummies, hs_outbuf, hs_divider and
-       hs_stdc
+     - hs_refbuf, the replica hs_delay_cell on its own bias filter, hs_line, four hs_d2s with two dummies,
+       hs_outbuf, hs_divider and hs_stdc
 
 Filter
 ------
@@ -125,6 +127,12 @@ rising edge. At 800 MHz both edges are 150 to 475 ps from the replaced edge at t
 400 MHz the open edge cannot meet 475 ps with a fixed delay, so it is held to the multiplexer's own need
 instead: at least 150 ps after the previous falling edge and 150 ps before the replaced edge.
 
+Outside the window the reference pair of hs_mux has no tail current and its tail floats. Without the drain
+switches, the reference input that is high would hang that tail on one output of the multiplexer, and each
+reference edge would move the load to the other output and shift the ring edge under way (design note
+"Falling reference edge"). The replica cell switches only at reference edges, so it takes vcn, vfn and vbp
+through its own filter (20 kohm and about 0.8 pF each) to keep its kicks off the ring's bias.
+
 The arbiters decide within 2 ns of the reference edge, the retime flops sample on the falling reference edge
 and the filter updates on the next rising edge, so the code acts two reference cycles after the skew that
 caused it.
@@ -140,6 +148,19 @@ must also keep these rules, which came from the design review:
   only settled cycles are correlated.
 - The divider captures its wrap count on the same line edge as its count, and both are read on the falling
   reference edge. early and late change near the rising reference edge and are read on the falling one too.
+
+Multiplexer path testbench
+--------------------------
+
+``benches/mux_path.sp`` measures how much earlier or later the injected edge leaves the multiplexer than the
+ring's own edge would, at N = 16 in a band near 800 MHz and at N = 8 in a band near 400 MHz. It runs hs_line
+with hs_refbuf and the replica, the core's taps and hs_divider, so the select comes from the divider at its
+real timing. A first run holds the reference low after an early pulse, which gives the reference path delay
+and the first window, and injection is enabled only after the pulse so that no window holds the ring on a
+static reference. A second run places the reference edge on the replaced edge at the multiplexer inputs.
+``mux_path_ps`` is the delay from the reference crossing at the multiplexer inputs to the output crossing,
+minus the same delay for the ring's own rising edge one period earlier. The input skew that was reached is
+printed beside it.
 
 Loop bench
 ----------
@@ -170,5 +191,31 @@ The whole core on transistors runs about two hours for 80 reference cycles, so t
 ``locked`` comes from the settling run (schematic with the stand-in). It is 1 when, over the last 32 cycles, the mean converter error
 (popcount minus 15.5) is within half a code, the fine code takes at most two adjacent values, and the
 integrator has moved at least 64 LSB from its preset. ``dj_ps`` (the peak-to-peak period of the output clock)
-and ``power_mw`` come from the transistor run (schematic), after its first four cycles. The logic's own
+and ``power_mw`` come from the transistor run (schematic), after its first four cycles.
+
+The transistor run also writes ``transistor_periods.csv`` in its run folder, one row for every output period
+from cycle 4 on:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Content
+   * - end_ns
+     - the output rising edge that ends the period
+   * - period_ps, deviation_ps
+     - the period, and its difference from the median period of the run
+   * - after_rise_ns, after_fall_ns
+     - time from the last rising and the last falling edge of refclk to the end of the period
+   * - replaced
+     - 1 for the replaced cycle. The injected edge reaches the line taps half a period after it passes the
+       multiplexer, so the replaced cycle ends on the first line rising edge more than half a line period
+       after each reference edge at the multiplexer inputs, plus the output path delay.
+
+``period_dev_ps`` is the largest deviation from the median of any period outside the replaced cycles.
+``bias_move_mv`` is the largest movement of vcn, vfn or vbp at a reference edge, taken as the change of the
+net's one-period mean in the 3 ns after the edge against the period that ends 0.1 ns before it. The
+one-period mean cancels the ring's own ripple, and its change is what moves the ring's phase. Falling edges
+count, and rising edges count in the cycles where the fine code did not change, because a code step moves
+vfn on purpose. The logic's own
 power is not in ``power_mw``, because the filter runs in co-simulation.

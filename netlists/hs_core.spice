@@ -4,7 +4,16 @@
 
 * reference path
 xrefbuf ref_in refclk ref_cp ref_cn vdd vss hs_refbuf
-xreplica ref_cp ref_cn vcn vfn vbp ref_p ref_n vdd vss hs_delay_cell
+xreplica ref_cp ref_cn vcn_rep vfn vbp_rep ref_p ref_n vdd vss hs_delay_cell
+
+* replica bias filter
+* the replica switches only at reference edges, and its tail and loads kick the bias nets that they sit on,
+* so it takes vcn and vbp through its own filter (20 kohm and about 0.8 pF, 16 ns). vfn is left out, because
+* its diode is weak and the filter made the fine dac settle over 35 ns
+xfilter_vcn vcn vcn_rep vss sky130_fd_pr__res_high_po_0p35 l=18
+xfilter_vbp vbp vbp_rep vss sky130_fd_pr__res_high_po_0p35 l=18
+xhold_vcn vcn_rep vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xhold_vbp vbp_rep vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * line
 xline ref_p ref_n sel sel_b c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 fb_p fb_n vcn vfn vbp vnb vdd vss hs_line

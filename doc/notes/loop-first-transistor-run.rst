@@ -48,7 +48,9 @@ different precharge levels. The pulse now falls 10 ns before the first edge, as 
 every later cycle. On the same two cycles both ramps then crossed 876 and 882 ps after their gates, and every
 arbiter read the line late.
 
-deterministic_jitter fails in both samples. In sample 1 the replaced cycle is 26 ps shorter than the others,
-more than the 11 ps offset, so the output path (differential-to-CMOS converter and output buffer) treats the
-injected edge differently from the ring's own. Both the offset and that difference must come down; this is
-the first recorded attempt at the row.
+deterministic_jitter fails in both samples. This is the first recorded attempt at the row. The short period
+in sample 1 (26 ps shorter than the others) was first read as the replaced cycle and blamed on the output
+path. A later reading of every period against both reference edges showed that it is not. The replaced cycle
+ends about 1.76 ns after the rising reference edge and was within 5 ps of the others. The short period ends
+about 1.75 ns after the falling reference edge, where nothing is injected, and it recurs in every reference
+cycle. Its cause is in the multiplexer (design note "Falling reference edge").

@@ -1,0 +1,66 @@
+Deterministic jitter attempts
+=============================
+
+deterministic_jitter is the peak-to-peak output period of the loop bench's transistor run over cycles 4 to
+10, and the specification's limit is 20 ps. The plan splits it into the replaced cycle (converter offset,
+multiplexer path difference and code step, at most 16 ps) and every other period (at most 4 ps).
+
+Attempt 1: the first loop
+-------------------------
+
+The landed loop read 31.4 and 61.7 ps at tt, 34.2 and 63.1 ps at ss, and 73.4 and 268.6 ps at ff (samples 1
+and 2, schematic, loop bench transistor run in the CI run of commit 7d2d159). At tt sample 1, in lock, the
+replaced cycle was within 5 ps of the others, and the whole figure came from one period that ends about
+1.75 ns after the falling reference edge (design note "First transistor run of the loop", corrected). At ff
+sample 2 the run started about seven codes from lock, so its figure is that of the pull-in.
+
+Attempt 2: drain switches in the multiplexer and a filter for the replica's bias
+--------------------------------------------------------------------------------
+
+The short period comes from the floating tail of the multiplexer's reference pair (design note "Falling
+reference edge"). hs_mux got drain switches on both pairs, and the replica cell in hs_core took vcn, vfn and
+vbp through its own filter. The switches slowed the line by 4% at the same codes, so the coarse DAC
+reference in hs_bias was raised by 3% and the switches share their diffusion with the pair devices.
+
+The transistor run at tt (``HIPSPAN_LOOP_STAGE=transistor signoff sim signoff/hipspan.toml loop --corner
+tt``, schematic) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - band, start code
+     - dj_ps
+     - replaced cycle from the median
+     - period_dev_ps
+     - bias_move_mv
+     - power_mw
+     - CPU (s)
+   * - 1
+     - 47, 84
+     - 353.8
+     - +328.5 to +352.2 ps
+     - 3.78
+     - 0.800 (vbp)
+     - 8.689
+     - 1,250
+   * - 2
+     - 56, 120
+     - 359.4
+     - +338.4 to +358.6 ps
+     - 2.48
+     - 0.898 (vbp)
+     - 8.845
+     - 1,305
+
+No period outside the replaced cycle moved by more than 3.8 ps, and the periods that end after the falling
+edge were within 1.1 ps of the median. The run was not in lock, though. The filter on vfn made the fine DAC
+settle over about 35 ns, so the pre-run read the core's frequency before it had settled and predicted a lock
+code about 110 codes too high (design note "Replica bias filter on vfn"). In every cycle the ring's own edge
+reached the window about 350 ps early and the line waited for the reference, and the code walked down one
+code a cycle. dj_ps is therefore that of a run far from lock.
+
+Attempt 3: as attempt 2 without the filter on vfn
+-------------------------------------------------
+
+ATTEMPT3
