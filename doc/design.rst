@@ -130,8 +130,9 @@ instead: at least 150 ps after the previous falling edge and 150 ps before the r
 Outside the window the reference pair of hs_mux has no tail current and its tail floats. Without the drain
 switches, the reference input that is high would hang that tail on one output of the multiplexer, and each
 reference edge would move the load to the other output and shift the ring edge under way (design note
-"Falling reference edge"). The replica cell switches only at reference edges, so it takes vcn, vfn and vbp
-through its own filter (20 kohm and about 0.8 pF each) to keep its kicks off the ring's bias.
+"Falling reference edge"). The replica cell switches only at reference edges, so it takes vcn and vbp through
+its own filter (20 kohm and about 0.8 pF each) to keep its kicks off the ring's bias. vfn is not filtered,
+because its weak diode and the filter together would make the fine DAC settle over about 35 ns.
 
 The arbiters decide within 2 ns of the reference edge, the retime flops sample on the falling reference edge
 and the filter updates on the next rising edge, so the code acts two reference cycles after the skew that

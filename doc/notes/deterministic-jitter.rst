@@ -63,4 +63,49 @@ code a cycle. dj_ps is therefore that of a run far from lock.
 Attempt 3: as attempt 2 without the filter on vfn
 -------------------------------------------------
 
-ATTEMPT3
+The vfn filter was taken out and the run repeated (same command, schematic). At ss only sample 1 ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - band, start code
+     - dj_ps
+     - replaced cycle from the median
+     - period_dev_ps
+     - bias_move_mv
+     - power_mw
+     - CPU (s)
+   * - tt sample 1
+     - 58, 101
+     - 16.65
+     - -8.8 to -13.1 ps
+     - 4.37
+     - 0.556 (vcn)
+     - 8.645
+     - 1,146
+   * - tt sample 2
+     - 41, 85
+     - 17.53
+     - -8.1 to -12.6 ps
+     - 4.94
+     - 0.599 (vcn)
+     - 8.644
+     - 1,176
+   * - ss sample 1
+     - 48, 117
+     - 11.62
+     - +2.5 to +10.0 ps
+     - 5.68
+     - 0.546 (vcn)
+     - 7.898
+     - 956
+
+At tt the loop held code 101 (sample 1) and 83 to 84 (sample 2) with the skew within 4 ps, and dj_ps met the
+limit in both samples. The period
+that ends after the falling edge is gone. The largest period outside the replaced cycle is now the one that
+ends about 0.5 ns after the rising reference edge (+3.4 to +4.9 ps at tt, +4.9 to +5.7 ps at ss), in which
+the select window opens. The replaced cycle is 8 to 13 ps short at tt, which is the multiplexer path
+difference of about -9 ps (design note "Multiplexer path difference") with the converter's offset. At ss
+sample 1 the run started a few codes from lock, and the code was still stepping down with the skew at -18 to
+-26 ps, so its figures are of a loop that is still pulling in. ss sample 2 and ff were not run.

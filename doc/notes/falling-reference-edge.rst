@@ -45,6 +45,20 @@ overlap_codes             139.2        140.6
 The skew per fine code read 3.87 ps at 800 MHz and 4.64 ps at 400 MHz. fmax is 1% lower than before. A further 1% on the coarse reference would restore it and leave fmin below
 its old figure, but that was not run.
 
+In the loop
+-----------
+
+The loop bench's transistor run prints ``period_dev_ps``, the largest deviation from the median of any period
+outside the replaced cycle. With the drain switches and the first replica filter (which also filtered vfn,
+design note "Replica bias filter on vfn") it read 3.78 ps in sample 1 and 2.48 ps in sample 2 at tt, and the
+periods that end after the falling edge were within 1.1 ps of the median (``HIPSPAN_LOOP_STAGE=transistor
+signoff sim signoff/hipspan.toml loop --corner tt``, schematic). Before the fix the same period was 28 and
+30 ps short. That run was not in lock, so its replaced cycles are not a figure for the loop.
+
+With the vfn filter taken out, the loop held lock at tt in both samples and no period that ends after the
+falling edge moved by more than 2 ps. period_dev_ps read 4.37 and 4.94 ps there and 5.68 ps at ss sample 1, both from the period in which the select window opens, about 0.5 ns after the rising reference
+edge. The figures of each run are in the design note "Deterministic jitter attempts".
+
 Experiments
 -----------
 

@@ -27,6 +27,11 @@ A negative figure means that the injected edge leaves earlier than the ring's ow
      - -9.3 ps (824 MHz, own edge 143.2 ps, input skew +0.7 ps)
      - -24.8 ps (381 MHz, own edge 307.0 ps, input skew -12.9 ps)
 
+The first version of the testbench enabled injection from the start. At N = 8 the ring stopped before
+8 ns, and no line edge and no window came after it. The likely mechanism is a window that opened during the
+early reference pulse and held the multiplexer on the static reference, so that no line edge came to close
+it. Injection is now enabled at 5 ns, after the pulse, and both frequencies ran.
+
 Probable cause
 --------------
 

@@ -21,11 +21,12 @@ Fix
 
 vfn goes to the replica directly. Over the same run vcn, which the coarse diode holds at the whole coarse
 current, stayed within 0.5 mV from 20 ns on, so its filter was kept. vbp fell by 2.4 mV between 20 and
-140 ns. The replica amplifier follows the tail current, so part of that may follow vfn, and the vbp filter
-was kept for the rerun, whose figures show whether vbp still drifts.
+140 ns. The replica amplifier follows the tail current, so that may follow vfn, and the vbp filter was kept.
+In the rerun without the vfn filter (tt sample 1, band 58) vcn and vbp stayed within 1 mV from 40 ns on, and
+vfn settled to within 1 mV of its final value by 40 ns.
 
 Run
 ---
 
 ``HIPSPAN_LOOP_STAGE=transistor signoff sim signoff/hipspan.toml loop --corner tt`` (schematic, both
-samples, transistor run 1,250 and 1,305 s of CPU).
+samples, transistor run 1,250 and 1,305 s of CPU with the vfn filter, 1,146 s for sample 1 of the rerun).
