@@ -52,7 +52,7 @@ xd2s_out fb_p fb_n clk_line vdd 0 hs_d2s
 xoutbuf clk_line clk_out vdd 0 hs_outbuf
 cload clk_out 0 250f
 xd2s_div fb_p fb_n clk_div vdd 0 hs_d2s
-xdivider clk_div n0 n1 n2 n3 inj_en refclk sel sel_b valid early late cnt0 cnt1 cnt2 cnt3 div vdd 0 hs_divider
+xdivider clk_div n0 n1 n2 n3 inj_en refclk sel sel_b valid early late cnt0 cnt1 cnt2 cnt3 wrap0 wrap1 div vdd 0 hs_divider
 xtap_line fb_p fb_n tap_line vdd 0 hs_d2s
 xtap_ref ref_p ref_n tap_ref vdd 0 hs_d2s
 xdummy1 ref_p ref_n dummy1 vdd 0 hs_d2s
@@ -150,5 +150,6 @@ foreach freq 800 400
 end
 
 echo "mux_path_errors = $errors"
+shell env PYTHONPATH=$ROOT python3 -m hipspan.cpu
 .endc
 .end
