@@ -2,7 +2,7 @@ CONFIG  := signoff/hipspan.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all setup cosim loop test signoff line stdc window model logic reset lint synth plots clean
+.PHONY: all setup cosim loop test signoff line stdc window model mux_path logic reset lint synth plots clean
 
 all: cosim
 
@@ -22,7 +22,7 @@ cosim:
 loop: cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-line stdc window model:
+line stdc window model mux_path:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic reset:

@@ -540,7 +540,9 @@ The whole core on transistors runs about two hours for 80 reference cycles, so t
 2. runs the whole transistor core for about 46 ns with the reference held low, which gives the core's own
    frequency, the window edges, the line's levels and edge rate, and the reference path delay. The line
    alone draws other mismatch than the same devices in the core, so the band is moved and the pre-run
-   repeated (at most three times) until the predicted lock code lies between 32 and 224;
+   repeated (at most three times) until the predicted lock code lies between 32 and 224. A second pre-run
+   in that band, at the predicted code or at least 24 codes from mid scale, gives the core's own fine slope
+   and the lock code that both later runs use;
 3. runs the settling run: 60 reference cycles with the reference path, bias, DACs and converter on
    transistors, the line and divider as the event-driven stand-in ``benches/behavioural/hs_osc_b.v`` fitted
    in step 2, and the filter's source co-simulated in Icarus. It starts one fine code below the predicted
@@ -551,7 +553,8 @@ The whole core on transistors runs about two hours for 80 reference cycles, so t
    short cycles first place the stand-in's events so that its line crossings land where the fit says;
 4. runs, side by side with step 3, ten reference cycles with every block on transistors and the filter
    co-simulated through Verilator, started at the predicted lock code with the same phase error, and checks
-   the divider's count and the sign of the first correction. A reference pulse that falls 10 ns before the
+   the divider's count, the sign of the first correction, and that the code stays within two codes of its
+   start in cycles 4 to 10 (``start_code_moves``). A run that moves further gives no ``dj_ps``. A reference pulse that falls 10 ns before the
    first edge clears the converter's gates, so both ramps start from the same precharge as in every later
    cycle.
 
@@ -584,8 +587,7 @@ from cycle 4 on:
 net's one-period mean in the 3 ns after the edge against the period that ends 0.1 ns before it. The
 one-period mean cancels the ring's own ripple, and its change is what moves the ring's phase. Falling edges
 count, and rising edges count in the cycles where the fine code did not change, because a code step moves
-vfn on purpose. The logic's own
-power is not in ``power_mw``, because the filter runs in co-simulation.
+vfn on purpose. The logic's own power is not in ``power_mw``, because the filter runs in co-simulation.
 
 Converter bench
 ---------------

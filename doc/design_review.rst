@@ -123,3 +123,109 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
      - The divider captures the wrap count on the same line edge as the count, and both are read on the
        falling reference edge.
      - window bench, own row count_capture, at tt, ss and ff. Covered, met (schematic, no mismatch).
+
+Review after the first loop
+---------------------------
+
+The landed loop was read as a design review reads it: every cell and parent netlist, the block benches, the
+loop bench and its stand-in, the design notes, the pending list and the figures of the landed CI run. The
+revised plan then went to one reviewer who had no part in it. M14 came from a rerun of the landed core from
+zero initial conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - M1
+     - The ten transistor cycles started at a code predicted from the line alone. At ff sample 2 they
+       started seven codes off, so dj_ps (268.6 ps) measured pull-in.
+     - serious
+     - The ten cycles start at the lock code of the core's own pre-runs, beside the settling run. The bench
+       prints start_code_moves (cycles 4 to 10), and a run that moves more than two codes gives no dj_ps.
+     - loop bench, own row start_in_lock, every corner and sample. Open: before the multiplexer fix ff
+       moved 4 and 5 codes (design note "Transistor run left its start code"). The bench prints the figure
+       in place of failing the whole run, so that the settling run's lock figures still stand.
+   * - M2
+     - The stand-in's fine slope came from the line alone, which draws other mismatch than the core.
+     - serious
+     - The fine slope and lock code come from two pre-runs of the core at that seed, and the stand-in is
+       fitted to them. The line alone gives only the first band guess.
+     - loop bench. Covered: at ff the core's slope read 233.2 and 183.1 kHz a code against 201.7 and
+       160.1 on the line alone, and the settling run locked within one code of the prediction.
+   * - M3
+     - The period ending about 1.75 ns after the falling reference edge was 23 to 35 ps short in every
+       cycle, and it alone set dj_ps.
+     - blocking
+     - The multiplexer's input pairs reach its outputs through drain switches, so the reference pair's
+       floating tail no longer loads one output (design note "Falling reference edge").
+     - loop bench period breakdown (own rows period_deviation and bias_disturbance), benches/mux_path.sp
+       (own rows mux_path_800 and mux_path_400). Fixed at its cause: dj_ps 16.65 and 17.53 ps at tt. Open:
+       period deviation 4.4 to 4.9 ps, vcn movement 0.56 to 0.60 mV, path difference 9.3 and 24.8 ps.
+   * - M4
+     - The stdc bench ran a 7.5 ns reference with an ideal slew bias, unlike the loop.
+     - serious
+     - The stdc bench runs at the 20 ns reference with vnb from hs_bias, and prints the offset in the core.
+     - stdc bench, own row converter_offset. Open: -6.5 to -7.5 ps in one sample at each corner. The
+       floating node was the retime flops' output, now held by a weak keeper.
+   * - M5
+     - The tail current spreads by 10.2% sigma, so range_high, range_low and band_overlap miss in one
+       sample each.
+     - blocking
+     - Tail current sigma at most 3%, fine share at most 5%.
+     - line bench. Open, with the drawn line.
+   * - M6
+     - The sign arbiter trips at the foot of the ramps and reads a wrong sign at -10 ps.
+     - serious
+     - Sign decision near the small arbiters' trip level, and a transistor run in fallback.
+     - stdc row sign_polarity. Open: at the 20 ns reference only ff sample 2 reads one wrong sign. The
+       fallback run is not built.
+   * - M7
+     - KLU breaks .noise, and the jitter estimate rests on .noise.
+     - serious
+     - Noise decks select the default solver.
+     - Open: the jitter estimate is not built.
+   * - M8
+     - CI took 82 minutes with the first loop alone.
+     - blocking
+     - At most 90 minutes with every part in, each bench's CPU time printed.
+     - the CI run, recorded in the README. CI_STATUS_M8
+   * - M9
+     - A model bench that repeats the block benches, its fault and a fallback bench would pass 1,000
+       CPU-minutes.
+     - blocking
+     - A CPU budget per bench; the model fits from short dedicated runs.
+     - model bench 292 to 302 s a run at tt (three short decks), logic bench about 700 s against 300, stdc
+       bench 9.5 to 13 minutes a run against 6. Open for the logic and stdc benches.
+   * - M10
+     - Pull-in at four times the gains diverges before G is known.
+     - serious
+     - Pull-in steps one code a cycle from the sign, then hands over to preset gains stable for every
+       accepted G (ki = kp = 2, stable up to G = 39.6).
+     - logic bench case large_gain (N = 8, G 8.3, G read 7.88 to 8.25, locked stochastic). Covered, met.
+   * - M11
+     - Calibration frozen at the pull-in exit code is not centred.
+     - serious
+     - Run at the preset gains until the mean error over 32 cycles is within half a code, then freeze at the
+       rounded integrator value.
+     - logic bench case calibration, started from a real pull-in exit. Open: see DR4.
+   * - M12
+     - A bus idling at the status address clears a loss-of-lock flag one cycle after it is set.
+     - serious
+     - A read strobe clears the sticky bits, and a bit set in the same cycle stays set.
+     - logic bench case registers (39 checks, 48 reads with the bit set). Covered, met. The deliberate
+       slip logic_sticky_read_clear is caught by it.
+   * - M13
+     - Drawing the multiplexer and cells alone drops the routes between them.
+     - serious
+     - Draw the ring as one cell, hs_ring.
+     - Open: no block is drawn yet.
+   * - M14
+     - The constant-gm reference has a stable zero-current state that no bench exercises.
+     - serious
+     - A supply-ramp start-up bench.
+     - Open: the start-up bench is not built.

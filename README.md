@@ -16,53 +16,47 @@ converter cannot be calibrated, a single large sign arbiter acts as a bang-bang 
               | refclk                                ^ sel                       +--> [d2s] -> [divider] -> sel
               |                                       +---------------------------+--> converter line tap
               +--> converter reference tap, edge gates, shapers, 31 arbiters + sign arbiter, retime flops
-                   -> q[31:0] -> [filter] -> fine[7:0] -> [fine DAC]      [coarse DAC] <- coarse[5:0]
+                   -> q[31:0] -> [logic: filter, sequencer, band search, calibration, lock detect, registers]
+                                 -> fine[7:0] -> [fine DAC]      [coarse DAC] <- coarse[5:0]
 ```
+
+The logic (rtl/hs_logic.sv) starts the bias, finds the band by counting line cycles against the reference,
+pulls in, calibrates the converter's gain and scales the filter, or selects the sign arbiter, and watches
+lock. Its ports, sequence and registers are in doc/design.rst.
 
 ## Results
 
-Each figure names the run that made it and whether it comes from the schematic, the model or an extracted
-layout. Figures not met are listed in `signoff/pending` with their reason. "CI run" is `bash .ci/run` in a
-clean clone of commit 7d2d159, whose benches and cells are those of this commit (the settling run's stand-in
-was mended after it, see below). "No mismatch" figures come from `signoff sim signoff/hipspan.toml line
---corner C --samples 0` on this commit's bench.
+Every figure names its run and says whether it comes from the schematic or the model; nothing is extracted
+yet. Figures not met are listed in `signoff/pending` with their reason. "CI run" is `bash .ci/run` in a clean
+clone of commit f61a5a3 (see below). "sim" is `signoff sim signoff/hipspan.toml BENCH --corner C` on the same
+netlists, with the bench's own samples unless `--samples 0` is named.
 
-| Row | Limit | Figure | Source and run |
-|---|---|---|---|
-| range_low | at most 400 MHz | 259.4 (tt), 288.4 (ss), 352.0 (ff) MHz; 208.7 to 407.5 MHz over the nine samples, 407.5 at ff sample 1 | schematic, line bench, no mismatch, and CI run with three samples a corner |
-| range_high | at least 800 MHz | 890.4 (tt), 974.6 (ss), 990.1 (ff) MHz; 750.2 to 1056 MHz over the nine samples, 750.2 at tt sample 2 | schematic, line bench, no mismatch and CI run |
-| band_overlap | at least 16 codes | 139.2 (tt), 68.0 (ss), 132.5 (ff); -2.4 to 132.7 over the nine samples, -2.4 at ss sample 2 | schematic, line bench, no mismatch and CI run |
-| converter_gain | at least 0.2 code/ps | 0.575 to 0.75 code/ps | schematic, stdc bench, CI run, five samples a corner |
-| converter_monotonic | no reversal | one reversal at 400 MHz in ss sample 2 and ff samples 2 and 4, none elsewhere | schematic, stdc bench, CI run |
-| sign_polarity (own) | no wrong sign at 10 ps | one wrong sign in sample 2 at every corner, none elsewhere | schematic, stdc bench, CI run |
-| window (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | open 273.6 to 421.1, close 224.3 to 363.8 ps at 800 MHz; open 899 to 1046, close 224.3 to 364.1 ps at 400 MHz | schematic, window bench, CI run at tt, ss, ff |
-| lock_typical | locked | locked in both samples: mean error 0.00 and 0.06 codes, fine codes 99/100 and 89/90 (CI run before the stand-in was mended: 0.00 and 0.25) | schematic with the stand-in line, loop bench settling run, `signoff sim ... loop --corner tt` |
-| lock_corners | locked at every corner | locked in both samples at tt (0.00, 0.06), ss (0.12, 0.00) and ff (-0.12, 0.06 mean error) | schematic with the stand-in line, loop bench settling run, `signoff sim ... loop --corner C` with the mended stand-in |
-| power | at most 12 mW | 8.35 and 8.49 mW at 800 MHz into 250 fF, analog core only | schematic, loop bench transistor run at tt, CI run |
-| deterministic_jitter | at most 20 ps | 31.4 and 61.7 (tt), 34.2 and 63.1 (ss), 73.4 and 268.6 ps (ff) | schematic, loop bench transistor run, CI run |
-| loop_count (own) | 16 in every window | 16 in all ten windows, every corner and sample | schematic, loop bench transistor run, CI run |
-| loop_sign (own) | first correction with the skew | right sign at every corner and sample | schematic, loop bench transistor run, CI run |
+CI_RESULTS_TABLE
 
-The settling run starts one fine code below the predicted lock code with the line 80 ps late, pulls in with the
-gains four times higher for eight cycles, takes an 80 ps reference step the other way at cycle 10, and is
-judged over its last 32 of 60 cycles. At tt both samples settle with the skew at the converter's own offset
-in the core (about +14 ps in sample 1 and +10 ps in sample 2), which is the main part of the deterministic
-jitter. At ff sample 2 the transistor run starts about seven codes from lock, so its ten cycles are still
-pulling in and its jitter (268.6 ps) is that of the pull-in.
+### Deterministic jitter
 
-In the CI run the settling run's stand-in stopped after its first select window at ss, because the window
-there closes after the next line edge is due (design note "Stand-in stopped at ss"), so both ss samples read
-not locked. With the stand-in mended, `signoff sim signoff/hipspan.toml loop --corner ss` locked both samples
-(mean error 0.12 and 0.00, codes 84/85 and 76/77), and at tt it kept both locked with the same codes.
+The first loop's dj_ps of 31 to 63 ps at tt and ss came from one period, the one that ends about 1.75 ns
+after the falling reference edge, which was 23 to 35 ps short in every reference cycle. The multiplexer's
+reference pair had no tail current while the window was closed, so its tail node followed one output and
+each reference edge moved that load to the other output (design note "Falling reference edge"). Drain
+switches on both input pairs of the multiplexer remove it, and the coarse reference is 3% larger for the
+4.1% that they cost. In the sim transistor runs at tt no period after the falling edge moves by more than
+2 ps, and dj_ps reads 16.65 and 17.53 ps. What remains is the replaced cycle (8 to 13 ps short, which holds
+the multiplexer path difference of about 9 ps and the converter's offset) and the period in which the
+window opens (4.4 to 4.9 ps). The attempts are in the design note "Deterministic jitter attempts".
 
-At tt the transistor run (ten cycles with every block on transistors, filter in Verilator) took 1,069 and
-1,050 s of CPU and the settling run 1,523 and 1,496 s in the CI run, each on one thread. The whole CI run took
-4,907 s on eight cores, while other runs shared the machine for its last 20 minutes.
-The fine skew per code is 4.06 to 4.31 ps at 800 MHz (ss to ff) and up to 6.90 ps at 400 MHz (ff) without
-mismatch, against the plan's budgets of 4 and 6 ps.
-The tuning curves are in `doc/line_tuning.png` (no mismatch) and the lock transient in `doc/loop_lock.png`
-(settling run at tt, sample 2, from `signoff sim signoff/hipspan.toml loop --corner tt`), both written by
-`doc/plots/make_plots.py`.
+### Model and logic
+
+The model (hipspan/model.py) updates once a reference cycle from the blocks that the model bench measures
+at the corner and sample: the line over bands, the fine DAC's current at every code, the converter's code
+against skew at the 20 ns reference, and the window edges. The logic bench (hipspan/logic_bench.py) runs
+hs_logic in Icarus under cocotb around that plant with synthetic blocks, and the model bench uses the same
+harness for cold-start lock times at N = 8, 12 and 16. At tt sample 2 the line tops near 750 MHz, so N = 16
+has no band and the model rows of that sample are missed with the line's range rows.
+
+### CPU time
+
+CPU_TABLE
 
 ## Use
 
@@ -76,23 +70,29 @@ On a fresh machine, the main job (the transistor loop at the typical corner, bot
 make setup loop
 ```
 
-It runs the two samples side by side, each with two single-threaded ngspice runs, and takes about
-40 minutes on eight cores. The tests are
+It runs the two samples side by side, each with two single-threaded ngspice runs after four short core
+pre-runs, and takes about 45 minutes on eight cores. The tests are
 
 ```
 make setup test
 ```
 
-`make setup` installs the packages that the project imports (numpy and pytest from PyPI, make and g++ from
-Debian) and fails if a tool that comes with the machine (ngspice, Verilator, Icarus, Yosys, signoff) is
+`make setup` installs the packages that the project imports (numpy, pytest and cocotb from PyPI, make and g++
+from Debian) and fails if a tool that comes with the machine (ngspice, Verilator, Icarus, Yosys, signoff) is
 missing.
 
-`make cosim` builds the filter's co-simulation library (Verilator, through ngspice's d_cosim), `make line`,
-`make stdc` and `make window` run one block bench (`CORNER=ss` or `ff` for another corner), and
-`make signoff` runs every check. `bash .ci/run` installs what it uses, builds, runs the tests and signs off
-every configuration in `signoff/`. A whole CI run takes about 80 minutes on eight cores, most of it in the
-six split loop runs. `make plots` rewrites the PNG plots in `doc/` from run folders and needs matplotlib,
-which the project does not install.
+| Target | What it runs |
+|---|---|
+| `make cosim` | the filter's co-simulation library (Verilator, through ngspice's d_cosim) |
+| `make line`, `stdc`, `window`, `mux_path`, `model` | one bench at `CORNER=tt` (or `ss`, `ff`) with its samples |
+| `make logic`, `make reset` | the logic bench around the model and the reset test, in Icarus |
+| `make lint`, `make synth` | Verilator -Wall on every module, and Yosys synthesis of hs_logic with no latch |
+| `make signoff` | every check of signoff/hipspan.toml |
+| `make plots` | the PNG plots in `doc/` from run folders; needs matplotlib, which the project does not install |
+
+`bash .ci/run` installs what it uses, builds, runs the tests and signs off every configuration in `signoff/`.
+The drawn configuration's limits (signoff/hipspan_drawn.limits.toml) are copied from the lock and have no
+configuration of their own until a block is drawn.
 
 ## Layout of the repository
 
@@ -100,9 +100,9 @@ which the project does not install.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a leaf block |
 | netlists/ | the parents (line, converter, core), netlists of leaf blocks |
-| benches/ | the block benches as plain ngspice decks, and the behavioural stand-ins |
-| rtl/ | the loop filter in SystemVerilog and its co-simulation wrapper |
-| hipspan/ | the loop bench driver and the measurement code |
-| tests/ | pytest tests, test inputs in tests/cases |
+| benches/ | the block benches as plain ngspice decks, the behavioural stand-ins, the reset testbench and the logic bench's Verilog top |
+| rtl/ | the logic in SystemVerilog (filter, sequencer, band search, calibration, lock detect, registers) and the filter's co-simulation wrapper |
+| hipspan/ | the loop bench driver, the model and its bench, the cocotb harness and logic bench, and the measurement code |
+| tests/ | pytest tests, test inputs in tests/cases, deliberate faults in tests/faults |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | design notes, the design review and plots |
