@@ -31,7 +31,31 @@ yet. Figures not met are listed in `signoff/pending` with their reason. "CI run"
 clone of commit f61a5a3 (see below). "sim" is `signoff sim signoff/hipspan.toml BENCH --corner C` on the same
 netlists, with the bench's own samples unless `--samples 0` is named.
 
-CI_RESULTS_TABLE
+| Row | Limit | Figure | Source and run |
+|---|---|---|---|
+| range_low | at most 400 MHz | 252.6 MHz at tt without mismatch | schematic, sim line --samples 0, tt |
+| range_high | at least 800 MHz | 881.5 MHz at tt without mismatch | schematic, sim line --samples 0, tt |
+| band_overlap | at least 16 codes | 140.6 codes at tt without mismatch | schematic, sim line --samples 0, tt |
+| converter_gain | at least 0.2 code/ps | 0.525 to 0.725 code/ps | schematic, sim stdc, tt five samples, ss and ff three |
+| converter_monotonic | no reversal | one reversal in ss samples 1 and 2, none elsewhere | schematic, sim stdc |
+| converter_offset (own) | within 6 ps | -7.5 to 3.0 ps; over 6 ps in tt sample 3, ss sample 3, ff sample 2 | schematic, sim stdc |
+| sign_polarity (own) | no wrong sign at 10 ps | one wrong sign in ff sample 2 | schematic, sim stdc |
+| window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | open 310.4, close 327.0 ps at 800 MHz; open 934.9, close 326.7 ps at 400 MHz, tt | schematic, sim window, tt |
+| count_capture (own) | no wrong capture | 0 of 12 at tt, ss and ff | schematic, sim window |
+| mux_path_800, mux_path_400 (own) | at most 4 ps | 9.3 and 24.8 ps | schematic, sim mux_path, tt |
+| lock_typical, lock_corners | locked | settling runs locked at ff within one code of the core's prediction (94 and 56) | schematic with the stand-in line, sim loop, ff, before the multiplexer fix |
+| deterministic_jitter | at most 20 ps | 16.65 and 17.53 ps at tt | schematic, transistor run of sim loop (HIPSPAN_LOOP_STAGE=transistor), tt |
+| period_deviation (own) | at most 4 ps | 4.37 and 4.94 ps at tt | as deterministic_jitter |
+| bias_disturbance (own) | at most 0.5 mV | 0.556 and 0.599 mV (vcn) at tt | as deterministic_jitter |
+| power | at most 12 mW | 8.645 and 8.644 mW at tt, analog core only | as deterministic_jitter |
+| loop_bandwidth | 0.5 to 2.5 MHz | 1.583 MHz at tt sample 1; none at tt sample 2 (no band at N = 16) | model, sim model, tt |
+| phase_margin | at least 55 deg | 84.61 deg at tt sample 1 | model, sim model, tt |
+| model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.23%, 0.02 deg at tt sample 1 | model, sim model, tt |
+| lock_time_stochastic | at most 25 us | 19.34 us at tt sample 1; 40 us (not locked at N = 16) at tt sample 2 | model with the logic in Icarus, sim model, tt |
+| lock_time_fallback | at most 25 us | 11.68 us at tt sample 1; 40 us at tt sample 2 | as above |
+| logic_bench, logic_cases | no failure, at least 6 cases | 3 failures in 12 cases | RTL around the model's plant, sim logic |
+| logic_reset | no unknown bit | 0 of 280 bits | RTL in Icarus, sim reset |
+
 
 ### Deterministic jitter
 
@@ -56,7 +80,17 @@ has no band and the model rows of that sample are missed with the line's range r
 
 ### CPU time
 
-CPU_TABLE
+| Bench | Runs | CPU a run | Source |
+|---|---|---|---|
+| loop | 6 | transistor run 956 to 1,176 s, settling run about 1,500 s, four core pre-runs of about 5 minutes | sim loop |
+| stdc | 15 | 525 to 791 s | sim stdc |
+| line | 9 | about 14 minutes on a loaded machine | sim line |
+| window | 3 | 139 to 180 s | sim window |
+| mux_path | 3 | about 4 minutes | sim mux_path |
+| model | 6 | 292 to 302 s | sim model, tt |
+| logic | 1 | about 700 s | sim logic |
+| reset | 1 | 1.4 s | sim reset |
+
 
 ## Use
 
