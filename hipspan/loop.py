@@ -323,8 +323,11 @@ def core_deck(setup, name, kind, coarse, preset, first_edge, stop, cycles, fit=N
                 "hs_core\ncload clk_out 0 250f\n%s\nvinj inj_en 0 %g"
                 % (CODES, Q, code_sources("n", "n", N - 1, 4, setup.vdd), setup.vdd))
         vectors += TRANSISTOR_VECTORS
-        # the transistor line needs the steps of its own edges
-        options = ".options method=trap\n.tran %.4gp %.6gn" % (1e12 / F_TARGET / STEPS_PER_CYCLE, stop * 1e9)
+        # the transistor line needs the steps of its own edges. The multiplexer's deselected pair, its tail
+        # and drains form an island that only leakage ties down, and at ff sample 2 every operating-point
+        # method failed on it, so each node gets a 100 Gohm shunt (at most 18 pA)
+        options = (".options method=trap rshunt=1e11\n.tran %.4gp %.6gn"
+                   % (1e12 / F_TARGET / STEPS_PER_CYCLE, stop * 1e9))
     else:
         parents = ["netlists/hs_stdc.spice", "benches/behavioural/hs_core_b.spice"]
         core = ("xcore ref_in refclk sel fb_drive_p fb_drive_n %s %s vdd 0 hs_core_b\n%s"

@@ -33,26 +33,25 @@ netlists, with the bench's own samples unless `--samples 0` is named.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| range_low | at most 400 MHz | 252.6 MHz at tt without mismatch | schematic, sim line --samples 0, tt |
-| range_high | at least 800 MHz | 881.5 MHz at tt without mismatch | schematic, sim line --samples 0, tt |
-| band_overlap | at least 16 codes | 140.6 codes at tt without mismatch | schematic, sim line --samples 0, tt |
-| converter_gain | at least 0.2 code/ps | 0.525 to 0.725 code/ps | schematic, sim stdc, tt five samples, ss and ff three |
-| converter_monotonic | no reversal | one reversal in ss samples 1 and 2, none elsewhere | schematic, sim stdc |
-| converter_offset (own) | within 6 ps | -7.5 to 3.0 ps; over 6 ps in tt sample 3, ss sample 3, ff sample 2 | schematic, sim stdc |
-| sign_polarity (own) | no wrong sign at 10 ps | one wrong sign in ff sample 2 | schematic, sim stdc |
-| window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | open 310.4, close 327.0 ps at 800 MHz; open 934.9, close 326.7 ps at 400 MHz, tt | schematic, sim window, tt |
-| count_capture (own) | no wrong capture | 0 of 12 at tt, ss and ff | schematic, sim window |
-| mux_path_800, mux_path_400 (own) | at most 4 ps | 9.3 and 24.8 ps | schematic, sim mux_path, tt |
-| lock_typical, lock_corners | locked | settling runs locked at ff within one code of the core's prediction (94 and 56) | schematic with the stand-in line, sim loop, ff, before the multiplexer fix |
+| range_low | at most 400 MHz | 206.8 to 392.4 MHz over the nine samples (392.4 at ff sample 1) | schematic, line bench, CI run |
+| range_high | at least 800 MHz | 745.2 to 1017.1 MHz; 745.2 at tt sample 2 and 790.7 at ff sample 2 miss | schematic, line bench, CI run |
+| band_overlap | at least 16 codes | -1.8 to 131.1 codes; -1.8 at ss sample 2 and 12.9 at ss sample 3 miss | schematic, line bench, CI run |
+| converter_gain | at least 0.2 code/ps | 0.50 to 0.725 code/ps | schematic, stdc bench at the 20 ns reference, CI run, five samples a corner |
+| converter_monotonic | no reversal | one reversal in ss samples 1, 2 and 4 and ff sample 5, none elsewhere | schematic, stdc bench, CI run |
+| converter_offset (own) | within 6 ps | -7.5 to 3.0 ps; over 6 ps in tt sample 3, ss sample 3 and ff sample 2 | schematic, stdc bench, CI run |
+| sign_polarity (own) | no wrong sign at 10 ps | one wrong sign in ff sample 2, none elsewhere | schematic, stdc bench, CI run |
+| window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 310.4, close 327.0 ps at 800 MHz, open 934.9, close 326.7 ps at 400 MHz; ss: 206.5, 425.7, 833.3, 424.9 ps | schematic, window bench, CI run |
+| count_capture (own) | no wrong capture | 0 at tt, ss and ff | schematic, window bench, sim at each corner |
+| mux_path_800, mux_path_400 (own) | at most 4 ps | 9.3 and 24.8 ps at tt | schematic, mux_path bench, sim at tt |
 | deterministic_jitter | at most 20 ps | 16.65 and 17.53 ps at tt | schematic, transistor run of sim loop (HIPSPAN_LOOP_STAGE=transistor), tt |
 | period_deviation (own) | at most 4 ps | 4.37 and 4.94 ps at tt | as deterministic_jitter |
 | bias_disturbance (own) | at most 0.5 mV | 0.556 and 0.599 mV (vcn) at tt | as deterministic_jitter |
 | power | at most 12 mW | 8.645 and 8.644 mW at tt, analog core only | as deterministic_jitter |
-| loop_bandwidth | 0.5 to 2.5 MHz | 1.583 MHz at tt sample 1; none at tt sample 2 (no band at N = 16) | model, sim model, tt |
-| phase_margin | at least 55 deg | 84.61 deg at tt sample 1 | model, sim model, tt |
-| model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.23%, 0.02 deg at tt sample 1 | model, sim model, tt |
-| lock_time_stochastic | at most 25 us | 19.34 us at tt sample 1; 40 us (not locked at N = 16) at tt sample 2 | model with the logic in Icarus, sim model, tt |
-| lock_time_fallback | at most 25 us | 11.68 us at tt sample 1; 40 us at tt sample 2 | as above |
+| loop_bandwidth | 0.5 to 2.5 MHz | 1.069 to 1.583 MHz; no figure at tt sample 2 and ff sample 2 (no band at N = 16) | model, model bench, CI run |
+| phase_margin | at least 55 deg | 84.61 to 85.02 deg; none at tt sample 2 and ff sample 2 | model, model bench, CI run |
+| model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.11 to 0.23%, 0.01 to 0.02 deg; none at tt sample 2 and ff sample 2 | model, model bench, CI run |
+| lock_time_stochastic | at most 25 us | 18.56 to 19.36 us; 40 us (not locked) at tt sample 2, ss sample 2 and ff sample 2 | model with the logic in Icarus, model bench, CI run |
+| lock_time_fallback | at most 25 us | 11.56 to 11.82 us; 40 us at the same three samples | model with the logic in Icarus, model bench, CI run |
 | logic_bench, logic_cases | no failure, at least 6 cases | 3 failures in 12 cases | RTL around the model's plant, sim logic |
 | logic_reset | no unknown bit | 0 of 280 bits | RTL in Icarus, sim reset |
 
