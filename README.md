@@ -28,7 +28,7 @@ lock. Its ports, sequence and registers are in doc/design.rst.
 
 Every figure names its run and says whether it comes from the schematic or the model; nothing is extracted
 yet. Figures not met are listed in `signoff/pending` with their reason. "CI run" is `bash .ci/run` in a clean
-clone of commit f61a5a3 (see below). "sim" is `signoff sim signoff/hipspan.toml BENCH --corner C` on the same
+clone of commit f61a5a3 with an empty HOME (section CI run below). "sim" is `signoff sim signoff/hipspan.toml BENCH --corner C` on the same
 netlists, with the bench's own samples unless `--samples 0` is named.
 
 | Row | Limit | Figure | Source and run |
@@ -43,10 +43,13 @@ netlists, with the bench's own samples unless `--samples 0` is named.
 | window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 310.4, close 327.0 ps at 800 MHz, open 934.9, close 326.7 ps at 400 MHz; ss: 206.5, 425.7, 833.3, 424.9 ps | schematic, window bench, CI run |
 | count_capture (own) | no wrong capture | 0 at tt, ss and ff | schematic, window bench, sim at each corner |
 | mux_path_800, mux_path_400 (own) | at most 4 ps | 9.3 and 24.8 ps at tt | schematic, mux_path bench, sim at tt |
-| deterministic_jitter | at most 20 ps | 16.65 and 17.53 ps at tt | schematic, transistor run of sim loop (HIPSPAN_LOOP_STAGE=transistor), tt |
-| period_deviation (own) | at most 4 ps | 4.37 and 4.94 ps at tt | as deterministic_jitter |
-| bias_disturbance (own) | at most 0.5 mV | 0.556 and 0.599 mV (vcn) at tt | as deterministic_jitter |
-| power | at most 12 mW | 8.645 and 8.644 mW at tt, analog core only | as deterministic_jitter |
+| lock_typical, lock_corners | locked | locked in tt samples 1 and 2, ss samples 1 and 2 and ff sample 1 (codes 97, 79, 104, 132, 110); ff sample 2 did not run (see below) | schematic with the stand-in line, loop bench settling run, CI run |
+| deterministic_jitter | at most 20 ps | no figure at tt and ss, whose transistor runs left their start code by 4 to 6 codes; 612.19 ps at ff sample 1; 16.65 and 17.53 ps at tt in transistor runs started nearer lock | schematic, loop bench transistor run, CI run; the tt figures from sim loop with HIPSPAN_LOOP_STAGE=transistor |
+| start_in_lock (own) | at most 2 codes | 4 to 6 codes at tt and ss, 1 code at ff sample 1 | schematic, loop bench transistor run, CI run |
+| period_deviation (own) | at most 4 ps | 3.76 and 4.93 ps at tt, 6.02 and 6.71 ps at ss, 31.43 ps at ff sample 1 | as start_in_lock |
+| bias_disturbance (own) | at most 0.5 mV | 0.546 to 0.616 mV at tt and ss, 0.157 mV at ff sample 1 | as start_in_lock |
+| loop_count, loop_sign (own) | no error | none in the five runs | as start_in_lock |
+| power | at most 12 mW | 8.831 and 8.839 mW at tt, analog core only | as start_in_lock |
 | loop_bandwidth | 0.5 to 2.5 MHz | 1.069 to 1.583 MHz; no figure at tt sample 2 and ff sample 2 (no band at N = 16) | model, model bench, CI run |
 | phase_margin | at least 55 deg | 84.61 to 85.02 deg; none at tt sample 2 and ff sample 2 | model, model bench, CI run |
 | model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.11 to 0.23%, 0.01 to 0.02 deg; none at tt sample 2 and ff sample 2 | model, model bench, CI run |
@@ -77,18 +80,32 @@ hs_logic in Icarus under cocotb around that plant with synthetic blocks, and the
 harness for cold-start lock times at N = 8, 12 and 16. At tt sample 2 the line tops near 750 MHz, so N = 16
 has no band and the model rows of that sample are missed with the line's range rows.
 
+### CI run
+
+`bash .ci/run` in a clean clone of commit f61a5a3 ran from 01:37 to about 03:28, about 111 minutes on eight
+cores, against the plan's 90. The line and stdc benches took the first 35 minutes, the six loop runs the
+next 60, and the faults the rest. Its loop run at ff sample 2 found no operating point in its first core
+pre-run and stalled in ngspice's transient operating point, so it was ended by hand after 40 minutes, and
+the run ended in SIGNOFF FAIL on the three rows that run alone had to give (lock_corners, loop_count and
+loop_sign at ff sample 2). The loop bench's transistor decks now carry a 100 Gohm shunt at every node,
+which made that deck's operating point converge (design note "Operating point of the core at ff sample 2");
+the whole CI run was not repeated with it. Three more changes came after that run: sign_polarity is judged
+at every corner, the range_low and stale pending rows were brought in line with its figures, and the
+fine_tail_width fault was taken out of the configuration, because its model reruns came last and took
+about 18 minutes.
+
 ### CPU time
 
-| Bench | Runs | CPU a run | Source |
+| Bench | Runs | CPU a run in the CI run | Plan |
 |---|---|---|---|
-| loop | 6 | transistor run 956 to 1,176 s, settling run about 1,500 s, four core pre-runs of about 5 minutes | sim loop |
-| stdc | 15 | 525 to 791 s | sim stdc |
-| line | 9 | about 14 minutes on a loaded machine | sim line |
-| window | 3 | 139 to 180 s | sim window |
-| mux_path | 3 | about 4 minutes | sim mux_path |
-| model | 6 | 292 to 302 s | sim model, tt |
-| logic | 1 | about 700 s | sim logic |
-| reset | 1 | 1.4 s | sim reset |
+| loop | 6 | settling run 1,387 to 1,645 s and transistor run 1,025 to 1,418 s side by side, after two to four core pre-runs and two line probes of a few minutes each | 50 min |
+| stdc | 15 | 562 to 758 s | 6 min |
+| line | 9 | 667 to 916 s | 5 min |
+| window | 3 | 128 to 176 s | 4 min |
+| mux_path | 3 | 126 to 171 s | |
+| model | 6 | 276 to 464 s | 5 min |
+| logic | 1 | 549 s | 5 min with reset and flow |
+| reset | 1 | 1.2 s | |
 
 
 ## Use
