@@ -193,7 +193,7 @@ zero initial conditions.
      - CI took 82 minutes with the first loop alone.
      - blocking
      - At most 90 minutes with every part in, each bench's CPU time printed.
-     - the CI run, recorded in the README. Open: about 111 minutes on eight cores, with the line and stdc
+     - the CI run, recorded in the README. Open: 106 minutes on eight cores, with the line and stdc
        benches ahead of the loop runs.
    * - M9
      - A model bench that repeats the block benches, its fault and a fallback bench would pass 1,000

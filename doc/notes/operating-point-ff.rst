@@ -13,7 +13,7 @@ to give the solver a usable DC path. An ``op`` of the same deck settled the isla
 depending on the shunt below.
 
 Fix: the loop bench's transistor decks (the pre-runs and the ten transistor cycles) add
-``rshunt=1e11``, a 100 Gohm resistor from every node to ground, at most 18 pA a node. On the ff sample 2
+``rshunt=1e11``, a 100 Gohm resistor from every node to ground, at most 19 pA a node. On the ff sample 2
 deck with signoff's start-up file, ``op`` then converged by dynamic gmin stepping, with vcn at 837.89 mV
 against 837.92 mV with a 1 Gohm shunt. 1 Tohm was not enough. The settling run's deck is unchanged, because
 its operating point converged in every sample. A circuit fix that gives the island its own DC path (a weak

@@ -82,17 +82,20 @@ has no band and the model rows of that sample are missed with the line's range r
 
 ### CI run
 
-`bash .ci/run` in a clean clone of commit f61a5a3 ran from 01:37 to about 03:28, about 111 minutes on eight
-cores, against the plan's 90. The line and stdc benches took the first 35 minutes, the six loop runs the
-next 60, and the faults the rest. Its loop run at ff sample 2 found no operating point in its first core
-pre-run and stalled in ngspice's transient operating point, so it was ended by hand after 40 minutes, and
-the run ended in SIGNOFF FAIL on the three rows that run alone had to give (lock_corners, loop_count and
-loop_sign at ff sample 2). The loop bench's transistor decks now carry a 100 Gohm shunt at every node,
-which made that deck's operating point converge (design note "Operating point of the core at ff sample 2");
-the whole CI run was not repeated with it. Three more changes came after that run: sign_polarity is judged
-at every corner, the range_low and stale pending rows were brought in line with its figures, and the
-fine_tail_width fault was taken out of the configuration, because its model reruns came last and took
-about 18 minutes.
+`bash .ci/run` in a clean clone of commit f61a5a3, with an empty HOME, took 106 minutes on eight cores
+(730 CPU-minutes), against the plan's 90 minutes and 650 CPU-minutes. The tests passed (229). The line and
+stdc benches took the first 35 minutes, the six loop runs the next 60, and the fault step the last 12. The
+loop run at ff sample 2 found no operating point in its first core pre-run and stalled in ngspice's
+transient operating point, so it was ended by hand after 40 minutes. The run ended in SIGNOFF FAIL for two
+reasons: the rows that this run alone had to give (lock_corners, loop_count and loop_sign at ff sample 2),
+and the fault fine_tail_width, whose row (lock_time_stochastic) fails without it too. Every other failing
+row was on the pending list.
+
+After that run the loop bench's transistor decks got a 100 Gohm shunt at every node, which made the ff
+sample 2 deck's operating point converge (design note "Operating point of the core at ff sample 2"),
+sign_polarity is judged at every corner, the pending list follows the run's figures (range_low is met), and
+fine_tail_width is out of the configuration until its row is met. The whole CI run was not repeated after
+these changes, so the loop at ff sample 2 has not run with the shunt beyond its first pre-run.
 
 ### CPU time
 
