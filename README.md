@@ -40,9 +40,9 @@ netlists, with the bench's own samples unless `--samples 0` is named.
 | converter_monotonic | no reversal | one reversal in ss samples 1, 2 and 4 and ff sample 5, none elsewhere | schematic, stdc bench, CI run |
 | converter_offset (own) | within 6 ps | -7.5 to 3.0 ps; over 6 ps in tt sample 3, ss sample 3 and ff sample 2 | schematic, stdc bench, CI run |
 | sign_polarity (own) | no wrong sign at 10 ps | one wrong sign in ff sample 2, none elsewhere | schematic, stdc bench, CI run |
-| window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 310.4, close 327.0 ps at 800 MHz, open 934.9, close 326.7 ps at 400 MHz; ss: 206.5, 425.7, 833.3, 424.9 ps | schematic, window bench, CI run |
+| window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 310.4, close 327.0 ps at 800 MHz, open 934.9, close 326.7 ps at 400 MHz; ss: 206.5, 425.7, 833.3, 424.9 ps; ff: 385.5, 263.1, 1010.5, 261.9 ps | schematic, window bench, CI run |
 | count_capture (own) | no wrong capture | 0 at tt, ss and ff | schematic, window bench, sim at each corner |
-| mux_path_800, mux_path_400 (own) | at most 4 ps | 9.3 and 24.8 ps at tt | schematic, mux_path bench, sim at tt |
+| mux_path_800, mux_path_400 (own) | at most 4 ps | 9.3 and 24.8 ps at tt, 17.3 and 16.6 ps at ss, 14.2 and 25.3 ps at ff | schematic, mux_path bench, CI run |
 | lock_typical, lock_corners | locked | locked in tt samples 1 and 2, ss samples 1 and 2 and ff sample 1 (codes 97, 79, 104, 132, 110); ff sample 2 did not run (see below) | schematic with the stand-in line, loop bench settling run, CI run |
 | deterministic_jitter | at most 20 ps | no figure at tt and ss, whose transistor runs left their start code by 4 to 6 codes; 612.19 ps at ff sample 1; 16.65 and 17.53 ps at tt in transistor runs started nearer lock | schematic, loop bench transistor run, CI run; the tt figures from sim loop with HIPSPAN_LOOP_STAGE=transistor |
 | start_in_lock (own) | at most 2 codes | 4 to 6 codes at tt and ss, 1 code at ff sample 1 | schematic, loop bench transistor run, CI run |
@@ -55,8 +55,8 @@ netlists, with the bench's own samples unless `--samples 0` is named.
 | model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.11 to 0.23%, 0.01 to 0.02 deg; none at tt sample 2 and ff sample 2 | model, model bench, CI run |
 | lock_time_stochastic | at most 25 us | 18.56 to 19.36 us; 40 us (not locked) at tt sample 2, ss sample 2 and ff sample 2 | model with the logic in Icarus, model bench, CI run |
 | lock_time_fallback | at most 25 us | 11.56 to 11.82 us; 40 us at the same three samples | model with the logic in Icarus, model bench, CI run |
-| logic_bench, logic_cases | no failure, at least 6 cases | 3 failures in 12 cases | RTL around the model's plant, sim logic |
-| logic_reset | no unknown bit | 0 of 280 bits | RTL in Icarus, sim reset |
+| logic_bench, logic_cases | no failure, at least 6 cases | 3 failures in 12 cases | RTL around the model's plant, logic bench, CI run |
+| logic_reset | no unknown bit | 0 of 280 bits | RTL in Icarus, reset bench, CI run |
 
 
 ### Deterministic jitter
