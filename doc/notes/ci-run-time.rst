@@ -47,3 +47,11 @@ pre-runs followed by the settling and transistor runs side by side.
 
 The specification aims CI at 30 minutes, and the plan's design review holds the whole CI run to 30 minutes
 on eight cores. That aim is not met. On a two-core machine the same run would not fit the 120-minute limit.
+
+With the logic, model, multiplexer path and converter changes in, ``bash .ci/run`` in a clean clone of
+commit f61a5a3 took 106 minutes on eight cores (730 CPU-minutes), against the plan's 90 minutes and 650
+CPU-minutes. The line and stdc benches ran first (about 35 minutes), the six loop runs then took about 60,
+and the fault step 12. The stdc bench at the 20 ns reference (562 to 758 s a run), the line bench (667 to
+916 s) and the logic bench (549 s) are each over their share. The fault fine_tail_width reran the model bench
+at every corner in that step, and signoff found that it could catch nothing, because its row fails without
+it in three samples, so it was taken out of the configuration. Not mended: the run stays over 90 minutes.

@@ -41,10 +41,10 @@ netlists, with the bench's own samples unless `--samples 0` is named.
 | converter_offset (own) | within 6 ps | -7.5 to 3.0 ps; over 6 ps in tt sample 3, ss sample 3 and ff sample 2 | schematic, stdc bench, CI run |
 | sign_polarity (own) | no wrong sign at 10 ps | one wrong sign in ff sample 2, none elsewhere | schematic, stdc bench, CI run |
 | window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 310.4, close 327.0 ps at 800 MHz, open 934.9, close 326.7 ps at 400 MHz; ss: 206.5, 425.7, 833.3, 424.9 ps; ff: 385.5, 263.1, 1010.5, 261.9 ps | schematic, window bench, CI run |
-| count_capture (own) | no wrong capture | 0 at tt, ss and ff | schematic, window bench, sim at each corner |
+| count_capture (own) | no wrong capture | 0 at tt, ss and ff | schematic, window bench, CI run |
 | mux_path_800, mux_path_400 (own) | at most 4 ps | 9.3 and 24.8 ps at tt, 17.3 and 16.6 ps at ss, 14.2 and 25.3 ps at ff | schematic, mux_path bench, CI run |
 | lock_typical, lock_corners | locked | locked in tt samples 1 and 2, ss samples 1 and 2 and ff sample 1 (codes 97, 79, 104, 132, 110); ff sample 2 did not run (see below) | schematic with the stand-in line, loop bench settling run, CI run |
-| deterministic_jitter | at most 20 ps | no figure at tt and ss, whose transistor runs left their start code by 4 to 6 codes; 612.19 ps at ff sample 1; 16.65 and 17.53 ps at tt in transistor runs started nearer lock | schematic, loop bench transistor run, CI run; the tt figures from sim loop with HIPSPAN_LOOP_STAGE=transistor |
+| deterministic_jitter | at most 20 ps | no figure at tt and ss, whose transistor runs left their start code by 4 to 6 codes; 612.19 ps at ff sample 1; 16.65 and 17.53 ps at tt in transistor runs started nearer lock | schematic, loop bench transistor run, CI run; the tt figures from sim loop with HIPSPAN_LOOP_STAGE=transistor on the multiplexer fix before the divider capture and the two-pre-run prediction were merged |
 | start_in_lock (own) | at most 2 codes | 4 to 6 codes at tt and ss, 1 code at ff sample 1 | schematic, loop bench transistor run, CI run |
 | period_deviation (own) | at most 4 ps | 3.76 and 4.93 ps at tt, 6.02 and 6.71 ps at ss, 31.43 ps at ff sample 1 | as start_in_lock |
 | bias_disturbance (own) | at most 0.5 mV | 0.546 to 0.616 mV at tt and ss, 0.157 mV at ff sample 1 | as start_in_lock |
