@@ -1,0 +1,219 @@
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hipspan import step_compare
+from hipspan.step_compare import Schedule
+
+# settling run of the loop bench at tt, sample 1, from the CI run of f61a5a3 (schematic with the stand-in)
+RUN = Path(__file__).parent / "data" / "loop_tt_sample_1"
+TRACE = RUN / "settling_trace.csv"
+SCHEDULE = Schedule(n_ratio=16, step_cycle=10, step_ps=80.0, ki=6, kp=5, boost=4, boost_cycles=8)
+
+
+def write_trace(path, trace):
+    lines = [",".join(step_compare.COLUMNS)]
+    for cycle in range(len(trace["fine"])):
+        lines.append("%d,%.4f,%d,%d,%d,%.2f" % (cycle, 25.0 + 20.0 * cycle, trace["fine"][cycle], trace["integ"][cycle],
+                                                 trace["popcount"][cycle], trace["skew_ps"][cycle]))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def scaled(thresholds, gain):
+    centre = np.interp(15.5, np.arange(31) + 0.5, thresholds)
+    return centre + (thresholds - centre) / gain
+
+
+# the bench's constants
+
+def test_schedule_is_the_settling_run():
+    assert Schedule.settling_run() == SCHEDULE
+
+
+def test_gains_boosted_through_cycle_eight():
+    assert SCHEDULE.gains(1) == (24, 20)
+    assert SCHEDULE.gains(8) == (24, 20)
+    assert SCHEDULE.gains(9) == (6, 5)
+
+
+# filter arithmetic
+
+def test_filter_update_matches_the_trace():
+    # cycle 1 of the trace: a saturated converter at the boosted gains
+    assert step_compare.filter_update(26240, 31, 24, 20) == (26984, 107)
+    # cycle 11: the second step reads 0 at the calibrated gains
+    assert step_compare.filter_update(25160, 0, 6, 5) == (24974, 96)
+
+
+def test_filter_update_clamps_both_ends():
+    assert step_compare.filter_update(100, 0, 24, 20) == (0, 0)
+    assert step_compare.filter_update(65500, 31, 24, 20) == (65535, 255)
+
+
+# converter transfer
+
+def test_thresholds_recovered_from_a_staircase():
+    truth = np.linspace(-12.0, 18.0, 31)
+    skews = np.concatenate([[-80.0, 80.0], np.linspace(-14.0, 20.0, 69)])
+    counts = [int(np.sum(skew > truth)) for skew in skews]
+    found = step_compare.converter_thresholds(skews, counts)
+    assert np.max(np.abs(found - truth)) < 0.5
+    assert all(int(np.sum(skew > found)) == count for skew, count in zip(skews, counts))
+
+
+def test_falling_points_are_pooled():
+    skews = [-80, 0, 1, 2, 80]
+    counts = [0, 12, 10, 20, 31]
+    found = step_compare.converter_thresholds(skews, counts)
+    assert np.all(np.diff(found) >= 0)
+    # 0 and 1 ps pool to 11 codes, so code 11.5 lies a twentieth of the way on to 2 ps
+    assert found[11] == pytest.approx(1 + 0.5 / 9, abs=1e-9)
+
+
+def test_transfer_of_the_wrong_sign_fails():
+    with pytest.raises(ValueError, match="does not rise"):
+        step_compare.converter_thresholds([-80, -5, 5, 80], [31, 20, 10, 0])
+
+
+def test_transfer_without_both_ends_fails():
+    with pytest.raises(ValueError, match="both ends"):
+        step_compare.converter_thresholds([-5, 0, 5, 80], [3, 12, 20, 31])
+
+
+# line offset
+
+def test_line_offset_known():
+    fit = step_compare.read_fit(RUN)
+    fine = np.array([100, 97, 98, 99, 98, 97, 98, 98, 99, 97, 98, 98])
+    skews = np.concatenate([[80.0], step_compare.line_skew_ps(fit, fine[:-1], 16) + 1.7])
+    skews[10] -= 80
+    trace = {"cycle": np.arange(12), "fine": fine, "skew_ps": skews}
+    assert step_compare.line_offset_ps(trace, fit, SCHEDULE) == pytest.approx(1.7, abs=1e-9)
+
+
+# the worst of both steps
+
+def synthetic(step_one=0.0, step_two=0.0, skew_cycle=None):
+    trace = {"integ": np.full(20, 10000), "skew_ps": np.full(20, 10.0)}
+    trace["integ"][1:9] += 400
+    trace["integ"][11:19] -= 200
+    trace["skew_ps"][10] = -70.0
+    run = {"integ": trace["integ"].copy(), "skew_ps": trace["skew_ps"].copy()}
+    run["integ"][4] += step_one
+    run["integ"][14] += step_two
+    if skew_cycle is not None:
+        run["skew_ps"][skew_cycle] += 8.0
+    return trace, run
+
+
+def test_step_errors_known_in_both_orders():
+    first = step_compare.step_errors(*synthetic(step_one=100), SCHEDULE)
+    assert [step["integ_pct"] for step in first] == pytest.approx([25.0, 0.0])
+    assert step_compare.worst(first) == pytest.approx(25.0)
+    second = step_compare.step_errors(*synthetic(step_two=-100), SCHEDULE)
+    assert [step["integ_pct"] for step in second] == pytest.approx([0.0, 50.0])
+    assert step_compare.worst(second) == pytest.approx(50.0)
+
+
+def test_step_errors_skew_against_the_step():
+    steps = step_compare.step_errors(*synthetic(step_one=20, skew_cycle=15), SCHEDULE)
+    assert steps[0]["integ_pct"] == pytest.approx(5.0)
+    assert steps[1]["skew_pct"] == pytest.approx(10.0)
+    assert step_compare.worst(steps) == pytest.approx(10.0)
+
+
+def test_step_errors_measure_the_move_from_the_step():
+    # an offset carried into the second step is not a deviation of its response
+    trace, run = synthetic()
+    run["integ"][9:] += 60
+    steps = step_compare.step_errors(trace, run, SCHEDULE)
+    assert steps[1]["integ_pct"] == pytest.approx(0.0)
+
+
+# the model against runs
+
+def test_model_against_itself_is_zero(tmp_path):
+    fit = step_compare.read_fit(RUN)
+    result = step_compare.compare(TRACE, fit, SCHEDULE)
+    own = write_trace(tmp_path / "settling_trace.csv", result["run"])
+    again = step_compare.compare(own, fit, SCHEDULE)
+    assert [step["integ_pct"] for step in again["steps"]] == [0.0, 0.0]
+    # the trace keeps skews to 0.01 ps
+    assert again["step_error_pct"] <= 100 * 0.005 / 80 + 1e-9
+
+
+def test_model_follows_the_transistor_trace():
+    fit = step_compare.read_fit(RUN)
+    result = step_compare.compare(TRACE, fit, SCHEDULE)
+    trace = step_compare.read_trace(TRACE)
+    assert result["offset_ps"] == pytest.approx(-1.41, abs=0.01)
+    # the second step shows once, in cycle 10, 80 ps below the code's own skew
+    assert result["run"]["skew_ps"][10] == pytest.approx(trace["skew_ps"][10], abs=2.0)
+    assert result["run"]["skew_ps"][11] == pytest.approx(trace["skew_ps"][11], abs=2.0)
+    assert result["step_error_pct"] == pytest.approx(12.5, abs=0.01)
+
+
+@pytest.mark.parametrize("gain", [1.5, 1 / 1.5])
+def test_converter_gain_off_by_half_fails(gain):
+    fit = step_compare.read_fit(RUN)
+    fitted = step_compare.compare(TRACE, fit, SCHEDULE)
+    assert fitted["step_error_pct"] < 20
+    trace = step_compare.read_trace(TRACE)
+    first = {name: trace[name][0] for name in ("fine", "integ", "skew_ps")}
+    run = step_compare.run_model(first, fit, scaled(fitted["thresholds_ps"], gain), fitted["offset_ps"], SCHEDULE,
+                                 len(trace["cycle"]))
+    assert step_compare.worst(step_compare.step_errors(trace, run, SCHEDULE)) > 20
+
+
+# broken input
+
+def test_short_trace_fails(tmp_path):
+    lines = TRACE.read_text().splitlines()
+    short = tmp_path / "settling_trace.csv"
+    short.write_text("\n".join(lines[:16]) + "\n")
+    with pytest.raises(ValueError, match="needs 19"):
+        step_compare.compare(short, step_compare.read_fit(RUN), SCHEDULE)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("4,105.1839,97,25376,6,17.11", "4,105.1839,97,25376,6,abc", "not numeric"),
+    ("4,105.1839,97,25376,6,17.11", "4,105.1839,97,25376,6", "fields"),
+    ("4,105.1839,97,25376,6,17.11", "4,105.1839,97,25376,6.5,17.11", "not an integer"),
+    ("4,105.1839,97,25376,6,17.11", "5,105.1839,97,25376,6,17.11", "cycles"),
+    ("4,105.1839,97,25376,6,17.11", "4,105.1839,97,25376,6,nan", "no skew"),
+    ("4,105.1839,97,25376,6,17.11", "4,105.1839,97,25386,6,17.11", "do not follow"),
+    ("cycle,time_ns,fine,integ,popcount,skew_ps", "cycle,time_ns,fine,popcount,integ,skew_ps", "header"),
+])
+def test_garbled_trace_fails(tmp_path, old, new, message):
+    text = TRACE.read_text()
+    assert old in text
+    garbled = tmp_path / "settling_trace.csv"
+    garbled.write_text(text.replace(old, new, 1))
+    with pytest.raises(ValueError, match=message):
+        step_compare.compare(garbled, step_compare.read_fit(RUN), SCHEDULE)
+
+
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(ValueError, match="no trace"):
+        step_compare.read_trace(tmp_path / "settling_trace.csv")
+
+
+def test_fit_without_its_log_line_fails(tmp_path):
+    (tmp_path / "hs_settling_top.v").write_text((RUN / "hs_settling_top.v").read_text())
+    (tmp_path / "command.log").write_text("preset_code = 102\n")
+    with pytest.raises(ValueError, match="stand-in fit"):
+        step_compare.read_fit(tmp_path)
+
+
+def test_entry_prints_the_figure(capsys):
+    assert step_compare.main([str(RUN)]) == 0
+    assert "step_error_pct = 12.50" in capsys.readouterr().out.splitlines()
+
+
+def test_entry_fails_on_an_unfinished_run(tmp_path, capsys):
+    (tmp_path / "command.log").write_text((RUN / "command.log").read_text())
+    assert step_compare.main([str(tmp_path)]) == 1
+    assert "step_error_pct" not in capsys.readouterr().out
