@@ -563,6 +563,14 @@ The whole core on transistors runs about two hours for 80 reference cycles, so t
 integrator has moved at least 64 LSB from its preset. ``dj_ps`` (the peak-to-peak period of the output clock)
 and ``power_mw`` come from the transistor run (schematic), after its first four cycles.
 
+``step_error_pct`` compares the sampled model with the settling run (``python3 -m hipspan.step_compare
+RUN_FOLDER``). The model starts from the run's first fine code, integrator and skew, with the stand-in's line
+fit, and with the line offset and the converter transfer (each popcount against the skew of the cycle before)
+measured in the same run, and it takes both phase steps (the 80 ps start at cycle 0 and the step at cycle 10)
+at the same cycles with the same gains. The figure is the largest deviation over the eight cycles after either
+step, of the integrator's move from the step cycle in percent of the trace's largest move, or of the skew in
+percent of the 80 ps step.
+
 The transistor run also writes ``transistor_periods.csv`` in its run folder, one row for every output period
 from cycle 4 on:
 
