@@ -146,10 +146,8 @@ def converter_thresholds(skews_ps, counts):
     for index in range(model.ARBITERS):
         half = index + 0.5
         above = int(np.flatnonzero(y >= half)[0])
-        if above == 0:
-            thresholds.append(x[0])
-            continue
-        thresholds.append(x[above - 1] + (half - y[above - 1]) * (x[above] - x[above - 1]) / (y[above] - y[above - 1]))
+        below = above - 1
+        thresholds.append(x[below] + (half - y[below]) * (x[above] - x[below]) / (y[above] - y[below]))
     return np.array(thresholds)
 
 
@@ -167,7 +165,8 @@ def plant_for(fit, thresholds_ps, offset_ps, n_ratio):
     fine = np.array([0.0, model.FINE_CODES - 1.0])
     frequency = fit["frequency"] + fit["slope"] * (fine - fit["code0"])
     thresholds = np.asarray(thresholds_ps, dtype=float) - offset_ps
-    # the settling run reads no sign arbiter and has no band switch, so one band spans the coarse range
+    # the settling run reads no sign arbiter and has no band switch, so one band spans the coarse range. The
+    # run is a noiseless transient, so the converter gets no edge noise either.
     params = model.Params(np.array([0.0, model.COARSE_CODES - 1.0]), fine, np.vstack([frequency, frequency]),
                           np.arange(model.FINE_CODES, dtype=float), thresholds, float(np.median(thresholds)),
                           fit["open_ps"], fit["close_ps"], noise_ps=0.0, source={"all": "loop settling run"})
