@@ -108,13 +108,16 @@ late and raises the fine code.
    * - Quantity
      - Value
    * - integrator
-     - 16 bits, ``integ + ki * error``, saturating at 0 and 65535
+     - 17 bits in 1/512 of a fine code, ``integ + ki * error``, saturating at 0 and 131071; the ``integ``
+       port shows its upper 16 bits
    * - fine code
      - upper 8 bits of ``integ + kp * error``, saturating
+   * - loop gain
+     - ki / 256 and kp / 256 fine codes a converter code
    * - reset
-     - synchronous, active low, loads ``preset * 256 + 128``
+     - synchronous, active low, loads ``preset * 512 + 256``
    * - gains in the loop bench
-     - ki = 6, kp = 5, so G Ki = 0.14 and G Kp = 0.12 at G = 3 converter codes a fine code; four times
+     - ki = 12, kp = 10, so G Ki = 0.14 and G Kp = 0.12 at G = 3 converter codes a fine code; four times
        higher for the first eight cycles of the settling run
 
 In ngspice the filter is co-simulated through d_cosim. The co-simulation top ``hs_filter_cosim`` has one
@@ -327,8 +330,10 @@ and a lower popcount, G is the fall of the popcount per fine code:
    128\,G = S_{-} - S_{+}
 
 where S is the popcount summed over the 64 settled cycles of each polarity. The gains are
-ki = round(17.92 / G) and kp = round(16 / G), found one bit a cycle. Fallback is selected when more than 32 of
-the 128 settled cycles are saturated, or when G ki / 128 lies outside 0.1 to 0.18.
+ki = round(35.84 / G) and kp = round(32 / G), found one bit a cycle. Fallback is selected when more than 32 of
+the 128 settled cycles are saturated, when ki is below 2, or when G ki / 256 lies outside 0.1 to 0.18. A step
+of 1/256 leaves no G between 0.41 and 23.04 without a ki that fits, while a step of 1/128 left G from 11.52
+to 12.8 without one. The bound on ki keeps the largest accepted G at 23.04.
 
 **Lock.** The lock detector takes windows of 32 cycles. A window is steady when every code in it is within 2
 codes of the window's mean. The counted step is good to one count in 32 N and can be 20% off at N = 8, so the
@@ -362,7 +367,7 @@ Registers
    * - 1
      - gains
      - [5:0] preset ki (1 to 63), [11:6] preset kp
-     - ki 2, kp 2
+     - ki 4, kp 4
    * - 2
      - manual
      - [5:0] coarse, [13:6] fine
@@ -395,7 +400,7 @@ codes one cycle later. A status read (``reg_read`` at address 4) clears both sti
 a bit set by an event at the same edge.
 
 The preset gains are used before calibration, in forced stochastic mode and in fallback. With two cycles of
-delay the loop is stable while 1 - (G kp / 128)^2 > G ki / 128, and ki = kp = 2 meet this up to G = 39.6,
+delay the loop is stable while 1 - (G kp / 256)^2 > G ki / 256, and ki = kp = 4 meet this up to G = 39.6,
 1.7 times the largest G that calibration accepts (23.04). Forced stochastic mode never selects fallback, and
 its pull-in limit only starts pull-in again from the codes of the search.
 
@@ -460,14 +465,14 @@ the skew per fine code there, and the gains that calibration would set.
    * - calibrated G
      - (P(s0 + d) - P(s0 - d)) / 2, P the expected popcount, s0 its centre, d the skew of one fine code
    * - gains
-     - ki = round(0.14 * 128 / G), kp = round(0.125 * 128 / G), fallback when no ki in 1..63 gives
-       G ki / 128 within 0.1 to 0.18, or when more than a quarter of the dither cycles saturate
+     - ki = round(0.14 * 256 / G), kp = round(0.125 * 256 / G), fallback when no ki in 2..63 gives
+       G ki / 256 within 0.1 to 0.18, or when more than a quarter of the dither cycles saturate
    * - small-signal gain
      - g = P'(s0) d, the slope at the centre times the code step
    * - sampled open loop
-     - L(z) = z^-2 g (ki / (1 - z^-1) + kp) / 128
+     - L(z) = z^-2 g (ki / (1 - z^-1) + kp) / 256
    * - continuous open loop
-     - L(s) = exp(-2 s T_ref) g (ki / (s T_ref) + kp) / 128
+     - L(s) = exp(-2 s T_ref) g (ki / (s T_ref) + kp) / 256
    * - bandwidth
      - highest frequency below 25 MHz where \|L / (1 + L)\| is within 3 dB (half power)
 

@@ -21,7 +21,7 @@ RESIDUALS = (0.2, 0.4, 0.6, 0.8, 1.0)
 GAIN_TOLERANCE = 0.15
 DRIFT_SKEW_PS = 20.0
 LARGEST_GAIN = 8.0
-# largest G that calibration accepts, 0.18 * 128
+# largest G that calibration accepts, 0.18 * 256 with ki = 2
 ACCEPTED_GAIN = 23.04
 PRESET_MARGIN = 1.25
 BAND_STEP_HZ = 700e6 / 63
@@ -345,10 +345,10 @@ async def register_job(bank, lock_cycles):
 
 
 def stable_gain(ki, kp):
-    """Largest G for which 1 - (G kp / 128)^2 > G ki / 128, the stability rule with two cycles of delay."""
+    """Largest G for which 1 - (G kp / 256)^2 > G ki / 256, the stability rule with two cycles of delay."""
     if ki <= 0:
         return 0.0
-    a, b = (kp / 128) ** 2, ki / 128
+    a, b = (kp / model.GAIN_SCALE) ** 2, ki / model.GAIN_SCALE
     if a == 0:
         return 1 / b
     return (-b + math.sqrt(b * b + 4 * a)) / (2 * a)
@@ -454,7 +454,7 @@ def calibration_case(folder):
         status = decode_status(result["registers"]["status"])
         gain = (result["registers"]["calibration"] & 0xFF) / 8
         against_centre.append(gain / slope)
-        gap = "" if model.scaled_gains(slope) else (f" (slope {slope:.3f}, for which no ki in 1 to 63 gives G ki / 128 "
+        gap = "" if model.scaled_gains(slope) else (f" (slope {slope:.3f}, for which no ki in 2 to 63 gives G ki / 256 "
                                                      "within 0.1 to 0.18, so the register map's rule selects fallback)")
         case.expect(not status["fallback"], f"{label} selected fallback{gap}")
         case.expect(abs(gain / slope - 1) <= GAIN_TOLERANCE, f"{label} read G {gain:.3f} against {slope:.3f}{gap}")

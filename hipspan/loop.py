@@ -34,8 +34,8 @@ STEPS_PER_CYCLE = 50
 # line periods that the stand-in sends before each replaced edge
 KEEP_PERIODS = 3
 # G Ki = 0.14 and G Kp = 0.12 of the plan at a converter gain G of 3 codes a fine code; the error is in half codes
-KI = 6
-KP = 5
+KI = 12
+KP = 10
 SETTLE = 20e-9
 # least distance in fine codes between the two pre-runs that give the core's slope
 SLOPE_SPAN = 24

@@ -12,7 +12,9 @@ FINE_CODES = 256
 COARSE_CODES = 64
 GAIN_INTEGRAL = 0.14
 GAIN_PROPORTIONAL = 0.125
-GAIN_SCALE = 128
+GAIN_SCALE = 256
+# a ki of 1 is refused, which keeps the largest accepted G at 0.18 * 256 / 2
+GAIN_INTEGRAL_MIN = 2
 GAIN_REGISTER_MAX = 63
 SATURATION_LIMIT = 0.25
 NYQUIST = 0.5 / T_REF
@@ -318,7 +320,7 @@ def scaled_gains(gain):
         return None
     ki = int(round(GAIN_INTEGRAL * GAIN_SCALE / gain))
     kp = int(round(GAIN_PROPORTIONAL * GAIN_SCALE / gain))
-    if not 1 <= ki <= GAIN_REGISTER_MAX or not 0.1 <= gain * ki / GAIN_SCALE <= 0.18:
+    if not GAIN_INTEGRAL_MIN <= ki <= GAIN_REGISTER_MAX or not 0.1 <= gain * ki / GAIN_SCALE <= 0.18:
         return None
     return ki, min(max(kp, 1), GAIN_REGISTER_MAX)
 

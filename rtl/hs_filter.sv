@@ -15,28 +15,25 @@ module hs_filter (
     output logic [4:0]  popcount
 );
 
-    function automatic logic [15:0] clamp(input logic signed [17:0] value);
+    // the integrator holds the code in 1/512 codes, so that a gain of ki / 256 a converter code is exact
+    function automatic logic [16:0] clamp(input logic signed [18:0] value);
         if (value < 0)
-            return 16'h0000;
-        if (value > 18'sd65535)
-            return 16'hffff;
-        return value[15:0];
+            return 17'h00000;
+        if (value > 19'sd131071)
+            return 17'h1ffff;
+        return value[16:0];
     endfunction
 
     logic [4:0]         count;
     logic signed [6:0]  error;
-    logic signed [17:0] integral_step;
-    logic signed [17:0] proportional_step;
-    logic signed [17:0] out_sum;
-    logic [15:0]        integ_next;
+    logic signed [18:0] integral_step;
+    logic signed [18:0] proportional_step;
+    logic signed [18:0] out_sum;
+    logic [16:0]        integral;
+    logic [16:0]        integral_next;
     logic [7:0]         fine_next;
 
-    // arbiter count
-    always_comb begin
-        count = '0;
-        for (int i = 0; i < 31; i++)
-            count = count + 5'(q[i]);
-    end
+    assign count = 5'($countones(q[30:0]));
 
     // error in half codes of the converter
     always_comb begin
@@ -55,23 +52,24 @@ module hs_filter (
     end
 
     // pi update
-    assign integral_step     = $signed({12'd0, ki}) * 18'(error);
-    assign proportional_step = $signed({12'd0, kp}) * 18'(error);
-    assign integ_next        = clamp($signed({2'b00, integ}) + integral_step);
-    assign out_sum           = $signed({2'b00, integ_next}) + proportional_step;
-    assign fine_next         = 8'(clamp(out_sum) >> 8);
+    assign integral_step     = $signed({13'd0, ki}) * 19'(error);
+    assign proportional_step = $signed({13'd0, kp}) * 19'(error);
+    assign integral_next     = clamp($signed({2'b00, integral}) + integral_step);
+    assign out_sum           = $signed({2'b00, integral_next}) + proportional_step;
+    assign fine_next         = 8'(clamp(out_sum) >> 9);
+    assign integ             = integral[16:1];
 
     // preset is loaded by a synchronous reset because it is a live input
     always_ff @(posedge clk) begin
         if (!rst_n) begin
-            integ    <= {preset, 8'h80};
+            integral <= {preset, 9'h100};
             fine     <= preset;
             popcount <= '0;
         end else begin
             popcount <= count;
             if (!hold) begin
-                integ <= integ_next;
-                fine  <= fine_next;
+                integral <= integral_next;
+                fine     <= fine_next;
             end
         end
     end

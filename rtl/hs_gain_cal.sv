@@ -99,11 +99,12 @@ module hs_gain_cal (
     assign difference = $signed({1'b0, low_sum}) - $signed({1'b0, high_sum});
     assign slope      = difference[11:0];
 
-    // G ki / 128 = 0.14 and G kp / 128 = 0.125, rounded, one bit a cycle
+    // G ki / 256 = 0.14 and G kp / 256 = 0.125, rounded, one bit a cycle. A ki of 1 is refused, so that
+    // the largest G accepted stays 23.04 and the preset gains stay stable for it.
     assign ki_try    = ki_found | (6'd1 << gain_bit);
     assign kp_try    = kp_found | (6'd1 << gain_bit);
     assign slope_ki  = 18'(slope) * 18'(ki_found);
-    assign gains_fit = difference > 0 && ki_found != 6'd0 && slope_ki >= 18'd1639 && slope_ki <= 18'd2949
+    assign gains_fit = difference > 0 && ki_found >= 6'd2 && slope_ki >= 18'd3277 && slope_ki <= 18'd5898
                     && saturated <= 8'd32;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -187,9 +188,9 @@ module hs_gain_cal (
                     end
                     SOLVE: begin
                         if (gain_bit != 3'd7) begin
-                            if (20'(slope) * 20'(ki_try) * 20'd2 <= 20'd4588 + 20'(slope))
+                            if (20'(slope) * 20'(ki_try) * 20'd2 <= 20'd9175 + 20'(slope))
                                 ki_found <= ki_try;
-                            if (20'(slope) * 20'(kp_try) * 20'd2 <= 20'd4096 + 20'(slope))
+                            if (20'(slope) * 20'(kp_try) * 20'd2 <= 20'd8192 + 20'(slope))
                                 kp_found <= kp_try;
                             gain_bit <= gain_bit - 3'd1;
                         end else begin

@@ -65,8 +65,8 @@ module hs_regs (
         if (!rst_n) begin
             n_ratio       <= 5'd16;
             mode          <= 2'd0;
-            preset_ki     <= 6'd2;
-            preset_kp     <= 6'd2;
+            preset_ki     <= 6'd4;
+            preset_kp     <= 6'd4;
             manual_coarse <= 6'd32;
             manual_fine   <= 8'd128;
             trim          <= 4'd8;

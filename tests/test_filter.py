@@ -51,15 +51,16 @@ def unpack(word):
 
 
 def clamp(value):
-    return min(max(value, 0), 0xFFFF)
+    return min(max(value, 0), 0x1FFFF)
 
 
 def reference(cycles):
-    integ = fine = popcount = None
+    # the integrator holds 1/512 codes and the port shows its upper 16 bits
+    integral = fine = popcount = None
     trace = []
     for c in cycles:
         if not c["rst_n"]:
-            integ, fine, popcount = c["preset"] * 256 + 128, c["preset"], 0
+            integral, fine, popcount = c["preset"] * 512 + 256, c["preset"], 0
         else:
             count = bin(c["q"] & ALL_ARBITERS).count("1")
             if not c["valid"]:
@@ -70,9 +71,9 @@ def reference(cycles):
                 error = 2 * count - FULL_SCALE
             popcount = count
             if not c["hold"]:
-                integ = clamp(integ + c["ki"] * error)
-                fine = clamp(integ + c["kp"] * error) >> 8
-        trace.append(dict(fine=fine, integ=integ, popcount=popcount))
+                integral = clamp(integral + c["ki"] * error)
+                fine = clamp(integral + c["kp"] * error) >> 9
+        trace.append(dict(fine=fine, integ=integral >> 1, popcount=popcount))
     return trace
 
 
@@ -151,28 +152,28 @@ def test_preset_load(filter_run):
 
 def test_full_count_integrates(filter_run):
     trace = filter_run(cycles((1, dict(rst_n=0)), (10, dict(q=ALL_ARBITERS, ki=4))))
-    assert trace[-1]["integ"] - trace[0]["integ"] == 10 * 4 * 31
-    assert trace[-1]["integ"] == 0x8080 + 1240
-    assert trace[-1]["fine"] == (0x8080 + 1240) >> 8
+    assert trace[-1]["integ"] - trace[0]["integ"] == 10 * 4 * 31 // 2
+    assert trace[-1]["integ"] == 0x8080 + 620
+    assert trace[-1]["fine"] == (0x10100 + 1240) >> 9
     assert trace[-1]["popcount"] == 31
 
 
 def test_zero_count_integrates_down(filter_run):
     trace = filter_run(cycles((1, dict(rst_n=0)), (10, dict(q=0, ki=4))))
-    assert trace[-1]["integ"] == 0x8080 - 1240
-    assert trace[-1]["fine"] == 0x7B
+    assert trace[-1]["integ"] == 0x8080 - 620
+    assert trace[-1]["fine"] == 0x7E
 
 
 def test_half_code_offset(filter_run):
     trace = filter_run(cycles((1, dict(rst_n=0)), (1, dict(q=0xFFFF, ki=10)), (3, dict(q=0x7FFF, ki=10))))
     assert trace[1]["popcount"] == 16
-    assert trace[1]["integ"] == 0x8080 + 10
+    assert trace[1]["integ"] == 0x8080 + 5
     assert trace[4]["popcount"] == 15
-    assert trace[4]["integ"] == 0x8080 + 10 - 30
+    assert trace[4]["integ"] == 0x8080 + 5 - 15
 
 
 def test_proportional_before_truncation(filter_run):
-    trace = filter_run(cycles((1, dict(rst_n=0)), (1, dict(q=ALL_ARBITERS, kp=5)), (1, dict(q=0, kp=5)),
+    trace = filter_run(cycles((1, dict(rst_n=0)), (1, dict(q=ALL_ARBITERS, kp=10)), (1, dict(q=0, kp=10)),
                               (1, dict(q=0x7FFF, kp=63))))
     assert [t["integ"] for t in trace] == [0x8080] * 4
     assert trace[1]["fine"] == 0x81
@@ -185,8 +186,8 @@ def test_saturation_high(filter_run):
                               (1, dict(q=0, ki=63, kp=0))))
     assert trace[1] == dict(fine=0xFF, integ=0xFFFF, popcount=31)
     assert trace[3]["integ"] == 0xFFFF
-    assert trace[4]["integ"] == 0xFFFF - 63 * 31
-    assert trace[4]["fine"] == (0xFFFF - 63 * 31) >> 8
+    assert trace[4]["integ"] == (0x1FFFF - 63 * 31) >> 1
+    assert trace[4]["fine"] == (0x1FFFF - 63 * 31) >> 9
 
 
 def test_saturation_low(filter_run):
@@ -194,7 +195,7 @@ def test_saturation_low(filter_run):
                               (1, dict(q=ALL_ARBITERS, ki=1, kp=0))))
     assert trace[1] == dict(fine=0, integ=0, popcount=0)
     assert trace[3]["integ"] == 0
-    assert trace[4]["integ"] == 31
+    assert trace[4]["integ"] == 31 >> 1
 
 
 def test_proportional_saturates_alone(filter_run):
@@ -211,16 +212,16 @@ def test_hold(filter_run):
     for t in trace[3:8]:
         assert (t["integ"], t["fine"]) == (held["integ"], held["fine"])
         assert t["popcount"] == 31
-    assert trace[8]["integ"] == held["integ"] - 8 * 25
+    assert trace[8]["integ"] == held["integ"] - 8 * 25 // 2
     assert trace[8]["popcount"] == 3
 
 
 def test_fallback_sign(filter_run):
     trace = filter_run(cycles((1, dict(rst_n=0)), (1, dict(fallback=1, q=SIGN, ki=8)),
                               (2, dict(fallback=1, q=ALL_ARBITERS, ki=8))))
-    assert trace[1]["integ"] == 0x8080 + 8 * 31
+    assert trace[1]["integ"] == 0x8080 + 8 * 31 // 2
     assert trace[1]["popcount"] == 0
-    assert trace[3]["integ"] == 0x8080 - 8 * 31
+    assert trace[3]["integ"] == 0x8080 - 8 * 31 // 2
     assert trace[3]["popcount"] == 31
 
 
@@ -232,11 +233,11 @@ def test_window_flags(filter_run):
                               (1, dict(valid=0, early=1, late=1, fallback=1, q=SIGN, ki=2, kp=40)),
                               (1, dict(valid=1, early=1, q=0xFFFF, ki=2))))
     integ = [t["integ"] for t in trace]
-    assert integ[1] == 0x8080 + 62
-    assert integ[4] == 0x8080 + 62 - 3 * 62
+    assert integ[1] == 0x8080 + 31
+    assert integ[4] == 0x8080 + 31 - 3 * 31
     assert integ[5] == integ[4] and integ[6] == integ[4]
     assert trace[5]["fine"] == integ[4] >> 8
-    assert integ[7] == integ[4] + 2
+    assert integ[7] == integ[4] + 1
 
 
 def test_reset_reloads_preset(filter_run):
@@ -286,8 +287,8 @@ def test_cosim_deck(cosim_library):
     trace = run_deck(DECK.relative_to(ROOT), ROOT)
 
     # reset on the first two edges, then 10 cycles of 31, 5 of 21 and 13 of 0
-    sequence = cycles((2, dict(rst_n=0, ki=4, kp=2)), (10, dict(q=ALL_ARBITERS, ki=4, kp=2)),
-                      (5, dict(q=(1 << 21) - 1, ki=4, kp=2)), (13, dict(q=0, ki=4, kp=2)))
+    sequence = cycles((2, dict(rst_n=0, ki=8, kp=4)), (10, dict(q=ALL_ARBITERS, ki=8, kp=4)),
+                      (5, dict(q=(1 << 21) - 1, ki=8, kp=4)), (13, dict(q=0, ki=8, kp=4)))
     assert trace == reference(sequence)
 
     assert trace[1] == dict(fine=128, integ=32896, popcount=0)

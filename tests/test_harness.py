@@ -184,11 +184,12 @@ def test_overrides_keep_the_sign_arbiter():
 
 
 def test_stable_gain():
-    # 1 - (G kp / 128)^2 = G ki / 128 at the limit
+    # 1 - (G kp / 256)^2 = G ki / 256 at the limit
     for ki, kp in ((2, 2), (6, 5), (1, 9)):
         limit = stable_gain(ki, kp)
-        assert 1 - (limit * kp / 128) ** 2 == pytest.approx(limit * ki / 128)
-    assert stable_gain(4, 0) == pytest.approx(32)
+        assert 1 - (limit * kp / 256) ** 2 == pytest.approx(limit * ki / 256)
+    assert stable_gain(4, 0) == pytest.approx(64)
+    assert stable_gain(4, 4) == pytest.approx(64 * (5 ** 0.5 - 1) / 2)
     assert stable_gain(2, 2) > stable_gain(4, 2) > stable_gain(4, 4)
     assert stable_gain(0, 3) == 0
 

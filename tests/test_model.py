@@ -113,8 +113,13 @@ def test_calibrated_gain_is_the_slope():
 
 
 def test_scaled_gains_and_fallback():
-    assert model.scaled_gains(4.0) == (4, 4)
-    assert model.scaled_gains(2.0) == (9, 8)
+    assert model.scaled_gains(4.0) == (9, 8)
+    assert model.scaled_gains(2.0) == (18, 16)
+    # between 11.52 and 12.8 no ki gave a fit at 1/128, at 1/256 ki = 3 gives G ki / 256 = 0.136
+    assert model.scaled_gains(11.6) == (3, 3)
+    assert model.scaled_gains(23.0) == (2, 1)
+    assert model.scaled_gains(23.5) is None
+    assert model.scaled_gains(30.0) is None
     assert model.scaled_gains(40.0) is None
     assert model.scaled_gains(0.0) is None
 

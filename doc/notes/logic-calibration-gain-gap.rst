@@ -21,6 +21,10 @@ Attempts, each run as ``python3 -m hipspan.logic_bench calibration`` (RTL with t
    G read 0.83 to 1.00 of the centre slope and 0.959 to 1.012 of the secant over its own dither. Draw 10
    reads 0.83 (9.75 against 11.79).
 
-What is left is set by the gain rule and the dither amplitude of the register map and the plan, not by the
-logic. Either a finer gain step (a fraction bit on ki) or a bench reference taken as the secant over the
-dither would remove it. Neither is the logic's to change.
+3. The filter's gains in steps of 1/256 instead of 1/128 (a 17-bit integrator, ki and kp doubled for the same
+   loop, a ki of 1 refused so that the largest accepted G stays 23.04): no draw in fallback, draw 1 at
+   G = 11.6 reads ki = 3 and kp = 3, G read 0.83 to 1.00 of the centre slope. Draw 10 still reads 0.83
+   (9.75 against 11.79), ``python3 -m hipspan.logic_bench`` at 05:41 UTC.
+
+With steps of 1/256 every G from 0.41 to 23.04 has a ki that puts G ki / 256 within 0.1 to 0.18, so the gap is
+closed. The reading of draw 10 is recorded in the design note "Calibration dither off centre".

@@ -15,9 +15,9 @@ ain [hi lo clk rst qa qb] [d_hi d_lo d_clk d_rst d_qa d_qb] inbridge
 
 * input vector, msb first
 adut [
-* kp = 2, ki = 4, preset = 0x80
-+ d_lo d_lo d_lo d_lo d_hi d_lo
+* kp = 4, ki = 8, preset = 0x80
 + d_lo d_lo d_lo d_hi d_lo d_lo
++ d_lo d_lo d_hi d_lo d_lo d_lo
 + d_hi d_lo d_lo d_lo d_lo d_lo d_lo d_lo
 * hold late early valid fallback rst_n clk
 + d_lo d_lo d_lo d_hi d_lo d_rst d_clk
