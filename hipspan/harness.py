@@ -275,6 +275,8 @@ class Bank:
         self.pending = [None] * self.count
         self.retired = [False] * self.count
         self.locked_run = [0] * self.count
+        self.sweep_from = None
+        self.read_after = LOCK_HOLD
         self.addresses = [0] * self.count
         self.registers = [{} for _ in range(self.count)]
         self.bus = {"reg_addr": 0, "reg_wdata": 0, "reg_write": 0, "reg_read": 0}
@@ -305,10 +307,12 @@ class Bank:
     def _drive_bus(self, bus):
         # a bus entry is (address, data, write, read), for every lane or as a list a lane; an idle lane
         # either rests at bus_idle or, as a monitor, reads the status registers in turn without a strobe
+        # once it has held lock or the run is about to end
         if bus is None:
             if self.monitor:
                 address = MONITORED[self.cycle_index % len(MONITORED)]
-                bus = [(address, 0, 0, 0)] * self.count
+                sweep = self.sweep_from is not None and self.cycle_index >= self.sweep_from
+                bus = [(address if sweep or run >= self.read_after else STATUS, 0, 0, 0) for run in self.locked_run]
             else:
                 bus = (self.bus_idle, 0, 0, 0)
         entries = bus if isinstance(bus, list) else [bus] * self.count
@@ -400,6 +404,10 @@ class Bank:
         """
         start = self.now if start is None else start
         self.locked_run = [0] * self.count
+        # a monitor reads every register of a lane in the last cycles before it stops
+        self.sweep_from = self.cycle_index + max_cycles - len(MONITORED)
+        self.read_after = hold
+        finish = hold + len(MONITORED) if self.monitor else hold
 
         def done(bank):
             if retire:
@@ -408,9 +416,10 @@ class Bank:
                         bank.retired[index] = True
                         bank.resets &= ~(1 << index)
                         bank.dut.rst_n.value = bank.resets
-            return all(run >= hold for run in bank.locked_run)
+            return all(run >= finish for run in bank.locked_run)
 
         await self.run(max_cycles, until=done)
+        self.sweep_from = None
         results = []
         for record in self.trace:
             trajectory = {key: list(record[key][start:]) for key in ("fine", "coarse", "inj_en", "lock", "skew_ps")}

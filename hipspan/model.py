@@ -1,4 +1,5 @@
 """Sampled loop model of hipspan, one update per reference cycle, and its linear analysis."""
+import bisect
 import cmath
 import math
 from dataclasses import dataclass, field
@@ -246,9 +247,9 @@ class Plant:
             decision_ps = math.inf
         else:
             decision_ps = (gated[2] - reference) * 1e12 + self.params.noise_ps * self.rng.standard_normal()
-        bits = [decision_ps > threshold for threshold in self.params.thresholds_ps]
-        bits.append(decision_ps > self.params.sign_threshold_ps)
-        q = sum(int(bit) << index for index, bit in enumerate(bits))
+        # the thresholds are sorted, so the arbiters that read 1 are the lowest ones
+        ones = bisect.bisect_left(self.params.thresholds_ps, decision_ps)
+        q = (1 << ones) - 1 | int(decision_ps > self.params.sign_threshold_ps) << ARBITERS
 
         _, count, wraps = capture
         return {"q": q, "valid": valid, "early": early, "late": late, "count": count, "wrap": gray(wraps),
