@@ -71,14 +71,17 @@ _built = set()
 def simulate(job, name, folder=None):
     """Run one job (a coroutine function and its lanes) in Icarus and return its result.
 
-    job["function"] is "module:function", called in the simulator as function(bank, **job["args"]).
+    job["function"] is "module:function", called in the simulator as function(bank, **job["args"]). With
+    job["batch"] the lanes run that many at a time, each group after its own reset, the arguments named in
+    job["per_lane"] are split with them and the function's lists of results are joined. A small bank runs
+    faster a lane in Icarus, whose cost a lane and cycle nearly doubles from 5 lanes to 80.
     """
     from cocotb_tools.runner import get_results, get_runner
 
     folder = Path(folder or run_folder()).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     # build once a process, so that a run never simulates an older rtl/ left in the folder
-    lanes = len(job["lanes"])
+    lanes = min(len(job["lanes"]), job.get("batch") or len(job["lanes"]))
     target = folder / f"icarus_{lanes}"
     if target not in _built:
         build(lanes, folder)
@@ -264,7 +267,8 @@ class Bank:
         self.dut = dut
         self.lanes = list(lanes)
         self.count = len(self.lanes)
-        if int(dut.LANES.value) != self.count:
+        # lanes beyond the job's stay in reset
+        if not 0 < self.count <= int(dut.LANES.value):
             raise SimulationError(f"the bank was built with {int(dut.LANES.value)} lanes, the job has {self.count}")
         self.rise = RisingEdge(dut.clk)
         self.fall = FallingEdge(dut.clk)
@@ -284,13 +288,14 @@ class Bank:
                       for _ in range(self.count)]
         self.outputs = [None] * self.count
 
-    async def start(self):
+    async def start(self, clock=True):
         from cocotb.clock import Clock
 
         for signal in ("q", "flags", "reg_addr", "reg_wdata", "reg_write", "reg_read"):
             getattr(self.dut, signal).value = 0
         self.dut.rst_n.value = 0
-        Clock(self.dut.clk, T_REF_NS, unit="ns").start(start_high=False)
+        if clock:
+            Clock(self.dut.clk, T_REF_NS, unit="ns").start(start_high=False)
         await self.reset()
 
     async def reset(self, cycles=RESET_CYCLES):
@@ -439,9 +444,18 @@ try:
     @cocotb.test()
     async def run_job(dut):
         job = pickle.loads(Path(os.environ["HIPSPAN_JOB"]).read_bytes())
-        bank = Bank(dut, job["lanes"], job.get("monitor", False))
-        await bank.start()
-        result = await _load(job["function"])(bank, **job.get("args", {}))
+        function = _load(job["function"])
+        lanes = job["lanes"]
+        batch = job.get("batch") or len(lanes)
+        per_lane = job.get("per_lane", ())
+        results = []
+        for first in range(0, len(lanes), batch):
+            group = slice(first, first + batch)
+            bank = Bank(dut, lanes[group], job.get("monitor", False))
+            await bank.start(clock=first == 0)
+            args = {name: value[group] if name in per_lane else value for name, value in job.get("args", {}).items()}
+            results.append(await function(bank, **args))
+        result = results[0] if batch >= len(lanes) else [entry for part in results for entry in part]
         Path(os.environ["HIPSPAN_RESULT"]).write_bytes(pickle.dumps(result))
 except ImportError:
     pass

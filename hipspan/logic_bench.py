@@ -27,6 +27,8 @@ PRESET_MARGIN = 1.25
 BAND_STEP_HZ = 700e6 / 63
 # skew per fine code at each ratio, the budgets of the plan (the fine reference follows the coarse current)
 PS_PER_CODE = {8: 6.0, 12: 5.0, 16: 4.0}
+# lanes simulated at a time in the large cases
+BATCH = 10
 
 
 def target(n_ratio):
@@ -413,8 +415,9 @@ def band_case(folder, n_ratio):
         params = retuned(n_ratio, position)
         for phase in range(PHASES):
             lanes.append(Lane(plant_at(params, n_ratio, phase / PHASES, seed=phase + 1)))
-    job = {"function": "hipspan.logic_bench:cold_job", "lanes": lanes, "monitor": True,
-           "args": {"controls": [control_word(n_ratio)] * len(lanes), "max_cycles": LOCK_LIMIT}}
+    controls = [control_word(n_ratio)] * len(lanes)
+    job = {"function": "hipspan.logic_bench:cold_job", "lanes": lanes, "monitor": True, "batch": BATCH,
+           "per_lane": ["controls"], "args": {"controls": controls, "max_cycles": LOCK_LIMIT}}
     results = harness.simulate(job, case.name, folder)
 
     slow = lanes_of(results, lambda result: not in_lock(result))
@@ -558,8 +561,8 @@ def injection_case(folder, mode):
                 labels.append(f"N {n_ratio} residual {signed:+.1f} phase {phase}")
                 ratios.append(n_ratio)
     controls = [control_word(n_ratio, "automatic" if mode == "stochastic" else "fallback") for n_ratio in ratios]
-    job = {"function": "hipspan.logic_bench:cold_job", "lanes": lanes, "monitor": True,
-           "args": {"controls": controls, "max_cycles": LOCK_LIMIT}}
+    job = {"function": "hipspan.logic_bench:cold_job", "lanes": lanes, "monitor": True, "batch": BATCH,
+           "per_lane": ["controls"], "args": {"controls": controls, "max_cycles": LOCK_LIMIT}}
     results = harness.simulate(job, case.name, folder)
 
     residuals = [(target(n_ratio) - result["injection_frequency"]) / BAND_STEP_HZ
