@@ -15,7 +15,10 @@ Harness
 
 ``hipspan/harness.py`` builds ``benches/logic/hs_logic_bank.sv``, a top that holds any number of
 independent copies (lanes) of ``hs_logic`` on one clock, with every lane's ports packed into shared vectors.
-Many cases run side by side in one simulation, which keeps the number of simulator calls a cycle small.
+Many cases run side by side in one simulation, which keeps the number of simulator calls a cycle small. The
+band search and injection cases run their lanes ten at a time in one simulation, each group after its own
+reset, because Icarus takes nearly twice the time a lane and cycle at 80 lanes as at 5. A lane's results do
+not depend on the group that it runs in.
 Builds and runs go to ``$SIGNOFF_DIR`` under signoff and to ``build/logic/`` otherwise, one folder a case with
 its ``sim.log``.
 
@@ -49,7 +52,9 @@ the cycle at which the ``lock`` output rises for the last time. A case needs bot
 ``run_until_lock`` stops when every lane has held ``lock`` for 32 cycles. In the cases that end at lock, a
 lane that has held lock is retired. Its plant is no longer stepped, its inputs stay as they were and its copy
 of the logic is held in reset, which makes it nearly free to simulate. Its registers are then the values that
-a monitor read in the cycles before, without a strobe (status, calibration, scaled gains and codes in turn).
+a monitor read without a strobe (status, calibration, scaled gains and codes in turn) in the four cycles
+before, and in the last four cycles of a run for a lane that never held lock. The bus rests at status
+otherwise, because a changing address costs Icarus time in every lane.
 
 ``cold_start(plants, n_ratios, mode)`` gives the model bench the lock time from cold start in automatic,
 forced stochastic or forced fallback mode, one lane a plant.

@@ -59,6 +59,7 @@ module hs_sequencer (
     localparam logic [8:0] FLAG_RANGE     = 9'd24;
     localparam logic [5:0] SLIP_STEPS     = 6'd4;
     localparam logic [5:0] SLIP_QUIET     = 6'd32;
+    localparam logic [3:0] SLIP_GAP       = 4'd8;
 
     typedef enum logic [2:0] {STARTUP, SEARCH, PULLIN, CALIBRATE, TRACK, MANUAL} state_t;
 
@@ -83,6 +84,7 @@ module hs_sequencer (
     logic [5:0]  since_valid;
     logic        pending_slow;
     logic        slip_raise;
+    logic [3:0]  slip_gap;
 
     logic        saturated;
     logic        raise;
@@ -166,15 +168,16 @@ module hs_sequencer (
     // the line slips a whole cycle against the reference only with a frequency error, so a slip gives
     // the sign of the frequency, which the flags do not. Each slip steps the code for four cycles, and
     // the flags take over once 32 cycles pass without a slip. A slip that the flags' own offset from
-    // the anchor explains is expected and left alone.
+    // the anchor explains is expected and left alone. The 24 codes of that offset slip the line once in 13
+    // cycles or more, so slips closer than 8 cycles come from the line's own frequency and always count.
     // a capture edge close to the reference edge reads one line cycle over and then one under, so a slip
     // is held for a cycle and dropped when the opposite one follows. Slips count only after 32 cycles
     // without a valid one, when the flags alone have not brought the edge into the window.
     assign slip_fast_kept = pending_fast && !slip_slow && since_valid >= SLIP_QUIET;
     assign slip_slow_kept = pending_slow && !slip_fast && since_valid >= SLIP_QUIET;
     assign slip_search    = since_slip < SLIP_QUIET;
-    assign slip_expected  = !slip_search && ((slip_fast_kept && code > anchor)
-                                          || (slip_slow_kept && code < anchor));
+    assign slip_expected  = !slip_search && slip_gap >= SLIP_GAP && ((slip_fast_kept && code > anchor)
+                                                                 || (slip_slow_kept && code < anchor));
     always_comb begin
         if (valid) begin
             step_up   = raise;
@@ -264,6 +267,7 @@ module hs_sequencer (
             pending_slow <= 1'b0;
             since_valid  <= '0;
             slip_raise   <= 1'b0;
+            slip_gap     <= '0;
         end else if (restart_now) begin
             state        <= STARTUP;
             timer        <= '0;
@@ -281,19 +285,23 @@ module hs_sequencer (
             valid_before <= valid;
             if (state != PULLIN || pullin_expired || move_up || move_down || (!valid && slip_search))
                 anchor <= code_next;
-            if (state != PULLIN || valid)
+            if (state != PULLIN || (valid && valid_before))
                 since_valid <= '0;
             else if (since_valid != 6'd63)
                 since_valid <= since_valid + 6'd1;
             pending_fast <= state == PULLIN && !valid && slip_fast && !pending_slow;
             pending_slow <= state == PULLIN && !valid && slip_slow && !pending_fast;
-            if (state != PULLIN || valid)
+            if (state != PULLIN || (valid && valid_before))
                 since_slip <= SLIP_QUIET;
             else if ((slip_fast_kept || slip_slow_kept) && !slip_expected) begin
                 since_slip <= '0;
                 slip_raise <= slip_slow_kept;
             end else if (slip_search)
                 since_slip <= since_slip + 6'd1;
+            if (state != PULLIN || slip_fast_kept || slip_slow_kept)
+                slip_gap <= '0;
+            else if (slip_gap != 4'd15)
+                slip_gap <= slip_gap + 4'd1;
             if (move_up)
                 band <= band + 6'd1;
             else if (move_down)
