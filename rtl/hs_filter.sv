@@ -15,19 +15,11 @@ module hs_filter (
     output logic [4:0]  popcount
 );
 
-    // the integrator holds the code in 1/512 codes, so that a gain of ki / 256 a converter code is exact
-    function automatic logic [16:0] clamp(input logic signed [18:0] value);
-        if (value < 0)
-            return 17'h00000;
-        if (value > 19'sd131071)
-            return 17'h1ffff;
-        return value[16:0];
-    endfunction
-
     logic [4:0]         count;
     logic signed [6:0]  error;
     logic signed [18:0] integral_step;
     logic signed [18:0] proportional_step;
+    logic signed [18:0] integral_sum;
     logic signed [18:0] out_sum;
     logic [16:0]        integral;
     logic [16:0]        integral_next;
@@ -36,27 +28,18 @@ module hs_filter (
     assign count = 5'($countones(q[30:0]));
 
     // error in half codes of the converter
-    always_comb begin
-        if (!valid) begin
-            if (early && !late)
-                error = 7'sd31;
-            else if (late && !early)
-                error = -7'sd31;
-            else
-                error = 7'sd0;
-        end else if (fallback) begin
-            error = q[31] ? 7'sd31 : -7'sd31;
-        end else begin
-            error = $signed({1'b0, count, 1'b0}) - 7'sd31;
-        end
-    end
+    assign error = !valid ? ((early && !late) ? 7'sd31 : (late && !early) ? -7'sd31 : 7'sd0)
+                 : fallback ? (q[31] ? 7'sd31 : -7'sd31)
+                 : $signed({1'b0, count, 1'b0}) - 7'sd31;
 
     // pi update
     assign integral_step     = $signed({13'd0, ki}) * 19'(error);
     assign proportional_step = $signed({13'd0, kp}) * 19'(error);
-    assign integral_next     = clamp($signed({2'b00, integral}) + integral_step);
+    // the integrator holds the code in 1/512 codes, so that a gain of ki / 256 a converter code is exact
+    assign integral_sum      = $signed({2'b00, integral}) + integral_step;
+    assign integral_next     = integral_sum < 0 ? '0 : integral_sum > 19'sd131071 ? '1 : integral_sum[16:0];
     assign out_sum           = $signed({2'b00, integral_next}) + proportional_step;
-    assign fine_next         = 8'(clamp(out_sum) >> 9);
+    assign fine_next         = out_sum < 0 ? '0 : out_sum > 19'sd131071 ? '1 : out_sum[16:9];
     assign integ             = integral[16:1];
 
     // preset is loaded by a synchronous reset because it is a live input
