@@ -173,27 +173,6 @@ class Plant:
         # the divider's flag flops hold their last window
         self.flags = (False, False, math.nan)
 
-    def _next_edge(self, period, inject_at):
-        """Advances the line by one rising edge; returns its own edge time, its window or None, and whether
-        the reference replaced it."""
-        last_edge, counter, wraps = self.state
-        natural = last_edge + period
-        window = None
-        if counter == 0:
-            opened = natural - period / 2 + self.params.window_open_ps * 1e-12
-            closed = natural + self.params.window_close_ps * 1e-12
-            window = (opened, closed, natural)
-            counter = self.reload
-            wraps = (wraps + 1) % 4
-        else:
-            counter -= 1
-        last_edge = natural
-        injected = window is not None and inject_at is not None and window[0] <= inject_at <= window[1]
-        if injected:
-            last_edge = inject_at
-        self.state = (last_edge, counter, wraps)
-        return natural, window, injected
-
     def cycle(self, coarse: int, fine: int, n_minus_1: int, inj_en: bool) -> dict:
         """The logic's outputs just after rising reference edge k (so they hold until edge k+1).
         Returns what the analog side shows for reference edge k+1:
@@ -213,25 +192,41 @@ class Plant:
         # reference edge (or after the edge that it replaced) are run again in the next cycle, because the
         # codes change at the reference edge.
         inject_at = reference if inj_en else None
+        open_s = self.params.window_open_ps * 1e-12
+        close_s = self.params.window_close_ps * 1e-12
         gated = None
         flags = None
         capture = None
         restart = self.state
         replaced = False
+        last_edge, counter, wraps = self.state
         while True:
-            natural, window, injected = self._next_edge(period, inject_at)
+            # next rising edge, with its window when the divider reloads; the reference replaces it inside
+            # the window
+            natural = last_edge + period
+            window = None
+            if counter == 0:
+                window = (natural - period / 2 + open_s, natural + close_s, natural)
+                counter = n_minus_1
+                wraps = (wraps + 1) % 4
+            else:
+                counter -= 1
+            injected = window is not None and inject_at is not None and window[0] <= inject_at <= window[1]
+            last_edge = inject_at if injected else natural
+            state = (last_edge, counter, wraps)
+
             if injected or (natural <= reference and not replaced):
-                restart = self.state
+                restart = state
             replaced = replaced or injected
             if capture is None and natural > reference:
-                capture = self.state
+                capture = state
             if window:
                 if window[1] <= falling:
                     flags = window
                 # the line gate is armed from one falling reference edge to the next
                 if gated is None and reference - T_REF / 2 < natural < falling:
                     gated = window
-            if capture is not None and self.state[0] + period > falling:
+            if capture is not None and last_edge + period > falling:
                 break
         self.state = restart
 
