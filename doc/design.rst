@@ -303,12 +303,14 @@ down at 0 or with the sign arbiter clear, and none for an unsaturated converter.
 only give the side of the reference period on which the window lies, so stepping on them alone makes the code
 circle the lock code. Two rules take their place there. A reference cycle in which the free-running line
 counts more or fewer than N cycles is a slip, which gives the sign of the frequency error, and the code steps
-that way in each of the next four cycles. Slips count only after 32 cycles without a valid cycle, and a slip
-followed at once by the opposite one comes from a capture edge next to the reference edge and is dropped. Once
+that way in each of the next four cycles. Slips count only after 32 cycles without two valid cycles in a row,
+because a single valid cycle is an edge that drifted through the window. A slip followed at once by the
+opposite one comes from a capture edge next to the reference edge and is dropped. Once
 32 cycles pass without such a slip, the flags step the code (up for early, or for early and late together,
 down for late), but never more than 24 codes from the code at which the last slip steps ended. That offset
 walks the phase of the line into the window at a rate that the window can catch, and the slips that it causes
-itself are not counted. In stochastic mode the filter takes over with the preset gains after eight valid
+itself are not counted. Such slips come once in 13 cycles or more, so two slips less than 8 cycles apart are
+always counted. In stochastic mode the filter takes over with the preset gains after eight valid
 unsaturated cycles in a row. After 256 cycles without that, fallback is selected and pull-in starts again from
 the band and code of the search, because a stuck converter will have run the code far away. In fallback,
 pull-in ends at the first sign reversal between valid cycles. The first valid cycle after invalid ones is not
