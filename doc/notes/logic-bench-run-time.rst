@@ -42,5 +42,5 @@ so single figures are good to about 15%.
    bench at 06:25 UTC, with the band search cases at 60.6 to 64.1 s and the injection cases at 41.3 and
    32.2 s.
 
-The bench is at the aim of about 5 CPU-minutes only on an idle machine. In the CI run it took 1.1 times its
-time on this machine. The phases, steps and residuals of the cases are as before.
+The last run is 4.4 s above the aim of 300 s, on a loaded machine. The phases, steps and residuals of the
+cases are as before.
