@@ -66,45 +66,103 @@ ctap_stdc tap_stdc 0 5f
 .control
 set num_threads=1
 option noinit
+* the ring's balanced operating point defeats plain newton, so go straight to gmin stepping
+option noopiter
 let vs = @vdd[dc]
-let flo = vector(64)
-let fhi = vector(64)
 let index = vector(64)
+let edge_index = vector(128)
+let parity = edge_index - 2*floor(edge_index/2)
+
+let supply = vector(128)*0
+let supply_lo = vector(64)*0
+let supply_hi = vector(64)*0
+let estimate = vector(128)*0
+let estimate_lo = vector(64)*0
+let estimate_hi = vector(64)*0
+let power = 1.05
+
+let flo = vector(64)*0
+let fhi = vector(64)*0
+let done_lo = vector(64)*0
+let done_hi = vector(64)*0
+let known = vector(128)*0
+let known_frequency = vector(128)*0
+
+let need_lo = vector(64)*0
+let need_hi = vector(64)*0
+let planned_lo = vector(64)*0
+let planned_hi = vector(64)*0
+let candidate = vector(63)*0
+let plan_coarse = vector(160)*0
+let plan_fine = vector(160)*0
+let plan_count = 0
+let stage = 0
+
 let fskew = vector(4)
 let band400 = 0
 let band800 = 0
 let fbare = vector(2)
 let festimate = 1000
 let frequency = 0
+let current = 0
 let count = 0
 let stopped = 0
 compose steps values 30 25 24 20 16 15 12 10 8
-echo "coarse f_fine0_mhz f_fine255_mhz" > line_bands.txt
 
-* runs 0-127 sweep the bands, 128-131 take the fine slope near mid code, 132-133 are bare
+* runs 0-127 are operating points at every band edge, whose supply currents pick the band edges
+* that are run as transients. A transient keeps the step, length and read window that its band edge
+* has in a sweep of every band, because the read window moves the figures at ss.
 let run = 0
-while run lt 134
+let total = 128
+while run lt total
+  let kind = 0
   if run lt 128
     let coarse = floor(run/2)
     let fine = 255*(run % 2)
-  end
-  if run eq 128
-    let dist = abs((flo + fhi)/2 - 400)
-    let band400 = vecmax(index*(dist eq vecmin(dist)))
-    let dist = abs((flo + fhi)/2 - 800)
-    let band800 = vecmax(index*(dist eq vecmin(dist)))
-  end
-  if run ge 128
-    let coarse = band400*(run lt 130) + band800*(run ge 130)
-    let fine = 120 + 16*(run % 2)
-  end
-  if run eq 132
-    alterparam wire_on=0
-    reset
-  end
-  if run ge 132
-    let coarse = 63*(run % 2)
-    let fine = 255*(run % 2)
+  else
+    let item = run - 128
+    if item lt plan_count
+      let kind = 1
+      let coarse = plan_coarse[item]
+      let fine = plan_fine[item]
+      if fine eq 0
+        if coarse eq 0
+          let festimate = 1000
+        else
+          let festimate = fhi[coarse - 1]
+          if done_hi[coarse - 1] eq 0
+            let edge = 2*coarse - 1
+            let gap = abs(ln(supply/supply[edge])) + 1e6*(1 - known) + 1e3*(parity ne parity[edge])
+            let nearest = vecmax(edge_index*(gap eq vecmin(gap)))
+            let festimate = known_frequency[nearest]*exp(power*ln(supply[edge]/supply[nearest]))
+          end
+        end
+      else
+        let festimate = flo[coarse]
+      end
+    else
+      let kind = 2
+      let item = item - plan_count
+      if item eq 0
+        let festimate = fhi[63]
+        let middle = (flo + fhi)/2 + 1e6*(1 - done_lo*done_hi)
+        let dist = abs(middle - 400)
+        let band400 = vecmax(index*(dist eq vecmin(dist)))
+        let dist = abs(middle - 800)
+        let band800 = vecmax(index*(dist eq vecmin(dist)))
+      end
+      if item eq 4
+        alterparam wire_on=0
+        reset
+      end
+      if item lt 4
+        let coarse = band400*(item lt 2) + band800*(item ge 2)
+        let fine = 120 + 16*(item % 2)
+      else
+        let coarse = 63*(item % 2)
+        let fine = 255*(item % 2)
+      end
+    end
   end
 
   alter vc0 dc = vs*(coarse % 2)
@@ -122,73 +180,183 @@ while run lt 134
   alter vf6 dc = vs*(floor(fine/64) % 2)
   alter vf7 dc = vs*(floor(fine/128) % 2)
 
-  * about 50 steps a cycle from the last frequency found, never over 30 ps because longer
-  * steps damp the slow bands numerically, and always a step that divides the run length
-  * to avoid a vanishing last step
-  let limit = 1e12/(50*festimate*1e6)
-  let tmax = vecmax(steps*(steps le limit))*1e-12
-  if tmax lt 8e-12
-    let tmax = 8e-12
-  end
-  * band edges run 18 ns and are read after 6 ns, or 24 ns after a band below 450 MHz so that at least
-  * three periods are read. The slope and bare runs take 24 ns and are read after 10 ns.
-  let slow = (festimate lt 450) or (run lt 2)
-  let tstop = 18n + 6n*((run ge 128) or slow)
-  let tread = 6n + 4n*(run ge 128)
-  tran 10p $&tstop 0 $&tmax
-
-  * period of fb_p - fb_n from interpolated rising crossings after tread
-  let dv = v(fb_p) - v(fb_n)
-  let n = length(dv)
-  let before = dv[0,n-2]
-  let after = dv[1,n-1]
-  let t0 = time[0,n-2]
-  let t1 = time[1,n-1]
-  let rising = (before lt 0) and (after ge 0) and (t0 gt tread)
-  let crossing = t0 - before*(t1 - t0)/(after - before + 1e-30)
-  let count = mean(rising)*length(rising)
-  let last = vecmax(crossing*rising)
-  let first = vecmin(crossing*rising + (1 - rising))
-  let const.frequency = (count - 1)/(last - first)/1e6
-  let const.count = count
-  destroy all
-
-  if count lt 3
-    echo "line: ring did not oscillate at coarse $&coarse fine $&fine"
-    let frequency = 0
-    let stopped = stopped + 1
-  end
-  if run lt 128
-    if fine eq 0
-      let flo[coarse] = frequency
-    else
-      let fhi[coarse] = frequency
-      let band_low = flo[coarse]
-      echo "$&coarse $&band_low $&frequency" >> line_bands.txt
+  if kind eq 0
+    op
+    let const.current = -vdd#branch
+    destroy all
+    let supply[run] = current
+  else
+    * about 50 steps a cycle from the last frequency found, never over 30 ps because longer
+    * steps damp the slow bands numerically, and always a step that divides the run length
+    * to avoid a vanishing last step
+    let limit = 1e12/(50*festimate*1e6)
+    let tmax = vecmax(steps*(steps le limit))*1e-12
+    if tmax lt 8e-12
+      let tmax = 8e-12
     end
-    let index[coarse] = coarse
-  end
-  if run ge 128
-    if run lt 132
-      let fskew[run - 128] = frequency
+    * band edges run 18 ns and are read after 6 ns, or 24 ns after a band below 450 MHz and
+    * for band 0. The slope and bare runs take 24 ns and are read after 10 ns.
+    let slow = (festimate lt 450) or ((kind eq 1) and (coarse eq 0))
+    let tstop = 18n + 6n*((kind eq 2) or slow)
+    let tread = 6n + 4n*(kind eq 2)
+    tran 10p $&tstop 0 $&tmax
+
+    * period of fb_p - fb_n from interpolated rising crossings after tread
+    let dv = v(fb_p) - v(fb_n)
+    let n = length(dv)
+    let before = dv[0,n-2]
+    let after = dv[1,n-1]
+    let t0 = time[0,n-2]
+    let t1 = time[1,n-1]
+    let rising = (before lt 0) and (after ge 0) and (t0 gt tread)
+    let crossing = t0 - before*(t1 - t0)/(after - before + 1e-30)
+    * mean times length can fall just short of a whole count
+    let count = floor(mean(rising)*length(rising) + 0.5)
+    let last = vecmax(crossing*rising)
+    let first = vecmin(crossing*rising + (1 - rising))
+    let const.frequency = (count - 1)/(last - first)/1e6
+    let const.count = count
+    destroy all
+
+    if count lt 3
+      echo "line: ring did not oscillate at coarse $&coarse fine $&fine"
+      let frequency = 0
+      let stopped = stopped + 1
+    end
+    if kind eq 1
+      if fine eq 0
+        let flo[coarse] = frequency
+        let done_lo[coarse] = 1
+      else
+        let fhi[coarse] = frequency
+        let done_hi[coarse] = 1
+      end
+      let known[2*coarse + (fine gt 0)] = 1
+      let known_frequency[2*coarse + (fine gt 0)] = frequency
     else
-      let fbare[run - 132] = frequency
+      if item lt 4
+        let fskew[item] = frequency
+      else
+        let fbare[item - 4] = frequency
+      end
+    end
+    if frequency gt 100
+      let festimate = frequency
     end
   end
-  if frequency gt 100
-    let festimate = frequency
+
+  * band 0 at fine 0 and band 63 come first. Then every band edge gets a frequency estimate from its
+  * supply current, scaled from the nearest band edge run as a transient (at the same fine code where
+  * there is one) by the power law between band 0 and band 63.
+  if (run eq total - 1) and (kind le 1)
+    if stage eq 0
+      let plan_coarse[0] = 0
+      let plan_fine[0] = 0
+      let plan_coarse[1] = 63
+      let plan_fine[1] = 0
+      let plan_coarse[2] = 63
+      let plan_fine[2] = 255
+      let plan_count = 3
+      let planned_lo[0] = 1
+      let planned_lo[63] = 1
+      let planned_hi[63] = 1
+      let stage = 1
+    else
+      let power = ln(fhi[63]/flo[0])/ln(supply[127]/supply[0])
+      let k = 0
+      while k lt 128
+        let gap = abs(ln(supply/supply[k])) + 1e6*(1 - known) + 1e3*(parity ne parity[k])
+        let nearest = vecmax(edge_index*(gap eq vecmin(gap)))
+        let estimate[k] = known_frequency[nearest]*exp(power*ln(supply[k]/supply[nearest]))
+        let k = k + 1
+      end
+      let k = 0
+      while k lt 64
+        let estimate_lo[k] = estimate[2*k]
+        let estimate_hi[k] = estimate[2*k + 1]
+        let supply_lo[k] = supply[2*k]
+        let supply_hi[k] = supply[2*k + 1]
+        let k = k + 1
+      end
+      let added = 0
+
+      * pairs that may reach 400-800 MHz, with 5% margins on the estimates, are run as transients
+      * when their overlap in supply current lies within 10 codes and 8% of the least among the
+      * pairs that surely reach
+      if stage eq 1
+        let possible = (estimate_hi ge 380) and (estimate_lo le 840)
+        let sure = (estimate_hi ge 420) and (estimate_lo le 760)
+        let low = supply_lo[0,62]
+        let high = supply_hi[0,62]
+        let next_low = supply_lo[1,63]
+        let pair_possible = possible[0,62] or possible[1,63]
+        let pair_sure = sure[0,62] or sure[1,63]
+        let supply_overlap = (high - next_low)/(abs(high - low)/255 + 1e-12)
+        let threshold = vecmin(supply_overlap*pair_sure + 1e6*(1 - pair_sure))
+        let threshold = threshold + 10 + 0.08*abs(threshold)
+        let candidate = pair_possible and (supply_overlap le threshold)
+        let k = 0
+        while k lt 63
+          if candidate[k]
+            let need_lo[k] = 1
+            let need_hi[k] = 1
+            let need_lo[k+1] = 1
+            if possible[k+1] and (sure[k+1] eq 0)
+              let need_hi[k+1] = 1
+            end
+          end
+          let k = k + 1
+        end
+        let stage = 2
+      else
+        * the bands whose estimated midpoints lie within 0.5% of the nearest to 400 and 800 MHz,
+        * repeated with the new estimates until no band is added
+        let middle = (estimate_lo + estimate_hi)/2
+        let target = 400
+        while target lt 1200
+          let dist = abs(middle - target)
+          let close = dist le (vecmin(dist) + target/200)
+          let need_lo = need_lo or close
+          let need_hi = need_hi or close
+          let target = target + 400
+        end
+      end
+      let k = 0
+      while k lt 64
+        if need_lo[k] and (planned_lo[k] eq 0)
+          let plan_coarse[plan_count] = k
+          let plan_fine[plan_count] = 0
+          let plan_count = plan_count + 1
+          let added = added + 1
+          let planned_lo[k] = 1
+        end
+        if need_hi[k] and (planned_hi[k] eq 0)
+          let plan_coarse[plan_count] = k
+          let plan_fine[plan_count] = 255
+          let plan_count = plan_count + 1
+          let added = added + 1
+          let planned_hi[k] = 1
+        end
+        let k = k + 1
+      end
+      if (stage eq 2) and (added eq 0)
+        let stage = 3
+      end
+    end
+    let total = 128 + plan_count + 6*(stage eq 3)
   end
   let run = run + 1
 end
 
-* least overlap of adjacent bands that reach 400-800 MHz
+* least overlap of adjacent bands that reach 400-800 MHz, among the pairs run as transients
 let low = flo[0,62]
 let high = fhi[0,62]
 let next_low = flo[1,63]
-let next_high = fhi[1,63]
+let next_high = fhi[1,63]*done_hi[1,63] + estimate_hi[1,63]*(1 - done_hi[1,63])
 let reach = ((high ge 400) and (low le 800)) or ((next_high ge 400) and (next_low le 800))
-let overlap = (high - next_low)/((high - low)/255)
-let least = vecmin(overlap*reach + 1e6*(1 - reach))
+let overlap = (high - next_low)/(abs(high - low)/255 + 1e-6)
+let counted = reach and candidate
+let least = vecmin(overlap*counted + 1e6*(1 - counted))
 
 let skew400 = 20000*(fskew[1]/fskew[0] - 1)/16
 let skew800 = 20000*(fskew[3]/fskew[2] - 1)/16
@@ -197,6 +365,20 @@ let fmin = flo[0]
 let fmax = fhi[63]
 let fmin_bare = fbare[0]
 let fmax_bare = fbare[1]
+
+echo "coarse f_fine0_mhz f_fine255_mhz supply_fine0_ma supply_fine255_ma transient_fine0 transient_fine255" > line_bands.txt
+let k = 0
+while k lt 64
+  let a = estimate[2*k]*(1 - done_lo[k]) + flo[k]*done_lo[k]
+  let b = estimate[2*k + 1]*(1 - done_hi[k]) + fhi[k]*done_hi[k]
+  let c = supply[2*k]*1e3
+  let d = supply[2*k + 1]*1e3
+  let e = done_lo[k]
+  let f = done_hi[k]
+  echo "$&k $&a $&b $&c $&d $&e $&f" >> line_bands.txt
+  let k = k + 1
+end
+
 * a run that did not oscillate voids every figure
 if stopped eq 0
   echo "fmin_mhz = $&fmin"
@@ -210,6 +392,7 @@ else
   echo "line: $&stopped runs did not oscillate, no figures"
 end
 echo "bands used at 400 and 800 MHz: $&band400 and $&band800"
+echo "band edges run as transients: $&plan_count"
 shell env PYTHONPATH=$ROOT python3 -m hipspan.cpu
 .endc
 .end
