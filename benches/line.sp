@@ -79,6 +79,7 @@ let supply_hi = vector(64)*0
 let estimate = vector(128)*0
 let estimate_lo = vector(64)*0
 let estimate_hi = vector(64)*0
+* a guess for band 63 at fine 0, which runs before band 63 at fine 255 sets the power
 let power = 1.05
 
 let flo = vector(64)*0
@@ -249,41 +250,48 @@ while run lt total
   * supply current, scaled from the nearest band edge run as a transient (at the same fine code where
   * there is one) by the power law between band 0 and band 63.
   if (run eq total - 1) and (kind le 1)
-    if stage eq 0
-      let plan_coarse[0] = 0
-      let plan_fine[0] = 0
-      let plan_coarse[1] = 63
-      let plan_fine[1] = 0
-      let plan_coarse[2] = 63
-      let plan_fine[2] = 255
-      let plan_count = 3
-      let planned_lo[0] = 1
-      let planned_lo[63] = 1
-      let planned_hi[63] = 1
-      let stage = 1
-    else
-      let power = ln(fhi[63]/flo[0])/ln(supply[127]/supply[0])
-      let k = 0
-      while k lt 128
-        let gap = abs(ln(supply/supply[k])) + 1e6*(1 - known) + 1e3*(parity ne parity[k])
-        let nearest = vecmax(edge_index*(gap eq vecmin(gap)))
-        let estimate[k] = known_frequency[nearest]*exp(power*ln(supply[k]/supply[nearest]))
-        let k = k + 1
+    let replan = 1
+    while replan
+      let replan = 0
+      if stage eq 0
+        let need_lo[0] = 1
+        let need_lo[63] = 1
+        let need_hi[63] = 1
+      else
+        let power = ln(fhi[63]/flo[0])/ln(supply[127]/supply[0])
+        let k = 0
+        while k lt 128
+          let gap = abs(ln(supply/supply[k])) + 1e6*(1 - known) + 1e3*(parity ne parity[k])
+          let nearest = vecmax(edge_index*(gap eq vecmin(gap)))
+          let estimate[k] = known_frequency[nearest]*exp(power*ln(supply[k]/supply[nearest]))
+          let k = k + 1
+        end
+        let k = 0
+        while k lt 64
+          let estimate_lo[k] = estimate[2*k]
+          let estimate_hi[k] = estimate[2*k + 1]
+          let supply_lo[k] = supply[2*k]
+          let supply_hi[k] = supply[2*k + 1]
+          let k = k + 1
+        end
       end
-      let k = 0
-      while k lt 64
-        let estimate_lo[k] = estimate[2*k]
-        let estimate_hi[k] = estimate[2*k + 1]
-        let supply_lo[k] = supply[2*k]
-        let supply_hi[k] = supply[2*k + 1]
-        let k = k + 1
+
+      * the band edges estimated nearest 400 MHz at fine 255 and 800 MHz at fine 0 are run next,
+      * because the power law alone reads up to 10% low in mid range
+      if stage eq 1
+        let dist = abs(estimate_hi - 400)
+        let nearest = vecmax(index*(dist eq vecmin(dist)))
+        let need_lo[nearest] = 1
+        let need_hi[nearest] = 1
+        let dist = abs(estimate_lo - 800)
+        let nearest = vecmax(index*(dist eq vecmin(dist)))
+        let need_lo[nearest] = 1
       end
-      let added = 0
 
       * pairs that may reach 400-800 MHz, with 5% margins on the estimates, are run as transients
       * when their overlap in supply current lies within 10 codes and 8% of the least among the
       * pairs that surely reach
-      if stage eq 1
+      if stage eq 2
         let possible = (estimate_hi ge 380) and (estimate_lo le 840)
         let sure = (estimate_hi ge 420) and (estimate_lo le 760)
         let low = supply_lo[0,62]
@@ -307,10 +315,11 @@ while run lt total
           end
           let k = k + 1
         end
-        let stage = 2
-      else
-        * the bands whose estimated midpoints lie within 0.5% of the nearest to 400 and 800 MHz,
-        * repeated with the new estimates until no band is added
+      end
+
+      * then the bands whose estimated midpoints lie within 0.5% of the nearest to 400 and 800 MHz,
+      * repeated with the new estimates until no band is added
+      if stage eq 3
         let middle = (estimate_lo + estimate_hi)/2
         let target = 400
         while target lt 1200
@@ -321,6 +330,8 @@ while run lt total
           let target = target + 400
         end
       end
+
+      let added = 0
       let k = 0
       while k lt 64
         if need_lo[k] and (planned_lo[k] eq 0)
@@ -339,11 +350,16 @@ while run lt total
         end
         let k = k + 1
       end
-      if (stage eq 2) and (added eq 0)
-        let stage = 3
+      if stage lt 3
+        let stage = stage + 1
+        let replan = (added eq 0)
+      else
+        if added eq 0
+          let stage = 4
+        end
       end
     end
-    let total = 128 + plan_count + 6*(stage eq 3)
+    let total = 128 + plan_count + 6*(stage eq 4)
   end
   let run = run + 1
 end

@@ -1,0 +1,109 @@
+Line bench run time
+===================
+
+The line bench took 667 to 916 s of CPU a run in the CI run of f61a5a3 (nine runs, tt, ss and ff with three
+mismatch samples each), against the plan's 5 CPU-minutes. It ran 134 transients of 18 or 24 ns each, one for
+every band edge (coarse 0 to 63 at fine 0 and 255), four for the fine slope and two for the bare ring.
+
+The bench now finds the band edges that can set a figure from operating points, and runs transients only at
+those. A run goes as follows:
+
+1. An operating point at each of the 128 band edges gives the supply current of the line and its taps.
+2. Transients at band 0 fine 0, band 63 fine 0 and band 63 fine 255 fix the ends of the range.
+3. Each band edge gets a frequency estimate from its supply current. It is scaled from the nearest band edge
+   already run as a transient (at the same fine code where there is one) by the power law between band 0
+   at fine 0 and band 63 at fine 255.
+4. The band edges estimated nearest 400 MHz at fine 255 and 800 MHz at fine 0 are run, and the estimates
+   are renewed. Before that, the power law alone reads up to 10% low in mid range (7% near 400 and 800 MHz
+   at ff sample 3).
+5. Every pair of adjacent bands that may reach 400 to 800 MHz (estimates with 5% margins) is run as
+   transients when its overlap in supply current lies within 10 codes and 8% of the least among the pairs
+   that surely reach. A pair needs fine 0 and 255 of its lower band and fine 0 of its upper band, and fine 255
+   of the upper band as well when that band's reach is uncertain.
+6. The bands whose estimated midpoints lie within 0.5% of the nearest to 400 and 800 MHz are run, and the
+   estimates are renewed, until no band is added.
+7. The slope and bare runs follow as before.
+
+Every transient keeps the step, length and read window that the same band edge had in the full sweep. Its
+step follows the frequency of the band edge before it in the sweep, taken from a transient where there is one
+and from the estimate otherwise. The overlap figure is the least among the pairs run as transients.
+
+The supply current is a close proxy for the tail current, so it ranks the pairs the way their frequencies do.
+Against the transients of the CI run, over every pair that reaches 400 to 800 MHz, the overlaps from supply
+current differed by -4.9 to +1.9 codes at tt sample 1, -2.6 to +10.9 at ss sample 2 and +0.2 to +31.7 at ff
+sample 3. In all three the least pair was also least in supply current, and the four least pairs came in the
+same order apart from one swap of neighbours.
+
+Why the transients keep their settings
+--------------------------------------
+
+The figures depend on the read window, because the ring's bias settles slowly after the kick. At ss
+sample 2, band 0 at fine 0 reads 256.05 MHz over 6 to 24 ns but settles at 257.51 MHz after about 30 ns, and
+the overlap of bands 11 and 12 reads -1.82 codes over 6 to 24 ns, -2.41 over 6 to 18 ns and -0.41 after
+30 ns (schematic, a copy of the CI run's deck at ss sample 2 run by hand). A shorter read would move fmin by
+more than 0.3% and the least overlap by more than a code, so every transient that sets a figure is run
+exactly as in the full sweep, and the saving comes from running fewer of them.
+
+Results
+-------
+
+The new figures come from the bench as committed, run by hand on copies of the CI run's decks for each
+corner and sample (same header, cells and seed, the control section replaced), on a machine loaded with
+seven other simulations. All figures are from the schematic. The old figures and CPU times are those of the
+CI run, which also ran eight simulations at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and sample
+     - Deck
+     - fmin (MHz)
+     - fmax (MHz)
+     - Overlap (codes)
+     - Skew at 400 and 800 MHz (ps)
+     - Bare fmin and fmax (MHz)
+     - Transients
+     - CPU (s)
+   * - tt, 1
+     - old
+     - 280.572
+     - 903.277
+     - 113.37
+     - 4.24596, 4.09624
+     - 410.408, 1410.11
+     - 134
+     - 767.9
+   * - tt, 1
+     - new
+     - 280.572
+     - 903.277
+     - 113.369
+     - 4.24596, 4.09624
+     - 410.408, 1410.11
+     - 27
+     - 232.9
+
+Attempts
+--------
+
+1. A kick on every ring node, copied from a settled cycle at band 30 (tt), in place of the kick on one stage.
+   At tt it halved the settling time, but at ss and ff the bias settled over 15 to 20 ns from an error of up to
+   5%, so it would have moved the figures. Not taken.
+2. Two passes of transients, a quick one at every band edge (20 steps a cycle, 3.5 cycles read after 1 ns)
+   and full runs for the pairs near the least quick overlap. The quick frequencies read 2 to 8% low and their
+   overlaps were off by up to 50 codes, so too many pairs had to be run in full. 437 s of CPU at tt sample 1
+   with the same figures. Not taken.
+3. Operating points and the supply current as proxy (the bench as it is now).
+
+Two faults were met on the way. The count of rising crossings was taken as mean times length, which can fall
+just short of a whole number, so a run with exactly three crossings read as stopped. The count is now rounded.
+Every operating point of the ring first tried plain Newton for 100 iterations before gmin stepping, so the
+bench sets ``noopiter``, which saves about 30% of each operating point.
+
+Limits of the method
+--------------------
+
+The band edges that are not run as transients are not checked for oscillation, where the full sweep voided the
+run if any band edge stopped. A figure whose transient stops still voids the run. The margins of the selection
+rest on the agreement measured above and not on a proof, so a sample whose supply current ranks two pairs more
+than 10 codes and 8% apart in the wrong order would print the overlap of the wrong pair.
