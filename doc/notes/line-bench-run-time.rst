@@ -47,16 +47,18 @@ exactly as in the full sweep, and the saving comes from running fewer of them.
 Results
 -------
 
-The new figures come from the bench as committed, run by hand on copies of the CI run's decks for each
-corner and sample (same header, cells and seed, the control section replaced), on a machine loaded with
-seven other simulations. All figures are from the schematic. The old figures and CPU times are those of the
-CI run, which also ran eight simulations at a time.
+The old figures and CPU times are those of the CI run of f61a5a3, which ran eight simulations at a time. The
+new ones come from the bench of commit 1363095 on a machine that was running six to eight other simulations.
+tt samples 1 and 2 were run with ``signoff sim signoff/hipspan.toml line --corner tt --samples 2 -j 1``. ss
+sample 2 and ff sample 3 were run by hand (``ngspice -b run.sp``, with ``SPICE_USERINIT_DIR`` at a copy of the
+CI run's spice folder) on the CI run's deck for that corner and sample with the control section replaced,
+because ``signoff sim`` takes no single sample above 1. All figures are from the schematic.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner and sample
-     - Deck
+     - Bench
      - fmin (MHz)
      - fmax (MHz)
      - Overlap (codes)
@@ -81,7 +83,64 @@ CI run, which also ran eight simulations at a time.
      - 4.24596, 4.09624
      - 410.408, 1410.11
      - 27
-     - 232.9
+     - 165.4
+   * - tt, 2
+     - old
+     - 206.79
+     - 745.246
+     - 96.3013
+     - 3.11351, 3.01617
+     - 323.431, 1177.62
+     - 134
+     - 708.8
+   * - tt, 2
+     - new
+     - 206.79
+     - 745.246
+     - 96.2998
+     - 3.11351, 3.01617
+     - 323.431, 1177.62
+     - 28
+     - 221.9
+   * - ss, 2
+     - old
+     - 256.052
+     - 852.877
+     - -1.81601
+     - 2.03282, 3.0257
+     - 398.489, 1313.65
+     - 134
+     - 666.5
+   * - ss, 2
+     - new
+     - 256.052
+     - 852.877
+     - -1.81599
+     - 2.03283, 3.0257
+     - 398.489, 1313.65
+     - 26
+     - 158.5
+   * - ff, 3
+     - old
+     - 353.837
+     - 993.422
+     - 53.6979
+     - 4.51863, 2.62902
+     - 511.772, 1539.02
+     - 134
+     - 915.5
+   * - ff, 3
+     - new
+     - 353.837
+     - 993.422
+     - 53.6973
+     - 4.51863, 2.62902
+     - 511.772, 1539.02
+     - 29
+     - 223.3
+
+Every figure agrees within 0.002 codes, and within 1e-5 of its value otherwise, because the transients that set them are the same as
+in the full sweep.
 
 Attempts
 --------
@@ -93,7 +152,11 @@ Attempts
    and full runs for the pairs near the least quick overlap. The quick frequencies read 2 to 8% low and their
    overlaps were off by up to 50 codes, so too many pairs had to be run in full. 437 s of CPU at tt sample 1
    with the same figures. Not taken.
-3. Operating points and the supply current as proxy (the bench as it is now).
+3. Operating points and the supply current as proxy, with the pairs chosen from the power-law estimates of
+   band 0 and band 63 alone (commit 0ab8681). It gave the same figures as the CI run at tt sample 1, ss sample
+   2 and ff sample 3 in 232.9, 166.8 and 264.1 s (by hand, as above), but a later check of its estimates
+   against the CI run showed them up to 7% low near 400 and 800 MHz, more than the 5% reach margins. The
+   bench now runs the band edges nearest 400 and 800 MHz before it chooses the pairs.
 
 Two faults were met on the way. The count of rising crossings was taken as mean times length, which can fall
 just short of a whole number, so a run with exactly three crossings read as stopped. The count is now rounded.
