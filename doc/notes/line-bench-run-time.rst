@@ -146,8 +146,9 @@ Attempts
 --------
 
 1. A kick on every ring node, copied from a settled cycle at band 30 (tt), in place of the kick on one stage.
-   At tt it halved the settling time, but at ss and ff the bias settled over 15 to 20 ns from an error of up to
-   5%, so it would have moved the figures. Not taken.
+   At tt sample 1 the ring settled about 3 ns sooner at bands 30 and 63, but at ss sample 2 and ff sample 3
+   the frequency started up to 7% off and settled over 15 to 20 ns, so it would have moved the figures. Not
+   taken.
 2. Two passes of transients, a quick one at every band edge (20 steps a cycle, 3.5 cycles read after 1 ns)
    and full runs for the pairs near the least quick overlap. The quick frequencies read 2 to 8% low and their
    overlaps were off by up to 50 codes, so too many pairs had to be run in full. 437 s of CPU at tt sample 1
@@ -160,7 +161,7 @@ Attempts
 
 Two faults were met on the way. The count of rising crossings was taken as mean times length, which can fall
 just short of a whole number, so a run with exactly three crossings read as stopped. The count is now rounded.
-Every operating point of the ring first tried plain Newton for 100 iterations before gmin stepping, so the
+Every operating point of the ring first tried plain Newton (100 iterations by default) before gmin stepping, so the
 bench sets ``noopiter``, which saves about 30% of each operating point.
 
 Limits of the method
