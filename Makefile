@@ -2,7 +2,7 @@ CONFIG  := signoff/hipspan.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all setup cosim loop test signoff line stdc window model mux_path logic reset lint synth plots clean
+.PHONY: all setup cosim loop test signoff line stdc window model mux_path logic reset lint synth plots clean tail_spread
 
 all: cosim
 
@@ -27,6 +27,15 @@ line stdc window model mux_path:
 
 logic reset:
 	signoff sim $(CONFIG) $@
+
+# dc spread of the tail current over fixed seeds, while designing the bias and dacs; not in CI
+TAIL_SAMPLES ?= 24
+JOBS ?= 2
+tail_spread:
+	mkdir -p build
+	{ cat $(CONFIG); printf '\n[[bench]]\nname = "tail"\ndeck = "benches/tail_spread.sp"\n'; } > build/tail_spread.toml
+	signoff sim build/tail_spread.toml tail --corner $(CORNER) --samples $(TAIL_SAMPLES) -j $(JOBS) --out build/signoff/tail_spread
+	$(PYTHON) -m hipspan.spread build/signoff/tail_spread/spec/tail
 
 lint synth:
 	$(MAKE) -C rtl $@
