@@ -1,12 +1,22 @@
 .subckt hs_bias vcn vfn vbp vnb ibias_coarse ibias_fine vdd vss wire=1
 
 * constant-gm core
-* about 10 uA a branch
-xcore_p1 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcore_p2 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcore_n1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcore_n2 vp vn core_r vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcore_r core_r vss vss sky130_fd_pr__res_high_po w=0.35 l=8.6
+* about 10 uA a branch on a resistor drop of 0.1 V, so offsets count here more than anywhere
+* in the bias. The nmos pair is four series segments of four l=1 devices, so that it keeps the
+* corner behaviour of the l=1 core while its area grows sixteen times. A single l=4 device moves the
+* current the other way at ff and ss and costs the line its range.
+xcore_p1 vn vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcore_p2 vp vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcore_n1a vn vn n1_1 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+xcore_n1b n1_1 vn n1_2 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+xcore_n1c n1_2 vn n1_3 vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+xcore_n1d n1_3 vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+xcore_n2a vp vn n2_1 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
+xcore_n2b n2_1 vn n2_2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
+xcore_n2c n2_2 vn n2_3 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
+xcore_n2d n2_3 vn core_r vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
+* wide for matching, length trimmed for 10 uA at tt
+xcore_r core_r vss vss sky130_fd_pr__res_high_po w=1.41 l=45
 
 * start-up
 * weak pull-up, released once vn rises
@@ -15,23 +25,30 @@ xstart_sense start vn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd
 xstart_kick vp start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * shaper slew bias
-* w=2 l=1 diode at 10 uA
-xslew_src vnb vp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* w=2 l=1 diode at 10 uA, source as the core pmos
+xslew_src vnb vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xslew_diode vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * coarse dac reference
-* the dac unit is 1/8 of this current. 3% above the first cut to make up for the drain switches of the
-* multiplexer, which slowed the line by 4%
-xcoarse_ref ibias_coarse vn vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70
+* the dac unit is 1/8 of this current. Segments as the core nmos, and five times the first cut's
+* 5.3 uA to feed the larger coarse diode. The first cut was set 3% high to make up for the drain
+* switches of the multiplexer, which slowed the line by 4%.
+xcoarse_ref_a ibias_coarse vn cref_1 vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=20 m=20
+xcoarse_ref_b cref_1 vn cref_2 vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=20 m=20
+xcoarse_ref_c cref_2 vn cref_3 vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=20 m=20
+xcoarse_ref_d cref_3 vn vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=20 m=20
 
 * tail diodes
-* 1/10 of the cell tails
-xcoarse_diode vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.3 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xfine_diode vfn vfn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* l=0.3 and w as the first cut, to keep the mirror ratio to the cell tails over the corners.
+* Parallel units cut the offset, so the coarse diode carries 1/2 of a cell tail and the fine
+* diode 4 times a cell's fine tail.
+xcoarse_diode vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=0.3 ad=0.928 as=0.928 pd=6.98 ps=6.98 mult=5 m=5
+xfine_diode vfn vfn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8
 
 * fine dac reference
-* follows the coarse current, so the fine range is a fixed share of it
-xfine_ref ibias_fine vcn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.53 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* follows the coarse current, so the fine range is a fixed share of it. Three times the first
+* cut's length for matching, width trimmed for a fine share of 8.4% at the lowest band at tt.
+xfine_ref ibias_fine vcn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1.59 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * replica half cell
 * 1/4 of the delay cell
@@ -47,6 +64,7 @@ xamp_in_p amp_mirror rep_out amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 
 xamp_in_n vbp vbp amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xamp_mirror amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xamp_load vbp amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* about twice the core branch
 xamp_tail amp_tail vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * replica loop compensation
