@@ -47,8 +47,8 @@ xfine_diode vfn vfn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd
 
 * fine dac reference
 * follows the coarse current, so the fine range is a fixed share of it. Three times the first
-* cut's length for matching, width trimmed for a fine share of 8.4% at the lowest band at tt.
-xfine_ref ibias_fine vcn vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=1.59 ad=1.392 as=1.392 pd=10.18 ps=10.18
+* cut's length for matching, width trimmed for a fine share of 7.8% at the lowest band at tt.
+xfine_ref ibias_fine vcn vss vss sky130_fd_pr__nfet_01v8 w=4.45 l=1.59 ad=1.29 as=1.29 pd=9.48 ps=9.48
 
 * replica half cell
 * 1/4 of the delay cell
