@@ -267,3 +267,10 @@ The plan's range budget (under 330 MHz at ff and over 1.0 GHz at ss in every sam
 not by the first cut: fmin reaches 368.1 MHz at ff and fmax 954.0 MHz at ss. A first run of the same design
 with the fine reference at W = 4.8 um printed a skew per code of 4.09 ps at 800 MHz at tt sample 2 and ss
 sample 2 (overlap 130 and 97 codes), so the fine reference was trimmed by 7%.
+
+The converter takes vnb from hs_bias, whose slew source is now the larger core pmos. The stdc bench at tt
+sample 1 (``signoff sim signoff/hipspan.toml stdc --corner tt --samples 2``, sample 1 kept, schematic)
+printed a gain of 0.65 codes/ps and an offset of 1.67 ps, the same as in the CI run.
+
+With every line sample met, range_high and band_overlap can leave the pending list. The loop and model
+rows that failed for want of a band at N = 16 or a band gap were not rerun with this bias.
