@@ -6,13 +6,15 @@ because the converter compares the two edges at the multiplexer inputs and canno
 arises inside the multiplexer. The multiplexer path testbench (``benches/mux_path.sp``, see the design
 document) reads it at its real select timing.
 
-Results
--------
+A negative figure means that the injected edge leaves earlier than the ring's own edge. Every figure below is
+from the schematic without mismatch.
 
-Schematic, tt, no mismatch, ``signoff sim`` on a scratch configuration that adds the bench and its two rows.
-The first-cut row ran the same bench on a copy of the cells before the drain switches. Each run took about
-4 CPU-minutes for both frequencies, read from the process table on a loaded machine.
-A negative figure means that the injected edge leaves earlier than the ring's own edge.
+First results
+-------------
+
+These runs used ``signoff sim`` on a scratch configuration that added the bench and its two rows. The first
+cut ran the same bench on a copy of the cells before the drain switches. Each run took about 4 CPU-minutes
+for both frequencies, read from the process table on a loaded machine.
 
 .. list-table::
    :header-rows: 1
@@ -32,19 +34,146 @@ The first version of the testbench enabled injection from the start. At N = 8 th
 early reference pulse and held the multiplexer on the static reference, so that no line edge came to close
 it. Injection is now enabled at 5 ns, after the pulse, and both frequencies ran.
 
-Probable cause
---------------
+Cause
+-----
 
-No run has separated the cause yet. The ring's own edge reaches the feedback pair from a delay cell that is driven by another delay cell, so
-its slope is that of the line. The reference edge reaches the reference pair from the replica cell, which is
-driven by the CMOS outputs of hs_refbuf, so its edge is steeper than the line's and the reference pair
-switches sooner after the crossing. The difference grows at low tail current, where the line's edges are
-slowest. The drain switches moved it from -14.2 to -9.3 ps at 800 MHz and from -16.7 to -24.8 ps at 400 MHz. Why the
-400 MHz figure grew was not isolated.
+The suspected cause was a reference edge steeper than the line's, because the replica cell is driven by the
+full-swing outputs of hs_refbuf. A probe copy of the bench printed the slope of each input difference at its
+crossing, and the reference edge was the slower of the two (5.47 against 6.27 V/ns at 800 MHz, 2.12 against
+2.35 V/ns at 400 MHz). Edge shape is part of the difference (a second replica cell moved the figures 2.5 and
+14 ps later, below), but the slope at the crossing does not explain it.
+
+The larger part comes from the select window. With the drain switches, the unselected reference pair, its
+tail and its drains form an island that only leakage ties down. In the probe run at 800 MHz the island's tail
+sat at 0.15 V between windows, probably pulled down by the tail current while the window closed. When the
+window opens, the island joins the shared tail and the outputs, the shared tail drops from 0.62 to 0.25 V,
+the output common mode rises by 0.16 V and the output difference shrinks. The window opens about 275 ps before
+the edge at 800 MHz, so the injected edge starts from a disturbed output.
+
+At 400 MHz the window closes about 330 ps after the edge at the multiplexer inputs, which is the
+multiplexer's own delay at that frequency, so the hand-over from the reference pair back to the feedback
+pair falls on the output crossing. In the dummy-load variant below, the output stalled there for about
+100 ps, because the drain switches' sources sit at 1.0 to 1.4 V and neither set conducts while sel and sel_b
+pass mid-supply. The 400 MHz figure therefore follows whatever holds the outputs during the hand-over.
+
+Attempts
+--------
+
+Every attempt ran the bench, or a probe copy of it that prints the same figures, through ``signoff sim`` on a
+scratch configuration at tt (schematic, no mismatch). A probe run took 88 to 132 CPU seconds for both
+frequencies on a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Variant
+     - 800 MHz (ps)
+     - 400 MHz (ps)
+     - ring, N = 16 (MHz)
+   * - drain switches, as before (base)
+     - -9.34
+     - -24.78
+     - 824.9
+   * - base, second replica cell between the replica and the multiplexer
+     - -6.85
+     - -10.77
+     - 825.7
+   * - each pair on its own tail, drain switches that send the unselected pair's current into a dummy
+       symmetric load
+     - +6.53
+     - +141.4
+     - 812.8
+   * - as above, second replica cell
+     - +7.34
+     - not run
+     -
+   * - dummy load, select buffered inside hs_mux (50 ps edges), 400 MHz only
+     - not run
+     - +22.6
+     -
+   * - as above, final buffer stage with a weak nfet so that the switches make before they break
+     - not run
+     - +21.6
+     -
+   * - base, weak bleeds (drains to the outputs, tails to the shared tail, l = 4)
+     - -5.33
+     - +2.80
+     - 806.4
+   * - bleeds l = 4, second replica cell
+     - -2.25
+     - +22.85
+     - 807.3
+   * - bleeds l = 2
+     - +4.83
+     - +29.28
+     - 814.4
+   * - drain bleeds l = 4, tail bleeds l = 2
+     - -5.22
+     - +3.12
+     - 805.9
+   * - drain bleeds l = 2, tail bleeds l = 4
+     - +4.55
+     - +29.15
+     - 814.5
+   * - reference drain bleeds l = 2, feedback drain bleeds and tail bleeds l = 4
+     - +3.49
+     - +36.87
+     - 810.0
+
+The dummy load removes the island, but it brings the switch dead band into both hand-overs, and at 400 MHz
+the output stalled at the close until the feedback pair took over. Faster select edges inside hs_mux
+shortened the stall but left the injected edge 22 ps late, because the reference pair had driven the outputs
+to a larger swing than the ring reaches. It also costs a second tail current.
+
+The tail bleeds have no effect on the figure. The drain bleeds set it, and their strength moves both
+frequencies the same way, the 400 MHz figure about three times as far as the 800 MHz one. No drain bleed
+strength meets both rows, and the second replica cell moves the figures in the same ratio. The bleeds also
+load the outputs through their gates and slowed the ring by 2.3% at the same codes.
+
+Adopted
+-------
+
+hs_mux now carries the six bleeds at l = 4 and keeps one replica cell. The bench through the project
+configuration (``signoff sim signoff/hipspan.toml mux_path --corner C``, schematic, no mismatch) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 800 MHz (ps)
+     - 400 MHz (ps)
+     - before (800, 400)
+     - ring at 800, 400 (MHz)
+     - CPU (s)
+   * - tt
+     - -5.33
+     - +2.80
+     - -9.34, -24.78
+     - 806.4, 371.7
+     - 124.8
+   * - ss
+     - -14.41
+     - -9.63
+     - -17.33, -16.64
+     - 881.4, 422.5
+     - 126.0
+   * - ff
+     - -6.84
+     - -8.70
+     - -14.2, -25.26
+     - 877.4, 472.4
+     - 150.9
+
+The figures before are those of the CI run on the same bench. The 400 MHz row is met at tt only, and the
+800 MHz row at no corner.
 
 Open
 ----
 
-The row is missed at both frequencies. A second replica stage between hs_refbuf and the multiplexer would
-give the reference edge the line's slope, at the cost of one more cell's current in the reference path.
-It was not tried.
+Both rows are still missed, the 800 MHz row at every corner and the 400 MHz row at ss and ff. The bleeds
+are a trim of the island's state, and their effect changes with the corner. The window hand-over at 400 MHz
+sits on the output crossing, and a select path whose hand-over does not pass through the switches' dead band
+(tail steering alone with a defined unselected tail, or a window that closes later at N = 8) is the next
+candidate. The bleeds' gate load on the outputs cost 2.3% of ring frequency at the same codes, and a bleed of
+high-resistance poly would carry far less capacitance. It was not tried.

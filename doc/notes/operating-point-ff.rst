@@ -16,5 +16,31 @@ Fix: the loop bench's transistor decks (the pre-runs and the ten transistor cycl
 ``rshunt=1e11``, a 100 Gohm resistor from every node to ground, at most 19 pA a node. On the ff sample 2
 deck with signoff's start-up file, ``op`` then converged by dynamic gmin stepping, with vcn at 837.89 mV
 against 837.92 mV with a 1 Gohm shunt. 1 Tohm was not enough. The settling run's deck is unchanged, because
-its operating point converged in every sample. A circuit fix that gives the island its own DC path (a weak
-precharge of the deselected drains) is open.
+its operating point converged in every sample.
+
+Circuit fix: hs_mux now ties each pair's drains to the outputs through weak pfets (W = 0.42, L = 4, gates on
+vss) and each pair's tail to the shared tail through an nfet of the same size, so that the island has a DC
+path of its own. A small operating-point deck (hs_mux alone, reference pair deselected, inputs and biases
+through resistors, no shunt, ``signoff sim`` on a scratch configuration at ff, schematic) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - hs_mux
+     - ref_tail (V)
+     - ref_dn (V)
+     - ref_dp (V)
+     - convergence
+   * - without bleeds
+     - 0.124
+     - 0.124
+     - 0.124
+     - dynamic gmin stepping
+   * - with bleeds
+     - 1.087
+     - 0.838
+     - 1.090
+     - direct
+
+The loop bench was not rerun without its shunt. The bleeds' effect on the multiplexer path difference is in
+the design note "Multiplexer path difference".
