@@ -168,6 +168,21 @@ configuration (``signoff sim signoff/hipspan.toml mux_path --corner C``, schemat
 The figures before are those of the CI run on the same bench. The 400 MHz row is met at tt only, and the
 800 MHz row at no corner.
 
+The line bench without mismatch at tt (``signoff sim signoff/hipspan.toml line --corner tt --samples 0``,
+schematic, 648.5 CPU seconds on a loaded machine) shows the cost of the bleeds' gate load:
+
+========================= ============ ==========
+Figure                    before       after
+========================= ============ ==========
+fmin_mhz                  252.6        244.0
+fmax_mhz                  881.5        861.4
+overlap_codes             140.6        143.8
+skew_code_ps_800          3.87         4.34
+skew_code_ps_400          4.64         4.58
+========================= ============ ==========
+
+The figures before are those of the design note "Falling reference edge".
+
 Open
 ----
 
@@ -175,5 +190,6 @@ Both rows are still missed, the 800 MHz row at every corner and the 400 MHz row 
 are a trim of the island's state, and their effect changes with the corner. The window hand-over at 400 MHz
 sits on the output crossing, and a select path whose hand-over does not pass through the switches' dead band
 (tail steering alone with a defined unselected tail, or a window that closes later at N = 8) is the next
-candidate. The bleeds' gate load on the outputs cost 2.3% of ring frequency at the same codes, and a bleed of
-high-resistance poly would carry far less capacitance. It was not tried.
+candidate. The bleeds' gate load on the outputs cost 2.3% of fmax, which range_high can ill afford, and a
+bleed of high-resistance poly would carry far less capacitance. It was not tried. Neither the loop bench nor
+the ring-only run of the falling-edge experiments was repeated with the bleeds.
