@@ -120,6 +120,10 @@ frequencies on a loaded machine.
      - +3.49
      - +36.87
      - 810.0
+   * - drain bleeds of high-resistance poly (sky130_fd_pr__res_xhigh_po, w = 0.35, l = 35), tail bleeds l = 4
+     - +3.48
+     - +18.91
+     - 820.7
 
 The dummy load removes the island, but it brings the switch dead band into both hand-overs, and at 400 MHz
 the output stalled at the close until the feedback pair took over. Faster select edges inside hs_mux
@@ -128,8 +132,9 @@ to a larger swing than the ring reaches. It also costs a second tail current.
 
 The tail bleeds have no effect on the figure. The drain bleeds set it, and their strength moves both
 frequencies the same way, the 400 MHz figure about three times as far as the 800 MHz one. No drain bleed
-strength meets both rows, and the second replica cell moves the figures in the same ratio. The bleeds also
-load the outputs through their gates and slowed the ring by 2.3% at the same codes.
+strength meets both rows, and the second replica cell moves the figures in the same ratio. The pfet bleeds
+also load the outputs through their gates and slowed the ring by 2.3% at the same codes. Poly bleeds cost
+only 0.5%, but they behaved like a stronger pfet bleed and left the 400 MHz figure 19 ps late.
 
 Adopted
 -------
@@ -190,6 +195,7 @@ Both rows are still missed, the 800 MHz row at every corner and the 400 MHz row 
 are a trim of the island's state, and their effect changes with the corner. The window hand-over at 400 MHz
 sits on the output crossing, and a select path whose hand-over does not pass through the switches' dead band
 (tail steering alone with a defined unselected tail, or a window that closes later at N = 8) is the next
-candidate. The bleeds' gate load on the outputs cost 2.3% of fmax, which range_high can ill afford, and a
-bleed of high-resistance poly would carry far less capacitance. It was not tried. Neither the loop bench nor
-the ring-only run of the falling-edge experiments was repeated with the bleeds.
+candidate. The bleeds' gate load on the outputs cost 2.3% of fmax, while range_high is already missed in
+two mismatch samples. A longer poly bleed would cost little frequency, but no strength found so far meets
+both rows at tt. Neither the loop bench nor the ring-only run of the falling-edge experiments was repeated
+with the bleeds.
