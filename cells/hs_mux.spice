@@ -25,14 +25,15 @@ xsteer_ref ref_tail sel tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=
 xsteer_fb fb_tail sel_b tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * island bleeds
-* the unselected pair has no dc path but leakage, so weak always-on devices hold its drains near the
+* the unselected pair has no dc path but leakage, so weak always-on bleeds hold its drains near the
 * outputs and its tail near the shared tail
-* keep l = 4 on the drain bleeds, because their strength sets the path difference. l = 2 made the injected
-* edge 10 ps later at 800 MHz and 26 ps later at 400 MHz
-xbleed_ref_n out_n vss ref_dn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbleed_ref_p out_p vss ref_dp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbleed_fb_n out_n vss fb_dn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbleed_fb_p out_p vss fb_dp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the drain bleeds are poly, because pfet bleeds loaded the outputs with their gates and cost 2.3% of fmax.
+* their length sets the path difference, and l = 70 made the injected edge 2 ps later at 800 MHz and 9 ps
+* later at 400 MHz
+xbleed_ref_n out_n ref_dn vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
+xbleed_ref_p out_p ref_dp vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
+xbleed_fb_n out_n fb_dn vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
+xbleed_fb_p out_p fb_dp vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
 xbleed_ref ref_tail vdd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbleed_fb fb_tail vdd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

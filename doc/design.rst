@@ -134,8 +134,8 @@ Outside the window the reference pair of hs_mux has no tail current and its tail
 switches, the reference input that is high would hang that tail on one output of the multiplexer, and each
 reference edge would move the load to the other output and shift the ring edge under way (design note
 "Falling reference edge"). The switches leave the unselected pair, its tail and its drains without a DC path,
-so a pfet bleed (W = 0.42, L = 4) ties each drain to its output and an nfet bleed of the same size ties each
-pair's tail to the shared tail. They are far weaker than the switches and give every node of the
+so a high-resistance poly resistor (W = 0.35, L = 100) ties each drain to its output and an nfet (W = 0.42,
+L = 4, gate on vdd) ties each pair's tail to the shared tail. They are far weaker than the switches and give every node of the
 multiplexer a DC path of its own (design note "Operating point of the core at ff sample 2").
 The replica cell switches only at reference edges, so it takes vcn and vbp through
 its own filter (20 kohm and about 0.8 pF each) to keep its kicks off the ring's bias. vfn is not filtered,

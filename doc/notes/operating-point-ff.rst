@@ -18,9 +18,9 @@ deck with signoff's start-up file, ``op`` then converged by dynamic gmin steppin
 against 837.92 mV with a 1 Gohm shunt. 1 Tohm was not enough. The settling run's deck is unchanged, because
 its operating point converged in every sample.
 
-Circuit fix: hs_mux now ties each pair's drains to the outputs through weak pfets (W = 0.42, L = 4, gates on
-vss) and each pair's tail to the shared tail through an nfet of the same size, so that the island has a DC
-path of its own. A small operating-point deck (hs_mux alone, reference pair deselected, inputs and biases
+Circuit fix: hs_mux now ties each pair's drains to the outputs through high-resistance poly (W = 0.35,
+L = 100) and each pair's tail to the shared tail through a weak nfet (W = 0.42, L = 4, gate on vdd), so that
+the island has a DC path of its own. A small operating-point deck (hs_mux alone, reference pair deselected, inputs and biases
 through resistors, no shunt, ``signoff sim`` on a scratch configuration at ff, schematic) read:
 
 .. list-table::
@@ -36,10 +36,15 @@ through resistors, no shunt, ``signoff sim`` on a scratch configuration at ff, s
      - 0.124
      - 0.124
      - dynamic gmin stepping
-   * - with bleeds
+   * - with pfet drain bleeds (W = 0.42, L = 4)
      - 1.087
      - 0.838
      - 1.090
+     - direct
+   * - with poly drain bleeds (adopted)
+     - 0.784
+     - 0.766
+     - 0.784
      - direct
 
 The loop bench was not rerun without its shunt. The bleeds' effect on the multiplexer path difference is in
