@@ -124,6 +124,18 @@ frequencies on a loaded machine.
      - +3.48
      - +18.91
      - 820.7
+   * - as above, poly l = 70
+     - +0.78
+     - +10.82
+     - 818.8
+   * - as above, poly l = 140
+     - -4.51
+     - -5.55
+     - 815.0
+   * - as above, poly l = 100 (adopted)
+     - -1.50
+     - +1.89
+     - 817.2
 
 The dummy load removes the island, but it brings the switch dead band into both hand-overs, and at 400 MHz
 the output stalled at the close until the feedback pair took over. Faster select edges inside hs_mux
@@ -134,13 +146,16 @@ The tail bleeds have no effect on the figure. The drain bleeds set it, and their
 frequencies the same way, the 400 MHz figure about three times as far as the 800 MHz one. No drain bleed
 strength meets both rows, and the second replica cell moves the figures in the same ratio. The pfet bleeds
 also load the outputs through their gates and slowed the ring by 2.3% at the same codes. Poly bleeds cost
-only 0.5%, but they behaved like a stronger pfet bleed and left the 400 MHz figure 19 ps late.
+about 1%, and their length moved the two figures in a different ratio from the pfet's strength, so that
+l = 100 meets both rows at tt.
 
 Adopted
 -------
 
-hs_mux now carries the six bleeds at l = 4 and keeps one replica cell. The bench through the project
-configuration (``signoff sim signoff/hipspan.toml mux_path --corner C``, schematic, no mismatch) read:
+hs_mux now carries poly drain bleeds (sky130_fd_pr__res_xhigh_po, w = 0.35, l = 100) and nfet tail bleeds
+(w = 0.42, l = 4), and keeps one replica cell. The bench with these cells (``signoff sim`` of the bench
+``mux_path`` on a scratch configuration whose library points at a copy of the committed cells, schematic, no
+mismatch) read:
 
 .. list-table::
    :header-rows: 1
@@ -148,54 +163,57 @@ configuration (``signoff sim signoff/hipspan.toml mux_path --corner C``, schemat
    * - Corner
      - 800 MHz (ps)
      - 400 MHz (ps)
+     - pfet bleeds (800, 400)
      - before (800, 400)
      - ring at 800, 400 (MHz)
      - CPU (s)
    * - tt
-     - -5.33
-     - +2.80
+     - -1.50
+     - +1.89
+     - -5.33, +2.80
      - -9.34, -24.78
-     - 806.4, 371.7
-     - 124.8
+     - 817.2, 372.1
+     - 115.4
    * - ss
-     - -14.41
-     - -9.63
+     - -11.95
+     - -6.54
+     - -14.41, -9.63
      - -17.33, -16.64
-     - 881.4, 422.5
-     - 126.0
+     - 895.0, 427.1
+     - 109.7
    * - ff
-     - -6.84
-     - -8.70
+     - -0.08
+     - +4.03
+     - -6.84, -8.70
      - -14.2, -25.26
-     - 877.4, 472.4
-     - 150.9
+     - 890.2, 478.4
+     - 152.7
 
-The figures before are those of the CI run on the same bench. The 400 MHz row is met at tt only, and the
-800 MHz row at no corner.
+The figures before are those of the CI run on the same bench. Both rows are met at tt, the 800 MHz row at ff,
+and the 400 MHz row is missed at ff by 0.03 ps. At ss both are missed, the injected edge still leaving
+earlier.
 
 The line bench without mismatch at tt (``signoff sim signoff/hipspan.toml line --corner tt --samples 0``,
-schematic, 648.5 CPU seconds on a loaded machine) shows the cost of the bleeds' gate load:
+schematic) shows the cost of the bleeds' load. The runs took 648.5 (pfet) and 705.7 (poly) CPU seconds on a
+loaded machine. With the poly bleeds fmax is 0.9% lower than before.
 
-========================= ============ ==========
-Figure                    before       after
-========================= ============ ==========
-fmin_mhz                  252.6        244.0
-fmax_mhz                  881.5        861.4
-overlap_codes             140.6        143.8
-skew_code_ps_800          3.87         4.34
-skew_code_ps_400          4.64         4.58
-========================= ============ ==========
+========================= ============ ============= =============
+Figure                    before       pfet bleeds   poly bleeds
+========================= ============ ============= =============
+fmin_mhz                  252.6        244.0         247.0
+fmax_mhz                  881.5        861.4         873.8
+overlap_codes             140.6        143.8         140.3
+skew_code_ps_800          3.87         4.34          4.12
+skew_code_ps_400          4.64         4.58          4.57
+========================= ============ ============= =============
 
 The figures before are those of the design note "Falling reference edge".
 
 Open
 ----
 
-Both rows are still missed, the 800 MHz row at every corner and the 400 MHz row at ss and ff. The bleeds
-are a trim of the island's state, and their effect changes with the corner. The window hand-over at 400 MHz
-sits on the output crossing, and a select path whose hand-over does not pass through the switches' dead band
-(tail steering alone with a defined unselected tail, or a window that closes later at N = 8) is the next
-candidate. The bleeds' gate load on the outputs cost 2.3% of fmax, while range_high is already missed in
-two mismatch samples. A longer poly bleed would cost little frequency, but no strength found so far meets
-both rows at tt. Neither the loop bench nor the ring-only run of the falling-edge experiments was repeated
-with the bleeds.
+The rows are still missed at ss, and the 400 MHz row at ff by a hair. The bleeds trim the island's state, and
+their effect changes with the corner. The window hand-over at 400 MHz sits on the output crossing, and a
+select path whose hand-over does not pass through the switches' dead band (tail steering alone with a
+defined unselected tail, or a window that closes later at N = 8) is the next candidate. Neither the loop
+bench nor the ring-only run of the falling-edge experiments was repeated with the bleeds.
