@@ -142,12 +142,12 @@ the output stalled at the close until the feedback pair took over. Faster select
 shortened the stall but left the injected edge 22 ps late, because the reference pair had driven the outputs
 to a larger swing than the ring reaches. It also costs a second tail current.
 
-The tail bleeds have no effect on the figure. The drain bleeds set it, and their strength moves both
-frequencies the same way, the 400 MHz figure about three times as far as the 800 MHz one. No drain bleed
-strength meets both rows, and the second replica cell moves the figures in the same ratio. The pfet bleeds
-also load the outputs through their gates and slowed the ring by 2.3% at the same codes. Poly bleeds cost
-about 1%, and their length moved the two figures in a different ratio from the pfet's strength, so that
-l = 100 meets both rows at tt.
+Halving the tail bleeds' length moved the figures by 0.3 ps at most. The drain bleeds set them, and their
+strength moves both frequencies the same way, the 400 MHz figure about three times as far as the 800 MHz
+one. No pfet bleed strength meets both rows, and the second replica cell moves the 400 MHz figure even
+further than the 800 MHz one. The pfet bleeds also load the outputs through their gates and slowed the ring
+by 2.3% at the same codes. Poly bleeds cost about 1%, and their length moved the two figures in a different
+ratio from the pfet's strength, so that l = 100 meets both rows at tt.
 
 Adopted
 -------
