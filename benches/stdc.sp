@@ -107,13 +107,13 @@ rline_n line_n_src line_n 1k
 vsel sel_src 0 pulse(0 {vdd} 9.975n 50p 50p 0.55n 20n)
 rsel sel_src sel 1k
 
-* the default trtol lets the step error reach a few ps on the ramps, enough to flip arbiters near
-* their thresholds and show false reversals
-.option trtol=1
+* the step error on the ramps flips arbiters near their thresholds. the default trtol showed false
+* reversals, and trtol 1 still moved codes by up to two and left false reversals at ss and ff.
+.option trtol=0.5
 
 .control
 set num_threads=1
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(vdd_dut) v(refclk) v(sel) v(vnb) v(xdut.ramp_ref) v(xdut.ramp_line) v(xdut.edge_ref) v(xdut.edge_line) v(xdut.tap_ref) v(xdut.tap_line)
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(vdd_dut)
 
 * one reference cycle a skew point, cycles -3 to 0 settle the converter and its bias, cycle 22 the
 * line at 800 MHz

@@ -1,42 +1,84 @@
-Converter reversals at ss
-=========================
+Converter reversals at ss and ff
+================================
 
-Failure: at the 20 ns reference the stdc bench reads one reversal in ss samples 1 and 2, at both line
-frequencies and at the same step of the sweep, from 8 to 10 ps (21 to 20 and 29 to 27 codes at 400 MHz).
-tt has none in five samples, and ff none in its first two (``signoff sim signoff/hipspan.toml stdc``,
-schematic).
+Failure: at the 20 ns reference the stdc bench read one reversal in ss samples 1 and 2 at both line
+frequencies, and in ss sample 4 and ff sample 5 at 400 MHz. Every one of them lies in the same step of the
+sweep, from 8 to 10 ps (21 to 20, 29 to 27, 29 to 28 and 24 to 23 codes at 400 MHz). tt had none in five
+samples (CI run, ``signoff sim signoff/hipspan.toml stdc``, trtol 1, schematic).
 
-Cause: the integration error of the transient. A reversal in the same step of two samples with different
-mismatch draws follows the stimulus, which sets the time steps, and not the devices. signoff's own decks of
-ss samples 1 and 2 were rerun by hand up to the 400 MHz point at 12 ps (the same draws,
-``SPICE_USERINIT_DIR`` at signoff's start-up file):
+Cause: the integration error of the transient. A reversal in the same step of four samples with different
+mismatch draws and at two corners follows the stimulus, which sets the time steps, and not the devices.
+signoff's own decks were rerun by hand with the same draws (``SPICE_USERINIT_DIR`` at signoff's start-up
+file), either up to the 400 MHz point at 12 ps with the bench's full history or as a probe of four settling
+cycles at -20 ps followed by 6, 8, 10 and 12 ps at 400 MHz.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
+   * - Deck
+     - Tolerance
      - Codes at 2, 4, 6, 8, 10, 12 ps
-     - CPU (s), 18 cycles unless marked
-   * - sample 1 as in the bench (trtol 1, step limit 1 ns)
+     - Iterations
+   * - ss sample 1, full history
+     - trtol 1 (CI run)
      - 14, 19, 19, 21, 20, 24
-     - full run 548
-   * - sample 1, step limit 200 ps
+     -
+   * - ss sample 1, full history
+     - trtol 0.5
+     - 13, 17, 19, 21, 23, 24
+     - 33,141
+   * - ss sample 1, full history, step limit 200 ps
+     - trtol 1
      - 14, 19, 19, 21, 20, 24
-     - 288
-   * - sample 1, trtol 0.3
+     -
+   * - ss sample 1, full history
+     - trtol 0.3
      - 13, 18, 19, 21, 23, 24
-     - 419
-   * - sample 2 as in the bench
+     -
+   * - ss sample 2, full history
+     - trtol 1 (CI run)
      - 20, 23, 26, 29, 27, 29
-     - full run 525
-   * - sample 2, trtol 0.3
+     -
+   * - ss sample 2, full history
+     - trtol 0.3
      - 20, 21, 24, 28, 29, 29
-     - 358
+     -
+   * - ss sample 4, full history
+     - trtol 1 (CI run)
+     - 24, 25, 28, 29, 28, 30
+     -
+   * - ss sample 4, full history
+     - trtol 0.5
+     - 23, 25, 28, 29, 29, 30
+     - 33,325
+   * - ff sample 5, full history
+     - trtol 1 (CI run)
+     - 18, 21, 22, 24, 23, 26
+     -
+   * - ff sample 5, probe
+     - trtol 1
+     - at 6 to 12 ps only: 23, 24, 23, 26
+     - 14,281
+   * - ff sample 5, probe
+     - trtol 0.5
+     - at 6 to 12 ps only: 22, 23, 24, 26
+     - 17,614
+   * - ff sample 5, probe
+     - trtol 0.3
+     - at 6 to 12 ps only: 22, 23, 24, 26
+     - 20,034
 
-The step limit outside the edges does not matter, but a tighter truncation tolerance removes the reversal.
-The codes move by up to two elsewhere in the sweep as well, so the bench's own error at ss with trtol 1 is
-up to two codes, about 3 ps, which also reaches the offset figures at ss.
+The step limit outside the edges does not matter, but a tighter truncation tolerance removes every reversal.
+The ff sample 5 probe keeps its reversal at trtol 1 with a short history and loses it at 0.5 and 0.3 on the
+same deck. At ss sample 1, trtol 0.5 and 0.3 still differ by one code at 4 ps, so the bench's own error at
+trtol 0.5 is about one code. At trtol 1 it was up to two codes (ss sample 1 read 3 and 8 at -8 and -6 ps,
+against 6 and 7 at trtol 0.5), which also reached the offset figures at ss.
 
-Fix, not yet taken: trtol 0.3 in the bench costs 1.25 to 1.46 times the CPU time, up to about 800 s a run at ss.
-The full sweep has not been run with it at any corner, so the bench keeps trtol 1 and the figures of this
-note's first paragraph stand.
+The codes at one skew also depend on the cycles before it. The ss sample 4 probe read 26 at 6 ps at both
+trtol 1 and 0.3, against 28 in the full sweep. Its first points follow only four settling cycles, and vnb
+keeps about 0.62 of its remaining step after each cycle (design note "Converter common-path offset"), so the
+probe reads the converter at a vnb that the sweep has already left. A probe can therefore show whether a
+tolerance moves a code, but only the full sweep gives the bench's codes.
+
+Fix: trtol 0.5 in the bench, which costs about 1.23 times the iterations of trtol 1 (design note "Run time of
+the stdc bench"). trtol 0.3 costs 1.40 times.
