@@ -43,6 +43,10 @@ cycles at -20 ps followed by 6, 8, 10 and 12 ps at 400 MHz.
      - trtol 0.3
      - 20, 21, 24, 28, 29, 29
      -
+   * - ss sample 2, full history
+     - trtol 0.5
+     - 20, 21, 24, 26, 29, 30
+     - 33,156
    * - ss sample 4, full history
      - trtol 1 (CI run)
      - 24, 25, 28, 29, 28, 30
@@ -55,6 +59,10 @@ cycles at -20 ps followed by 6, 8, 10 and 12 ps at 400 MHz.
      - trtol 1 (CI run)
      - 18, 21, 22, 24, 23, 26
      -
+   * - ff sample 5, full history
+     - trtol 0.5
+     - 18, 22, 23, 23, 24, 26
+     - 41,627
    * - ff sample 5, probe
      - trtol 1
      - at 6 to 12 ps only: 23, 24, 23, 26
@@ -69,10 +77,11 @@ cycles at -20 ps followed by 6, 8, 10 and 12 ps at 400 MHz.
      - 20,034
 
 The step limit outside the edges does not matter, but a tighter truncation tolerance removes every reversal.
-The ff sample 5 probe keeps its reversal at trtol 1 with a short history and loses it at 0.5 and 0.3 on the
-same deck. At ss sample 1, trtol 0.5 and 0.3 still differ by one code at 4 ps, so the bench's own error at
-trtol 0.5 is about one code. At trtol 1 it was up to two codes (ss sample 1 read 3 and 8 at -8 and -6 ps,
-against 6 and 7 at trtol 0.5), which also reached the offset figures at ss.
+Every full-history deck is monotonic up to 12 ps at 400 MHz at trtol 0.5. The ff sample 5 probe keeps its
+reversal at trtol 1 with a short history and loses it at 0.5 and 0.3 on the same deck. trtol 0.5 and 0.3
+still differ by one code in ss sample 1 (4 ps) and by two in ss sample 2 (8 ps), so the bench's own error is
+not yet below one code at either tolerance. At trtol 1 it was up to two codes in the full sweep (ss sample 1
+read 3 and 8 at -8 and -6 ps, against 6 and 7 at trtol 0.5), which also reached the offset figures at ss.
 
 The codes at one skew also depend on the cycles before it. The ss sample 4 probe read 26 at 6 ps at both
 trtol 1 and 0.3, against 28 in the full sweep. Its first points follow only four settling cycles, and vnb
@@ -81,4 +90,6 @@ probe reads the converter at a vnb that the sweep has already left. A probe can 
 tolerance moves a code, but only the full sweep gives the bench's codes.
 
 Fix: trtol 0.5 in the bench, which costs about 1.23 times the iterations of trtol 1 (design note "Run time of
-the stdc bench"). trtol 0.3 costs 1.40 times.
+the stdc bench"). trtol 0.3 costs 1.40 times. A full run of tt sample 1 at trtol 0.5 kept its figures and
+read no reversal at either frequency. The 800 MHz sweeps of ss samples 1 and 2 and the other samples were not
+rerun at trtol 0.5, so the limit waits for the next CI run.
