@@ -47,6 +47,10 @@ cycles at -20 ps followed by 6, 8, 10 and 12 ps at 400 MHz.
      - trtol 0.5
      - 20, 21, 24, 26, 29, 30
      - 33,156
+   * - ss sample 2, full history
+     - trtol 0.1
+     - 20, 21, 25, 28, 29, 29
+     - 55,272
    * - ss sample 4, full history
      - trtol 1 (CI run)
      - 24, 25, 28, 29, 28, 30
@@ -78,10 +82,11 @@ cycles at -20 ps followed by 6, 8, 10 and 12 ps at 400 MHz.
 
 The step limit outside the edges does not matter, but a tighter truncation tolerance removes every reversal.
 Every full-history deck is monotonic up to 12 ps at 400 MHz at trtol 0.5. The ff sample 5 probe keeps its
-reversal at trtol 1 with a short history and loses it at 0.5 and 0.3 on the same deck. trtol 0.5 and 0.3
-still differ by one code in ss sample 1 (4 ps) and by two in ss sample 2 (8 ps), so the bench's own error is
-not yet below one code at either tolerance. At trtol 1 it was up to two codes in the full sweep (ss sample 1
-read 3 and 8 at -8 and -6 ps, against 6 and 7 at trtol 0.5), which also reached the offset figures at ss.
+reversal at trtol 1 with a short history and loses it at 0.5 and 0.3 on the same deck. Against trtol 0.1 in
+ss sample 2, trtol 0.5 is still up to two codes off (26 against 28 at 8 ps, and 13 against 11 at -10 ps),
+which is as large as the error of trtol 1, while trtol 0.3 is within one code at the six points where it was
+run. At trtol 1 the error also reached the offset figures at ss (ss sample 1 read 3 and 8 at -8 and -6 ps,
+against 6 and 7 at trtol 0.5).
 
 The codes at one skew also depend on the cycles before it. The ss sample 4 probe read 26 at 6 ps at both
 trtol 1 and 0.3, against 28 in the full sweep. Its first points follow only four settling cycles, and vnb
@@ -89,7 +94,10 @@ keeps about 0.62 of its remaining step after each cycle (design note "Converter 
 probe reads the converter at a vnb that the sweep has already left. A probe can therefore show whether a
 tolerance moves a code, but only the full sweep gives the bench's codes.
 
-Fix: trtol 0.5 in the bench, which costs about 1.23 times the iterations of trtol 1 (design note "Run time of
-the stdc bench"). trtol 0.3 costs 1.40 times. A full run of tt sample 1 at trtol 0.5 kept its figures and
-read no reversal at either frequency. The 800 MHz sweeps of ss samples 1 and 2 and the other samples were not
-rerun at trtol 0.5, so the limit waits for the next CI run.
+Fix: trtol 0.3 in the bench, which costs about 1.40 times the iterations of trtol 1 (ff sample 5 probe,
+20,034 against 14,281, design note "Run time of the stdc bench"). trtol 0.5 was tried first at 1.23 times. A
+full run of tt sample 1 at trtol 0.5 kept its figures and read no reversal at either frequency, but the ss
+sample 2 run above showed that its error is not smaller than that of trtol 1, so it was not kept. A
+full run of tt sample 1 at trtol 0.3 kept every figure of the CI run (gain 0.65, no reversal, sign threshold
+-1 ps and offset 1.7 ps at both frequencies) and read 753.5 s of CPU on a loaded machine. The 800 MHz sweeps of ss samples 1 and 2 and the other samples were not rerun at trtol 0.3, so the limit waits
+for the next CI run.

@@ -69,10 +69,11 @@ locked rows' figure names.
 Tolerance for the reversals
 ---------------------------
 
-The bench now runs with trtol 0.5, which removes the numerical reversals (design note "Converter reversals at
-ss and ff") and costs about 1.23 times the iterations of trtol 1 (ff sample 5 probe, 17,614 against 14,281).
-It also saves only the 32 outputs and vdd_dut that it reads. tt sample 1 was rerun in full on a hand copy of
-signoff's deck (same draw, schematic) while the machine's load average was about 7.
+The bench now runs with trtol 0.3, which removes the numerical reversals (design note "Converter reversals at
+ss and ff") and costs about 1.40 times the iterations of trtol 1 (ff sample 5 probe, 20,034 against 14,281).
+trtol 0.5 costs 1.23 times but was not accurate enough. The bench also saves only the 32 outputs and vdd_dut
+that it reads. tt sample 1 was rerun in full on hand copies of signoff's deck (same draw, schematic) while
+the machine's load average was about 7.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +96,15 @@ signoff's deck (same draw, schematic) while the machine's load average was about
      - 0/0
      - -1/-1
      - 1.7/1.7
+   * - hand copy, trtol 0.3
+     - 753.5
+     - 0.65/0.65
+     - 0/0
+     - -1/-1
+     - 1.7/1.7
 
-Pairs are 400/800 MHz. The codes of the two runs differ by one at 8 of the 42 points and by no more, and
-every sign is the same. The other 14 samples were not rerun in full. On an idle machine the same deck would
-take about 1.23 times 420 s, near 520 s, so the bench is further from 360 s than before.
+Pairs are 400/800 MHz. Against the CI run the codes at trtol 0.5 differ by one at 8 of the 42 points and by
+no more, and every sign is the same. At trtol 0.3 they differ at 7 points, by two at -6 ps (800 MHz) and by one
+elsewhere, and every sign is the same. The other 14 samples were not rerun in full. On an idle
+machine the deck would take about 1.4 times 420 s, near 590 s, so the bench is further from 360 s than
+before.
