@@ -37,8 +37,10 @@ KEEP_PERIODS = 3
 KI = 6
 KP = 5
 SETTLE = 20e-9
-# least distance in fine codes between the two pre-runs that give the core's slope
-SLOPE_SPAN = 24
+# the held pre-runs: cycles, and their codes against the first guess. In the CI run the transistor runs
+# at tt and ss walked 4 to 12 codes below the free-running prediction.
+HELD_CYCLES = 4
+HELD_OFFSETS = (-1, -9)
 # codes that the transistor run may move from its start in cycles 4 to 10
 TRANSISTOR_CODE_SPAN = 2
 RUN_LIMIT_S = 1800
@@ -165,11 +167,11 @@ def line_shape(setup):
 
 
 def find_lock_code(setup):
-    """Band, fine slope and predicted lock code of the core itself.
+    """Band and first guess of the lock code from the line alone and a free-running pre-run of the core.
 
     The line alone draws other mismatch than the same devices in the core, so its band table is only the
     first guess: each pre-run on the whole core moves the band until the predicted code is well inside the
-    fine range, and a second pre-run at another fine code gives the core's own slope.
+    fine range.
     """
     bands, table, coarse, slope = line_shape(setup)
     for attempt in range(3):
@@ -187,20 +189,86 @@ def find_lock_code(setup):
     if not 32 <= predicted <= 224:
         raise SystemExit("loop: no band of the core holds %.0f MHz near mid fine code (band %d runs at %.1f MHz "
                          "at fine code 128)" % (F_TARGET / 1e6, coarse, start["frequency"] / 1e6))
+    return coarse, predicted, slope, start
 
-    # the fine slope of the core itself, from a second pre-run near the predicted code
-    offset = predicted - 128
-    second = int(round(predicted)) if abs(offset) >= SLOPE_SPAN else 128 + int(np.copysign(SLOPE_SPAN, offset))
-    near = pre_run(setup, coarse, second, "transistor_slope")
-    core_slope = (near["frequency"] - start["frequency"]) / (second - 128)
-    if core_slope <= 0:
+
+# pre-runs with injection on and the code held
+
+def held_run(setup, coarse, code, start, name):
+    first_edge = start["edge"] - start["reference_delay"] - PHASE_STEP_PS * 1e-12
+    stop = first_edge + HELD_CYCLES * T_REF + 12e-9
+    _, cpu = run_ngspice(setup, name, core_deck(setup, name, "transistor", coarse, (128, code), first_edge, stop,
+                                                HELD_CYCLES + 1, hold=True))
+    time, data = read_run(setup, name, TRANSISTOR_VECTORS)
+    result = trajectory(setup, time, data, first_edge, stop)
+    if len(result["reference"]) < HELD_CYCLES + 1 or np.any(result["code"] != code):
+        raise SystemExit("loop: the held pre-run %s did not hold code %d over %d cycles (codes %s)"
+                         % (name, code, HELD_CYCLES, " ".join(str(int(value)) for value in result["code"])))
+
+    # the popcount of a cycle is registered at the next reference edge
+    skew = result["skew"][HELD_CYCLES - 2:HELD_CYCLES]
+    popcount = result["popcount"][HELD_CYCLES - 1:HELD_CYCLES + 1]
+    if not np.all(np.isfinite(skew)):
+        raise SystemExit("loop: no line edge near the reference in the held pre-run %s" % name)
+
+    # free-running periods once the code has been applied for a cycle
+    found, rising = windows(setup, time, data)
+    free = [period for begin, period in zip(rising[:-1], np.diff(rising))
+            if begin > first_edge + T_REF
+            and not np.any((found[:, 0] < begin + period) & (found[:, 1] > begin - 1e-9))]
+    if len(free) < 8:
+        raise SystemExit("loop: too few free-running periods in the held pre-run %s" % name)
+    return {"code": code, "skew": skew, "popcount": popcount, "frequency": 1.0 / float(np.mean(free)),
+            "cpu": cpu, "result": result}
+
+
+def injected_lock(setup, coarse, guess, start):
+    """Lock code of the injected core, from two pre-runs with the code held on either side of the guess.
+
+    The free-running core misses the injected lock code by the multiplexer path difference and the
+    converter's offset, so each run reads the steady skew and popcount at its own code, and the code where
+    the popcount crosses mid scale is interpolated between the two.
+    """
+    codes = [int(min(255, max(0, round(guess) + offset))) for offset in HELD_OFFSETS]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(lambda item: held_run(setup, coarse, item[1], start, "held_%d" % item[0]),
+                             enumerate(codes)))
+    for run in runs:
+        print("held pre-run: code %d, skew %s ps, popcount %s, %.3f MHz free-running, cpu %.0f s"
+              % (run["code"], " ".join("%.2f" % value for value in run["skew"]),
+                 " ".join(str(int(value)) for value in run["popcount"]), run["frequency"] / 1e6, run["cpu"]))
+    upper, lower = runs
+    slope = (upper["frequency"] - lower["frequency"]) / (upper["code"] - lower["code"])
+    if slope <= 0:
         raise SystemExit("loop: the fine code does not raise the core's frequency in band %d" % coarse)
-    predicted = second + (F_TARGET - near["frequency"]) / core_slope
-    print("core: fine code %d runs at %.2f MHz, %.1f kHz a code (line alone %.1f), predicted lock code %.1f"
-          % (second, near["frequency"] / 1e6, core_slope / 1e3, slope / 1e3, predicted))
-    if not 2 <= predicted <= 253:
-        raise SystemExit("loop: the predicted lock code %.1f is outside the fine range" % predicted)
-    return coarse, predicted, core_slope, start, (second, near["frequency"])
+    skew_slope = (np.mean(upper["skew"]) - np.mean(lower["skew"])) / (upper["code"] - lower["code"])
+    if skew_slope >= 0:
+        raise SystemExit("loop: the held pre-runs read %.2f ps a code, so a higher code does not move the "
+                         "ring's edge earlier" % skew_slope)
+
+    counts = [float(np.mean(run["popcount"])) for run in runs]
+    if counts[0] >= counts[1]:
+        raise SystemExit("loop: the popcount does not fall with the code (%.1f at code %d, %.1f at code %d)"
+                         % (counts[0], upper["code"], counts[1], lower["code"]))
+    if counts[1] <= 15.5 or counts[0] >= 15.5:
+        raise SystemExit("loop: both held pre-runs read the converter on one side of mid scale (popcount %.1f "
+                         "at code %d, %.1f at code %d)" % (counts[0], upper["code"], counts[1], lower["code"]))
+    saturated = [run["code"] for run, count in zip(runs, counts) if count in (0.0, 31.0)]
+    if saturated:
+        print("held pre-run: the converter is saturated at code %s, so the interpolated lock code may lie too "
+              "far from the other code" % " ".join(str(code) for code in saturated))
+
+    gain = (counts[1] - counts[0]) / (np.mean(lower["skew"]) - np.mean(upper["skew"]))
+    offset_ps = float(np.mean(upper["skew"]) + (15.5 - counts[0]) / gain)
+    lock = upper["code"] + (offset_ps - np.mean(upper["skew"])) / skew_slope
+    predicted = upper["code"] + (F_TARGET - upper["frequency"]) / slope
+    print("core: %.1f kHz a code and %.2f ps of skew a code, free-running lock code %.1f, converter mid scale "
+          "at %.1f ps of skew (%.2f codes a ps), injected lock code %.1f"
+          % (slope / 1e3, skew_slope, predicted, offset_ps, gain, lock))
+    if not 2 <= lock <= 253:
+        raise SystemExit("loop: the injected lock code %.1f is outside the fine range" % lock)
+    return {"lock": lock, "predicted": predicted, "slope": slope, "code0": upper["code"],
+            "frequency": upper["frequency"], "cpu": sum(run["cpu"] for run in runs)}
 
 
 # behavioural oscillator and divider
@@ -266,7 +334,7 @@ def reference_source(first_edge, vdd, cycles, step_cycle, clear=False):
     return "vref ref_source 0 pwl(%s)" % " ".join(points)
 
 
-def filter_block(setup, first_edge, preset, settling=False):
+def filter_block(setup, first_edge, preset, settling=False, hold=False):
     reset = first_edge + 2e-9
     if isinstance(preset, tuple):
         # the first code holds until the first reference edge, the second is loaded by it
@@ -278,7 +346,7 @@ def filter_block(setup, first_edge, preset, settling=False):
     else:
         lines = [code_sources("preset", "preset", preset, 8, setup.vdd)]
     lines.append("vrst rst_n 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (reset * 1e9, reset * 1e9 + 0.1, setup.vdd))
-    for name, level in {"fallback": 0, "valid": 1, "early": 0, "late": 0, "hold": 0}.items():
+    for name, level in {"fallback": 0, "valid": 1, "early": 0, "late": 0, "hold": int(hold)}.items():
         lines.append("v%s %s 0 %g" % (name, name, setup.vdd * level))
     if settling:
         # the sequencer's pull-in step: gains four times higher for the first cycles, then the calibrated ones
@@ -310,7 +378,7 @@ VECTORS = ["v(xcore.ref_p)", "v(xcore.ref_n)", "v(xcore.fb_p)", "v(xcore.fb_n)",
            "v(ref_source)", "i(vdd)"] + ["v(%s)" % name for name in FILTER_OUT]
 
 
-def core_deck(setup, name, kind, coarse, preset, first_edge, stop, cycles, fit=None):
+def core_deck(setup, name, kind, coarse, preset, first_edge, stop, cycles, fit=None, hold=False):
     """kind transistor: hs_core; kind behavioural: hs_core_b with the fitted oscillator and divider."""
     reference = reference_source(first_edge, setup.vdd, cycles,
                                  STEP_CYCLE if kind != "transistor" else cycles + 1, kind == "transistor") \
@@ -354,7 +422,7 @@ quit
 .endc
 .end
 """ % (kind, setup.includes(parents), setup.vdd, reference, core, code_sources("c", "c", coarse, 6, setup.vdd),
-       filter_block(setup, first_edge, preset, kind != "transistor"), options, name, " ".join(vectors))
+       filter_block(setup, first_edge, preset, kind != "transistor", hold), options, name, " ".join(vectors))
 
 
 BIAS_NETS = ["vcn", "vfn", "vbp"]
@@ -581,14 +649,19 @@ def report_settling(locked, details, pinned, settled, cpu):
 def main():
     setup = Setup()
     stage = os.environ.get("HIPSPAN_LOOP_STAGE", "all")
-    coarse, predicted, slope, start, (code0, frequency0) = find_lock_code(setup)
+    coarse, guess, line_slope, start = find_lock_code(setup)
+    held = injected_lock(setup, coarse, guess, start)
+    predicted = held["predicted"]
+    code = int(round(held["lock"]))
     preset = int(round(predicted)) - 1
-    fit = {"frequency": frequency0, "slope": slope, "code0": code0}
+    fit = {"frequency": held["frequency"], "slope": held["slope"], "code0": held["code0"]}
     fit.update({key: start[key] for key in ("open_ps", "close_ps", "vhigh", "vlow", "edge_ps", "sel_edge_ps",
                                             "reference_delay")})
-    print("core: band %d, %.1f kHz a code, predicted lock code %.2f, preset %d"
-          % (coarse, slope / 1e3, predicted, preset))
+    print("core: band %d, %.1f kHz a code (line alone %.1f), predicted lock code %.2f, preset %d, transistor "
+          "run from code %d" % (coarse, held["slope"] / 1e3, line_slope / 1e3, predicted, preset, code))
     print("preset_code = %d" % preset)
+    print("transistor_start_code = %d" % code)
+    print("cpu_held_s = %.0f" % held["cpu"])
     print("stand-in fit: window opens %.1f ps after the falling edge and closes %.1f ps after the replaced edge, "
           "line %.3f to %.3f V with %.0f ps edges, reference path %.1f ps"
           % (fit["open_ps"], fit["close_ps"], fit["vlow"], fit["vhigh"], fit["edge_ps"],
@@ -599,7 +672,7 @@ def main():
         settling = pool.submit(settling_run, setup, coarse, preset, fit) if stage != "transistor" else None
         transistor = None
         if stage != "settling":
-            transistor = pool.submit(transistor_run, setup, coarse, 128, int(round(predicted)), start)
+            transistor = pool.submit(transistor_run, setup, coarse, 128, code, start)
         check = transistor.result() if transistor else None
         if settling:
             report_settling(*settling.result())
