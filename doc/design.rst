@@ -357,7 +357,7 @@ Registers
    * - 0
      - control
      - [4:0] N (8 to 16), [6:5] mode (0 automatic, 1 forced stochastic, 2 forced fallback, 3 manual),
-       [7] restart (reads 0)
+       [7] restart (reads 0), [8] resume (reads 0)
      - N 16, mode 0
    * - 1
      - gains
@@ -391,7 +391,10 @@ Registers
 A write is ignored and sets the sticky error bit when it goes to address 4 or above, when it sets a reserved
 bit, when N lies outside 8 to 16, or when ki is 0. A write that changes N or the mode, or that sets the restart
 bit, restarts the sequence at the edge that takes it. Manual mode skips the sequence and applies the manual
-codes one cycle later. A status read (``reg_read`` at address 4) clears both sticky bits at its edge, except
+codes one cycle later. A restarting write with the resume bit set skips start-up and band search. One cycle
+later the band and fine code are taken from the manual register and pull-in starts there, with the mode of
+the same write, so forced stochastic mode then goes on to tracking at the preset gains without calibration.
+The loop bench enters the logic this way, because calibration alone takes 256 cycles. A status read (``reg_read`` at address 4) clears both sticky bits at its edge, except
 a bit set by an event at the same edge.
 
 The preset gains are used before calibration, in forced stochastic mode and in fallback. With two cycles of

@@ -29,6 +29,7 @@ module hs_logic (
 
     logic [1:0] mode;
     logic       restart;
+    logic       resume;
     logic [5:0] preset_ki;
     logic [5:0] preset_kp;
     logic [5:0] manual_coarse;
@@ -107,6 +108,7 @@ module hs_logic (
         .n             (n),
         .mode          (mode),
         .restart       (restart),
+        .resume        (resume),
         .preset_ki     (preset_ki),
         .preset_kp     (preset_kp),
         .manual_coarse (manual_coarse),
@@ -180,6 +182,7 @@ module hs_logic (
         .clk           (clk),
         .rst_n         (rst_n),
         .restart       (restart),
+        .resume        (resume),
         .mode          (mode),
         .popcount      (popcount),
         .sign          (q[31]),

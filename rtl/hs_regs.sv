@@ -9,6 +9,7 @@ module hs_regs (
     output logic [3:0]  n,
     output logic [1:0]  mode,
     output logic        restart,
+    output logic        resume,
     output logic [5:0]  preset_ki,
     output logic [5:0]  preset_kp,
     output logic [5:0]  manual_coarse,
@@ -49,7 +50,7 @@ module hs_regs (
     assign mode_written  = reg_wdata[6:5];
 
     // a value outside a field, a set reserved bit, or an address that cannot be written
-    assign accepted = (reg_addr == CONTROL && reg_wdata[15:8] == '0 && ratio_written >= 5'd8
+    assign accepted = (reg_addr == CONTROL && reg_wdata[15:9] == '0 && ratio_written >= 5'd8
                        && ratio_written <= 5'd16)
                    || (reg_addr == GAINS && reg_wdata[15:12] == '0 && reg_wdata[5:0] != '0)
                    || (reg_addr == MANUAL && reg_wdata[15:14] == '0)
@@ -59,6 +60,7 @@ module hs_regs (
     // the sequencer restarts at the edge that takes the write
     assign restart = reg_write && accepted && reg_addr == CONTROL
                   && (reg_wdata[7] || ratio_written != n_ratio || mode_written != mode);
+    assign resume  = restart && reg_wdata[8];
     assign clear_sticky = reg_read && reg_addr == STATUS;
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -2,6 +2,7 @@ module hs_sequencer (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        restart,
+    input  logic        resume,
     input  logic [1:0]  mode,
     input  logic [4:0]  popcount,
     input  logic        sign,
@@ -83,6 +84,7 @@ module hs_sequencer (
     logic [5:0]  since_valid;
     logic        pending_slow;
     logic        slip_raise;
+    logic        resuming;
 
     logic        saturated;
     logic        raise;
@@ -211,7 +213,7 @@ module hs_sequencer (
     always_comb begin
         code_next = code;
         case (state)
-            STARTUP: code_next = 8'd128;
+            STARTUP: code_next = resuming && mode != MANUAL_CODES ? manual_fine : 8'd128;
             SEARCH:  code_next = search_done ? search_code : 8'd128;
             PULLIN:
                 if (pullin_expired)
@@ -264,6 +266,7 @@ module hs_sequencer (
             pending_slow <= 1'b0;
             since_valid  <= '0;
             slip_raise   <= 1'b0;
+            resuming     <= 1'b0;
         end else if (restart_now) begin
             state        <= STARTUP;
             timer        <= '0;
@@ -276,8 +279,10 @@ module hs_sequencer (
             sign_seen    <= 1'b0;
             trim_started <= 1'b0;
             trimmed      <= 1'b0;
+            resuming     <= resume;
         end else begin
             code         <= code_next;
+            resuming     <= 1'b0;
             valid_before <= valid;
             if (state != PULLIN || pullin_expired || move_up || move_down || (!valid && slip_search))
                 anchor <= code_next;
@@ -304,7 +309,17 @@ module hs_sequencer (
                     timer <= timer + 9'd1;
                     if (mode == MANUAL_CODES)
                         state <= MANUAL;
-                    else if (timer == STARTUP_CYCLES - 9'd1) begin
+                    else if (resuming) begin
+                        // the mode and manual codes of the write are read here, a cycle after it
+                        band       <= manual_coarse;
+                        start_band <= manual_coarse;
+                        start_code <= manual_fine;
+                        fallback   <= mode == FORCE_FALLBACK;
+                        timer      <= '0;
+                        quiet      <= '0;
+                        sign_seen  <= 1'b0;
+                        state      <= PULLIN;
+                    end else if (timer == STARTUP_CYCLES - 9'd1) begin
                         timer <= '0;
                         state <= SEARCH;
                     end

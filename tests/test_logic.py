@@ -103,3 +103,37 @@ def test_summary_known_answer():
     unknown, bits, cycles, listed = reset.parse(log)
     assert (unknown, bits, cycles) == (2, 280, 400)
     assert listed[1].startswith("unknown fine[7]")
+
+
+def resume_run(tmp_path, rtl, mode):
+    sources = [str(rtl / f"{module}.sv") for module in
+               ("hs_filter", "hs_regs", "hs_band_search", "hs_gain_cal", "hs_lock_detect", "hs_sequencer", "hs_logic")]
+    image = tmp_path / f"resume_{mode}.vvp"
+    subprocess.run(["iverilog", "-g2012", f"-Ptb_resume.MODE={mode}", "-o", str(image), "-s", "tb_resume",
+                    str(ROOT / "tests" / "tb_resume.sv"), str(ROOT / "benches" / "cosim" / "hs_logic_preset.sv"),
+                    *sources], check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return figure(result.stdout, "resume_errors"), result.stdout
+
+
+# mode 1 skips calibration after pull-in, mode 0 calibrates
+@pytest.mark.parametrize("mode", [1, 0])
+def test_resume_enters_pullin_at_manual_codes(tmp_path, mode):
+    errors, output = resume_run(tmp_path, RTL, mode)
+    assert errors == 0, output
+
+
+def test_resume_bit_ignored_is_caught(tmp_path):
+    rtl = rtl_copy(tmp_path, "hs_sequencer", "            resuming     <= resume;\n",
+                   "            resuming     <= 1'b0;\n")
+    errors, output = resume_run(tmp_path, rtl, 1)
+    assert errors >= 4, output
+    assert "FAIL state = 0" in output
+
+
+def test_resume_step_sign_is_caught(tmp_path):
+    rtl = rtl_copy(tmp_path, "hs_sequencer", "            raise = popcount == 5'd31;\n            lower = popcount == 5'd0;\n",
+                   "            raise = popcount == 5'd0;\n            lower = popcount == 5'd31;\n")
+    _, output = resume_run(tmp_path, rtl, 1)
+    assert "FAIL fine after three early cycles = 103" in output
