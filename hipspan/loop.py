@@ -41,6 +41,9 @@ SETTLE = 20e-9
 # at tt and ss walked 4 to 12 codes below the free-running prediction.
 HELD_CYCLES = 4
 HELD_OFFSETS = (-1, -9)
+# largest change between the two steady cycles of a held pre-run
+HELD_SPREAD_PS = 10.0
+HELD_SPREAD_CODES = 8
 # codes that the transistor run may move from its start in cycles 4 to 10
 TRANSISTOR_CODE_SPAN = 2
 RUN_LIMIT_S = 1800
@@ -210,6 +213,7 @@ def held_run(setup, coarse, code, start, name):
     popcount = result["popcount"][HELD_CYCLES - 1:HELD_CYCLES + 1]
     if not np.all(np.isfinite(skew)):
         raise SystemExit("loop: no line edge near the reference in the held pre-run %s" % name)
+    steady = bool(np.ptp(skew) <= HELD_SPREAD_PS and np.ptp(popcount) <= HELD_SPREAD_CODES)
 
     # free-running periods once the code has been applied for a cycle
     found, rising = windows(setup, time, data)
@@ -219,7 +223,7 @@ def held_run(setup, coarse, code, start, name):
     if len(free) < 8:
         raise SystemExit("loop: too few free-running periods in the held pre-run %s" % name)
     return {"code": code, "skew": skew, "popcount": popcount, "frequency": 1.0 / float(np.mean(free)),
-            "cpu": cpu, "result": result}
+            "steady": steady, "cpu": cpu, "result": result}
 
 
 def injected_lock(setup, coarse, guess, start):
@@ -241,6 +245,16 @@ def injected_lock(setup, coarse, guess, start):
     slope = (upper["frequency"] - lower["frequency"]) / (upper["code"] - lower["code"])
     if slope <= 0:
         raise SystemExit("loop: the fine code does not raise the core's frequency in band %d" % coarse)
+    predicted = upper["code"] + (F_TARGET - upper["frequency"]) / slope
+    held = {"lock": None, "predicted": predicted, "slope": slope, "code0": upper["code"],
+            "frequency": upper["frequency"], "cpu": sum(run["cpu"] for run in runs)}
+
+    # a skew that alternates from cycle to cycle at a held code means that every other injection failed
+    unsteady = [run["code"] for run in runs if not run["steady"]]
+    if unsteady:
+        print("held pre-run: the skew at code %s changes by more than %.0f ps from one cycle to the next, so "
+              "the injected lock code is not known" % (" ".join(str(code) for code in unsteady), HELD_SPREAD_PS))
+        return held
     skew_slope = (np.mean(upper["skew"]) - np.mean(lower["skew"])) / (upper["code"] - lower["code"])
     if skew_slope >= 0:
         raise SystemExit("loop: the held pre-runs read %.2f ps a code, so a higher code does not move the "
@@ -261,14 +275,13 @@ def injected_lock(setup, coarse, guess, start):
     gain = (counts[1] - counts[0]) / (np.mean(lower["skew"]) - np.mean(upper["skew"]))
     offset_ps = float(np.mean(upper["skew"]) + (15.5 - counts[0]) / gain)
     lock = upper["code"] + (offset_ps - np.mean(upper["skew"])) / skew_slope
-    predicted = upper["code"] + (F_TARGET - upper["frequency"]) / slope
     print("core: %.1f kHz a code and %.2f ps of skew a code, free-running lock code %.1f, converter mid scale "
           "at %.1f ps of skew (%.2f codes a ps), injected lock code %.1f"
           % (slope / 1e3, skew_slope, predicted, offset_ps, gain, lock))
     if not 2 <= lock <= 253:
         raise SystemExit("loop: the injected lock code %.1f is outside the fine range" % lock)
-    return {"lock": lock, "predicted": predicted, "slope": slope, "code0": upper["code"],
-            "frequency": upper["frequency"], "cpu": sum(run["cpu"] for run in runs)}
+    held["lock"] = lock
+    return held
 
 
 # behavioural oscillator and divider
@@ -590,6 +603,9 @@ def transistor_run(setup, coarse, preset, code, start):
 
     # started in lock, so the code must stay near its start once the first comparison is absorbed
     moved_codes = int(np.max(np.abs(result["code"][4:] - code)))
+    # a popcount at either rail reads no skew, and readings that alternate between the rails leave the
+    # code in place without lock. The popcount of a cycle is registered at the next edge.
+    saturated = int(np.sum((result["popcount"][5:] == 0) | (result["popcount"][5:] == 31)))
 
     # the saturating first comparison must move the integrator the way the skew says
     skew = result["skew"][0]
@@ -622,7 +638,7 @@ def transistor_run(setup, coarse, preset, code, start):
     bias = {net: measure.bias_movement_mv(time, data["v(xcore.%s)" % net], edges, period, BIAS_SPAN)
             for net in BIAS_NETS}
     return {"count_errors": count_errors, "counts": counts, "sign_errors": sign_errors, "dj_ps": jitter,
-            "moved_codes": moved_codes,
+            "moved_codes": moved_codes, "saturated": saturated,
             "power_mw": power, "cpu": cpu, "first_skew": skew, "first_move": moved, "result": result,
             "period_dev_ps": deviation, "replaced_ps": replaced, "bias_mv": bias, "bias_edges": len(edges)}
 
@@ -652,7 +668,10 @@ def main():
     coarse, guess, line_slope, start = find_lock_code(setup)
     held = injected_lock(setup, coarse, guess, start)
     predicted = held["predicted"]
-    code = int(round(held["lock"]))
+    if held["lock"] is None and stage != "settling":
+        print("transistor run: not run, because the held pre-runs give no lock code to start it at")
+        stage = "settling"
+    code = int(round(held["lock"])) if held["lock"] is not None else -1
     preset = int(round(predicted)) - 1
     fit = {"frequency": held["frequency"], "slope": held["slope"], "code0": held["code0"]}
     fit.update({key: start[key] for key in ("open_ps", "close_ps", "vhigh", "vlow", "edge_ps", "sel_edge_ps",
@@ -660,7 +679,8 @@ def main():
     print("core: band %d, %.1f kHz a code (line alone %.1f), predicted lock code %.2f, preset %d, transistor "
           "run from code %d" % (coarse, held["slope"] / 1e3, line_slope / 1e3, predicted, preset, code))
     print("preset_code = %d" % preset)
-    print("transistor_start_code = %d" % code)
+    if code >= 0:
+        print("transistor_start_code = %d" % code)
     print("cpu_held_s = %.0f" % held["cpu"])
     print("stand-in fit: window opens %.1f ps after the falling edge and closes %.1f ps after the replaced edge, "
           "line %.3f to %.3f V with %.0f ps edges, reference path %.1f ps"
@@ -687,13 +707,17 @@ def main():
     print("count_errors = %d" % check["count_errors"])
     print("sign_errors = %d" % check["sign_errors"])
     print("start_code_moves = %d" % check["moved_codes"])
-    # a run that left its start code measured pull-in, not the jitter of a locked loop, so its dj_ps is void
-    if check["moved_codes"] <= TRANSISTOR_CODE_SPAN:
+    print("saturated_cycles = %d" % check["saturated"])
+    # a run that left its start code or read the converter at a rail measured pull-in, not the jitter of a
+    # locked loop, so its dj_ps is void
+    if check["moved_codes"] <= TRANSISTOR_CODE_SPAN and check["saturated"] == 0:
         print("dj_ps = %.2f" % check["dj_ps"])
     else:
-        print("transistor run: the code moved %d codes from its start in cycles 4 to 10 (codes %s), so dj_ps "
-              "(%.2f ps) is not given" % (check["moved_codes"], " ".join(str(int(code)) for code in
-                                                                      check["result"]["code"]), check["dj_ps"]))
+        print("transistor run: the code moved %d codes from its start in cycles 4 to 10 (codes %s) and the "
+              "converter read a rail in %d of them (popcounts %s), so dj_ps (%.2f ps) is not given"
+              % (check["moved_codes"], " ".join(str(int(code)) for code in check["result"]["code"]),
+                 check["saturated"], " ".join(str(int(count)) for count in check["result"]["popcount"]),
+                 check["dj_ps"]))
     print("power_mw = %.3f" % check["power_mw"])
     print("period_dev_ps = %.2f" % check["period_dev_ps"])
     print("bias_move_mv = %.3f" % max(check["bias_mv"].values()))
