@@ -114,12 +114,14 @@ late and raises the fine code.
    * - reset
      - synchronous, active low, loads ``preset * 256 + 128``
    * - gains in the loop bench
-     - ki = 6, kp = 5, so G Ki = 0.14 and G Kp = 0.12 at G = 3 converter codes a fine code; four times
-       higher for the first eight cycles of the settling run
+     - preset ki = 6, kp = 5, so G Ki = 0.14 and G Kp = 0.12 at G = 3 converter codes a fine code
 
 In ngspice the filter is co-simulated through d_cosim. The co-simulation top ``hs_filter_cosim`` has one
 59-bit input vector (q, clock, reset, fallback, valid, early, late, hold, preset, ki, kp) and one 29-bit
 output vector (fine, integrator, popcount), both given most significant bit first on the instance line.
+The loop bench co-simulates the whole logic through ``hs_logic_cosim`` (``benches/cosim``), with one 64-bit
+input vector (q, clock, reset, valid, early, late, manual coarse and fine code, ki, kp, hold) and one 31-bit
+output vector (fine, integrator, popcount, injection enable, lock).
 
 Timing and control
 ------------------
@@ -543,23 +545,41 @@ The whole core on transistors runs about two hours for 80 reference cycles, so t
 2. runs the whole transistor core for about 46 ns with the reference held low, which gives the core's own
    frequency, the window edges, the line's levels and edge rate, and the reference path delay. The line
    alone draws other mismatch than the same devices in the core, so the band is moved and the pre-run
-   repeated (at most three times) until the predicted lock code lies between 32 and 224. A second pre-run
-   in that band, at the predicted code or at least 24 codes from mid scale, gives the core's own fine slope
-   and the lock code that both later runs use;
-3. runs the settling run: 60 reference cycles with the reference path, bias, DACs and converter on
+   repeated (at most three times) until the predicted lock code lies between 32 and 224;
+3. runs two pre-runs of the whole transistor core side by side, with injection on and the fine code held
+   for four reference cycles at one and at nine codes below that prediction. Each gives the core's
+   free-running frequency between the injections, and the steady skew at the multiplexer inputs and
+   popcount of its last two cycles. The free-running lock code misses the injected one by the multiplexer
+   path difference and the converter's offset, about 4 ps a code at N = 16, so the transistor run starts
+   at the code where the popcount crosses 15.5 between the two runs. The two frequencies give the fine
+   slope and the free-running lock code that the settling run's stand-in uses. A skew that changes by more
+   than 10 ps between the two steady cycles means that the injection alternates (design note "Alternating
+   injection at ff sample 1"), and the transistor run is then not started;
+4. runs the settling run: 60 reference cycles with the reference path, bias, DACs and converter on
    transistors, the line and divider as the event-driven stand-in ``benches/behavioural/hs_osc_b.v`` fitted
-   in step 2, and the filter's source co-simulated in Icarus. It starts one fine code below the predicted
-   lock code with a phase error of 80 ps. The gains are four times higher for the first eight cycles, as in
-   the sequencer's pull-in step, and at cycle 10 the reference steps 80 ps the other way. The lock window
-   (the last 32 cycles) starts after the step has been absorbed. The stand-in sends the circuit only the
-   last three line periods before each replaced edge, because nothing else in the run reads the line. Two
-   short cycles first place the stand-in's events so that its line crossings land where the fit says;
-4. runs, side by side with step 3, ten reference cycles with every block on transistors and the filter
-   co-simulated through Verilator, started at the predicted lock code with the same phase error, and checks
+   in steps 2 and 3, and the logic's source co-simulated in Icarus. It starts one fine code below the
+   free-running lock code with a phase error of 80 ps, and at cycle 10 the reference steps 80 ps the other
+   way. The lock window (the last 32 cycles) starts after the step has been absorbed. The stand-in sends
+   the circuit only the last three line periods before each replaced edge, because nothing else in the run
+   reads the line. Two short cycles first place the stand-in's events so that its line crossings land where
+   the fit says;
+5. runs, side by side with step 4, ten reference cycles with every block on transistors and the logic
+   co-simulated through Verilator, started at the injected lock code with the same phase error, and checks
    the divider's count, the sign of the first correction, and that the code stays within two codes of its
-   start in cycles 4 to 10 (``start_code_moves``). A run that moves further gives no ``dj_ps``. A reference pulse that falls 10 ns before the
-   first edge clears the converter's gates, so both ramps start from the same precharge as in every later
-   cycle.
+   start in cycles 4 to 10 (``start_code_moves``). ``saturated_cycles`` counts the cycles from 4 to 10 in
+   which the converter read 0 or 31. A run that moves further or reads a rail gives no ``dj_ps``. A
+   reference pulse that falls 10 ns before the first edge clears the converter's gates, so both ramps start
+   from the same precharge as in every later cycle.
+
+In every co-simulated run hs_logic is entered at its pull-in step through its registers. The bench-only
+wrapper ``benches/cosim/hs_logic_preset.sv`` writes the preset gains (ki = 6, kp = 5), the band and fine
+code into the manual register, and then the control register with N = 16, mode 1 (forced stochastic) and
+the restart and resume bits, one write on each of three reference edges after reset, and leaves the bus idle
+after that. Calibration is skipped because it takes 256 cycles. In the held pre-runs it writes mode 3
+(manual) instead, which holds the code. Three short reference pulses in the first 3.6 ns reset the logic and
+clock the first two writes, and the clearing pulse clocks the third, so the logic enters pull-in at the
+first edge of the run. The divider's valid, early and late flags reach the logic in the transistor runs,
+and the settling run's stand-in marks every cycle valid.
 
 ``locked`` comes from the settling run (schematic with the stand-in). It is 1 when, over the last 32 cycles, the mean converter error
 (popcount minus 15.5) is within half a code, the fine code takes at most two adjacent values, and the

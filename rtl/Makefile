@@ -11,12 +11,15 @@ SOURCES     := $(CURDIR)/hs_filter.sv $(CURDIR)/hs_filter_cosim.sv
 MODULES     := hs_filter hs_regs hs_band_search hs_gain_cal hs_lock_detect hs_sequencer
 LOGIC       := $(MODULES:%=$(CURDIR)/%.sv) $(CURDIR)/hs_logic.sv
 COSIM       := $(BUILD)/hs_filter_cosim.so
+LOGIC_BENCH := $(ROOT)/benches/cosim/hs_logic_preset.sv $(ROOT)/benches/cosim/hs_logic_cosim.sv
+LOGIC_COSIM := $(BUILD)/hs_logic_cosim.so
+LOGIC_OBJ   := $(BUILD)/logic_obj
 
 .PHONY: all cosim lint synth clean
 
 all: cosim
 
-cosim: $(COSIM)
+cosim: $(COSIM) $(LOGIC_COSIM)
 
 # same steps as ngspice's vlnggen script, which cannot name the library after
 # a .sv source
@@ -34,6 +37,22 @@ $(COSIM): $(SOURCES) $(BUILD)/verilator_shim.cpp
 		$(NGSPICE_SRC)/verilator_main.cpp $(BUILD)/verilator_shim.cpp $(SOURCES)
 	g++ -shared $(OBJ)/verilator_shim.o $(OBJ)/verilated.o $(OBJ)/verilated_threads.o \
 		$(OBJ)/Vlng__ALL.a -pthread -lpthread -o $@
+
+# the loop bench's logic, entered at pull-in through its registers by a bench-only wrapper
+$(LOGIC_COSIM): $(LOGIC) $(LOGIC_BENCH) $(BUILD)/verilator_shim.cpp
+	rm -rf $(LOGIC_OBJ)
+	$(VERILATOR) --cc --Mdir $(LOGIC_OBJ) --prefix Vlng --top-module hs_logic_cosim $(LOGIC) $(LOGIC_BENCH)
+	echo "/* generated */" > $(LOGIC_OBJ)/inouts.h
+	sed -n 's/^ *VL_IN\([0-9]*\)(&\([A-Za-z0-9_]*\),\([0-9]*\),\([0-9]*\));.*/VL_DATA(\1,\2,\3,\4)/p' \
+		$(LOGIC_OBJ)/Vlng.h > $(LOGIC_OBJ)/inputs.h
+	sed -n 's/^ *VL_OUT\([0-9]*\)(&\([A-Za-z0-9_]*\),\([0-9]*\),\([0-9]*\));.*/VL_DATA(\1,\2,\3,\4)/p' \
+		$(LOGIC_OBJ)/Vlng.h > $(LOGIC_OBJ)/outputs.h
+	test "$$(wc -l < $(LOGIC_OBJ)/inputs.h)" -eq 1 && test "$$(wc -l < $(LOGIC_OBJ)/outputs.h)" -eq 1
+	$(VERILATOR) --cc --build --exe -j $(JOBS) --Mdir $(LOGIC_OBJ) --prefix Vlng --top-module hs_logic_cosim \
+		-CFLAGS -fpic -CFLAGS -I$(NGSPICE_SRC) \
+		$(NGSPICE_SRC)/verilator_main.cpp $(BUILD)/verilator_shim.cpp $(LOGIC) $(LOGIC_BENCH)
+	g++ -shared $(LOGIC_OBJ)/verilator_shim.o $(LOGIC_OBJ)/verilated.o $(LOGIC_OBJ)/verilated_threads.o \
+		$(LOGIC_OBJ)/Vlng__ALL.a -pthread -lpthread -o $@
 
 # The stock shim builds its bit masks from an int, so input bits above 31
 # (clk and everything after it) land on the wrong bit. The masks are widened
@@ -54,6 +73,7 @@ lint:
 	done
 	$(VERILATOR) --lint-only -Wall --top-module hs_filter_cosim $(SOURCES)
 	$(VERILATOR) --lint-only -Wall --top-module hs_logic $(LOGIC)
+	$(VERILATOR) --lint-only -Wall --top-module hs_logic_cosim $(LOGIC) $(LOGIC_BENCH)
 
 # a latch anywhere fails the run
 synth:

@@ -3,6 +3,7 @@
 module tb_resume;
 
     parameter logic [1:0] MODE = 2'd1;
+    parameter logic       HOLD = 1'b0;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
@@ -17,6 +18,7 @@ module tb_resume;
     hs_logic_preset #(.MODE(MODE)) dut (
         .clk           (clk),
         .rst_n         (rst_n),
+        .hold          (HOLD),
         .q             (q),
         .valid         (1'b1),
         .early         (1'b0),
@@ -46,9 +48,9 @@ module tb_resume;
         #1 rst_n = 1'b1;
 
         // three writes, then one cycle in start-up
-        repeat (5) @(posedge clk);
+        repeat (4) @(posedge clk);
         #1;
-        expect_value("state", dut.logic_core.state_code, 2);
+        expect_value("state", dut.logic_core.state_code, HOLD ? 6 : 2);
         expect_value("fine", fine, 100);
         expect_value("coarse", dut.logic_core.coarse, 40);
         expect_value("inj_en", inj_en, 1);
@@ -56,13 +58,13 @@ module tb_resume;
         // a line that arrives early reads zero and must lower the code one step a cycle
         q = '0;
         repeat (3) @(posedge clk);
-        #1 expect_value("fine after three early cycles", fine, 97);
+        #1 expect_value("fine after three early cycles", fine, HOLD ? 100 : 97);
 
         // eight unsaturated cycles end pull-in
         q = 32'h00007fff;
         repeat (10) @(posedge clk);
         #1;
-        expect_value("state after pull-in", dut.logic_core.state_code, MODE == 2'd1 ? 5 : 3);
+        expect_value("state after pull-in", dut.logic_core.state_code, HOLD ? 6 : MODE == 2'd1 ? 5 : 3);
         expect_value("ki", dut.logic_core.ki, 3);
         expect_value("kp", dut.logic_core.kp, 4);
         expect_value("coarse after pull-in", dut.logic_core.coarse, 40);

@@ -105,11 +105,12 @@ def test_summary_known_answer():
     assert listed[1].startswith("unknown fine[7]")
 
 
-def resume_run(tmp_path, rtl, mode):
+def resume_run(tmp_path, rtl, mode, hold=0):
     sources = [str(rtl / f"{module}.sv") for module in
                ("hs_filter", "hs_regs", "hs_band_search", "hs_gain_cal", "hs_lock_detect", "hs_sequencer", "hs_logic")]
-    image = tmp_path / f"resume_{mode}.vvp"
-    subprocess.run(["iverilog", "-g2012", f"-Ptb_resume.MODE={mode}", "-o", str(image), "-s", "tb_resume",
+    image = tmp_path / f"resume_{mode}_{hold}.vvp"
+    subprocess.run(["iverilog", "-g2012", f"-Ptb_resume.MODE={mode}", f"-Ptb_resume.HOLD={hold}", "-o", str(image),
+                    "-s", "tb_resume",
                     str(ROOT / "tests" / "tb_resume.sv"), str(ROOT / "benches" / "cosim" / "hs_logic_preset.sv"),
                     *sources], check=True, capture_output=True, text=True)
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
@@ -117,10 +118,10 @@ def resume_run(tmp_path, rtl, mode):
     return figure(result.stdout, "resume_errors"), result.stdout
 
 
-# mode 1 skips calibration after pull-in, mode 0 calibrates
-@pytest.mark.parametrize("mode", [1, 0])
-def test_resume_enters_pullin_at_manual_codes(tmp_path, mode):
-    errors, output = resume_run(tmp_path, RTL, mode)
+# mode 1 skips calibration after pull-in, mode 0 calibrates, hold keeps the manual codes
+@pytest.mark.parametrize("mode, hold", [(1, 0), (0, 0), (1, 1)])
+def test_resume_enters_pullin_at_manual_codes(tmp_path, mode, hold):
+    errors, output = resume_run(tmp_path, RTL, mode, hold)
     assert errors == 0, output
 
 

@@ -1,11 +1,12 @@
 module hs_logic_cosim (
-    input  logic [62:0] in,
+    input  logic [63:0] in,
     output logic [30:0] out
 );
 
     hs_logic_preset preset (
         .clk           (in[32]),
         .rst_n         (in[33]),
+        .hold          (in[63]),
         .q             (in[31:0]),
         .valid         (in[34]),
         .early         (in[35]),

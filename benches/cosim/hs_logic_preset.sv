@@ -3,6 +3,7 @@ module hs_logic_preset #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        hold,
     input  logic [31:0] q,
     input  logic        valid,
     input  logic        early,
@@ -21,6 +22,7 @@ module hs_logic_preset #(
     localparam logic [3:0] CONTROL = 4'd0;
     localparam logic [3:0] GAINS   = 4'd1;
     localparam logic [3:0] MANUAL  = 4'd2;
+    localparam logic [1:0] MANUAL_CODES = 2'd3;
 
     logic [1:0]  writes;
     logic [3:0]  reg_addr;
@@ -33,36 +35,36 @@ module hs_logic_preset #(
     logic [3:0]  trim;
     /* verilator lint_on UNUSEDSIGNAL */
 
-    // gains, manual codes, then a restart with resume at N = 16, and the bus stays idle after that
+    // gains, manual codes, then a restart with resume at N = 16, one write at each of the first three
+    // edges after reset, and the bus stays idle after that. hold selects manual mode, which keeps the codes.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            writes    <= '0;
-            reg_addr  <= CONTROL;
-            reg_wdata <= '0;
-            reg_write <= 1'b0;
-        end else begin
-            reg_write <= writes != 2'd3;
-            if (writes != 2'd3)
-                writes <= writes + 2'd1;
-            case (writes)
-                2'd0: begin
-                    reg_addr  <= GAINS;
-                    reg_wdata <= {4'd0, kp, ki};
-                end
-                2'd1: begin
-                    reg_addr  <= MANUAL;
-                    reg_wdata <= {2'd0, manual_fine, manual_coarse};
-                end
-                2'd2: begin
-                    reg_addr  <= CONTROL;
-                    reg_wdata <= {7'd0, 1'b1, 1'b1, MODE, 5'd16};
-                end
-                default: begin
-                    reg_addr  <= CONTROL;
-                    reg_wdata <= '0;
-                end
-            endcase
-        end
+        if (!rst_n)
+            writes <= '0;
+        else if (writes != 2'd3)
+            writes <= writes + 2'd1;
+    end
+
+    always_comb begin
+        reg_write = 1'b1;
+        case (writes)
+            2'd0: begin
+                reg_addr  = GAINS;
+                reg_wdata = {4'd0, kp, ki};
+            end
+            2'd1: begin
+                reg_addr  = MANUAL;
+                reg_wdata = {2'd0, manual_fine, manual_coarse};
+            end
+            2'd2: begin
+                reg_addr  = CONTROL;
+                reg_wdata = {7'd0, 1'b1, 1'b1, hold ? MANUAL_CODES : MODE, 5'd16};
+            end
+            default: begin
+                reg_write = 1'b0;
+                reg_addr  = CONTROL;
+                reg_wdata = '0;
+            end
+        endcase
     end
 
     hs_logic logic_core (
@@ -87,8 +89,8 @@ module hs_logic_preset #(
         .lock      (lock)
     );
 
-    // the filter's state is read for the trace only
+    // read for the trace only. The filter's own popcount is held at zero while pull-in keeps it in reset.
     assign integ    = logic_core.filter.integ;
-    assign popcount = logic_core.filter.popcount;
+    assign popcount = logic_core.popcount;
 
 endmodule
