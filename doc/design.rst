@@ -548,13 +548,14 @@ The whole core on transistors runs about two hours for 80 reference cycles, so t
    repeated (at most three times) until the predicted lock code lies between 32 and 224;
 3. runs two pre-runs of the whole transistor core side by side, with injection on and the fine code held
    for four reference cycles at one and at nine codes below that prediction. Each gives the core's
-   free-running frequency between the injections, and the steady skew at the multiplexer inputs and
-   popcount of its last two cycles. The free-running lock code misses the injected one by the multiplexer
-   path difference and the converter's offset, about 4 ps a code at N = 16, so the transistor run starts
-   at the code where the popcount crosses 15.5 between the two runs. The two frequencies give the fine
-   slope and the free-running lock code that the settling run's stand-in uses. A skew that changes by more
-   than 10 ps between the two steady cycles means that the injection alternates (design note "Alternating
-   injection at ff sample 1"), and the transistor run is then not started;
+   free-running frequency between the injections and the skew at the multiplexer inputs in every cycle.
+   Each injection leaves a part of the previous skew, so the skew of the last three cycles is extrapolated
+   to the value that it settles to. The skews and popcounts of both runs give the skew at which the
+   converter reads 15.5, and the transistor run starts at the code where the settled skew meets it. The
+   free-running lock code misses this code by the multiplexer path difference and the converter's offset.
+   The two frequencies give the fine slope and the free-running lock code that the settling run's stand-in
+   uses. A skew whose cycle-to-cycle ratio reaches 0.9 does not settle (design note "Alternating injection
+   at ff sample 1"), and the transistor run is then not started;
 4. runs the settling run: 60 reference cycles with the reference path, bias, DACs and converter on
    transistors, the line and divider as the event-driven stand-in ``benches/behavioural/hs_osc_b.v`` fitted
    in steps 2 and 3, and the logic's source co-simulated in Icarus. It starts one fine code below the

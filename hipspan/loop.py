@@ -40,9 +40,6 @@ SETTLE = 20e-9
 # at tt and ss walked 4 to 12 codes below the free-running prediction.
 HELD_CYCLES = 4
 HELD_OFFSETS = (-1, -9)
-# largest change between the two steady cycles of a held pre-run
-HELD_SPREAD_PS = 10.0
-HELD_SPREAD_CODES = 8
 # codes that the transistor run may move from its start in cycles 4 to 10
 TRANSISTOR_CODE_SPAN = 2
 RUN_LIMIT_S = 1800
@@ -209,12 +206,14 @@ def held_run(setup, coarse, code, start, name):
         raise SystemExit("loop: the held pre-run %s did not hold code %d over %d cycles (codes %s)"
                          % (name, code, HELD_CYCLES, " ".join(str(int(value)) for value in result["code"])))
 
-    # the popcount of a cycle is registered at the next reference edge
-    skew = result["skew"][HELD_CYCLES - 2:HELD_CYCLES]
-    popcount = result["popcount"][HELD_CYCLES - 1:HELD_CYCLES + 1]
-    if not np.all(np.isfinite(skew)):
+    skew = result["skew"][:HELD_CYCLES + 1]
+    if len(skew) < HELD_CYCLES + 1 or not np.all(np.isfinite(skew)):
         raise SystemExit("loop: no line edge near the reference in the held pre-run %s" % name)
-    steady = bool(np.ptp(skew) <= HELD_SPREAD_PS and np.ptp(popcount) <= HELD_SPREAD_CODES)
+    try:
+        settled, ratio = measure.settled_skew_ps(skew)
+    except ValueError as error:
+        print("held pre-run: code %d, %s" % (code, error))
+        settled, ratio = float("nan"), float("nan")
 
     # free-running periods once the code has been applied for a cycle
     found, rising = windows(setup, time, data)
@@ -223,25 +222,29 @@ def held_run(setup, coarse, code, start, name):
             and not np.any((found[:, 0] < begin + period) & (found[:, 1] > begin - 1e-9))]
     if len(free) < 8:
         raise SystemExit("loop: too few free-running periods in the held pre-run %s" % name)
-    return {"code": code, "skew": skew, "popcount": popcount, "frequency": 1.0 / float(np.mean(free)),
-            "steady": steady, "cpu": cpu, "result": result}
+    # the popcount of a cycle is registered at the next reference edge
+    return {"code": code, "skew": skew, "popcount": result["popcount"][1:HELD_CYCLES + 1], "settled": settled,
+            "ratio": ratio, "frequency": 1.0 / float(np.mean(free)), "cpu": cpu, "result": result}
 
 
 def injected_lock(setup, coarse, guess, start):
     """Lock code of the injected core, from two pre-runs with the code held on either side of the guess.
 
     The free-running core misses the injected lock code by the multiplexer path difference and the
-    converter's offset, so each run reads the steady skew and popcount at its own code, and the code where
-    the popcount crosses mid scale is interpolated between the two.
+    converter's offset. Each run gives the skew that its code settles to, and the skews and popcounts of
+    both runs give the skew where the converter reads mid scale. The lock code is where the settled skew
+    meets it.
     """
     codes = [int(min(255, max(0, round(guess) + offset))) for offset in HELD_OFFSETS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = list(pool.map(lambda item: held_run(setup, coarse, item[1], start, "held_%d" % item[0]),
                              enumerate(codes)))
     for run in runs:
-        print("held pre-run: code %d, skew %s ps, popcount %s, %.3f MHz free-running, cpu %.0f s"
+        print("held pre-run: code %d, skew %s ps, popcount %s, settles at %.2f ps (ratio %.2f a cycle), "
+              "%.3f MHz free-running, cpu %.0f s"
               % (run["code"], " ".join("%.2f" % value for value in run["skew"]),
-                 " ".join(str(int(value)) for value in run["popcount"]), run["frequency"] / 1e6, run["cpu"]))
+                 " ".join(str(int(value)) for value in run["popcount"]), run["settled"], run["ratio"],
+                 run["frequency"] / 1e6, run["cpu"]))
     upper, lower = runs
     slope = (upper["frequency"] - lower["frequency"]) / (upper["code"] - lower["code"])
     if slope <= 0:
@@ -250,35 +253,26 @@ def injected_lock(setup, coarse, guess, start):
     held = {"lock": None, "predicted": predicted, "slope": slope, "code0": upper["code"],
             "frequency": upper["frequency"], "cpu": sum(run["cpu"] for run in runs)}
 
-    # a skew that alternates from cycle to cycle at a held code means that every other injection failed
-    unsteady = [run["code"] for run in runs if not run["steady"]]
-    if unsteady:
-        print("held pre-run: the skew at code %s changes by more than %.0f ps from one cycle to the next, so "
-              "the injected lock code is not known" % (" ".join(str(code) for code in unsteady), HELD_SPREAD_PS))
+    # a skew that keeps alternating at a held code means that the injection overshoots
+    unsettled = [run["code"] for run in runs if not np.isfinite(run["settled"])]
+    if unsettled:
+        print("held pre-run: the skew at code %s does not settle, so the injected lock code is not known"
+              % " ".join(str(code) for code in unsettled))
         return held
-    skew_slope = (np.mean(upper["skew"]) - np.mean(lower["skew"])) / (upper["code"] - lower["code"])
+    skew_slope = (upper["settled"] - lower["settled"]) / (upper["code"] - lower["code"])
     if skew_slope >= 0:
         raise SystemExit("loop: the held pre-runs read %.2f ps a code, so a higher code does not move the "
                          "ring's edge earlier" % skew_slope)
 
-    counts = [float(np.mean(run["popcount"])) for run in runs]
-    if counts[0] >= counts[1]:
-        raise SystemExit("loop: the popcount does not fall with the code (%.1f at code %d, %.1f at code %d)"
-                         % (counts[0], upper["code"], counts[1], lower["code"]))
-    if counts[1] <= 15.5 or counts[0] >= 15.5:
-        raise SystemExit("loop: both held pre-runs read the converter on one side of mid scale (popcount %.1f "
-                         "at code %d, %.1f at code %d)" % (counts[0], upper["code"], counts[1], lower["code"]))
-    saturated = [run["code"] for run, count in zip(runs, counts) if count in (0.0, 31.0)]
-    if saturated:
-        print("held pre-run: the converter is saturated at code %s, so the interpolated lock code may lie too "
-              "far from the other code" % " ".join(str(code) for code in saturated))
-
-    gain = (counts[1] - counts[0]) / (np.mean(lower["skew"]) - np.mean(upper["skew"]))
-    offset_ps = float(np.mean(upper["skew"]) + (15.5 - counts[0]) / gain)
-    lock = upper["code"] + (offset_ps - np.mean(upper["skew"])) / skew_slope
+    skews = np.concatenate([run["skew"][:-1] for run in runs])
+    counts = np.concatenate([run["popcount"] for run in runs])
+    try:
+        middle = measure.code_centre_ps(skews, counts)
+    except ValueError as error:
+        raise SystemExit("loop: the held pre-runs give no converter mid scale: %s" % error)
+    lock = upper["code"] + (middle - upper["settled"]) / skew_slope
     print("core: %.1f kHz a code and %.2f ps of skew a code, free-running lock code %.1f, converter mid scale "
-          "at %.1f ps of skew (%.2f codes a ps), injected lock code %.1f"
-          % (slope / 1e3, skew_slope, predicted, offset_ps, gain, lock))
+          "at %.1f ps of skew, injected lock code %.1f" % (slope / 1e3, skew_slope, predicted, middle, lock))
     if not 2 <= lock <= 253:
         raise SystemExit("loop: the injected lock code %.1f is outside the fine range" % lock)
     held["lock"] = lock

@@ -247,6 +247,23 @@ def code_centre_ps(skews_ps, codes, level=15.5):
     return float(np.mean(crossings))
 
 
+def settled_skew_ps(skews_ps, least_step_ps=1.0, damping=0.9):
+    """Skew that a held code settles to, from its last three cycles, and the cycle-to-cycle ratio.
+
+    Each injection leaves a part of the previous skew, so the skew follows x[k+1] = a x[k] + b and settles
+    at b / (1 - a). A ratio at or beyond +-damping never settles inside a short run.
+    """
+    skews_ps = _array("skews_ps", skews_ps, 3)
+    first, second, third = skews_ps[-3:]
+    if abs(second - first) < least_step_ps:
+        return float(third), 0.0
+    ratio = float((third - second) / (second - first))
+    if abs(ratio) >= damping:
+        raise ValueError(f"the skew moves {first:.2f}, {second:.2f}, {third:.2f} ps, a ratio of {ratio:.2f} "
+                         "a cycle, and does not settle")
+    return float((third - ratio * second) / (1 - ratio)), ratio
+
+
 def _signs(skews_ps, signs):
     skews_ps, signs = _sweep(skews_ps, signs, "signs")
     if np.any((signs != 0) & (signs != 1)):

@@ -5,7 +5,7 @@ import pytest
 
 from hipspan.measure import (bias_movement_mv, bus_value, code_centre_ps, converter_gain, dj_ps, edge_times,
                              largest_deviation_ps, lock_judgement, period_table, periods, power_mw, sample_at,
-                             sign_errors, sign_threshold_ps, skew_ps)
+                             settled_skew_ps, sign_errors, sign_threshold_ps, skew_ps)
 from hipspan.wave import read_wrdata
 
 NS = 1e-9
@@ -519,3 +519,35 @@ def test_bias_bad():
         bias_movement_mv(t, v, edges, -T_LINE, 3 * NS)
     with pytest.raises(ValueError):
         bias_movement_mv(t, v, [], T_LINE, 3 * NS)
+
+
+# settled skew of a held code
+
+@pytest.mark.parametrize("ratio", [-0.5, 0.3, -0.85])
+def test_settled_skew_known_answer(ratio):
+    skews = 12.0 + 40.0 * ratio ** np.arange(5)
+    settled, found = settled_skew_ps(skews)
+    assert settled == pytest.approx(12.0, abs=1e-9)
+    assert found == pytest.approx(ratio)
+
+
+def test_settled_skew_uses_the_last_three_in_order():
+    assert settled_skew_ps([90.0, 10.0, 20.0, 16.0])[0] == pytest.approx(24.0 / 1.4)
+    # the same cycles in reverse grow by 2.5 times a cycle
+    with pytest.raises(ValueError):
+        settled_skew_ps([16.0, 20.0, 10.0])
+
+
+def test_settled_skew_already_steady():
+    assert settled_skew_ps([5.0, 4.2, 4.5]) == (4.5, 0.0)
+
+
+@pytest.mark.parametrize("skews", [
+    [97.8, -136.4, 120.3, -157.7],
+    [1.0, 2.0],
+    [1.0, float("nan"), 3.0],
+    "abc",
+])
+def test_settled_skew_rejects(skews):
+    with pytest.raises(ValueError):
+        settled_skew_ps(skews)

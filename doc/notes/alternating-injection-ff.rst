@@ -83,9 +83,9 @@ Fix
 
 The bench now prints ``saturated_cycles``, the number of cycles from 4 to 10 in which the converter read a
 rail, and gives ``dj_ps`` only when the code stays within two codes and no cycle is saturated. The held-code
-pre-runs that set the transistor run's start code (design document, section Loop bench) reject a skew that
-changes by more than 10 ps from one cycle to the next, so a core that swings at a held code gets no
-transistor run and no transistor figures. This run's 612.19 ps and 31.43 ps are the figures of a swing, not
+pre-runs that set the transistor run's start code (design document, section Loop bench) reject a skew whose
+change from one cycle to the next is 0.9 times the change before it or more, so a core that swings at a held
+code gets no transistor run and no transistor figures. This run's 612.19 ps and 31.43 ps are the figures of a swing, not
 the deterministic jitter of a locked loop.
 
 The circuit is open. A bench that injects at a set of skews with the code held and reads the next cycle's
