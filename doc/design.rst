@@ -611,7 +611,7 @@ from cycle 4 on:
 net's one-period mean in the 3 ns after the edge against the period that ends 0.1 ns before it. The
 one-period mean cancels the ring's own ripple, and its change is what moves the ring's phase. Falling edges
 count, and rising edges count in the cycles where the fine code did not change, because a code step moves
-vfn on purpose. The logic's own power is not in ``power_mw``, because the filter runs in co-simulation.
+vfn on purpose. The logic's own power is not in ``power_mw``, because the logic runs in co-simulation.
 
 Converter bench
 ---------------
