@@ -109,3 +109,30 @@ the select window opens. The replaced cycle is 8 to 13 ps short at tt, which is 
 difference of about -9 ps (design note "Multiplexer path difference") with the converter's offset. At ss
 sample 1 the run started a few codes from lock, and the code was still stepping down with the skew at -18 to
 -26 ps, so its figures are of a loop that is still pulling in. ss sample 2 and ff were not run.
+
+Attempt 4: transistor run started at the injected lock code
+-----------------------------------------------------------
+
+The transistor run now starts at the code where the injected loop locks (design note "Transistor run left
+its start code"). At tt sample 1 (``python3 -m hipspan.loop`` with signoff's environment, seed 1, schematic,
+commit 3cc7d15, 1,401 s of CPU) it held codes 93 and 94 and gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - dj_ps
+     - replaced cycle from the median
+     - period_dev_ps
+     - bias_move_mv
+     - power_mw
+   * - 33.21
+     - -25.7 to -29.6 ps
+     - 3.65
+     - 0.541 (vcn)
+     - 8.811
+
+The loop settled with the ring's own edge 11.6 to 15.2 ps late at the multiplexer inputs, because the
+converter read mid scale at about 16.7 ps. The injected edge shortens the replaced cycle by that skew and by
+the multiplexer path difference, so the converter's offset is now the larger term. The limit is missed by
+13 ps. Trimming is not allowed for this row, so the offset has to come down in the converter (the plan
+allows 6 ps) or the path difference in the multiplexer.
