@@ -114,14 +114,16 @@ late and raises the fine code.
    * - reset
      - synchronous, active low, loads ``preset * 256 + 128``
    * - gains in the loop bench
-     - preset ki = 6, kp = 5, so G Ki = 0.14 and G Kp = 0.12 at G = 3 converter codes a fine code
+     - ki = 6, kp = 5, so G Ki = 0.14 and G Kp = 0.12 at G = 3 converter codes a fine code; four times
+       higher for the first eight cycles of the settling run
 
 In ngspice the filter is co-simulated through d_cosim. The co-simulation top ``hs_filter_cosim`` has one
 59-bit input vector (q, clock, reset, fallback, valid, early, late, hold, preset, ki, kp) and one 29-bit
 output vector (fine, integrator, popcount), both given most significant bit first on the instance line.
-The loop bench co-simulates the whole logic through ``hs_logic_cosim`` (``benches/cosim``), with one 64-bit
+``make cosim`` also builds ``hs_logic_cosim`` (``benches/cosim``) around the whole logic, with one 64-bit
 input vector (q, clock, reset, valid, early, late, manual coarse and fine code, ki, kp, hold) and one 31-bit
-output vector (fine, integrator, popcount, injection enable, lock).
+output vector (fine, integrator, popcount, injection enable, lock). Its wrapper ``hs_logic_preset`` writes
+the preset gains, the manual codes and a restart with resume on the first three clock edges after reset.
 
 Timing and control
 ------------------
@@ -396,7 +398,7 @@ bit, restarts the sequence at the edge that takes it. Manual mode skips the sequ
 codes one cycle later. A restarting write with the resume bit set skips start-up and band search. One cycle
 later the band and fine code are taken from the manual register and pull-in starts there, with the mode of
 the same write, so forced stochastic mode then goes on to tracking at the preset gains without calibration.
-The loop bench enters the logic this way, because calibration alone takes 256 cycles. A status read (``reg_read`` at address 4) clears both sticky bits at its edge, except
+A co-simulation enters the logic this way, because calibration alone takes 256 cycles. A status read (``reg_read`` at address 4) clears both sticky bits at its edge, except
 a bit set by an event at the same edge.
 
 The preset gains are used before calibration, in forced stochastic mode and in fallback. With two cycles of
@@ -558,13 +560,13 @@ The whole core on transistors runs about two hours for 80 reference cycles, so t
    at ff sample 1"), and the transistor run is then not started;
 4. runs the settling run: 60 reference cycles with the reference path, bias, DACs and converter on
    transistors, the line and divider as the event-driven stand-in ``benches/behavioural/hs_osc_b.v`` fitted
-   in steps 2 and 3, and the logic's source co-simulated in Icarus. It starts one fine code below the
-   free-running lock code with a phase error of 80 ps, and at cycle 10 the reference steps 80 ps the other
-   way. The lock window (the last 32 cycles) starts after the step has been absorbed. The stand-in sends
+   in steps 2 and 3, and the filter's source co-simulated in Icarus. It starts one fine code below the
+   free-running lock code with a phase error of 80 ps. The gains are four times higher for the first eight
+   cycles, and at cycle 10 the reference steps 80 ps the other way. The lock window (the last 32 cycles) starts after the step has been absorbed. The stand-in sends
    the circuit only the last three line periods before each replaced edge, because nothing else in the run
    reads the line. Two short cycles first place the stand-in's events so that its line crossings land where
    the fit says;
-5. runs, side by side with step 4, ten reference cycles with every block on transistors and the logic
+5. runs, side by side with step 4, ten reference cycles with every block on transistors and the filter
    co-simulated through Verilator, started at the injected lock code with the same phase error, and checks
    the divider's count, the sign of the first correction, and that the code stays within two codes of its
    start in cycles 4 to 10 (``start_code_moves``). ``saturated_cycles`` counts the cycles from 4 to 10 in
@@ -572,15 +574,9 @@ The whole core on transistors runs about two hours for 80 reference cycles, so t
    reference pulse that falls 10 ns before the first edge clears the converter's gates, so both ramps start
    from the same precharge as in every later cycle.
 
-In every co-simulated run hs_logic is entered at its pull-in step through its registers. The bench-only
-wrapper ``benches/cosim/hs_logic_preset.sv`` writes the preset gains (ki = 6, kp = 5), the band and fine
-code into the manual register, and then the control register with N = 16, mode 1 (forced stochastic) and
-the restart and resume bits, one write on each of three reference edges after reset, and leaves the bus idle
-after that. Calibration is skipped because it takes 256 cycles. In the held pre-runs it writes mode 3
-(manual) instead, which holds the code. Three short reference pulses in the first 3.6 ns reset the logic and
-clock the first two writes, and the clearing pulse clocks the third, so the logic enters pull-in at the
-first edge of the run. The divider's valid, early and late flags reach the logic in the transistor runs,
-and the settling run's stand-in marks every cycle valid.
+The held pre-runs hold the code with the filter's hold input. Both co-simulations still run hs_filter alone.
+A version that ran hs_logic, entered at pull-in through its registers, moved the converter's mid scale in
+the held pre-runs and was taken out (design note "Logic in the loop co-simulation").
 
 ``locked`` comes from the settling run (schematic with the stand-in). It is 1 when, over the last 32 cycles, the mean converter error
 (popcount minus 15.5) is within half a code, the fine code takes at most two adjacent values, and the

@@ -2,9 +2,9 @@
 
 The whole transistor loop takes about two hours for 80 reference cycles, so it is split as the specification
 allows. The settling run has a behavioural oscillator and divider, fitted to the transistor core at the corner,
-with the reference path, bias, DACs and converter on transistors and the logic co-simulated. The logic enters
-pull-in one fine code below the predicted lock code through its registers, with a phase error that saturates
-the converter, and the reference steps the other way at cycle 10.
+with the reference path, bias, DACs and converter on transistors and the filter co-simulated. It starts one fine
+code below the predicted lock code with a phase error that saturates the converter, with the gains four times
+higher for eight cycles as in the sequencer's pull-in step, and the reference steps the other way at cycle 10.
 Lock is judged over the last 32 of 60 cycles, after the step has been absorbed: a saturated cycle moves the fine
 code by about 1.3 codes at the calibrated gains, so a window that holds the step often shows three codes (design
 note "Phase step inside the lock window"). The second run has every block on transistors for ten reference
@@ -26,6 +26,8 @@ N = 16
 F_TARGET = N / T_REF
 CYCLES = 60
 STEP_CYCLE = 10
+BOOST_CYCLES = 8
+BOOST = 4
 TRANSISTOR_CYCLES = 10
 WINDOW = 32
 PHASE_STEP_PS = 80.0
@@ -44,16 +46,14 @@ HELD_OFFSETS = (-1, -9)
 TRANSISTOR_CODE_SPAN = 2
 RUN_LIMIT_S = 1800
 
-LOGIC_SO = Path("build/cosim/hs_logic_cosim.so")
-LOGIC_SOURCES = ["rtl/hs_filter.sv", "rtl/hs_regs.sv", "rtl/hs_band_search.sv", "rtl/hs_gain_cal.sv",
-                 "rtl/hs_lock_detect.sv", "rtl/hs_sequencer.sv", "rtl/hs_logic.sv", "benches/cosim/hs_logic_preset.sv"]
+FILTER_SO = Path("build/cosim/hs_filter_cosim.so")
 # d_cosim takes its vectors most significant bit first
-LOGIC_IN = (["hold"] + ["kp%d" % bit for bit in reversed(range(6))] + ["ki%d" % bit for bit in reversed(range(6))]
-            + ["manual_f%d" % bit for bit in reversed(range(8))] + ["manual_c%d" % bit for bit in reversed(range(6))]
-            + ["late_flag", "early_flag", "valid_flag", "rst_n", "refclk"]
-            + ["q%d" % bit for bit in reversed(range(32))])
-LOGIC_OUT = (["logic_lock", "logic_inj"] + ["pop%d" % bit for bit in reversed(range(5))]
-             + ["integ%d" % bit for bit in reversed(range(16))] + ["f%d" % bit for bit in reversed(range(8))])
+FILTER_IN = (["kp%d" % bit for bit in reversed(range(6))] + ["ki%d" % bit for bit in reversed(range(6))]
+             + ["preset%d" % bit for bit in reversed(range(8))]
+             + ["hold", "late", "early", "valid", "fallback", "rst_n", "refclk"]
+             + ["q%d" % bit for bit in reversed(range(32))])
+FILTER_OUT = (["pop%d" % bit for bit in reversed(range(5))] + ["integ%d" % bit for bit in reversed(range(16))]
+              + ["f%d" % bit for bit in reversed(range(8))])
 
 
 class Setup:
@@ -69,7 +69,7 @@ class Setup:
         self.corner = os.environ["SIGNOFF_CORNER"]
         self.seed = os.environ.get("SIGNOFF_SEED", "0")
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.so = self.root / LOGIC_SO
+        self.so = self.root / FILTER_SO
         if not self.so.is_file():
             raise SystemExit("loop: %s is missing; run make cosim first" % self.so)
 
@@ -89,7 +89,7 @@ def run_ngspice(setup, name, text):
     process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace") if log.exists() else ""
     # Icarus cannot step back when ngspice rejects a time step; its shim reports that and goes on. The
-    # only inputs it then applies late are the logic's clock and data, which are stable by then.
+    # only inputs it then applies late are the filter's clock and data, which are stable by then.
     errors = [line for line in text.splitlines()
               if "error" in line.lower() and "time reversal" not in line.lower()]
     if process.returncode != 0 or errors or "done" not in text[-300:]:
@@ -176,7 +176,7 @@ def find_lock_code(setup):
     """
     bands, table, coarse, slope = line_shape(setup)
     for attempt in range(3):
-        start = pre_run(setup, coarse)
+        start = pre_run(setup, coarse, 128)
         predicted = 128 + (F_TARGET - start["frequency"]) / slope
         print("core: band %d at %.2f MHz with fine code 128, predicted lock code %.1f"
               % (coarse, start["frequency"] / 1e6, predicted))
@@ -198,7 +198,7 @@ def find_lock_code(setup):
 def held_run(setup, coarse, code, start, name):
     first_edge = start["edge"] - start["reference_delay"] - PHASE_STEP_PS * 1e-12
     stop = first_edge + HELD_CYCLES * T_REF + 12e-9
-    _, cpu = run_ngspice(setup, name, core_deck(setup, name, "transistor", coarse, code, first_edge, stop,
+    _, cpu = run_ngspice(setup, name, core_deck(setup, name, "transistor", coarse, (128, code), first_edge, stop,
                                                 HELD_CYCLES + 1, hold=True))
     time, data = read_run(setup, name, TRANSISTOR_VECTORS)
     result = trajectory(setup, time, data, first_edge, stop)
@@ -285,18 +285,17 @@ def build_oscillator(setup, fit, preset, reference, cycles):
     """Compiles the stand-in with the corner's fit; returns the vvp file for d_cosim."""
     start = reference + PHASE_STEP_PS * 1e-12 - N / (fit["frequency"] + fit["slope"] * (preset - fit["code0"]))
     # ngspice 45 crashed with an Icarus and a Verilator co-simulation in one run, so the settling run
-    # co-simulates the logic's own source and the stand-in together in Icarus. Its ports stay at 32 bits
-    # or fewer each, in the order of the logic's vector.
+    # co-simulates the filter's own source and the stand-in together in Icarus. Its ports stay at 32 bits
+    # or fewer each, in the order of the filter's vector.
     top = """`timescale 1fs/1fs
-module hs_settling_top(input wire hold, input wire [5:0] kp, input wire [5:0] ki, input wire [7:0] manual_fine,
-                       input wire [5:0] manual_coarse, input wire late, input wire early, input wire valid,
-                       input wire rst_n, input wire clk, input wire [31:0] q, output wire lock,
-                       output wire inj_en, output wire [4:0] popcount, output wire [15:0] integ,
-                       output wire [7:0] fine, output wire line, output wire line_b, output wire sel);
-    hs_logic_preset logic_preset(.clk(clk), .rst_n(rst_n), .hold(hold), .q(q), .valid(valid), .early(early),
-                                 .late(late), .manual_coarse(manual_coarse), .manual_fine(manual_fine), .ki(ki),
-                                 .kp(kp), .fine(fine), .integ(integ), .popcount(popcount), .inj_en(inj_en),
-                                 .lock(lock));
+module hs_settling_top(input wire [5:0] kp, input wire [5:0] ki, input wire [7:0] preset, input wire hold,
+                       input wire late, input wire early, input wire valid, input wire fallback,
+                       input wire rst_n, input wire clk, input wire [31:0] q, output wire [4:0] popcount,
+                       output wire [15:0] integ, output wire [7:0] fine, output wire line, output wire line_b,
+                       output wire sel);
+    hs_filter filter(.clk(clk), .rst_n(rst_n), .q(q), .fallback(fallback), .valid(valid), .early(early),
+                     .late(late), .hold(hold), .preset(preset), .ki(ki), .kp(kp), .fine(fine), .integ(integ),
+                     .popcount(popcount));
     hs_osc_b #(.FREQUENCY(%.9e), .SLOPE(%.9e), .CODE0(%.6f), .OPEN(%.6e), .CLOSE(%.6e), .START(%.9e),
                .REFERENCE(%.9e), .PERIOD(%.9e), .STEP_CYCLE(%d), .STEP(%.6e), .N(%d), .KEEP(%d))
         oscillator(.fine(fine), .line(line), .line_b(line_b), .sel(sel));
@@ -304,8 +303,8 @@ endmodule
 """ % (fit["frequency"], fit["slope"], fit["code0"], fit["open_ps"] * 1e-12, fit["close_ps"] * 1e-12, start,
        reference, T_REF, STEP_CYCLE, PHASE_STEP_PS * 1e-12, N, KEEP_PERIODS)
     (setup.folder / "hs_settling_top.v").write_text(top)
-    sources = (["hs_settling_top.v", str(setup.root / "benches/behavioural/hs_osc_b.v")]
-               + [str(setup.root / name) for name in LOGIC_SOURCES])
+    sources = ["hs_settling_top.v", str(setup.root / "benches/behavioural/hs_osc_b.v"),
+               str(setup.root / "rtl/hs_filter.sv")]
     result = subprocess.run(["iverilog", "-g2012", "-o", "hs_settling.vvp", "-s", "hs_settling_top"] + sources,
                             cwd=setup.folder, capture_output=True, text=True)
     if result.returncode != 0:
@@ -325,15 +324,9 @@ def oscillator_block(setup, fit):
 
 # decks
 
-def early_pulses(vdd):
-    # the first early pulse resets the logic, and the other two and the clearing pulse clock its register
-    # writes, so it enters pull-in at the first edge. The pre-runs get the same pulses.
-    return ["0 0", "0.4n 0", "0.6n %g" % vdd, "1n %g" % vdd, "1.2n 0", "1.6n 0", "1.8n %g" % vdd,
-            "2.2n %g" % vdd, "2.4n 0", "2.8n 0", "3n %g" % vdd, "3.4n %g" % vdd, "3.6n 0"]
-
-
-def reference_source(first_edge, vdd, cycles, step_cycle, clear=True):
-    points = early_pulses(vdd)
+def reference_source(first_edge, vdd, cycles, step_cycle, clear=False):
+    # an early pulse loads the filter preset, since its reset is synchronous
+    points = ["0 0", "0.4n 0", "0.6n %g" % vdd, "3n %g" % vdd, "3.2n 0"]
     if clear:
         # the windows before the first edge leave the line gate set, and only a falling reference edge
         # clears it. The pulse falls 10 ns ahead of the first edge, so both ramps recharge as long as in
@@ -349,40 +342,56 @@ def reference_source(first_edge, vdd, cycles, step_cycle, clear=True):
     return "vref ref_source 0 pwl(%s)" % " ".join(points)
 
 
-def logic_block(setup, coarse, preset, settling=False, hold=False):
-    lines = [code_sources("manual_f", "manual_f", preset, 8, setup.vdd),
-             code_sources("manual_c", "manual_c", coarse, 6, setup.vdd),
-             code_sources("ki", "ki", KI, 6, setup.vdd), code_sources("kp", "kp", KP, 6, setup.vdd),
-             "vhold hold 0 %g" % (setup.vdd * int(hold)),
-             # an edge while low resets the logic, because nothing falls at time zero
-             "vrst rst_n 0 pwl(0 0 1.3n 0 1.4n %g)" % setup.vdd]
+def filter_block(setup, first_edge, preset, settling=False, hold=False):
+    reset = first_edge + 2e-9
+    if isinstance(preset, tuple):
+        # the first code holds until the first reference edge, the second is loaded by it
+        before, after = preset
+        switch = first_edge - 1e-9
+        lines = ["vpreset%d preset%d 0 pwl(0 %g %.6gn %g %.6gn %g)"
+                 % (bit, bit, setup.vdd * ((before >> bit) & 1), switch * 1e9, setup.vdd * ((before >> bit) & 1),
+                    switch * 1e9 + 0.1, setup.vdd * ((after >> bit) & 1)) for bit in range(8)]
+    else:
+        lines = [code_sources("preset", "preset", preset, 8, setup.vdd)]
+    lines.append("vrst rst_n 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (reset * 1e9, reset * 1e9 + 0.1, setup.vdd))
+    for name, level in {"fallback": 0, "valid": 1, "early": 0, "late": 0, "hold": int(hold)}.items():
+        lines.append("v%s %s 0 %g" % (name, name, setup.vdd * level))
     if settling:
-        # the stand-in has no window flags, so every cycle counts as valid
-        lines += ["vvalid valid_flag 0 %g" % setup.vdd, "vearly early_flag 0 0", "vlate late_flag 0 0"]
-    digital_in = " ".join("d_" + name for name in LOGIC_IN)
-    digital_out = " ".join("d_" + name for name in LOGIC_OUT)
-    lines += ["abridge_in [%s] [%s] logic_in" % (" ".join(LOGIC_IN), digital_in),
-              ".model logic_in adc_bridge(in_low=%g in_high=%g rise_delay=10p fall_delay=10p)"
+        # the sequencer's pull-in step: gains four times higher for the first cycles, then the calibrated ones
+        switch = (first_edge + (BOOST_CYCLES + 0.5) * T_REF) * 1e9
+        for name, gain in (("ki", KI), ("kp", KP)):
+            for bit in range(6):
+                before = setup.vdd * (((BOOST * gain) >> bit) & 1)
+                after = setup.vdd * ((gain >> bit) & 1)
+                lines.append("v%s%d %s%d 0 pwl(0 %g %.6gn %g %.6gn %g)"
+                             % (name, bit, name, bit, before, switch, before, switch + 0.1, after))
+    else:
+        lines += [code_sources("ki", "ki", KI, 6, setup.vdd), code_sources("kp", "kp", KP, 6, setup.vdd)]
+    digital_in = " ".join("d_" + name for name in FILTER_IN)
+    digital_out = " ".join("d_" + name for name in FILTER_OUT)
+    lines += ["abridge_in [%s] [%s] filter_in" % (" ".join(FILTER_IN), digital_in),
+              ".model filter_in adc_bridge(in_low=%g in_high=%g rise_delay=10p fall_delay=10p)"
               % (setup.vdd / 2, setup.vdd / 2),
-              "alogic [%s] [%s%s] logic" % (digital_in, digital_out, " d_line d_line_b d_sel" if settling else ""),
-              '.model logic d_cosim simulation="ivlng" sim_args=["hs_settling.vvp"] delay=1e-15' if settling
-              else '.model logic d_cosim simulation="%s" delay=100p' % setup.so,
-              "abridge_out [%s] [%s] logic_out" % (digital_out, " ".join(LOGIC_OUT)),
-              ".model logic_out dac_bridge(out_low=0 out_high=%g t_rise=30p t_fall=30p)" % setup.vdd]
+              "afilter [%s] [%s%s] filter" % (digital_in, digital_out, " d_line d_line_b d_sel" if settling else ""),
+              '.model filter d_cosim simulation="ivlng" sim_args=["hs_settling.vvp"] delay=1e-15' if settling
+              else '.model filter d_cosim simulation="%s" delay=100p' % setup.so,
+              "abridge_out [%s] [%s] filter_out" % (digital_out, " ".join(FILTER_OUT)),
+              ".model filter_out dac_bridge(out_low=0 out_high=%g t_rise=30p t_fall=30p)" % setup.vdd]
     return "\n".join(lines)
 
 
 Q = " ".join("q%d" % bit for bit in range(32))
 CODES = "c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7"
 VECTORS = ["v(xcore.ref_p)", "v(xcore.ref_n)", "v(xcore.fb_p)", "v(xcore.fb_n)", "v(refclk)", "v(sel)",
-           "v(ref_source)", "i(vdd)"] + ["v(%s)" % name for name in LOGIC_OUT]
+           "v(ref_source)", "i(vdd)"] + ["v(%s)" % name for name in FILTER_OUT]
 
 
 def core_deck(setup, name, kind, coarse, preset, first_edge, stop, cycles, fit=None, hold=False):
     """kind transistor: hs_core; kind behavioural: hs_core_b with the fitted oscillator and divider."""
     reference = reference_source(first_edge, setup.vdd, cycles,
-                                 STEP_CYCLE if kind != "transistor" else cycles + 1) \
-        if cycles else "vref ref_source 0 pwl(%s)" % " ".join(early_pulses(setup.vdd))
+                                 STEP_CYCLE if kind != "transistor" else cycles + 1, kind == "transistor") \
+        if cycles else \
+        "vref ref_source 0 pwl(0 0 0.4n 0 0.6n %g 3n %g 3.2n 0)" % (setup.vdd, setup.vdd)
     vectors = list(VECTORS)
     if kind == "transistor":
         parents = ["netlists/hs_line.spice", "netlists/hs_stdc.spice", "netlists/hs_core.spice"]
@@ -421,7 +430,7 @@ quit
 .endc
 .end
 """ % (kind, setup.includes(parents), setup.vdd, reference, core, code_sources("c", "c", coarse, 6, setup.vdd),
-       logic_block(setup, coarse, preset, kind != "transistor", hold), options, name, " ".join(vectors))
+       filter_block(setup, first_edge, preset, kind != "transistor", hold), options, name, " ".join(vectors))
 
 
 BIAS_NETS = ["vcn", "vfn", "vbp"]
@@ -455,10 +464,9 @@ def windows(setup, time, data):
     return np.array(result), rising
 
 
-def pre_run(setup, coarse, name="transistor_start"):
-    # the logic stays in start-up without a restart write, so the fine code is 128
+def pre_run(setup, coarse, preset, name="transistor_start"):
     stop = SETTLE + 1.3 * T_REF
-    _, cpu = run_ngspice(setup, name, core_deck(setup, name, "transistor", coarse, 128, 2 * stop, stop, 0))
+    _, cpu = run_ngspice(setup, name, core_deck(setup, name, "transistor", coarse, preset, 2 * stop, stop, 0))
     time, data = read_run(setup, name, ["v(clk_out)"])
     return fit_pre_run(setup, time, data, cpu)
 
@@ -571,11 +579,11 @@ def settling_run(setup, coarse, preset, fit):
     return locked, details, pinned, result, cpu + calibration_cpu
 
 
-def transistor_run(setup, coarse, code, start):
+def transistor_run(setup, coarse, preset, code, start):
     """Ten reference cycles on transistors, started at the settled code with the first edge in the window."""
     first_edge = start["edge"] - start["reference_delay"] - PHASE_STEP_PS * 1e-12
     stop = first_edge + TRANSISTOR_CYCLES * T_REF + 2e-9
-    _, cpu = run_ngspice(setup, "transistor", core_deck(setup, "transistor", "transistor", coarse, code, first_edge,
+    _, cpu = run_ngspice(setup, "transistor", core_deck(setup, "transistor", "transistor", coarse, (preset, code), first_edge,
                                                         stop, TRANSISTOR_CYCLES + 2))
     time, data = read_run(setup, "transistor", TRANSISTOR_VECTORS)
     result = trajectory(setup, time, data, first_edge, stop)
@@ -679,7 +687,7 @@ def main():
         settling = pool.submit(settling_run, setup, coarse, preset, fit) if stage != "transistor" else None
         transistor = None
         if stage != "settling":
-            transistor = pool.submit(transistor_run, setup, coarse, code, start)
+            transistor = pool.submit(transistor_run, setup, coarse, 128, code, start)
         check = transistor.result() if transistor else None
         if settling:
             report_settling(*settling.result())
