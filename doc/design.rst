@@ -124,6 +124,10 @@ late and raises the fine code.
 In ngspice the filter is co-simulated through d_cosim. The co-simulation top ``hs_filter_cosim`` has one
 59-bit input vector (q, clock, reset, fallback, valid, early, late, hold, preset, ki, kp) and one 29-bit
 output vector (fine, integrator, popcount), both given most significant bit first on the instance line.
+``make cosim`` also builds ``hs_logic_cosim`` (``benches/cosim``) around the whole logic, with one 64-bit
+input vector (q, clock, reset, valid, early, late, manual coarse and fine code, ki, kp, hold) and one 31-bit
+output vector (fine, integrator, popcount, injection enable, lock). Its wrapper ``hs_logic_preset`` writes
+the preset gains, the manual codes and a restart with resume on the first three clock edges after reset.
 
 Timing and control
 ------------------
@@ -369,7 +373,7 @@ Registers
    * - 0
      - control
      - [4:0] N (8 to 16), [6:5] mode (0 automatic, 1 forced stochastic, 2 forced fallback, 3 manual),
-       [7] restart (reads 0)
+       [7] restart (reads 0), [8] resume (reads 0)
      - N 16, mode 0
    * - 1
      - gains
@@ -403,7 +407,10 @@ Registers
 A write is ignored and sets the sticky error bit when it goes to address 4 or above, when it sets a reserved
 bit, when N lies outside 8 to 16, or when ki is 0. A write that changes N or the mode, or that sets the restart
 bit, restarts the sequence at the edge that takes it. Manual mode skips the sequence and applies the manual
-codes one cycle later. A status read (``reg_read`` at address 4) clears both sticky bits at its edge, except
+codes one cycle later. A restarting write with the resume bit set skips start-up and band search. One cycle
+later the band and fine code are taken from the manual register and pull-in starts there, with the mode of
+the same write, so forced stochastic mode then goes on to tracking at the preset gains without calibration.
+A co-simulation enters the logic this way, because calibration alone takes 256 cycles. A status read (``reg_read`` at address 4) clears both sticky bits at its edge, except
 a bit set by an event at the same edge.
 
 The preset gains are used before calibration, in forced stochastic mode and in fallback. With two cycles of
@@ -552,23 +559,36 @@ The whole core on transistors runs about two hours for 80 reference cycles, so t
 2. runs the whole transistor core for about 46 ns with the reference held low, which gives the core's own
    frequency, the window edges, the line's levels and edge rate, and the reference path delay. The line
    alone draws other mismatch than the same devices in the core, so the band is moved and the pre-run
-   repeated (at most three times) until the predicted lock code lies between 32 and 224. A second pre-run
-   in that band, at the predicted code or at least 24 codes from mid scale, gives the core's own fine slope
-   and the lock code that both later runs use;
-3. runs the settling run: 60 reference cycles with the reference path, bias, DACs and converter on
+   repeated (at most three times) until the predicted lock code lies between 32 and 224;
+3. runs two pre-runs of the whole transistor core side by side, with injection on and the fine code held
+   for four reference cycles at one and at nine codes below that prediction. Each gives the core's
+   free-running frequency between the injections and the skew at the multiplexer inputs in every cycle.
+   Each injection leaves a part of the previous skew, so the skew of the last three cycles is extrapolated
+   to the value that it settles to. The skews and popcounts of both runs give the skew at which the
+   converter reads 15.5, and the transistor run starts at the code where the settled skew meets it. The
+   free-running lock code misses this code by the multiplexer path difference and the converter's offset.
+   The two frequencies give the fine slope and the free-running lock code that the settling run's stand-in
+   uses. A skew whose cycle-to-cycle ratio reaches 0.9 does not settle (design note "Alternating injection
+   at ff sample 1"), and the transistor run is then not started;
+4. runs the settling run: 60 reference cycles with the reference path, bias, DACs and converter on
    transistors, the line and divider as the event-driven stand-in ``benches/behavioural/hs_osc_b.v`` fitted
-   in step 2, and the filter's source co-simulated in Icarus. It starts one fine code below the predicted
-   lock code with a phase error of 80 ps. The gains are four times higher for the first eight cycles, as in
-   the sequencer's pull-in step, and at cycle 10 the reference steps 80 ps the other way. The lock window
-   (the last 32 cycles) starts after the step has been absorbed. The stand-in sends the circuit only the
-   last three line periods before each replaced edge, because nothing else in the run reads the line. Two
-   short cycles first place the stand-in's events so that its line crossings land where the fit says;
-4. runs, side by side with step 3, ten reference cycles with every block on transistors and the filter
-   co-simulated through Verilator, started at the predicted lock code with the same phase error, and checks
+   in steps 2 and 3, and the filter's source co-simulated in Icarus. It starts one fine code below the
+   free-running lock code with a phase error of 80 ps. The gains are four times higher for the first eight
+   cycles, and at cycle 10 the reference steps 80 ps the other way. The lock window (the last 32 cycles) starts after the step has been absorbed. The stand-in sends
+   the circuit only the last three line periods before each replaced edge, because nothing else in the run
+   reads the line. Two short cycles first place the stand-in's events so that its line crossings land where
+   the fit says;
+5. runs, side by side with step 4, ten reference cycles with every block on transistors and the filter
+   co-simulated through Verilator, started at the injected lock code with the same phase error, and checks
    the divider's count, the sign of the first correction, and that the code stays within two codes of its
-   start in cycles 4 to 10 (``start_code_moves``). A run that moves further gives no ``dj_ps``. A reference pulse that falls 10 ns before the
-   first edge clears the converter's gates, so both ramps start from the same precharge as in every later
-   cycle.
+   start in cycles 4 to 10 (``start_code_moves``). ``saturated_cycles`` counts the cycles from 4 to 10 in
+   which the converter read 0 or 31. A run that moves further or reads a rail gives no ``dj_ps``. A
+   reference pulse that falls 10 ns before the first edge clears the converter's gates, so both ramps start
+   from the same precharge as in every later cycle.
+
+The held pre-runs hold the code with the filter's hold input. Both co-simulations still run hs_filter alone.
+A version that ran hs_logic, entered at pull-in through its registers, moved the converter's mid scale in
+the held pre-runs and was taken out (design note "Logic in the loop co-simulation").
 
 ``locked`` comes from the settling run (schematic with the stand-in). It is 1 when, over the last 32 cycles, the mean converter error
 (popcount minus 15.5) is within half a code, the fine code takes at most two adjacent values, and the
@@ -607,7 +627,7 @@ from cycle 4 on:
 net's one-period mean in the 3 ns after the edge against the period that ends 0.1 ns before it. The
 one-period mean cancels the ring's own ripple, and its change is what moves the ring's phase. Falling edges
 count, and rising edges count in the cycles where the fine code did not change, because a code step moves
-vfn on purpose. The logic's own power is not in ``power_mw``, because the filter runs in co-simulation.
+vfn on purpose. The logic's own power is not in ``power_mw``, because the logic runs in co-simulation.
 
 Converter bench
 ---------------
