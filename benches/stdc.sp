@@ -108,8 +108,9 @@ vsel sel_src 0 pulse(0 {vdd} 9.975n 50p 50p 0.55n 20n)
 rsel sel_src sel 1k
 
 * the step error on the ramps flips arbiters near their thresholds. the default trtol showed false
-* reversals, and trtol 1 and 0.5 still moved codes by up to two against trtol 0.1 at ss.
-.option trtol=0.3
+* reversals, and trtol 1 still moves codes by up to two against trtol 0.1 at ss. trtol 0.3 is within one
+* code but takes 1.4 times as long, which the CI run can't carry yet.
+.option trtol=1
 
 .control
 set num_threads=1

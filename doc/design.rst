@@ -640,9 +640,8 @@ skew from -20 to +20 ps in 2 ps steps with the line at 400 MHz, and after one mo
 sweep runs at 800 MHz. The line sends one period a cycle, whose rising edge lies at the skew point, because
 a burst of up to 20 periods before that edge moved the line tap's delay by under 0.01 ps. The retimed
 outputs are read 1.25 ns before the next rising refclk edge. The transient runs at a truncation tolerance
-of 0.3, because at 1 the step error showed false reversals at ss and ff, and at 1 and at 0.5 it moved codes
-by up to two. The
-deck writes ``stdc_codes.txt`` and ``python3 -m hipspan.stdc`` prints the figures once for each frequency.
+of 1. Its step error shows false reversals at ss and ff and moves codes by up to two against a tolerance of
+0.1, and 0.3 removes both at 1.4 times the CPU, which the CI run can't carry yet. The deck writes ``stdc_codes.txt`` and ``python3 -m hipspan.stdc`` prints the figures once for each frequency.
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hipspan import measure, wave
+from hipspan import measure, step_compare, wave
 
 T_REF = 20e-9
 N = 16
@@ -657,16 +657,28 @@ def report_settling(locked, details, pinned, settled, cpu):
     print("cpu_settling_s = %.0f" % cpu)
 
 
+def compare_model(setup, fit):
+    # a trace that the model can't follow leaves step_error_pct unprinted, so its row fails without voiding
+    # the transistor run's figures
+    try:
+        figure = step_compare.step_error_pct(setup.folder / "settling_trace.csv", fit)
+    except (ValueError, KeyError, IndexError) as error:
+        print("model against the settling run: %s, so step_error_pct is not given" % error)
+        return
+    print("step_error_pct = %.2f" % figure)
+
+
 def main():
     setup = Setup()
     stage = os.environ.get("HIPSPAN_LOOP_STAGE", "all")
     coarse, guess, line_slope, start = find_lock_code(setup)
     held = injected_lock(setup, coarse, guess, start)
     predicted = held["predicted"]
-    if held["lock"] is None and stage != "settling":
-        print("transistor run: not run, because the held pre-runs give no lock code to start it at")
-        stage = "settling"
-    code = int(round(held["lock"])) if held["lock"] is not None else -1
+    # without an injected lock code the transistor run still shows the count and sign, from the free-running
+    # code, and start_code_moves voids its dj_ps if it pulls in
+    if held["lock"] is None:
+        print("transistor run: the held pre-runs give no injected lock code, so it starts at the free-running one")
+    code = int(round(held["lock"] if held["lock"] is not None else predicted))
     preset = int(round(predicted)) - 1
     fit = {"frequency": held["frequency"], "slope": held["slope"], "code0": held["code0"]}
     fit.update({key: start[key] for key in ("open_ps", "close_ps", "vhigh", "vlow", "edge_ps", "sel_edge_ps",
@@ -674,8 +686,7 @@ def main():
     print("core: band %d, %.1f kHz a code (line alone %.1f), predicted lock code %.2f, preset %d, transistor "
           "run from code %d" % (coarse, held["slope"] / 1e3, line_slope / 1e3, predicted, preset, code))
     print("preset_code = %d" % preset)
-    if code >= 0:
-        print("transistor_start_code = %d" % code)
+    print("transistor_start_code = %d" % code)
     print("cpu_held_s = %.0f" % held["cpu"])
     print("stand-in fit: window opens %.1f ps after the falling edge and closes %.1f ps after the replaced edge, "
           "line %.3f to %.3f V with %.0f ps edges, reference path %.1f ps"
@@ -691,6 +702,7 @@ def main():
         check = transistor.result() if transistor else None
         if settling:
             report_settling(*settling.result())
+            compare_model(setup, fit)
     if check is None:
         return 0
 

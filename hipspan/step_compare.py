@@ -13,6 +13,7 @@ COLUMNS = ("cycle", "time_ns", "fine", "integ", "popcount", "skew_ps")
 # cycles compared after each step, long enough for the integrator to turn back
 WINDOW_CYCLES = 8
 INTEGRATOR_MAX = 65535
+FILTER_MAX = 131071
 
 
 @dataclass(frozen=True)
@@ -83,11 +84,14 @@ def check_filter(trace, schedule):
 
 
 def filter_update(integ, popcount, ki, kp):
-    """One stochastic-mode update of hs_filter with valid asserted: the new integrator and fine code."""
+    """One stochastic-mode update of hs_filter with valid asserted: the new integrator and fine code.
+
+    The filter keeps 17 bits in 1/512 codes and shows the upper 16 as integ, so the lowest bit is taken as 0,
+    which holds for the loop bench's even gains."""
     error = 2 * int(popcount) - model.ARBITERS
-    integ = min(max(int(integ) + ki * error, 0), INTEGRATOR_MAX)
-    fine = min(max(integ + kp * error, 0), INTEGRATOR_MAX) >> 8
-    return integ, fine
+    integral = min(max(2 * int(integ) + ki * error, 0), FILTER_MAX)
+    fine = min(max(integral + kp * error, 0), FILTER_MAX) >> 9
+    return integral >> 1, fine
 
 
 def line_skew_ps(fit, fine, n_ratio):

@@ -7,10 +7,11 @@ import pytest
 from hipspan import step_compare
 from hipspan.step_compare import Schedule
 
-# settling run of the loop bench at tt, sample 1, from the CI run of f61a5a3 (schematic with the stand-in)
+# settling run of the loop bench at tt, sample 1, from the CI run of f61a5a3 (schematic with the stand-in).
+# That filter ran ki 6 and kp 5 in 1/128 codes, which is the same arithmetic as 12 and 10 in 1/256.
 RUN = Path(__file__).parent / "data" / "loop_tt_sample_1"
 TRACE = RUN / "settling_trace.csv"
-SCHEDULE = Schedule(n_ratio=16, step_cycle=10, step_ps=80.0, ki=6, kp=5, boost=4, boost_cycles=8)
+SCHEDULE = Schedule(n_ratio=16, step_cycle=10, step_ps=80.0, ki=12, kp=10, boost=4, boost_cycles=8)
 
 
 def write_trace(path, trace):
@@ -34,18 +35,18 @@ def test_schedule_is_the_settling_run():
 
 
 def test_gains_boosted_through_cycle_eight():
-    assert SCHEDULE.gains(1) == (24, 20)
-    assert SCHEDULE.gains(8) == (24, 20)
-    assert SCHEDULE.gains(9) == (6, 5)
+    assert SCHEDULE.gains(1) == (48, 40)
+    assert SCHEDULE.gains(8) == (48, 40)
+    assert SCHEDULE.gains(9) == (12, 10)
 
 
 # filter arithmetic
 
 def test_filter_update_matches_the_trace():
-    # cycle 1 of the trace: a saturated converter at the boosted gains
-    assert step_compare.filter_update(26240, 31, 24, 20) == (26984, 107)
-    # cycle 11: the second step reads 0 at the calibrated gains
-    assert step_compare.filter_update(25160, 0, 6, 5) == (24974, 96)
+    # cycle 1 of the trace: a saturated converter at the boosted gains, in steps of 1/256
+    assert step_compare.filter_update(26240, 31, 48, 40) == (26984, 107)
+    # cycle 11: the second step reads 0 at the loop's gains
+    assert step_compare.filter_update(25160, 0, 12, 10) == (24974, 96)
 
 
 def test_filter_update_clamps_both_ends():

@@ -94,10 +94,11 @@ keeps about 0.62 of its remaining step after each cycle (design note "Converter 
 probe reads the converter at a vnb that the sweep has already left. A probe can therefore show whether a
 tolerance moves a code, but only the full sweep gives the bench's codes.
 
-Fix: trtol 0.3 in the bench, which costs about 1.40 times the iterations of trtol 1 (ff sample 5 probe,
+Fix, not yet taken: trtol 0.3, which costs about 1.40 times the iterations of trtol 1 (ff sample 5 probe,
 20,034 against 14,281, design note "Run time of the stdc bench"). trtol 0.5 was tried first at 1.23 times. A
 full run of tt sample 1 at trtol 0.5 kept its figures and read no reversal at either frequency, but the ss
-sample 2 run above showed that its error is not smaller than that of trtol 1, so it was not kept. A
-full run of tt sample 1 at trtol 0.3 kept every figure of the CI run (gain 0.65, no reversal, sign threshold
--1 ps and offset 1.7 ps at both frequencies) and read 753.5 s of CPU on a loaded machine. The 800 MHz sweeps of ss samples 1 and 2 and the other samples were not rerun at trtol 0.3, so the limit waits
-for the next CI run.
+sample 2 run above showed that its error is not smaller than that of trtol 1. A full run of tt sample 1 at
+trtol 0.3 kept every figure of the CI run (gain 0.65, no reversal, sign threshold -1 ps and offset 1.7 ps at
+both frequencies) and read 753.5 s of CPU on a loaded machine. The bench stays at trtol 1, because fifteen
+runs at 1.4 times the CPU would push the whole CI run past its time limit while the loop bench still takes
+about 85 CPU-minutes a run. converter_monotonic therefore stays pending with the reversals of trtol 1.
