@@ -24,19 +24,6 @@ xswitch_fb_p out_p sel_b fb_dp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.
 xsteer_ref ref_tail sel tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xsteer_fb fb_tail sel_b tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* island bleeds
-* the unselected pair has no dc path but leakage, so weak always-on bleeds hold its drains near the
-* outputs and its tail near the shared tail
-* the drain bleeds are poly, because pfet bleeds loaded the outputs with their gates and cost 2.3% of fmax.
-* their length sets the path difference, and l = 70 made the injected edge 2 ps later at 800 MHz and 9 ps
-* later at 400 MHz
-xbleed_ref_n out_n ref_dn vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
-xbleed_ref_p out_p ref_dp vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
-xbleed_fb_n out_n fb_dn vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
-xbleed_fb_p out_p fb_dp vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
-xbleed_ref ref_tail vdd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbleed_fb fb_tail vdd tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
 * symmetric load
 xdiode_p out_p out_p vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xload_p out_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

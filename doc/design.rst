@@ -39,8 +39,7 @@ blocks only.
      - ref_p ref_n fb_p fb_n sel sel_b vcn vfn vbp out_p out_n vdd vss
      - two input pairs on one symmetric load, tail steered by sel (high selects the reference). Each pair
        reaches the outputs through drain switches on the same select, so the unselected pair is cut from
-       the outputs. Weak always-on bleeds tie the unselected pair's drains to the outputs and its tail to
-       the shared tail
+       the outputs
    * - hs_bias
      - vcn vfn vbp vnb ibias_coarse ibias_fine vdd vss
      - constant-gm reference with start-up, DAC diode loads, replica amplifier for vbp, and vnb (an
@@ -140,10 +139,11 @@ instead: at least 150 ps after the previous falling edge and 150 ps before the r
 Outside the window the reference pair of hs_mux has no tail current and its tail floats. Without the drain
 switches, the reference input that is high would hang that tail on one output of the multiplexer, and each
 reference edge would move the load to the other output and shift the ring edge under way (design note
-"Falling reference edge"). The switches leave the unselected pair, its tail and its drains without a DC path,
-so a high-resistance poly resistor (W = 0.35, L = 100) ties each drain to its output and an nfet (W = 0.42,
-L = 4, gate on vdd) ties each pair's tail to the shared tail. They are far weaker than the switches and give every node of the
-multiplexer a DC path of its own (design note "Operating point of the core at ff sample 2").
+"Falling reference edge"). The switches leave the unselected pair, its tail and its drains without a DC path
+but leakage, so the loop bench's transistor decks carry a 100 Gohm shunt at every node (design note
+"Operating point of the core at ff sample 2"). Weak bleeds on those nodes were tried and are not in the
+cell, because with them the core's operating point failed at tt sample 1 (design note "Multiplexer path
+difference").
 The replica cell switches only at reference edges, so it takes vcn and vbp through
 its own filter (20 kohm and about 0.8 pF each) to keep its kicks off the ring's bias. vfn is not filtered,
 because its weak diode and the filter together would make the fine DAC settle over about 35 ns.

@@ -147,9 +147,10 @@ zero initial conditions.
      - serious
      - The ten cycles start at the lock code of the core's own pre-runs, beside the settling run. The bench
        prints start_code_moves (cycles 4 to 10), and a run that moves more than two codes gives no dj_ps.
-     - loop bench, own row start_in_lock, every corner and sample. Open: before the multiplexer fix ff
-       moved 4 and 5 codes (design note "Transistor run left its start code"). The bench prints the figure
-       in place of failing the whole run, so that the settling run's lock figures still stand.
+     - loop bench, own row start_in_lock, every corner and sample. The free-running prediction missed the
+       multiplexer path difference, so the transistor runs moved 4 to 6 codes. Two held-code transistor
+       pre-runs with injection now give the injected lock code, and tt sample 1 moved 1 code from it
+       (design note "Transistor run left its start code"). Open at the samples listed in signoff/pending.
    * - M2
      - The stand-in's fine slope came from the line alone, which draws other mismatch than the core.
      - serious
@@ -164,8 +165,10 @@ zero initial conditions.
      - The multiplexer's input pairs reach its outputs through drain switches, so the reference pair's
        floating tail no longer loads one output (design note "Falling reference edge").
      - loop bench period breakdown (own rows period_deviation and bias_disturbance), benches/mux_path.sp
-       (own rows mux_path_800 and mux_path_400). Fixed at its cause: dj_ps 16.65 and 17.53 ps at tt. Open:
-       period deviation 4.4 to 4.9 ps, vcn movement 0.56 to 0.60 mV, path difference 9.3 and 24.8 ps.
+       (own rows mux_path_800 and mux_path_400). The falling-edge period is fixed at its cause. Open: with
+       the transistor run started in lock, the replaced cycle is 26 to 30 ps short at tt sample 1 (dj_ps
+       33.21 ps), from the converter's mid scale in the core and the path difference. Poly bleeds on the
+       multiplexer's drains bring the path difference within 4 ps at tt and ff at 800 MHz, not at ss.
    * - M4
      - The stdc bench ran a 7.5 ns reference with an ideal slew bias, unlike the loop.
      - serious
@@ -177,7 +180,10 @@ zero initial conditions.
        sample each.
      - blocking
      - Tail current sigma at most 3%, fine share at most 5%.
-     - line bench. Open, with the drawn line.
+     - line bench and the tail spread testbench (``make tail_spread``). Covered on the schematic: a
+       segmented constant-gm core, parallel tail diodes and scaled DAC units with an nfet cascode drop give
+       2.1 to 3.2% tail sigma and 4.4 to 6.2% fine-share sigma, and the three range rows are met in all nine
+       samples. To be rechecked on the drawn line.
    * - M6
      - The sign arbiter trips at the foot of the ramps and reads a wrong sign at -10 ps.
      - serious
@@ -193,20 +199,21 @@ zero initial conditions.
      - CI took 82 minutes with the first loop alone.
      - blocking
      - At most 90 minutes with every part in, each bench's CPU time printed.
-     - the CI run, recorded in the README. Open: 106 minutes on eight cores, with the line and stdc
-       benches ahead of the loop runs.
+     - the CI run, recorded in the README. Open: the loop bench alone takes about 85 CPU-minutes a run
+       with its held pre-runs, so the whole run stays over 90 minutes (README, section CI run).
    * - M9
      - A model bench that repeats the block benches, its fault and a fallback bench would pass 1,000
        CPU-minutes.
      - blocking
      - A CPU budget per bench; the model fits from short dedicated runs.
-     - model bench 292 to 302 s a run at tt (three short decks), logic bench about 700 s against 300, stdc
-       bench 9.5 to 13 minutes a run against 6. Open for the logic and stdc benches.
+     - model bench 233 to 284 s a run, line bench 4 to 6 minutes a run after its operating-point
+       preselection, logic bench 304 s against 300 after batching, stdc bench 9.5 to 12 minutes a run
+       against 6. Open for the stdc, logic and loop benches.
    * - M10
      - Pull-in at four times the gains diverges before G is known.
      - serious
      - Pull-in steps one code a cycle from the sign, then hands over to preset gains stable for every
-       accepted G (ki = kp = 2, stable up to G = 39.6).
+       accepted G (ki = kp = 4 in steps of 1/256, stable up to G = 39.6).
      - logic bench case large_gain (N = 8, G 8.3, G read 7.88 to 8.25, locked stochastic). Covered, met.
    * - M11
      - Calibration frozen at the pull-in exit code is not centred.

@@ -217,3 +217,14 @@ their effect changes with the corner. The window hand-over at 400 MHz sits on th
 select path whose hand-over does not pass through the switches' dead band (tail steering alone with a
 defined unselected tail, or a window that closes later at N = 8) is the next candidate. Neither the loop
 bench nor the ring-only run of the falling-edge experiments was repeated with the bleeds.
+
+Bleeds not taken
+----------------
+
+In the CI run of commit 4d75d05 the loop bench's first core pre-run at tt sample 1 found no operating point
+with the poly and nfet bleeds in hs_mux: dynamic and true gmin stepping and source stepping failed, and the
+transient operating point ran 18 CPU-minutes without an end. The same deck (schematic, a hand copy with
+``op`` in place of the transient) converges by dynamic gmin stepping with the multiplexer as it was before
+the bleeds, and by true gmin stepping with the drain bleeds alone or the tail bleeds alone, but not with
+both. The bleeds are therefore out of hs_mux, the loop bench keeps its 100 Gohm shunt, and the path
+difference rows and the island stay open with the figures of the cell without bleeds.

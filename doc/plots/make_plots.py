@@ -17,12 +17,18 @@ def tuning(folders, output):
     for folder in folders:
         table = np.loadtxt(Path(folder) / "line_bands.txt", skiprows=1)
         corner = Path(folder).name.split("_")[0]
-        lines = axis.plot(table[:, 0], table[:, 1], label="%s fine 0" % corner)
-        axis.plot(table[:, 0], table[:, 2], linestyle="--", color=lines[0].get_color(), label="%s fine 255" % corner)
+        # columns 1 and 2 are estimates from the supply current where columns 5 and 6 show no transient run
+        lines = axis.plot(table[:, 0], table[:, 1], linewidth=0.6, label="%s fine 0, estimate" % corner)
+        color = lines[0].get_color()
+        axis.plot(table[:, 0], table[:, 2], linewidth=0.6, linestyle="--", color=color,
+                  label="%s fine 255, estimate" % corner)
+        for column, flag, marker in ((1, 5, "o"), (2, 6, "^")):
+            measured = table[:, flag] > 0
+            axis.plot(table[measured, 0], table[measured, column], marker, markersize=3, color=color)
     axis.axhspan(400, 800, color="0.9", zorder=0)
     axis.set_xlabel("coarse code")
     axis.set_ylabel("frequency (MHz)")
-    axis.set_title("line tuning, loaded schematic, line bench without mismatch")
+    axis.set_title("line tuning, loaded schematic, line bench without mismatch (markers: transient runs)")
     axis.legend(fontsize=7, ncol=2)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
