@@ -226,5 +226,5 @@ with the poly and nfet bleeds in hs_mux: dynamic and true gmin stepping and sour
 transient operating point ran 18 CPU-minutes without an end. The same deck (schematic, a hand copy with
 ``op`` in place of the transient) converges by dynamic gmin stepping with the multiplexer as it was before
 the bleeds, and by true gmin stepping with the drain bleeds alone or the tail bleeds alone, but not with
-both. The bleeds are therefore out of hs_mux, the loop bench keeps its 100 Gohm shunt, and the path
+both. The bleeds are therefore out of hs_mux, the loop bench keeps its shunt, and the path
 difference rows and the island stay open with the figures of the cell without bleeds.

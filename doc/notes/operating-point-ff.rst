@@ -18,9 +18,17 @@ deck with signoff's start-up file, ``op`` then converged by dynamic gmin steppin
 against 837.92 mV with a 1 Gohm shunt. 1 Tohm was not enough. The settling run's deck is unchanged, because
 its operating point converged in every sample.
 
-Circuit fix: hs_mux now ties each pair's drains to the outputs through high-resistance poly (W = 0.35,
+With the bias of the three-percent tail spread (design note "Line frequency spread under mismatch") the
+same pre-run at ff sample 2 failed again in the CI run of commit 8729ef5: every stepping method failed, and
+the transient operating point was repeated for each event iteration of the co-simulated filter, more than
+ten times in 30 minutes. An ``op`` of that deck with ``rshunt=1e9`` (1 Gohm, at most 1.9 nA a node)
+converged by dynamic gmin stepping in under three minutes, and so did tt sample 1's, so the transistor decks
+now carry 1 Gohm. The earlier comparison above puts vcn within 0.03 mV of the 100 Gohm value.
+
+Circuit fix, tried and not taken (design note "Multiplexer path difference", section Bleeds not taken):
+hs_mux tied each pair's drains to the outputs through high-resistance poly (W = 0.35,
 L = 100) and each pair's tail to the shared tail through a weak nfet (W = 0.42, L = 4, gate on vdd), so that
-the island has a DC path of its own. A small operating-point deck (hs_mux alone, reference pair deselected, inputs and biases
+the island had a DC path of its own. A small operating-point deck (hs_mux alone, reference pair deselected, inputs and biases
 through resistors, no shunt, ``signoff sim`` on a scratch configuration at ff, schematic) read:
 
 .. list-table::

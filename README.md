@@ -28,48 +28,43 @@ lock. Its ports, sequence and registers are in doc/design.rst.
 
 Every figure names its run and says whether it comes from the schematic or the model; nothing is extracted
 yet. Figures not met are listed in `signoff/pending` with their reason. "CI run" is `bash .ci/run` in a clean
-clone of commit f61a5a3 with an empty HOME (section CI run below). "sim" is `signoff sim signoff/hipspan.toml BENCH --corner C` on the same
-netlists, with the bench's own samples unless `--samples 0` is named.
+clone of commit 8729ef5 with an empty HOME (section CI run below). "sim" is `signoff sim signoff/hipspan.toml
+BENCH --corner C` on the same netlists, with the bench's own samples.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| range_low | at most 400 MHz | 206.8 to 392.4 MHz over the nine samples (392.4 at ff sample 1) | schematic, line bench, CI run |
-| range_high | at least 800 MHz | 745.2 to 1017.1 MHz; 745.2 at tt sample 2 and 790.7 at ff sample 2 miss | schematic, line bench, CI run |
-| band_overlap | at least 16 codes | -1.8 to 131.1 codes; -1.8 at ss sample 2 and 12.9 at ss sample 3 miss | schematic, line bench, CI run |
-| converter_gain | at least 0.2 code/ps | 0.50 to 0.725 code/ps | schematic, stdc bench at the 20 ns reference, CI run, five samples a corner |
-| converter_monotonic | no reversal | one reversal in ss samples 1, 2 and 4 and ff sample 5, none elsewhere | schematic, stdc bench, CI run |
-| converter_offset (own) | within 6 ps | -7.5 to 3.0 ps; over 6 ps in tt sample 3, ss sample 3 and ff sample 2 | schematic, stdc bench, CI run |
-| sign_polarity (own) | no wrong sign at 10 ps | one wrong sign in ff sample 2, none elsewhere | schematic, stdc bench, CI run |
-| window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 310.4, close 327.0 ps at 800 MHz, open 934.9, close 326.7 ps at 400 MHz; ss: 206.5, 425.7, 833.3, 424.9 ps; ff: 385.5, 263.1, 1010.5, 261.9 ps | schematic, window bench, CI run |
-| count_capture (own) | no wrong capture | 0 at tt, ss and ff | schematic, window bench, CI run |
-| mux_path_800, mux_path_400 (own) | at most 4 ps | 9.3 and 24.8 ps at tt, 17.3 and 16.6 ps at ss, 14.2 and 25.3 ps at ff | schematic, mux_path bench, CI run |
-| lock_typical, lock_corners | locked | locked in tt samples 1 and 2, ss samples 1 and 2 and ff sample 1 (codes 97, 79, 104, 132, 110); ff sample 2 did not run (see below) | schematic with the stand-in line, loop bench settling run, CI run |
-| deterministic_jitter | at most 20 ps | no figure at tt and ss, whose transistor runs left their start code by 4 to 6 codes; 612.19 ps at ff sample 1; 16.65 and 17.53 ps at tt in transistor runs started nearer lock | schematic, loop bench transistor run, CI run; the tt figures from sim loop with HIPSPAN_LOOP_STAGE=transistor on the multiplexer fix before the divider capture and the two-pre-run prediction were merged |
-| start_in_lock (own) | at most 2 codes | 4 to 6 codes at tt and ss, 1 code at ff sample 1 | schematic, loop bench transistor run, CI run |
-| period_deviation (own) | at most 4 ps | 3.76 and 4.93 ps at tt, 6.02 and 6.71 ps at ss, 31.43 ps at ff sample 1 | as start_in_lock |
-| bias_disturbance (own) | at most 0.5 mV | 0.546 to 0.616 mV at tt and ss, 0.157 mV at ff sample 1 | as start_in_lock |
-| loop_count, loop_sign (own) | no error | none in the five runs | as start_in_lock |
-| power | at most 12 mW | 8.831 and 8.839 mW at tt, analog core only | as start_in_lock |
-| loop_bandwidth | 0.5 to 2.5 MHz | 1.069 to 1.583 MHz; no figure at tt sample 2 and ff sample 2 (no band at N = 16) | model, model bench, CI run |
-| phase_margin | at least 55 deg | 84.61 to 85.02 deg; none at tt sample 2 and ff sample 2 | model, model bench, CI run |
-| model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.11 to 0.23%, 0.01 to 0.02 deg; none at tt sample 2 and ff sample 2 | model, model bench, CI run |
-| lock_time_stochastic | at most 25 us | 18.56 to 19.36 us; 40 us (not locked) at tt sample 2, ss sample 2 and ff sample 2 | model with the logic in Icarus, model bench, CI run |
-| lock_time_fallback | at most 25 us | 11.56 to 11.82 us; 40 us at the same three samples | model with the logic in Icarus, model bench, CI run |
+| range_low | at most 400 MHz | 253.1 to 368.1 MHz over the nine samples (368.1 at ff sample 1) | schematic, line bench, CI run |
+| range_high | at least 800 MHz | 877.9 to 990.9 MHz (877.9 at tt sample 2) | schematic, line bench, CI run |
+| band_overlap | at least 16 codes | 69.8 to 123.9 codes (69.8 at ss sample 1) | schematic, line bench, CI run |
+| converter_gain | at least 0.2 code/ps | 0.60 to 0.75 code/ps | schematic, stdc bench at the 20 ns reference, CI run, five samples a corner |
+| converter_monotonic | no reversal | one reversal in ss samples 1 and 2 (both frequencies) and ff sample 5 (400 MHz), none elsewhere | schematic, stdc bench at trtol 1, CI run |
+| converter_offset (own) | within 6 ps | -7.5 to 3.0 ps; over 6 ps in tt sample 3, ss samples 3 and 4 and ff sample 2 | schematic, stdc bench, CI run |
+| sign_polarity (own) | no wrong sign at 10 ps | none in the fifteen samples | schematic, stdc bench, CI run |
+LOOPROWS
+| loop_bandwidth | 0.5 to 2.5 MHz | 1.230 to 1.780 MHz | model, model bench, CI run |
+| phase_margin | at least 55 deg | 82.71 to 84.94 deg | model, model bench, CI run |
+| model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.13 to 0.31%, 0.01 to 0.03 deg | model, model bench, CI run |
+| lock_time_stochastic | at most 25 us | 19.04 to 20.08 us; 40 us (the bench's ceiling) at ff sample 2, where the logic selects fallback once | model with the logic in Icarus, model bench, CI run |
+| lock_time_fallback | at most 25 us | 10.60 to 13.82 us | model with the logic in Icarus, model bench, CI run |
 | logic_bench, logic_cases | no failure, at least 6 cases | 3 failures in 12 cases | RTL around the model's plant, logic bench, CI run |
 | logic_reset | no unknown bit | 0 of 280 bits | RTL in Icarus, reset bench, CI run |
+
+The ff model figures are those of `signoff sim signoff/hipspan.toml model --corner tt,ss,ff --samples 2` on the
+same cells, which gave the tt and ss figures of the CI run to the last digit.
 
 
 ### Deterministic jitter
 
-The first loop's dj_ps of 31 to 63 ps at tt and ss came from one period, the one that ends about 1.75 ns
-after the falling reference edge, which was 23 to 35 ps short in every reference cycle. The multiplexer's
-reference pair had no tail current while the window was closed, so its tail node followed one output and
-each reference edge moved that load to the other output (design note "Falling reference edge"). Drain
-switches on both input pairs of the multiplexer remove it, and the coarse reference is 3% larger for the
-4.1% that they cost. In the sim transistor runs at tt no period after the falling edge moves by more than
-2 ps, and dj_ps reads 16.65 and 17.53 ps. What remains is the replaced cycle (8 to 13 ps short, which holds
-the multiplexer path difference of about 9 ps and the converter's offset) and the period in which the
-window opens (4.4 to 4.9 ps). The attempts are in the design note "Deterministic jitter attempts".
+The first loop's dj_ps of 31 to 63 ps at tt and ss came from the period that ends about 1.75 ns after the
+falling reference edge. The multiplexer's reference pair had no tail current while the window was closed, so
+its tail node followed one output and each reference edge moved that load to the other output (design note
+"Falling reference edge"). Drain switches on both input pairs of the multiplexer removed it. The transistor
+runs then left their start code, because the lock code was predicted from the free-running core, which does
+not see the multiplexer path difference. Two held-code transistor pre-runs with injection now give the
+injected lock code. Started there, the transistor run at tt sample 1 stays within one code, and dj_ps is set
+by the replaced cycle alone, which is 26 to 30 ps short: the loop settles where the converter reads mid
+scale, about 17 ps of skew in the core, and the path difference adds to it. The attempts are in the design
+note "Deterministic jitter attempts".
 
 ### Model and logic
 
@@ -77,8 +72,10 @@ The model (hipspan/model.py) updates once a reference cycle from the blocks that
 at the corner and sample: the line over bands, the fine DAC's current at every code, the converter's code
 against skew at the 20 ns reference, and the window edges. The logic bench (hipspan/logic_bench.py) runs
 hs_logic in Icarus under cocotb around that plant with synthetic blocks, and the model bench uses the same
-harness for cold-start lock times at N = 8, 12 and 16. At tt sample 2 the line tops near 750 MHz, so N = 16
-has no band and the model rows of that sample are missed with the line's range rows.
+harness for cold-start lock times at N = 8, 12 and 16. The filter's gains are in steps of 1/256, so that
+calibration finds a fitting ki for every accepted G. The loop bench compares the model, started from the
+settling run's first state, with that run after both phase steps (hipspan/step_compare.py, figure
+step_error_pct).
 
 ### CI run
 
@@ -123,8 +120,9 @@ On a fresh machine, the main job (the transistor loop at the typical corner, bot
 make setup loop
 ```
 
-It runs the two samples side by side, each with two single-threaded ngspice runs after four short core
-pre-runs, and takes about 45 minutes on eight cores. The tests are
+It runs the two samples side by side. Each runs two line probes and a free-running core pre-run, then two
+held-code core pre-runs side by side, then the settling run and the ten transistor cycles side by side, every
+ngspice run on one thread, and takes about 55 minutes on eight cores. The tests are
 
 ```
 make setup test
@@ -140,6 +138,7 @@ missing.
 | `make line`, `stdc`, `window`, `mux_path`, `model` | one bench at `CORNER=tt` (or `ss`, `ff`) with its samples |
 | `make logic`, `make reset` | the logic bench around the model and the reset test, in Icarus |
 | `make lint`, `make synth` | Verilator -Wall on every module, and Yosys synthesis of hs_logic with no latch |
+| `make tail_spread` | the tail current spread of the bias, both DACs and the cells' tails over 24 fixed seeds, at `CORNER=tt` (not in CI) |
 | `make signoff` | every check of signoff/hipspan.toml |
 | `make plots` | the PNG plots in `doc/` from run folders; needs matplotlib, which the project does not install |
 
