@@ -140,7 +140,7 @@ Outside the window the reference pair of hs_mux has no tail current and its tail
 switches, the reference input that is high would hang that tail on one output of the multiplexer, and each
 reference edge would move the load to the other output and shift the ring edge under way (design note
 "Falling reference edge"). The switches leave the unselected pair, its tail and its drains without a DC path
-but leakage, so the loop bench's transistor decks carry a 1 Gohm shunt at every node (design note
+but leakage, so the loop bench's transistor decks carry a 10 Gohm shunt at every node (design note
 "Operating point of the core at ff sample 2"). Weak bleeds on those nodes were tried and are not in the
 cell, because with them the core's operating point failed at tt sample 1 (design note "Multiplexer path
 difference").

@@ -21,9 +21,13 @@ its operating point converged in every sample.
 With the bias of the three-percent tail spread (design note "Line frequency spread under mismatch") the
 same pre-run at ff sample 2 failed again in the CI run of commit 8729ef5: every stepping method failed, and
 the transient operating point was repeated for each event iteration of the co-simulated filter, more than
-ten times in 30 minutes. An ``op`` of that deck with ``rshunt=1e9`` (1 Gohm, at most 1.9 nA a node)
-converged by dynamic gmin stepping in under three minutes, and so did tt sample 1's, so the transistor decks
-now carry 1 Gohm. The earlier comparison above puts vcn within 0.03 mV of the 100 Gohm value.
+ten times in 30 minutes. ``op`` decks made from that pre-run (schematic, signoff's start-up file) show how
+much the convergence depends on the shunt: at ff sample 2, 1e7, 1e8 and 1e10 converged by dynamic gmin
+stepping and 1e9 failed every stepping method. At 1e10 (10 Gohm, at most 0.19 nA a node) the pre-runs of all
+six samples converged by dynamic gmin stepping, and the ff sample 2 pre-run itself passed its operating point
+and started its transient, so the transistor decks now carry 10 Gohm. vcn moved by under 2 mV between
+1e7 and 1e10. The loop at ff sample 2 has not run through with it, and the circuit fix of the island stays
+open.
 
 Circuit fix, tried and not taken (design note "Multiplexer path difference", section Bleeds not taken):
 hs_mux tied each pair's drains to the outputs through high-resistance poly (W = 0.35,
