@@ -15,6 +15,7 @@ import os
 import concurrent.futures
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -79,13 +80,48 @@ class Setup:
         return "\n".join(lines)
 
 
+# The core's operating point converges or fails by the shunt's value more than by the circuit, and a
+# failed one falls back on ngspice's transient operating point, which can take an hour with the filter's
+# event iterations. A deck whose stepping methods all fail is therefore restarted at the next shunt.
+SHUNTS = ["1e10", "1e8", "1e11", "1e7"]
+SHUNT_FAILED = "Transient op started"
+
+
+def start_ngspice(setup, deck, log):
+    return subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=setup.folder,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+
+
 def run_ngspice(setup, name, text):
     deck = setup.folder / (name + ".sp")
     log = setup.folder / (name + ".log")
-    deck.write_text(text)
-    process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=setup.folder,
-                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    _, status, usage = os.wait4(process.pid, 0)
+    shunts = SHUNTS if "rshunt=%s" % SHUNTS[0] in text else [None]
+    cpu = 0.0
+    for index, shunt in enumerate(shunts):
+        if shunt is not None:
+            text = text.replace("rshunt=%s" % shunts[index - 1] if index else "rshunt=%s" % shunt,
+                                "rshunt=%s" % shunt)
+        deck.write_text(text)
+        log.unlink(missing_ok=True)
+        process = start_ngspice(setup, deck, log)
+        last = index == len(shunts) - 1
+        while not last:
+            finished, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if finished:
+                break
+            if log.exists() and SHUNT_FAILED in log.read_text(errors="replace"):
+                process.kill()
+                _, status, usage = os.wait4(process.pid, 0)
+                cpu += usage.ru_utime + usage.ru_stime
+                print("%s: no operating point at rshunt=%s, restarted at the next shunt" % (name, shunt))
+                break
+            time.sleep(2)
+        else:
+            _, status, usage = os.wait4(process.pid, 0)
+            break
+        if finished:
+            break
+    cpu += usage.ru_utime + usage.ru_stime
     process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace") if log.exists() else ""
     # Icarus cannot step back when ngspice rejects a time step; its shim reports that and goes on. The
@@ -95,7 +131,7 @@ def run_ngspice(setup, name, text):
     if process.returncode != 0 or errors or "done" not in text[-300:]:
         raise SystemExit("loop: ngspice failed on %s (exit %d): %s" % (deck.name, process.returncode,
                                                                    " | ".join(errors[:5])))
-    return text, usage.ru_utime + usage.ru_stime
+    return text, cpu
 
 
 def code_sources(prefix, name, code, bits, vdd):
