@@ -149,8 +149,8 @@ zero initial conditions.
        prints start_code_moves (cycles 4 to 10), and a run that moves more than two codes gives no dj_ps.
      - loop bench, own row start_in_lock, every corner and sample. The free-running prediction missed the
        multiplexer path difference, so the transistor runs moved 4 to 6 codes. Two held-code transistor
-       pre-runs with injection now give the injected lock code, and tt sample 1 moved 1 code from it
-       (design note "Transistor run left its start code"). Open at the samples listed in signoff/pending.
+       pre-runs with injection now give the injected lock code. In the CI run of 8729ef5 the runs moved 0 to
+       2 codes from it, and 3 at ss sample 2 (design note "Transistor run left its start code"). Open.
    * - M2
      - The stand-in's fine slope came from the line alone, which draws other mismatch than the core.
      - serious
@@ -166,8 +166,8 @@ zero initial conditions.
        floating tail no longer loads one output (design note "Falling reference edge").
      - loop bench period breakdown (own rows period_deviation and bias_disturbance), benches/mux_path.sp
        (own rows mux_path_800 and mux_path_400). The falling-edge period is fixed at its cause. Open: with
-       the transistor run started in lock, the replaced cycle is 26 to 30 ps short at tt sample 1 (dj_ps
-       33.21 ps), from the converter's mid scale in the core and the path difference. Poly bleeds on the
+       the transistor run started in lock, the replaced cycle is 23 to 40 ps short (dj_ps 29.06 to 42.79 ps
+       in the CI run of 8729ef5), from the converter's mid scale in the core and the path difference. Poly bleeds on the
        multiplexer's drains bring the path difference within 4 ps at tt and ff at 800 MHz, not at ss.
    * - M4
      - The stdc bench ran a 7.5 ns reference with an ideal slew bias, unlike the loop.
@@ -199,16 +199,17 @@ zero initial conditions.
      - CI took 82 minutes with the first loop alone.
      - blocking
      - At most 90 minutes with every part in, each bench's CPU time printed.
-     - the CI run, recorded in the README. Open: the loop bench alone takes about 85 CPU-minutes a run
-       with its held pre-runs, so the whole run stays over 90 minutes (README, section CI run).
+     - the CI run, recorded in the README. Open: 95 minutes and 652 CPU-minutes in the CI run of 8729ef5,
+       with one loop sample ended early; the loop bench takes 55 to 70 CPU-minutes a run with its held
+       pre-runs (README, section CI run).
    * - M9
      - A model bench that repeats the block benches, its fault and a fallback bench would pass 1,000
        CPU-minutes.
      - blocking
      - A CPU budget per bench; the model fits from short dedicated runs.
-     - model bench 233 to 284 s a run, line bench 4 to 6 minutes a run after its operating-point
-       preselection, logic bench 304 s against 300 after batching, stdc bench 9.5 to 12 minutes a run
-       against 6. Open for the stdc, logic and loop benches.
+     - in the CI run of 8729ef5: model bench 265 to 360 s a run, line bench 193 to 285 s after its
+       operating-point preselection, logic bench 288 s after batching, stdc bench 515 to 699 s against 360.
+       Open for the stdc and loop benches.
    * - M10
      - Pull-in at four times the gains diverges before G is known.
      - serious

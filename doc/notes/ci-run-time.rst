@@ -55,3 +55,11 @@ and the fault step 12. The stdc bench at the 20 ns reference (562 to 758 s a run
 916 s) and the logic bench (549 s) are each over their share. The fault fine_tail_width reran the model bench
 at every corner in that step, and signoff found that it could catch nothing, because its row fails without
 it in three samples, so it was taken out of the configuration. Not mended: the run stays over 90 minutes.
+
+With the line bench's operating-point preselection (193 to 285 s a run), the batched logic bench (288 s) and
+the loop bench's held pre-runs, ``bash .ci/run`` in a clean clone of commit 8729ef5 took 95 minutes on
+eight cores (652 CPU-minutes). The line and stdc benches ran first (about 30 minutes) and the loop runs then
+took about 60, each 55 to 70 CPU-minutes. The loop run at ff sample 2 stalled in its first operating point
+and was ended by hand after 30 minutes; run through, it would have added about 15 minutes. Not mended: the
+run stays over 90 minutes, because of the loop bench's held pre-runs and the stdc bench (515 to 699 s a run
+against 360).

@@ -40,7 +40,17 @@ BENCH --corner C` on the same netlists, with the bench's own samples.
 | converter_monotonic | no reversal | one reversal in ss samples 1 and 2 (both frequencies) and ff sample 5 (400 MHz), none elsewhere | schematic, stdc bench at trtol 1, CI run |
 | converter_offset (own) | within 6 ps | -7.5 to 3.0 ps; over 6 ps in tt sample 3, ss samples 3 and 4 and ff sample 2 | schematic, stdc bench, CI run |
 | sign_polarity (own) | no wrong sign at 10 ps | none in the fifteen samples | schematic, stdc bench, CI run |
-LOOPROWS
+| window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 310.4, close 327.0 ps at 800 MHz, open 934.9, close 326.7 ps at 400 MHz; ss: 206.5, 425.7, 833.3, 424.9 ps; ff: 385.5, 263.1, 1010.5, 261.9 ps | schematic, window bench, CI run |
+| count_capture (own) | no wrong capture | 0 at tt, ss and ff | schematic, window bench, CI run |
+| mux_path_800, mux_path_400 (own) | at most 4 ps | 8.66 and 23.97 ps at tt, 17.98 and 16.86 ps at ss, 14.01 and 21.51 ps at ff | schematic, mux_path bench, CI run |
+| lock_typical, lock_corners | locked | locked in tt samples 1 and 2, ss samples 1 and 2 and ff sample 1 (codes 108, 75, 68, 85, 132); ff sample 2 did not finish its first pre-run (section CI run) | schematic with the stand-in line, loop bench settling run, CI run |
+| deterministic_jitter | at most 20 ps | 29.06 and 42.79 ps at tt, 37.78 ps at ss sample 1; none at ss sample 2 (left its start code by 3) and ff sample 1 (swings between the converter's rails) | schematic, loop bench transistor run, CI run |
+| start_in_lock (own) | at most 2 codes | 1 and 2 codes at tt, 0 and 3 at ss, 1 at ff sample 1 | as deterministic_jitter |
+| period_deviation (own) | at most 4 ps | 1.75 and 2.83 ps at tt, 5.56 and 4.87 ps at ss, 26.02 ps at ff sample 1 | as deterministic_jitter |
+| bias_disturbance (own) | at most 0.5 mV | 0.371 and 0.393 mV at tt, 0.265 and 0.281 mV at ss, 0.117 mV at ff sample 1 | as deterministic_jitter |
+| loop_count, loop_sign (own) | no error | none in the five runs | as deterministic_jitter |
+| power | at most 12 mW | 9.359 and 9.365 mW at tt, analog core only | as deterministic_jitter |
+| model_vs_transistors | at most 20% | 31.25 and 11.76% at tt, 45.00 and 0.82% at ss, 11.76% at ff sample 1 | model against the settling run, loop bench, CI run |
 | loop_bandwidth | 0.5 to 2.5 MHz | 1.230 to 1.780 MHz | model, model bench, CI run |
 | phase_margin | at least 55 deg | 82.71 to 84.94 deg | model, model bench, CI run |
 | model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.13 to 0.31%, 0.01 to 0.03 deg | model, model bench, CI run |
@@ -48,10 +58,6 @@ LOOPROWS
 | lock_time_fallback | at most 25 us | 10.60 to 13.82 us | model with the logic in Icarus, model bench, CI run |
 | logic_bench, logic_cases | no failure, at least 6 cases | 3 failures in 12 cases | RTL around the model's plant, logic bench, CI run |
 | logic_reset | no unknown bit | 0 of 280 bits | RTL in Icarus, reset bench, CI run |
-
-The ff model figures are those of `signoff sim signoff/hipspan.toml model --corner tt,ss,ff --samples 2` on the
-same cells, which gave the tt and ss figures of the CI run to the last digit.
-
 
 ### Deterministic jitter
 
@@ -79,33 +85,32 @@ step_error_pct).
 
 ### CI run
 
-`bash .ci/run` in a clean clone of commit f61a5a3, with an empty HOME, took 106 minutes on eight cores
-(730 CPU-minutes), against the plan's 90 minutes and 650 CPU-minutes. The tests passed (229). The line and
-stdc benches took the first 35 minutes, the six loop runs the next 60, and the fault step the last 12. The
-loop run at ff sample 2 found no operating point in its first core pre-run and stalled in ngspice's
-transient operating point, so it was ended by hand after 40 minutes. The run ended in SIGNOFF FAIL for two
-reasons: the rows that this run alone had to give (lock_corners, loop_count and loop_sign at ff sample 2),
-and the fault fine_tail_width, whose row (lock_time_stochastic) fails without it too. Every other failing
-row was on the pending list.
+`bash .ci/run` in a clean clone of commit 8729ef5, with an empty HOME, took 95 minutes on eight cores (652
+CPU-minutes), against the plan's 90 minutes and 650 CPU-minutes. The tests passed (282). The line and stdc
+benches took the first 30 minutes, the loop runs the next 60 and the fault step the last 2. The loop run at
+ff sample 2 did not get past the operating point of its first core pre-run: every stepping method failed,
+and ngspice's transient operating point repeated for each event iteration of the co-simulated filter. It was
+ended by hand after 30 minutes, so the run ended in SIGNOFF FAIL, with lock_corners, loop_count and loop_sign
+without a value at ff sample 2. Every other failing row was on the pending list. The run would have taken
+about 110 minutes with that sample run through.
 
-After that run the loop bench's transistor decks got a 100 Gohm shunt at every node, which made the ff
-sample 2 deck's operating point converge (design note "Operating point of the core at ff sample 2"),
-sign_polarity is judged at every corner, the pending list follows the run's figures (range_low is met), and
-fine_tail_width is out of the configuration until its row is met. The whole CI run was not repeated after
-these changes, so the loop at ff sample 2 has not run with the shunt beyond its first pre-run.
+After that run the transistor decks carry a 10 Gohm shunt in place of 100 Gohm, with which the first
+pre-runs of all six samples converge by dynamic gmin stepping, and a deck whose stepping methods all fail is
+restarted at the next shunt value (design note "Operating point of the core at ff sample 2"). Neither was run
+through a whole loop, and the CI run was not repeated after them.
 
 ### CPU time
 
 | Bench | Runs | CPU a run in the CI run | Plan |
 |---|---|---|---|
-| loop | 6 | settling run 1,387 to 1,645 s and transistor run 1,025 to 1,418 s side by side, after two to four core pre-runs and two line probes of a few minutes each | 50 min |
-| stdc | 15 | 562 to 758 s | 6 min |
-| line | 9 | 667 to 916 s | 5 min |
-| window | 3 | 128 to 176 s | 4 min |
-| mux_path | 3 | 126 to 171 s | |
-| model | 6 | 276 to 464 s | 5 min |
-| logic | 1 | 549 s | 5 min with reset and flow |
-| reset | 1 | 1.2 s | |
+| loop | 5 | held pre-runs 972 to 1,550 s, settling run 1,294 to 1,487 s and transistor run 986 to 1,385 s, after two line probes, one or two core pre-runs and a calibration run | 50 min |
+| stdc | 15 | 515 to 699 s | 6 min |
+| line | 9 | 193 to 285 s | 5 min |
+| window | 3 | 156 to 201 s | 4 min |
+| mux_path | 3 | 115 to 135 s | |
+| model | 6 | 265 to 360 s | 5 min |
+| logic | 1 | 288 s | 5 min with reset and flow |
+| reset | 1 | about 1 s | |
 
 
 ## Use
