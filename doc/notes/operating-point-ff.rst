@@ -61,3 +61,10 @@ through resistors, no shunt, ``signoff sim`` on a scratch configuration at ff, s
 
 The loop bench was not rerun without its shunt. The bleeds' effect on the multiplexer path difference is in
 the design note "Multiplexer path difference".
+
+Because the outcome depends so much on the shunt, the loop bench now watches each transistor deck's log and
+restarts a deck whose stepping methods all fail (ngspice reports the transient operating point) at the next
+of 1e10, 1e8, 1e11 and 1e7, the last one run through whatever happens. In a hand run of the loop bench at ff
+sample 2 (signoff's seed, header and start-up file), the first core pre-run converged at 1e10, and the second,
+at the band that the first one found, failed at 1e10 and converged by dynamic gmin stepping at 1e8 after the
+restart. That run was not continued to the settling and transistor runs.
