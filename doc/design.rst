@@ -569,7 +569,8 @@ The whole core on transistors runs about two hours for 80 reference cycles, so t
    free-running lock code misses this code by the multiplexer path difference and the converter's offset.
    The two frequencies give the fine slope and the free-running lock code that the settling run's stand-in
    uses. A skew whose cycle-to-cycle ratio reaches 0.9 does not settle (design note "Alternating injection
-   at ff sample 1"), and the transistor run is then not started;
+   at ff sample 1"), and the transistor run then starts at the free-running lock code, so that it still shows
+   the count and the sign, and its dj_ps is void by the rules below;
 4. runs the settling run: 60 reference cycles with the reference path, bias, DACs and converter on
    transistors, the line and divider as the event-driven stand-in ``benches/behavioural/hs_osc_b.v`` fitted
    in steps 2 and 3, and the filter's source co-simulated in Icarus. It starts one fine code below the

@@ -85,7 +85,9 @@ The bench now prints ``saturated_cycles``, the number of cycles from 4 to 10 in 
 rail, and gives ``dj_ps`` only when the code stays within two codes and no cycle is saturated. The held-code
 pre-runs that set the transistor run's start code (design document, section Loop bench) reject a skew whose
 change from one cycle to the next is 0.9 times the change before it or more, so a core that swings at a held
-code gets no transistor run and no transistor figures. This run's 612.19 ps and 31.43 ps are the figures of a swing, not
+code gets no injected lock code. Its transistor run then starts at the free-running lock code, which keeps the
+count and sign figures, and its ``dj_ps`` is void by the rule above (in the CI run of commit 8729ef5, ff
+sample 1 swung between the rails in every cycle, with 0 count and 0 sign errors). This run's 612.19 ps and 31.43 ps are the figures of a swing, not
 the deterministic jitter of a locked loop.
 
 The circuit is open. A bench that injects at a set of skews with the code held and reads the next cycle's
