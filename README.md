@@ -127,7 +127,8 @@ make setup loop
 
 It runs the two samples side by side. Each runs two line probes and a free-running core pre-run, then two
 held-code core pre-runs side by side, then the settling run and the ten transistor cycles side by side, every
-ngspice run on one thread, and takes about 55 minutes on eight cores. The tests are
+ngspice run on one thread. One sample took 52 minutes on a loaded eight-core machine (tt sample 1, a hand run
+of the loop bench with signoff's seed and start-up file). The tests are
 
 ```
 make setup test
