@@ -32,8 +32,10 @@ module hs_gain_cal (
     logic [10:0]        code_second;
     logic [10:0]        code_third;
     logic [7:0]         centre;
-    logic [10:0]        high_sum;
-    logic [10:0]        low_sum;
+    logic [7:0]         neighbour;
+    logic [9:0]         high_sum;
+    logic [9:0]         low_sum;
+    logic signed [10:0] first_difference;
     logic [7:0]         saturated;
     logic [2:0]         gain_bit;
     logic [5:0]         ki_found;
@@ -49,8 +51,13 @@ module hs_gain_cal (
     logic [12:0]        code_total;
     logic [7:0]         centre_average;
     logic [7:0]         centre_next;
+    logic signed [13:0] centre_residual;
+    logic               neighbour_up;
+    logic [7:0]         neighbour_next;
     logic       raise;
-    logic signed [11:0] difference;
+    logic       second_half;
+    logic signed [10:0] difference;
+    logic signed [10:0] best_difference;
     logic [11:0] slope;
     logic [5:0]  ki_try;
     logic [5:0]  kp_try;
@@ -91,21 +98,34 @@ module hs_gain_cal (
     assign centre_average  = 8'((14'(code_total) + 14'd16) >> 5);
     assign centre_next     = centre_average == 8'd255 ? 8'd254 : centre_average == 8'd0 ? 8'd1 : centre_average;
 
-    // dither: eight cycles a polarity, only the last four are correlated
-    assign raise = !cycle[3];
+    // the other code that the loop sat on, on the side of the mean code or else of the mean error
+    assign centre_residual = $signed({1'b0, code_total}) - $signed({1'b0, centre_next, 5'd0});
+    assign neighbour_up    = centre_residual > 14'sd0 || (centre_residual == 14'sd0 && error_total > 11'sd0);
+    assign neighbour_next  = (neighbour_up && centre_next != 8'd254) || centre_next == 8'd1
+                           ? centre_next + 8'd1 : centre_next - 8'd1;
 
-    // 128 G in codes per fine code, from 64 correlated cycles of each polarity. A higher fine code
-    // gives an earlier line edge and fewer arbiters, so G is the fall of the popcount.
-    assign difference = $signed({1'b0, low_sum}) - $signed({1'b0, high_sum});
-    assign slope      = difference[11:0];
+    // dither: eight cycles a polarity, only the last four are correlated
+    assign raise       = !cycle[3];
+    assign second_half = cycle[7];
+
+    // The fine step can be as wide as a threshold sigma, and then neither code next to the converter
+    // centre gives its one-code secant. The dither therefore runs its first half about the mean code and
+    // its second half about the other code of the pair, and G is the larger secant, because the secant
+    // falls away from its peak on either side. Saturation is judged on the first half alone, where the loop
+    // will settle, and the rails only lower the secant of the second.
+    // 128 G in codes per fine code, from 32 correlated cycles of each polarity in a half. A higher fine
+    // code gives an earlier line edge and fewer arbiters, so G is the fall of the popcount.
+    assign difference      = $signed({1'b0, low_sum}) - $signed({1'b0, high_sum});
+    assign best_difference = difference > first_difference ? difference : first_difference;
+    assign slope           = {best_difference, 1'b0};
 
     // G ki / 256 = 0.14 and G kp / 256 = 0.125, rounded, one bit a cycle. A ki of 1 is refused, so that
     // the largest G accepted stays 23.04 and the preset gains stay stable for it.
     assign ki_try    = ki_found | (6'd1 << gain_bit);
     assign kp_try    = kp_found | (6'd1 << gain_bit);
     assign slope_ki  = 18'(slope) * 18'(ki_found);
-    assign gains_fit = difference > 0 && ki_found >= 6'd2 && slope_ki >= 18'd3277 && slope_ki <= 18'd5898
-                    && saturated <= 8'd32;
+    assign gains_fit = best_difference > 0 && ki_found >= 6'd2 && slope_ki >= 18'd3277 && slope_ki <= 18'd5898
+                    && saturated <= 8'd16;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -120,6 +140,8 @@ module hs_gain_cal (
             code_second  <= '0;
             code_third   <= '0;
             centre       <= 8'd128;
+            neighbour    <= 8'd129;
+            first_difference <= '0;
             high_sum     <= '0;
             low_sum      <= '0;
             saturated    <= '0;
@@ -158,6 +180,7 @@ module hs_gain_cal (
                             code_third   <= code_second;
                             if (cycle >= 8'd31 && centred) begin
                                 centre    <= centre_next;
+                                neighbour <= neighbour_next;
                                 cycle     <= '0;
                                 high_sum  <= '0;
                                 low_sum   <= '0;
@@ -171,12 +194,17 @@ module hs_gain_cal (
                     end
                     DITHER: begin
                         cycle <= cycle + 8'd1;
+                        if (cycle == 8'd128) begin
+                            first_difference <= difference;
+                            high_sum         <= '0;
+                            low_sum          <= '0;
+                        end
                         if (cycle[2]) begin
                             if (raise)
-                                high_sum <= high_sum + 11'(reading);
+                                high_sum <= high_sum + 10'(reading);
                             else
-                                low_sum <= low_sum + 11'(reading);
-                            if (at_rail)
+                                low_sum <= low_sum + 10'(reading);
+                            if (at_rail && !second_half)
                                 saturated <= saturated + 8'd1;
                         end
                         if (cycle == 8'd255) begin
@@ -195,7 +223,7 @@ module hs_gain_cal (
                             gain_bit <= gain_bit - 3'd1;
                         end else begin
                             // 5.3 fixed point is 128 G / 16
-                            gain  <= (difference > 0) ? 8'(slope >> 4) : 8'd0;
+                            gain  <= (best_difference > 0) ? 8'(slope >> 4) : 8'd0;
                             ki    <= gains_fit ? ki_found : 6'd0;
                             kp    <= gains_fit ? kp_found : 6'd0;
                             pass  <= gains_fit;
@@ -213,7 +241,9 @@ module hs_gain_cal (
     assign freeze   = stage == DITHER || stage == SOLVE;
 
     always_comb begin
-        if (stage == DITHER)
+        if (stage == DITHER && second_half)
+            fine = raise ? neighbour + 8'd1 : neighbour - 8'd1;
+        else if (stage == DITHER)
             fine = raise ? centre + 8'd1 : centre - 8'd1;
         else
             fine = centre;
