@@ -61,6 +61,8 @@ module hs_sequencer (
     localparam logic [5:0] SLIP_STEPS     = 6'd4;
     localparam logic [5:0] SLIP_QUIET     = 6'd32;
     localparam logic [3:0] SLIP_GAP       = 4'd8;
+    localparam logic [7:0] WIDEN_STEP     = 8'd8;
+    localparam logic [1:0] WIDEN_LIMIT    = 2'd2;
 
     typedef enum logic [2:0] {STARTUP, SEARCH, PULLIN, CALIBRATE, TRACK, MANUAL} state_t;
 
@@ -87,6 +89,9 @@ module hs_sequencer (
     logic        slip_raise;
     logic [3:0]  slip_gap;
     logic        resuming;
+    logic        stale;
+    logic [3:0]  held;
+    logic [1:0]  widened;
 
     logic        saturated;
     logic        raise;
@@ -107,6 +112,9 @@ module hs_sequencer (
     logic        pullin_expired;
     logic        may_raise;
     logic        may_lower;
+    logic        anchor_reset;
+    logic        blocked;
+    logic        widen;
     logic        slip_search;
     logic        slip_expected;
     logic        slip_fast_kept;
@@ -164,8 +172,17 @@ module hs_sequencer (
     // outside the window the flags give the side of the phase, not of the frequency, and stepping on them
     // alone circles the lock code. Held within 24 codes of the counted code, the line walks the phase into
     // the window slowly enough to be caught there.
-    assign may_raise = 9'(code) < 9'(anchor) + FLAG_RANGE;
-    assign may_lower = 9'(code) + FLAG_RANGE > 9'(anchor);
+    assign may_raise    = 9'(code) < 9'(anchor) + FLAG_RANGE;
+    assign may_lower    = 9'(code) + FLAG_RANGE > 9'(anchor);
+    assign anchor_reset = state != PULLIN || pullin_expired || move_up || move_down || (!valid && slip_search);
+
+    // An anchor that is off toward the flags' side leaves the phase walk only the rest of the 24 codes,
+    // too slow to reach the window within the pull-in limit. Each 16 cycles held at the range limit move
+    // the anchor 8 codes toward the code, twice at most, so that the offset stays inside the window.
+    assign blocked = state == PULLIN && !valid && !slip_search
+                  && ((raise && !may_raise) || (lower && !may_lower));
+    assign widen   = blocked && held == 4'd15 && widened != WIDEN_LIMIT
+                  && (raise ? anchor <= 8'd255 - WIDEN_STEP : anchor >= WIDEN_STEP);
 
     // the line slips a whole cycle against the reference only with a frequency error, so a slip gives
     // the sign of the frequency, which the flags do not. Each slip steps the code for four cycles, and
@@ -271,6 +288,9 @@ module hs_sequencer (
             slip_raise   <= 1'b0;
             slip_gap     <= '0;
             resuming     <= 1'b0;
+            stale        <= 1'b1;
+            held         <= '0;
+            widened      <= '0;
         end else if (restart_now) begin
             state        <= STARTUP;
             timer        <= '0;
@@ -288,8 +308,19 @@ module hs_sequencer (
             code         <= code_next;
             resuming     <= 1'b0;
             valid_before <= valid;
-            if (state != PULLIN || pullin_expired || move_up || move_down || (!valid && slip_search))
-                anchor <= code_next;
+            // the reading of the first cycle after a jump of the codes still belongs to the old ones
+            stale <= state != PULLIN || pullin_expired || move_up || move_down;
+            if (anchor_reset) begin
+                anchor  <= code_next;
+                held    <= '0;
+                widened <= '0;
+            end else if (widen) begin
+                anchor  <= raise ? anchor + WIDEN_STEP : anchor - WIDEN_STEP;
+                held    <= '0;
+                widened <= widened + 2'd1;
+            end else if (blocked) begin
+                held <= held + 4'd1;
+            end
             if (state != PULLIN || (valid && valid_before))
                 since_valid <= '0;
             else if (since_valid != 6'd63)
@@ -346,7 +377,7 @@ module hs_sequencer (
                     end
 
                 PULLIN: begin
-                    sign_seen   <= valid && valid_before;
+                    sign_seen   <= valid && valid_before && !stale;
                     sign_before <= sign;
                     if (fallback) begin
                         if (reversal) begin
