@@ -76,12 +76,14 @@ module hs_sequencer (
     logic        sign_seen;
     logic        sign_before;
     logic        valid_before;
+    logic        valid_earlier;
     logic        trim_started;
     logic [12:0] first_sum;
     logic [7:0]  step_trimmed;
     logic [7:0]  start_code;
     logic [5:0]  start_band;
     logic [7:0]  anchor;
+    logic [7:0]  origin;
     logic [5:0]  since_slip;
     logic        pending_fast;
     logic [5:0]  since_valid;
@@ -115,6 +117,7 @@ module hs_sequencer (
     logic        anchor_reset;
     logic        blocked;
     logic        widen;
+    logic        caught;
     logic        slip_search;
     logic        slip_expected;
     logic        slip_fast_kept;
@@ -184,18 +187,24 @@ module hs_sequencer (
     assign widen   = blocked && held == 4'd15 && widened != WIDEN_LIMIT
                   && (raise ? anchor <= 8'd255 - WIDEN_STEP : anchor >= WIDEN_STEP);
 
+    // The widening only speeds up the phase walk, so once the window holds the reference for two cycles
+    // the code drops it at once instead of stepping it back one code a cycle.
+    assign caught = state == PULLIN && !running && valid && valid_before && !valid_earlier
+                 && ((anchor > origin && code >= anchor) || (anchor < origin && code <= anchor));
+
     // the line slips a whole cycle against the reference only with a frequency error, so a slip gives
     // the sign of the frequency, which the flags do not. Each slip steps the code for four cycles, and
     // the flags take over once 32 cycles pass without a slip. A slip that the flags' own offset from
     // the anchor explains is expected and left alone. The 24 codes of that offset slip the line once in 13
     // cycles or more, so slips closer than 8 cycles come from the line's own frequency and always count.
+    // Each widening takes a cycle off that gap, because 40 codes slip the line once in 8 cycles.
     // a capture edge close to the reference edge reads one line cycle over and then one under, so a slip
     // is held for a cycle and dropped when the opposite one follows. Slips count only after 32 cycles
     // without a valid one, when the flags alone have not brought the edge into the window.
     assign slip_fast_kept = pending_fast && !slip_slow && since_valid >= SLIP_QUIET;
     assign slip_slow_kept = pending_slow && !slip_fast && since_valid >= SLIP_QUIET;
     assign slip_search    = since_slip < SLIP_QUIET;
-    assign slip_expected  = !slip_search && slip_gap >= SLIP_GAP && ((slip_fast_kept && code > anchor)
+    assign slip_expected  = !slip_search && slip_gap >= SLIP_GAP - 4'(widened) && ((slip_fast_kept && code > anchor)
                                                                  || (slip_slow_kept && code < anchor));
     always_comb begin
         if (valid) begin
@@ -242,6 +251,8 @@ module hs_sequencer (
                     code_next = moved_down;
                 else if (move_down)
                     code_next = moved_up;
+                else if (caught)
+                    code_next = code - anchor + origin;
                 else if (step_up)
                     code_next = code + 8'd1;
                 else if (step_down)
@@ -274,6 +285,8 @@ module hs_sequencer (
             sign_seen    <= 1'b0;
             sign_before  <= 1'b0;
             valid_before <= 1'b0;
+            valid_earlier <= 1'b0;
+            origin       <= 8'd128;
             trim_started <= 1'b0;
             trimmed      <= 1'b0;
             first_sum    <= '0;
@@ -308,10 +321,12 @@ module hs_sequencer (
             code         <= code_next;
             resuming     <= 1'b0;
             valid_before <= valid;
+            valid_earlier <= valid_before;
             // the reading of the first cycle after a jump of the codes still belongs to the old ones
             stale <= state != PULLIN || pullin_expired || move_up || move_down;
             if (anchor_reset) begin
                 anchor  <= code_next;
+                origin  <= code_next;
                 held    <= '0;
                 widened <= '0;
             end else if (widen) begin
