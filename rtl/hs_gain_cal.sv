@@ -37,6 +37,7 @@ module hs_gain_cal (
     logic [9:0]         low_sum;
     logic signed [10:0] first_difference;
     logic [7:0]         saturated;
+    logic [7:0]         first_saturated;
     logic [2:0]         gain_bit;
     logic [5:0]         ki_found;
     logic [5:0]         kp_found;
@@ -111,8 +112,9 @@ module hs_gain_cal (
     // The fine step can be as wide as a threshold sigma, and then neither code next to the converter
     // centre gives its one-code secant. The dither therefore runs its first half about the mean code and
     // its second half about the other code of the pair, and G is the larger secant, because the secant
-    // falls away from its peak on either side. Saturation is judged on the first half alone, where the loop
-    // will settle, and the rails only lower the secant of the second.
+    // falls away from its peak on either side. The rails do not bias a secant of the mean transfer, so a
+    // half that saturates still counts, and fallback needs more than a quarter of the settled cycles
+    // saturated in both halves.
     // 128 G in codes per fine code, from 32 correlated cycles of each polarity in a half. A higher fine
     // code gives an earlier line edge and fewer arbiters, so G is the fall of the popcount.
     assign difference      = $signed({1'b0, low_sum}) - $signed({1'b0, high_sum});
@@ -125,7 +127,7 @@ module hs_gain_cal (
     assign kp_try    = kp_found | (6'd1 << gain_bit);
     assign slope_ki  = 18'(slope) * 18'(ki_found);
     assign gains_fit = best_difference > 0 && ki_found >= 6'd2 && slope_ki >= 18'd3277 && slope_ki <= 18'd5898
-                    && saturated <= 8'd16;
+                    && (first_saturated <= 8'd16 || saturated <= 8'd16);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -145,6 +147,7 @@ module hs_gain_cal (
             high_sum     <= '0;
             low_sum      <= '0;
             saturated    <= '0;
+            first_saturated <= '0;
             gain_bit     <= '0;
             ki_found     <= '0;
             kp_found     <= '0;
@@ -196,15 +199,17 @@ module hs_gain_cal (
                         cycle <= cycle + 8'd1;
                         if (cycle == 8'd128) begin
                             first_difference <= difference;
+                            first_saturated  <= saturated;
                             high_sum         <= '0;
                             low_sum          <= '0;
+                            saturated        <= '0;
                         end
                         if (cycle[2]) begin
                             if (raise)
                                 high_sum <= high_sum + 10'(reading);
                             else
                                 low_sum <= low_sum + 10'(reading);
-                            if (at_rail && !second_half)
+                            if (at_rail)
                                 saturated <= saturated + 8'd1;
                         end
                         if (cycle == 8'd255) begin
