@@ -287,7 +287,8 @@ restart write. Its state is readable in the status register.
      - filter at the preset gains until the mean error is within half a code
    * - 4
      - dither
-     - filter frozen, fine code moved by one code each way, gains solved
+     - filter frozen, fine code moved by one code each way about the centre and then about its neighbour,
+       gains solved
    * - 5
      - tracking
      - filter running, lock detection, band moves at a rail
@@ -319,11 +320,17 @@ opposite one comes from a capture edge next to the reference edge and is dropped
 down for late), but never more than 24 codes from the code at which the last slip steps ended. That offset
 walks the phase of the line into the window at a rate that the window can catch, and the slips that it causes
 itself are not counted. Such slips come once in 13 cycles or more, so two slips less than 8 cycles apart are
-always counted. In stochastic mode the filter takes over with the preset gains after eight valid
+always counted. The code at which the slip steps ended (or the counted code) can itself be off toward the
+side that the flags step to, and the walk then keeps only the rest of the 24 codes. For that reason each 16
+cycles in which the code is held at the limit move the limit 8 codes further, twice at most, and each widening
+takes one cycle off the 8-cycle gap below which slips always count. Once the window holds the reference for
+two cycles in a row, the code drops the widening at once, because the offset only served the walk. In stochastic mode the filter takes over with the preset gains after eight valid
 unsaturated cycles in a row. After 256 cycles without that, fallback is selected and pull-in starts again from
 the band and code of the search, because a stuck converter will have run the code far away. In fallback,
 pull-in ends at the first sign reversal between valid cycles. The first valid cycle after invalid ones is not
-used for the sign, because its edge slipped in without being injected. A code that reaches a rail during
+used for the sign, because its edge slipped in without being injected, and neither is the first cycle after
+pull-in is entered or the codes jump (a band move, an expired limit), because its reading still comes from the
+codes before. A code that reaches a rail during
 pull-in moves the band, as in tracking.
 
 **Gain calibration.** In automatic mode the filter runs at the preset gains until the error summed over the
@@ -331,20 +338,32 @@ last 32 cycles is within 32 half codes, which is a mean within half a code. The 
 cycles, and after 256 cycles without success fallback is selected. Once the loop is centred, the filter is
 held at the mean fine code of those 32 cycles, rounded and kept within 1 to 254. With a small kp the loop
 alternates between two codes by moving its integrator across a code boundary, so the integrator alone can sit
-a whole code away from that mean. The fine code is moved to the centre plus one and minus one for eight cycles
-each, 16 times each over 256 cycles. Only the last four cycles of each hold are summed. Cycles outside the
-window count as popcount 31 (early) or 0, and as saturated. Because a higher code gives an earlier line edge
-and a lower popcount, G is the fall of the popcount per fine code:
+a whole code away from that mean. The other code of that pair is the neighbour: the one on the side of the
+mean code, or on the side of the mean error when the mean is a whole code. The fine code is moved to the
+centre plus one and minus one for eight cycles each, 8 times each over the first 128 cycles, and then in the
+same way about the neighbour over the next 128. Only the last four cycles of each hold are summed. Cycles
+outside the window count as popcount 31 (early) or 0, and as saturated. Because a higher code gives an earlier
+line edge and a lower popcount, G is the fall of the popcount per fine code, taken from the half that gives the
+larger fall:
 
 .. math::
 
-   128\,G = S_{-} - S_{+}
+   128\,G = 2 \max_{h} \left( S_{h,-} - S_{h,+} \right)
 
-where S is the popcount summed over the 64 settled cycles of each polarity. The gains are
-ki = round(35.84 / G) and kp = round(32 / G), found one bit a cycle. Fallback is selected when more than 32 of
-the 128 settled cycles are saturated, when ki is below 2, or when G ki / 256 lies outside 0.1 to 0.18. A step
+where S is the popcount summed over the 32 settled cycles of each polarity in half h. The gains are
+ki = round(35.84 / G) and kp = round(32 / G), found one bit a cycle. Fallback is selected when more than 16 of
+the 64 settled cycles are saturated in both halves, when ki is below 2, or when G ki / 256 lies outside 0.1
+to 0.18. A step
 of 1/256 leaves no G between 0.41 and 23.04 without a ki that fits, while a step of 1/128 left G from 11.52
 to 12.8 without one. The bound on ki keeps the largest accepted G at 23.04.
+
+The two halves depart from the plan, which dithers 256 cycles about one frozen code. When the fine step is as
+wide as the threshold spread (8 ps a code against 8 ps sigma), the converter centre can lie half a code from
+either code of the pair, and a one-code secant about either code then reads up to 17% under the secant about
+the centre. The secant of a threshold draw peaks near the centre and falls on both sides, so the larger of the
+two secants lies nearer the one about the centre. A whole-code secant that saturates is still a secant of the mean transfer, so
+the saturation rule only needs one of the two dithers within the converter. The cost is half as many cycles a
+secant, which leaves the estimated noise of G at about 1% (design note "Calibration about two codes").
 
 **Lock.** The lock detector takes windows of 32 cycles. A window is steady when every code in it is within 2
 codes of the window's mean. The counted step is good to one count in 32 N and can be 20% off at N = 8, so the

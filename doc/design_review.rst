@@ -44,9 +44,10 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
        select fallback, and the others read G low.
      - serious
      - Dither by one code for 256 cycles and judge saturation at that amplitude. G Kp is 0.125.
-     - logic bench case calibration, ten draws at 8 ps sigma and 8 ps a code. Open: one draw has G = 11.6,
-       where no integer ki gives G Ki within 0.1 to 0.18, so the rule selects fallback, and one reads G at
-       0.83 of the centre slope (design note "Calibration case against the gain rule").
+     - logic bench case calibration, ten draws at 8 ps sigma and 8 ps a code. Covered, met in the bench run
+       of 39a080f: G at 0.89 to 1.00 of the centre slope, none in fallback. The dither now runs 128 cycles
+       about the frozen code and 128 about its neighbour, keeps the larger secant, and judges saturation in
+       each half (design note "Calibration about two codes").
    * - DR5
      - The proof run could not fail. A frozen filter held the code within two of its average, and the first
        injection cleared the preset phase.
@@ -70,9 +71,9 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
      - A residual of one band drifts the edge out of the window, the sign reverses, and pull-in ends early.
      - serious
      - valid, early and late from two flops in the divider. The converter is read only in valid cycles.
-     - logic bench cases injection_stochastic and injection_fallback (200 runs each). Open: 20 and 23 runs
-       at N = 8 with the line 0.6 to 1.0 band fast do not lock within 25 us (design note "Pull-in from a
-       band off").
+     - logic bench cases injection_stochastic and injection_fallback (200 runs each). Covered, met in the
+       bench run of 39a080f, with the longest stochastic pull-in 250 of its 256 cycles (design notes
+       "Pull-in from a band off" and "False reversal after a jump of the codes").
    * - DR9
      - In fallback every error is full scale, so the saturation rule fires loss of lock soon after lock.
      - serious

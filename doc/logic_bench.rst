@@ -117,4 +117,5 @@ The injection cases print the residual that the logic saw, from the line frequen
 injection on. G and the slope are in converter codes a fine code. The slope is the secant of the plant's mean
 transfer over one fine code either side of the converter centre (``model.calibrated_gain``). The case line
 also gives G against the secant over the dither that the logic actually ran, which tells a wrong freeze point
-from a wrong correlation.
+from a wrong correlation. Calibration dithers about two codes in turn and keeps the larger secant, and that
+figure is taken over the first of the two dithers, about the frozen code.

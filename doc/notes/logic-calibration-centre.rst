@@ -39,3 +39,7 @@ with the centre moved by -0.5 to 0.5 code in steps of 0.1:
 
 None of them keeps every draw within 15%, so the logic keeps the one-code secant of the plan. Draw 10 stays a
 miss of the calibration case. It is set by the fine step of 8 ps against a threshold sigma of 8 ps in this case.
+
+The larger of the secants about both codes of the pair, which this table lacks, keeps 200 draws of the mean
+transfer within 15% (0.852 to 1.091).
+Calibration now dithers about both codes (design note "Calibration about two codes"), and draw 10 passes.

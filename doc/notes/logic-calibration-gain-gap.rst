@@ -27,4 +27,5 @@ Attempts, each run as ``python3 -m hipspan.logic_bench calibration`` (RTL with t
    (9.75 against 11.79), ``python3 -m hipspan.logic_bench`` at 05:41 UTC.
 
 With steps of 1/256 every G from 0.41 to 23.04 has a ki that puts G ki / 256 within 0.1 to 0.18, so the gap is
-closed. The reading of draw 10 is recorded in the design note "Calibration dither off centre".
+closed. The reading of draw 10 is recorded in the design note "Calibration dither off centre", and its fix
+in the design note "Calibration about two codes".

@@ -56,5 +56,51 @@ RTL with the model, 200 lanes a case, on the gains of 1/256):
     of the flags' offset slip the line once in 13 cycles or more, so closer slips come from the line's own
     frequency: 1 slow and 6 in fallback in automatic mode, 3 slow in forced fallback.
 
-Attempt 10 is the design. The lanes left are listed in the bench's output. The six in fallback in automatic
-mode are at 0.2 to 0.6 band, where they were before attempt 8 too.
+Attempt 10 was the design until the following ones. Its bench run (18:16 UTC) left N = 8 at +0.2 band phase
+8 slow and six lanes in fallback (N = 8 at -0.2 and +0.2, N = 16 at +0.2, +0.6 twice and -0.6) in automatic
+mode, and three slow lanes (N = 8 at +0.2, -0.8 and -1.0) in forced fallback. Traces of every one of them gave
+two causes.
+
+- The anchor was off toward the side that the flags stepped to. At N = 16, +0.2 band, phase 8 the counted
+  code was 166 and the lock code about 181, so the flags stopped at 190, 9 codes fast. Their slips were
+  explained by the offset and dropped, and at 36 ps a cycle the phase did not reach the window within the 256
+  cycles. At N = 8, -0.2 band, phase 3 the code stopped 5 codes slow, with slips 80 cycles apart.
+- In forced fallback, the trim's band move (code 197 of band 4 to code 122 of band 5 at N = 8, +0.2 band,
+  phase 8) left the code 17 codes fast. The first pull-in cycle still read the old band's sign, the second the
+  new one, so a false reversal ended pull-in after two cycles. The filter then needed more than 64 cycles of
+  equal signs to walk 17 codes, and the loss of lock restarted the sequence. The design note "False reversal
+  after a jump of the codes" gives the fix.
+
+Further attempts. The bench runs are ``python3 -m hipspan.logic_bench injection_stochastic
+injection_fallback`` (RTL with the model). The pull-in lengths come from a debug job of the harness (not in
+the repository) that read the sequencer's state in the 200 lanes of ``injection_stochastic``, and a length
+over 256 cycles is a lane in fallback.
+
+11. The stale first reading not used for a reversal, and each 16 cycles held at the flag range move the anchor
+    8 codes toward the code, twice at most (18:19 UTC): forced fallback passes, and automatic mode has none
+    slow and two in fallback (N = 16 at +0.6 band phase 14 and -0.6 band phase 19). Fourteen lanes took over
+    220 cycles of pull-in, the longest within the limit 255. In the failing lanes the window caught the
+    reference with the code 34 and 32 codes off the lock code, and stepping back one code a cycle ran past
+    the limit.
+12. As 11, widening after 8 cycles at the limit (18:22 UTC): four lanes over 256 cycles. Not kept.
+13. As 11, four slip steps raised to eight (18:21 UTC): six in fallback in automatic mode, two slow in forced
+    fallback. Not kept.
+14. As 11, with the code set back to the anchor before widening once the window holds the reference for two
+    cycles (18:23 UTC): three lanes over 256 cycles. At N = 16, +0.4 band, phase 10 the counted code was 28
+    codes below the lock code, so going back to it put the code further off than the catch had.
+15. As 11, with only the widening dropped at the catch (18:24 UTC): one lane over 256 cycles, N = 16 at -0.6
+    band phase 19. There the widened offset of 36 codes slipped the line 8 cycles apart, such slips always
+    count, and the slip search that followed reset the anchor.
+16. As 15, with the widening counter cleared by every slip (18:24 UTC): two lanes over 256 cycles. Not kept.
+17. As 15, with a flag range of 32 codes and one widening (18:25 UTC): five lanes over 256 cycles. Not kept.
+18. As 15, with one widening (18:26 UTC): eight lanes over 256 cycles. Not kept.
+19. As 15, with 16 or 8 slip steps for slips closer than 8 or 15 cycles to one of the same sign (18:26 UTC):
+    seven lanes over 256 cycles, five of them at N = 8 with 1.0 band. Not kept.
+20. As 15, with the 8-cycle gap for a counted slip shortened by one cycle a widening (18:27 UTC): no lane over
+    256 cycles, the longest 250, twelve over 220. The bench (18:28 UTC) passes both cases, and the whole bench
+    at 18:29 UTC gave lock at 16.26 to 22.34 us in automatic and 9.82 to 22.24 us in forced fallback mode,
+    none slow and none in the wrong mode.
+
+Attempt 20 is the design. Its margin is small: the longest pull-in of the case is 6 cycles inside the limit of
+256, at N = 16 with 0.4 to 0.8 band, where the slip steps take 100 to 150 cycles to bring the code within
+10 codes of the lock code.
