@@ -197,15 +197,15 @@ module hs_sequencer (
     // the flags take over once 32 cycles pass without a slip. A slip that the flags' own offset from
     // the anchor explains is expected and left alone. The 24 codes of that offset slip the line once in 13
     // cycles or more, so slips closer than 8 cycles come from the line's own frequency and always count.
-    // Each widening takes a cycle off that gap, because 40 codes slip the line once in 8 cycles.
+    // Each widening takes a cycle off that gap, because 40 codes slip the line about once in 8 cycles.
     // a capture edge close to the reference edge reads one line cycle over and then one under, so a slip
     // is held for a cycle and dropped when the opposite one follows. Slips count only after 32 cycles
     // without a valid one, when the flags alone have not brought the edge into the window.
     assign slip_fast_kept = pending_fast && !slip_slow && since_valid >= SLIP_QUIET;
     assign slip_slow_kept = pending_slow && !slip_fast && since_valid >= SLIP_QUIET;
     assign slip_search    = since_slip < SLIP_QUIET;
-    assign slip_expected  = !slip_search && slip_gap >= SLIP_GAP - 4'(widened) && ((slip_fast_kept && code > anchor)
-                                                                 || (slip_slow_kept && code < anchor));
+    assign slip_expected  = !slip_search && slip_gap >= SLIP_GAP - 4'(widened)
+                         && ((slip_fast_kept && code > anchor) || (slip_slow_kept && code < anchor));
     always_comb begin
         if (valid) begin
             step_up   = raise;
@@ -323,7 +323,7 @@ module hs_sequencer (
             valid_before <= valid;
             valid_earlier <= valid_before;
             // the reading of the first cycle after a jump of the codes still belongs to the old ones
-            stale <= state != PULLIN || pullin_expired || move_up || move_down;
+            stale <= state != PULLIN || pullin_expired || move_up || move_down || caught;
             if (anchor_reset) begin
                 anchor  <= code_next;
                 origin  <= code_next;
