@@ -114,8 +114,9 @@ module hs_gain_cal (
     // its second half about the other code of the pair, and G is the larger secant, because the secant
     // falls away from its peak on either side. The rails do not bias a secant of the mean transfer, so a
     // half that saturates still counts, and fallback needs more than a quarter of the settled cycles
-    // saturated in both halves. 128 G in codes per fine code, from 32 correlated cycles of each polarity in a half. A higher fine
-    // code gives an earlier line edge and fewer arbiters, so G is the fall of the popcount.
+    // saturated in both halves. 128 G in codes per fine code comes from 32 correlated cycles of each
+    // polarity in a half. A higher fine code gives an earlier line edge and fewer arbiters, so G is the
+    // fall of the popcount.
     assign difference      = $signed({1'b0, low_sum}) - $signed({1'b0, high_sum});
     assign best_difference = difference > first_difference ? difference : first_difference;
     assign slope           = {best_difference, 1'b0};
