@@ -329,8 +329,8 @@ unsaturated cycles in a row. After 256 cycles without that, fallback is selected
 the band and code of the search, because a stuck converter will have run the code far away. In fallback,
 pull-in ends at the first sign reversal between valid cycles. The first valid cycle after invalid ones is not
 used for the sign, because its edge slipped in without being injected, and neither is the first cycle after
-pull-in is entered or the codes jump (a band move, an expired limit), because its reading still comes from the
-codes before. A code that reaches a rail during
+pull-in is entered or the codes jump (a band move, an expired limit, the drop of the widening), because its
+reading still comes from the codes before. A code that reaches a rail during
 pull-in moves the band, as in tracking.
 
 **Gain calibration.** In automatic mode the filter runs at the preset gains until the error summed over the

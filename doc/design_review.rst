@@ -45,7 +45,7 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
      - serious
      - Dither by one code for 256 cycles and judge saturation at that amplitude. G Kp is 0.125.
      - logic bench case calibration, ten draws at 8 ps sigma and 8 ps a code. Covered, met in the bench run
-       of 39a080f: G at 0.89 to 1.00 of the centre slope, none in fallback. The dither now runs 128 cycles
+       of 04f00ae: G at 0.89 to 1.00 of the centre slope, none in fallback. The dither now runs 128 cycles
        about the frozen code and 128 about its neighbour, keeps the larger secant, and judges saturation in
        each half (design note "Calibration about two codes").
    * - DR5
@@ -72,7 +72,7 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
      - serious
      - valid, early and late from two flops in the divider. The converter is read only in valid cycles.
      - logic bench cases injection_stochastic and injection_fallback (200 runs each). Covered, met in the
-       bench run of 39a080f, with the longest stochastic pull-in 250 of its 256 cycles (design notes
+       bench run of 04f00ae, with the longest stochastic pull-in 250 of its 256 cycles (design notes
        "Pull-in from a band off" and "False reversal after a jump of the codes").
    * - DR9
      - In fallback every error is full scale, so the saturation rule fires loss of lock soon after lock.

@@ -42,7 +42,8 @@ Attempts, each run as ``python3 -m hipspan.logic_bench calibration`` (RTL with t
    whole bench (``python3 -m hipspan.logic_bench``, 18:29 UTC) read G at 0.89 to 1.00, but draw 5 (G 11.0
    against 11.19) selected fallback on the saturation of its first half.
 3. As 1, with fallback only when both halves saturate in more than 16 of their 64 settled cycles (18:32 UTC):
-   no draw in fallback, G at 0.89 to 1.00 of the centred secant. This is the design.
+   no draw in fallback, G at 0.89 to 1.00 of the centred secant. This is the design, and the whole bench at
+   commit 04f00ae (18:40 UTC) read the same.
 
 A whole-code secant that saturates is still a secant of the mean transfer, which is what the case compares
 with, so attempt 3 keeps the rule's fraction of a quarter and applies it to each dither. A stuck or toggling

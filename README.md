@@ -56,7 +56,7 @@ BENCH --corner C` on the same netlists, with the bench's own samples.
 | model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.13 to 0.31%, 0.01 to 0.03 deg | model, model bench, CI run |
 | lock_time_stochastic | at most 25 us | 19.04 to 20.08 us; 40 us (the bench's ceiling) at ff sample 2, where the logic selects fallback once | model with the logic in Icarus, model bench, CI run |
 | lock_time_fallback | at most 25 us | 10.60 to 13.82 us | model with the logic in Icarus, model bench, CI run |
-| logic_bench, logic_cases | no failure, at least 6 cases | no failure in 12 cases, 156 s of CPU | RTL around the model's plant, logic bench (`python3 -m hipspan.logic_bench`) at commit 39a080f, not a CI run |
+| logic_bench, logic_cases | no failure, at least 6 cases | no failure in 12 cases, 140 s of CPU | RTL around the model's plant, logic bench (`python3 -m hipspan.logic_bench`) at commit 04f00ae, not a CI run |
 | logic_reset | no unknown bit | 0 of 280 bits | RTL in Icarus, reset bench, CI run |
 
 ### Deterministic jitter
