@@ -101,8 +101,8 @@ over 256 cycles is a lane in fallback.
     at 18:29 UTC gave lock at 16.26 to 22.34 us in automatic and 9.82 to 22.24 us in forced fallback mode,
     none slow and none in the wrong mode.
 
-Attempt 20 is the design. The whole bench at commit 04f00ae (``python3 -m hipspan.logic_bench``, 18:40 UTC),
-with the sign after the drop at the catch also withheld in fallback, gave the same lock times in both cases,
-and the pull-in probe gave the same longest pull-in of 250 cycles. Its margin is small: the longest pull-in of the case is 6 cycles inside the limit of
-256, at N = 16 with 0.4 to 0.8 band, where the slip steps take 100 to 150 cycles to bring the code within
-10 codes of the lock code.
+Attempt 20 is the design. The whole bench at commit 04f00ae (``python3 -m hipspan.logic_bench``, 18:40
+UTC), with the sign after the drop at the catch also withheld in fallback, gave the same lock times in both
+cases, and the pull-in probe gave the same longest pull-in of 250 cycles. The margin is small: the longest
+pull-in of the case is 6 cycles inside the limit of 256, at N = 16 with 0.4 to 0.8 band, where the slip
+steps take about 100 to 150 cycles to bring the code within 10 codes of the lock code.

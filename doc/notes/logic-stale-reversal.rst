@@ -14,5 +14,6 @@ equal signs, which is a loss of lock, and the sequence restarted, so the lane wa
 lanes at -0.8 band phase 9 and -1.0 band phase 13 did the same after their trims.
 
 Fix: the first cycle in pull-in, and the first after a band move or an expired pull-in limit, does not record
-a sign. The drop of the widening at the catch (design note "Pull-in from a band off") is such a jump too. Run again at 18:19 UTC with this fix and the widening of the design note "Pull-in from a band off"
-(attempt 11 there), the case locked every lane within 25 us (9.82 to 22.42 us).
+a sign. Run again at 18:19 UTC with this fix and the widening of the design note "Pull-in from a band off"
+(attempt 11 there), the case locked every lane within 25 us (9.82 to 22.42 us). The drop of the widening at
+the catch, added later in that note, is such a jump too and withholds the next sign as well.
