@@ -324,14 +324,14 @@ always counted. The code at which the slip steps ended (or the counted code) can
 side that the flags step to, and the walk then keeps only the rest of the 24 codes. For that reason each 16
 cycles in which the code is held at the limit move the limit 8 codes further, twice at most, and each widening
 takes one cycle off the 8-cycle gap below which slips always count. Once the window holds the reference for
-two cycles in a row, the code drops the widening at once, because the offset only served the walk. In stochastic mode the filter takes over with the preset gains after eight valid
-unsaturated cycles in a row. After 256 cycles without that, fallback is selected and pull-in starts again from
-the band and code of the search, because a stuck converter will have run the code far away. In fallback,
-pull-in ends at the first sign reversal between valid cycles. The first valid cycle after invalid ones is not
-used for the sign, because its edge slipped in without being injected, and neither is the first cycle after
-pull-in is entered or the codes jump (a band move, an expired limit, the drop of the widening), because its
-reading still comes from the codes before. A code that reaches a rail during
-pull-in moves the band, as in tracking.
+two cycles in a row, the code drops the widening at once, because the offset only served the walk. In
+stochastic mode the filter takes over with the preset gains after eight valid unsaturated cycles in a row.
+After 256 cycles without that, fallback is selected and pull-in starts again from the band and code of the
+search, because a stuck converter will have run the code far away. In fallback, pull-in ends at the first sign
+reversal between valid cycles. The first valid cycle after invalid ones is not used for the sign, because its
+edge slipped in without being injected, and neither is the first cycle after pull-in is entered or the codes
+jump (a band move, an expired limit, the drop of the widening), because its reading still comes from the
+codes before. A code that reaches a rail during pull-in moves the band, as in tracking.
 
 **Gain calibration.** In automatic mode the filter runs at the preset gains until the error summed over the
 last 32 cycles is within 32 half codes, which is a mean within half a code. The sum is judged every eight
@@ -361,9 +361,10 @@ The two halves depart from the plan, which dithers 256 cycles about one frozen c
 wide as the threshold spread (8 ps a code against 8 ps sigma), the converter centre can lie half a code from
 either code of the pair, and a one-code secant about either code then reads up to 17% under the secant about
 the centre. The secant of a threshold draw peaks near the centre and falls on both sides, so the larger of the
-two secants lies nearer the one about the centre. A whole-code secant that saturates is still a secant of the mean transfer, so
-the saturation rule only needs one of the two dithers within the converter. The cost is half as many cycles a
-secant, which leaves the estimated noise of G at about 1% (design note "Calibration about two codes").
+two secants lies nearer the one about the centre. A whole-code secant that saturates is still a secant of the
+mean transfer, so the saturation rule only needs one of the two dithers within the converter. The cost is half
+as many cycles a secant, which leaves the estimated noise of G at about 1% (design note "Calibration about two
+codes").
 
 **Lock.** The lock detector takes windows of 32 cycles. A window is steady when every code in it is within 2
 codes of the window's mean. The counted step is good to one count in 32 N and can be 20% off at N = 8, so the
