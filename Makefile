@@ -2,7 +2,7 @@ CONFIG  := signoff/hipspan.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all setup cosim loop test signoff line stdc window model mux_path logic reset lint synth plots clean tail_spread
+.PHONY: all setup cosim loop loop_n8 test signoff line stdc window model mux_path logic reset lint synth plots clean tail_spread
 
 all: cosim
 
@@ -21,6 +21,10 @@ cosim:
 # the main job: the transistor loop at one corner with both mismatch samples
 loop: cosim
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the same at N = 8 (400 MHz), outside CI; its figures are recorded in the README
+loop_n8: cosim
+	HIPSPAN_N=8 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_n8
 
 line stdc window model mux_path:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

@@ -23,7 +23,8 @@ import numpy as np
 from hipspan import measure, step_compare, wave
 
 T_REF = 20e-9
-N = 16
+# 16 in CI; make loop_n8 runs the bench at the other end of the range
+N = int(os.environ.get("HIPSPAN_N", "16"))
 F_TARGET = N / T_REF
 CYCLES = 60
 STEP_CYCLE = 10
@@ -45,7 +46,6 @@ HELD_CYCLES = 4
 HELD_OFFSETS = (-1, -9)
 # codes that the transistor run may move from its start in cycles 4 to 10
 TRANSISTOR_CODE_SPAN = 2
-RUN_LIMIT_S = 1800
 
 FILTER_SO = Path("build/cosim/hs_filter_cosim.so")
 # d_cosim takes its vectors most significant bit first

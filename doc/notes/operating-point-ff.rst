@@ -53,7 +53,7 @@ through resistors, no shunt, ``signoff sim`` on a scratch configuration at ff, s
      - 0.838
      - 1.090
      - direct
-   * - with poly drain bleeds (adopted)
+   * - with poly drain bleeds (tried, not taken)
      - 0.784
      - 0.766
      - 0.784
