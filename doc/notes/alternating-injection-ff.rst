@@ -93,3 +93,24 @@ the deterministic jitter of a locked loop.
 The circuit is open. A bench that injects at a set of skews with the code held and reads the next cycle's
 skew would measure the slope at every corner, and a slope inside -0.5 to 0.5 is a reasonable design row.
 Neither was run.
+
+Held runs at ff and the island bleeds
+-------------------------------------
+
+A hand run of the loop bench at ff (``signoff sim signoff/hipspan.toml loop --corner ff``, both samples,
+schematic, commit 085bc41) shows the same swing in both samples' held pre-runs. Sample 1 swung at codes 128
+and 136 with ratios of -1.15 and -1.02 a cycle and no injected lock code. Sample 2 decayed slowly at codes
+110 and 102 (skews 93.6, -105.9, 70.7, -96.0, 53.6 ps and 93.5, -82.2, 58.4, -60.2, 38.1 ps, ratios -0.90
+and -0.83), so it gave an injected lock code of 97.9, and its transistor run stayed within one code of it
+but read a rail in one cycle.
+
+The poly drain bleeds and weak tail bleeds of the multiplexer (design note "Multiplexer path difference")
+were tried on the held deck of sample 1 at code 128, with signoff's header and start-up file and the same
+seed. They did not damp the swing: the skews read 187.7, 287.3, -99.1, -486.5 and 410.4 ps against 96.5,
+-118.3, 124.6, -152.2 and 167.4 ps without them. The floating island is therefore not the cause.
+
+The line's edges are slower at ff at the band that reaches 800 MHz (447 ps full-swing ramps against 344 ps
+at tt), because the band is lower and the tail current smaller. A ring stage that starts an edge before its
+node has settled from the last one crosses its threshold sooner, so an early injected edge comes out of the
+line earlier still, and the periods after each jump in the transistor run show that memory. This is the
+likely mechanism, but no run has isolated it. The circuit stays open.

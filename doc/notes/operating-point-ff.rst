@@ -68,3 +68,10 @@ of 1e10, 1e8, 1e11 and 1e7, the last one run through whatever happens. In a hand
 sample 2 (signoff's seed, header and start-up file), the first core pre-run converged at 1e10, and the second,
 at the band that the first one found, failed at 1e10 and converged by dynamic gmin stepping at 1e8 after the
 restart. That run was not continued to the settling and transistor runs.
+
+The hand run of the loop bench at ff (``signoff sim signoff/hipspan.toml loop --corner ff``, both samples,
+schematic, commit 085bc41) then ran through at sample 2. The first core pre-run converged at 1e10; the
+second pre-run, both held pre-runs and the transistor run each failed at 1e10 and converged at 1e8 after
+the restart. The settling run locked (mean error 0.19, codes 115 and 116), the transistor run counted 16
+in every window with the right sign, and bias_move_mv was 0.120. The failed attempts cost CPU: the held
+pre-runs took 1,442 s together against 1,336 s at sample 1.
