@@ -595,7 +595,8 @@ The whole core on transistors runs about two hours for 80 reference cycles, so t
    transistors, the line and divider as the event-driven stand-in ``benches/behavioural/hs_osc_b.v`` fitted
    in steps 2 and 3, and the filter's source co-simulated in Icarus. It starts one fine code below the
    free-running lock code with a phase error of 80 ps. The gains are four times higher for the first eight
-   cycles, and at cycle 10 the reference steps 80 ps the other way. The lock window (the last 32 cycles) starts after the step has been absorbed. The stand-in sends
+   cycles, as in the first sequencer's pull-in. hs_logic's pull-in, one code a cycle with no boost, is not in
+   this run, because it co-simulates hs_filter. At cycle 10 the reference steps 80 ps the other way. The lock window (the last 32 cycles) starts after the step has been absorbed. The stand-in sends
    the circuit only the last three line periods before each replaced edge, because nothing else in the run
    reads the line. Two short cycles first place the stand-in's events so that its line crossings land where
    the fit says;

@@ -4,7 +4,9 @@ The whole transistor loop takes about two hours for 80 reference cycles, so it i
 allows. The settling run has a behavioural oscillator and divider, fitted to the transistor core at the corner,
 with the reference path, bias, DACs and converter on transistors and the filter co-simulated. It starts one fine
 code below the predicted lock code with a phase error that saturates the converter, with the gains four times
-higher for eight cycles as in the sequencer's pull-in step, and the reference steps the other way at cycle 10.
+higher for eight cycles as in the first sequencer's pull-in, and the reference steps the other way at cycle 10.
+hs_logic pulls in one code a cycle with no boost, and that pull-in is not in this run, because the bench still
+co-simulates hs_filter (design note "Logic in the loop co-simulation").
 Lock is judged over the last 32 of 60 cycles, after the step has been absorbed: a saturated cycle moves the fine
 code by about 1.3 codes at the calibrated gains, so a window that holds the step often shows three codes (design
 note "Phase step inside the lock window"). The second run has every block on transistors for ten reference
@@ -393,7 +395,7 @@ def filter_block(setup, first_edge, preset, settling=False, hold=False):
     for name, level in {"fallback": 0, "valid": 1, "early": 0, "late": 0, "hold": int(hold)}.items():
         lines.append("v%s %s 0 %g" % (name, name, setup.vdd * level))
     if settling:
-        # the sequencer's pull-in step: gains four times higher for the first cycles, then the calibrated ones
+        # the first sequencer's pull-in: gains four times higher for the first cycles, then the calibrated ones
         switch = (first_edge + (BOOST_CYCLES + 0.5) * T_REF) * 1e9
         for name, gain in (("ki", KI), ("kp", KP)):
             for bit in range(6):
