@@ -169,7 +169,8 @@ zero initial conditions.
        (own rows mux_path_800 and mux_path_400). The falling-edge period is fixed at its cause. Open: with
        the transistor run started in lock, the replaced cycle is 23 to 40 ps short (dj_ps 29.06 to 42.79 ps
        in the CI run of 8729ef5), from the converter's mid scale in the core and the path difference. Poly bleeds on the
-       multiplexer's drains bring the path difference within 4 ps at tt and ff at 800 MHz, not at ss.
+       multiplexer's drains brought the path difference within 4 ps at tt and ff at 800 MHz, not at ss, but
+       made the core's operating point fail at tt sample 1, so they are not in the cell.
    * - M4
      - The stdc bench ran a 7.5 ns reference with an ideal slew bias, unlike the loop.
      - serious
@@ -216,13 +217,16 @@ zero initial conditions.
      - serious
      - Pull-in steps one code a cycle from the sign, then hands over to preset gains stable for every
        accepted G (ki = kp = 4 in steps of 1/256, stable up to G = 39.6).
-     - logic bench case large_gain (N = 8, G 8.3, G read 7.88 to 8.25, locked stochastic). Covered, met.
+     - logic bench case large_gain (N = 8, G 8.3, G read 7.88 to 8.25, locked stochastic). Covered, met in
+       the logic. The loop bench's settling run still pulls in with the first sequencer's four-times gains,
+       because it co-simulates hs_filter (pending row loop_logic_cosim).
    * - M11
      - Calibration frozen at the pull-in exit code is not centred.
      - serious
      - Run at the preset gains until the mean error over 32 cycles is within half a code, then freeze at the
        rounded integrator value.
-     - logic bench case calibration, started from a real pull-in exit. Open: see DR4.
+     - logic bench case calibration, started from a real pull-in exit. Covered, met in the bench run of
+       04f00ae (see DR4).
    * - M12
      - A bus idling at the status address clears a loss-of-lock flag one cycle after it is set.
      - serious
