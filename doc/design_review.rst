@@ -209,7 +209,9 @@ zero initial conditions.
      - A CPU budget per bench; the model fits from short dedicated runs.
      - in the CI run of 8729ef5: model bench 265 to 360 s a run, line bench 193 to 285 s after its
        operating-point preselection, logic bench 288 s after batching, stdc bench 515 to 699 s against 360.
-       Open for the stdc and loop benches.
+       The model's circuit fault fine_reference_narrow reruns the model bench at the six corner samples
+       for lock_time_fallback, about 21 CPU-minutes (design note "Fault: fine reference ten times too
+       narrow"). Open for the stdc and loop benches.
    * - M10
      - Pull-in at four times the gains diverges before G is known.
      - serious

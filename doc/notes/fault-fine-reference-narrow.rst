@@ -1,0 +1,79 @@
+Fault: fine reference ten times too narrow
+==========================================
+
+The fault ``fine_reference_narrow`` (``tests/faults/fine_reference_narrow.patch``) types the width of
+``xfine_ref`` in hs_bias as 0.445 um in place of 4.45 um, a decimal slip that leaves the device legal for the
+kit. ``xfine_ref`` mirrors vcn into the fine DAC's reference, so the whole fine range shrinks with it. It is
+the model row fault of the project, and it is judged on the row lock_time_fallback (at most 25 us).
+
+Effect
+------
+
+The fine DAC's full-scale current at band 32 falls to about a tenth, and the fine range of a band falls
+below the step between two bands. At tt sample 1, for example, band 42 spans 690.7 to 718.9 MHz over the
+fine codes without the slip and 690.7 to 693.3 MHz with it, while neighbouring bands there lie about 9 MHz
+apart. A ratio whose frequency falls between two bands is reached by no code, and a cold start in fallback
+does not assert lock at it within the bench's 40 us, which the bench prints as the whole run.
+
+The line, window and converter decks run through as before, so the bench does not fail. Its loop figures
+are left unprinted under the slip, because each sample has a ratio that no band reaches or whose
+calibration selects fallback. The rows loop_bandwidth, phase_margin and both linearisation rows then read
+"not measured", which is not a catch, so none of them is the fault's row. lock_time_stochastic reads 40 us
+as well, but it already misses at ff sample 2 without the slip.
+
+Runs
+----
+
+Every figure below is from the model bench on the schematic (``signoff sim signoff/hipspan.toml model
+--corner C -j 2``), run in the project without the slip and in a copy with the patch applied by
+``patch -p1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 20 20 24
+
+   * - Corner, sample
+     - Fine DAC full scale without / with the slip (uA)
+     - lock_bangbang_us without the slip
+     - lock_bangbang_us with the slip
+     - Ratios with no band under the slip
+   * - tt 1
+     - 70.48 / 6.19
+     - 12.50
+     - 40.00
+     - 8, 12, 16
+   * - tt 2
+     - 68.25 / 6.24
+     - 11.60
+     - 40.00
+     - 8, 16
+   * - ss 1
+     - 72.21 / 5.69
+     - 11.28
+     - 40.00
+     - 8, 12
+   * - ss 2
+     - 70.28 / 5.73
+     - 13.82
+     - 40.00
+     - 12, 16
+   * - ff 1
+     - 72.36 / 7.22
+     - 10.60
+     - 40.00
+     - 8, 12
+   * - ff 2
+     - 69.81 / 7.30
+     - 12.06
+     - 40.00
+     - 8, 12
+
+Under the slip, the fallback cold start asserted lock at 1 of the 18 ratio runs (N = 8 at ss sample 2, at
+35.76 us). Of the five ratio runs that a band still reached, the other four did not assert lock within the
+run either.
+
+Cost
+----
+
+The fault reruns the model bench at the six corner samples. Those runs took 176 to 227 s of CPU each in the
+runs above, about 21 CPU-minutes together, and about 4 minutes of wall time when they run side by side.
