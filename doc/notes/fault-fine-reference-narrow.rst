@@ -76,4 +76,5 @@ Cost
 ----
 
 The fault reruns the model bench at the six corner samples. Those runs took 176 to 227 s of CPU each in the
-runs above, about 21 CPU-minutes together, and about 4 minutes of wall time when they run side by side.
+runs above, about 21 CPU-minutes together. signoff runs the reruns of one fault on one core, one after
+another, so the fault also adds about 21 minutes of wall time to the fault step, alongside the other faults.
