@@ -201,7 +201,8 @@ zero initial conditions.
      - At most 90 minutes with every part in, each bench's CPU time printed.
      - the CI run, recorded in the README. Open: 95 minutes and 652 CPU-minutes in the CI run of 8729ef5,
        with one loop sample ended early; the loop bench takes 55 to 70 CPU-minutes a run with its held
-       pre-runs (README, section CI run).
+       pre-runs (README, section CI run). That run had no model row fault. The fault check ran the six
+       reruns of fine_reference_narrow on one core in about 16 minutes, and no CI run has carried them yet.
    * - M9
      - A model bench that repeats the block benches, its fault and a fallback bench would pass 1,000
        CPU-minutes.
@@ -210,7 +211,7 @@ zero initial conditions.
      - in the CI run of 8729ef5: model bench 265 to 360 s a run, line bench 193 to 285 s after its
        operating-point preselection, logic bench 288 s after batching, stdc bench 515 to 699 s against 360.
        The model's circuit fault fine_reference_narrow reruns the model bench at the six corner samples
-       for lock_time_fallback, about 21 CPU-minutes (design note "Fault: fine reference ten times too
+       for lock_time_fallback, 16 to 21 CPU-minutes (design note "Fault: fine reference ten times too
        narrow"). Open for the stdc and loop benches.
    * - M10
      - Pull-in at four times the gains diverges before G is known.

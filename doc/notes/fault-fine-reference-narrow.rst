@@ -72,9 +72,15 @@ Under the slip, the fallback cold start asserted lock at 1 of the 18 ratio runs 
 35.76 us). Of the five ratio runs that a band still reached, the other four did not assert lock within the
 run either.
 
+The fault check itself was run once (``signoff run signoff/hipspan.toml --only faults -j 2 -v``). It planted
+the patch in a copy and reran lock_time_fallback alone at the six corner samples, which read 40 us in every
+sample, so the row fails under the slip. The same command then started a clean run of every row of the
+specification, the loop bench among them, and it was stopped there, so that run printed no verdict for the
+check as a whole.
+
 Cost
 ----
 
-The fault reruns the model bench at the six corner samples. Those runs took 176 to 227 s of CPU each in the
-runs above, about 21 CPU-minutes together. signoff runs the reruns of one fault on one core, one after
-another, so the fault also adds about 21 minutes of wall time to the fault step, alongside the other faults.
+The fault reruns the model bench at the six corner samples. The reruns took 140 to 186 s of CPU each in the
+fault check (15.9 CPU-minutes together) and 176 to 227 s in the runs of the table (20.6 CPU-minutes). The
+fault check ran them on one core, one after another, in about 16 minutes.

@@ -52,4 +52,4 @@ samples. ss and ff were not run under it.
 
 It is not in the configuration, because as a fault it would rerun the model bench at six more corner
 samples. At the 136 and 146 s of CPU of the tt runs under this slip, that is about 15 CPU-minutes beside the
-21 of fine_reference_narrow.
+16 to 21 of fine_reference_narrow.
