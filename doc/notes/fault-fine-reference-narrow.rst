@@ -25,7 +25,7 @@ Runs
 ----
 
 Every figure below is from the model bench on the schematic (``signoff sim signoff/hipspan.toml model
---corner C -j 2``), run in the project without the slip and in a copy with the patch applied by
+--corner C -j 2``), run at commit 085bc41 without the slip and in a copy of it with the patch applied by
 ``patch -p1``.
 
 .. list-table::
@@ -72,11 +72,11 @@ Under the slip, the fallback cold start asserted lock at 1 of the 18 ratio runs 
 35.76 us). Of the five ratio runs that a band still reached, the other four did not assert lock within the
 run either.
 
-The fault check itself was run once (``signoff run signoff/hipspan.toml --only faults -j 2 -v``). It planted
-the patch in a copy and reran lock_time_fallback alone at the six corner samples, which read 40 us in every
-sample, so the row fails under the slip. The same command then started a clean run of every row of the
-specification, the loop bench among them, and it was stopped there, so that run printed no verdict for the
-check as a whole.
+The fault check itself was run once, at commit d550cf9 (``signoff run signoff/hipspan.toml --only faults
+-j 2 -v``). It planted the patch in a copy and reran lock_time_fallback alone at the six corner samples, which
+read 40 us in every sample, so the row fails under the slip. The same command then started a clean run of
+every row of the specification, the loop bench among them, and it was stopped there, so that run printed no
+verdict for the check as a whole.
 
 Cost
 ----
