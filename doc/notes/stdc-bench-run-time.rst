@@ -66,6 +66,10 @@ half of the present iterations, which no tolerance that keeps the codes correct 
 fewer simulated devices or fewer cycles a run, for example the two frequencies as two runs, which changes the
 locked rows' figure names.
 
+Full runs of ``bypass=1``, looser tolerances, gear integration and a larger step limit are compared with the
+bench in design note "Simulator settings for the stdc bench". In a paired full run ``bypass=1`` did cut the
+CPU time by 20%, but it moved codes, and none of the settings kept every code with a cut of 25%.
+
 Tolerance for the reversals
 ---------------------------
 
