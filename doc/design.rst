@@ -335,8 +335,11 @@ codes before. A code that reaches a rail during pull-in moves the band, as in tr
 
 **Gain calibration.** In automatic mode the filter runs at the preset gains until the error summed over the
 last 32 cycles is within 32 half codes, which is a mean within half a code. The sum is judged every eight
-cycles, and after 256 cycles without success fallback is selected. Once the loop is centred, the filter is
-held at the mean fine code of those 32 cycles, rounded and kept within 1 to 254. With a small kp the loop
+cycles for up to 256 cycles. Once the loop is centred, or at the end of the 256 cycles, the filter is held at
+the mean fine code of the last 32 cycles, rounded and kept within 1 to 254. The time-out does not select
+fallback, because at a G near 1 the preset gains pull a loop that took over at the edge of the converter's
+range toward its centre for longer than 256 cycles, and the mean code is then still within about a code of
+the centre. The saturation and gain rules below are the only ones that select fallback. With a small kp the loop
 alternates between two codes by moving its integrator across a code boundary, so the integrator alone can sit
 a whole code away from that mean. The other code of that pair is the neighbour: the one on the side of the
 mean code, or on the side of the mean error when the mean is a whole code. The fine code is moved to the

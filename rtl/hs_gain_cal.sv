@@ -181,7 +181,10 @@ module hs_gain_cal (
                             code_first   <= code_part_total;
                             code_second  <= code_first;
                             code_third   <= code_second;
-                            if (cycle >= 8'd31 && centred) begin
+                            // At a low G the preset gains can take longer than 256 cycles to centre, so the
+                            // dither then starts about the mean code anyway and only the saturation and G rules
+                            // select fallback. The two-code dither tolerates a centre a code off.
+                            if (cycle >= 8'd31 && (centred || cycle == 8'd255)) begin
                                 centre    <= centre_next;
                                 neighbour <= neighbour_next;
                                 cycle     <= '0;
@@ -189,9 +192,6 @@ module hs_gain_cal (
                                 low_sum   <= '0;
                                 saturated <= '0;
                                 stage     <= DITHER;
-                            end else if (cycle == 8'd255) begin
-                                done  <= 1'b1;
-                                stage <= IDLE;
                             end
                         end
                     end
