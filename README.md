@@ -54,9 +54,9 @@ BENCH --corner C` on the same netlists, with the bench's own samples.
 | loop_bandwidth | 0.5 to 2.5 MHz | 1.230 to 1.780 MHz | model, model bench, CI run |
 | phase_margin | at least 55 deg | 82.71 to 84.94 deg | model, model bench, CI run |
 | model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.13 to 0.31%, 0.01 to 0.03 deg | model, model bench, CI run |
-| lock_time_stochastic | at most 25 us | 19.04 to 20.08 us; 40 us (the bench's ceiling) at ff sample 2, where the logic selects fallback once | model with the logic in Icarus, model bench, CI run |
-| lock_time_fallback | at most 25 us | 10.60 to 13.82 us | model with the logic in Icarus, model bench, CI run |
-| logic_bench, logic_cases | no failure, at least 6 cases | no failure in 12 cases, 140 s of CPU | RTL around the model's plant, logic bench (`python3 -m hipspan.logic_bench`) at commit 04f00ae, not a CI run |
+| lock_time_stochastic | at most 25 us | 19.04 to 22.26 us, the most at ff sample 2 (N = 16) | model with the logic in Icarus, model bench at tt, ss and ff at commit 4a0c9d3, not a CI run |
+| lock_time_fallback | at most 25 us | 10.56 to 12.14 us | as lock_time_stochastic |
+| logic_bench, logic_cases | no failure, at least 6 cases | no failure in 12 cases, 146 s of CPU | RTL around the model's plant, logic bench (`python3 -m hipspan.logic_bench`) at commit 4a0c9d3, not a CI run |
 | logic_reset | no unknown bit | 0 of 280 bits | RTL in Icarus, reset bench, CI run |
 
 ### Deterministic jitter
