@@ -1,0 +1,63 @@
+Loop at N = 8
+=============
+
+``make loop_n8`` runs the loop bench with N = 8 (400 MHz) at tt, both samples, outside CI. The run below is
+``HIPSPAN_N=8 signoff sim signoff/hipspan.toml loop --corner tt`` on commit 4f5a181 (schematic, settling run
+with the stand-in line, transistor run on every block), 19:04 to 19:50 UTC on a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt sample 1
+     - tt sample 2
+   * - band, settling lock code
+     - 13, 105
+     - 9, 124
+   * - injected lock code of the held pre-runs
+     - none (ratio -1.02 at code 104)
+     - 125.4 (ratios -0.63 and -0.61)
+   * - locked (settling run)
+     - 1
+     - 1
+   * - count_errors, sign_errors
+     - 0, 0
+     - 0, 0
+   * - start_code_moves, saturated_cycles
+     - 1, 5
+     - 1, 0
+   * - dj_ps
+     - none (282.24 ps of a swing between the rails)
+     - 123.14
+   * - period_dev_ps
+     - 36.80
+     - 70.73
+   * - bias_move_mv
+     - 0.078
+     - 0.159
+   * - step_error_pct
+     - 142.11
+     - 22.22
+   * - power_mw
+     - 5.408
+     - 5.495
+   * - CPU of the held, settling and transistor runs (s)
+     - 598, 1,200, 665
+     - 578, 1,167, 630
+
+Both samples lock in the settling run and count eight line edges in every window with the right first
+correction, so the divider, the window and the filter's sign hold at N = 8.
+
+Sample 1 swings as ff sample 1 does at N = 16 (design note "Alternating injection at ff sample 1"): the held
+pre-run at code 104 alternates with a ratio of -1.02 a cycle, and the transistor run reads the converter's
+rails in turn with the code alternating between 104 and 106. The band that reaches 400 MHz is low (9 to 13),
+so the tail current is small and the edges slow, as at ff.
+
+Sample 2 settles. Its replaced cycle is 26 to 52 ps short, and the period before it, which ends 0.69 ns
+after the rising reference edge, is 69 to 71 ps long in every reference cycle. That period alone sets
+period_dev_ps and most of dj_ps. At 400 MHz the select window opens about 935 ps before the replaced edge
+(window bench, tt), about 315 ps after the ring's previous falling edge has reached the multiplexer, so the
+multiplexer changes pairs while that edge is still on its way through the line. That this is the cause is not shown by a run.
+
+None of these figures is judged in CI, and deterministic_jitter, period_deviation and model_vs_transistors
+miss at N = 8 as they do at N = 16.
