@@ -577,7 +577,8 @@ Loop bench
 ----------
 
 The whole core on transistors runs about two hours for 80 reference cycles, so the loop bench
-(``python3 -m hipspan.loop``) uses the split run of the specification. At each corner and mismatch sample it:
+(``python3 -m hipspan.loop``) uses the split run of the specification. It runs at N = 16 in CI, and at N = 8
+with ``HIPSPAN_N=8`` (``make loop_n8``, design note "Loop at N = 8"). At each corner and mismatch sample it:
 
 1. measures the line alone over the bands at mid fine code and its fine-code slope, with short free-running
    runs;
