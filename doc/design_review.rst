@@ -201,20 +201,21 @@ zero initial conditions.
      - CI took 82 minutes with the first loop alone.
      - blocking
      - At most 90 minutes with every part in, each bench's CPU time printed.
-     - the CI run, recorded in the README. Open: 95 minutes and 652 CPU-minutes in the CI run of 8729ef5,
-       with one loop sample ended early; the loop bench takes 55 to 70 CPU-minutes a run with its held
-       pre-runs (README, section CI run). That run had no model row fault. The fault check ran the six
-       reruns of fine_reference_narrow on one core in about 16 minutes, and no CI run has carried them yet.
+     - the CI run, recorded in the README. Met for the milestones built so far: 70.5 minutes and 504
+       CPU-minutes in the CI run of e6ecabe, with every loop sample run through and the three faults
+       (283 s for the fault step). The milestones still to come add the flow, fallback, jitter, start-up
+       and drawn benches.
    * - M9
      - A model bench that repeats the block benches, its fault and a fallback bench would pass 1,000
        CPU-minutes.
      - blocking
      - A CPU budget per bench; the model fits from short dedicated runs.
-     - in the CI run of 8729ef5: model bench 265 to 360 s a run, line bench 193 to 285 s after its
-       operating-point preselection, logic bench 288 s after batching, stdc bench 515 to 699 s against 360.
-       The model's circuit fault fine_reference_narrow reruns the model bench at the six corner samples
-       for lock_time_fallback, 16 to 21 CPU-minutes (design note "Fault: fine reference ten times too
-       narrow"). Open for the stdc and loop benches.
+     - in the CI run of e6ecabe: model bench 165 to 247 s a run, line bench 77 to 117 s after its
+       operating-point preselection, logic bench 170 s, stdc bench 372 to 533 s against 360, loop bench
+       held pre-runs, settling and transistor runs 2,591 to 3,053 s together a run. The model's circuit
+       fault fine_reference_narrow reruns the model bench at the six corner samples for lock_time_fallback
+       (design note "Fault: fine reference ten times too narrow"). Open for the stdc bench and the loop
+       bench's chain (about 50 minutes against 45).
    * - M10
      - Pull-in at four times the gains diverges before G is known.
      - serious

@@ -63,3 +63,12 @@ took about 60, each 55 to 70 CPU-minutes. The loop run at ff sample 2 stalled in
 and was ended by hand after 30 minutes; run through, it would have added about 15 minutes. Not mended: the
 run stays over 90 minutes, because of the loop bench's held pre-runs and the stdc bench (515 to 699 s a run
 against 360).
+
+``bash .ci/run`` in a clean clone of commit e6ecabe (empty HOME, eight cores, nothing else running after its
+first ten minutes) took 70.5 minutes and 504 CPU-minutes, within the plan's 90 minutes, and ended in
+SIGNOFF OPEN. The stdc bench ran first this time, the loop runs started about 14 minutes in and ended about
+65 minutes in, and the other benches filled the cores beside them. The fault step, with the model-row fault's
+six model-bench reruns, took 283 s. The same benches took less CPU than in the run of 8729ef5 (stdc 372 to
+533 s against 515 to 699 s a run, line 77 to 117 s against 193 to 285 s), because the machine was less
+loaded: CPU time on this machine grows with the load (design note "Simulator settings for the stdc bench").
+The stdc bench stays over its share, and the loop bench's chain of about 50 minutes over the plan's 45.

@@ -28,7 +28,7 @@ lock. Its ports, sequence and registers are in doc/design.rst.
 
 Every figure names its run and says whether it comes from the schematic or the model; nothing is extracted
 yet. Figures not met are listed in `signoff/pending` with their reason. "CI run" is `bash .ci/run` in a clean
-clone of commit 8729ef5 with an empty HOME (section CI run below). "sim" is `signoff sim signoff/hipspan.toml
+clone of commit e6ecabe with an empty HOME (section CI run below). "sim" is `signoff sim signoff/hipspan.toml
 BENCH --corner C` on the same netlists, with the bench's own samples.
 
 | Row | Limit | Figure | Source and run |
@@ -37,27 +37,28 @@ BENCH --corner C` on the same netlists, with the bench's own samples.
 | range_high | at least 800 MHz | 877.9 to 990.9 MHz (877.9 at tt sample 2) | schematic, line bench, CI run |
 | band_overlap | at least 16 codes | 69.8 to 123.9 codes (69.8 at ss sample 1) | schematic, line bench, CI run |
 | converter_gain | at least 0.2 code/ps | 0.60 to 0.75 code/ps | schematic, stdc bench at the 20 ns reference, CI run, five samples a corner |
-| converter_monotonic | no reversal | one reversal in ss samples 1 and 2 (both frequencies) and ff sample 5 (400 MHz), none elsewhere | schematic, stdc bench at trtol 1, CI run |
+| converter_monotonic | no reversal | one reversal in ss samples 1 and 2 and ff sample 5, none elsewhere | schematic, stdc bench at trtol 1, CI run |
 | converter_offset (own) | within 6 ps | -7.5 to 3.0 ps; over 6 ps in tt sample 3, ss samples 3 and 4 and ff sample 2 | schematic, stdc bench, CI run |
 | sign_polarity (own) | no wrong sign at 10 ps | none in the fifteen samples | schematic, stdc bench, CI run |
 | window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 310.4, close 327.0 ps at 800 MHz, open 934.9, close 326.7 ps at 400 MHz; ss: 206.5, 425.7, 833.3, 424.9 ps; ff: 385.5, 263.1, 1010.5, 261.9 ps | schematic, window bench, CI run |
-| count_capture (own) | no wrong capture | 0 at tt, ss and ff | schematic, window bench, CI run |
+| count_capture, divider_count (own) | no wrong capture, every ratio N | 0 and 0 at tt, ss and ff | schematic, window bench, CI run |
 | mux_path_800, mux_path_400 (own) | at most 4 ps | 8.66 and 23.97 ps at tt, 17.98 and 16.86 ps at ss, 14.01 and 21.51 ps at ff | schematic, mux_path bench, CI run |
-| lock_typical, lock_corners | locked | locked in tt samples 1 and 2, ss samples 1 and 2 and ff sample 1 (codes 108, 75, 68, 85, 132); ff sample 2 did not finish its first pre-run (section CI run) | schematic with the stand-in line, loop bench settling run, CI run |
-| deterministic_jitter | at most 20 ps | 29.06 and 42.79 ps at tt, 37.78 ps at ss sample 1; none at ss sample 2 (left its start code by 3) and ff sample 1 (swings between the converter's rails) | schematic, loop bench transistor run, CI run |
-| start_in_lock (own) | at most 2 codes | 1 and 2 codes at tt, 0 and 3 at ss, 1 at ff sample 1 | as deterministic_jitter |
-| period_deviation (own) | at most 4 ps | 1.75 and 2.83 ps at tt, 5.56 and 4.87 ps at ss, 26.02 ps at ff sample 1 | as deterministic_jitter |
-| bias_disturbance (own) | at most 0.5 mV | 0.371 and 0.393 mV at tt, 0.265 and 0.281 mV at ss, 0.117 mV at ff sample 1 | as deterministic_jitter |
-| loop_count, loop_sign (own) | no error | none in the five runs | as deterministic_jitter |
-| power | at most 12 mW | 9.359 and 9.365 mW at tt, analog core only | as deterministic_jitter |
-| model_vs_transistors | at most 20% | 31.25 and 11.76% at tt, 45.00 and 0.82% at ss, 11.76% at ff sample 1 | model against the settling run, loop bench, CI run |
+| lock_typical, lock_corners | locked | locked in all six samples (codes 107 and 74 at tt, 69 and 85 at ss, 133 and 116 at ff) | schematic with the stand-in line, loop bench settling run, CI run |
+| deterministic_jitter | at most 20 ps | 29.44 ps at tt sample 1 and 37.17 ps at ss sample 1; none at tt sample 2 and ss sample 2 (left the start code by 3), ff sample 1 (swings between the converter's rails) and ff sample 2 (one cycle at a rail) | schematic, loop bench transistor run, CI run |
+| start_in_lock (own) | at most 2 codes | 1 and 3 codes at tt, 0 and 3 at ss, 1 and 1 at ff | as deterministic_jitter |
+| period_deviation (own) | at most 4 ps | 1.98 and 2.63 ps at tt, 5.23 and 5.54 ps at ss, 26.11 and 5.72 ps at ff | as deterministic_jitter |
+| bias_disturbance (own) | at most 0.5 mV | 0.364 and 0.388 mV at tt, 0.265 and 0.281 mV at ss, 0.117 and 0.120 mV at ff | as deterministic_jitter |
+| loop_count, loop_sign (own) | no error | none in the six runs | as deterministic_jitter |
+| power | at most 12 mW | 9.360 and 9.362 mW at tt, analog core only | as deterministic_jitter |
+| model_vs_transistors | at most 20% | 93.75 and 17.65% at tt, 33.33 and 17.65% at ss, 18.75 and 18.75% at ff | model against the settling run, loop bench, CI run |
 | loop_bandwidth | 0.5 to 2.5 MHz | 1.230 to 1.780 MHz | model, model bench, CI run |
 | phase_margin | at least 55 deg | 82.71 to 84.94 deg | model, model bench, CI run |
 | model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.13 to 0.31%, 0.01 to 0.03 deg | model, model bench, CI run |
-| lock_time_stochastic | at most 25 us | 19.04 to 22.26 us, the most at ff sample 2 (N = 16) | model with the logic in Icarus, model bench at tt, ss and ff at commit 4a0c9d3, not a CI run |
+| lock_time_stochastic | at most 25 us | 19.04 to 22.26 us, the most at ff sample 2 (N = 16) | model with the logic in Icarus, model bench, CI run |
 | lock_time_fallback | at most 25 us | 10.56 to 12.14 us | as lock_time_stochastic |
-| logic_bench, logic_cases | no failure, at least 6 cases | no failure in 12 cases, 146 s of CPU | RTL around the model's plant, logic bench (`python3 -m hipspan.logic_bench`) at commit 4a0c9d3, not a CI run |
+| logic_bench, logic_cases | no failure, at least 6 cases | no failure in 12 cases | RTL around the model's plant, logic bench, CI run |
 | logic_reset | no unknown bit | 0 of 280 bits | RTL in Icarus, reset bench, CI run |
+| faults | each caught | divider_wrap_early (count_capture), fine_reference_narrow (lock_time_fallback, 40 us in all six samples) and logic_sticky_read_clear (registers case) caught | signoff's fault check on patched copies, CI run |
 
 ### Deterministic jitter
 
@@ -68,9 +69,11 @@ its tail node followed one output and each reference edge moved that load to the
 runs then left their start code, because the lock code was predicted from the free-running core, which does
 not see the multiplexer path difference. Two held-code transistor pre-runs with injection now give the
 injected lock code. Started there, the transistor run at tt sample 1 stays within one code, and dj_ps is set
-by the replaced cycle alone, which is 26 to 30 ps short: the loop settles where the converter reads mid
-scale, about 17 ps of skew in the core, and the path difference adds to it. The attempts are in the design
-note "Deterministic jitter attempts".
+by the replaced cycle alone, which is 23 to 28 ps short (31 to 32 ps at ss sample 1): the loop settles where
+the converter reads mid scale, 6 to 29 ps of skew in the core in the CI run, and the path difference adds to
+it. The attempts are in the design note "Deterministic jitter attempts". At ff and at N = 8 in one tt sample
+the injection overshoots, so the skew alternates in sign from cycle to cycle (design notes "Alternating
+injection at ff sample 1" and "Loop at N = 8").
 
 ### Model and logic
 
@@ -85,33 +88,39 @@ step_error_pct).
 
 ### CI run
 
-`bash .ci/run` in a clean clone of commit 8729ef5, with an empty HOME, took 95 minutes on eight cores (652
-CPU-minutes), against the plan's 90 minutes and 650 CPU-minutes. The tests passed (282). The line and stdc
-benches took the first 30 minutes, the loop runs the next 60 and the fault step the last 2. The loop run at
-ff sample 2 did not get past the operating point of its first core pre-run: every stepping method failed,
-and ngspice's transient operating point repeated for each event iteration of the co-simulated filter. It was
-ended by hand after 30 minutes, so the run ended in SIGNOFF FAIL, with lock_corners, loop_count and loop_sign
-without a value at ff sample 2. Every other failing row was on the pending list. The run would have taken
-about 110 minutes with that sample run through.
-
-After that run the transistor decks carry a 10 Gohm shunt in place of 100 Gohm, with which the first
-pre-runs of all six samples converge by dynamic gmin stepping, and a deck whose stepping methods all fail is
-restarted at the next shunt value (design note "Operating point of the core at ff sample 2"). Neither was run
-through a whole loop, and the CI run was not repeated after them.
+`bash .ci/run` in a clean clone of commit e6ecabe, with an empty HOME, took 70.5 minutes on eight cores
+(504 CPU-minutes) and ended in SIGNOFF OPEN: every row that failed is on the pending list, and the three
+faults were caught. The tests passed (282). The stdc bench ran first, the loop runs started after about 14
+minutes and ended after about 65, and the line, window, multiplexer path, model, logic and reset benches
+filled the cores beside them. The fault step took 283 s. At ff sample 2 four of the transistor decks found
+no operating point at the 10 Gohm shunt and converged after the restart at 1e8 (design note "Operating point
+of the core at ff sample 2").
 
 ### CPU time
 
 | Bench | Runs | CPU a run in the CI run | Plan |
 |---|---|---|---|
-| loop | 5 | held pre-runs 972 to 1,550 s, settling run 1,294 to 1,487 s and transistor run 986 to 1,385 s, after two line probes, one or two core pre-runs and a calibration run | 50 min |
-| stdc | 15 | 515 to 699 s | 6 min |
-| line | 9 | 193 to 285 s | 5 min |
-| window | 3 | 156 to 201 s | 4 min |
-| mux_path | 3 | 115 to 135 s | |
-| model | 6 | 265 to 360 s | 5 min |
-| logic | 1 | 288 s | 5 min with reset and flow |
-| reset | 1 | about 1 s | |
+| loop | 6 | held pre-runs 872 to 1,472 s, settling run with its calibration run 712 to 1,110 s, transistor run 725 to 972 s; the line probes and free-running core pre-runs before them are not printed | 50 min |
+| stdc | 15 | 372 to 533 s | 6 min |
+| line | 9 | 77 to 117 s | 5 min |
+| window | 3 | 94 to 136 s | 4 min |
+| mux_path | 3 | 80 to 95 s | |
+| model | 6 | 165 to 247 s | 5 min |
+| logic | 1 | 170 s | 5 min with reset and flow |
+| reset | 1 | 0.7 s | |
+| faults | 3 | 283 s of wall time for the step, the model-row fault's six model-bench reruns included | 40 min for four |
 
+CPU time depends on the load: the same stdc deck took 508 s in a loaded sim run and 311 s in a hand run an
+hour later (design note "Simulator settings for the stdc bench").
+
+### Loop at N = 8
+
+`make loop_n8` (tt, both samples, schematic, commit 4f5a181, outside CI) locked in both samples in the
+settling run (codes 105 and 124) and counted eight line edges in every window of the transistor run with
+the right first correction. Sample 2 gave dj_ps 123.14 and period_dev_ps 70.73, because the period before
+the replaced one is 69 to 71 ps long. Sample 1 swung between the converter's rails, as ff sample 1 does at
+N = 16, and gave no dj_ps. step_error_pct was 142.11 and 22.22, and power 5.41 and 5.50 mW. The whole table
+is in the design note "Loop at N = 8". At N = 16 the same rows read as in the table above.
 
 ## Use
 
