@@ -69,6 +69,7 @@ first ten minutes) took 70.5 minutes and 504 CPU-minutes, within the plan's 90 m
 SIGNOFF OPEN. The stdc bench ran first this time, the loop runs started about 14 minutes in and ended about
 65 minutes in, and the other benches filled the cores beside them. The fault step, with the model-row fault's
 six model-bench reruns, took 283 s. The same benches took less CPU than in the run of 8729ef5 (stdc 372 to
-533 s against 515 to 699 s a run, line 77 to 117 s against 193 to 285 s), because the machine was less
-loaded: CPU time on this machine grows with the load (design note "Simulator settings for the stdc bench").
+533 s against 515 to 699 s a run, line 77 to 117 s against 193 to 285 s) with the same decks. The machine
+was less loaded, and CPU time on this machine grows with the load (design note "Simulator settings for the
+stdc bench").
 The stdc bench stays over its share, and the loop bench's chain of about 50 minutes over the plan's 45.
