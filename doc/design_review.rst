@@ -203,7 +203,8 @@ zero initial conditions.
      - At most 90 minutes with every part in, each bench's CPU time printed.
      - the CI run, recorded in the README. Met for the milestones built so far: 70.5 minutes and 504
        CPU-minutes in the CI run of e6ecabe, with every loop sample run through and the three faults
-       (283 s for the fault step). The milestones still to come add the flow, fallback, jitter, start-up
+       (283 s for the fault step), and 40.2 minutes and 264 CPU-minutes with the same figures in that of
+       795c85f. The milestones still to come add the flow, fallback, jitter, start-up
        and drawn benches.
    * - M9
      - A model bench that repeats the block benches, its fault and a fallback bench would pass 1,000
@@ -211,11 +212,11 @@ zero initial conditions.
      - blocking
      - A CPU budget per bench; the model fits from short dedicated runs.
      - in the CI run of e6ecabe: model bench 165 to 247 s a run, line bench 77 to 117 s after its
-       operating-point preselection, logic bench 170 s, stdc bench 372 to 533 s against 360, loop bench
-       held pre-runs, settling and transistor runs 2,591 to 3,053 s together a run. The model's circuit
-       fault fine_reference_narrow reruns the model bench at the six corner samples for lock_time_fallback
-       (design note "Fault: fine reference ten times too narrow"). Open for the stdc bench and the loop
-       bench's chain (about 50 minutes against 45).
+       operating-point preselection, logic bench 170 s, stdc bench 372 to 533 s against 360, loop chains
+       43 to 48 minutes; in that of 795c85f about half the CPU on the same decks (stdc 127 to 193 s, loop
+       chains 22 to 28 minutes). The model's circuit fault fine_reference_narrow reruns the model bench at
+       the six corner samples for lock_time_fallback (design note "Fault: fine reference ten times too
+       narrow"). Open for the stdc bench, which meets its share only on a quiet machine.
    * - M10
      - Pull-in at four times the gains diverges before G is known.
      - serious

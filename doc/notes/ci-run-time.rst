@@ -72,4 +72,9 @@ six model-bench reruns, took 283 s. The same benches took less CPU than in the r
 533 s against 515 to 699 s a run, line 77 to 117 s against 193 to 285 s) with the same decks. The machine
 was less loaded, and CPU time on this machine grows with the load (design note "Simulator settings for the
 stdc bench").
-The stdc bench stays over its share, and the loop bench's chain of about 50 minutes over the plan's 45.
+The loop runs started 11 to 18 minutes in and each chain took 43 to 48 minutes.
+
+The same command in a clean clone of commit 795c85f, with nothing else running, took 40.2 minutes and 264
+CPU-minutes, with every figure the same as in the run of e6ecabe. Every bench took about half the CPU time:
+stdc 127 to 193 s a run, the loop chains 22 to 28 minutes. The stdc bench's share of 360 s is therefore met
+on a quiet machine and missed on a loaded one.

@@ -90,28 +90,35 @@ step_error_pct).
 
 `bash .ci/run` in a clean clone of commit e6ecabe, with an empty HOME, took 70.5 minutes on eight cores
 (504 CPU-minutes) and ended in SIGNOFF OPEN: every row that failed is on the pending list, and the three
-faults were caught. The tests passed (282). The stdc bench ran first, the loop runs started after about 14
-minutes and ended after about 65, and the line, window, multiplexer path, model, logic and reset benches
-filled the cores beside them. The fault step took 283 s. At ff sample 2 four of the transistor decks found
-no operating point at the 10 Gohm shunt and converged after the restart at 1e8 (design note "Operating point
-of the core at ff sample 2").
+faults were caught. The tests passed (282). The stdc bench ran first, the six loop runs started 11 to 18
+minutes in and each took 43 to 48 minutes, and the line, window, multiplexer path, model, logic and reset
+benches filled the cores beside them. The fault step took 283 s. At ff sample 2 four of the transistor decks
+found no operating point at the 10 Gohm shunt and converged after the restart at 1e8 (design note
+"Operating point of the core at ff sample 2").
+
+The same command in a clean clone of commit 795c85f, which differs from e6ecabe in documents, pending
+reasons and a comment of the configuration, took 40.2 minutes (264 CPU-minutes) and ended in SIGNOFF OPEN
+with every figure the same (spec/values.csv of both runs compared line by line). Every bench took about half
+the CPU time of the first run on the same decks. CPU time on this machine varies with its load, and nothing
+else ran beside the second run.
 
 ### CPU time
 
-| Bench | Runs | CPU a run in the CI run | Plan |
-|---|---|---|---|
-| loop | 6 | held pre-runs 872 to 1,472 s, settling run with its calibration run 712 to 1,110 s, transistor run 725 to 972 s; the line probes and free-running core pre-runs before them are not printed | 50 min |
-| stdc | 15 | 372 to 533 s | 6 min |
-| line | 9 | 77 to 117 s | 5 min |
-| window | 3 | 94 to 136 s | 4 min |
-| mux_path | 3 | 80 to 95 s | |
-| model | 6 | 165 to 247 s | 5 min |
-| logic | 1 | 170 s | 5 min with reset and flow |
-| reset | 1 | 0.7 s | |
-| faults | 3 | 283 s of wall time for the step, the model-row fault's six model-bench reruns included | 40 min for four |
+| Bench | Runs | CPU a run, CI run of e6ecabe | CI run of 795c85f | Plan |
+|---|---|---|---|---|
+| loop | 6 | held pre-runs 872 to 1,472 s, settling run with its calibration run 712 to 1,110 s, transistor run 725 to 972 s; each run's chain 43 to 48 min | 449 to 775 s, 496 to 569 s, 443 to 573 s; chains 22 to 28 min | 50 min, chain 45 min |
+| stdc | 15 | 372 to 533 s | 127 to 193 s | 6 min |
+| line | 9 | 77 to 117 s | 46 to 63 s | 5 min |
+| window | 3 | 94 to 136 s | 46 to 58 s | 4 min |
+| mux_path | 3 | 80 to 95 s | 35 to 41 s | |
+| model | 6 | 165 to 247 s | 83 to 124 s | 5 min |
+| logic | 1 | 170 s | 91 s | 5 min with reset and flow |
+| reset | 1 | 0.7 s | 0.4 s | |
+| faults | 3 | 283 s of wall time for the step | 305 s | 40 min for four |
 
-CPU time depends on the load: the same stdc deck took 508 s in a loaded sim run and 311 s in a hand run an
-hour later (design note "Simulator settings for the stdc bench").
+The loop bench's line probes and free-running core pre-runs print no CPU time, so its total a run is not
+known. The same stdc deck also took 508 s in a loaded sim run and 311 s in a hand run an hour later (design
+note "Simulator settings for the stdc bench").
 
 ### Loop at N = 8
 
