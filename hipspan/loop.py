@@ -87,6 +87,8 @@ class Setup:
 # event iterations. A deck whose stepping methods all fail is therefore restarted at the next shunt.
 SHUNTS = ["1e10", "1e8", "1e11", "1e7"]
 SHUNT_FAILED = "Transient op started"
+# CPU of every ngspice run of the bench, probes and pre-runs included
+CPU_SPENT = []
 
 
 def start_ngspice(setup, deck, log):
@@ -133,6 +135,7 @@ def run_ngspice(setup, name, text):
     if process.returncode != 0 or errors or "done" not in text[-300:]:
         raise SystemExit("loop: ngspice failed on %s (exit %d): %s" % (deck.name, process.returncode,
                                                                    " | ".join(errors[:5])))
+    CPU_SPENT.append(cpu)
     return text, cpu
 
 
@@ -742,6 +745,7 @@ def main():
         if settling:
             report_settling(*settling.result())
             compare_model(setup, fit)
+    print("cpu_s = %.0f" % sum(CPU_SPENT))
     if check is None:
         return 0
 
