@@ -45,7 +45,7 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
      - serious
      - Dither by one code for 256 cycles and judge saturation at that amplitude. G Kp is 0.125.
      - logic bench case calibration, ten draws at 8 ps sigma and 8 ps a code. Covered, met in the bench run
-       of 04f00ae: G at 0.89 to 1.00 of the centre slope, none in fallback. The dither now runs 128 cycles
+       of 04f00ae (G at 0.89 to 1.00 of the centre slope, none in fallback) and in the CI run of e6ecabe. The dither now runs 128 cycles
        about the frozen code and 128 about its neighbour, keeps the larger secant, and judges saturation in
        each half (design note "Calibration about two codes").
    * - DR5
@@ -72,7 +72,7 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
      - serious
      - valid, early and late from two flops in the divider. The converter is read only in valid cycles.
      - logic bench cases injection_stochastic and injection_fallback (200 runs each). Covered, met in the
-       bench run of 04f00ae, with the longest stochastic pull-in 250 of its 256 cycles (design notes
+       bench run of 04f00ae and in the CI run of e6ecabe, with the longest stochastic pull-in 250 of its 256 cycles (design notes
        "Pull-in from a band off" and "False reversal after a jump of the codes").
    * - DR9
      - In fallback every error is full scale, so the saturation rule fires loss of lock soon after lock.
@@ -150,8 +150,9 @@ zero initial conditions.
        prints start_code_moves (cycles 4 to 10), and a run that moves more than two codes gives no dj_ps.
      - loop bench, own row start_in_lock, every corner and sample. The free-running prediction missed the
        multiplexer path difference, so the transistor runs moved 4 to 6 codes. Two held-code transistor
-       pre-runs with injection now give the injected lock code. In the CI run of 8729ef5 the runs moved 0 to
-       2 codes from it, and 3 at ss sample 2 (design note "Transistor run left its start code"). Open.
+       pre-runs with injection now give the injected lock code. In the CI run of e6ecabe the runs moved 0 or
+       1 code from it, and 3 at tt sample 2 and ss sample 2 (design note "Transistor run left its start
+       code"). Open.
    * - M2
      - The stand-in's fine slope came from the line alone, which draws other mismatch than the core.
      - serious
@@ -167,8 +168,8 @@ zero initial conditions.
        floating tail no longer loads one output (design note "Falling reference edge").
      - loop bench period breakdown (own rows period_deviation and bias_disturbance), benches/mux_path.sp
        (own rows mux_path_800 and mux_path_400). The falling-edge period is fixed at its cause. Open: with
-       the transistor run started in lock, the replaced cycle is 23 to 40 ps short (dj_ps 29.06 to 42.79 ps
-       in the CI run of 8729ef5), from the converter's mid scale in the core and the path difference. Poly bleeds on the
+       the transistor run started in lock, the replaced cycle is 23 to 32 ps short (dj_ps 29.44 and 37.17 ps
+       at tt and ss sample 1 in the CI run of e6ecabe), from the converter's mid scale in the core and the path difference. Poly bleeds on the
        multiplexer's drains brought the path difference within 4 ps at tt and ff at 800 MHz, not at ss, but
        made the core's operating point fail at tt sample 1, so they are not in the cell.
    * - M4
@@ -231,7 +232,7 @@ zero initial conditions.
      - Run at the preset gains until the mean error over 32 cycles is within half a code, then freeze at the
        rounded integrator value.
      - logic bench case calibration, started from a real pull-in exit. Covered, met in the bench run of
-       04f00ae (see DR4).
+       04f00ae and in the CI run of e6ecabe (see DR4).
    * - M12
      - A bus idling at the status address clears a loss-of-lock flag one cycle after it is set.
      - serious

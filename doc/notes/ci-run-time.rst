@@ -66,13 +66,12 @@ against 360).
 
 ``bash .ci/run`` in a clean clone of commit e6ecabe (empty HOME, eight cores, nothing else running after its
 first ten minutes) took 70.5 minutes and 504 CPU-minutes, within the plan's 90 minutes, and ended in
-SIGNOFF OPEN. The stdc bench ran first this time, the loop runs started about 14 minutes in and ended about
-65 minutes in, and the other benches filled the cores beside them. The fault step, with the model-row fault's
+SIGNOFF OPEN. The stdc bench ran first this time, the loop runs started 11 to 18 minutes in and each chain
+took 43 to 48 minutes, and the other benches filled the cores beside them. The fault step, with the model-row fault's
 six model-bench reruns, took 283 s. The same benches took less CPU than in the run of 8729ef5 (stdc 372 to
 533 s against 515 to 699 s a run, line 77 to 117 s against 193 to 285 s) with the same decks. The machine
 was less loaded, and CPU time on this machine grows with the load (design note "Simulator settings for the
 stdc bench").
-The loop runs started 11 to 18 minutes in and each chain took 43 to 48 minutes.
 
 The same command in a clean clone of commit 795c85f, with nothing else running, took 40.2 minutes and 264
 CPU-minutes, with every figure the same as in the run of e6ecabe. Every bench took about half the CPU time:

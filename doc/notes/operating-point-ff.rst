@@ -73,5 +73,5 @@ The hand run of the loop bench at ff (``signoff sim signoff/hipspan.toml loop --
 schematic, commit 085bc41) then ran through at sample 2. The first core pre-run converged at 1e10; the
 second pre-run, both held pre-runs and the transistor run each failed at 1e10 and converged at 1e8 after
 the restart. The settling run locked (mean error 0.19, codes 115 and 116), the transistor run counted 16
-in every window with the right sign, and bias_move_mv was 0.120. The failed attempts cost CPU: the held
-pre-runs took 1,442 s together against 1,336 s at sample 1.
+in every window with the right sign, and bias_move_mv was 0.120. Sample 2's held
+pre-runs, both restarted, took 1,442 s together, and sample 1's, which converged at once, 1,336 s.

@@ -1,10 +1,10 @@
 Simulator settings for the stdc bench
 =====================================
 
-Failure: the stdc bench takes 515 to 699 s of CPU a run in the CI run, against 360 s in the plan (design note
-"Run time of the stdc bench"). Four kinds of simulator setting were tried for a cut of at least 25% that
+Failure: the stdc bench took 515 to 699 s of CPU a run in the CI run of 8729ef5, against 360 s in the plan
+(design note "Run time of the stdc bench"). Four kinds of simulator setting were tried for a cut of at least 25% that
 leaves every code, retimed sign and printed figure of tt samples 1 to 3 unchanged. None of them qualified, so
-``benches/stdc.sp`` is unchanged and the README's CPU row for stdc still gives the CI run's 515 to 699 s.
+``benches/stdc.sp`` is unchanged.
 
 Runs
 ----
