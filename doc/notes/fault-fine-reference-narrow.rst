@@ -84,3 +84,4 @@ Cost
 The fault reruns the model bench at the six corner samples. The reruns took 140 to 186 s of CPU each in the
 fault check (15.9 CPU-minutes together) and 176 to 227 s in the runs of the table (20.6 CPU-minutes). The
 fault check ran them on one core, one after another, in about 16 minutes.
+In the CI runs of e6ecabe and 795c85f the whole fault step, with this fault, took 283 and 305 s.
