@@ -24,3 +24,9 @@ which are stable by then, so these messages are counted and not treated as failu
 
 The probe of the line reloaded the kit's models at every ``reset`` (about 25 s each), so it changes the code
 sources with ``alter`` instead.
+
+The settling deck's step limit of 100 ps was tried at 200 and 400 ps on a four-cycle copy of the settling
+deck of ff sample 1 (105 ns, hand runs of ngspice at the same time, commit 085bc41). It took 105.7, 95.9 and
+102.6 s of CPU at 100, 200 and 400 ps. Those runs lacked signoff's start-up file, so the kit's models ran
+without its compatibility mode, and their popcounts were not compared. A gain of 9% at most was not worth a
+change of the deck, and the limit stays at 100 ps.
