@@ -204,8 +204,8 @@ zero initial conditions.
      - At most 90 minutes with every part in, each bench's CPU time printed.
      - the CI run, recorded in the README. Met for the milestones built so far: 70.5 minutes and 504
        CPU-minutes in the CI run of e6ecabe, with every loop sample run through and the three faults
-       (283 s for the fault step), and 40.2 minutes and 264 CPU-minutes with the same figures in that of
-       795c85f. The milestones still to come add the flow, fallback, jitter, start-up
+       (283 s for the fault step), and 40.2 and 43.0 minutes (264 and 287 CPU-minutes) with the same
+       figures in those of 795c85f and 16416b1. The loop bench prints its whole CPU (cpu_s) since 16416b1. The milestones still to come add the flow, fallback, jitter, start-up
        and drawn benches.
    * - M9
      - A model bench that repeats the block benches, its fault and a fallback bench would pass 1,000

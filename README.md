@@ -102,22 +102,26 @@ with every figure the same (spec/values.csv of both runs compared line by line).
 the CPU time of the first run on the same decks. CPU time on this machine varies with its load, and nothing
 else ran beside the second run.
 
+The last CI run is that of commit 16416b1, in which the loop bench also prints ``cpu_s``, the CPU of all its
+ngspice runs: 43.0 minutes (287 CPU-minutes), SIGNOFF OPEN, every figure the same again. Commits after it
+change only documents.
+
 ### CPU time
 
-| Bench | Runs | CPU a run, CI run of e6ecabe | CI run of 795c85f | Plan |
+| Bench | Runs | CPU a run, CI run of e6ecabe | CI run of 16416b1 | Plan |
 |---|---|---|---|---|
-| loop | 6 | held pre-runs 872 to 1,472 s, settling run with its calibration run 712 to 1,110 s, transistor run 725 to 972 s; each run's chain 43 to 48 min | 449 to 775 s, 496 to 569 s, 443 to 573 s; chains 22 to 28 min | 50 min, chain 45 min |
-| stdc | 15 | 372 to 533 s | 127 to 193 s | 6 min |
-| line | 9 | 77 to 117 s | 46 to 63 s | 5 min |
-| window | 3 | 94 to 136 s | 46 to 58 s | 4 min |
-| mux_path | 3 | 80 to 95 s | 35 to 41 s | |
-| model | 6 | 165 to 247 s | 83 to 124 s | 5 min |
-| logic | 1 | 170 s | 91 s | 5 min with reset and flow |
+| loop | 6 | held pre-runs 872 to 1,472 s, settling run with its calibration run 712 to 1,110 s, transistor run 725 to 972 s; each run's chain 43 to 48 min | 1,726 to 2,305 s in all (cpu_s), of which 491 to 793 s, 520 to 615 s and 442 to 583 s; chains 24 to 30 min | 50 min, chain 45 min |
+| stdc | 15 | 372 to 533 s | 143 to 239 s | 6 min |
+| line | 9 | 77 to 117 s | 47 to 66 s | 5 min |
+| window | 3 | 94 to 136 s | 49 to 58 s | 4 min |
+| mux_path | 3 | 80 to 95 s | 33 to 41 s | |
+| model | 6 | 165 to 247 s | 105 to 139 s | 5 min |
+| logic | 1 | 170 s | 101 s | 5 min with reset and flow |
 | reset | 1 | 0.7 s | 0.4 s | |
-| faults | 3 | 283 s of wall time for the step | 305 s | 40 min for four |
+| faults | 3 | 283 s of wall time for the step | 311 s | 40 min for four |
 
-The loop bench's line probes and free-running core pre-runs print no CPU time, so its total a run is not
-known. The same stdc deck also took 508 s in a loaded sim run and 311 s in a hand run an hour later (design
+In the run of e6ecabe the loop bench did not yet print its whole CPU, so its line probes and free-running
+core pre-runs are missing from that column. The same stdc deck also took 508 s in a loaded sim run and 311 s in a hand run an hour later (design
 note "Simulator settings for the stdc bench").
 
 ### Loop at N = 8
