@@ -77,3 +77,7 @@ The same command in a clean clone of commit 795c85f, with nothing else running, 
 CPU-minutes, with every figure the same as in the run of e6ecabe. Every bench took about half the CPU time:
 stdc 127 to 193 s a run, the loop chains 22 to 28 minutes. The stdc bench's share of 360 s is therefore met
 on a quiet machine and missed on a loaded one.
+
+The loop bench then printed its whole CPU (``cpu_s``), and ``bash .ci/run`` in a clean clone of commit
+16416b1 took 43.0 minutes and 287 CPU-minutes, SIGNOFF OPEN, with every figure the same. The loop bench took
+1,726 to 2,305 s of CPU a run, within the plan's 50 minutes, and its chains 24 to 30 minutes.
