@@ -15,7 +15,7 @@ LOGIC_BENCH := $(ROOT)/benches/cosim/hs_logic_preset.sv $(ROOT)/benches/cosim/hs
 LOGIC_COSIM := $(BUILD)/hs_logic_cosim.so
 LOGIC_OBJ   := $(BUILD)/logic_obj
 
-.PHONY: all cosim lint synth clean
+.PHONY: all cosim lint synth timing clean
 
 all: cosim
 
@@ -78,10 +78,24 @@ lint:
 # a latch anywhere fails the run
 synth:
 	mkdir -p $(ROOT)/build/synth
-	$(YOSYS) -q -l $(ROOT)/build/synth/hs_logic.log -p "read_slang $(LOGIC); synth -top hs_logic; \
+	$(YOSYS) -q -l $(ROOT)/build/synth/hs_logic.log -p "read_slang $(LOGIC); synth -top hs_logic -flatten; \
 		check -assert; select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH_* t:\$$_DLATCHSR_*; \
 		tee -o $(ROOT)/build/synth/hs_logic.stat stat"
 	grep -q "cells" $(ROOT)/build/synth/hs_logic.stat
 
 clean:
 	rm -rf $(BUILD)
+
+# longest setup path of one synthesis with the kit's ss library, a check for the filter's timing
+# before the stock flow exists
+LIBERTY     ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+TIMING      := $(ROOT)/build/timing
+
+timing:
+	mkdir -p $(TIMING)
+	$(YOSYS) -q -l $(TIMING)/synth.log -p "read_slang $(LOGIC); synth -top hs_logic -flatten; \
+		dfflibmap -liberty $(LIBERTY); abc -D 20000 -liberty $(LIBERTY) -dont_use "*lpflow*" -dont_use "*probe*"; opt_clean; \
+		setundef -zero; hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+		opt_clean; autoname t:sky130_fd_sc_hd__df*; stat -liberty $(LIBERTY); write_verilog -noattr $(TIMING)/hs_logic.v"
+	LIBERTY=$(LIBERTY) NETLIST=$(TIMING)/hs_logic.v sta -no_init -exit $(CURDIR)/timing.tcl | tee $(TIMING)/setup_ss.rpt
+	grep -q "slack" $(TIMING)/setup_ss.rpt
