@@ -24,9 +24,9 @@ MODES = {"automatic": 0, "stochastic": 1, "fallback": 2, "manual": 3}
 SIGN = 1 << 31
 
 LANE_IN = 9
-LANE_OUT = 40
+LANE_OUT = 41
 MONITORED = (STATUS, CALIBRATION, SCALED, CODES)
-TRACED = ("fine", "coarse", "inj_en", "lock")
+TRACED = ("fine", "coarse", "inj_en", "lock", "bias_restart")
 
 
 class SimulationError(RuntimeError):
@@ -203,7 +203,8 @@ def pack_flags(reading):
 
 def split_outputs(word):
     return {"fine": word & 0xFF, "coarse": (word >> 8) & 0x3F, "n": (word >> 14) & 0xF, "inj_en": (word >> 18) & 1,
-            "trim": (word >> 19) & 0xF, "lock": (word >> 23) & 1, "rdata": (word >> 24) & 0xFFFF}
+            "trim": (word >> 19) & 0xF, "lock": (word >> 23) & 1, "rdata": (word >> 24) & 0xFFFF,
+            "bias_restart": (word >> 40) & 1}
 
 
 # converter overrides, applied to the plant's reading before it reaches the logic
@@ -257,8 +258,8 @@ class Bank:
 
     The arbiters decide on reference edge k + 1 and are retimed on the falling edge after it, so the reading
     that the plant returns after edge k is applied one cycle later: flags, count and wrap just after edge
-    k + 1, q just after the falling edge that follows. The code set at edge k therefore acts on the filter at
-    edge k + 2, the two cycles of delay of the transistor loop.
+    k + 1, q just after the falling edge that follows. The logic registers the reading at edge k + 2, and the
+    code set at edge k therefore moves again at edge k + 3, the three cycles of delay of the loop.
     """
 
     def __init__(self, dut, lanes, monitor=False):

@@ -21,14 +21,19 @@ RESIDUALS = (0.2, 0.4, 0.6, 0.8, 1.0)
 GAIN_TOLERANCE = 0.15
 DRIFT_SKEW_PS = 20.0
 LARGEST_GAIN = 8.0
-# largest G that calibration accepts, 0.18 * 256 with ki = 2
-ACCEPTED_GAIN = 23.04
+# largest G that calibration accepts, 0.16 * 256 with ki = 2
+ACCEPTED_GAIN = 20.48
 PRESET_MARGIN = 1.25
 BAND_STEP_HZ = 700e6 / 63
 # skew per fine code at each ratio, the budgets of the plan (the fine reference follows the coarse current)
 PS_PER_CODE = {8: 6.0, 12: 5.0, 16: 4.0}
 # lanes simulated at a time in the large cases
 BATCH = 10
+# start-up: cycles in a row with four line cycles or more before the search, then the first bit's nine
+# cycles of settling and 32 of counting before the band first moves
+RUNNING_CYCLES = 8
+FIRST_BIT_CYCLES = 41
+STILL_CYCLES = 100
 
 
 def target(n_ratio):
@@ -122,7 +127,8 @@ def summarise(record, start, hold=harness.LOCK_HOLD):
                and injection + 1 < len(frequency) else math.nan,
                "fine": int(fine[-1]), "coarse": int(coarse[-1]),
                "search_fine": sorted(set(fine[:injection].tolist())) if injection else [],
-               "preset_ok": bool(np.all(fine[:50] == 128) and np.all(coarse[:50] == 32) and not np.any(inj_en[:50]))}
+               "first_move": first_move(fine, coarse, inj_en),
+               "bias_restarts": int(np.sum(record["bias_restart"][start:]))}
 
     # skews that the calibration dither produced, a reading lags its code by one cycle
     found = dither(fine.tolist())
@@ -147,6 +153,12 @@ def summarise(record, start, hold=harness.LOCK_HOLD):
             "fine_span": (int(fine[after].min()), int(fine[after].max())),
         })
     return summary
+
+
+def first_move(fine, coarse, inj_en):
+    """First cycle whose codes leave the preset (band 32, code 128) or that injects, None when none does."""
+    moved = np.flatnonzero((np.asarray(fine) != 128) | (np.asarray(coarse) != 32) | (np.asarray(inj_en) != 0))
+    return int(moved[0]) if len(moved) else None
 
 
 def dither(fine, hold=8, minimum=16):
@@ -346,14 +358,29 @@ async def register_job(bank, lock_cycles):
     return checks
 
 
-def stable_gain(ki, kp):
-    """Largest G for which 1 - (G kp / 256)^2 > G ki / 256, the stability rule with two cycles of delay."""
-    if ki <= 0:
+def stable(integral, proportional):
+    """The loop with three cycles of delay, z^4 - z^3 + (Ki + Kp) z - Kp, has every root inside the unit circle
+    (Jury's test)."""
+    rest = 1 - proportional ** 2
+    return (integral > 0 and integral + 2 * proportional < 2 and rest > integral
+            and rest ** 2 - integral * rest - (1 - proportional) * integral ** 2 > 0)
+
+
+def stable_gain(ki, kp, top=200.0):
+    """Largest G for which the loop at G ki / 256 and G kp / 256 is stable, to 0.01, by bisection."""
+    scale = model.GAIN_SCALE
+    if not stable(0.01 * ki / scale, 0.01 * kp / scale):
         return 0.0
-    a, b = (kp / model.GAIN_SCALE) ** 2, ki / model.GAIN_SCALE
-    if a == 0:
-        return 1 / b
-    return (-b + math.sqrt(b * b + 4 * a)) / (2 * a)
+    low, high = 0.01, top
+    if stable(high * ki / scale, high * kp / scale):
+        return high
+    while high - low > 0.01:
+        middle = (low + high) / 2
+        if stable(middle * ki / scale, middle * kp / scale):
+            low = middle
+        else:
+            high = middle
+    return low
 
 
 # cases
@@ -392,7 +419,9 @@ def startup_case(folder):
     status = decode_status(result["registers"]["status"])
     codes = result["registers"]["codes"]
     coarse, fine = model.lock_point(params, 16)
-    case.expect(result["preset_ok"], "codes or injection moved during the 50 start-up cycles")
+    case.expect(result["first_move"] is not None and result["first_move"] >= RUNNING_CYCLES + FIRST_BIT_CYCLES,
+                f"codes or injection left the preset at cycle {result['first_move']}")
+    case.expect(result["bias_restarts"] == 0, f"{result['bias_restarts']} bias restarts")
     case.expect(in_lock(result), f"lock {result['lock_us']} us, lock output {result['lock_flag_us']} us")
     case.expect(not status["fallback"], "fallback selected")
     case.expect(codes == result["registers"]["applied"],
@@ -400,7 +429,8 @@ def startup_case(folder):
     case.expect(EDGE_MARGIN <= result["fine"] <= 255 - EDGE_MARGIN, f"lock code {result['fine']}")
     case.expect(abs(result.get("mean_skew_ps", math.nan)) <= PS_PER_CODE[16],
                 f"mean skew {result.get('mean_skew_ps')} ps")
-    case.figures = (f"fine codes {result['search_fine']} before injection, injection at cycle "
+    case.figures = (f"first move at cycle {result['first_move']}, "
+                    f"fine codes {result['search_fine']} before injection, injection at cycle "
                     f"{result['injection_cycle']}, lock {result['lock_us']} us (output "
                     f"{result['lock_flag_us']} us), band {result['coarse']} code {result['fine']} (model lock "
                     f"point {coarse}/{fine}), mean skew {result.get('mean_skew_ps', math.nan):.1f} ps, "
@@ -458,7 +488,7 @@ def calibration_case(folder):
         gain = (result["registers"]["calibration"] & 0xFF) / 8
         against_centre.append(gain / slope)
         gap = "" if model.scaled_gains(slope) else (f" (slope {slope:.3f}, for which no ki in 2 to 63 gives G ki / 256 "
-                                                     "within 0.1 to 0.18, so the register map's rule selects fallback)")
+                                                     "within 0.09 to 0.16, so the register map's rule selects fallback)")
         case.expect(not status["fallback"], f"{label} selected fallback{gap}")
         case.expect(abs(gain / slope - 1) <= GAIN_TOLERANCE, f"{label} read G {gain:.3f} against {slope:.3f}{gap}")
         own = dither_slope(params, result.get("dither"))

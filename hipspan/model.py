@@ -11,13 +11,17 @@ T_REF = 20e-9
 ARBITERS = 31
 FINE_CODES = 256
 COARSE_CODES = 64
-GAIN_INTEGRAL = 0.14
+GAIN_INTEGRAL = 0.12
 GAIN_PROPORTIONAL = 0.125
 GAIN_SCALE = 256
-# a ki of 1 is refused, which keeps the largest accepted G at 0.18 * 256 / 2
+# G Ki accepted after calibration; a ki of 1 is refused, which keeps the largest accepted G at 0.16 * 256 / 2
+GAIN_WINDOW = (0.09, 0.16)
 GAIN_INTEGRAL_MIN = 2
 GAIN_REGISTER_MAX = 63
 SATURATION_LIMIT = 0.25
+# reference cycles from a skew to the code that it moves: the arbiters decide at the next edge, the logic
+# registers their popcount at the one after, and the filter updates at the third
+LOOP_DELAY = 3
 NYQUIST = 0.5 / T_REF
 HALF_POWER_DB = 10 * math.log10(0.5)
 # jitter budget of the ring, taken as the rms edge noise that each converter decision sees
@@ -316,19 +320,19 @@ def scaled_gains(gain):
         return None
     ki = int(round(GAIN_INTEGRAL * GAIN_SCALE / gain))
     kp = int(round(GAIN_PROPORTIONAL * GAIN_SCALE / gain))
-    if not GAIN_INTEGRAL_MIN <= ki <= GAIN_REGISTER_MAX or not 0.1 <= gain * ki / GAIN_SCALE <= 0.18:
+    if not GAIN_INTEGRAL_MIN <= ki <= GAIN_REGISTER_MAX or not GAIN_WINDOW[0] <= gain * ki / GAIN_SCALE <= GAIN_WINDOW[1]:
         return None
     return ki, min(max(kp, 1), GAIN_REGISTER_MAX)
 
 
 # linear analysis
 
-def open_loop_sampled(frequency, integral, proportional, delay=2):
+def open_loop_sampled(frequency, integral, proportional, delay=LOOP_DELAY):
     z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) * T_REF)
     return z ** -delay * (integral / (1 - 1 / z) + proportional)
 
 
-def open_loop_continuous(frequency, integral, proportional, delay=2):
+def open_loop_continuous(frequency, integral, proportional, delay=LOOP_DELAY):
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     # the accumulator adds the present error, so 1 / (1 - z^-1) = exp(sT/2) / (2 sinh(sT/2)) leads 1 / (sT)
     # by half a cycle
@@ -391,7 +395,7 @@ def _crossing(x, y, index, level):
     return math.exp(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
 
 
-def analyse(integral, proportional, delay=2):
+def analyse(integral, proportional, delay=LOOP_DELAY):
     """Sampled and continuous-time figures of one loop, and the errors between them."""
     sampled = loop_figures(lambda f: open_loop_sampled(f, integral, proportional, delay))
     continuous = loop_figures(lambda f: open_loop_continuous(f, integral, proportional, delay))

@@ -94,7 +94,7 @@ TIMING      := $(ROOT)/build/timing
 timing:
 	mkdir -p $(TIMING)
 	$(YOSYS) -q -l $(TIMING)/synth.log -p "read_slang $(LOGIC); synth -top hs_logic -flatten; \
-		dfflibmap -liberty $(LIBERTY); abc -D 20000 -liberty $(LIBERTY) -dont_use "*lpflow*" -dont_use "*probe*"; opt_clean; \
+		dfflibmap -liberty $(LIBERTY); abc -D 8000 -script $(CURDIR)/timing.abc -liberty $(LIBERTY) -dont_use "*lpflow*" -dont_use "*probe*"; opt_clean; \
 		setundef -zero; hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
 		opt_clean; autoname t:sky130_fd_sc_hd__df*; stat -liberty $(LIBERTY); write_verilog -noattr $(TIMING)/hs_logic.v"
 	LIBERTY=$(LIBERTY) NETLIST=$(TIMING)/hs_logic.v sta -no_init -exit $(CURDIR)/timing.tcl | tee $(TIMING)/setup_ss.rpt

@@ -11,10 +11,13 @@ module hs_band_search (
     output logic [7:0] step,
     output logic [7:0] lock_code,
     output logic       slip_fast,
-    output logic       slip_slow
+    output logic       slip_slow,
+    output logic signed [8:0] line_cycles
 );
 
-    localparam int SETTLE = 8;
+    // the count is registered once more on the rising edge, so the first counted cycle stays the eighth
+    // of the band with nine phases of settling
+    localparam int SETTLE = 9;
     localparam int WINDOW = 32;
     localparam logic [5:0] LAST_PHASE = 6'(SETTLE + WINDOW - 1);
 
@@ -40,7 +43,6 @@ module hs_band_search (
     logic [1:0] wrap_binary;
     logic [1:0] wraps;
     logic [4:0] ratio;
-    logic signed [8:0]  line_cycles;
     logic signed [12:0] cycles_total;
     logic signed [12:0] target;
     logic       too_slow;

@@ -22,7 +22,7 @@ module hs_gain_cal (
     typedef enum logic [1:0] {IDLE, CENTRE, DITHER, SOLVE} stage_t;
 
     stage_t             stage;
-    logic [7:0]         cycle;
+    logic [8:0]         cycle;
     logic signed [8:0]  error_part;
     logic signed [8:0]  error_first;
     logic signed [8:0]  error_second;
@@ -57,6 +57,9 @@ module hs_gain_cal (
     logic [7:0]         neighbour_next;
     logic       raise;
     logic       second_half;
+    logic [1:0] seen;
+    logic       correlated;
+    logic       seen_raise;
     logic signed [10:0] difference;
     logic signed [10:0] best_difference;
     logic [11:0] slope;
@@ -105,9 +108,14 @@ module hs_gain_cal (
     assign neighbour_next  = (neighbour_up && centre_next != 8'd254) || centre_next == 8'd1
                            ? centre_next + 8'd1 : centre_next - 8'd1;
 
-    // dither: eight cycles a polarity, only the last four are correlated
+    // dither: eight cycles a polarity, only the last four are correlated. A reading arrives two cycles
+    // after its code, so the readings of a hold are counted one cycle later than the hold itself, and the
+    // run takes one cycle more than its 256 codes.
     assign raise       = !cycle[3];
     assign second_half = cycle[7];
+    assign seen        = 2'((cycle[3:0] - 4'd1) >> 2);
+    assign seen_raise  = !seen[1];
+    assign correlated  = cycle != 9'd0 && seen[0];
 
     // The fine step can be as wide as a threshold sigma, and then neither code next to the converter
     // centre gives its one-code secant. The dither therefore runs its first half about the mean code and
@@ -121,12 +129,13 @@ module hs_gain_cal (
     assign best_difference = difference > first_difference ? difference : first_difference;
     assign slope           = {best_difference, 1'b0};
 
-    // G ki / 256 = 0.14 and G kp / 256 = 0.125, rounded, one bit a cycle. A ki of 1 is refused, so that
-    // the largest G accepted stays 23.04 and the preset gains stay stable for it.
+    // G ki / 256 = 0.12 and G kp / 256 = 0.125, rounded, one bit a cycle, and G ki / 256 accepted within
+    // 0.09 to 0.16, where three cycles of delay keep the bandwidth within 0.88 to 1.93 MHz. A ki of 1 is
+    // refused, so that the largest G accepted stays 20.48 and the preset gains stay stable for it.
     assign ki_try    = ki_found | (6'd1 << gain_bit);
     assign kp_try    = kp_found | (6'd1 << gain_bit);
     assign slope_ki  = 18'(slope) * 18'(ki_found);
-    assign gains_fit = best_difference > 0 && ki_found >= 6'd2 && slope_ki >= 18'd3277 && slope_ki <= 18'd5898
+    assign gains_fit = best_difference > 0 && ki_found >= 6'd2 && slope_ki >= 18'd2950 && slope_ki <= 18'd5242
                     && (first_saturated <= 8'd16 || saturated <= 8'd16);
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -169,7 +178,7 @@ module hs_gain_cal (
             end else begin
                 case (stage)
                     CENTRE: begin
-                        cycle      <= cycle + 8'd1;
+                        cycle      <= cycle + 9'd1;
                         error_part <= error_part_total;
                         code_part  <= code_part_total;
                         if (cycle[2:0] == 3'd7) begin
@@ -184,7 +193,7 @@ module hs_gain_cal (
                             // At a low G the preset gains can take longer than 256 cycles to centre, so the
                             // dither then starts about the mean code anyway and only the saturation and G rules
                             // select fallback. The two-code dither tolerates a centre a code off.
-                            if (cycle >= 8'd31 && (centred || cycle == 8'd255)) begin
+                            if (cycle >= 9'd31 && (centred || cycle == 9'd255)) begin
                                 centre    <= centre_next;
                                 neighbour <= neighbour_next;
                                 cycle     <= '0;
@@ -196,23 +205,23 @@ module hs_gain_cal (
                         end
                     end
                     DITHER: begin
-                        cycle <= cycle + 8'd1;
-                        if (cycle == 8'd128) begin
+                        cycle <= cycle + 9'd1;
+                        if (cycle == 9'd129) begin
                             first_difference <= difference;
                             first_saturated  <= saturated;
                             high_sum         <= '0;
                             low_sum          <= '0;
                             saturated        <= '0;
                         end
-                        if (cycle[2]) begin
-                            if (raise)
+                        if (correlated) begin
+                            if (seen_raise)
                                 high_sum <= high_sum + 10'(reading);
                             else
                                 low_sum <= low_sum + 10'(reading);
                             if (at_rail)
                                 saturated <= saturated + 8'd1;
                         end
-                        if (cycle == 8'd255) begin
+                        if (cycle == 9'd256) begin
                             gain_bit <= 3'd5;
                             ki_found <= '0;
                             kp_found <= '0;
@@ -221,7 +230,7 @@ module hs_gain_cal (
                     end
                     SOLVE: begin
                         if (gain_bit != 3'd7) begin
-                            if (20'(slope) * 20'(ki_try) * 20'd2 <= 20'd9175 + 20'(slope))
+                            if (20'(slope) * 20'(ki_try) * 20'd2 <= 20'd7864 + 20'(slope))
                                 ki_found <= ki_try;
                             if (20'(slope) * 20'(kp_try) * 20'd2 <= 20'd8192 + 20'(slope))
                                 kp_found <= kp_try;
@@ -246,7 +255,9 @@ module hs_gain_cal (
     assign freeze   = stage == DITHER || stage == SOLVE;
 
     always_comb begin
-        if (stage == DITHER && second_half)
+        if (stage == DITHER && cycle[8])
+            fine = centre;
+        else if (stage == DITHER && second_half)
             fine = raise ? neighbour + 8'd1 : neighbour - 8'd1;
         else if (stage == DITHER)
             fine = raise ? centre + 8'd1 : centre - 8'd1;

@@ -17,7 +17,8 @@ module hs_logic (
     output logic [3:0]  n,
     output logic        inj_en,
     output logic [3:0]  trim,
-    output logic        lock
+    output logic        lock,
+    output logic        bias_restart
 );
 
     logic       valid_sampled;
@@ -25,7 +26,13 @@ module hs_logic (
     logic       late_sampled;
     logic [3:0] count_sampled;
     logic [1:0] wrap_sampled;
-    logic [4:0] popcount;
+    logic       reading_sign;
+    logic       reading_valid;
+    logic       reading_early;
+    logic       reading_late;
+    logic [3:0] reading_count;
+    logic [1:0] reading_wrap;
+    logic       line_running;
 
     logic [1:0] mode;
     logic       restart;
@@ -43,6 +50,7 @@ module hs_logic (
     logic [7:0]  search_code;
     logic        slip_fast;
     logic        slip_slow;
+    logic signed [8:0] line_cycles;
 
     logic       cal_start;
     logic       cal_cancel;
@@ -62,6 +70,7 @@ module hs_logic (
     logic [12:0] lock_sum;
     logic [7:0]  step_used;
     logic        trimmed;
+    logic        measuring;
     logic        locked;
     logic        lost;
     logic [3:0]  state_code;
@@ -72,11 +81,11 @@ module hs_logic (
     logic [5:0]  ki;
     logic [5:0]  kp;
     logic [7:0]  filter_fine;
-    // the filter's integrator and registered popcount serve the co-simulation only
+    // the filter's integrator serves the co-simulation only
     /* verilator lint_off UNUSEDSIGNAL */
     logic [15:0] integ;
-    logic [4:0]  filter_popcount;
     /* verilator lint_on UNUSEDSIGNAL */
+    logic [4:0]  reading_popcount;
 
     // the divider's flags and capture change near the rising reference edge
     always_ff @(negedge clk or negedge rst_n) begin
@@ -95,7 +104,30 @@ module hs_logic (
         end
     end
 
-    assign popcount = 5'($countones(q[30:0]));
+    // The retimed bits arrive after the falling edge, and the popcount with what follows it in the
+    // sequencer and calibration does not fit in half a cycle at ss, nor does the band search's count.
+    // Every reading is therefore registered again on the rising edge and used a cycle later. The popcount
+    // is the filter's own registered one.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reading_sign      <= 1'b0;
+            reading_valid     <= 1'b0;
+            reading_early     <= 1'b0;
+            reading_late      <= 1'b0;
+            reading_count     <= '0;
+            reading_wrap      <= '0;
+        end else begin
+            reading_sign      <= q[31];
+            reading_valid     <= valid_sampled;
+            reading_early     <= early_sampled;
+            reading_late      <= late_sampled;
+            reading_count     <= count_sampled;
+            reading_wrap      <= wrap_sampled;
+        end
+    end
+
+    // the line runs above 200 MHz in any band, four cycles or more a reference cycle
+    assign line_running = line_cycles >= 9'sd4;
 
     hs_regs regs (
         .clk           (clk),
@@ -131,15 +163,16 @@ module hs_logic (
         .rst_n     (rst_n),
         .start     (search_start),
         .n         (n),
-        .count     (count_sampled),
-        .wrap      (wrap_sampled),
+        .count     (reading_count),
+        .wrap      (reading_wrap),
         .done      (search_done),
         .coarse    (search_coarse),
         .fine      (search_fine),
         .step      (step),
         .lock_code (search_code),
         .slip_fast (slip_fast),
-        .slip_slow (slip_slow)
+        .slip_slow (slip_slow),
+        .line_cycles (line_cycles)
     );
 
     hs_gain_cal gain_cal (
@@ -148,10 +181,10 @@ module hs_logic (
         .start           (cal_start),
         .cancel          (cal_cancel),
         .applied_fine    (fine),
-        .popcount        (popcount),
-        .valid           (valid_sampled),
-        .early           (early_sampled),
-        .late            (late_sampled),
+        .popcount        (reading_popcount),
+        .valid           (reading_valid),
+        .early           (reading_early),
+        .late            (reading_late),
         .centring        (cal_centring),
         .freeze          (cal_freeze),
         .fine            (cal_fine),
@@ -169,9 +202,9 @@ module hs_logic (
         .clear         (lock_clear),
         .fine          (fine),
         .fallback      (fallback),
-        .valid         (valid_sampled),
-        .early         (early_sampled),
-        .sign          (q[31]),
+        .valid         (reading_valid),
+        .early         (reading_early),
+        .sign          (reading_sign),
         .lock          (locked),
         .steady_window (lock_steady),
         .window_sum    (lock_sum),
@@ -184,13 +217,14 @@ module hs_logic (
         .restart       (restart),
         .resume        (resume),
         .mode          (mode),
-        .popcount      (popcount),
-        .sign          (q[31]),
-        .valid         (valid_sampled),
-        .early         (early_sampled),
-        .late          (late_sampled),
+        .popcount      (reading_popcount),
+        .sign          (reading_sign),
+        .valid         (reading_valid),
+        .early         (reading_early),
+        .late          (reading_late),
         .slip_fast     (slip_fast),
         .slip_slow     (slip_slow),
+        .line_running  (line_running),
         .filter_fine   (filter_fine),
         .manual_coarse (manual_coarse),
         .manual_fine   (manual_fine),
@@ -227,10 +261,12 @@ module hs_logic (
         .kp            (kp),
         .lost          (lost),
         .state_code    (state_code),
-        .trimmed       (trimmed)
+        .trimmed       (trimmed),
+        .measuring     (measuring),
+        .bias_restart  (bias_restart)
     );
 
-    assign lock = locked && lock_enable && trimmed;
+    assign lock = locked && lock_enable && trimmed && !measuring;
 
     // the filter's synchronous reset follows the sequencer, so it needs no tie to rst_n
     hs_filter filter (
@@ -247,7 +283,7 @@ module hs_logic (
         .kp       (kp),
         .fine     (filter_fine),
         .integ    (integ),
-        .popcount (filter_popcount)
+        .popcount (reading_popcount)
     );
 
 endmodule

@@ -11,6 +11,7 @@ module hs_sequencer (
     input  logic        late,
     input  logic        slip_fast,
     input  logic        slip_slow,
+    input  logic        line_running,
     input  logic [7:0]  filter_fine,
     input  logic [5:0]  manual_coarse,
     input  logic [7:0]  manual_fine,
@@ -47,14 +48,17 @@ module hs_sequencer (
     output logic [5:0]  kp,
     output logic        lost,
     output logic [3:0]  state_code,
-    output logic        trimmed
+    output logic        trimmed,
+    output logic        measuring,
+    output logic        bias_restart
 );
 
     localparam logic [1:0] AUTOMATIC      = 2'd0;
     localparam logic [1:0] FORCE_FALLBACK = 2'd2;
     localparam logic [1:0] MANUAL_CODES   = 2'd3;
 
-    localparam logic [8:0] STARTUP_CYCLES = 9'd50;
+    localparam logic [3:0] RUNNING_CYCLES = 4'd8;
+    localparam logic [8:0] BIAS_LIMIT     = 9'd200;
     localparam logic [8:0] PULLIN_LIMIT   = 9'd256;
     localparam logic [3:0] QUIET_CYCLES   = 4'd8;
     localparam logic [8:0] FLAG_RANGE     = 9'd24;
@@ -92,6 +96,9 @@ module hs_sequencer (
     logic [3:0]  slip_gap;
     logic        resuming;
     logic        stale;
+    logic        stale_before;
+    logic [3:0]  running_cycles;
+    logic        step_pending;
     logic [3:0]  held;
     logic [1:0]  widened;
 
@@ -135,6 +142,10 @@ module hs_sequencer (
     logic [7:0]  trim_code;
     logic [12:0] sum_difference;
     logic [8:0]  step_measured;
+    logic        started;
+    logic        bias_expired;
+    logic        measure_start;
+    logic        measure_end;
 
     // pull-in direction: the flags outside the window, the rails or the sign arbiter inside it
     assign saturated = popcount == 5'd0 || popcount == 5'd31;
@@ -239,6 +250,19 @@ module hs_sequencer (
     assign sum_difference = first_sum > lock_sum ? first_sum - lock_sum : lock_sum - first_sum;
     assign step_measured  = 9'((14'(sum_difference) + 14'd16) >> 5);
 
+    // A fixed wait would start the search on a line that is not running yet, and its first bit would read
+    // too slow. The search waits for eight cycles in a row that each count four line cycles or more, and
+    // the bias is restarted after 200 cycles without them.
+    assign started      = line_running && running_cycles == RUNNING_CYCLES - 4'd1;
+    assign bias_expired = timer == BIAS_LIMIT - 9'd1;
+
+    // Where the trim cannot move the band, the counted step is kept until the first band move in lock,
+    // which is then the measurement: the rail code before it and the next steady window after it give the
+    // step, and lock is held low in between, because the move shifted the code by a step that can be 15%
+    // off.
+    assign measure_start = state == TRACK && step_pending && !measuring && (move_up || move_down);
+    assign measure_end   = state == TRACK && measuring && lock_steady && !move_up && !move_down;
+
     always_comb begin
         code_next = code;
         case (state)
@@ -302,6 +326,11 @@ module hs_sequencer (
             slip_gap     <= '0;
             resuming     <= 1'b0;
             stale        <= 1'b1;
+            stale_before <= 1'b1;
+            running_cycles <= '0;
+            step_pending <= 1'b0;
+            measuring    <= 1'b0;
+            bias_restart <= 1'b0;
             held         <= '0;
             widened      <= '0;
         end else if (restart_now) begin
@@ -316,14 +345,20 @@ module hs_sequencer (
             sign_seen    <= 1'b0;
             trim_started <= 1'b0;
             trimmed      <= 1'b0;
+            step_pending <= 1'b0;
+            measuring    <= 1'b0;
+            running_cycles <= '0;
+            bias_restart <= 1'b0;
             resuming     <= resume;
         end else begin
             code         <= code_next;
             resuming     <= 1'b0;
+            bias_restart <= 1'b0;
             valid_before <= valid;
             valid_earlier <= valid_before;
             // the reading of the first cycle after a jump of the codes still belongs to the old ones
             stale <= state != PULLIN || pullin_expired || move_up || move_down || caught;
+            stale_before <= stale;
             if (anchor_reset) begin
                 anchor  <= code_next;
                 origin  <= code_next;
@@ -360,7 +395,8 @@ module hs_sequencer (
 
             case (state)
                 STARTUP: begin
-                    timer <= timer + 9'd1;
+                    timer          <= timer + 9'd1;
+                    running_cycles <= line_running ? running_cycles + 4'd1 : 4'd0;
                     if (mode == MANUAL_CODES)
                         state <= MANUAL;
                     else if (resuming) begin
@@ -373,9 +409,14 @@ module hs_sequencer (
                         quiet      <= '0;
                         sign_seen  <= 1'b0;
                         state      <= PULLIN;
-                    end else if (timer == STARTUP_CYCLES - 9'd1) begin
-                        timer <= '0;
-                        state <= SEARCH;
+                    end else if (started) begin
+                        timer          <= '0;
+                        running_cycles <= '0;
+                        state          <= SEARCH;
+                    end else if (bias_expired) begin
+                        timer          <= '0;
+                        running_cycles <= '0;
+                        bias_restart   <= 1'b1;
                     end
                 end
 
@@ -392,7 +433,7 @@ module hs_sequencer (
                     end
 
                 PULLIN: begin
-                    sign_seen   <= valid && valid_before && !stale;
+                    sign_seen   <= valid && valid_before && !stale && !stale_before;
                     sign_before <= sign;
                     if (fallback) begin
                         if (reversal) begin
@@ -434,10 +475,19 @@ module hs_sequencer (
                     end
 
                 TRACK:
-                    if (trim_start && !trim_move) begin
+                    if (measure_start) begin
+                        measuring <= 1'b1;
+                        first_sum <= {current, 5'd0};
+                    end else if (measure_end) begin
+                        measuring    <= 1'b0;
+                        step_pending <= 1'b0;
+                        if (step_measured != 9'd0 && step_measured <= 9'd255)
+                            step_trimmed <= step_measured[7:0];
+                    end else if (trim_start && !trim_move) begin
                         trim_started <= 1'b1;
                         trimmed      <= 1'b1;
                         step_trimmed <= step;
+                        step_pending <= 1'b1;
                     end else if (trim_start) begin
                         trim_started <= 1'b1;
                         first_sum    <= lock_sum;
@@ -460,8 +510,7 @@ module hs_sequencer (
         end
     end
 
-    assign search_start = !restart_now && state == STARTUP && timer == STARTUP_CYCLES - 9'd1
-                        && mode != MANUAL_CODES;
+    assign search_start = !restart_now && state == STARTUP && !resuming && started && mode != MANUAL_CODES;
     assign cal_start    = !restart_now && state == PULLIN && !fallback && mode == AUTOMATIC && !trim_started
                         && valid && !saturated && quiet == QUIET_CYCLES - 4'd1;
     assign cal_cancel   = restart_now;

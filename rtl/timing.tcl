@@ -12,6 +12,7 @@ set_timing_derate -late 1.05
 set_load 0.01 [all_outputs]
 
 report_checks -path_delay max -group_path_count 1 -digits 2 -fields {fanout cap slew}
+report_checks -path_delay max -from [get_ports {q[*]}] -digits 2
 report_checks -path_delay max -group_path_count 400 -format end -digits 2
 report_wns -digits 2
 report_tns -digits 2

@@ -51,17 +51,30 @@ def test_sampled_integrator_closed_form():
 
 
 def test_planned_loop_against_its_stability_limit():
-    # with two cycles of delay the loop is stable only while 1 - (G Kp)^2 > G Ki
-    stable = model.loop_figures(lambda f: model.open_loop_sampled(f, 0.14, 0.125))
+    # with three cycles of delay the loop is stable only while (1 - Kp^2)^2 > Ki (1 - Kp^2) + (1 - Kp) Ki^2
+    assert model.LOOP_DELAY == 3
+    stable = model.loop_figures(lambda f: model.open_loop_sampled(f, 0.12, 0.125))
     assert stable["phase_margin_deg"] > 55
     assert stable["gain_margin_db"] > 6
-    edge = model.loop_figures(lambda f: model.open_loop_sampled(f, 1 - 0.5 ** 2 - 0.01, 0.5))
+    rest, proportional = 1 - 0.5 ** 2, 0.5
+    limit = rest * (-1 + math.sqrt(1 + 4 * (1 - proportional))) / (2 * (1 - proportional))
+    edge = model.loop_figures(lambda f: model.open_loop_sampled(f, limit - 0.01, proportional))
     assert edge["gain_margin_db"] == pytest.approx(0, abs=0.3)
+    # the two-cycle limit 1 - Kp^2 would be well past it
+    beyond = model.loop_figures(lambda f: model.open_loop_sampled(f, rest - 0.01, proportional))
+    assert beyond["gain_margin_db"] < -1
+
+
+def test_accepted_window_keeps_the_loop_in_its_rows():
+    for integral in model.GAIN_WINDOW:
+        figures = model.analyse(integral, integral * 0.125 / 0.12)["sampled"]
+        assert 0.5e6 < figures["bandwidth_hz"] < 2.5e6
+        assert figures["phase_margin_deg"] > 55
 
 
 def test_loop_gain_factor_of_two_moves_bandwidth():
-    single = model.analyse(0.14, 0.125)
-    double = model.analyse(0.28, 0.25)
+    single = model.analyse(0.12, 0.125)
+    double = model.analyse(0.24, 0.25)
     assert double["sampled"]["bandwidth_hz"] > 1.6 * single["sampled"]["bandwidth_hz"]
     assert double["sampled"]["phase_margin_deg"] < single["sampled"]["phase_margin_deg"] - 5
 
@@ -113,12 +126,14 @@ def test_calibrated_gain_is_the_slope():
 
 
 def test_scaled_gains_and_fallback():
-    assert model.scaled_gains(4.0) == (9, 8)
-    assert model.scaled_gains(2.0) == (18, 16)
-    # between 11.52 and 12.8 no ki gave a fit at 1/128, at 1/256 ki = 3 gives G ki / 256 = 0.136
+    assert model.scaled_gains(4.0) == (8, 8)
+    assert model.scaled_gains(2.0) == (15, 16)
+    # ki = 3 gives G ki / 256 = 0.136
     assert model.scaled_gains(11.6) == (3, 3)
-    assert model.scaled_gains(23.0) == (2, 1)
-    assert model.scaled_gains(23.5) is None
+    # with ki = 2 the window's top, 0.16, stops at G = 20.48
+    assert model.scaled_gains(20.4) == (2, 2)
+    assert model.scaled_gains(20.5) is None
+    assert model.scaled_gains(23.0) is None
     assert model.scaled_gains(30.0) is None
     assert model.scaled_gains(40.0) is None
     assert model.scaled_gains(0.0) is None

@@ -33,6 +33,7 @@ module hs_logic_preset #(
     logic [5:0]  coarse;
     logic [3:0]  n;
     logic [3:0]  trim;
+    logic        bias_restart;
     /* verilator lint_on UNUSEDSIGNAL */
 
     // gains, manual codes, then a restart with resume at N = 16, one write at each of the first three
@@ -86,11 +87,12 @@ module hs_logic_preset #(
         .n         (n),
         .inj_en    (inj_en),
         .trim      (trim),
-        .lock      (lock)
+        .lock      (lock),
+        .bias_restart (bias_restart)
     );
 
-    // read for the trace only. The filter's own popcount is held at zero while pull-in keeps it in reset.
+    // read for the trace only, the popcount as registered on the rising edge like the filter's own
     assign integ    = logic_core.filter.integ;
-    assign popcount = logic_core.popcount;
+    assign popcount = logic_core.reading_popcount;
 
 endmodule

@@ -14,8 +14,8 @@ module hs_logic_bank #(
     input  logic [16*LANES-1:0] reg_wdata,
     input  logic [LANES-1:0]    reg_write,
     input  logic [LANES-1:0]    reg_read,
-    // {reg_rdata[15:0], lock, trim[3:0], inj_en, n[3:0], coarse[5:0], fine[7:0]}
-    output logic [40*LANES-1:0] outputs
+    // {bias_restart, reg_rdata[15:0], lock, trim[3:0], inj_en, n[3:0], coarse[5:0], fine[7:0]}
+    output logic [41*LANES-1:0] outputs
 );
 
     for (genvar lane = 0; lane < LANES; lane++) begin : lanes
@@ -32,13 +32,14 @@ module hs_logic_bank #(
             .reg_wdata (reg_wdata[16*lane +: 16]),
             .reg_write (reg_write[lane]),
             .reg_read  (reg_read[lane]),
-            .reg_rdata (outputs[40*lane + 24 +: 16]),
-            .fine      (outputs[40*lane +: 8]),
-            .coarse    (outputs[40*lane + 8 +: 6]),
-            .n         (outputs[40*lane + 14 +: 4]),
-            .inj_en    (outputs[40*lane + 18]),
-            .trim      (outputs[40*lane + 19 +: 4]),
-            .lock      (outputs[40*lane + 23])
+            .reg_rdata (outputs[41*lane + 24 +: 16]),
+            .fine      (outputs[41*lane +: 8]),
+            .coarse    (outputs[41*lane + 8 +: 6]),
+            .n         (outputs[41*lane + 14 +: 4]),
+            .inj_en    (outputs[41*lane + 18]),
+            .trim      (outputs[41*lane + 19 +: 4]),
+            .lock      (outputs[41*lane + 23]),
+            .bias_restart (outputs[41*lane + 40])
         );
     end
 
