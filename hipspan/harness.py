@@ -239,6 +239,24 @@ class Slip:
         return reading
 
 
+class Still:
+    """A line that does not run for its first cycles: the divider's count and wrap keep their first values, no
+    window opens, and the reference reaches every arbiter first."""
+
+    def __init__(self, cycles):
+        self.cycles = cycles
+        self.held = None
+
+    def __call__(self, cycle, reading):
+        if cycle >= self.cycles:
+            return reading
+        if self.held is None:
+            self.held = (reading["count"], reading["wrap"])
+        count, wrap = self.held
+        return dict(reading, count=count, wrap=wrap, valid=False, early=False, late=False, skew_ps=float("nan"),
+                    q=0xFFFFFFFF)
+
+
 class Lane:
     """One copy of the logic with its plant, an optional reading override and an optional drift of the plant.
 

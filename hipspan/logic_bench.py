@@ -8,7 +8,7 @@ import numpy as np
 
 from hipspan import harness, model
 from hipspan.harness import (CALIBRATION, CODES, CONTROL, GAINS, MANUAL, MODES, SCALED, STATUS, T_REF_US, TRIM,
-                             Lane, Slip, Stuck, Toggle)
+                             Lane, Slip, Still, Stuck, Toggle)
 
 LOCK_LIMIT_US = 25.0
 LOCK_LIMIT = int(LOCK_LIMIT_US / T_REF_US)
@@ -34,6 +34,15 @@ BATCH = 10
 RUNNING_CYCLES = 8
 FIRST_BIT_CYCLES = 41
 STILL_CYCLES = 100
+BIAS_LIMIT = 200
+BIAS_STILL_CYCLES = 250
+# drift at N = 8: skew a code, band positions, cycles after lock, the longest lock drop (the measuring band
+# move) and the error of the measured step
+DRIFT_N8_PS = (3.4, 4.0)
+DRIFT_N8_POSITIONS = (0.0, 0.1, 0.2, 0.8, 0.9)
+DRIFT_N8_AFTER = 5500
+DRIFT_N8_DROP = 256
+DRIFT_N8_STEP_PCT = 5.0
 
 
 def target(n_ratio):
@@ -143,8 +152,16 @@ def summarise(record, start, hold=harness.LOCK_HOLD):
     # behaviour after the first lock
     if first is not None:
         after = slice(first, None)
+        low = np.flatnonzero(lock[after] == 0)
+        runs = np.split(low, np.flatnonzero(np.diff(low) != 1) + 1) if len(low) else []
+        locked_skew = skew[after][lock[after] == 1]
         summary.update({
             "held_cycles": len(fine) - first,
+            "lock_coarse": int(coarse[first]),
+            "lock_fine": int(fine[first]),
+            "longest_drop": max((len(run) for run in runs), default=0),
+            "worst_locked_skew_ps": float(np.nanmax(np.abs(locked_skew)))
+            if np.any(np.isfinite(locked_skew)) else math.nan,
             "lock_drops": int(np.sum(np.diff(lock[after]) < 0)),
             "band_moves": int(np.sum(np.diff(coarse[after]) != 0)),
             "invalid_in_lock": int(np.sum(valid[after] == 0)),
@@ -647,6 +664,90 @@ def drift_case(folder):
     return case
 
 
+def band_step(params, band):
+    """Fine codes that one band move up from band is worth, from the plant's line table."""
+    codes = np.arange(model.FINE_CODES, dtype=float)
+    return float(codes[-1] - np.interp(params.table[band, -1], params.table[band + 1], codes))
+
+
+def drift_n8_case(folder, mode):
+    """Drift at N = 8 where a band is 139 to 163 codes wide, so that the lock codes of these band positions
+    leave the trim no move and the first band move in lock has to measure the step."""
+    case = Case(f"drift_n8_{mode}")
+    n_ratio = 8
+    lanes, labels, draws = [], [], []
+    for ps_per_code in DRIFT_N8_PS:
+        for position in DRIFT_N8_POSITIONS:
+            params = retuned(n_ratio, position, ps_per_code=ps_per_code)
+            for rate in (1e-5, -1e-5):
+                lanes.append(Lane(plant_at(params, n_ratio, position, seed=len(lanes) + 1), drift=Drift(rate)))
+                labels.append(f"{ps_per_code} ps position {position} {'faster' if rate > 0 else 'slower'}")
+                draws.append(params)
+    control = control_word(n_ratio, "automatic" if mode == "stochastic" else "fallback")
+    job = {"function": "hipspan.logic_bench:cold_job", "lanes": lanes, "batch": BATCH, "per_lane": ["controls"],
+           "args": {"controls": [control] * len(lanes), "max_cycles": 2 * LOCK_LIMIT, "after": DRIFT_N8_AFTER,
+                    "drift": True}}
+    results = harness.simulate(job, case.name, folder)
+
+    skews, drops, errors = [], [], []
+    for label, result, params in zip(labels, results, draws):
+        status = decode_status(result["registers"]["status"])
+        step = result["registers"]["calibration"] >> 8
+        # a faster line takes the code down, so the first move goes to the band below the lock band
+        first = result["lock_coarse"] - 1 if label.endswith("faster") else result["lock_coarse"]
+        true = band_step(params, first) if 0 <= first < model.COARSE_CODES - 1 else math.nan
+        error = 100 * (step / true - 1) if math.isfinite(true) else math.nan
+        skews.append(result.get("worst_locked_skew_ps", math.nan))
+        drops.append(result.get("longest_drop", 0))
+        errors.append(error)
+        case.expect(result["first_lock_us"] is not None and result["first_lock_us"] <= LOCK_LIMIT_US,
+                    f"{label}: first lock at {result['first_lock_us']} us")
+        case.expect(bool(status["fallback"]) == (mode == "fallback"), f"{label}: fallback bit {status['fallback']}")
+        case.expect(result.get("band_moves", 0) >= 1, f"{label}: no band move")
+        case.expect(not status["lost"] and result["lock_flag_us"] is not None,
+                    f"{label}: loss of lock bit {status['lost']}, lock output at the end {result['lock_flag_us']}")
+        case.expect(result.get("lock_drops", 1) <= 1 and result.get("longest_drop", 0) <= DRIFT_N8_DROP,
+                    f"{label}: lock dropped {result.get('lock_drops')} times, the longest "
+                    f"{result.get('longest_drop', 0)} cycles")
+        case.expect(result.get("worst_locked_skew_ps", math.inf) <= DRIFT_SKEW_PS,
+                    f"{label}: skew reached {result.get('worst_locked_skew_ps', math.nan):.1f} ps in lock")
+        case.expect(abs(error) <= DRIFT_N8_STEP_PCT, f"{label}: coarse step {step} codes against {true:.1f}")
+    case.figures = (f"{len(results)} runs, worst skew in lock {span(skews, '.1f')} ps, longest lock drop "
+                    f"{max(drops)} cycles, coarse step {span(errors, '+.1f')}% off the plant's, {lock_span(results)}")
+    return case
+
+
+def still_start_case(folder):
+    case = Case("startup_still")
+    lanes, labels, ratios, still = [], [], [], []
+    for n_ratio, cycles in ((8, STILL_CYCLES), (12, STILL_CYCLES), (16, STILL_CYCLES), (16, BIAS_STILL_CYCLES)):
+        params = model.Params.synthetic(ps_per_code=PS_PER_CODE[n_ratio])
+        lanes.append(Lane(plant_at(params, n_ratio, 0.3, seed=n_ratio), override=Still(cycles)))
+        labels.append(f"N {n_ratio} still {cycles}")
+        ratios.append(n_ratio)
+        still.append(cycles)
+    job = {"function": "hipspan.logic_bench:cold_job", "lanes": lanes, "monitor": True,
+           "args": {"controls": [control_word(n_ratio) for n_ratio in ratios], "max_cycles": 2 * LOCK_LIMIT}}
+    results = harness.simulate(job, case.name, folder)
+
+    for label, result, n_ratio, cycles in zip(labels, results, ratios, still):
+        status = decode_status(result["registers"]["status"])
+        # the trace starts after the reset cycles, while the line is still from the first of them
+        waited = cycles - harness.RESET_CYCLES - 1
+        restarts = 1 if cycles >= harness.RESET_CYCLES + 1 + BIAS_LIMIT else 0
+        case.expect(in_lock(result), f"{label}: lock {result['lock_us']} us, output {result['lock_flag_us']} us")
+        case.expect(not status["fallback"], f"{label}: fallback selected")
+        case.expect(result["first_move"] is not None and result["first_move"] >= waited + RUNNING_CYCLES
+                    + FIRST_BIT_CYCLES, f"{label}: codes or injection left the preset at cycle {result['first_move']}")
+        case.expect(result["bias_restarts"] == restarts, f"{label}: {result['bias_restarts']} bias restarts")
+        coarse, _ = model.lock_point(model.Params.synthetic(ps_per_code=PS_PER_CODE[n_ratio]), n_ratio)
+        case.expect(result["coarse"] == coarse, f"{label}: band {result['coarse']} against {coarse}")
+    case.figures = "; ".join(
+        f"{label}: first move at cycle {result['first_move']}, {result['bias_restarts']} bias restarts, lock "
+        f"{result['lock_flag_us']} us in band {result['coarse']}" for label, result in zip(labels, results))
+    return case
+
+
 def large_gain_case(folder):
     case = Case("large_gain")
     n_ratio = 8
@@ -687,7 +788,9 @@ CASES = [("startup", startup_case, ()), ("band_search_n8", band_case, (8,)), ("b
          ("calibration_fails", failing_calibration_case, ()), ("fallback_forced", forced_fallback_case, ()),
          ("injection_stochastic", injection_case, ("stochastic",)),
          ("injection_fallback", injection_case, ("fallback",)), ("drift", drift_case, ()),
-         ("large_gain", large_gain_case, ()), ("registers", register_case, ())]
+         ("large_gain", large_gain_case, ()), ("registers", register_case, ()),
+         ("startup_still", still_start_case, ()), ("drift_n8_stochastic", drift_n8_case, ("stochastic",)),
+         ("drift_n8_fallback", drift_n8_case, ("fallback",))]
 
 
 def cpu_seconds():

@@ -3,6 +3,7 @@ module hs_lock_detect (
     input  logic        rst_n,
     input  logic        enable,
     input  logic        clear,
+    input  logic        measuring,
     input  logic [7:0]  fine,
     input  logic        fallback,
     input  logic        valid,
@@ -41,8 +42,11 @@ module hs_lock_detect (
     assign steady_window = enable && !clear && cycle == 5'd31 && steady;
     assign window_sum    = sum_next;
 
+    // The band move that measures the step shifts the code by a step that can be 15% off, and in fallback
+    // the bang-bang loop slews back over more than 64 cycles of one sign. Lock is held low across that
+    // move anyway, so the sign rule waits for its end.
     assign lost = enable && ((!valid && invalid_run == 4'd15)
-                          || (fallback && sign_run == 6'd63 && direction == sign_before));
+                          || (fallback && !measuring && sign_run == 6'd63 && direction == sign_before));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -200,6 +200,7 @@ module hs_logic (
         .rst_n         (rst_n),
         .enable        (lock_enable),
         .clear         (lock_clear),
+        .measuring     (measuring),
         .fine          (fine),
         .fallback      (fallback),
         .valid         (reading_valid),

@@ -99,6 +99,7 @@ module hs_sequencer (
     logic        stale_before;
     logic [3:0]  running_cycles;
     logic        step_pending;
+    logic [5:0]  trim_band;
     logic [3:0]  held;
     logic [1:0]  widened;
 
@@ -129,6 +130,7 @@ module hs_sequencer (
     logic        slip_expected;
     logic        slip_fast_kept;
     logic        slip_slow_kept;
+    logic        slip_reversed;
     logic        step_up;
     logic        step_down;
     logic [7:0]  code_next;
@@ -215,6 +217,11 @@ module hs_sequencer (
     assign slip_fast_kept = pending_fast && !slip_slow && since_valid >= SLIP_QUIET;
     assign slip_slow_kept = pending_slow && !slip_fast && since_valid >= SLIP_QUIET;
     assign slip_search    = since_slip < SLIP_QUIET;
+    // A slip against the last one after its steps means that the lock frequency lies within those steps,
+    // with the line edge next to a capture boundary. Stepping again would carry the code back and forth
+    // across it for good, so the search ends there and the flags walk the phase from that code.
+    assign slip_reversed  = slip_search && since_slip >= SLIP_STEPS
+                         && ((slip_fast_kept && slip_raise) || (slip_slow_kept && !slip_raise));
     assign slip_expected  = !slip_search && slip_gap >= SLIP_GAP - 4'(widened)
                          && ((slip_fast_kept && code > anchor) || (slip_slow_kept && code < anchor));
     always_comb begin
@@ -329,6 +336,7 @@ module hs_sequencer (
             stale_before <= 1'b1;
             running_cycles <= '0;
             step_pending <= 1'b0;
+            trim_band    <= 6'd32;
             measuring    <= 1'b0;
             bias_restart <= 1'b0;
             held         <= '0;
@@ -377,7 +385,7 @@ module hs_sequencer (
                 since_valid <= since_valid + 6'd1;
             pending_fast <= state == PULLIN && !valid && slip_fast && !pending_slow;
             pending_slow <= state == PULLIN && !valid && slip_slow && !pending_fast;
-            if (state != PULLIN || (valid && valid_before))
+            if (state != PULLIN || (valid && valid_before) || slip_reversed)
                 since_slip <= SLIP_QUIET;
             else if ((slip_fast_kept || slip_slow_kept) && !slip_expected) begin
                 since_slip <= '0;
@@ -492,14 +500,21 @@ module hs_sequencer (
                         trim_started <= 1'b1;
                         first_sum    <= lock_sum;
                         band         <= trim_up ? band + 6'd1 : band - 6'd1;
+                        trim_band    <= trim_up ? band + 6'd1 : band - 6'd1;
                         run          <= 1'b0;
                         quiet        <= '0;
                         timer        <= '0;
                         sign_seen    <= 1'b0;
                         state        <= PULLIN;
                     end else if (trim_end) begin
+                        // The 16 codes of margin rest on the counted step, which can be 20% off at N = 8, so
+                        // the trim's band can miss the line and its rail move bring the code back. Both
+                        // windows then lie in one band, and the first band move in lock measures instead.
                         trimmed <= 1'b1;
-                        if (step_measured != 9'd0 && step_measured <= 9'd255)
+                        if (band != trim_band) begin
+                            step_trimmed <= step;
+                            step_pending <= 1'b1;
+                        end else if (step_measured != 9'd0 && step_measured <= 9'd255)
                             step_trimmed <= step_measured[7:0];
                         else
                             step_trimmed <= step;

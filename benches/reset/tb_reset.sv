@@ -5,7 +5,7 @@ module tb_reset;
     localparam int RESET_CYCLES = 5;
     localparam int CYCLES       = 400;
     localparam int ADDRESSES    = 16;
-    localparam int DIRECT_BITS  = 24;
+    localparam int DIRECT_BITS  = 25;
     localparam int BITS         = DIRECT_BITS + 16 * ADDRESSES;
 
     logic        clk = 1'b0;
@@ -27,6 +27,7 @@ module tb_reset;
     logic        inj_en;
     logic [3:0]  trim;
     logic        lock;
+    logic        bias_restart;
 
     logic        unknown [BITS];
     int          total;
@@ -61,6 +62,7 @@ module tb_reset;
             note(18, inj_en, "inj_en", 0, cycle);
             for (int i = 0; i < 4; i++) note(19 + i, trim[i], "trim", i, cycle);
             note(23, lock, "lock", 0, cycle);
+            note(24, bias_restart, "bias_restart", 0, cycle);
 
             // reg_rdata is combinational from the address; no read strobe, so nothing is cleared
             for (int address = 0; address < ADDRESSES; address++) begin
