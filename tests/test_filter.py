@@ -54,27 +54,38 @@ def clamp(value):
     return min(max(value, 0), 0x1FFFF)
 
 
+READING = ("q", "valid", "early", "late")
+
+
 def reference(cycles):
-    # the integrator holds 1/512 codes and the port shows its upper 16 bits
-    integral = fine = popcount = None
+    # the integrator holds 1/512 codes and the port shows its upper 16 bits. The reading (popcount, sign and
+    # flags) is registered at every edge, reset or not, and the next edge's update acts on it.
+    integral = fine = held = None
     trace = []
     for c in cycles:
         if not c["rst_n"]:
-            integral, fine, popcount = c["preset"] * 512 + 256, c["preset"], 0
+            integral, fine = c["preset"] * 512 + 256, c["preset"]
         else:
-            count = bin(c["q"] & ALL_ARBITERS).count("1")
-            if not c["valid"]:
-                error = FULL_SCALE * ((c["early"] and not c["late"]) - (c["late"] and not c["early"]))
+            count = bin(held["q"] & ALL_ARBITERS).count("1")
+            if not held["valid"]:
+                error = FULL_SCALE * ((held["early"] and not held["late"]) - (held["late"] and not held["early"]))
             elif c["fallback"]:
-                error = FULL_SCALE if c["q"] & SIGN else -FULL_SCALE
+                error = FULL_SCALE if held["q"] & SIGN else -FULL_SCALE
             else:
                 error = 2 * count - FULL_SCALE
-            popcount = count
             if not c["hold"]:
                 integral = clamp(integral + c["ki"] * error)
                 fine = clamp(integral + c["kp"] * error) >> 9
-        trace.append(dict(fine=fine, integ=integral >> 1, popcount=popcount))
+        held = {name: c[name] for name in READING}
+        trace.append(dict(fine=fine, integ=integral >> 1, popcount=bin(held["q"] & ALL_ARBITERS).count("1")))
     return trace
+
+
+def ahead(sequence):
+    """Each cycle with the reading of the cycle after it, so that every update acts on the reading written
+    beside its own gains; the last cycle keeps its own."""
+    return [dict(c, **{name: sequence[min(n + 1, len(sequence) - 1)][name] for name in READING})
+            for n, c in enumerate(sequence)]
 
 
 def cycles(*groups):
@@ -141,17 +152,26 @@ def test_synth():
     run(["make", "-C", str(ROOT / "rtl"), "synth"])
 
 
-# known answers
+# known answers, each update beside the reading that it acts on; the popcount port shows the reading
+# registered at the edge, one cycle ahead of the update that uses it
+
+def test_reading_acts_one_cycle_later(filter_run):
+    trace = filter_run(cycles((1, dict(rst_n=0)), (1, dict(q=ALL_ARBITERS, ki=4)), (3, dict(q=0, ki=4))))
+    # the first update acts on the reset cycle's reading (0), the second on the 31 of the cycle before
+    assert trace[1] == dict(fine=0x80, integ=0x8080 - 62, popcount=31)
+    assert trace[2] == dict(fine=0x80, integ=0x8080, popcount=0)
+    assert trace[3]["integ"] == 0x8080 - 62
+
 
 def test_preset_load(filter_run):
-    trace = filter_run(cycles((2, dict(rst_n=0, preset=0x5A, q=ALL_ARBITERS, ki=9, kp=9)),
-                              (1, dict(preset=0x00))))
+    trace = filter_run(ahead(cycles((2, dict(rst_n=0, preset=0x5A, q=ALL_ARBITERS, ki=9, kp=9)),
+                                    (1, dict(preset=0x00)))))
     assert trace[1] == dict(fine=0x5A, integ=0x5A80, popcount=0)
     assert trace[2]["integ"] == 0x5A80
 
 
 def test_full_count_integrates(filter_run):
-    trace = filter_run(cycles((1, dict(rst_n=0)), (10, dict(q=ALL_ARBITERS, ki=4))))
+    trace = filter_run(ahead(cycles((1, dict(rst_n=0)), (10, dict(q=ALL_ARBITERS, ki=4)))))
     assert trace[-1]["integ"] - trace[0]["integ"] == 10 * 4 * 31 // 2
     assert trace[-1]["integ"] == 0x8080 + 620
     assert trace[-1]["fine"] == (0x10100 + 1240) >> 9
@@ -159,22 +179,22 @@ def test_full_count_integrates(filter_run):
 
 
 def test_zero_count_integrates_down(filter_run):
-    trace = filter_run(cycles((1, dict(rst_n=0)), (10, dict(q=0, ki=4))))
+    trace = filter_run(ahead(cycles((1, dict(rst_n=0)), (10, dict(q=0, ki=4)))))
     assert trace[-1]["integ"] == 0x8080 - 620
     assert trace[-1]["fine"] == 0x7E
 
 
 def test_half_code_offset(filter_run):
-    trace = filter_run(cycles((1, dict(rst_n=0)), (1, dict(q=0xFFFF, ki=10)), (3, dict(q=0x7FFF, ki=10))))
-    assert trace[1]["popcount"] == 16
+    trace = filter_run(ahead(cycles((1, dict(rst_n=0)), (1, dict(q=0xFFFF, ki=10)), (3, dict(q=0x7FFF, ki=10)))))
+    assert trace[0]["popcount"] == 16
     assert trace[1]["integ"] == 0x8080 + 5
-    assert trace[4]["popcount"] == 15
+    assert trace[3]["popcount"] == 15
     assert trace[4]["integ"] == 0x8080 + 5 - 15
 
 
 def test_proportional_before_truncation(filter_run):
-    trace = filter_run(cycles((1, dict(rst_n=0)), (1, dict(q=ALL_ARBITERS, kp=10)), (1, dict(q=0, kp=10)),
-                              (1, dict(q=0x7FFF, kp=63))))
+    trace = filter_run(ahead(cycles((1, dict(rst_n=0)), (1, dict(q=ALL_ARBITERS, kp=10)), (1, dict(q=0, kp=10)),
+                                    (1, dict(q=0x7FFF, kp=63)))))
     assert [t["integ"] for t in trace] == [0x8080] * 4
     assert trace[1]["fine"] == 0x81
     assert trace[2]["fine"] == 0x7F
@@ -182,8 +202,8 @@ def test_proportional_before_truncation(filter_run):
 
 
 def test_saturation_high(filter_run):
-    trace = filter_run(cycles((1, dict(rst_n=0, preset=0xFF)), (3, dict(q=ALL_ARBITERS, ki=63, kp=63)),
-                              (1, dict(q=0, ki=63, kp=0))))
+    trace = filter_run(ahead(cycles((1, dict(rst_n=0, preset=0xFF)), (3, dict(q=ALL_ARBITERS, ki=63, kp=63)),
+                                    (1, dict(q=0, ki=63, kp=0)))))
     assert trace[1] == dict(fine=0xFF, integ=0xFFFF, popcount=31)
     assert trace[3]["integ"] == 0xFFFF
     assert trace[4]["integ"] == (0x1FFFF - 63 * 31) >> 1
@@ -191,47 +211,46 @@ def test_saturation_high(filter_run):
 
 
 def test_saturation_low(filter_run):
-    trace = filter_run(cycles((1, dict(rst_n=0, preset=0x00)), (3, dict(q=0, ki=63, kp=63)),
-                              (1, dict(q=ALL_ARBITERS, ki=1, kp=0))))
+    trace = filter_run(ahead(cycles((1, dict(rst_n=0, preset=0x00)), (3, dict(q=0, ki=63, kp=63)),
+                                    (1, dict(q=ALL_ARBITERS, ki=1, kp=0)))))
     assert trace[1] == dict(fine=0, integ=0, popcount=0)
     assert trace[3]["integ"] == 0
     assert trace[4]["integ"] == 31 >> 1
 
 
 def test_proportional_saturates_alone(filter_run):
-    trace = filter_run(cycles((1, dict(rst_n=0, preset=0xFF)), (1, dict(q=ALL_ARBITERS, kp=63)),
-                              (1, dict(rst_n=0, preset=0x00)), (1, dict(q=0, kp=63))))
-    assert trace[1] == dict(fine=0xFF, integ=0xFF80, popcount=31)
+    trace = filter_run(ahead(cycles((1, dict(rst_n=0, preset=0xFF)), (1, dict(q=ALL_ARBITERS, kp=63)),
+                                    (1, dict(rst_n=0, preset=0x00)), (1, dict(q=0, kp=63)))))
+    assert trace[1] == dict(fine=0xFF, integ=0xFF80, popcount=0)
     assert trace[3] == dict(fine=0x00, integ=0x0080, popcount=0)
 
 
 def test_hold(filter_run):
-    trace = filter_run(cycles((1, dict(rst_n=0)), (2, dict(q=ALL_ARBITERS, ki=8)),
-                              (5, dict(q=ALL_ARBITERS, ki=8, kp=8, hold=1)), (1, dict(q=0x7, ki=8))))
+    trace = filter_run(ahead(cycles((1, dict(rst_n=0)), (2, dict(q=ALL_ARBITERS, ki=8)),
+                                    (5, dict(q=ALL_ARBITERS, ki=8, kp=8, hold=1)), (1, dict(q=0x7, ki=8)))))
     held = trace[2]
     for t in trace[3:8]:
         assert (t["integ"], t["fine"]) == (held["integ"], held["fine"])
-        assert t["popcount"] == 31
+    assert [t["popcount"] for t in trace[3:9]] == [31, 31, 31, 31, 3, 3]
     assert trace[8]["integ"] == held["integ"] - 8 * 25 // 2
-    assert trace[8]["popcount"] == 3
 
 
 def test_fallback_sign(filter_run):
-    trace = filter_run(cycles((1, dict(rst_n=0)), (1, dict(fallback=1, q=SIGN, ki=8)),
-                              (2, dict(fallback=1, q=ALL_ARBITERS, ki=8))))
+    trace = filter_run(ahead(cycles((1, dict(rst_n=0)), (1, dict(fallback=1, q=SIGN, ki=8)),
+                                    (2, dict(fallback=1, q=ALL_ARBITERS, ki=8)))))
     assert trace[1]["integ"] == 0x8080 + 8 * 31 // 2
-    assert trace[1]["popcount"] == 0
+    assert trace[0]["popcount"] == 0
     assert trace[3]["integ"] == 0x8080 - 8 * 31 // 2
-    assert trace[3]["popcount"] == 31
+    assert trace[2]["popcount"] == 31
 
 
 def test_window_flags(filter_run):
-    trace = filter_run(cycles((1, dict(rst_n=0)),
-                              (1, dict(valid=0, early=1, q=0, ki=2)),
-                              (3, dict(valid=0, late=1, q=ALL_ARBITERS | SIGN, ki=2)),
-                              (1, dict(valid=0, q=ALL_ARBITERS, ki=2, kp=40)),
-                              (1, dict(valid=0, early=1, late=1, fallback=1, q=SIGN, ki=2, kp=40)),
-                              (1, dict(valid=1, early=1, q=0xFFFF, ki=2))))
+    trace = filter_run(ahead(cycles((1, dict(rst_n=0)),
+                                    (1, dict(valid=0, early=1, q=0, ki=2)),
+                                    (3, dict(valid=0, late=1, q=ALL_ARBITERS | SIGN, ki=2)),
+                                    (1, dict(valid=0, q=ALL_ARBITERS, ki=2, kp=40)),
+                                    (1, dict(valid=0, early=1, late=1, fallback=1, q=SIGN, ki=2, kp=40)),
+                                    (1, dict(valid=1, early=1, q=0xFFFF, ki=2)))))
     integ = [t["integ"] for t in trace]
     assert integ[1] == 0x8080 + 31
     assert integ[4] == 0x8080 + 31 - 3 * 31
@@ -243,7 +262,8 @@ def test_window_flags(filter_run):
 def test_reset_reloads_preset(filter_run):
     trace = filter_run(cycles((1, dict(rst_n=0)), (5, dict(q=ALL_ARBITERS, ki=20)),
                               (1, dict(rst_n=0, preset=0x10, q=ALL_ARBITERS, ki=20))))
-    assert trace[-1] == dict(fine=0x10, integ=0x1080, popcount=0)
+    # reset loads the preset but leaves the reading register running
+    assert trace[-1] == dict(fine=0x10, integ=0x1080, popcount=31)
 
 
 # random sequences against the reference model
@@ -286,18 +306,19 @@ def run_deck(deck, folder):
 def test_cosim_deck(cosim_library):
     trace = run_deck(DECK.relative_to(ROOT), ROOT)
 
-    # reset on the first two edges, then 10 cycles of 31, 5 of 21 and 13 of 0
-    sequence = cycles((2, dict(rst_n=0, ki=8, kp=4)), (10, dict(q=ALL_ARBITERS, ki=8, kp=4)),
+    # reset on the first two edges, then 10 cycles of 31, 5 of 21 and 13 of 0; the deck holds q at 31
+    # through reset, and each update acts on the reading of the cycle before
+    sequence = cycles((2, dict(rst_n=0, q=ALL_ARBITERS, ki=8, kp=4)), (10, dict(q=ALL_ARBITERS, ki=8, kp=4)),
                       (5, dict(q=(1 << 21) - 1, ki=8, kp=4)), (13, dict(q=0, ki=8, kp=4)))
     assert trace == reference(sequence)
 
-    assert trace[1] == dict(fine=128, integ=32896, popcount=0)
+    assert trace[1] == dict(fine=128, integ=32896, popcount=31)
     assert trace[11] == dict(fine=133, integ=32896 + 10 * 4 * 31, popcount=31)
-    assert trace[16]["integ"] == 34136 + 5 * 4 * 11
-    assert trace[29] == dict(fine=127, integ=34356 - 13 * 4 * 31, popcount=0)
+    assert trace[16]["integ"] == 34136 + 4 * 31 + 4 * 4 * 11
+    assert trace[29] == dict(fine=128, integ=34136 + 4 * 31 + 5 * 4 * 11 - 12 * 4 * 31, popcount=0)
     fine = [t["fine"] for t in trace]
-    assert fine[1:12] == sorted(fine[1:12])
-    assert fine[16:] == sorted(fine[16:], reverse=True)
+    assert fine[1:13] == sorted(fine[1:13])
+    assert fine[17:] == sorted(fine[17:], reverse=True)
 
 
 def test_cosim_absolute_path(cosim_library, tmp_path):

@@ -3,9 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from hipspan.harness import (SIGN, Slip, Stuck, Toggle, flag_cycle, lock_times, pack, pack_flags, settle_cycle,
-                             split_outputs, to_us, unpack)
-from hipspan.logic_bench import dither, dither_slope, stable_gain, summarise
+from hipspan.harness import (SIGN, Slip, Still, Stuck, Toggle, flag_cycle, lock_times, pack, pack_flags,
+                             settle_cycle, split_outputs, to_us, unpack)
+from hipspan.logic_bench import band_step, dither, dither_slope, first_move, stable, stable_gain, summarise
 
 
 def trajectory(search=300, pull=40, settled=200, code=100, band=37):
@@ -102,9 +102,12 @@ def test_summarise_known_trace():
     lock = [0] * 400 + [1] * (cycles - 400)
     skew = [math.nan] * 300 + [50.0] * 60 + [3.0] * (cycles - 360)
     skew[450] = -12.0
+    restarts = [0] * cycles
+    restarts[20] = 1
     record = {"fine": fine, "coarse": coarse, "inj_en": inj_en, "lock": lock, "valid": [1] * cycles,
-              "skew_ps": skew, "frequency": [8e8] * cycles}
+              "skew_ps": skew, "frequency": [8e8] * cycles, "bias_restart": restarts}
     summary = summarise(record, 0)
+    assert summary["bias_restarts"] == 1
     assert summary["lock_flag_us"] == pytest.approx(8.0)
     assert summary["first_lock_us"] == pytest.approx(8.0)
     assert summary["injection_cycle"] == 300
@@ -113,13 +116,18 @@ def test_summarise_known_trace():
     assert summary["mean_skew_ps"] == pytest.approx(3.0)
     assert summary["lock_drops"] == 0 and summary["band_moves"] == 0
     assert summary["held_cycles"] == cycles - 400
-    assert summary["preset_ok"] is True
-    assert summarise(dict(record, coarse=[31] + coarse[1:]), 0)["preset_ok"] is False
+    assert summary["lock_coarse"] == 37 and summary["lock_fine"] == fine[400]
+    # the band leaves 32 at cycle 50, before injection at 300
+    assert summary["first_move"] == 50
+    assert summarise(dict(record, coarse=[31] + coarse[1:]), 0)["first_move"] == 0
+    # lock held over skews of 3 ps, with one of -12 ps
+    assert summary["worst_locked_skew_ps"] == pytest.approx(12.0) and summary["longest_drop"] == 0
 
-    lock[500] = 0
+    lock[500:503] = [0, 0, 0]
     coarse[480:] = [38] * (cycles - 480)
     summary = summarise(dict(record, lock=lock, coarse=coarse), 0)
     assert summary["lock_drops"] == 1 and summary["band_moves"] == 1
+    assert summary["longest_drop"] == 3
 
 
 def test_summarise_counts_from_the_first_lock_with_a_dither_before_it():
@@ -128,7 +136,7 @@ def test_summarise_counts_from_the_first_lock_with_a_dither_before_it():
     lock = [0] * 500 + [1] * (cycles - 500)
     skew = [40.0] * 500 + [2.0] * (cycles - 500)
     record = {"fine": fine, "coarse": [20] * cycles, "inj_en": [1] * cycles, "lock": lock, "valid": [1] * cycles,
-              "skew_ps": skew, "frequency": [8e8] * cycles}
+              "skew_ps": skew, "frequency": [8e8] * cycles, "bias_restart": [0] * cycles}
     summary = summarise(record, 0)
     assert summary["dither"]["centre"] == 120 and summary["dither"]["first"] == 110
     assert summary["held_cycles"] == cycles - 500
@@ -136,7 +144,8 @@ def test_summarise_counts_from_the_first_lock_with_a_dither_before_it():
 
 
 def test_summarise_empty_fails():
-    record = {key: [] for key in ("fine", "coarse", "inj_en", "lock", "valid", "skew_ps", "frequency")}
+    record = {key: [] for key in ("fine", "coarse", "inj_en", "lock", "valid", "skew_ps", "frequency",
+                                  "bias_restart")}
     with pytest.raises(ValueError):
         summarise(record, 0)
 
@@ -164,9 +173,10 @@ def test_pack_flags_bit_order():
 
 
 def test_split_outputs_fields():
-    word = 0xBEEF << 24 | 1 << 23 | 0xA << 19 | 1 << 18 | 0x7 << 14 | 0x2A << 8 | 0x5C
+    word = 1 << 40 | 0xBEEF << 24 | 1 << 23 | 0xA << 19 | 1 << 18 | 0x7 << 14 | 0x2A << 8 | 0x5C
     assert split_outputs(word) == {"fine": 0x5C, "coarse": 0x2A, "n": 7, "inj_en": 1, "trim": 0xA, "lock": 1,
-                                   "rdata": 0xBEEF}
+                                   "rdata": 0xBEEF, "bias_restart": 1}
+    assert split_outputs(word & ~(1 << 40))["bias_restart"] == 0
 
 
 # reading overrides
@@ -183,15 +193,44 @@ def test_overrides_keep_the_sign_arbiter():
     assert slip(13, reading) is reading
 
 
+def test_still_line_holds_the_divider():
+    reading = {"q": 0x5, "valid": True, "early": False, "late": False, "skew_ps": 1.0, "count": 3, "wrap": 1}
+    still = Still(4)
+    first = still(0, reading)
+    later = still(3, dict(reading, count=9, wrap=2))
+    assert (first["count"], first["wrap"]) == (3, 1) and (later["count"], later["wrap"]) == (3, 1)
+    assert later["q"] == 0xFFFFFFFF and later["valid"] is False and later["early"] is later["late"] is False
+    assert still(4, dict(reading, count=9)) == dict(reading, count=9)
+
+
+def largest_root(ki, kp, gain):
+    integral, proportional = gain * ki / 256, gain * kp / 256
+    return max(abs(np.roots([1, -1, 0, integral + proportional, -proportional])))
+
+
 def test_stable_gain():
-    # 1 - (G kp / 256)^2 = G ki / 256 at the limit
-    for ki, kp in ((2, 2), (6, 5), (1, 9)):
+    # three cycles of delay: a root of z^4 - z^3 + (Ki + Kp) z - Kp reaches the unit circle at the limit
+    for ki, kp in ((2, 2), (6, 5), (1, 9), (4, 4)):
         limit = stable_gain(ki, kp)
-        assert 1 - (limit * kp / 256) ** 2 == pytest.approx(limit * ki / 256)
-    assert stable_gain(4, 0) == pytest.approx(64)
-    assert stable_gain(4, 4) == pytest.approx(64 * (5 ** 0.5 - 1) / 2)
+        assert largest_root(ki, kp, limit - 0.02) < 1 < largest_root(ki, kp, limit + 0.02)
+    # with kp = 0 the limit is Ki = (sqrt 5 - 1) / 2, against Ki = 1 with two cycles
+    assert stable_gain(4, 0) == pytest.approx(64 * (5 ** 0.5 - 1) / 2, abs=0.02)
+    assert stable_gain(4, 4) == pytest.approx(34.05, abs=0.02)
     assert stable_gain(2, 2) > stable_gain(4, 2) > stable_gain(4, 4)
     assert stable_gain(0, 3) == 0
+    # 0.7 and 0.2 meet the two-cycle rule, 1 - Kp^2 > Ki, but not three cycles
+    assert stable(0.5, 0.2) and not stable(0.7, 0.2) and not stable(0.1, 0.95)
+
+
+def test_band_step_of_a_linear_line():
+    from hipspan import model
+    params = model.Params.synthetic(ps_per_code=4.0, f_low=350e6, f_high=350e6 + 63 * 700e6 / 63)
+    # bands 11.1 MHz apart near 410 MHz, fine codes 4 ps at 20 ns (2e-4 a code about code 128), so about 137
+    # codes a band
+    expected = 127 - (params.table[5, -1] / params.table[6, 128] - 1) / 2e-4
+    assert band_step(params, 5) == pytest.approx(expected, rel=1e-3)
+    assert 130 < band_step(params, 5) < 145
+    assert band_step(params, 40) < band_step(params, 5)
 
 
 # calibration dither
