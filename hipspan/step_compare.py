@@ -25,6 +25,9 @@ class Schedule:
     kp: int
     boost: int
     boost_cycles: int
+    # reference cycles from a skew to the code that it moves: 2 when the filter acted on the retimed bits
+    # directly, 3 since it registers them first
+    delay: int = model.LOOP_DELAY
 
     @classmethod
     def settling_run(cls):
@@ -74,12 +77,15 @@ def read_trace(path):
 
 def check_filter(trace, schedule):
     """Raises ValueError unless every update of the trace follows the filter's arithmetic at the schedule's gains."""
+    # the popcount port shows the reading registered at its edge, which a three-cycle filter uses an edge later
+    lag = schedule.delay - 2
     for cycle in range(1, len(trace["cycle"])):
         ki, kp = schedule.gains(cycle)
-        integ, fine = filter_update(trace["integ"][cycle - 1], trace["popcount"][cycle], ki, kp)
+        used = trace["popcount"][cycle - lag]
+        integ, fine = filter_update(trace["integ"][cycle - 1], used, ki, kp)
         if integ != trace["integ"][cycle] or fine != trace["fine"][cycle]:
             raise ValueError(f"cycle {cycle}: integrator {trace['integ'][cycle]} and code {trace['fine'][cycle]} "
-                             f"do not follow from popcount {trace['popcount'][cycle]} at ki {ki}, kp {kp} "
+                             f"do not follow from popcount {used} at ki {ki}, kp {kp} "
                              f"(expected {integ} and {fine})")
 
 
@@ -178,7 +184,8 @@ def plant_for(fit, thresholds_ps, offset_ps, n_ratio):
 
 
 def run_model(first, fit, thresholds_ps, offset_ps, schedule, cycles):
-    """Runs the model from the trace's first state (fine, integ, skew_ps) over a number of cycles."""
+    """Runs the model from the trace's first state (fine, integ, skew_ps, and popcount when the filter registers
+    its reading) over a number of cycles."""
     plant = plant_for(fit, thresholds_ps, offset_ps, schedule.n_ratio)
     fine, integ = int(first["fine"]), int(first["integ"])
     period = 1.0 / plant.params.line_frequency(0, fine)
@@ -186,8 +193,7 @@ def run_model(first, fit, thresholds_ps, offset_ps, schedule, cycles):
     plant.state = (model.T_REF + (float(first["skew_ps"]) - offset_ps) * 1e-12 - schedule.n_ratio * period,
                    schedule.n_ratio - 1, 0)
 
-    # the filter's reset clears its popcount register
-    codes, integrators, popcounts, skews = [fine], [integ], [0], []
+    codes, integrators, popcounts, skews = [fine], [integ], [int(first.get("popcount", 0))], []
     for cycle in range(cycles):
         if cycle == schedule.step_cycle:
             plant.step(schedule.step_ps * 1e-12)
@@ -197,7 +203,8 @@ def run_model(first, fit, thresholds_ps, offset_ps, schedule, cycles):
         if cycle + 1 == cycles:
             break
         popcount = bin(seen["q"] & ((1 << model.ARBITERS) - 1)).count("1")
-        integ, fine = filter_update(integ, popcount, *schedule.gains(cycle + 1))
+        used = popcount if schedule.delay == 2 else popcounts[-1]
+        integ, fine = filter_update(integ, used, *schedule.gains(cycle + 1))
         codes.append(fine)
         integrators.append(integ)
         popcounts.append(popcount)
@@ -241,7 +248,7 @@ def compare(trace_path, fit, schedule=None, window=WINDOW_CYCLES):
     check_filter(trace, schedule)
     offset = line_offset_ps(trace, fit, schedule)
     thresholds = converter_thresholds(trace["skew_ps"][:-1], trace["popcount"][1:])
-    first = {name: trace[name][0] for name in ("fine", "integ", "skew_ps")}
+    first = {name: trace[name][0] for name in ("fine", "integ", "skew_ps", "popcount")}
     if not math.isfinite(first["skew_ps"]):
         raise ValueError(f"{trace_path}: no skew in the first cycle")
     run = run_model(first, fit, thresholds, offset, schedule, len(trace["cycle"]))

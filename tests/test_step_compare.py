@@ -11,7 +11,8 @@ from hipspan.step_compare import Schedule
 # That filter ran ki 6 and kp 5 in 1/128 codes, which is the same arithmetic as 12 and 10 in 1/256.
 RUN = Path(__file__).parent / "data" / "loop_tt_sample_1"
 TRACE = RUN / "settling_trace.csv"
-SCHEDULE = Schedule(n_ratio=16, step_cycle=10, step_ps=80.0, ki=12, kp=10, boost=4, boost_cycles=8)
+# the recorded run's filter acted on the retimed bits directly, two cycles after the skew
+SCHEDULE = Schedule(n_ratio=16, step_cycle=10, step_ps=80.0, ki=12, kp=10, boost=4, boost_cycles=8, delay=2)
 
 
 def write_trace(path, trace):
@@ -31,7 +32,7 @@ def scaled(thresholds, gain):
 # the bench's constants
 
 def test_schedule_is_the_settling_run():
-    assert Schedule.settling_run() == SCHEDULE
+    assert Schedule.settling_run() == dataclasses.replace(SCHEDULE, delay=3)
 
 
 def test_gains_boosted_through_cycle_eight():
@@ -146,6 +147,28 @@ def test_model_against_itself_is_zero(tmp_path):
     assert again["step_error_pct"] <= 100 * 0.005 / 80 + 1e-9
 
 
+def test_three_cycle_model_against_itself_is_zero(tmp_path):
+    three = dataclasses.replace(SCHEDULE, delay=3)
+    fit = step_compare.read_fit(RUN)
+    fitted = step_compare.compare(TRACE, fit, SCHEDULE)
+    trace = step_compare.read_trace(TRACE)
+    first = {name: trace[name][0] for name in ("fine", "integ", "skew_ps", "popcount")}
+    run = step_compare.run_model(first, fit, fitted["thresholds_ps"], fitted["offset_ps"], three,
+                                 len(trace["cycle"]))
+    own = write_trace(tmp_path / "settling_trace.csv", run)
+    again = step_compare.compare(own, fit, three)
+    assert [step["integ_pct"] for step in again["steps"]] == [0.0, 0.0]
+    # the extra cycle changes the run, and the two-cycle arithmetic does not follow it
+    assert not np.array_equal(run["fine"], fitted["run"]["fine"])
+    with pytest.raises(ValueError, match="do not follow"):
+        step_compare.compare(own, fit, SCHEDULE)
+
+
+def test_two_cycle_trace_fails_the_three_cycle_filter():
+    with pytest.raises(ValueError, match="do not follow"):
+        step_compare.compare(TRACE, step_compare.read_fit(RUN), dataclasses.replace(SCHEDULE, delay=3))
+
+
 def test_model_follows_the_transistor_trace():
     fit = step_compare.read_fit(RUN)
     result = step_compare.compare(TRACE, fit, SCHEDULE)
@@ -209,9 +232,26 @@ def test_fit_without_its_log_line_fails(tmp_path):
         step_compare.read_fit(tmp_path)
 
 
-def test_entry_prints_the_figure(capsys):
-    assert step_compare.main([str(RUN)]) == 0
-    assert "step_error_pct = 12.50" in capsys.readouterr().out.splitlines()
+def test_entry_prints_the_figure(tmp_path, capsys):
+    # the recorded run with its trace remade by the three-cycle model, which the entry judges against itself
+    for name in ("command.log", "hs_settling_top.v"):
+        (tmp_path / name).write_text((RUN / name).read_text())
+    fit = step_compare.read_fit(RUN)
+    fitted = step_compare.compare(TRACE, fit, SCHEDULE)
+    trace = step_compare.read_trace(TRACE)
+    first = {name: trace[name][0] for name in ("fine", "integ", "skew_ps", "popcount")}
+    run = step_compare.run_model(first, fit, fitted["thresholds_ps"], fitted["offset_ps"],
+                                 Schedule.settling_run(), len(trace["cycle"]))
+    write_trace(tmp_path / "settling_trace.csv", run)
+    assert step_compare.main([str(tmp_path)]) == 0
+    figures = [line for line in capsys.readouterr().out.splitlines() if line.startswith("step_error_pct = ")]
+    # the trace keeps skews to 0.01 ps
+    assert len(figures) == 1 and float(figures[0].split("=")[1]) <= 0.01
+
+
+def test_entry_fails_on_a_two_cycle_run(capsys):
+    assert step_compare.main([str(RUN)]) == 1
+    assert "step_error_pct" not in capsys.readouterr().out
 
 
 def test_entry_fails_on_an_unfinished_run(tmp_path, capsys):
