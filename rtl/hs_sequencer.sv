@@ -99,7 +99,14 @@ module hs_sequencer (
     logic        stale_before;
     logic [3:0]  running_cycles;
     logic        step_pending;
+    logic        measure_move;
     logic [5:0]  trim_band;
+    logic [1:0]  measure_stage;
+    logic [7:0]  since_move;
+    logic [5:0]  since_window;
+    logic [7:0]  window_offset;
+    logic [12:0] window_first;
+    logic [12:0] window_second;
     logic [3:0]  held;
     logic [1:0]  widened;
 
@@ -147,7 +154,14 @@ module hs_sequencer (
     logic        started;
     logic        bias_expired;
     logic        measure_start;
-    logic        measure_end;
+    logic        measure_first;
+    logic        measure_second;
+    logic signed [13:0] window_change;
+    logic signed [21:0] drift_share;
+    logic signed [21:0] landing;
+    logic signed [21:0] landing_distance;
+    logic [21:0] landing_step;
+    logic [16:0] step_drifted;
 
     // pull-in direction: the flags outside the window, the rails or the sign arbiter inside it
     assign saturated = popcount == 5'd0 || popcount == 5'd31;
@@ -267,8 +281,23 @@ module hs_sequencer (
     // which is then the measurement: the rail code before it and the next steady window after it give the
     // step, and lock is held low in between, because the move shifted the code by a step that can be 15%
     // off.
-    assign measure_start = state == TRACK && step_pending && !measuring && (move_up || move_down);
-    assign measure_end   = state == TRACK && measuring && lock_steady && !move_up && !move_down;
+    // the trim and the first band move in lock both measure the step, with lock held low
+    assign measuring      = measure_move || (trim_started && !trimmed);
+    assign measure_start  = state == TRACK && step_pending && !measure_move && (move_up || move_down);
+    assign measure_first  = state == TRACK && measure_move && measure_stage != 2'd2 && lock_steady
+                         && !move_up && !move_down;
+    assign measure_second = measure_first && measure_stage == 2'd1 && since_window == 6'd31;
+
+    // The line drifts on while the loop settles after the move, which at 1e-5 a cycle moved the first
+    // steady window 5 to 7% of a step in fallback. The drift from two windows in a row is taken back to the
+    // cycle of the move: landing = first - (second - first) * offset / 32, in sums of 32 codes, with the
+    // offset from the move to the first window's centre.
+    assign window_change    = $signed({1'b0, window_second}) - $signed({1'b0, window_first});
+    assign drift_share      = (22'(window_change) * $signed({14'd0, window_offset})) >>> 5;
+    assign landing          = $signed({9'd0, window_first}) - drift_share;
+    assign landing_distance = $signed({9'd0, first_sum}) - landing;
+    assign landing_step     = landing_distance < 0 ? 22'(-landing_distance) : 22'(landing_distance);
+    assign step_drifted     = 17'((landing_step + 22'd16) >> 5);
 
     always_comb begin
         code_next = code;
@@ -337,7 +366,13 @@ module hs_sequencer (
             running_cycles <= '0;
             step_pending <= 1'b0;
             trim_band    <= 6'd32;
-            measuring    <= 1'b0;
+            measure_stage <= '0;
+            since_move   <= '0;
+            since_window <= '0;
+            window_offset <= '0;
+            window_first <= '0;
+            window_second <= '0;
+            measure_move    <= 1'b0;
             bias_restart <= 1'b0;
             held         <= '0;
             widened      <= '0;
@@ -354,7 +389,7 @@ module hs_sequencer (
             trim_started <= 1'b0;
             trimmed      <= 1'b0;
             step_pending <= 1'b0;
-            measuring    <= 1'b0;
+            measure_move    <= 1'b0;
             running_cycles <= '0;
             bias_restart <= 1'b0;
             resuming     <= resume;
@@ -396,6 +431,10 @@ module hs_sequencer (
                 slip_gap <= '0;
             else if (slip_gap != 4'd15)
                 slip_gap <= slip_gap + 4'd1;
+            if (since_move != 8'd255)
+                since_move <= since_move + 8'd1;
+            if (since_window != 6'd63)
+                since_window <= since_window + 6'd1;
             if (move_up)
                 band <= band + 6'd1;
             else if (move_down)
@@ -484,13 +523,24 @@ module hs_sequencer (
 
                 TRACK:
                     if (measure_start) begin
-                        measuring <= 1'b1;
-                        first_sum <= {current, 5'd0};
-                    end else if (measure_end) begin
-                        measuring    <= 1'b0;
+                        measure_move     <= 1'b1;
+                        measure_stage <= 2'd0;
+                        since_move    <= '0;
+                        first_sum     <= {current, 5'd0};
+                    end else if (measure_second) begin
+                        window_second <= lock_sum;
+                        measure_stage <= 2'd2;
+                    end else if (measure_first) begin
+                        // a later window than the next one starts the pair again
+                        window_first  <= lock_sum;
+                        window_offset <= since_move - 8'd15;
+                        since_window  <= '0;
+                        measure_stage <= 2'd1;
+                    end else if (measure_move && measure_stage == 2'd2) begin
+                        measure_move    <= 1'b0;
                         step_pending <= 1'b0;
-                        if (step_measured != 9'd0 && step_measured <= 9'd255)
-                            step_trimmed <= step_measured[7:0];
+                        if (step_drifted != 17'd0 && step_drifted <= 17'd255)
+                            step_trimmed <= step_drifted[7:0];
                     end else if (trim_start && !trim_move) begin
                         trim_started <= 1'b1;
                         trimmed      <= 1'b1;
