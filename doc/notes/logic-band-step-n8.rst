@@ -1,0 +1,37 @@
+Coarse step at N = 8 where the trim cannot move
+===============================================
+
+At N = 8 a band is 125 to 165 fine codes wide (3.35 to 4.18 ps a code). The trim after the first steady
+window moves the band only if the code stays 16 codes inside the range, so a lock code between about 101 and
+154 kept the counted step, which is 8 to 14% off, and the first band move in lock shifted the code by it.
+The bench's own N = 8 plant had 6 ps a code, about 92 codes a band, and never met this.
+
+Run: ``python3 -m hipspan.logic_bench drift_n8_stochastic drift_n8_fallback`` (RTL with the model), N = 8,
+3.4 and 4.0 ps a code, band positions 0, 0.1, 0.2, 0.8 and 0.9, the line ramped by plus and minus 1e-5 a
+cycle for 5,500 cycles after lock, 20 runs a mode.
+
+Fix and the failures met on the way, each in the same runs:
+
+1. The first band move in lock is the measurement when the trim cannot move. Lock is held low from the move
+   to the steady windows after it, and the step is the distance from the rail code to where the loop landed.
+   The skew in lock stayed within 20 ps in most runs, but the 3.4 ps runs at position 0.2 reached 83 to 89 ps.
+2. There the counted step was 139 codes against 163 to 173. The trim judged the new band's code 16 codes
+   inside the range with that step, but the line needed a code below 0, so the trim's pull-in moved the band
+   straight back. Both windows then lay in one band and the counted step was kept. Now a trim that ends in
+   another band than it chose leaves the step to the first band move in lock.
+3. In forced fallback 12 of 20 runs lost lock. The move shifts the code by a step that can be 15% off, and
+   the bang-bang loop slews back at about half a code a cycle, which is more than 64 cycles of one sign. The
+   sign rule of the loss of lock now waits while the trim or the measuring move is under way (lock is low
+   then). The rule of 16 invalid cycles stays.
+4. The line drifts on while the loop settles, and the first steady window ended up to 96 cycles after the
+   move in automatic mode and 192 in fallback, so the measured step was up to 5% short in automatic mode and
+   7% in fallback, and the next move left 24 to 31 and 29 to 45 ps of skew in lock. The measurement now takes two steady windows in a row and moves the landing back to the cycle of the
+   move: landing = first - (second - first) x offset / 32, with the offset from the move to the first
+   window's centre. This costs a multiplier of 14 by 8 bits.
+
+After the fix the measured step was within -2.1 to +1.2% of the plant's in automatic mode and -2.4 to +1.3% in
+fallback, and no run lost lock. Still missed: the skew in lock reached 21.3 and 22.0 ps in two automatic runs
+and 20.2 to 22.7 ps in four fallback runs, against 20 ps, at the band move after the measured one, and one
+fallback run held lock low for 289 cycles across the measurement against the bench's 256. One run in each mode
+(4.0 ps, position 0.2, slower) drifts from a low lock code and makes no band move in 5,500 cycles, so it does
+not exercise the measurement.
