@@ -96,11 +96,12 @@ blocks only.
 Filter
 ------
 
-``rtl/hs_filter.sv`` updates on the rising reference edge with the arbiter outputs that the retime flops
-sampled on the falling edge. The error is twice the popcount of the 31 arbiters minus 31 in stochastic mode,
-and plus or minus 31 from the sign arbiter in fallback. Outside a valid window the error is +31 when early
-is asserted, -31 when late is asserted and zero otherwise. A positive error means that the line edge was
-late and raises the fine code.
+``rtl/hs_filter.sv`` registers the reading on the rising reference edge after the retime flops sampled it on
+the falling edge (four partial popcounts, the sign arbiter and the window flags), and updates on the next
+rising edge from that register. The reading register runs in every cycle, reset or not. The error is twice
+the popcount of the 31 arbiters minus 31 in stochastic mode, and plus or minus 31 from the sign arbiter in
+fallback. Outside a valid window the error is +31 when early is asserted, -31 when late is asserted and zero
+otherwise. A positive error means that the line edge was late and raises the fine code.
 
 .. list-table::
    :header-rows: 1
@@ -116,9 +117,12 @@ late and raises the fine code.
      - ki / 256 and kp / 256 fine codes a converter code
    * - reset
      - synchronous, active low, loads ``preset * 512 + 256``
+   * - popcount port
+     - the popcount registered at the edge, used by the update at the next edge
    * - gains in the loop bench
-     - ki = 12, kp = 10, so G Ki = 0.14 and G Kp = 0.12 at G = 3 converter codes a fine code; four times
-       higher for the first eight cycles of the settling run
+     - ki = 12, kp = 10, so G Ki = 0.14 and G Kp = 0.12 at G = 3 converter codes a fine code, stable to
+       G = 12.0 with three cycles of delay; four times higher for the first eight cycles of the settling run,
+       stable to G = 3.0 only
 
 In ngspice the filter is co-simulated through d_cosim. The co-simulation top ``hs_filter_cosim`` has one
 59-bit input vector (q, clock, reset, fallback, valid, early, late, hold, preset, ki, kp) and one 29-bit
@@ -148,9 +152,13 @@ The replica cell switches only at reference edges, so it takes vcn and vbp throu
 its own filter (20 kohm and about 0.8 pF each) to keep its kicks off the ring's bias. vfn is not filtered,
 because its weak diode and the filter together would make the fine DAC settle over about 35 ns.
 
-The arbiters decide within 2 ns of the reference edge, the retime flops sample on the falling reference edge
-and the filter updates on the next rising edge, so the code acts two reference cycles after the skew that
-caused it.
+The arbiters decide within 2 ns of the reference edge and the retime flops sample on the falling reference
+edge. The popcount, the gain products and the saturating adds do not fit in the half cycle after it at ss, so
+the logic registers every reading again on the rising edge and the filter updates a cycle later: the code
+acts three reference cycles after the skew that caused it. One synthesis of ``hs_logic`` with the kit's ss
+Liberty (100 C, 1.60 V), a 20 ns clock, ``q`` 1 ns after the falling edge and a 5% late derate
+(``make -C rtl timing``) leaves 3.68 ns of setup slack, and 4.58 ns on the half cycle from ``q`` to the
+partial counts (design note "Filter path from the falling reference edge").
 
 The divider samples ref on every rising line edge. On the falling line edge after the first one that sees
 ref high, it captures the down-counter state and the wrap count, which steps on the reload edge itself, so
@@ -183,6 +191,8 @@ must also keep these rules, which came from the design review:
   only settled cycles are correlated.
 - The divider captures its wrap count on the same line edge as its count, and both are read on the falling
   reference edge. early and late change near the rising reference edge and are read on the falling one too.
+- The band search starts on a running line, not after a fixed wait.
+- Where the trim cannot move the band, the first band move in lock measures the step, with lock held low.
 
 Logic
 -----
@@ -190,9 +200,11 @@ Logic
 ``rtl/hs_logic.sv`` holds the filter, the sequencer, the band search, the gain calibration, the lock detector
 and the register file. Every register updates on the rising reference edge, except five flops that take the
 divider's valid, early, late, count and wrap on the falling edge, because the divider changes them near the
-rising one. The retimed arbiters (``q``) are already stable at the rising edge. ``rst_n`` clears every
-register asynchronously. The filter keeps its synchronous reset, which the sequencer drives so that the filter
-loads the sequencer's code in every cycle in which it does not run.
+rising one. Those five and the retimed arbiters (``q``), which change just after the falling edge, are
+registered again on the rising edge, and every block acts on that reading a cycle later. ``rst_n`` clears
+every register asynchronously, except the filter's reading register, which samples in every cycle. The filter
+keeps its synchronous reset, which the sequencer drives so that the filter loads the sequencer's code in
+every cycle in which it does not run.
 
 .. list-table::
    :header-rows: 1
@@ -258,6 +270,10 @@ loads the sequencer's code in every cycle in which it does not run.
      - out
      - 1
      - lock indicator
+   * - ``bias_restart``
+     - out
+     - 1
+     - one-cycle pulse that restarts the bias after 200 start-up cycles without a running line
 
 Sequence
 ~~~~~~~~
@@ -274,11 +290,11 @@ restart write. Its state is readable in the status register.
      - Action
    * - 0
      - start-up
-     - 50 cycles at coarse 32 and fine 128, injection off
+     - coarse 32 and fine 128, injection off, until eight cycles in a row each count four line cycles or more
    * - 1
      - band search
      - successive approximation over the coarse bits at fine 128, then the fine ends of the chosen band, then
-       two divisions (338 cycles)
+       two divisions (346 cycles)
    * - 2
      - pull-in
      - injection on, the code steps one code a cycle from the sign
@@ -296,7 +312,15 @@ restart write. Its state is readable in the status register.
      - manual
      - manual codes applied open loop, injection on
 
-**Band search.** Each coarse bit is held for 8 cycles of settling and 32 of counting. The line cycles between
+**Start-up.** The line cycles between two captures (below) are counted in every start-up cycle. The search
+starts after eight cycles in a row with four or more, which any band gives, because the line runs above
+200 MHz. After 200 cycles without them ``bias_restart`` is raised for one cycle and the count starts again. A
+fixed wait started the search on a line that had not started, and the first bit then read too slow (design
+note "Band search on a line that has not started").
+
+**Band search.** Each coarse bit is held for 9 cycles of settling and 32 of counting. The count reaches the
+search a cycle after the falling edge that sampled it, so the first counted cycle is the eighth of the band,
+as with 8 cycles of settling before. The line cycles between
 two captures are N times the wraps (Gray-decoded, modulo 4) plus the count before less the count now, and the
 sum over the 32 cycles is compared with 32 N. A count below 32 N keeps the bit, and a tie reads as too fast.
 The search records the count of every trial, and the band found and the band above it are always among the
@@ -324,14 +348,17 @@ always counted. The code at which the slip steps ended (or the counted code) can
 side that the flags step to, and the walk then keeps only the rest of the 24 codes. For that reason each 16
 cycles in which the code is held at the limit move the limit 8 codes further, twice at most, and each widening
 takes one cycle off the 8-cycle gap below which slips always count. Once the window holds the reference for
-two cycles in a row, the code drops the widening at once, because the offset only served the walk. In
+two cycles in a row, the code drops the widening at once, because the offset only served the walk. A slip
+against the sign of the last one, once that one's four steps are done, ends the slip search, because the lock
+frequency then lies within those steps and the line edge sits next to a capture boundary (design note "Pull-in
+slips that alternate about the lock frequency"). In
 stochastic mode the filter takes over with the preset gains after eight valid unsaturated cycles in a row.
 After 256 cycles without that, fallback is selected and pull-in starts again from the band and code of the
 search, because a stuck converter will have run the code far away. In fallback, pull-in ends at the first sign
 reversal between valid cycles. The first valid cycle after invalid ones is not used for the sign, because its
-edge slipped in without being injected, and neither is the first cycle after pull-in is entered or the codes
-jump (a band move, an expired limit, the drop of the widening), because its reading still comes from the
-codes before. A code that reaches a rail during pull-in moves the band, as in tracking.
+edge slipped in without being injected, and neither are the first two cycles after pull-in is entered or the
+codes jump (a band move, an expired limit, the drop of the widening), because their readings still come from
+the codes before. A code that reaches a rail during pull-in moves the band, as in tracking.
 
 **Gain calibration.** In automatic mode the filter runs at the preset gains until the error summed over the
 last 32 cycles is within 32 half codes, which is a mean within half a code. The sum is judged every eight
@@ -344,7 +371,9 @@ alternates between two codes by moving its integrator across a code boundary, so
 a whole code away from that mean. The other code of that pair is the neighbour: the one on the side of the
 mean code, or on the side of the mean error when the mean is a whole code. The fine code is moved to the
 centre plus one and minus one for eight cycles each, 8 times each over the first 128 cycles, and then in the
-same way about the neighbour over the next 128. Only the last four cycles of each hold are summed. Cycles
+same way about the neighbour over the next 128. Only the readings of the fourth to seventh cycle of each hold
+are summed, and since a reading arrives two cycles after its code, they are counted in the fifth to eighth
+cycle of the hold and the dither runs 257 cycles. Cycles
 outside the window count as popcount 31 (early) or 0, and as saturated. Because a higher code gives an earlier
 line edge and a lower popcount, G is the fall of the popcount per fine code, taken from the half that gives the
 larger fall:
@@ -354,11 +383,37 @@ larger fall:
    128\,G = 2 \max_{h} \left( S_{h,-} - S_{h,+} \right)
 
 where S is the popcount summed over the 32 settled cycles of each polarity in half h. The gains are
-ki = round(35.84 / G) and kp = round(32 / G), found one bit a cycle. Fallback is selected when more than 16 of
-the 64 settled cycles are saturated in both halves, when ki is below 2, or when G ki / 256 lies outside 0.1
-to 0.18. A step
-of 1/256 leaves no G between 0.41 and 23.04 without a ki that fits, while a step of 1/128 left G from 11.52
-to 12.8 without one. The bound on ki keeps the largest accepted G at 23.04.
+ki = round(30.72 / G) and kp = round(32 / G), found one bit a cycle, so that G Ki = 0.12 and G Kp = 0.125.
+Fallback is selected when more than 16 of the 64 settled cycles are saturated in both halves, when ki is
+below 2, or when G ki / 256 lies outside 0.09 to 0.16. A step of 1/256 leaves no G between 0.49 and 20.48
+without a ki that fits, and the bound on ki keeps the largest accepted G at 20.48.
+
+With three cycles of delay the sampled model (``model.analyse``) gives these figures, with G Kp in the
+proportion of the targets at the ends of the window:
+
+.. list-table::
+   :header-rows: 1
+
+   * - G Ki, G Kp
+     - Bandwidth
+     - Phase margin
+     - Gain margin
+   * - 0.09, 0.094
+     - 0.85 MHz
+     - 82.4 deg
+     - 15.3 dB
+   * - 0.12, 0.125
+     - 1.23 MHz
+     - 79.7 deg
+     - 12.8 dB
+   * - 0.16, 0.167
+     - 1.92 MHz
+     - 76.0 deg
+     - 10.3 dB
+
+Over every G that calibration accepts, with ki and kp rounded, the bandwidth stays within 0.88 to 1.93 MHz
+and the phase margin at 75.7 deg or more. The window of the second milestone, 0.1 to 0.18 about 0.14,
+reaches 2.55 MHz at its top with three cycles of delay.
 
 The two halves depart from the plan, which dithers 256 cycles about one frozen code. When the fine step is as
 wide as the threshold spread (8 ps a code against 8 ps sigma), the converter centre can lie half a code from
@@ -374,8 +429,22 @@ codes of the window's mean. The counted step is good to one count in 32 N and ca
 first steady window is used to measure it in the loop. The band moves one step toward the side that brings the
 code nearer mid scale (only if the new code stays 16 codes inside the fine range), pull-in repeats there, and
 the next steady window gives the step as the difference of the two window means. ``lock`` is asserted at that
-window and stays asserted until the sequence restarts. When no neighbour band keeps the code 16 codes inside
-the range, the counted step is kept and ``lock`` is asserted at the first steady window.
+window and stays asserted until the sequence restarts, except across a measuring band move.
+
+When no neighbour band keeps the code 16 codes inside the range, or when the trim's pull-in moves the band
+back because the counted step misplaced the code, the counted step is used for now and ``lock`` is asserted
+at the first steady window. The first band move in lock is then the measurement. ``lock`` goes low at the
+move, and the next two steady windows in a row give the landing of the loop, taken back to the cycle of the
+move with the drift between the two windows:
+
+.. math::
+
+   L = W_1 - (W_2 - W_1) \frac{t_1}{32}, \qquad \text{step} = \left| 32\,c_\text{rail} - L \right| / 32
+
+where W are the window sums of 32 codes and t_1 the cycles from the move to the first window's centre.
+``lock`` rises again after the second window. While the step is measured, by the trim or by such a move, the
+rule of 64 equal signs in fallback waits, because the bang-bang loop slews back from a step that was up to 15%
+off over more cycles than that (design note "Coarse step at N = 8 where the trim cannot move").
 
 In tracking, a fine code of 255 moves the band up by one and a code of 0 moves it down, and the filter is
 reloaded with the code shifted by the measured step, so the line frequency is kept. A move beyond band 0 or
@@ -436,9 +505,10 @@ the same write, so forced stochastic mode then goes on to tracking at the preset
 A co-simulation enters the logic this way, because calibration alone takes 256 cycles. A status read (``reg_read`` at address 4) clears both sticky bits at its edge, except
 a bit set by an event at the same edge.
 
-The preset gains are used before calibration, in forced stochastic mode and in fallback. With two cycles of
-delay the loop is stable while 1 - (G kp / 256)^2 > G ki / 256, and ki = kp = 4 meet this up to G = 39.6,
-1.7 times the largest G that calibration accepts (23.04). Forced stochastic mode never selects fallback, and
+The preset gains are used before calibration, in forced stochastic mode and in fallback. With three cycles of
+delay the loop is stable while (1 - Kp^2)^2 > Ki (1 - Kp^2) + (1 - Kp) Ki^2, Ki < 1 - Kp^2 and
+Ki + 2 Kp < 2, with Ki = G ki / 256 and Kp = G kp / 256 (two cycles needed only 1 - Kp^2 > Ki). ki = kp = 4
+meet this up to G = 34.0, 1.66 times the largest G that calibration accepts (20.48). Forced stochastic mode never selects fallback, and
 its pull-in limit only starts pull-in again from the codes of the search.
 
 Verification
@@ -456,8 +526,8 @@ Model
 ``hipspan/model.py`` is the sampled loop model: one update per reference cycle, with the line, divider and
 converter of one corner and mismatch sample fitted from short block runs. ``Plant.cycle`` takes the logic's
 codes just after reference edge k and returns what the analog side shows at edge k+1 (the retimed arbiters,
-the window flags, the divider's count and wrap, and the skew), so the logic acts on it two cycles after the
-skew that caused it. The model bench (``python3 -m hipspan.model_bench``) makes the fits and prints the
+the window flags, the divider's count and wrap, and the skew), and the logic registers it again before it
+acts, so the code moves three cycles after the skew that caused it (``model.LOOP_DELAY``). The model bench (``python3 -m hipspan.model_bench``) makes the fits and prints the
 linear figures and the lock times, with cocotb driving ``hs_logic`` around the Plant in Icarus.
 
 Each line of the plant reads as one of these equations. Times are at the multiplexer inputs.
@@ -502,14 +572,14 @@ the skew per fine code there, and the gains that calibration would set.
    * - calibrated G
      - (P(s0 + d) - P(s0 - d)) / 2, P the expected popcount, s0 its centre, d the skew of one fine code
    * - gains
-     - ki = round(0.14 * 256 / G), kp = round(0.125 * 256 / G), fallback when no ki in 2..63 gives
-       G ki / 256 within 0.1 to 0.18, or when more than a quarter of the dither cycles saturate
+     - ki = round(0.12 * 256 / G), kp = round(0.125 * 256 / G), fallback when no ki in 2..63 gives
+       G ki / 256 within 0.09 to 0.16, or when more than a quarter of the dither cycles saturate
    * - small-signal gain
      - g = P'(s0) d, the slope at the centre times the code step
    * - sampled open loop
-     - L(z) = z^-2 g (ki / (1 - z^-1) + kp) / 256
+     - L(z) = z^-3 g (ki / (1 - z^-1) + kp) / 256
    * - continuous open loop
-     - L(s) = exp(-2 s T_ref) g (ki / (s T_ref) + kp) / 256
+     - L(s) = exp(-3 s T_ref) g (ki / (s T_ref) + kp) / 256
    * - bandwidth
      - highest frequency below 25 MHz where \|L / (1 + L)\| is within 3 dB (half power)
 

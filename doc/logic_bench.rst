@@ -42,8 +42,9 @@ reference edge, so it is applied one cycle later, as the transistor loop does:
      - just after a rising edge, for one cycle
      - on the next rising edge, read data at the falling edge
 
-A code set at rising edge k acts on the filter at edge k + 2, the two cycles of delay of the loop. Reset is
-held for four cycles and released just after a rising edge. An unknown output bit fails the run.
+The logic registers every reading once more on the rising edge after it samples it, so a code set at rising
+edge k moves the code again at edge k + 3, the three cycles of delay of the loop. Reset is held for four
+cycles and released just after a rising edge. An unknown output bit fails the run.
 
 Lock time is measured from the cycle in which the control register is written after reset. The codes count
 as settled from the first cycle after which, to the end of the run, injection is on, the band is that of the
@@ -65,7 +66,9 @@ Plants
 Every case uses ``Params.synthetic``: 64 bands spaced by 11.1 MHz and a fine range that moves the skew by a
 fixed step a code, 6 ps at N = 8, 5 ps at N = 12 and 4 ps at N = 16 unless a case says otherwise, so that
 the fine range covers about 2.8 to 3.7 bands. A band position x places the target x bands above the mid-scale
-frequency of one band. A counter phase p starts the divider p of one divider cycle (N line periods) along.
+frequency of one band. A counter phase p starts the divider p of one divider cycle (N line periods) along. A still line
+(``harness.Still``) keeps the divider's count and wrap at their first values, opens no window and reads 31
+ones and the sign arbiter set, for a given number of cycles from power-up.
 
 Cases
 -----
@@ -79,8 +82,14 @@ Cases
      - Checks
    * - startup
      - N = 16, reset to lock
-     - codes 128 and 32 with injection off for 50 cycles, lock within 25 us, stochastic mode, codes register,
-       lock code 16 codes inside the fine range, mean skew over the last 32 cycles within one code's skew
+     - codes 128 and 32 with injection off until the first bit of the search ends (8 running cycles and 41 of
+       the bit), no bias restart, lock within 25 us, stochastic mode, codes register, lock code 16 codes
+       inside the fine range, mean skew over the last 32 cycles within one code's skew
+   * - startup_still
+     - N = 8, 12 and 16 with the line still for the first 100 cycles, and N = 16 still for 250
+     - the codes leave the preset no earlier than 8 running cycles and the first bit after the line starts,
+       one bias restart only where the line is still past 200 cycles, lock within 25 us in the band of the
+       model's lock point, no fallback
    * - band_search_n8, n12, n16
      - band positions 0 to 0.95 in steps of 0.05, 20 counter phases each, automatic mode
      - every run locks within 25 us with its lock code 16 codes inside the fine range, none in fallback
@@ -102,6 +111,13 @@ Cases
      - N = 16, line frequency ramped by 1e-5 a cycle either way after lock for 4,000 cycles, three phases
      - at least one band move, lock output never drops, no loss-of-lock bit, no invalid cycle, skew within
        20 ps
+   * - drift_n8_stochastic, drift_n8_fallback
+     - N = 8 with 3.4 and 4.0 ps a code (163 and 139 codes a band), band positions 0, 0.1, 0.2, 0.8 and
+       0.9, the line ramped by 1e-5 a cycle either way for 5,500 cycles after lock, automatic and forced
+       fallback mode
+     - first lock within 25 us in the right mode, at least one band move, no loss-of-lock bit and lock at the
+       end, at most one lock drop of at most 256 cycles (the measuring band move), skew within 20 ps while
+       lock is high, coarse step register within 5% of the plant's step for the first move
    * - large_gain
      - N = 8, 8 ps sigma and 6 ps a code (G of 8.3 codes a fine code), four phases
      - lock within 25 us in stochastic mode
@@ -110,7 +126,7 @@ Cases
      - reset values, every writable field and its output, the restart bit, manual mode, out-of-range N and
        writes to read-only or unmapped addresses (ignored, sticky error until a status read), N and mode
        changed in lock (restart and relock), the reset gains stable up to 1.25 times the largest accepted G
-       of 23.04, and a loss of lock with the bus idling at status, both with a read strobe in every cycle
+       of 20.48 with three cycles of delay, and a loss of lock with the bus idling at status, both with a read strobe in every cycle
        (the bit must show once) and polled later
 
 The injection cases print the residual that the logic saw, from the line frequency in the first cycle with
