@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hipspan import measure, step_compare, wave
+from hipspan import measure, model, step_compare, wave
 
 T_REF = 20e-9
 # 16 in CI; make loop_n8 runs the bench at the other end of the range
@@ -644,9 +644,12 @@ def transistor_run(setup, coarse, preset, code, start):
     # code in place without lock. The popcount of a cycle is registered at the next edge.
     saturated = int(np.sum((result["popcount"][5:] == 0) | (result["popcount"][5:] == 31)))
 
-    # the saturating first comparison must move the integrator the way the skew says
+    # the saturating first comparison must move the integrator the way the skew says. The filter registers
+    # the reading of edge 0 at edge 1 and acts on it at edge 2, while its update at edge 1 acts on the reading
+    # registered at edge 0, which is from before the run.
     skew = result["skew"][0]
-    moved = int(result["integ"][1]) - int(result["integ"][0])
+    acted = model.LOOP_DELAY - 1
+    moved = int(result["integ"][acted]) - int(result["integ"][acted - 1])
     sign_errors = int(not np.isfinite(skew) or np.sign(moved) != np.sign(skew))
 
     half = setup.vdd / 2
