@@ -157,7 +157,7 @@ edge. The popcount, the gain products and the saturating adds do not fit in the 
 the logic registers every reading again on the rising edge and the filter updates a cycle later: the code
 acts three reference cycles after the skew that caused it. One synthesis of ``hs_logic`` with the kit's ss
 Liberty (100 C, 1.60 V), a 20 ns clock, ``q`` 1 ns after the falling edge and a 5% late derate
-(``make -C rtl timing``) leaves 3.68 ns of setup slack, and 4.58 ns on the half cycle from ``q`` to the
+(``make -C rtl timing``) leaves 3.65 ns of setup slack, and 5.40 ns on the half cycle from ``q`` to the
 partial counts (design note "Filter path from the falling reference edge").
 
 The divider samples ref on every rising line edge. On the falling line edge after the first one that sees
@@ -434,14 +434,15 @@ window and stays asserted until the sequence restarts, except across a measuring
 When no neighbour band keeps the code 16 codes inside the range, or when the trim's pull-in moves the band
 back because the counted step misplaced the code, the counted step is used for now and ``lock`` is asserted
 at the first steady window. The first band move in lock is then the measurement. ``lock`` goes low at the
-move, and the next two steady windows in a row give the landing of the loop, taken back to the cycle of the
-move with the drift between the two windows:
+move, and the first steady window after it and the steady window 64 cycles later give the landing of the
+loop, taken back to the cycle of the move with the drift between the two windows:
 
 .. math::
 
-   L = W_1 - (W_2 - W_1) \frac{t_1}{32}, \qquad \text{step} = \left| 32\,c_\text{rail} - L \right| / 32
+   L = W_1 - (W_2 - W_1) \frac{t_1}{64}, \qquad \text{step} = \left| 32\,c_\text{rail} - L \right| / 32
 
-where W are the window sums of 32 codes and t_1 the cycles from the move to the first window's centre.
+where W are the window sums of 32 codes and t_1 the cycles from the move to the first window's centre. The
+window between the two is passed over, and a second window that is not steady starts the pair again.
 ``lock`` rises again after the second window. While the step is measured, by the trim or by such a move, the
 rule of 64 equal signs in fallback waits, because the bang-bang loop slews back from a step that was up to 15%
 off over more cycles than that (design note "Coarse step at N = 8 where the trim cannot move").

@@ -285,15 +285,16 @@ module hs_sequencer (
     assign measuring      = measure_move || (trim_started && !trimmed);
     assign measure_start  = state == TRACK && step_pending && !measure_move && (move_up || move_down);
     assign measure_first  = state == TRACK && measure_move && measure_stage != 2'd2 && lock_steady
-                         && !move_up && !move_down;
-    assign measure_second = measure_first && measure_stage == 2'd1 && since_window == 6'd31;
+                         && !move_up && !move_down && !(measure_stage == 2'd1 && since_window == 6'd31);
+    assign measure_second = measure_first && measure_stage == 2'd1 && since_window == 6'd63;
 
     // The line drifts on while the loop settles after the move, which at 1e-5 a cycle moved the first
-    // steady window 5 to 7% of a step in fallback. The drift from two windows in a row is taken back to the
-    // cycle of the move: landing = first - (second - first) * offset / 32, in sums of 32 codes, with the
-    // offset from the move to the first window's centre.
+    // steady window 5 to 7% of a step in fallback. The drift between the first steady window and the one
+    // 64 cycles after it is taken back to the cycle of the move: landing = first - (second - first) *
+    // offset / 64, in sums of 32 codes, with the offset from the move to the first window's centre. The
+    // window between them is passed over, and an unsteady second window starts the pair again.
     assign window_change    = $signed({1'b0, window_second}) - $signed({1'b0, window_first});
-    assign drift_share      = (22'(window_change) * $signed({14'd0, window_offset})) >>> 5;
+    assign drift_share      = (22'(window_change) * $signed({14'd0, window_offset})) >>> 6;
     assign landing          = $signed({9'd0, window_first}) - drift_share;
     assign landing_distance = $signed({9'd0, first_sum}) - landing;
     assign landing_step     = landing_distance < 0 ? 22'(-landing_distance) : 22'(landing_distance);
@@ -531,7 +532,6 @@ module hs_sequencer (
                         window_second <= lock_sum;
                         measure_stage <= 2'd2;
                     end else if (measure_first) begin
-                        // a later window than the next one starts the pair again
                         window_first  <= lock_sum;
                         window_offset <= since_move - 8'd15;
                         since_window  <= '0;

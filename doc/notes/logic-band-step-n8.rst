@@ -25,13 +25,17 @@ Fix and the failures met on the way, each in the same runs:
    then). The rule of 16 invalid cycles stays.
 4. The line drifts on while the loop settles, and the first steady window ended up to 96 cycles after the
    move in automatic mode and 192 in fallback, so the measured step was up to 5% short in automatic mode and
-   7% in fallback, and the next move left 24 to 31 and 29 to 45 ps of skew in lock. The measurement now takes two steady windows in a row and moves the landing back to the cycle of the
-   move: landing = first - (second - first) x offset / 32, with the offset from the move to the first
-   window's centre. This costs a multiplier of 14 by 8 bits.
+   7% in fallback, and the next move left 24 to 31 and 29 to 45 ps of skew in lock. The measurement now
+   moves the landing back to the cycle of the move with the drift between two steady windows: landing =
+   first - (second - first) x offset / span, with the offset from the move to the first window's centre.
+   This costs a multiplier of 14 by 8 bits.
+5. With the two windows in a row (span 32) the measured step was within -2.1 to +1.2% of the plant's in
+   automatic mode and -2.4 to +1.3% in fallback, and no run lost lock, but the skew in lock still reached
+   21.3 and 22.0 ps in two automatic runs and 20.2 to 22.7 ps in four fallback runs. The drift rate from two
+   window means 32 cycles apart is multiplied by an offset of up to several windows, so the second window is
+   now taken 64 cycles after the first, and the window between them is passed over.
 
-After the fix the measured step was within -2.1 to +1.2% of the plant's in automatic mode and -2.4 to +1.3% in
-fallback, and no run lost lock. Still missed: the skew in lock reached 21.3 and 22.0 ps in two automatic runs
-and 20.2 to 22.7 ps in four fallback runs, against 20 ps, at the band move after the measured one, and one
-fallback run held lock low for 289 cycles across the measurement against the bench's 256. One run in each mode
-(4.0 ps, position 0.2, slower) drifts from a low lock code and makes no band move in 5,500 cycles, so it does
-not exercise the measurement.
+With a span of 64 the measured step was within -2.0 to +1.0% in automatic mode, where every run kept its skew
+within 18.8 ps in lock, and -2.0 to +4.3% in fallback. Still missed in fallback: the skew in lock reached 20.2
+to 22.7 ps in three runs and 37.6 ps in one (3.4 ps, position 0.9, slower), against 20 ps, and that run held
+lock low for 289 cycles across the measurement against the bench's 256.

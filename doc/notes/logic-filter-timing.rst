@@ -23,10 +23,10 @@ unconstrained. One synthesis of ``hs_logic``, no placement and no wires (RTL syn
      - -7.14 ns (total -1068 ns)
      - 56,299 um2
    * - after, commit of this note
-     - register to register inside the sequencer, 16.0 ns against 19.7 ns; from ``q`` the partial counts take
-       4.1 ns against 8.7 ns
-     - +3.68 ns (+4.58 ns from ``q``)
-     - 67,431 um2
+     - register to register through the sequencer, 16.0 ns against 19.7 ns; from ``q`` the partial counts take
+       3.3 ns against 8.7 ns
+     - +3.65 ns (+5.40 ns from ``q``)
+     - 67,021 um2
 
 Without buffering and sizing (ABC's mapping alone) the same path before the change reached 25.2 ns after ``q``
 (-16.5 ns), because nets of 37 and 70 loads were left on minimum cells. ABC's ``upsize`` stopped with "node has
