@@ -519,7 +519,9 @@ Verification
 synthesises ``hs_logic`` with Yosys (``read_slang``) and fails on a latch or on any ``check`` finding. The reset
 bench (``python3 -m hipspan.reset``, signoff bench ``reset``) holds reset for five cycles with every input
 at 0, releases it and checks every output bit, and the read data at all 16 addresses, for x or z over 400
-cycles. It prints ``unknown_outputs``.
+cycles. It prints ``unknown_outputs``. ``make -C rtl timing`` maps ``hs_logic`` to the kit's ss Liberty with
+ABC's buffering and sizing and reports its setup paths with OpenSTA at a 20 ns clock, ``q`` 1 ns after the
+falling edge and a 5% late derate, as a check of the logic's timing before its stock flow exists.
 
 Model
 -----
