@@ -278,10 +278,9 @@ module hs_sequencer (
     assign bias_expired = timer == BIAS_LIMIT - 9'd1;
 
     // Where the trim cannot move the band, the counted step is kept until the first band move in lock,
-    // which is then the measurement: the rail code before it and the next steady window after it give the
-    // step, and lock is held low in between, because the move shifted the code by a step that can be 15%
-    // off.
-    // the trim and the first band move in lock both measure the step, with lock held low
+    // which is then the measurement: the rail code before it and the steady windows after it give the
+    // step. Lock is held low in between, as during the trim, because the move shifted the code by a step
+    // that can be 15% off.
     assign measuring      = measure_move || (trim_started && !trimmed);
     assign measure_start  = state == TRACK && step_pending && !measure_move && (move_up || move_down);
     assign measure_first  = state == TRACK && measure_move && measure_stage != 2'd2 && lock_steady
@@ -373,7 +372,7 @@ module hs_sequencer (
             window_offset <= '0;
             window_first <= '0;
             window_second <= '0;
-            measure_move    <= 1'b0;
+            measure_move <= 1'b0;
             bias_restart <= 1'b0;
             held         <= '0;
             widened      <= '0;
@@ -390,7 +389,7 @@ module hs_sequencer (
             trim_started <= 1'b0;
             trimmed      <= 1'b0;
             step_pending <= 1'b0;
-            measure_move    <= 1'b0;
+            measure_move <= 1'b0;
             running_cycles <= '0;
             bias_restart <= 1'b0;
             resuming     <= resume;
@@ -400,7 +399,7 @@ module hs_sequencer (
             bias_restart <= 1'b0;
             valid_before <= valid;
             valid_earlier <= valid_before;
-            // the reading of the first cycle after a jump of the codes still belongs to the old ones
+            // the readings of the first two cycles after a jump of the codes still belong to the old ones
             stale <= state != PULLIN || pullin_expired || move_up || move_down || caught;
             stale_before <= stale;
             if (anchor_reset) begin
@@ -524,7 +523,7 @@ module hs_sequencer (
 
                 TRACK:
                     if (measure_start) begin
-                        measure_move     <= 1'b1;
+                        measure_move  <= 1'b1;
                         measure_stage <= 2'd0;
                         since_move    <= '0;
                         first_sum     <= {current, 5'd0};
@@ -537,7 +536,7 @@ module hs_sequencer (
                         since_window  <= '0;
                         measure_stage <= 2'd1;
                     end else if (measure_move && measure_stage == 2'd2) begin
-                        measure_move    <= 1'b0;
+                        measure_move <= 1'b0;
                         step_pending <= 1'b0;
                         if (step_drifted != 17'd0 && step_drifted <= 17'd255)
                             step_trimmed <= step_drifted[7:0];
