@@ -11,6 +11,7 @@ module hs_sequencer (
     input  logic        late,
     input  logic        slip_fast,
     input  logic        slip_slow,
+    input  logic        line_running,
     input  logic [7:0]  filter_fine,
     input  logic [5:0]  manual_coarse,
     input  logic [7:0]  manual_fine,
@@ -47,14 +48,17 @@ module hs_sequencer (
     output logic [5:0]  kp,
     output logic        lost,
     output logic [3:0]  state_code,
-    output logic        trimmed
+    output logic        trimmed,
+    output logic        measuring,
+    output logic        bias_restart
 );
 
     localparam logic [1:0] AUTOMATIC      = 2'd0;
     localparam logic [1:0] FORCE_FALLBACK = 2'd2;
     localparam logic [1:0] MANUAL_CODES   = 2'd3;
 
-    localparam logic [8:0] STARTUP_CYCLES = 9'd50;
+    localparam logic [3:0] RUNNING_CYCLES = 4'd8;
+    localparam logic [8:0] BIAS_LIMIT     = 9'd200;
     localparam logic [8:0] PULLIN_LIMIT   = 9'd256;
     localparam logic [3:0] QUIET_CYCLES   = 4'd8;
     localparam logic [8:0] FLAG_RANGE     = 9'd24;
@@ -92,6 +96,17 @@ module hs_sequencer (
     logic [3:0]  slip_gap;
     logic        resuming;
     logic        stale;
+    logic        stale_before;
+    logic [3:0]  running_cycles;
+    logic        step_pending;
+    logic        measure_move;
+    logic [5:0]  trim_band;
+    logic [1:0]  measure_stage;
+    logic [7:0]  since_move;
+    logic [5:0]  since_window;
+    logic [7:0]  window_offset;
+    logic [12:0] window_first;
+    logic [12:0] window_second;
     logic [3:0]  held;
     logic [1:0]  widened;
 
@@ -122,6 +137,7 @@ module hs_sequencer (
     logic        slip_expected;
     logic        slip_fast_kept;
     logic        slip_slow_kept;
+    logic        slip_reversed;
     logic        step_up;
     logic        step_down;
     logic [7:0]  code_next;
@@ -135,6 +151,17 @@ module hs_sequencer (
     logic [7:0]  trim_code;
     logic [12:0] sum_difference;
     logic [8:0]  step_measured;
+    logic        started;
+    logic        bias_expired;
+    logic        measure_start;
+    logic        measure_first;
+    logic        measure_second;
+    logic signed [13:0] window_change;
+    logic signed [21:0] drift_share;
+    logic signed [21:0] landing;
+    logic signed [21:0] landing_distance;
+    logic [21:0] landing_step;
+    logic [16:0] step_drifted;
 
     // pull-in direction: the flags outside the window, the rails or the sign arbiter inside it
     assign saturated = popcount == 5'd0 || popcount == 5'd31;
@@ -204,6 +231,11 @@ module hs_sequencer (
     assign slip_fast_kept = pending_fast && !slip_slow && since_valid >= SLIP_QUIET;
     assign slip_slow_kept = pending_slow && !slip_fast && since_valid >= SLIP_QUIET;
     assign slip_search    = since_slip < SLIP_QUIET;
+    // A slip against the last one after its steps means that the lock frequency lies within those steps,
+    // with the line edge next to a capture boundary. Stepping again would carry the code back and forth
+    // across it for good, so the search ends there and the flags walk the phase from that code.
+    assign slip_reversed  = slip_search && since_slip >= SLIP_STEPS
+                         && ((slip_fast_kept && slip_raise) || (slip_slow_kept && !slip_raise));
     assign slip_expected  = !slip_search && slip_gap >= SLIP_GAP - 4'(widened)
                          && ((slip_fast_kept && code > anchor) || (slip_slow_kept && code < anchor));
     always_comb begin
@@ -238,6 +270,34 @@ module hs_sequencer (
     assign trim_code      = trim_up ? first_average - step : first_average + step;
     assign sum_difference = first_sum > lock_sum ? first_sum - lock_sum : lock_sum - first_sum;
     assign step_measured  = 9'((14'(sum_difference) + 14'd16) >> 5);
+
+    // A fixed wait would start the search on a line that is not running yet, and its first bit would read
+    // too slow. The search waits for eight cycles in a row that each count four line cycles or more, and
+    // the bias is restarted after 200 cycles without them.
+    assign started      = line_running && running_cycles == RUNNING_CYCLES - 4'd1;
+    assign bias_expired = timer == BIAS_LIMIT - 9'd1;
+
+    // Where the trim cannot move the band, the counted step is kept until the first band move in lock,
+    // which is then the measurement: the rail code before it and the steady windows after it give the
+    // step. Lock is held low in between, as during the trim, because the move shifted the code by a step
+    // that can be 15% off.
+    assign measuring      = measure_move || (trim_started && !trimmed);
+    assign measure_start  = state == TRACK && step_pending && !measure_move && (move_up || move_down);
+    assign measure_first  = state == TRACK && measure_move && measure_stage != 2'd2 && lock_steady
+                         && !move_up && !move_down && !(measure_stage == 2'd1 && since_window == 6'd31);
+    assign measure_second = measure_first && measure_stage == 2'd1 && since_window == 6'd63;
+
+    // The line drifts on while the loop settles after the move, which at 1e-5 a cycle moved the first
+    // steady window 5 to 7% of a step in fallback. The drift between the first steady window and the one
+    // 64 cycles after it is taken back to the cycle of the move: landing = first - (second - first) *
+    // offset / 64, in sums of 32 codes, with the offset from the move to the first window's centre. The
+    // window between them is passed over, and an unsteady second window starts the pair again.
+    assign window_change    = $signed({1'b0, window_second}) - $signed({1'b0, window_first});
+    assign drift_share      = (22'(window_change) * $signed({14'd0, window_offset})) >>> 6;
+    assign landing          = $signed({9'd0, window_first}) - drift_share;
+    assign landing_distance = $signed({9'd0, first_sum}) - landing;
+    assign landing_step     = landing_distance < 0 ? 22'(-landing_distance) : 22'(landing_distance);
+    assign step_drifted     = 17'((landing_step + 22'd16) >> 5);
 
     always_comb begin
         code_next = code;
@@ -302,6 +362,18 @@ module hs_sequencer (
             slip_gap     <= '0;
             resuming     <= 1'b0;
             stale        <= 1'b1;
+            stale_before <= 1'b1;
+            running_cycles <= '0;
+            step_pending <= 1'b0;
+            trim_band    <= 6'd32;
+            measure_stage <= '0;
+            since_move   <= '0;
+            since_window <= '0;
+            window_offset <= '0;
+            window_first <= '0;
+            window_second <= '0;
+            measure_move <= 1'b0;
+            bias_restart <= 1'b0;
             held         <= '0;
             widened      <= '0;
         end else if (restart_now) begin
@@ -316,14 +388,20 @@ module hs_sequencer (
             sign_seen    <= 1'b0;
             trim_started <= 1'b0;
             trimmed      <= 1'b0;
+            step_pending <= 1'b0;
+            measure_move <= 1'b0;
+            running_cycles <= '0;
+            bias_restart <= 1'b0;
             resuming     <= resume;
         end else begin
             code         <= code_next;
             resuming     <= 1'b0;
+            bias_restart <= 1'b0;
             valid_before <= valid;
             valid_earlier <= valid_before;
-            // the reading of the first cycle after a jump of the codes still belongs to the old ones
+            // the readings of the first two cycles after a jump of the codes still belong to the old ones
             stale <= state != PULLIN || pullin_expired || move_up || move_down || caught;
+            stale_before <= stale;
             if (anchor_reset) begin
                 anchor  <= code_next;
                 origin  <= code_next;
@@ -342,7 +420,7 @@ module hs_sequencer (
                 since_valid <= since_valid + 6'd1;
             pending_fast <= state == PULLIN && !valid && slip_fast && !pending_slow;
             pending_slow <= state == PULLIN && !valid && slip_slow && !pending_fast;
-            if (state != PULLIN || (valid && valid_before))
+            if (state != PULLIN || (valid && valid_before) || slip_reversed)
                 since_slip <= SLIP_QUIET;
             else if ((slip_fast_kept || slip_slow_kept) && !slip_expected) begin
                 since_slip <= '0;
@@ -353,6 +431,10 @@ module hs_sequencer (
                 slip_gap <= '0;
             else if (slip_gap != 4'd15)
                 slip_gap <= slip_gap + 4'd1;
+            if (since_move != 8'd255)
+                since_move <= since_move + 8'd1;
+            if (since_window != 6'd63)
+                since_window <= since_window + 6'd1;
             if (move_up)
                 band <= band + 6'd1;
             else if (move_down)
@@ -360,7 +442,8 @@ module hs_sequencer (
 
             case (state)
                 STARTUP: begin
-                    timer <= timer + 9'd1;
+                    timer          <= timer + 9'd1;
+                    running_cycles <= line_running ? running_cycles + 4'd1 : 4'd0;
                     if (mode == MANUAL_CODES)
                         state <= MANUAL;
                     else if (resuming) begin
@@ -373,9 +456,14 @@ module hs_sequencer (
                         quiet      <= '0;
                         sign_seen  <= 1'b0;
                         state      <= PULLIN;
-                    end else if (timer == STARTUP_CYCLES - 9'd1) begin
-                        timer <= '0;
-                        state <= SEARCH;
+                    end else if (started) begin
+                        timer          <= '0;
+                        running_cycles <= '0;
+                        state          <= SEARCH;
+                    end else if (bias_expired) begin
+                        timer          <= '0;
+                        running_cycles <= '0;
+                        bias_restart   <= 1'b1;
                     end
                 end
 
@@ -392,7 +480,7 @@ module hs_sequencer (
                     end
 
                 PULLIN: begin
-                    sign_seen   <= valid && valid_before && !stale;
+                    sign_seen   <= valid && valid_before && !stale && !stale_before;
                     sign_before <= sign;
                     if (fallback) begin
                         if (reversal) begin
@@ -434,22 +522,48 @@ module hs_sequencer (
                     end
 
                 TRACK:
-                    if (trim_start && !trim_move) begin
+                    if (measure_start) begin
+                        measure_move  <= 1'b1;
+                        measure_stage <= 2'd0;
+                        since_move    <= '0;
+                        first_sum     <= {current, 5'd0};
+                    end else if (measure_second) begin
+                        window_second <= lock_sum;
+                        measure_stage <= 2'd2;
+                    end else if (measure_first) begin
+                        window_first  <= lock_sum;
+                        window_offset <= since_move - 8'd15;
+                        since_window  <= '0;
+                        measure_stage <= 2'd1;
+                    end else if (measure_move && measure_stage == 2'd2) begin
+                        measure_move <= 1'b0;
+                        step_pending <= 1'b0;
+                        if (step_drifted != 17'd0 && step_drifted <= 17'd255)
+                            step_trimmed <= step_drifted[7:0];
+                    end else if (trim_start && !trim_move) begin
                         trim_started <= 1'b1;
                         trimmed      <= 1'b1;
                         step_trimmed <= step;
+                        step_pending <= 1'b1;
                     end else if (trim_start) begin
                         trim_started <= 1'b1;
                         first_sum    <= lock_sum;
                         band         <= trim_up ? band + 6'd1 : band - 6'd1;
+                        trim_band    <= trim_up ? band + 6'd1 : band - 6'd1;
                         run          <= 1'b0;
                         quiet        <= '0;
                         timer        <= '0;
                         sign_seen    <= 1'b0;
                         state        <= PULLIN;
                     end else if (trim_end) begin
+                        // The 16 codes of margin rest on the counted step, which can be 20% off at N = 8, so
+                        // the trim's band can miss the line and its rail move bring the code back. Both
+                        // windows then lie in one band, and the first band move in lock measures instead.
                         trimmed <= 1'b1;
-                        if (step_measured != 9'd0 && step_measured <= 9'd255)
+                        if (band != trim_band) begin
+                            step_trimmed <= step;
+                            step_pending <= 1'b1;
+                        end else if (step_measured != 9'd0 && step_measured <= 9'd255)
                             step_trimmed <= step_measured[7:0];
                         else
                             step_trimmed <= step;
@@ -460,8 +574,7 @@ module hs_sequencer (
         end
     end
 
-    assign search_start = !restart_now && state == STARTUP && timer == STARTUP_CYCLES - 9'd1
-                        && mode != MANUAL_CODES;
+    assign search_start = !restart_now && state == STARTUP && !resuming && started && mode != MANUAL_CODES;
     assign cal_start    = !restart_now && state == PULLIN && !fallback && mode == AUTOMATIC && !trim_started
                         && valid && !saturated && quiet == QUIET_CYCLES - 4'd1;
     assign cal_cancel   = restart_now;
