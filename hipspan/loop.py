@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hipspan import measure, step_compare, wave
+from hipspan import measure, model, step_compare, wave
 
 T_REF = 20e-9
 # 16 in CI; make loop_n8 runs the bench at the other end of the range
@@ -293,6 +293,7 @@ def injected_lock(setup, coarse, guess, start):
     predicted = upper["code"] + (F_TARGET - upper["frequency"]) / slope
     held = {"lock": None, "predicted": predicted, "slope": slope, "code0": upper["code"],
             "frequency": upper["frequency"], "cpu": sum(run["cpu"] for run in runs)}
+    held["share_skews"] = [run["skew"] for run in runs]
 
     # a skew that keeps alternating at a held code means that the injection overshoots
     unsettled = [run["code"] for run in runs if not np.isfinite(run["settled"])]
@@ -338,11 +339,12 @@ module hs_settling_top(input wire [5:0] kp, input wire [5:0] ki, input wire [7:0
                      .late(late), .hold(hold), .preset(preset), .ki(ki), .kp(kp), .fine(fine), .integ(integ),
                      .popcount(popcount));
     hs_osc_b #(.FREQUENCY(%.9e), .SLOPE(%.9e), .CODE0(%.6f), .OPEN(%.6e), .CLOSE(%.6e), .START(%.9e),
-               .REFERENCE(%.9e), .PERIOD(%.9e), .STEP_CYCLE(%d), .STEP(%.6e), .N(%d), .KEEP(%d))
+               .REFERENCE(%.9e), .PERIOD(%.9e), .STEP_CYCLE(%d), .STEP(%.6e), .N(%d), .KEEP(%d),
+               .SHARE(%.6f))
         oscillator(.fine(fine), .line(line), .line_b(line_b), .sel(sel));
 endmodule
 """ % (fit["frequency"], fit["slope"], fit["code0"], fit["open_ps"] * 1e-12, fit["close_ps"] * 1e-12, start,
-       reference, T_REF, STEP_CYCLE, PHASE_STEP_PS * 1e-12, N, KEEP_PERIODS)
+       reference, T_REF, STEP_CYCLE, PHASE_STEP_PS * 1e-12, N, KEEP_PERIODS, fit["share"])
     (setup.folder / "hs_settling_top.v").write_text(top)
     sources = ["hs_settling_top.v", str(setup.root / "benches/behavioural/hs_osc_b.v"),
                str(setup.root / "rtl/hs_filter.sv")]
@@ -725,6 +727,11 @@ def main():
     fit = {"frequency": held["frequency"], "slope": held["slope"], "code0": held["code0"]}
     fit.update({key: start[key] for key in ("open_ps", "close_ps", "vhigh", "vlow", "edge_ps", "sel_edge_ps",
                                             "reference_delay")})
+    # the stand-in injects as the core does at a held code; the first skew of each pre-run is left out, because
+    # the code changes at that edge
+    fit["share"], share_residual = model.injection_share(held["share_skews"], skip=1)
+    print("stand-in fit: injection share %.3f a cycle from both held pre-runs, residual %.2f ps"
+          % (fit["share"], share_residual))
     print("core: band %d, %.1f kHz a code (line alone %.1f), predicted lock code %.2f, preset %d, transistor "
           "run from code %d" % (coarse, held["slope"] / 1e3, line_slope / 1e3, predicted, preset, code))
     print("preset_code = %d" % preset)

@@ -57,7 +57,8 @@ class Params:
     the fine tail diode), and the frequency is interpolated over that level. Thresholds are in ps of skew (line edge minus
     reference edge): arbiter i reads 1 when the skew is above thresholds_ps[i]. The window opens
     window_open_ps after the falling line edge before the replaced edge, and closes window_close_ps after
-    the replaced edge.
+    the replaced edge. The injection share is the part of the ring's own skew that the injected edge keeps (0
+    for an injection that resets the ring's phase).
     """
     coarse_codes: np.ndarray
     fine_codes: np.ndarray
@@ -69,6 +70,8 @@ class Params:
     window_close_ps: float
     noise_ps: float = EDGE_NOISE_PS
     source: dict = field(default_factory=dict)
+    # a share, or (line frequency in Hz, share) points that are interpolated over the line frequency
+    injection_share: object = 0.0
 
     def __post_init__(self):
         self.coarse_codes = _finite("coarse_codes", self.coarse_codes)
@@ -90,6 +93,7 @@ class Params:
             raise ValueError("fine_level does not move over the fine range")
         if self.noise_ps < 0 or self.window_open_ps < 0 or self.window_close_ps < 0:
             raise ValueError("noise and window edges must not be negative")
+        self.share_points = _share_points(self.injection_share)
 
         # every code pair, over the fine level (a parabola through three or more columns), then the bands
         columns = self.fine_level[self.fine_codes.astype(int)]
@@ -103,7 +107,7 @@ class Params:
     @classmethod
     def synthetic(cls, sigma_ps=10.0, offset_ps=0.0, ps_per_code=4.0, sign_offset_ps=0.0, f_low=350e6,
                   f_high=1.05e9, window_open_ps=300.0, window_close_ps=300.0, noise_ps=EDGE_NOISE_PS,
-                  seed=None):
+                  seed=None, injection_share=0.0):
         """Typical blocks: bands spaced evenly from f_low to f_high, a fine range that moves the skew by
         ps_per_code a code at any N, and thresholds at the normal quantiles of sigma_ps about offset_ps
         (or a normal draw when seed is given)."""
@@ -120,12 +124,16 @@ class Params:
             thresholds = offset_ps + sigma_ps * np.random.default_rng(seed).standard_normal(ARBITERS)
         return cls(coarse, fine, table, np.arange(FINE_CODES, dtype=float), thresholds,
                    offset_ps + sign_offset_ps, window_open_ps, window_close_ps, noise_ps,
-                   {"all": "synthetic"})
+                   {"all": "synthetic"}, injection_share)
 
     def line_frequency(self, coarse, fine):
         if not 0 <= coarse < COARSE_CODES or not 0 <= fine < FINE_CODES:
             raise ValueError(f"codes out of range: coarse {coarse}, fine {fine}")
         return float(self.table[int(coarse), int(fine)])
+
+    def share_at(self, frequency):
+        """Injection share at a line frequency, held at the nearer end outside the measured points."""
+        return float(np.interp(frequency, self.share_points[:, 0], self.share_points[:, 1]))
 
     def mean_popcount(self, skew_ps):
         """Expected popcount at a skew, with the edge noise."""
@@ -144,6 +152,16 @@ class Params:
         z = (skew_ps - self.thresholds_ps) / (self.noise_ps * math.sqrt(2))
         ones = 0.5 * (1 + _erf(z))
         return float(np.prod(ones) + np.prod(1 - ones))
+
+
+def _share_points(share):
+    points = _finite("injection_share", [[0.0, share]] if np.ndim(share) == 0 else share)
+    if points.ndim != 2 or points.shape[1] != 2 or not len(points):
+        raise ValueError("injection_share must be a share or (frequency, share) points")
+    points = points[np.argsort(points[:, 0])]
+    if np.any(np.diff(points[:, 0]) <= 0):
+        raise ValueError("injection_share repeats a frequency")
+    return points
 
 
 def _erf(values):
@@ -183,6 +201,7 @@ class Plant:
             raise ValueError(f"n_minus_1 {n_minus_1} is outside 7 to 15")
         frequency = self.params.line_frequency(coarse, fine)
         period = 1.0 / frequency
+        share = self.params.share_at(frequency)
         self.reload = n_minus_1
         self.cycle_index += 1
         reference = self.cycle_index * T_REF
@@ -212,7 +231,8 @@ class Plant:
             else:
                 counter -= 1
             injected = window is not None and inject_at is not None and window[0] <= inject_at <= window[1]
-            last_edge = inject_at if injected else natural
+            # the injected edge keeps a share of the ring's own skew, so x[k+1] = s x[k] + (N P - T_REF)
+            last_edge = inject_at + share * (natural - inject_at) if injected else natural
             state = (last_edge, counter, wraps)
 
             if injected or (natural <= reference and not replaced):
@@ -323,17 +343,29 @@ def scaled_gains(gain):
 
 # linear analysis
 
-def open_loop_sampled(frequency, integral, proportional, delay=2):
+def open_loop_sampled(frequency, integral, proportional, delay=2, share=0.0):
     z = np.exp(2j * np.pi * np.asarray(frequency, dtype=float) * T_REF)
-    return z ** -delay * (integral / (1 - 1 / z) + proportional)
+    return z ** -delay * (integral / (1 - 1 / z) + proportional) * injection_plant(z, share)
 
 
-def open_loop_continuous(frequency, integral, proportional, delay=2):
+def injection_plant(z, share):
+    """The ring's memory of its skew across an injection.
+
+    The skew obeys e[k+1] = s e[k] + (code term), so the plant is 1 / (1 - s z^-1) in place of the ideal
+    reset's 1. The code term's own delay stays in z^-delay.
+    """
+    return 1 / (1 - share / z)
+
+
+def open_loop_continuous(frequency, integral, proportional, delay=2, share=0.0):
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     # the accumulator adds the present error, so 1 / (1 - z^-1) = exp(sT/2) / (2 sinh(sT/2)) leads 1 / (sT)
     # by half a cycle
     accumulator = np.exp(s * T_REF / 2) / (s * T_REF)
-    return np.exp(-s * delay * T_REF) * (integral * accumulator + proportional)
+    # the share acts through one reference period of the ring's phase, which is a pure delay in continuous
+    # time as well, so it is kept whole
+    return (np.exp(-s * delay * T_REF) * (integral * accumulator + proportional)
+            * injection_plant(np.exp(s * T_REF), share))
 
 
 def loop_figures(open_loop, f_low=1e3, f_high=NYQUIST, points=20001):
@@ -391,10 +423,14 @@ def _crossing(x, y, index, level):
     return math.exp(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
 
 
-def analyse(integral, proportional, delay=2):
+def analyse(integral, proportional, delay=2, share=0.0):
     """Sampled and continuous-time figures of one loop, and the errors between them."""
-    sampled = loop_figures(lambda f: open_loop_sampled(f, integral, proportional, delay))
-    continuous = loop_figures(lambda f: open_loop_continuous(f, integral, proportional, delay))
+    # the plant's pole sits at z = s, and outside the unit circle the open loop is unstable and its margins
+    # mean nothing
+    if not abs(share) < 1:
+        raise ValueError(f"an injection share of {share:.2f} keeps the ring's skew from settling at a held code")
+    sampled = loop_figures(lambda f: open_loop_sampled(f, integral, proportional, delay, share))
+    continuous = loop_figures(lambda f: open_loop_continuous(f, integral, proportional, delay, share))
     return {"sampled": sampled, "continuous": continuous,
             "bandwidth_error_pct": 100 * abs(sampled["bandwidth_hz"] / continuous["bandwidth_hz"] - 1),
             "margin_error_deg": abs(sampled["phase_margin_deg"] - continuous["phase_margin_deg"])}
@@ -404,8 +440,12 @@ def loop_at(params, n_ratio):
     """The calibrated loop at one ratio: lock point, G, gains and both analyses."""
     coarse, fine = lock_point(params, n_ratio)
     step = skew_per_code_ps(params, n_ratio, coarse, fine)
-    gain = calibrated_gain(params, step)
-    saturated = dither_saturation(params, step)
+    share = params.share_at(n_ratio / T_REF)
+    # calibration correlates the end of each eight-cycle hold, where a code's skew has settled to
+    # step / (1 - s)
+    held_step = step / (1 - share)
+    gain = calibrated_gain(params, held_step)
+    saturated = dither_saturation(params, held_step)
     if saturated > SATURATION_LIMIT:
         raise ValueError(f"calibration selects fallback at N = {n_ratio} ({100 * saturated:.0f}% of the dither "
                          f"cycles saturate)")
@@ -417,7 +457,40 @@ def loop_at(params, n_ratio):
     # the loop is linearised on the converter's slope at its centre, while calibration reads a secant over
     # one code either side, and the two part when a code step is large against the threshold spread
     linear_gain = converter_slope(params) * step
-    result = analyse(linear_gain * ki / GAIN_SCALE, linear_gain * kp / GAIN_SCALE)
+    result = analyse(linear_gain * ki / GAIN_SCALE, linear_gain * kp / GAIN_SCALE, share=share)
     result.update({"n_ratio": n_ratio, "coarse": coarse, "fine": fine, "ps_per_code": step, "gain": gain,
-                   "linear_gain": linear_gain, "ki": ki, "kp": kp})
+                   "linear_gain": linear_gain, "ki": ki, "kp": kp, "share": share})
     return result
+
+
+# injection share
+
+def injection_share(runs, skip=0, least_spread_ps=1.0):
+    """The share s and the rms residual in ps of held-code runs whose skews follow x[k+1] = s x[k] + b.
+
+    Each run is the skew at successive injections at one held code and evenly spaced reference edges, so each
+    has its own b. The first skip skews of each run are left out of the regressors (a code that changes at
+    the first edge moves b in that cycle). Skews that move less than least_spread_ps show no share, which is
+    then taken as 0, as a held-code settle finds it.
+    """
+    centred_x, centred_y, pairs = [], [], 0
+    for run in runs:
+        skews = _finite("skews_ps", run)
+        if skews.ndim != 1:
+            raise ValueError("each run must be a sequence of skews")
+        before, after = skews[skip:-1], skews[skip + 1:]
+        if len(before) < 2:
+            raise ValueError(f"a run of {len(skews)} skews leaves {len(before)} pairs after {skip} skipped, "
+                             "and a share needs two")
+        centred_x.append(before - before.mean())
+        centred_y.append(after - after.mean())
+        pairs += len(before)
+    if pairs < len(centred_x) + 1:
+        raise ValueError("too few skews to fit a share and an offset for each run")
+    x, y = np.concatenate(centred_x), np.concatenate(centred_y)
+    spread = float(np.sqrt(np.sum(x ** 2)))
+    if spread < least_spread_ps:
+        return 0.0, float(np.sqrt(np.mean(y ** 2)))
+    share = float(np.sum(x * y) / np.sum(x ** 2))
+    residual = y - share * x
+    return share, float(np.sqrt(np.sum(residual ** 2) / max(pairs - len(centred_x) - 1, 1)))

@@ -3,6 +3,7 @@
 A mismatch draw follows the deck, not the device, so the line, window and converter decks each draw other
 devices than the same blocks inside the core. Nothing in this bench is compared with a run of another deck.
 """
+import dataclasses
 import json
 import os
 import resource
@@ -36,6 +37,15 @@ SETTLE_CYCLES = 1
 LINE_PERIOD = 1.25e-9
 LINE_SWING = 0.9
 RATIOS = (8, 12, 16)
+# the injection share is measured at the lock points of both ends of the range, at a shorter reference
+# (eight line periods), because the ring's memory of an injection is gone within three periods
+SHARE_RATIOS = (8, 16)
+SHARE_DIVIDE = 8
+SHARE_INJECTIONS = 5
+# the first reference edge leads the ring's own edge by this much, well inside the window
+SHARE_START_PS = 80.0
+SHARE_SETTLE = 6e-9
+SHARE_STEPS_PER_PERIOD = 50
 PLANT_SEED = 1
 # a cold start that has not settled by then is printed as this long, which fails the row
 LOCK_RUN_US = 40.0
@@ -504,6 +514,139 @@ def normal_fit(skews_ps, counts):
     return float(centre), float(max(slope, 0.1))
 
 
+# injection share
+
+def share_deck(setup, name, coarse, fine, line_frequency, edges, stop):
+    """The line at a held code with the reference path, the divider and the core's taps, without the converter.
+
+    edges holds the reference source's rising edges after the pulse that every run starts with, so a run
+    with none is the free-running pass that places the edges of the next one."""
+    points = ["0 0", "0.4n 0", "0.6n %g" % setup.vdd, "3n %g" % setup.vdd, "3.2n 0"]
+    for edge in edges:
+        points += ["%.6gn 0" % (edge * 1e9 - 0.1), "%.6gn %g" % (edge * 1e9 + 0.1, setup.vdd),
+                   "%.6gn %g" % ((edge + SHARE_DIVIDE / line_frequency / 2) * 1e9 - 0.1, setup.vdd),
+                   "%.6gn 0" % ((edge + SHARE_DIVIDE / line_frequency / 2) * 1e9 + 0.1)]
+    return """hipspan model: injection share at a held code
+%s
+vdd vdd 0 %g
+%s
+%s
+
+* reference path as in hs_core, from a source with the loop bench's 100 ohm and 0.2 ns edges
+vref ref_source 0 pwl(%s)
+rref ref_source ref_in 100
+xrefbuf ref_in refclk ref_cp ref_cn vdd 0 hs_refbuf
+xreplica ref_cp ref_cn vcn_rep vfn vbp_rep ref_p ref_n vdd 0 hs_delay_cell
+xfilter_vcn vcn vcn_rep 0 sky130_fd_pr__res_high_po_0p35 l=18
+xfilter_vbp vbp vbp_rep 0 sky130_fd_pr__res_high_po_0p35 l=18
+xhold_vcn vcn_rep 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xhold_vbp vbp_rep 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+xline ref_p ref_n sel sel_b c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 fb_p fb_n vcn vfn vbp vnb vdd 0 hs_line
+
+* taps of the core: output, divider and converter on the line, two dummies and the converter on the reference
+xtap_out fb_p fb_n tap_out vdd 0 hs_d2s
+xtap_div fb_p fb_n tap_div vdd 0 hs_d2s
+xtap_stdc fb_p fb_n tap_stdc vdd 0 hs_d2s
+xtap_dummy1 ref_p ref_n dummy1 vdd 0 hs_d2s
+xtap_dummy2 ref_p ref_n dummy2 vdd 0 hs_d2s
+xtap_stdc_ref ref_p ref_n tap_stdc_ref vdd 0 hs_d2s
+ctap_out tap_out 0 5f
+ctap_stdc tap_stdc 0 5f
+cdummy1 dummy1 0 5f
+cdummy2 dummy2 0 5f
+ctap_stdc_ref tap_stdc_ref 0 5f
+
+%s
+%s
+vinj src_inj 0 %g
+rinj src_inj inj_en 1k
+
+* a differential kick brings the ring to full swing at once; the shunt ties down the multiplexer's
+* deselected island as in the loop bench's transistor decks
+.ic v(xline.line2_p)=1.6 v(xline.line2_n)=1.0
+.options method=trap rshunt=1e10
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ref_p) v(ref_n) v(fb_p) v(fb_n) v(sel) v(ref_source)
+tran %.4gp %.6gn
+wrdata %s.txt v(ref_p) v(ref_n) v(fb_p) v(fb_n) v(sel) v(ref_source)
+quit
+.endc
+.end
+""" % (setup.includes(["netlists/hs_line.spice"]), setup.vdd, code_inputs(setup, "c", 6, coarse),
+       code_inputs(setup, "f", 8, fine), " ".join(points),
+       "\n".join("vn%d src_n%d 0 %g\nrn%d src_n%d n%d 1k" % (bit, bit, setup.vdd * level, bit, bit, bit)
+                 for bit, level in enumerate(bits(SHARE_DIVIDE - 1, 4))),
+       divider_instance(setup), setup.vdd, 1e12 / line_frequency / SHARE_STEPS_PER_PERIOD, stop * 1e9, name)
+
+
+def share_free_stop(line_frequency):
+    # two windows after the settling time, whatever state the divider starts in
+    return SHARE_SETTLE + (2 * SHARE_DIVIDE + 2) / line_frequency
+
+
+def read_share_run(setup, name):
+    names = ["v(ref_p)", "v(ref_n)", "v(fb_p)", "v(fb_n)", "v(sel)", "v(ref_source)"]
+    time_s, data = wave.read_wrdata(setup.folder / (name + ".txt"), names)
+    return (time_s, measure.edge_times(time_s, data["v(ref_p)"] - data["v(ref_n)"], 0.0, rising=True),
+            measure.edge_times(time_s, data["v(fb_p)"] - data["v(fb_n)"], 0.0, rising=True),
+            measure.edge_times(time_s, data["v(ref_source)"], setup.vdd / 2, rising=True), data["v(sel)"])
+
+
+def free_pass(setup, time_s, references, lines, sources, select):
+    """The first replaced edge after the settling time, the line period between windows and the reference
+    path's delay, from the free-running pass."""
+    opened = measure.edge_times(time_s, select, setup.vdd / 2, rising=True)
+    closed = measure.edge_times(time_s, select, setup.vdd / 2, rising=False)
+    replaced = []
+    for start in opened[opened > SHARE_SETTLE]:
+        after = closed[closed > start]
+        inside = lines[(lines > start) & (lines < after[0])] if len(after) else []
+        if len(inside):
+            replaced.append(inside[0])
+    if not replaced:
+        raise BenchError("the free-running share pass has no window with a line edge after %.0f ns"
+                         % (SHARE_SETTLE * 1e9))
+    free = np.diff(lines[lines > SHARE_SETTLE / 2])
+    if len(free) < 4 or not len(sources) or not len(references):
+        raise BenchError("the free-running share pass ran %d line periods and %d reference edges"
+                         % (len(free), len(references)))
+    return replaced[0], float(np.median(free)), float(references[0] - sources[0])
+
+
+def share_skews(references, lines, count):
+    """Skew of the ring's own edge at each injection after the first source edge, in ps."""
+    skews, missed = measure.skew_ps(references, lines, LINE_PERIOD / 2)
+    if missed or len(skews) < count:
+        raise BenchError("the share run holds %d skews with %d reference edges missed, expected %d"
+                         % (len(skews) - missed, missed, count))
+    return skews[-count:]
+
+
+def measure_share(setup, params, n_ratio):
+    """Injection share at the model's lock point of a ratio, from a free-running pass and an injected one."""
+    coarse, fine = model.lock_point(params, n_ratio)
+    frequency = params.line_frequency(coarse, fine)
+    tag = "share_%d" % n_ratio
+    _, free_cpu = run_ngspice(setup, tag + "_free", share_deck(setup, tag + "_free", coarse, fine, frequency, [],
+                                                               share_free_stop(frequency)))
+    replaced, period, delay = free_pass(setup, *read_share_run(setup, tag + "_free"))
+    # the run repeats the free pass up to the first edge, which leads the ring's own edge by SHARE_START_PS
+    first = replaced - delay - SHARE_START_PS * 1e-12
+    edges = [first + index * SHARE_DIVIDE * period for index in range(SHARE_INJECTIONS)]
+    _, run_cpu = run_ngspice(setup, tag, share_deck(setup, tag, coarse, fine, 1 / period, edges,
+                                                    edges[-1] + delay + 1e-9))
+    _, references, lines, _, _ = read_share_run(setup, tag)
+    skews = share_skews(references[references > first], lines, SHARE_INJECTIONS)
+    share, residual = model.injection_share([skews])
+    return {"ratio": n_ratio, "coarse": coarse, "fine": fine, "frequency": 1 / period, "skews": skews,
+            "share": share, "residual": residual, "cpu": free_cpu + run_cpu}
+
+
 # figures
 
 def worst(results):
@@ -552,11 +695,16 @@ def main():
                               float(np.mean([np.mean(values) for values in closes])),
                               source={"line": "line.sp", "fine_level": "line.sp", "window": "window.sp",
                                       "converter": "converter.sp"})
+        shares = [measure_share(setup, params, ratio) for ratio in SHARE_RATIOS]
+        params = dataclasses.replace(params, injection_share=[(share["frequency"], share["share"])
+                                                              for share in shares],
+                                     source=dict(params.source, injection_share="share_*.sp"))
         (setup.folder / "model_params.json").write_text(json.dumps({
             "coarse_codes": COARSE_PROBES, "fine_codes": FINE_PROBES, "frequency_hz": table.tolist(),
             "fine_current_a": level.tolist(), "thresholds_ps": thresholds[:31].tolist(),
             "sign_threshold_ps": thresholds[31], "window_open_ps": params.window_open_ps,
-            "window_close_ps": params.window_close_ps}, indent=1))
+            "window_close_ps": params.window_close_ps, "injection_share": params.share_points.tolist()},
+            indent=1))
 
         # a ratio that no band reaches, or whose loop calibration would hand to fallback, has no stochastic
         # loop to analyse
@@ -586,12 +734,18 @@ def main():
     print("converter (converter deck): thresholds %.1f to %.1f ps, median %.1f ps, sign %.1f ps, %d misfit "
           "decisions" % (thresholds[:31].min(), thresholds[:31].max(), np.median(thresholds[:31]), thresholds[31],
                          misfits))
+    for share in shares:
+        print("injection share (share decks, ratio %d's lock point, band %d, code %d, %.1f MHz): skews %s ps, "
+              "share %.3f, residual %.2f ps, cpu %.1f s"
+              % (share["ratio"], share["coarse"], share["fine"], share["frequency"] / 1e6,
+                 " ".join("%.2f" % value for value in share["skews"]), share["share"], share["residual"],
+                 share["cpu"]))
     for result in results:
         print("ratio %d: band %d, lock code %d, %.2f ps a code, G %.2f calibrated and %.2f small-signal, ki %d, kp %d; "
-              "sampled %.3f MHz %.1f deg %.1f dB peaking %.2f dB; continuous %.3f MHz %.1f deg"
+              "share %.3f; sampled %.3f MHz %.1f deg %.1f dB peaking %.2f dB; continuous %.3f MHz %.1f deg"
               % (result["n_ratio"], result["coarse"], result["fine"], result["ps_per_code"], result["gain"],
-                 result["linear_gain"],
-                 result["ki"], result["kp"], result["sampled"]["bandwidth_hz"] / 1e6,
+                 result["linear_gain"], result["ki"], result["kp"], result["share"],
+                 result["sampled"]["bandwidth_hz"] / 1e6,
                  result["sampled"]["phase_margin_deg"], result["sampled"]["gain_margin_db"],
                  result["sampled"]["peaking_db"], result["continuous"]["bandwidth_hz"] / 1e6,
                  result["continuous"]["phase_margin_deg"]))
@@ -618,9 +772,13 @@ def main():
         print("calibration selected fallback at %d of %d ratios, which count as not locked in stochastic mode"
               % (stochastic_fallbacks, len(RATIOS)))
     print("stochastic_fallbacks = %d" % stochastic_fallbacks)
+    for share in shares:
+        print("injection_share_n%d = %.3f" % (share["ratio"], share["share"]))
+    print("injection_share = %.3f" % max((share["share"] for share in shares), key=abs))
     print("cpu_line_s = %.1f" % line_cpu)
     print("cpu_window_s = %.1f" % window_cpu)
     print("cpu_converter_s = %.1f" % converter_cpu)
+    print("cpu_share_s = %.1f" % sum(share["cpu"] for share in shares))
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("cpu_s = %.1f" % (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime))

@@ -103,9 +103,13 @@ def line_skew_ps(fit, fine, n_ratio):
 def line_offset_ps(trace, fit, schedule):
     """Median difference of the measured skew from the fitted line, over every cycle but the first and the step.
 
-    It carries the path from the stand-in's events to the multiplexer inputs, which the fit leaves out."""
+    It carries the path from the stand-in's events to the multiplexer inputs, which the fit leaves out. With an
+    injection share s the skew follows x[k] = s x[k-1] + b(code), so the offset o shows in it as (1 - s) o."""
+    share = fit.get("share", 0.0)
     cycles = [cycle for cycle in range(1, len(trace["cycle"])) if cycle != schedule.step_cycle]
-    residual = trace["skew_ps"][cycles] - line_skew_ps(fit, trace["fine"][np.array(cycles) - 1], schedule.n_ratio)
+    before = np.array(cycles) - 1
+    residual = (trace["skew_ps"][cycles] - share * trace["skew_ps"][before]
+                - line_skew_ps(fit, trace["fine"][before], schedule.n_ratio)) / (1 - share)
     residual = residual[np.isfinite(residual)]
     if len(residual) < len(cycles) // 2:
         raise ValueError("too few measured skews to place the line")
@@ -173,7 +177,8 @@ def plant_for(fit, thresholds_ps, offset_ps, n_ratio):
     # run is a noiseless transient, so the converter gets no edge noise either.
     params = model.Params(np.array([0.0, model.COARSE_CODES - 1.0]), fine, np.vstack([frequency, frequency]),
                           np.arange(model.FINE_CODES, dtype=float), thresholds, float(np.median(thresholds)),
-                          fit["open_ps"], fit["close_ps"], noise_ps=0.0, source={"all": "loop settling run"})
+                          fit["open_ps"], fit["close_ps"], noise_ps=0.0, source={"all": "loop settling run"},
+                          injection_share=fit.get("share", 0.0))
     return SteppedPlant(params, n_ratio=n_ratio)
 
 
@@ -251,12 +256,14 @@ def compare(trace_path, fit, schedule=None, window=WINDOW_CYCLES):
 
 
 def step_error_pct(trace_path, fit, schedule=None):
-    """The largest deviation of either step, in percent; fit holds frequency, slope, code0, open_ps and close_ps."""
+    """The largest deviation of either step, in percent; fit holds frequency, slope, code0, open_ps, close_ps
+    and the stand-in's injection share (0 when left out)."""
     return compare(trace_path, fit, schedule)["step_error_pct"]
 
 
 def read_fit(folder):
-    """The stand-in's fit of a finished loop run: its line from hs_settling_top.v, its window from command.log."""
+    """The stand-in's fit of a finished loop run: its line and injection share from hs_settling_top.v, its
+    window from command.log."""
     folder = Path(folder)
     top = folder / "hs_settling_top.v"
     log = folder / "command.log"
@@ -275,6 +282,9 @@ def read_fit(folder):
     if not found:
         raise ValueError(f"{log}: no stand-in fit line")
     fit["open_ps"], fit["close_ps"] = float(found.group(1)), float(found.group(2))
+    # a stand-in built without SHARE ran the oscillator's default, the ideal injection
+    found = re.search(r"\.SHARE\(([^)]*)\)", text)
+    fit["share"] = float(found.group(1)) if found else 0.0
     return fit
 
 

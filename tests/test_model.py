@@ -292,3 +292,111 @@ def test_dither_saturation_selects_fallback():
     wide = Params.synthetic(sigma_ps=10, ps_per_code=40)
     with pytest.raises(ValueError, match="saturate"):
         model.loop_at(wide, 16)
+
+
+# injection share
+
+def held_skews(share, offset_ps, first_ps, count):
+    skews = [first_ps]
+    for _ in range(count - 1):
+        skews.append(share * skews[-1] + offset_ps)
+    return skews
+
+
+@pytest.mark.parametrize("share", [-0.4, 0.3, -1.1])
+def test_injection_share_known_answer_and_sign(share):
+    fitted, residual = model.injection_share([held_skews(share, 3.0, 80.0, 5)])
+    assert fitted == pytest.approx(share, abs=1e-9)
+    assert residual == pytest.approx(0, abs=1e-9)
+
+
+def test_injection_share_pools_runs_with_their_own_offsets():
+    runs = [held_skews(-0.3, 10.0, 80.0, 5), held_skews(-0.3, -25.0, -60.0, 5)]
+    fitted, _ = model.injection_share(runs)
+    assert fitted == pytest.approx(-0.3, abs=1e-9)
+    # one shared offset would read the jump between the runs as a share
+    assert model.injection_share([runs[0] + runs[1]])[0] != pytest.approx(-0.3, abs=0.05)
+
+
+def test_injection_share_skips_the_first_cycle():
+    skews = held_skews(-0.5, 0.0, 60.0, 5)
+    skews[0] += 200.0
+    assert model.injection_share([skews], skip=1)[0] == pytest.approx(-0.5, abs=1e-9)
+    assert model.injection_share([skews])[0] != pytest.approx(-0.5, abs=0.05)
+
+
+def test_injection_share_of_a_settled_skew_is_zero():
+    assert model.injection_share([[12.0, 12.1, 11.9, 12.0, 12.05]]) == (0.0, pytest.approx(0.1, abs=0.1))
+
+
+@pytest.mark.parametrize("runs", [[[80.0, -20.0]], [[80.0, float("nan"), 5.0, 1.0]], [["80", "x", "1"]],
+                                  [[[80.0, 1.0], [2.0, 3.0]]], []])
+def test_injection_share_rejects_garbled_runs(runs):
+    with pytest.raises(ValueError):
+        model.injection_share(runs)
+
+
+def test_plant_keeps_the_share_of_each_skew():
+    share = -0.5
+    params = Params.synthetic(ps_per_code=4, injection_share=share)
+    coarse, fine = locked_codes(params, 16)
+    plant = Plant(params, 16, seed=2)
+    for _ in range(200):
+        if plant.cycle(coarse, fine, 15, True)["valid"]:
+            break
+    offset = (16 / params.line_frequency(coarse, fine) - T_REF) * 1e12
+    # the ring's edge is moved 60 ps late, and each injection keeps half of it with the sign turned
+    last_edge, counter, wraps = plant.state
+    plant.state = (last_edge + 60e-12, counter, wraps)
+    skews = [plant.cycle(coarse, fine, 15, True)["skew_ps"] for _ in range(5)]
+    for before, after in zip(skews, skews[1:]):
+        assert after == pytest.approx(share * before + offset, abs=0.01)
+    assert skews[0] == pytest.approx(offset / (1 - share) + 60, abs=0.5)
+
+
+def test_params_share_over_frequency():
+    params = Params.synthetic(injection_share=[(800e6, -0.2), (400e6, -0.6)])
+    assert params.share_at(600e6) == pytest.approx(-0.4)
+    assert params.share_at(300e6) == pytest.approx(-0.6)
+    assert params.share_at(900e6) == pytest.approx(-0.2)
+    for garbled in ([(800e6, -0.2), (800e6, -0.3)], [(800e6,)], float("nan"), "high"):
+        with pytest.raises(ValueError):
+            Params.synthetic(injection_share=garbled)
+
+
+def test_open_loop_carries_the_share():
+    frequency = np.array([1e3, 5e6, model.NYQUIST])
+    ideal = model.open_loop_sampled(frequency, 0.14, 0.125)
+    for share in (-0.5, 0.4):
+        loop = model.open_loop_sampled(frequency, 0.14, 0.125, share=share)
+        z = np.exp(2j * np.pi * frequency * T_REF)
+        assert np.allclose(loop, ideal / (1 - share / z))
+        # a held code settles at 1 / (1 - s) of its ideal skew, and at the Nyquist rate at 1 / (1 + s)
+        assert abs(loop[0] / ideal[0]) == pytest.approx(1 / (1 - share), rel=1e-6)
+        assert abs(loop[-1] / ideal[-1]) == pytest.approx(1 / (1 + share), rel=1e-6)
+        continuous = model.open_loop_continuous(frequency, 0.14, 0.125, share=share)
+        assert abs(continuous[-1] / model.open_loop_continuous(frequency, 0.14, 0.125)[-1]) == \
+            pytest.approx(1 / (1 + share), rel=1e-6)
+
+
+def test_negative_share_trades_gain_margin_for_phase_and_the_linearisation_follows():
+    # gains scaled by 1 - s, as calibration scales them, keep the loop gain at low frequency
+    ideal = model.analyse(0.14, 0.125)
+    shared = model.analyse(0.14 * 1.5, 0.125 * 1.5, share=-0.5)
+    assert shared["sampled"]["phase_margin_deg"] > ideal["sampled"]["phase_margin_deg"] + 2
+    assert shared["sampled"]["gain_margin_db"] < ideal["sampled"]["gain_margin_db"] - 2
+    lagging = model.analyse(0.14 * 0.7, 0.125 * 0.7, share=0.3)
+    assert lagging["sampled"]["phase_margin_deg"] < ideal["sampled"]["phase_margin_deg"] - 2
+    assert shared["bandwidth_error_pct"] < 10
+    assert shared["margin_error_deg"] < 5
+    for share in (-1.0, 1.2):
+        with pytest.raises(ValueError, match="share"):
+            model.analyse(0.14, 0.125, share=share)
+
+
+def test_calibration_reads_the_settled_skew_of_a_shared_injection():
+    ideal = model.loop_at(Params.synthetic(sigma_ps=15, ps_per_code=2), 16)
+    shared = model.loop_at(Params.synthetic(sigma_ps=15, ps_per_code=2, injection_share=-0.5), 16)
+    assert shared["share"] == -0.5
+    assert shared["gain"] == pytest.approx(ideal["gain"] / 1.5, rel=0.03)
+    assert shared["ki"] == pytest.approx(ideal["ki"] * 1.5, abs=1)

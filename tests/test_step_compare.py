@@ -95,6 +95,18 @@ def test_line_offset_known():
     assert step_compare.line_offset_ps(trace, fit, SCHEDULE) == pytest.approx(1.7, abs=1e-9)
 
 
+def test_line_offset_known_with_a_share():
+    fit = dict(step_compare.read_fit(RUN), share=-0.4)
+    fine = np.array([100, 97, 98, 99, 98, 97, 98, 98, 99, 97, 98, 98])
+    # the plant's own skew keeps -0.4 of the one before, and the offset adds 1.7 ps to every reading
+    plant = [80.0 - 1.7]
+    for cycle in range(1, 12):
+        plant.append(-0.4 * plant[-1] + step_compare.line_skew_ps(fit, fine[cycle - 1], 16) - (80 if cycle == 10 else 0))
+    trace = {"cycle": np.arange(12), "fine": fine, "skew_ps": np.array(plant) + 1.7}
+    assert step_compare.line_offset_ps(trace, fit, SCHEDULE) == pytest.approx(1.7, abs=1e-9)
+    assert step_compare.line_offset_ps(trace, dict(fit, share=0.0), SCHEDULE) != pytest.approx(1.7, abs=0.5)
+
+
 # the worst of both steps
 
 def synthetic(step_one=0.0, step_two=0.0, skew_cycle=None):
@@ -155,6 +167,32 @@ def test_model_follows_the_transistor_trace():
     assert result["run"]["skew_ps"][10] == pytest.approx(trace["skew_ps"][10], abs=2.0)
     assert result["run"]["skew_ps"][11] == pytest.approx(trace["skew_ps"][11], abs=2.0)
     assert result["step_error_pct"] == pytest.approx(12.5, abs=0.01)
+
+
+def test_stand_in_without_a_share_injected_ideally():
+    assert step_compare.read_fit(RUN)["share"] == 0.0
+
+
+def test_share_read_from_the_stand_in(tmp_path):
+    (tmp_path / "command.log").write_text((RUN / "command.log").read_text())
+    top = (RUN / "hs_settling_top.v").read_text().replace(".KEEP(3))", ".KEEP(3),\n .SHARE(-0.350000))")
+    assert ".SHARE(" in top
+    (tmp_path / "hs_settling_top.v").write_text(top)
+    assert step_compare.read_fit(tmp_path)["share"] == pytest.approx(-0.35)
+    (tmp_path / "hs_settling_top.v").write_text(top.replace("-0.350000", "-0.35x"))
+    with pytest.raises(ValueError):
+        step_compare.read_fit(tmp_path)
+
+
+@pytest.mark.parametrize("share", [-0.4, 0.3])
+def test_model_with_a_share_against_itself(tmp_path, share):
+    fit = dict(step_compare.read_fit(RUN), share=share)
+    result = step_compare.compare(TRACE, fit, SCHEDULE)
+    own = write_trace(tmp_path / "settling_trace.csv", result["run"])
+    assert step_compare.compare(own, fit, SCHEDULE)["step_error_pct"] <= 100 * 0.005 / 80 + 1e-9
+    # the same trace read by a model that injects ideally misses the skew after the step by the share
+    ideal = step_compare.compare(own, dict(fit, share=0.0), SCHEDULE)
+    assert ideal["step_error_pct"] > 5
 
 
 @pytest.mark.parametrize("gain", [1.5, 1 / 1.5])

@@ -18,7 +18,9 @@ module hs_osc_b #(
     parameter integer STEP_CYCLE = 40,
     parameter real STEP = 80.0e-12,
     parameter integer N = 16,
-    parameter integer KEEP = 3
+    parameter integer KEEP = 3,
+    // part of the ring's own skew that the injected edge keeps, 0 for an ideal injection
+    parameter real SHARE = 0.0
 ) (
     input  wire [7:0] fine,
     output reg        line,
@@ -83,7 +85,7 @@ module hs_osc_b #(
             sel <= #((closed - now()) * 1.0e15) 1'b0;
             reference_edge = reference_near(next);
             if (reference_edge >= opened && reference_edge <= closed)
-                next = reference_edge;
+                next = reference_edge + SHARE * (next - reference_edge);
             else if (reference_edge < opened && reference_edge > opened - PERIOD / 2)
                 next = opened;
             else
