@@ -400,3 +400,51 @@ def test_calibration_reads_the_settled_skew_of_a_shared_injection():
     assert shared["share"] == -0.5
     assert shared["gain"] == pytest.approx(ideal["gain"] / 1.5, rel=0.03)
     assert shared["ki"] == pytest.approx(ideal["ki"] * 1.5, abs=1)
+
+
+# injection share decks
+
+class Vdd:
+    vdd = 1.8
+
+
+def select_signal(time_s, windows):
+    return np.where(np.any([(time_s > opened) & (time_s < closed) for opened, closed in windows], axis=0), 1.8, 0.0)
+
+
+def test_free_pass_known_edges():
+    period = 1.25e-9
+    time_s = np.arange(0, 30e-9, 1e-12)
+    lines = np.arange(0.3e-9, 30e-9, period)
+    # windows around the ring's 5th and 13th edges, the first before the settling time
+    windows = [(lines[4] - 0.35e-9, lines[4] + 0.3e-9), (lines[12] - 0.35e-9, lines[12] + 0.3e-9)]
+    replaced, found_period, delay = model_bench.free_pass(Vdd, time_s, np.array([0.85e-9]), lines,
+                                                          np.array([0.5e-9]), select_signal(time_s, windows))
+    assert replaced == pytest.approx(lines[12])
+    assert found_period == pytest.approx(period)
+    assert delay == pytest.approx(0.35e-9)
+
+
+def test_free_pass_without_a_late_window_fails():
+    time_s = np.arange(0, 30e-9, 1e-12)
+    lines = np.arange(0.3e-9, 30e-9, 1.25e-9)
+    select = select_signal(time_s, [(lines[2] - 0.35e-9, lines[2] + 0.3e-9)])
+    with pytest.raises(model_bench.BenchError, match="no window"):
+        model_bench.free_pass(Vdd, time_s, np.array([0.85e-9]), lines, np.array([0.5e-9]), select)
+
+
+def test_share_skews_known_and_signed():
+    references = 20e-9 + 10e-9 * np.arange(5)
+    skews = np.array([80.0, -30.0, 12.0, -5.0, 2.0])
+    lines = np.sort(np.concatenate([references + skews * 1e-12, references + 1.25e-9, references - 1.25e-9]))
+    assert model_bench.share_skews(references, lines, 5) == pytest.approx(skews, abs=1e-6)
+    assert model.injection_share([model_bench.share_skews(references, lines, 5)])[0] < 0
+
+
+def test_share_skews_with_a_missed_edge_fails():
+    references = 20e-9 + 10e-9 * np.arange(5)
+    lines = np.sort(np.concatenate([references[:4] + 5e-12, references + 1.25e-9, references - 1.25e-9]))
+    with pytest.raises(model_bench.BenchError, match="missed"):
+        model_bench.share_skews(references, lines, 5)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.share_skews(references[:3], lines, 5)
