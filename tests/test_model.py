@@ -448,3 +448,25 @@ def test_share_skews_with_a_missed_edge_fails():
         model_bench.share_skews(references, lines, 5)
     with pytest.raises(model_bench.BenchError):
         model_bench.share_skews(references[:3], lines, 5)
+
+
+def recursion_grows(share, integral, proportional, delay, cycles=3000):
+    # e[k+1] = s e[k] - u[k+1-delay], with u the filter's output on the error
+    errors, outputs, accumulated = [1.0], [], 0.0
+    for k in range(cycles):
+        accumulated += integral * errors[k]
+        outputs.append(accumulated + proportional * errors[k])
+        acting = outputs[k + 1 - delay] if k + 1 - delay >= 0 else 0.0
+        errors.append(share * errors[k] - acting)
+    tail = abs(errors[-1]) + abs(errors[-2])
+    return not math.isfinite(tail) or tail > 1e-3
+
+
+@pytest.mark.parametrize("share, delay", [(-0.5, 2), (0.3, 2), (0.3, 3)])
+def test_gain_margin_with_a_share_matches_the_plant_equation(share, delay):
+    integral, proportional = 0.14 * (1 - share), 0.125 * (1 - share)
+    margin_db = model.loop_figures(lambda f: model.open_loop_sampled(f, integral, proportional, delay, share))[
+        "gain_margin_db"]
+    limit = 10 ** (margin_db / 20)
+    assert not recursion_grows(share, 0.97 * limit * integral, 0.97 * limit * proportional, delay)
+    assert recursion_grows(share, 1.03 * limit * integral, 1.03 * limit * proportional, delay)

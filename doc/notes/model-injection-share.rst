@@ -146,6 +146,18 @@ The injection share that the plan allows (0.5 in magnitude) is therefore not eno
 fallback pull-in's end needs a criterion that an alternating skew does not meet, such as two reversals of the
 mean of two cycles.
 
+Share with three cycles of delay
+--------------------------------
+
+The share was written for any delay of the code term. An analysis with ``hipspan.model.analyse`` at three
+cycles of delay (not a bench figure), with G Ki = 0.14 and G Kp = 0.125 scaled by 1 - s as calibration
+scales them, gives 1.576 MHz and 76.8 deg at share 0 and 1.479 MHz and 78.8 deg at -0.35. From -0.4 on the
+closed loop stays within 3 dB up to the Nyquist rate, so the bandwidth reads 25 MHz, and at -0.5 it peaks by
+2.98 dB there. With an odd delay the open loop is real and negative at the Nyquist rate, at
+-(G Ki / 2 + G Kp) / (1 + s), which is -0.585 at -0.5 and leaves a gain margin of 4.7 dB. The gain margin
+that ``loop_figures`` prints (11.6 dB) misses that point, because it lies on the end of the frequency grid.
+A share of 0.5 in magnitude is therefore not enough at three cycles of delay unless G Kp is lowered.
+
 Stand-in of the settling run
 ----------------------------
 
