@@ -727,9 +727,10 @@ def main():
     fit = {"frequency": held["frequency"], "slope": held["slope"], "code0": held["code0"]}
     fit.update({key: start[key] for key in ("open_ps", "close_ps", "vhigh", "vlow", "edge_ps", "sel_edge_ps",
                                             "reference_delay")})
-    # the stand-in injects as the core does at a held code; the first skew of each pre-run is left out, because
-    # the code changes at that edge
-    fit["share"], share_residual = model.injection_share(held["share_skews"], skip=1)
+    # the stand-in injects as the core does at a held code. The code changes at the first edge of each pre-run
+    # and the fine DAC settles over about 35 ns, so the first two skews are left out, as the held runs' own
+    # ratio leaves them out.
+    fit["share"], share_residual = model.injection_share(held["share_skews"], skip=2)
     print("stand-in fit: injection share %.3f a cycle from both held pre-runs, residual %.2f ps"
           % (fit["share"], share_residual))
     print("core: band %d, %.1f kHz a code (line alone %.1f), predicted lock code %.2f, preset %d, transistor "
