@@ -69,3 +69,58 @@ and the tt sample 1 trace fails at 56.25% and 68.75% when the model's converter 
 measured one.
 
 Status: not fixed. The row stays pending.
+
+Stand-in and model with the injection share
+-------------------------------------------
+
+The stand-in and the model injected ideally, while the core keeps -0.19 to -0.43 of each skew at tt at
+N = 16 (design note "Injection share in the model and the stand-in"). Both now carry the share that the loop
+bench fits to the skews of its two held pre-runs. The runs below are ``HIPSPAN_LOOP_STAGE=settling signoff sim
+signoff/hipspan.toml loop --corner tt -j 1`` (schematic with the stand-in, held pre-runs on every block), which
+skips the ten transistor cycles.
+
+Attempt 1 (commit 0ec17a8, tt sample 2) fitted the share over cycles 1 to 4 of each held pre-run and read
+-0.150, against -0.37 and -0.43 from the last three cycles of each. The code changes at the first edge of a
+held pre-run and the fine DAC settles over about 35 ns, so cycle 1 still carries the code change. The settling
+run locked (codes 74 and 75) and gave ``step_error_pct = 12.90`` (integrator 6.5% and 12.9% after the two
+steps, skew 3.7% and 4.0%). The same trace read by the model with an ideal injection gives 77.42%, so the
+share that the stand-in and the model hold in common matters more than any other part of the comparison.
+
+Attempt 2 (commit 8a40642) fits the share over the last three cycles of each held pre-run, as the pre-runs'
+own ratio does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Share
+     - Settling run
+     - Integrator after the steps
+     - Skew after the steps
+     - step_error_pct
+     - Model with an ideal injection
+   * - tt sample 1
+     - -0.252
+     - locked, codes 106 and 107
+     - none
+     - none
+     - none
+     - none
+   * - tt sample 2
+     - -0.401
+     - locked, codes 74 and 75
+     - 6.5% of 744 LSB, 32.3% of 186 LSB
+     - 3.4%, 4.4%
+     - 32.26
+     - 109.68%
+
+At tt sample 2 the miss is again the integrator after the second step, which the converter's staircase sets
+as above. At tt sample 1 the comparison refused the trace: at the reference edge of cycle 11 (245.26 ns) the
+filter's popcount, integrator and code stayed as they were, although refclk rose and the line edge of cycle 10
+was 63 ps early, so the update that should have read a popcount of 0 is missing from the run. The settling
+runs' logs carry "time reversal" errors of the Icarus shim (476 in this run and 345 in attempt 1, none near
+245 ns), and the cause of the lost update is not found. The settling runs' CPU was 561 and 570 s and each
+sample's chain 1,309 and 1,454 s. The runs at ss and ff and the ten transistor cycles were not run, so the
+row's figure is left to the loop bench in the CI run.
+
+Status: not fixed. The row stays pending.
