@@ -162,8 +162,11 @@ Stand-in of the settling run
 ----------------------------
 
 The stand-in (hs_osc_b) moves its injected edge from the reference by SHARE times the ring's own skew, as the
-plant does. The loop bench fits SHARE to the skews of both held pre-runs with one share and an offset for each
-code, leaving out each run's first skew, because the code changes at that edge. The step comparison reads
+plant does. The loop bench fits SHARE to the last three skews of both held pre-runs with one share and an offset
+for each code. The code changes at the first edge of a pre-run and the fine DAC settles over about 35 ns, and
+a fit that kept the second skew read -0.15 at tt sample 2 against the pre-runs' own -0.37 and -0.43. At tt
+the fit gave -0.252 (sample 1) and -0.401 (sample 2), and both settling runs locked (design note "Model
+against the settling run"). The step comparison reads
 SHARE from the stand-in's top and fits the line offset with the share, since a skew offset o shows in the
 trace as (1 - s) o. A stand-in top without SHARE ran the oscillator's default, the ideal injection, so the
 settling trace of tt sample 1 in the test data still gives 12.50%.
