@@ -3,6 +3,7 @@
 Each block is a plain function with the transistor block's behaviour: the line as a period that is linear in
 the fine code, the converter as 31 seeded Gaussian thresholds plus a sign threshold, and the filter with the
 same integer arithmetic as rtl/hs_filter.sv. The code acts two reference cycles after the skew that caused it.
+Each injection keeps a share of the skew before it, as the core does with the code held.
 """
 import argparse
 
@@ -26,7 +27,8 @@ def filter_step(state, popcount, ki, kp):
 
 
 def run(n=16, cycles=80, ki=4, kp=3, sigma_ps=10.0, offset_ps=0.0, step_ps=4.0, seed=1,
-        start_offset=-1, phase_ps=60.0, frozen=False, step_cycle=None, boost_cycles=0, boost=4, lock_code=128.3):
+        start_offset=-1, phase_ps=60.0, frozen=False, step_cycle=None, boost_cycles=0, boost=4, lock_code=128.3,
+        share=0.0):
     rng = np.random.default_rng(seed)
     thresholds = rng.normal(offset_ps, sigma_ps, 31)
     preset = int(round(lock_code)) + start_offset
@@ -37,7 +39,8 @@ def run(n=16, cycles=80, ki=4, kp=3, sigma_ps=10.0, offset_ps=0.0, step_ps=4.0, 
     step_cycle = cycles // 2 if step_cycle is None else step_cycle
     for k in range(cycles):
         period = line_period(codes[-2], n, lock_code, step_ps)
-        skew = (n * period - T_REF) * 1e12
+        # x[k+1] = s x[k] + (N P - T_REF)
+        skew = share * (skews[-1] if skews else 0.0) + (n * period - T_REF) * 1e12
         if k == 0:
             skew += phase_ps
         if k == step_cycle:
@@ -81,6 +84,7 @@ def main():
     parser.add_argument("--ki", type=int, default=4)
     parser.add_argument("--kp", type=int, default=3)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--share", type=float, default=0.0, help="injection share, 0 for an ideal injection")
     parser.add_argument("--study", action="store_true",
                         help="locked share of the loop bench's schedules, in place of one trajectory")
     args = parser.parse_args()
@@ -91,7 +95,7 @@ def main():
                 share, runs = study(cycles, step_cycle, boost_cycles, ki, kp)
                 print(f"{cycles} {step_cycle} {boost_cycles} {ki} {kp} {share:.2f} {runs}")
         return
-    result = run(ki=args.ki, kp=args.kp, sigma_ps=args.sigma, step_ps=args.step, seed=args.seed)
+    result = run(ki=args.ki, kp=args.kp, sigma_ps=args.sigma, step_ps=args.step, seed=args.seed, share=args.share)
     for k, (skew, pop, code, integ) in enumerate(zip(result["skew_ps"], result["popcount"], result["code"],
                                                    result["integ"])):
         print(f"{k:3d} skew {skew:8.2f} ps  popcount {pop:2d}  code {code:3d}  integ {integ:5d}")
