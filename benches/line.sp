@@ -47,7 +47,9 @@ rref src_ref ref_in 1k
 rref_b src_ref_b ref_in_b 1k
 xref ref_in ref_in_b vcn vfn vbp ref_p ref_n vdd 0 hs_delay_cell wire={wire_on}
 
-xline ref_p ref_n sel sel_b c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 fb_p fb_n vcn vfn vbp vnb vdd 0 hs_line wire={wire_on}
+* the line on its own supply, to read its power
+vdd_line vdd vdd_line 0
+xline ref_p ref_n sel sel_b c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 fb_p fb_n vcn vfn vbp vnb vdd_line 0 hs_line wire={wire_on}
 .include $ROOT/netlists/hs_line.spice
 
 * taps: output, divider and converter
@@ -103,6 +105,10 @@ let fskew = vector(4)
 let band400 = 0
 let band800 = 0
 let fbare = vector(2)
+let power800 = 0
+let fpower = 0
+let power_fine = 0
+let line_power = 0
 let festimate = 1000
 let frequency = 0
 let current = 0
@@ -152,16 +158,26 @@ while run lt total
         let dist = abs(middle - 800)
         let band800 = vecmax(index*(dist eq vecmin(dist)))
       end
-      if item eq 4
+      if item eq 5
         alterparam wire_on=0
         reset
       end
       if item lt 4
         let coarse = band400*(item lt 2) + band800*(item ge 2)
         let fine = 120 + 16*(item % 2)
-      else
-        let coarse = 63*(item % 2)
-        let fine = 255*(item % 2)
+      end
+      * power at the fine code interpolated to 800 MHz in the band used at 800 MHz
+      if item eq 4
+        let coarse = band800
+        let fine = floor(255*(800 - flo[band800])/(fhi[band800] - flo[band800]) + 0.5)
+        let fine = fine*(fine ge 0)
+        let fine = fine - (fine - 255)*(fine gt 255)
+        let power_fine = fine
+        let festimate = 800
+      end
+      if item ge 5
+        let coarse = 63*(item - 5)
+        let fine = 255*(item - 5)
       end
     end
   end
@@ -217,6 +233,13 @@ while run lt total
     let first = vecmin(crossing*rising + (1 - rising))
     let const.frequency = (count - 1)/(last - first)/1e6
     let const.count = count
+    * mean line supply current over whole periods, by the trapezoid rule
+    let supply_now = vdd_line#branch
+    let i0 = supply_now[0,n-2]
+    let i1 = supply_now[1,n-1]
+    let inside = (t0 ge first) and (t1 le last)
+    let charge = mean((i0 + i1)*(t1 - t0)*inside)*length(inside)/2
+    let const.line_power = 1e3*vs*charge/(last - first + 1e-30)
     destroy all
 
     if count lt 3
@@ -237,8 +260,13 @@ while run lt total
     else
       if item lt 4
         let fskew[item] = frequency
-      else
-        let fbare[item - 4] = frequency
+      end
+      if item eq 4
+        let fpower = frequency
+        let power800 = line_power
+      end
+      if item ge 5
+        let fbare[item - 5] = frequency
       end
     end
     if frequency gt 100
@@ -359,7 +387,7 @@ while run lt total
         end
       end
     end
-    let total = 128 + plan_count + 6*(stage eq 4)
+    let total = 128 + plan_count + 7*(stage eq 4)
   end
   let run = run + 1
 end
@@ -404,10 +432,13 @@ if stopped eq 0
   echo "skew_code_ps_800 = $&skew800"
   echo "fmin_bare_mhz = $&fmin_bare"
   echo "fmax_bare_mhz = $&fmax_bare"
+  echo "power_800_mw = $&power800"
+  echo "power_800_at_mhz = $&fpower"
 else
   echo "line: $&stopped runs did not oscillate, no figures"
 end
 echo "bands used at 400 and 800 MHz: $&band400 and $&band800"
+echo "power run at band $&band800 fine $&power_fine"
 echo "band edges run as transients: $&plan_count"
 shell env PYTHONPATH=$ROOT python3 -m hipspan.cpu
 .endc

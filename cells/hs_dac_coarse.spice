@@ -10,9 +10,9 @@ xref_cas gate ibias ref_mid vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 
 xref_drop gate vdd ibias vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * base current, always on
-* 16 units, sets the lowest band
-xbase_src base_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16
-xbase_cas iout ibias base_mid vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16
+* 11 units, so that band 0 starts under 330 MHz at ff on the loaded schematic
+xbase_src base_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=11 m=11
+xbase_cas iout ibias base_mid vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=11 m=11
 
 * bit 0
 xinv_n0 on0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
