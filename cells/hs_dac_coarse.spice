@@ -1,8 +1,8 @@
 .subckt hs_dac_coarse c0 c1 c2 c3 c4 c5 iout ibias vdd vss wire=1
 
 * reference
-* units ten times the first cut's width and twice its length, for six times its current at the
-* same overdrive and half the step error of units at the same W/L and a quarter of the area.
+* units at five times the first cut's W/L for six times its current, and long, because the step
+* error at the carries of bits 3 to 5 falls with the unit's area.
 * The cascode gate sits one triode drop below the source gate. The drop is an nmos rather than a
 * kit resistor, because with the resistor the operating point could settle with this node far
 * outside the supply after a code change.
