@@ -30,12 +30,22 @@ xslew_src vnb vp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.
 xslew_diode vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * coarse dac reference
-* the dac unit is 1/8 of this current. Segments as the core nmos, six times the first cut's
-* 5.3 uA, so that band 63 reaches 1 GHz at ss on the loaded schematic.
-xcoarse_ref_a ibias_coarse vn cref_1 vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=24 m=24
-xcoarse_ref_b cref_1 vn cref_2 vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=24 m=24
-xcoarse_ref_c cref_2 vn cref_3 vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=24 m=24
-xcoarse_ref_d cref_3 vn vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=24 m=24
+* the dac unit is 1/8 of this current. Segments as the core nmos, 6.5 times the first cut's
+* 5.3 uA, so that band 63 reaches 1 GHz at ss on the loaded schematic with the base current
+* still under 330 MHz at ff.
+xcoarse_ref_a ibias_coarse vn cref_1 vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=26 m=26
+xcoarse_ref_b cref_1 vn cref_2 vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=26 m=26
+xcoarse_ref_c cref_2 vn cref_3 vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=26 m=26
+xcoarse_ref_d cref_3 vn vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=26 m=26
+
+* fine dac floor
+* two columns of the coarse reference added to the fine reference, so that the fine share rises
+* at the low bands, where the band overlap is least, and falls at the high bands, where the skew
+* per fine code is largest.
+xfine_floor_a ibias_fine vn ffl_1 vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=2 m=2
+xfine_floor_b ffl_1 vn ffl_2 vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=2 m=2
+xfine_floor_c ffl_2 vn ffl_3 vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=2 m=2
+xfine_floor_d ffl_3 vn vss vss sky130_fd_pr__nfet_01v8 w=1.06 l=1 ad=0.3074 as=0.3074 pd=2.70 ps=2.70 mult=2 m=2
 
 * tail diodes
 * l=0.3 and w as the first cut, to keep the mirror ratio to the cell tails over the corners.

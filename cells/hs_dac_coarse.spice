@@ -12,8 +12,8 @@ xref_drop gate vdd ibias vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0
 
 * base current, always on
 * 11 units, so that band 0 starts under 330 MHz at ff on the loaded schematic
-xbase_src base_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=11 m=11
-xbase_cas iout ibias base_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=11 m=11
+xbase_src base_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10
+xbase_cas iout ibias base_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10
 
 * bit 0
 xinv_n0 on0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

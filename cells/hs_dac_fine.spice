@@ -2,11 +2,13 @@
 
 * reference
 * units eight times the first cut's width, for eight times its current at the same overdrive.
+* 75 reference units against 64 before the floor in hs_bias, which keeps the skew per fine code
+* at 800 MHz as it was.
 * The cascode gate sits one triode drop below the source gate. The drop is an nmos rather than a
 * kit resistor, because with the resistor the operating point could settle with this node far
 * outside the supply after a code change.
-xref_src ref_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=64 m=64
-xref_cas gate ibias ref_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=64 m=64
+xref_src ref_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=75 m=75
+xref_cas gate ibias ref_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=75 m=75
 xref_drop gate vdd ibias vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bit 0
