@@ -2,8 +2,8 @@
 
 * reference
 * units eight times the first cut's width, for eight times its current at the same overdrive.
-* 75 reference units against 64 before the floor in hs_bias, which keeps the skew per fine code
-* at 800 MHz as it was.
+* 75 reference units against 64 before the floor in hs_bias, which lowers the skew per fine code
+* at 800 MHz.
 * The cascode gate sits one triode drop below the source gate. The drop is an nmos rather than a
 * kit resistor, because with the resistor the operating point could settle with this node far
 * outside the supply after a code change.
