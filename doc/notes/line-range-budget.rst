@@ -252,6 +252,16 @@ from 24 seeds is itself uncertain by about 15%. The fine share spread is 5.0 to 
 plan's 5% at tt and ff, because the floor adds its own error where it is the larger part of the fine
 reference. At band 63 it is 3.5 to 4.7%.
 
+Other benches
+-------------
+
+The model bench fits its line from the same cells, so it was run on the design above (``signoff sim
+signoff/hipspan.toml model --corner C -j 2``, two samples a corner, schematic and model, commit 195bac7):
+loop bandwidth 1.26 to 1.45 MHz, phase margin 83.9 to 84.7 deg, lock_time_stochastic 18.6 to 20.7 us and
+lock_time_fallback 10.8 to 12.3 us at tt, ss and ff, every row met. With the fault fine_reference_narrow
+applied, the line bench gave an overlap of -438 to -426 codes at tt and the model bench 40 us for both lock
+times at ff, so the fault is still caught. The loop, stdc, window and mux_path benches were not rerun.
+
 Attempts
 --------
 
