@@ -214,6 +214,10 @@ fine range), from the same runs and from the first cut's netlists run with the s
 A coarse code is now 25 to 35% more Hz and a band 20 to 46% more fine codes wide. At N = 8 a band spans up
 to 214 of the 255 fine codes, where the plants of the logic bench span 125 to 165.
 
+Benches that hold fixed codes move with the table. At tt without mismatch and fine code 100 (the line bench's
+deck, schematic), coarse 12 runs at 405.0 MHz and coarse 44 and 45 at 794.2 and 805.0 MHz, while coarse 8,
+10, 54 and 58 now run at 348.2, 376.9, 898.5 and 938.4 MHz.
+
 Tail current spread
 -------------------
 
