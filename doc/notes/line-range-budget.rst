@@ -4,17 +4,17 @@ Range budget on the loaded schematic
 The line must run under 330 MHz at ff with both codes at zero and over 1.0 GHz at ss with both codes at full
 scale, in every mismatch sample, on the schematic with its estimated wire loads. The margin stands for the
 drawn ring, which may run at 0.45 to 0.8 of its bare schematic. The rows range_budget_low (ff) and
-range_budget_high (ss) hold the line bench's fmin_mhz and fmax_mhz to it, three samples each. The first cut
-with the larger bias (design note "Line frequency spread under mismatch", attempt 2) reached 877.9 MHz at tt
-sample 2 and 954.0 MHz at ss, and started at 368.1 MHz at ff sample 1.
+range_budget_high (ss) hold the line bench's fmin_mhz and fmax_mhz to it, three samples each. The previous
+netlists (design note "Line frequency spread under mismatch", attempt 2) reached 877.9 MHz at tt sample 2 and
+954.0 MHz at ss, and started at 368.1 MHz at ff sample 1.
 
 The coarse DAC's base current sets the bottom band and the base plus 63 units the top band. The line's
 frequency goes about as the 0.6 to 0.75 power of its tail current, so the budget needs a current ratio of
-about 7 from band 0 to band 63 at fine code 255, where the first cut had 79 to 16 units. The base is now
-10 units and the unit carries 1.3 times its former current, which puts band 0 at 0.81 of its former current and band 63
-at 1.20 times. A larger unit widens the bands in fine codes, so the fine reference gets a fixed floor that
-raises the fine share at the low bands, where the band overlap is least, and the fine DAC takes a smaller
-share of the tracking part, which lowers the skew per fine code at 800 MHz.
+about 7 from band 0 to band 63 at fine code 255, where the previous netlists had 79 to 16 units. The base is
+now 10 units and the unit carries 1.3 times its former current, which puts band 0 at 0.81 of its former
+current and band 63 at 1.20 times. A larger unit widens the bands in fine codes, so the fine reference gets
+a fixed floor that raises the fine share at the low bands, where the band overlap is least, and the fine DAC
+takes a smaller share of the tracking part, which lowers the skew per fine code at 800 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ Band table
 ----------
 
 The bands at 400 and 800 MHz (the band whose midpoint is nearest, with its step to the next band and its
-fine range), from the same runs and from the first cut's netlists run with the same bench:
+fine range), from the same runs and from the previous netlists run with the same bench:
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,7 @@ fine range), from the same runs and from the first cut's netlists run with the s
      - step at 800 MHz (MHz)
      - codes a band at 800 MHz
    * - tt
-     - first cut
+     - previous
      - 11 to 12
      - 10.3 to 10.6
      - 126 to 130
@@ -179,7 +179,7 @@ fine range), from the same runs and from the first cut's netlists run with the s
      - 10.6 to 10.8
      - 95 to 98
    * - ss
-     - first cut
+     - previous
      - 7 to 8
      - 12.3 to 13.7
      - 160 to 185
@@ -195,7 +195,7 @@ fine range), from the same runs and from the first cut's netlists run with the s
      - 11.4 to 11.5
      - 111 to 118
    * - ff
-     - first cut
+     - previous
      - 1 to 3
      - 14.4 to 15.7
      - 147 to 158
@@ -302,7 +302,7 @@ Open: the fine sensitivity of the ring in rare samples
 
 The rows judge three samples. Run with six (``--samples 6``, schematic, the design above), ff sample 4 gave
 fmin 353.6 MHz, 1124.7 MHz at the top and an overlap of -178 codes, with a fine range of 13 MHz a band
-against 27 MHz in sample 1, and ss sample 4 gave 4.14 ps a code at 800 MHz. The first cut's netlists run with
+against 27 MHz in sample 1, and ss sample 4 gave 4.14 ps a code at 800 MHz. The previous netlists run with
 six samples at ff gave no such sample (overlap 58.8 to 118.7 codes, fmin 336.5 to 368.1 MHz).
 
 An operating point of ff sample 4 (the bench's deck with its own start-up file, band 0) has the same DAC and
