@@ -1,7 +1,7 @@
 hipspan injection: share of an injected skew that the ring keeps, code held
 
 .param c5b=1 c4b=1 c3b=1 c2b=0 c1b=1 c0b=0 n3b=1 high=10n
-.param r1=1u r2=1.1u r3=1.2u r4=1.3u r5=1.4u r6=1.5u
+.param r1=1u r2=1.1u r3=1.2u r4=1.3u r5=1.4u
 
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
@@ -13,8 +13,7 @@ vrs ref_src 0 pwl(0 0 0.4n 0 0.6n {vdd} 3n {vdd} 3.2n 0
 + {r2-0.1n} 0 {r2+0.1n} {vdd} {r2+high-0.1n} {vdd} {r2+high+0.1n} 0
 + {r3-0.1n} 0 {r3+0.1n} {vdd} {r3+high-0.1n} {vdd} {r3+high+0.1n} 0
 + {r4-0.1n} 0 {r4+0.1n} {vdd} {r4+high-0.1n} {vdd} {r4+high+0.1n} 0
-+ {r5-0.1n} 0 {r5+0.1n} {vdd} {r5+high-0.1n} {vdd} {r5+high+0.1n} 0
-+ {r6-0.1n} 0 {r6+0.1n} {vdd} {r6+high-0.1n} {vdd} {r6+high+0.1n} 0)
++ {r5-0.1n} 0 {r5+0.1n} {vdd} {r5+high-0.1n} {vdd} {r5+high+0.1n} 0)
 rrs ref_src ref_in 100
 xrefbuf ref_in refclk ref_cp ref_cn vdd 0 hs_refbuf
 xreplica ref_cp ref_cn vcn_rep vfn vbp_rep ref_p ref_n vdd 0 hs_delay_cell
@@ -102,13 +101,12 @@ if supply < 1.75
   set code400 = 7
 end
 
-* injected skews before the ring's own share is added, ps; the first is placed as it is
+* injected skews aimed at, ps; from the second on each misses by the share of the one before
 set offset1 = 40
-set offset2 = 0
-set offset3 = -40
-set offset4 = 0
-set offset5 = 20
-set offset6 = -20
+set offset2 = -40
+set offset3 = 0
+set offset4 = 20
+set offset5 = -20
 
 foreach freq 800 400
   if $freq = 800
@@ -141,7 +139,6 @@ foreach freq 800 400
   alterparam r3=1.2u
   alterparam r4=1.3u
   alterparam r5=1.4u
-  alterparam r6=1.5u
   reset
   tran 20p 36n
   let tsrc = -1
@@ -169,22 +166,45 @@ foreach freq 800 400
   set mhz = "$&mhz"
   echo "ring_mhz_$freq = $mhz"
 
+  set period = "$&period"
+  set trep = "$&trep"
+  set tmux = "$&tmux"
+
+  * one injection on the ring's own edge gives the skew that the ring keeps at none injected
+  * the later injections are placed with it, so that their skews fall on both sides of zero
+  let e1 = trep - tmux + 0.5n
+  let stop = trep + ($ratio - 1.5) * period
+  alterparam r1 = $&e1
+  reset
+  tran 20p $&stop
+  let tin = -1
+  let tafter = -1
+  meas tran tin when v(ref_p)=v(ref_n) rise=2 > /dev/null
+  let late = tin + 4.5 * $period
+  meas tran tafter when v(fb_p)=v(fb_n) rise=1 td=late > /dev/null
+  if (tin < 0) | (tafter < 0)
+    echo "injection: no ring edge after the first injection at $freq MHz"
+    let bad = $errors + 1
+    set errors = "$&bad"
+    continue
+  end
+  let whole = floor((tafter - tin) / $period + 0.5)
+  let kept = tafter - whole * $period - tin
+  set kept = "$&kept"
+
   * one reference edge a window, each placed from the free-running period
-  let spacing = $ratio * period
-  let target = trep - ($offset1) * 1e-12
-  let e1 = target - tmux + 0.5n
-  let e2 = e1 + spacing - ($offset2) * 1e-12
-  let e3 = e2 + spacing - ($offset3) * 1e-12
-  let e4 = e3 + spacing - ($offset4) * 1e-12
-  let e5 = e4 + spacing - ($offset5) * 1e-12
-  let e6 = e5 + spacing - ($offset6) * 1e-12
-  let stop = e6 + tmux - 0.5n + spacing - 1.2n
+  let spacing = $ratio * $period
+  let e1 = $trep - ($offset1) * 1e-12 - $tmux + 0.5n
+  let e2 = e1 + spacing - ($offset2) * 1e-12 + $kept
+  let e3 = e2 + spacing - ($offset3) * 1e-12 + $kept
+  let e4 = e3 + spacing - ($offset4) * 1e-12 + $kept
+  let e5 = e4 + spacing - ($offset5) * 1e-12 + $kept
+  let stop = e5 + $tmux - 0.5n + spacing - 1.2n
   alterparam r1 = $&e1
   alterparam r2 = $&e2
   alterparam r3 = $&e3
   alterparam r4 = $&e4
   alterparam r5 = $&e5
-  alterparam r6 = $&e6
   reset
   tran 20p $&stop
   wrdata injection_$freq v(fb_p) v(fb_n) v(ref_p) v(ref_n) v(sel) v(mid)

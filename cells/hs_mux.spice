@@ -10,14 +10,20 @@ xfb_p fb_dn fb_p fb_tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=
 xfb_n fb_dp fb_n fb_tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * drain switches
-* they take the unselected pair off the outputs. its tail floats, and its high input hung that tail on
-* one output, so each reference edge outside the window moved the load to the other output
+* they take the reference pair off the outputs outside the window. its tail floats, and its high input hung
+* that tail on one output, so each reference edge outside the window moved the load to the other output
 * low vt and wide for a small drop at full tail current. each switch shares one diffusion with its pair
-* device, so that junction is counted on the pair
-xswitch_ref_n out_n sel ref_dn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=0 pd=32.58 ps=0
-xswitch_ref_p out_p sel ref_dp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=0 pd=32.58 ps=0
-xswitch_fb_n out_n sel_b fb_dn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=0 pd=32.58 ps=0
-xswitch_fb_p out_p sel_b fb_dp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=0 pd=32.58 ps=0
+* device, so that junction is counted on the pair. the feedback pair never leaves the outputs, and its
+* switches are held on so that both edges pass the same devices
+xswitch_ref_n out_n sel_drain ref_dn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=0 pd=32.58 ps=0
+xswitch_ref_p out_p sel_drain ref_dp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=0 pd=32.58 ps=0
+xswitch_fb_n out_n vdd fb_dn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=0 pd=32.58 ps=0
+xswitch_fb_p out_p vdd fb_dp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=0 pd=32.58 ps=0
+
+* about 2.5 kohm into the two switch gates, a delay of about 100 ps at both window edges
+* at the close the reference pair must give up its tail current before its drains are cut, because a
+* switch that opens first takes the injected edge's current away at the output crossing at 400 mhz
+xdelay_sel sel sel_drain vss sky130_fd_pr__res_high_po_0p35 l=2.3
 
 * tail steering
 * wide switches for a small drop at full tail current
@@ -30,16 +36,31 @@ xload_p out_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=2
 xdiode_n out_n out_n vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xload_n out_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* tail as in the delay cell
-xcoarse tail vcn vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xfine tail vfn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* steered tail, 53% of the cell's tail
+xcoarse tail vcn vss vss sky130_fd_pr__nfet_01v8 w=17 l=0.3 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xfine tail vfn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.3 ad=0.609 as=0.609 pd=4.78 ps=4.78
+
+* feedback tail, 47% of the cell's tail and never steered
+* a ring stage whose edge starts before its node has settled from the last one is faster, and at slow
+* edges each stage keeps about a tenth of an edge's displacement (the multiplexer a sixth). a full
+* replacement came out of the line with up to twice its skew, so the ring's own edge keeps this share of
+* the multiplexer's current in the window, and the injected edge lands between the two edges
+xcoarse_fb fb_tail vcn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xfine_fb fb_tail vfn vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.3 ad=0.551 as=0.551 pd=4.38 ps=4.38
+
+* reference island outside the window
+* weak pull-ups on the drains and a pull-down on the tail give it a dc path, and they set it as its
+* input sets it (the on side low, the off side high), so that the switch-over finds it in a known state
+xhold_ref_dn ref_dn sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_ref_dp ref_dp sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhold_ref_tail ref_tail sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * est wire
 cwire_p out_p vss {wire*32f}
 cwire_n out_n vss {wire*32f}
 cwire_ref ref_tail vss {wire*3f}
-cwire_fb fb_tail vss {wire*3f}
-cwire_tail tail vss {wire*12f}
+cwire_fb fb_tail vss {wire*5f}
+cwire_tail tail vss {wire*10f}
 cwire_ref_dn ref_dn vss {wire*2f}
 cwire_ref_dp ref_dp vss {wire*2f}
 cwire_fb_dn fb_dn vss {wire*2f}

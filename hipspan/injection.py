@@ -66,10 +66,11 @@ def injections(line, reference, opens, closes, skip=SETTLE_EDGES):
             raise ValueError(f"the reference edge at {edge * 1e9:.3f} ns is not inside its own select window")
         windows.append((before[-1], after[0]))
 
+    # the first group starts with the ring's own start-up, which also needs a few periods
     groups = []
     previous_close = FIRST_INJECTION
-    for number, (opened, closed) in enumerate(windows):
-        groups.append(free_edges(line, previous_close, opened, 0 if number == 0 else skip))
+    for opened, closed in windows:
+        groups.append(free_edges(line, previous_close, opened, skip))
         previous_close = closed
     later = opens[opens > windows[-1][1]]
     groups.append(free_edges(line, windows[-1][1], later[0] if len(later) else np.inf, skip))

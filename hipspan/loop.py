@@ -440,11 +440,8 @@ def core_deck(setup, name, kind, coarse, preset, first_edge, stop, cycles, fit=N
                 "hs_core\ncload clk_out 0 250f\n%s\nvinj inj_en 0 %g"
                 % (CODES, Q, code_sources("n", "n", N - 1, 4, setup.vdd), setup.vdd))
         vectors += TRANSISTOR_VECTORS
-        # the transistor line needs the steps of its own edges. The multiplexer's deselected pair, its tail
-        # and drains form an island that only leakage ties down, and at ff sample 2 every operating-point
-        # method failed on it, so each node gets a 10 Gohm shunt (at most 0.19 nA). Its value is not
-        # critical to the result but is to convergence, see the design note on the operating point at ff
-        options = (".options method=trap rshunt=1e10\n.tran %.4gp %.6gn"
+        # the transistor line needs the steps of its own edges
+        options = (".options method=trap\n.tran %.4gp %.6gn"
                    % (1e12 / F_TARGET / STEPS_PER_CYCLE, stop * 1e9))
     else:
         parents = ["netlists/hs_stdc.spice", "benches/behavioural/hs_core_b.spice"]
