@@ -15,15 +15,10 @@ xfb_n fb_dp fb_n fb_tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=
 * low vt and wide for a small drop at full tail current. each switch shares one diffusion with its pair
 * device, so that junction is counted on the pair. the feedback pair never leaves the outputs, and its
 * switches are held on so that both edges pass the same devices
-xswitch_ref_n out_n sel_drain ref_dn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=0 pd=32.58 ps=0
-xswitch_ref_p out_p sel_drain ref_dp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=0 pd=32.58 ps=0
+xswitch_ref_n out_n sel ref_dn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=0 pd=32.58 ps=0
+xswitch_ref_p out_p sel ref_dp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=0 pd=32.58 ps=0
 xswitch_fb_n out_n vdd fb_dn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=0 pd=32.58 ps=0
 xswitch_fb_p out_p vdd fb_dp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=0 pd=32.58 ps=0
-
-* about 2.5 kohm into the two switch gates, a delay of about 100 ps at both window edges
-* at the close the reference pair must give up its tail current before its drains are cut, because a
-* switch that opens first takes the injected edge's current away at the output crossing at 400 mhz
-xdelay_sel sel sel_drain vss sky130_fd_pr__res_high_po_0p35 l=2.3
 
 * tail steering
 * wide switches for a small drop at full tail current
