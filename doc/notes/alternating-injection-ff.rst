@@ -114,3 +114,16 @@ at tt), because the band is lower and the tail current smaller. A ring stage tha
 node has settled from the last one crosses its threshold sooner, so an early injected edge comes out of the
 line earlier still, and the periods after each jump in the transistor run show that memory. This is the
 likely mechanism, but no run has isolated it. The circuit stays open.
+
+Cause found
+-----------
+
+The injection testbench (design note "Injection share") reproduces the swing at a held code without the
+loop: at ff the base multiplexer kept -1.050 and -0.881 of each injected skew at 800 MHz and -1.571 and
+-1.136 at 400 MHz (``signoff sim signoff/hipspan.toml injection --corner ff``, schematic, samples 1 and 2,
+an early version of the testbench with six injections). The cause is the memory of the ring's stages at
+slow edges, as suspected above. An injected edge that comes early against the ring's own edge meets every
+stage's output before it has settled from its last edge, so each stage passes it on sooner still, and the
+line returns about twice the skew with the opposite sign. The window close and the island's charge move
+the share by 0.15 at most. The multiplexer now keeps 47% of its tail on the feedback pair in the window,
+which brings the share at ff to within -0.15 to 0.05.

@@ -228,3 +228,63 @@ transient operating point ran 18 CPU-minutes without an end. The same deck (sche
 the bleeds, and by true gmin stepping with the drain bleeds alone or the tail bleeds alone, but not with
 both. The bleeds are therefore out of hs_mux, the loop bench keeps its shunt, and the path
 difference rows and the island stay open with the figures of the cell without bleeds.
+
+Multiplexer with a feedback share
+---------------------------------
+
+The multiplexer was redrawn for the injection share (design note "Injection share"): 47% of its tail stays
+on the feedback pair at all times, the feedback pair's drain switches are held on, and only the reference
+pair is cut from the outputs outside the window, with weak holds that give its drains and tail a DC path.
+The path difference then moves as below. Every run is the multiplexer path testbench through ``signoff sim``
+on a scratch copy of the repository that differs from the committed cells in hs_mux alone (schematic, no
+mismatch, 34 to 42 CPU seconds a run on a loaded machine).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - hs_mux
+     - 800 MHz (ps)
+     - 400 MHz (ps)
+     - corner
+   * - feedback share and reference holds (committed)
+     - +4.88
+     - +56.17
+     - tt
+   * - the same
+     - +6.87
+     - +49.52
+     - ff
+   * - feedback share without the reference holds
+     - +6.18
+     - +71.39
+     - tt
+   * - feedback share, poly drain bleeds (l = 100) and an nfet tail bleed (l = 4) in place of the holds
+     - +17.84
+     - +128.85
+     - tt
+   * - committed, reference drain switches on sel through 2.5 kohm of high-resistance poly
+     - -0.17
+     - +44.86
+     - tt
+   * - as above, 4.9 kohm
+     - -7.96
+     - +42.83
+     - tt
+   * - committed, dummy drains (a w = 16 switch on sel_b and a dummy drain on each output) that load the
+       outputs outside the window as the reference pair loads them inside it
+     - -8.06
+     - +13.75
+     - tt
+
+The injected edge now leaves late, most of all at 400 MHz. In the window both pairs' drains and switches
+are on the outputs, while outside it only the feedback pair's are, so the injected edge sees more load than
+the ring's own edge. At 400 MHz the window also closes on the output crossing (326.7 ps after the edge at
+the multiplexer inputs at tt, against a multiplexer delay of 306 ps), and the output slows while the
+steered half of the tail moves back to the feedback pair. The dummy drains balance the load and take the 400
+MHz figure to +13.75 ps, but the ring ran 3.3% slower, and the operating point of the injection testbench
+at ff sample 1 failed every stepping method and ran ten minutes in ngspice's transient operating point
+before it was stopped, so they were not taken. The 2.5 kohm gate delay met the 800 MHz row at tt but raised
+the injection share at ss sample 2 to 0.61 (injection testbench, ``--corner ss``), so it was not taken
+either. Both rows stay open with the committed cell's figures (section Results of the design note
+"Injection share").
