@@ -126,4 +126,6 @@ slow edges, as suspected above. An injected edge that comes early against the ri
 stage's output before it has settled from its last edge, so each stage passes it on sooner still, and the
 line returns about twice the skew with the opposite sign. The window close and the island's charge move
 the share by 0.15 at most. The multiplexer now keeps 47% of its tail on the feedback pair in the window,
-which brings the share at ff to within -0.15 to 0.05.
+which brings the share at ff to -0.173 and -0.044 at 800 MHz and -0.052 and -0.255 at 400 MHz (samples 1
+and 2, commit 320f60c). In the loop bench at ff sample 1 the held pre-runs settle and the transistor run
+meets no rail after its first correction (design note "Injection share", section In the loop).

@@ -252,6 +252,10 @@ mismatch, 34 to 42 CPU seconds a run on a loaded machine).
      - +56.17
      - tt
    * - the same
+     - -12.58
+     - +18.99
+     - ss
+   * - the same
      - +6.87
      - +49.52
      - ff
@@ -277,7 +281,7 @@ mismatch, 34 to 42 CPU seconds a run on a loaded machine).
      - +13.75
      - tt
 
-The injected edge now leaves late, most of all at 400 MHz. In the window both pairs' drains and switches
+At 400 MHz the injected edge now leaves late at every corner, and at 800 MHz late at tt and ff. In the window both pairs' drains and switches
 are on the outputs, while outside it only the feedback pair's are, so the injected edge sees more load than
 the ring's own edge. At 400 MHz the window also closes on the output crossing (326.7 ps after the edge at
 the multiplexer inputs at tt, against a multiplexer delay of 306 ps), and the output slows while the
@@ -288,3 +292,27 @@ before it was stopped, so they were not taken. The 2.5 kohm gate delay met the 8
 the injection share at ss sample 2 to 0.61 (injection testbench, ``--corner ss``), so it was not taken
 either. Both rows stay open with the committed cell's figures (section Results of the design note
 "Injection share").
+
+The window testbench with this cell (``signoff sim signoff/hipspan.toml mux_path window --corner C -j 2``,
+commit 320f60c, schematic, 43 to 53 CPU seconds a run) still meets every window row. The select edges
+load fewer gates, because the feedback drain switches no longer hang on sel_b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - open, close at 800 MHz (ps)
+     - open, close at 400 MHz (ps)
+     - count and capture errors
+   * - tt
+     - 333.1, 299.1
+     - 958.0, 297.0
+     - 0, 0
+   * - ss
+     - 235.9, 387.8
+     - 862.4, 384.4
+     - 0, 0
+   * - ff
+     - 402.1, 240.2
+     - 1027.2, 238.7
+     - 0, 0
