@@ -10,8 +10,8 @@ xfb_p fb_dn fb_p fb_tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=
 xfb_n fb_dp fb_n fb_tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * drain switches
-* they take the reference pair off the outputs outside the window. its tail floats, and its high input hung
-* that tail on one output, so each reference edge outside the window moved the load to the other output
+* they take the reference pair off the outputs outside the window. its high input hung its unsteered tail
+* on one output, so each reference edge outside the window moved that load to the other output
 * low vt and wide for a small drop at full tail current. each switch shares one diffusion with its pair
 * device, so that junction is counted on the pair. the feedback pair never leaves the outputs, and its
 * switches are held on so that both edges pass the same devices
@@ -44,8 +44,9 @@ xcoarse_fb fb_tail vcn vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.3
 xfine_fb fb_tail vfn vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.3 ad=0.551 as=0.551 pd=4.38 ps=4.38
 
 * reference island outside the window
-* weak pull-ups on the drains and a pull-down on the tail give it a dc path, and they set it as its
-* input sets it (the on side low, the off side high), so that the switch-over finds it in a known state
+* pull-ups on the drains and a pull-down on the tail give it a dc path, and they set it as its input
+* sets it (the on side low, the off side high), so that the switch-over finds it in a known state
+* the pull-ups are long and narrow, because the on side draws their current through the pair
 xhold_ref_dn ref_dn sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_ref_dp ref_dp sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_ref_tail ref_tail sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
