@@ -66,11 +66,14 @@ def injections(line, reference, opens, closes, skip=SETTLE_EDGES):
             raise ValueError(f"the reference edge at {edge * 1e9:.3f} ns is not inside its own select window")
         windows.append((before[-1], after[0]))
 
-    # the first group starts with the ring's own start-up, which also needs a few periods
+    # the first group starts with the ring's own start-up, which also needs a few periods, but a first
+    # window soon after the start leaves fewer, so only as many are left out as the fit can spare
     groups = []
     previous_close = FIRST_INJECTION
-    for opened, closed in windows:
-        groups.append(free_edges(line, previous_close, opened, skip))
+    for number, (opened, closed) in enumerate(windows):
+        count = int(np.count_nonzero((line > previous_close) & (line < opened)))
+        groups.append(free_edges(line, previous_close, opened,
+                                 min(skip, max(0, count - LEAST_EDGES)) if number == 0 else skip))
         previous_close = closed
     later = opens[opens > windows[-1][1]]
     groups.append(free_edges(line, windows[-1][1], later[0] if len(later) else np.inf, skip))

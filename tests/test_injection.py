@@ -119,3 +119,12 @@ def test_missing_and_garbled_input_fail(tmp_path):
         main([str(garbled)])
     with pytest.raises(SystemExit):
         main([])
+
+
+def test_short_start_group_keeps_enough_edges():
+    line, reference, opens, closes = ring(np.array([40e-12, -40e-12, 0.0]), -0.3)
+    # a first window soon after the start leaves only four free edges before it
+    line = line[12:]
+    before, after, _, _ = injections(line, reference, opens, closes)
+    assert before[0] == pytest.approx(40e-12, abs=1e-16)
+    assert share(before, after)[0] == pytest.approx(-0.3, abs=1e-6)
