@@ -119,7 +119,9 @@ Results
 
 ``signoff sim signoff/hipspan.toml injection --corner C -j 2`` on commit 320f60c (schematic, samples 1 and
 2). The first loop's figures at ff come from the same testbench on the base multiplexer (an earlier
-version with six injections, no start-up edges left out), and those at tt and ss from RESULT_BASE.
+version with six injections, no start-up edges left out), and those at tt and ss from the committed testbench on a scratch copy of the repository
+that differs in hs_mux alone. The base misses the 400 MHz row at tt sample 1 (-1.093) and tt sample 2
+(-0.679) as well as both rows at ff.
 
 .. list-table::
    :header-rows: 1
@@ -152,36 +154,36 @@ version with six injections, no start-up edges left out), and those at tt and ss
      - 843.7, 385.4
      - 139.6
    * - tt, 1
-     - BASE_TT1_800
+     - -0.294
      - 0.280
-     - BASE_TT1_400
+     - -1.093
      - -0.159
      - 1.76
      - 59.58
      - 775.9, 384.5
      - 130.4
    * - tt, 2
-     - BASE_TT2_800
+     - -0.247
      - 0.334
-     - BASE_TT2_400
+     - -0.679
      - 0.123
      - 1.95
      - 33.12
      - 855.9, 433.9
      - 119.5
    * - ss, 1
-     - BASE_SS1_800
+     - -0.373
      - 0.242
-     - BASE_SS1_400
+     - -0.497
      - 0.222
      - -2.13
      - 52.29
      - 798.0, 374.0
      - 111.1
    * - ss, 2
-     - BASE_SS2_800
+     - -0.440
      - 0.158
-     - BASE_SS2_400
+     - -0.282
      - 0.307
      - -6.89
      - 33.13
