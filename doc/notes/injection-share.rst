@@ -20,12 +20,12 @@ and -20 ps of skew at the multiplexer inputs. Each aim misses by the share of th
 skews that are actually injected are read from the waveforms.
 
 hipspan/injection.py fits the free-running line edges (``fb_p`` against ``fb_n``) of each interval between
-windows with one period for the whole run, leaving out the three edges after each window and after the
-start. The train before a window, extrapolated to the reference edge, gives the skew injected (the ring's
+windows with one period for the whole run, leaving out the three edges after each window and up to three
+after the start. The train before a window, extrapolated to the reference edge, gives the skew injected (the ring's
 own edge less the reference edge, so a late ring is positive). The train after it, extrapolated back to the
 same edge, gives the skew kept. The slope of kept against injected is ``share_800`` and ``share_400``, the
 kept skew at zero is ``offset_ps``, and ``fit_residual_ps`` is the largest distance of a fitted edge from its
-train.
+train. A run of both frequencies took 105 to 152 CPU seconds (``cpu_s``) on a loaded machine.
 
 Mechanism
 ---------
@@ -119,8 +119,8 @@ Results
 
 ``signoff sim signoff/hipspan.toml injection --corner C -j 2`` on commit 320f60c (schematic, samples 1 and
 2). The first loop's figures at ff come from the same testbench on the base multiplexer (an earlier
-version with six injections, no start-up edges left out), and those at tt and ss from the committed testbench on a scratch copy of the repository
-that differs in hs_mux alone. The base misses the 400 MHz row at tt sample 1 (-1.093) and tt sample 2
+version with six injections, no start-up edges left out), and those at tt and ss from the committed testbench on a scratch
+copy of the repository that differs in hs_mux alone. The base misses the 400 MHz row at tt sample 1 (-1.093) and tt sample 2
 (-0.679) as well as both rows at ff.
 
 .. list-table::
