@@ -1,10 +1,10 @@
-stdc bench: hs_stdc at the 20 ns reference with vnb from hs_bias, skew sweep at 400 and 800 MHz
+stdc bench: hs_stdc fed by the reference buffer, the replica and a ring cell, 20 ns reference, skew sweep at 400 and 800 MHz
 .include $ROOT/netlists/hs_stdc.spice
 
 vsupply vdd 0 {vdd}
 vdut vdd_dut 0 {vdd}
 
-xdut ref_p ref_n line_p line_n refclk sel vnb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd_dut 0 hs_stdc
+xdut ref_p ref_n fb_p fb_n refclk sel vnb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd_dut 0 hs_stdc
 
 * logic bridge inputs
 cq0 q0 0 3f
@@ -45,19 +45,19 @@ xbias vcn vfn vbp vnb ibias_coarse ibias_fine vdd 0 hs_bias
 xdac_coarse c0 c1 c2 c3 c4 c5 vcn ibias_coarse vdd 0 hs_dac_coarse
 xdac_fine f0 f1 f2 f3 f4 f5 f6 f7 vfn ibias_fine vdd 0 hs_dac_fine
 
-* gates of the mux, four cells and the replica on the line biases
-cring_vcn vcn 0 500f
-cring_vfn vfn 0 60f
-cring_vbp vbp 0 150f
+* gates of the two ring cells that the bench leaves out
+cring_vcn vcn 0 170f
+cring_vfn vfn 0 20f
+cring_vbp vbp 0 50f
 
-* codes near lock at tt, coarse 8 for 400 MHz and 54 for 800 MHz, fine 100. vnb has no dc path to the
-* codes. they change after the last 400 MHz point has been retimed.
+* codes near lock at tt, coarse 8 for 400 MHz and 54 for 800 MHz, fine 100. The control section sets the
+* coarse code before each run.
 vc0 c0_src 0 0
-vc1 c1_src 0 pwl(0 0 505n 0 505.1n {vdd})
-vc2 c2_src 0 pwl(0 0 505n 0 505.1n {vdd})
-vc3 c3_src 0 pwl(0 {vdd} 505n {vdd} 505.1n 0)
-vc4 c4_src 0 pwl(0 0 505n 0 505.1n {vdd})
-vc5 c5_src 0 pwl(0 0 505n 0 505.1n {vdd})
+vc1 c1_src 0 0
+vc2 c2_src 0 0
+vc3 c3_src 0 {vdd}
+vc4 c4_src 0 0
+vc5 c5_src 0 0
 rc0 c0_src c0 1k
 rc1 c1_src c1 1k
 rc2 c2_src c2 1k
@@ -81,30 +81,57 @@ rf5 f5_src f5 1k
 rf6 f6_src f6 1k
 rf7 f7_src f7 1k
 
-* refclk through two inverters, rising 0.25 ns ahead of the ref_p crossing like the reference buffer.
-* it starts high and falls at once, so both gates are reset before the first reference edge.
-vrefclk refclk_src 0 pulse({vdd} 0 0.2n 50p 50p 9.75n 20n)
-rrefclk refclk_src refclk_in 1k
-xrc1n refclk_b refclk_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc1p refclk_b refclk_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrc2n refclk refclk_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrc2p refclk refclk_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* reference path as in hs_core, the pad edge 0.2 ns through 100 ohm as in the loop bench. It starts high and
+* falls at once, so refclk resets both edge gates before the first reference edge.
+vref ref_src 0 pulse({vdd} 0 0.2n 200p 200p 9.8n 20n)
+rref ref_src ref_in 100
+xrefbuf ref_in refclk ref_cp ref_cn vdd 0 hs_refbuf
+xreplica ref_cp ref_cn vcn_rep vfn vbp_rep ref_p ref_n vdd 0 hs_delay_cell
+xfilter_vcn vcn vcn_rep 0 sky130_fd_pr__res_high_po_0p35 l=18
+xfilter_vbp vbp vbp_rep 0 sky130_fd_pr__res_high_po_0p35 l=18
+xhold_vcn vcn_rep 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xhold_vbp vbp_rep 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* reference, line swing from vdd down to vdd - 0.9 V, 80 ps edges, crossing at 10.3 ns + k 20 ns
-vref_p ref_p_src vdd pulse(-0.9 0 10.26n 80p 80p 9.92n 20n)
-vref_n ref_n_src vdd pulse(0 -0.9 10.26n 80p 80p 9.92n 20n)
-rref_p ref_p_src ref_p 1k
-rref_n ref_n_src ref_n 1k
+* the divider's reference inputs and their wire
+cref_divider refclk 0 10f
 
-* line, same swing, its pwl is written in the control section
-vline_p line_p_src vdd pwl(0 -0.9 1n -0.9)
-vlow line_low vdd -0.9
-eline_n line_n_src line_low line_p_src vdd -1
-rline_p line_p_src line_p 1k
-rline_n line_n_src line_n 1k
+* line path: the last ring cell, fed by the cell before it, which two inverter stages drive from the
+* skew source. Only the line source moves with the skew.
+vline_p line_src_p 0 pwl(0 0 1n 0)
+eline_n line_src_n 0 vdd line_src_p 1
+rline_p line_src_p line_in_p 100
+rline_n line_src_n line_in_n 100
+xdrive1pn drive1_p line_in_p 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdrive1pp drive1_p line_in_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrive2pn drive_p drive1_p 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrive2pp drive_p drive1_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdrive1nn drive1_n line_in_n 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xdrive1np drive1_n line_in_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdrive2nn drive_n drive1_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdrive2np drive_n drive1_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcell3 drive_n drive_p vcn vfn vbp line3_p line3_n vdd 0 hs_delay_cell
+xcell4 line3_p line3_n vcn vfn vbp fb_n fb_p vdd 0 hs_delay_cell
 
-* select window, 0.3 ns either side of the reference crossing
-vsel sel_src 0 pulse(0 {vdd} 9.975n 50p 50p 0.55n 20n)
+* the multiplexer's input pairs load both sides. The select is held as inside the window, where the
+* reference pair steers the tail and the feedback pair is cut off.
+xmux ref_p ref_n fb_p fb_n mux_sel mux_sel_b vcn vfn vbp mux_p mux_n vdd 0 hs_mux
+vmux_sel mux_sel 0 {vdd}
+vmux_sel_b mux_sel_b 0 0
+* first ring cell's input pair
+cmux_p mux_p 0 25f
+cmux_n mux_n 0 25f
+
+* output and divider taps on the line, two dummies on the reference, as in hs_core
+xd2s_out fb_p fb_n clk_line vdd 0 hs_d2s
+xd2s_div fb_p fb_n clk_div vdd 0 hs_d2s
+xd2s_dummy1 ref_p ref_n dummy1 vdd 0 hs_d2s
+xd2s_dummy2 ref_p ref_n dummy2 vdd 0 hs_d2s
+* output buffer and divider clock inputs
+cclk_line clk_line 0 4f
+cclk_div clk_div 0 6f
+
+* select window, 0.3 ns either side of the reference crossing; the control section places it
+vsel sel_src 0 pulse(0 {vdd} 10.3n 50p 50p 0.55n 20n)
 rsel sel_src sel 1k
 
 * the step error on the ramps flips arbiters near their thresholds. the default trtol showed false
@@ -114,63 +141,136 @@ rsel sel_src sel 1k
 
 .control
 set num_threads=1
-save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(vdd_dut)
+set wr_singlescale
+set wr_vecnames
+save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(vdd_dut) v(ref_p) v(ref_n) v(fb_p) v(fb_n)
 
-* one reference cycle a skew point, cycles -3 to 0 settle the converter and its bias, cycle 22 the
-* line at 800 MHz
+* one run a line frequency, one reference cycle a skew point. Cycles -3 to 0 settle the converter and
+* its bias at zero skew, and cycles -2 and 0 measure the line path against the reference path.
+let vsupply_level = @vsupply[dc]
 let t0 = 70.3n
 let tref = 20n
 let npoint = 21
-let ncycle = 2*(npoint + 1)
+* the end points lie 1 ps outside +-20 ps, so that the skews measured at the taps still span it
 let skew = (vector(npoint)*2 - 20)*1p
+let skew[0] = -21p
+let skew[npoint - 1] = 21p
+let tstop = t0 + (npoint + 1)*tref
+let edge = 100p
+let frequencies = vector(2)
+let frequencies[0] = 400
+let frequencies[1] = 800
+let coarse_codes = vector(2)
+let coarse_codes[0] = 8
+let coarse_codes[1] = 54
+* line source ahead of the reference pad edge, and the reference path, at tt without mismatch
+let line_guess = vector(2)
+let line_guess[0] = -190p
+let line_guess[1] = 60p
+let ref_guess = 360p
 
-* the line sends one period a cycle, its rising edge at the skew point. a burst of up to 20 periods
-* before that edge moved the line tap's delay by under 0.01 ps, and the quiet line lets the step grow.
-let wave = vector(8*(ncycle + 3) + 2)
-let wave[0] = 0
-let wave[1] = -0.9
-let n = 2
-let k = -3
-while k lt ncycle
-  let tline = 2.5n
-  if k gt npoint
-    let tline = 1.25n
+echo "# frequency_mhz skew_ps time_ns code sign" > stdc_codes.txt
+let f = 0
+while f lt 2
+  let frequency = frequencies[f]
+  let tline = 1u/frequency
+  let coarse = coarse_codes[f]
+  let bit = 0
+  while bit lt 6
+    let level = vsupply_level*(floor(coarse/2^bit) - 2*floor(coarse/2^(bit + 1)))
+    alter vc$&bit dc = $&level
+    let bit = bit + 1
   end
-  let point = k - 1
-  if k gt npoint
-    let point = k - npoint - 2
-  end
-  if point lt 0
-    let point = 0
-  end
-  let trise = t0 + k*tref + skew[point]
-  let tfall = trise + tline/2
-  let wave[n] = trise - 40p
-  let wave[n + 1] = -0.9
-  let wave[n + 2] = trise + 40p
-  let wave[n + 3] = 0
-  let wave[n + 4] = tfall - 40p
-  let wave[n + 5] = 0
-  let wave[n + 6] = tfall + 40p
-  let wave[n + 7] = -0.9
-  let n = n + 8
-  let k = k + 1
-end
-alter @vline_p[pwl] = wave
+  let guess = line_guess[f]
+  set line_delay = $&guess
+  set ref_delay = $&ref_guess
 
-let tstop = t0 + ncycle*tref
-tran 10p $&tstop 0 1n
-linearize
+  * the first stop measures the line path at the guess, the second at the sweep's centre, because the
+  * multiplexer's kick on the line bias moves the line path by about 2 ps as its edge nears the reference.
+  * The line path still moves by up to 3% of the skew and 0.5 ps with the cycle before, so the figures are
+  * taken against the skews measured at the taps.
+  let pass = 0
+  while pass lt 3
+    * the line sends two periods a cycle and its second rising edge sits at the skew point, so the edge
+    * that the gate passes follows a falling edge half a period before it, as in the ring
+    let delay = $line_delay
+    let wave = vector(16*(npoint + 4) + 2)
+    let wave[0] = 0
+    let wave[1] = 0
+    let n = 2
+    let k = -3
+    while k le npoint
+      let trise = t0 + k*tref + delay
+      if k gt 0
+        let trise = trise + skew[k - 1]
+      end
+      let e = 0
+      while e lt 4
+        let tedge = trise - tline + e*tline/2
+        let before = vsupply_level*(e - 2*floor(e/2))
+        let wave[n] = tedge - edge/2
+        let wave[n + 1] = before
+        let wave[n + 2] = tedge + edge/2
+        let wave[n + 3] = vsupply_level - before
+        let n = n + 4
+        let e = e + 1
+      end
+      let k = k + 1
+    end
+    alter @vline_p[pwl] = wave
+    let window = vector(7)
+    let window[0] = 0
+    let window[1] = vsupply_level
+    let window[2] = t0 - 3*tref + $ref_delay - 0.3n - 25p
+    let window[3] = 50p
+    let window[4] = 50p
+    let window[5] = 0.55n
+    let window[6] = tref
+    alter @vsel[pulse] = window
 
-* retimed outputs 1.25 ns before the next rising refclk edge
-let vth = v(vdd_dut)[0]/2
-echo "# skew_ps code_400 code_800 sign_400 sign_800" > stdc_codes.txt
-let c = 0
-while c lt npoint
-  let s = skew[c]/1p
-  let f = 0
-  while f lt 2
-    let k = c + 1 + f*(npoint + 1)
+    if pass gt 0
+      delete all
+    end
+    if pass lt 2
+      let tcycle = t0 + (2*pass - 2)*tref
+      let tcalibrate = tcycle + 5n
+      stop when time > $&tcalibrate
+    end
+    if pass eq 0
+      tran 10p $&tstop 0 1n
+    else
+      resume
+    end
+    if pass lt 2
+      let dref = v(ref_p) - v(ref_n)
+      let dline = v(fb_p) - v(fb_n)
+      meas tran cal_ref when dref=0 rise=1 td=$&tcycle
+      let tsearch = cal_ref - tline/4
+      meas tran cal_line when dline=0 rise=1 td=$&tsearch
+      let measured = cal_line - cal_ref
+      let corrected = delay - measured
+      let path = cal_ref - tcycle
+      echo "calibration at $&frequency MHz: tap skew $&measured at a line delay of $&delay, reference path $&path"
+      set line_delay = $&corrected
+      set ref_delay = $&path
+    end
+    let pass = pass + 1
+  end
+
+  * tap waveforms for the skew at each point, then the retimed outputs 1.25 ns before the next rising
+  * reference pad edge
+  if f eq 0
+    wrdata stdc_taps_400.txt v(ref_p) v(ref_n) v(fb_p) v(fb_n)
+  else
+    wrdata stdc_taps_800.txt v(ref_p) v(ref_n) v(fb_p) v(fb_n)
+  end
+  linearize
+  let vth = v(vdd_dut)[0]/2
+  let c = 0
+  while c lt npoint
+    let s = skew[c]/1p
+    let k = c + 1
+    let tk = (t0 + k*tref)/1n
     let index = floor((t0 + (k + 1)*tref - 1.25n)/10p)
     let count = 0
     let j = 0
@@ -178,19 +278,14 @@ while c lt npoint
       let count = count + (v(q$&j)[index] gt vth)
       let j = j + 1
     end
-    if f eq 0
-      let code400 = count
-      let sign400 = v(q31)[index] gt vth
-    else
-      let code800 = count
-      let sign800 = v(q31)[index] gt vth
-    end
-    let f = f + 1
+    let sign = v(q31)[index] gt vth
+    echo $&frequency $&s $&tk $&count $&sign >> stdc_codes.txt
+    let c = c + 1
   end
-  echo $&s $&code400 $&code800 $&sign400 $&sign800 >> stdc_codes.txt
-  let c = c + 1
+  setplot const
+  let f = f + 1
 end
-shell env PYTHONPATH=$ROOT python3 -m hipspan.stdc stdc_codes.txt
+shell env PYTHONPATH=$ROOT python3 -m hipspan.stdc stdc_codes.txt 400:stdc_taps_400.txt 800:stdc_taps_800.txt
 shell env PYTHONPATH=$ROOT python3 -m hipspan.cpu
 
 .endc

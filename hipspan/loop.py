@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hipspan import measure, step_compare, wave
+from hipspan import core_offset, measure, step_compare, wave
 
 T_REF = 20e-9
 # 16 in CI; make loop_n8 runs the bench at the other end of the range
@@ -286,6 +286,16 @@ def injected_lock(setup, coarse, guess, start):
               % (run["code"], " ".join("%.2f" % value for value in run["skew"]),
                  " ".join(str(int(value)) for value in run["popcount"]), run["settled"], run["ratio"],
                  run["frequency"] / 1e6, run["cpu"]))
+    # converter mid scale in the core, from every held cycle
+    skews = np.concatenate([run["skew"][:-1] for run in runs])
+    counts = np.concatenate([run["popcount"] for run in runs])
+    try:
+        middle = core_offset.core_offset_ps(skews, counts)
+        print("core_offset_ps = %.2f" % middle)
+    except ValueError as error:
+        middle = None
+        print("held pre-run: no converter mid scale, so core_offset_ps is not given: %s" % error)
+
     upper, lower = runs
     slope = (upper["frequency"] - lower["frequency"]) / (upper["code"] - lower["code"])
     if slope <= 0:
@@ -305,12 +315,8 @@ def injected_lock(setup, coarse, guess, start):
         raise SystemExit("loop: the held pre-runs read %.2f ps a code, so a higher code does not move the "
                          "ring's edge earlier" % skew_slope)
 
-    skews = np.concatenate([run["skew"][:-1] for run in runs])
-    counts = np.concatenate([run["popcount"] for run in runs])
-    try:
-        middle = measure.code_centre_ps(skews, counts)
-    except ValueError as error:
-        raise SystemExit("loop: the held pre-runs give no converter mid scale: %s" % error)
+    if middle is None:
+        raise SystemExit("loop: the held pre-runs give no converter mid scale")
     lock = upper["code"] + (middle - upper["settled"]) / skew_slope
     print("core: %.1f kHz a code and %.2f ps of skew a code, free-running lock code %.1f, converter mid scale "
           "at %.1f ps of skew, injected lock code %.1f" % (slope / 1e3, skew_slope, predicted, middle, lock))

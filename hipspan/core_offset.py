@@ -1,0 +1,78 @@
+"""Converter mid scale in the core, from the (skew, popcount) pairs of the loop bench's held pre-runs."""
+import re
+import sys
+
+import numpy as np
+
+from hipspan import measure
+
+FULL_SCALE = 31
+MID_SCALE = 15.5
+HELD_LINE = re.compile(r"held pre-run: code (\d+), skew ([-+0-9.eE ]+) ps, popcount ([0-9 ]+), ")
+
+
+def core_offset_ps(skews_ps, popcounts, level=MID_SCALE):
+    """Skew in ps where the popcount crosses level, interpolated between the pairs sorted by skew.
+
+    The pairs come from cycles at a held code and lie wherever the skew settled, so they must reach both
+    sides of level, and the popcount must rise with a late line: the pairs above level must lie at a later
+    mean skew than those below.
+    """
+    skews_ps = measure._array("skews_ps", skews_ps, 2)
+    popcounts = measure._array("popcounts", popcounts, 2)
+    if len(skews_ps) != len(popcounts):
+        raise ValueError(f"skews_ps has {len(skews_ps)} points and popcounts has {len(popcounts)}")
+    if np.any((popcounts < 0) | (popcounts > FULL_SCALE) | (popcounts != np.round(popcounts))):
+        raise ValueError(f"popcounts must be whole numbers from 0 to {FULL_SCALE}")
+    level = measure._scalar("level", level)
+    below = popcounts < level
+    if np.all(below) or not np.any(below):
+        side = "below" if below[0] else "above"
+        raise ValueError(f"every popcount lies {side} {level:g}, from {np.min(skews_ps):.2f} to "
+                         f"{np.max(skews_ps):.2f} ps of skew")
+    if np.mean(skews_ps[~below]) <= np.mean(skews_ps[below]):
+        raise ValueError("the popcount falls as the line gets later, so the pairs do not describe the converter")
+    return measure.code_centre_ps(skews_ps, popcounts, level)
+
+
+def held_pairs(text):
+    """(skew, popcount) pairs from the held pre-run lines of the loop bench's output.
+
+    Each run prints one skew more than popcounts, because the popcount of a cycle is registered at the
+    next reference edge, so the last skew has no popcount.
+    """
+    skews, counts = [], []
+    for line in text.splitlines():
+        found = HELD_LINE.search(line)
+        if not found:
+            if "held pre-run: code" in line and " popcount " in line:
+                raise ValueError(f"garbled held pre-run line {line.strip()!r}")
+            continue
+        skew = [float(value) for value in found.group(2).split()]
+        count = [int(value) for value in found.group(3).split()]
+        if len(skew) != len(count) + 1:
+            raise ValueError(f"held pre-run at code {found.group(1)}: {len(skew)} skews and {len(count)} "
+                             "popcounts")
+        skews += skew[:-1]
+        counts += count
+    if not counts:
+        raise ValueError("no held pre-run line")
+    return np.array(skews), np.array(counts)
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 -m hipspan.core_offset LOOP_OUTPUT")
+        return 2
+    try:
+        with open(argv[0]) as handle:
+            skews, counts = held_pairs(handle.read())
+        print(f"core_offset_ps = {core_offset_ps(skews, counts):.2f}")
+    except (OSError, ValueError) as error:
+        print(f"core_offset: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

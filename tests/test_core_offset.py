@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from hipspan import core_offset
+from hipspan.core_offset import core_offset_ps, held_pairs
+
+
+def pairs(offset_ps):
+    # a converter of 0.5 code/ps, sampled where a held code settles and at the rails after the phase step
+    skews = offset_ps + np.array([87.3, 5.0, 3.0, 1.0, 95.0, -1.0, -3.0, -7.0, -60.0])
+    counts = np.clip(np.round(15.5 + 0.5 * (skews - offset_ps)), 0, 31)
+    return skews, counts
+
+
+@pytest.mark.parametrize("offset", [9.7, -4.3, 27.9])
+def test_known_answer(offset):
+    skews, counts = pairs(offset)
+    assert core_offset_ps(skews, counts) == pytest.approx(offset)
+
+
+def test_order_does_not_matter():
+    skews, counts = pairs(9.7)
+    order = np.random.default_rng(7).permutation(len(skews))
+    assert core_offset_ps(skews[order], counts[order]) == pytest.approx(9.7)
+
+
+def test_falling_popcount_fails():
+    skews, counts = pairs(9.7)
+    with pytest.raises(ValueError, match="falls"):
+        core_offset_ps(skews, 31 - counts)
+
+
+@pytest.mark.parametrize("counts", [np.array([31, 31, 20, 18, 17]), np.array([0, 3, 9, 12, 15])])
+def test_one_sided_fails(counts):
+    with pytest.raises(ValueError, match="every popcount"):
+        core_offset_ps(np.array([80.0, 40.0, 20.0, 12.0, 10.0]), counts)
+
+
+@pytest.mark.parametrize("skews, counts", [
+    (np.array([1.0, 2.0, 3.0]), np.array([10, 20])),
+    (np.array([1.0, np.nan, 3.0]), np.array([10, 16, 20])),
+    (np.array([1.0, 2.0, 3.0]), np.array([10, 32, 20])),
+    (np.array([1.0, 2.0, 3.0]), np.array([10, 15.5, 20])),
+    (np.array([1.0, 2.0, 3.0]), np.array([10, -1, 20])),
+    (np.array([2.0]), np.array([10])),
+    (np.array([1.0, 1.0, 3.0]), np.array([10, 16, 20]))])
+def test_garbled_fails(skews, counts):
+    with pytest.raises(ValueError):
+        core_offset_ps(skews, counts)
+
+
+LOG = """core: band 58 at 804.00 MHz with fine code 128, predicted lock code 98.0
+held pre-run: code 101, skew 87.31 14.20 11.02 10.70 10.65 ps, popcount 31 18 16 16, settles at 10.64 ps (ratio 0.16 a cycle), 800.512 MHz free-running, cpu 512 s
+held pre-run: code 93, skew 95.02 22.40 8.70 8.20 8.12 ps, popcount 31 25 15 15, settles at 8.10 ps (ratio 0.16 a cycle), 799.231 MHz free-running, cpu 530 s
+"""
+
+
+def test_held_pairs_from_loop_output():
+    skews, counts = held_pairs(LOG)
+    assert list(skews) == [87.31, 14.20, 11.02, 10.70, 95.02, 22.40, 8.70, 8.20]
+    assert list(counts) == [31, 18, 16, 16, 31, 25, 15, 15]
+    # crossing between 8.70 ps (15) and 10.70 ps (16)
+    assert core_offset_ps(skews, counts) == pytest.approx(9.70)
+
+
+def test_main_prints_figure(tmp_path, capsys):
+    (tmp_path / "command.log").write_text(LOG)
+    assert core_offset.main([str(tmp_path / "command.log")]) == 0
+    assert capsys.readouterr().out.strip() == "core_offset_ps = 9.70"
+
+
+@pytest.mark.parametrize("text", ["", "core: band 58\n",
+                                  LOG.replace("popcount 31 18 16 16", "popcount 31 18 16"),
+                                  LOG.replace("10.70 10.65 ps", "10.70 x ps")])
+def test_main_garbled_output(tmp_path, capsys, text):
+    (tmp_path / "command.log").write_text(text)
+    assert core_offset.main([str(tmp_path / "command.log")]) == 1
+    assert "core_offset_ps =" not in capsys.readouterr().out
+
+
+def test_main_missing_file(tmp_path, capsys):
+    assert core_offset.main([str(tmp_path / "none.log")]) == 1
+    assert "core_offset_ps =" not in capsys.readouterr().out
