@@ -165,9 +165,11 @@ let coarse_codes[0] = 8
 let coarse_codes[1] = 54
 * line source ahead of the reference pad edge, and the reference path, at tt without mismatch
 let line_guess = vector(2)
-let line_guess[0] = -190p
-let line_guess[1] = 60p
-let ref_guess = 360p
+let line_guess[0] = -69p
+let line_guess[1] = 36p
+let ref_guess = vector(2)
+let ref_guess[0] = 546p
+let ref_guess[1] = 362p
 
 echo "# frequency_mhz skew_ps time_ns code sign" > stdc_codes.txt
 let f = 0
@@ -183,7 +185,8 @@ while f lt 2
   end
   let guess = line_guess[f]
   set line_delay = $&guess
-  set ref_delay = $&ref_guess
+  let guess = ref_guess[f]
+  set ref_delay = $&guess
 
   * the first stop measures the line path at the guess, the second at the sweep's centre, because the
   * multiplexer's kick on the line bias moves the line path by about 2 ps as its edge nears the reference.
@@ -264,7 +267,7 @@ while f lt 2
   else
     wrdata stdc_taps_800.txt v(ref_p) v(ref_n) v(fb_p) v(fb_n)
   end
-  linearize
+  linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(vdd_dut)
   let vth = v(vdd_dut)[0]/2
   let c = 0
   while c lt npoint
