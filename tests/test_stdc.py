@@ -103,11 +103,12 @@ def test_tap_skew_sign(tmp_path, skew):
 
 def test_taps_off_the_sweep(tmp_path, capsys):
     taps = SKEWS.astype(float)
-    taps[4] += 2.5
+    taps[4] += 4.5
+    taps[5] += 4.5
     assert run(tmp_path, taps_800=taps) == 1
     found = figures(capsys.readouterr().out)
     assert (800, "offset_ps") not in found
-    assert found[(800, "tap_skew_error_ps")] == pytest.approx(2.5, abs=1e-3)
+    assert found[(800, "tap_skew_error_ps")] == pytest.approx(4.5, abs=1e-3)
     assert found[(400, "offset_ps")] == pytest.approx(5.0)
 
 

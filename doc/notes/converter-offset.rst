@@ -169,3 +169,56 @@ tt sample 3 then read 2.9 and 2.8 ps for the taps and 4.7 and 4.5 ps in total at
 4.9 ps. The gain of about 0.4 ps does not bring the sample inside 6 ps, so the cell is left as it was. The
 tap's remaining part must then come from the input pair or the output inverter, and the pair cannot grow
 without more load on the line.
+
+On the core's edges
+~~~~~~~~~~~~~~~~~~~
+
+The stdc bench now drives the reference tap from hs_refbuf and the replica cell and the line tap from a ring
+cell at a held code, each with the core's loads (design note "Converter on the core's edges"), and judges the
+offset against the skews measured at the taps. No cell was changed. The offsets of the five samples are given
+below against those of the bench with ideal 80 ps edges at the same reference (the CI run of e6ecabe and the
+runs listed above). Pairs are 400/800 MHz, schematic, ``signoff sim signoff/hipspan.toml stdc --corner C -j 2``
+on commit a19a5e1, five samples a corner. The notes hold no per-sample offsets of the earlier bench for ss
+and ff samples 4 and 5.
+
+====== ====== ================ ===================
+Corner Sample Offset, ideal    Offset, core's
+              edges (ps)       edges (ps)
+====== ====== ================ ===================
+tt     1      1.7/1.7          3.3/9.3
+tt     2      -5.5/-5.5        -20.6/-3.1
+tt     3      -6.5/-6.5        -9.3/1.1
+tt     4      -2.5/-2.5        5.5/8.6
+tt     5      -2.5/-3.0        8.1/9.1
+ss     1      2.6/3.0          7.8/13.4
+ss     2      -5.5/-5.5        -10.0/3.1
+ss     3      -7.0/-7.5        -4.8/3.2
+ss     4                       7.7/9.8
+ss     5                       8.7/10.7
+ff     1      1.0/0.5          1.2/4.6
+ff     2      -7.0/-6.5        below -21.5/-6.9
+ff     3      -5.5/-5.0        -9.5/-0.9
+ff     4                       2.9/3.0
+ff     5                       10.9/8.5
+====== ====== ================ ===================
+
+Two parts can be told apart. At 800 MHz the offset moved later by 2.4 to 12.1 ps at tt (8.1 ps on average),
+which is near the 9.7 ps that the held pre-runs of the core read in one tt sample (the other read 27.9 ps,
+design review M21). A mismatch draw follows the deck, so single samples of the two benches can't be paired. The
+edges at the taps are not alike. At tt sample 1 and 800 MHz the reference's differential edge takes 389 ps
+from 10 to 90% with 5.2 mV/ps at the crossing and ref_p rises to 1.80 V, while the line's takes 373 ps with
+6.0 mV/ps and fb_p rises to 1.76 V. At 400 MHz the line has not finished the falling edge half a period
+before, so its differential swing before the edge is -0.66 V against -0.97 V on the reference side. The
+replica cell is driven by the reference buffer's full-swing CMOS edges once a reference cycle, and the ring's
+last cell by a cell that switches every half period, so the two taps see edges of other swing, common mode
+and slope.
+
+At 400 MHz, where coarse code 8 gives slow edges, the spread between samples grows (tt sample 2 reads -20.6 ps
+at 400 MHz against -3.1 ps at 800 MHz), because the same threshold mismatch in the taps and edge gates is
+divided by a smaller slope. A stage-by-stage breakdown on the new bench was not run.
+
+The row is missed in 6 of 10 figures at tt, 7 of 10 at ss and 5 of 10 at ff. The offset in the core can't be brought within
+6 ps by the converter's own cells alone while its two taps see different edges. The reference side would have
+to be driven as the line is (the replica cell fed from a cell-like stage and not from CMOS inverters) or the
+taps made insensitive to swing and common mode, and the 400 MHz spread needs larger tap and edge-gate devices.
+Neither was tried here.

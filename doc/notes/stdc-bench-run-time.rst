@@ -73,10 +73,9 @@ CPU time by 20%, but it moved codes, and none of the settings kept every code wi
 Tolerance for the reversals
 ---------------------------
 
-The bench now runs with trtol 0.3, which removes the numerical reversals (design note "Converter reversals at
-ss and ff") and costs about 1.40 times the iterations of trtol 1 (ff sample 5 probe, 20,034 against 14,281).
-trtol 0.5 costs 1.23 times but was not accurate enough. The bench also saves only the 32 outputs and vdd_dut
-that it reads. tt sample 1 was rerun in full on hand copies of signoff's deck (same draw, schematic) while
+trtol 0.3 removes the numerical reversals (design note "Converter reversals at ss and ff") and costs about
+1.40 times the iterations of trtol 1 (ff sample 5 probe, 20,034 against 14,281). trtol 0.5 costs 1.23 times
+but was not accurate enough. The bench stays at trtol 1 and saves only the vectors that it reads. tt sample 1 was rerun in full on hand copies of signoff's deck (same draw, schematic) while
 the machine's load average was about 7.
 
 .. list-table::
@@ -112,3 +111,12 @@ no more, and every sign is the same. At trtol 0.3 they differ at 7 points, by tw
 elsewhere, and every sign is the same. The other 14 samples were not rerun in full. On an idle
 machine the deck would take about 1.4 times 420 s, near 590 s, so the bench is further from 360 s than
 before.
+
+On the core's edges
+-------------------
+
+With the driving stages and loads of the design note "Converter on the core's edges" the bench simulates about
+1,210 MOSFETs, runs each line frequency from its own operating point with four settling cycles, and sends two
+line periods a cycle. It took 347 to 471 s of CPU a run at tt, 326 to 386 s at ss and 438 to 506 s at ff
+(``signoff sim signoff/hipspan.toml stdc --corner C -j 2``, commit a19a5e1, two runs at a time while the
+machine ran other simulations), so it is still over the plan's 360 s a run on a loaded machine.
