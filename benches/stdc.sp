@@ -50,7 +50,7 @@ cring_vcn vcn 0 170f
 cring_vfn vfn 0 20f
 cring_vbp vbp 0 50f
 
-* codes near lock at tt, coarse 8 for 400 MHz and 54 for 800 MHz, fine 100. The control section sets the
+* codes near lock at tt, coarse 8 for 400 MHz and 54 for 800 MHz, fine 100. the control section sets the
 * coarse code before each run.
 vc0 c0_src 0 0
 vc1 c1_src 0 0
@@ -81,7 +81,7 @@ rf5 f5_src f5 1k
 rf6 f6_src f6 1k
 rf7 f7_src f7 1k
 
-* reference path as in hs_core, the pad edge 0.2 ns through 100 ohm as in the loop bench. It starts high and
+* reference path as in hs_core, the pad edge 0.2 ns through 100 ohm as in the loop bench. it starts high and
 * falls at once, so refclk resets both edge gates before the first reference edge.
 vref ref_src 0 pulse({vdd} 0 0.2n 200p 200p 9.8n 20n)
 rref ref_src ref_in 100
@@ -96,7 +96,7 @@ xhold_vbp vbp_rep 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 cref_divider refclk 0 10f
 
 * line path: the last ring cell, fed by the cell before it, which two inverter stages drive from the
-* skew source. Only the line source moves with the skew.
+* skew source. only the line source moves with the skew.
 vline_p line_src_p 0 pwl(0 0 1n 0)
 eline_n line_src_n 0 vdd line_src_p 1
 rline_p line_src_p line_in_p 100
@@ -112,7 +112,7 @@ xdrive2np drive_n drive1_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as
 xcell3 drive_n drive_p vcn vfn vbp line3_p line3_n vdd 0 hs_delay_cell
 xcell4 line3_p line3_n vcn vfn vbp fb_n fb_p vdd 0 hs_delay_cell
 
-* the multiplexer's input pairs load both sides. The select is held as inside the window, where the
+* the multiplexer's input pairs load both sides. the select is held as inside the window, where the
 * reference pair steers the tail and the feedback pair is cut off.
 xmux ref_p ref_n fb_p fb_n mux_sel mux_sel_b vcn vfn vbp mux_p mux_n vdd 0 hs_mux
 vmux_sel mux_sel 0 {vdd}
@@ -145,7 +145,7 @@ set wr_singlescale
 set wr_vecnames
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(vdd_dut) v(ref_p) v(ref_n) v(fb_p) v(fb_n)
 
-* one run a line frequency, one reference cycle a skew point. Cycles -3 to 0 settle the converter and
+* one run a line frequency, one reference cycle a skew point. cycles -3 to 0 settle the converter and
 * its bias at zero skew, and cycles -2 and 0 measure the line path against the reference path.
 let vsupply_level = @vsupply[dc]
 let t0 = 70.3n
@@ -190,7 +190,7 @@ while f lt 2
 
   * the first stop measures the line path at the guess, the second at the sweep's centre, because the
   * multiplexer's kick on the line bias moves the line path by about 2 ps as its edge nears the reference.
-  * The line path still moves by up to 3% of the skew and 0.5 ps with the cycle before, so the figures are
+  * the line path still moves by up to 3% of the skew and 0.5 ps with the cycle before, so the figures are
   * taken against the skews measured at the taps.
   let pass = 0
   while pass lt 3
