@@ -81,3 +81,16 @@ def test_main_garbled_output(tmp_path, capsys, text):
 def test_main_missing_file(tmp_path, capsys):
     assert core_offset.main([str(tmp_path / "none.log")]) == 1
     assert "core_offset_ps =" not in capsys.readouterr().out
+
+
+# the held pre-runs of the loop bench at tt sample 2, schematic
+TT_SAMPLE_2 = """held pre-run: code 75, skew 89.90 -50.25 -5.94 -13.14 -10.48 ps, popcount 31 0 3 1, settles at -11.20 ps (ratio -0.37 a cycle), 800.063 MHz free-running, cpu 276 s
+held pre-run: code 67, skew 89.85 -28.39 13.96 6.87 9.94 ps, popcount 31 0 12 8, settles at 9.01 ps (ratio -0.43 a cycle), 799.105 MHz free-running, cpu 283 s
+"""
+
+
+def test_held_pre_runs_of_the_core():
+    skews, counts = held_pairs(TT_SAMPLE_2)
+    # the crossing lies between 13.96 ps (12) and the phase step's 89.85 ps (31)
+    assert core_offset_ps(skews, counts) == pytest.approx(13.96 + 3.5 / 19 * (89.85 - 13.96))
+    assert core_offset_ps(skews, counts) == pytest.approx(27.94, abs=0.005)

@@ -237,3 +237,37 @@ The bench took 347 to 471 s of CPU a run at tt, 326 to 386 s at ss and 438 to 50
 plan's 360 s. The earlier bench took 372 to 533 s in the CI run of e6ecabe and 143 to 239 s in that of
 16416b1, on a machine whose load moves CPU time about threefold (design note "Run time of the stdc bench").
 The 112 added MOSFETs, two more line edges a cycle and three more settling cycles add to each run's work.
+
+Offset in the core
+------------------
+
+The loop bench prints the converter's mid scale in the core from its two held pre-runs as ``core_offset_ps``
+(hipspan/core_offset.py), judged by the row core_offset within 6 ps at tt, ss and ff in both samples. Every
+cycle of both runs gives one pair of the skew at the multiplexer inputs and the popcount registered at the next
+reference edge. The pairs are sorted by skew and the crossings of 15.5 interpolated as in the stdc bench. The
+pairs must lie on both sides of 15.5, and those above it at a later mean skew than those below, or no figure is
+printed. The lock code of the transistor run is still taken from the same mid scale.
+
+``signoff sim signoff/hipspan.toml loop --corner tt --samples 2 -j 1`` on commit 2b9d903 was stopped once
+sample 2's held pre-runs had printed (schematic, 559 s of CPU for the two held pre-runs). Sample 1, ss and
+ff were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held code
+     - Skew (ps)
+     - Popcount
+   * - 75
+     - 89.90, -50.25, -5.94, -13.14
+     - 31, 0, 3, 1
+   * - 67
+     - 89.85, -28.39, 13.96, 6.87
+     - 31, 0, 12, 8
+
+core_offset_ps was 27.94 ps, the 27.9 ps that the repeated CI run read at tt. No held cycle settled near
+mid scale, so the crossing is interpolated between 13.96 ps (12) and the 89.85 ps of the phase step (31), and
+only a mid scale later than 14 ps is certain. At 800 MHz the stdc bench on the core's edges reads 9.3 ps or
+less at tt, so the core adds to the converter's offset as this bench drives it. The held pre-runs differ from
+the bench in the multiplexer's switching select, the divider's window and the loop's own line edges, and which
+of these sets the rest was not measured.
