@@ -90,15 +90,15 @@ set errors = 0
 * vectors belong to the plot that made them, so what crosses runs is kept in variables
 op
 let supply = v(vdd)
-set code800 = 55
+set code800 = 46
 set code400 = 12
 if supply > 1.85
-  set code800 = 44
-  set code400 = 0
+  set code800 = 38
+  set code400 = 2
 end
 if supply < 1.75
-  set code800 = 48
-  set code400 = 7
+  set code800 = 41
+  set code400 = 8
 end
 
 * injected skews aimed at, ps; from the second on each misses by the share of the one before

@@ -1,6 +1,6 @@
 hipspan mux path: the injected edge against the ring's own edge through hs_mux
 
-.param tref=200n c5b=1 c4b=1 c3b=1 c2b=0 c1b=1 c0b=0 n3b=1 n2b=1 n1b=1 n0b=1
+.param tref=200n c5b=1 c4b=0 c3b=1 c2b=1 c1b=1 c0b=0 n3b=1 n2b=1 n1b=1 n0b=1
 
 vdd vdd 0 {vdd}
 
@@ -75,8 +75,8 @@ foreach freq 800 400
     alterparam c5b=0
     alterparam c4b=0
     alterparam c3b=1
-    alterparam c2b=0
-    alterparam c1b=1
+    alterparam c2b=1
+    alterparam c1b=0
     alterparam c0b=0
     alterparam n3b=0
   end

@@ -50,7 +50,7 @@ cring_vcn vcn 0 170f
 cring_vfn vfn 0 20f
 cring_vbp vbp 0 50f
 
-* codes near lock at tt, coarse 8 for 400 MHz and 54 for 800 MHz, fine 100. the control section sets the
+* codes near lock at tt, coarse 12 for 400 MHz and 45 for 800 MHz, fine 100. the control section sets the
 * coarse code before each run.
 vc0 c0_src 0 0
 vc1 c1_src 0 0
@@ -161,8 +161,8 @@ let frequencies = vector(2)
 let frequencies[0] = 400
 let frequencies[1] = 800
 let coarse_codes = vector(2)
-let coarse_codes[0] = 8
-let coarse_codes[1] = 54
+let coarse_codes[0] = 12
+let coarse_codes[1] = 45
 * line source ahead of the reference pad edge, and the reference path, at tt without mismatch
 let line_guess = vector(2)
 let line_guess[0] = -69p

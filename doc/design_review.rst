@@ -249,3 +249,85 @@ zero initial conditions.
      - serious
      - A supply-ramp start-up bench.
      - Open: the start-up bench is not built.
+
+Review after the second milestone
+---------------------------------
+
+The landed logic, model and loop bench were read at a design review together with the cells, the block
+benches, the design notes, the pending list and a repeated CI run of the landed commit, which found M15 and
+M21. The landed design then went with the specification and the plan to one reviewer who had no part in it,
+who found M16 to M20, each with a failing case from a short run of the project's own harness, a trial
+synthesis or the project's own figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - M15
+     - With the code held, each cycle kept -0.19 to -0.47 of the last cycle's skew at tt and ss, -0.83 to
+       -1.15 at ff and -1.02 at N = 8, so the transistor loop swung between the converter's rails at ff
+       while the stand-in and the model, which injected ideally, reported lock.
+     - blocking
+     - The cause is the memory of every ring stage at slow edges: an injected edge that starts early against
+       a stage's last edge crosses sooner, and the line adds about as much again as the injection removed.
+       hs_mux keeps 47% of its tail on the feedback pair and steers the rest, so the injected edge lands
+       between the reference edge and the ring's own edge (design note "Injection share"). The model's plant
+       and the settling run's stand-in keep the measured share (design note "Injection share in the model
+       and the stand-in").
+     - injection bench, own rows injection_share_800 and injection_share_400 at tt, ss and ff. SHARE_STATUS
+   * - M16
+     - At N = 8 a band is wider than the trim's reach, so a lock code in the middle keeps the counted step,
+       8 to 14% off, and a later band move in lock shifts the code by the wrong step.
+     - serious
+     - Where the trim cannot move, the first band move in lock measures the step, with lock held low across
+       it (design note "Coarse step at N = 8 where the trim cannot move").
+     - logic bench cases drift_n8_stochastic and drift_n8_fallback (3.4 and 4.0 ps a code, band positions
+       0 to 0.2 and 0.8 to 0.9). Met in stochastic mode. Open in fallback: four of 20 runs hold a skew of
+       20.2 to 37.6 ps in lock and one loses lock across the measuring move (pending row logic_bench).
+   * - M17
+     - The band search started 50 cycles after reset, so a line that starts late read too slow and the
+       search kept the upper half.
+     - serious
+     - The search starts after eight cycles in a row that each count at least four line cycles, and the
+       logic raises bias_restart after 200 cycles without (design note "Start-up wait on a running line").
+     - logic bench case startup_still, the line still for 100 cycles at N = 8, 12 and 16 (lock in 18.96 to
+       19.48 us) and for 250 cycles with one bias restart. Met in the logic. hs_bias has no restart input
+       yet (pending row bias_restart_input); the start-up bench is milestone 4.
+   * - M18
+     - The retimed bits, the popcount, the gain products and the saturating adds had half a cycle, 15.8 ns
+       against 8.7 ns in a trial synthesis at ss with a 5% derate.
+     - serious
+     - The reading is registered on the rising edge as four partial counts and the filter updates a cycle
+       later, three cycles of delay in all. G Ki is 0.12 with a window of 0.09 to 0.16, G Kp 0.125
+       (design note "Filter path from the falling reference edge").
+     - one synthesis with the kit's ss library (``make -C rtl timing``): +3.65 ns of slack, +5.40 ns from
+       the retimed bits. The model rows use the three cycles. The flow's setup rows are milestone 4.
+   * - M19
+     - The loaded schematic reached 877.9 MHz at the top and 368.1 MHz at the bottom, so a drawn ring at 0.45
+       or 0.8 of its bare schematic fails one end.
+     - serious
+     - The coarse DAC's base current falls from 16 to 10 units and its reference rises by 1.3 times, and a
+       fixed floor in the fine reference keeps the band overlap at the low bands (design note "Range budget
+       on the loaded schematic").
+     - line bench, own rows range_budget_low and range_budget_high. RANGE_STATUS
+   * - M20
+     - A fallback run started from the stochastic lock code leaves it by the sign arbiter's offset, so it
+       needs held pre-runs of its own, over the plan's CPU share.
+     - serious
+     - The fallback ten cycles run in the loop chain from a fallback settling run on the same pre-runs.
+     - Open: the fallback loop run is milestone 4 (pending row fallback_loop_run).
+   * - M21
+     - The stdc bench drove both taps from ideal 80 ps edges, while the core's taps see the replica's and
+       the ring's 344 to 447 ps edges, and the core's mid scale sat at -0.9 to 28.6 ps of skew.
+     - serious
+     - The stdc bench drives its taps from hs_refbuf with the replica cell and from two ring cells at a held
+       code, each with the core's loads, and calibrates the skew at the taps. The loop bench prints the
+       converter's mid scale in the core from its held pre-runs (design note "Converter on the core's
+       edges").
+     - stdc bench (converter_gain, converter_monotonic, sign_polarity, converter_offset) and the loop bench's
+       own row core_offset. STDC_STATUS
