@@ -8,6 +8,14 @@ reference edge in place of the ring's own edge, so phase error never accumulates
 The stochastic converter compares the replaced ring edge with the reference edge, and the filter tunes the
 fine DAC until both arrive together.
 
+The multiplexer steers 53% of its tail to the reference pair in the window and keeps 47% on the feedback
+pair, so the injected edge lands between the reference edge and the ring's own edge. A ring stage whose edge
+starts before its node has settled from the last edge is faster, so at slow edges the line carries an
+injected displacement further than it was injected. A full replacement came out of the line with up to
+twice its skew removed, and the ring then kept -1 of the skew from cycle to cycle at ff. With the kept
+feedback share the ring keeps -0.2 to +0.3 of an injected skew (the injection share, injection bench), and
+the model and the settling run's stand-in carry the measured share.
+
 The reference reaches the multiplexer through a replica delay cell, so the two multiplexer inputs have the
 same swing and slope. Both converter taps see the same load as the line side, which carries three
 differential-to-CMOS converters (output, divider, converter tap): the reference side carries the converter tap
@@ -37,19 +45,22 @@ blocks only.
      - symmetric-load cell with a coarse tail (vcn) and a fine tail (vfn), tails at twice minimum length
    * - hs_mux
      - ref_p ref_n fb_p fb_n sel sel_b vcn vfn vbp out_p out_n vdd vss
-     - two input pairs on one symmetric load, tail steered by sel (high selects the reference). Each pair
-       reaches the outputs through drain switches on the same select, so the unselected pair is cut from
-       the outputs
+     - two input pairs on one symmetric load. 53% of the tail is steered by sel (high selects the
+       reference) and 47% stays on the feedback pair. The reference pair reaches the outputs through drain
+       switches on sel, so outside the window it is cut from the outputs, and weak devices hold its drains
+       high and its tail low, which gives it a DC path
    * - hs_bias
      - vcn vfn vbp vnb ibias_coarse ibias_fine vdd vss
      - constant-gm reference with start-up, DAC diode loads, replica amplifier for vbp, and vnb (an
        nfet W=2 L=1 diode at 10 uA) for the shapers
    * - hs_dac_coarse
      - c0..c5 iout ibias vdd vss
-     - 6-bit binary-weighted cascoded current steering, own input inverters
+     - 6-bit binary-weighted cascoded current steering, own input inverters. A base of 10 units sets
+       band 0 (under 330 MHz at ff) and the reference sets the top band (over 1.0 GHz at ss)
    * - hs_dac_fine
      - f0..f7 iout ibias vdd vss
-     - 8-bit binary-weighted cascoded current steering, reference taken from the coarse current
+     - 8-bit binary-weighted cascoded current steering, reference taken from the coarse current plus a
+       fixed floor, so that the fine share is larger at the low bands
    * - hs_d2s
      - in_p in_n out vdd vss
      - differential-to-CMOS converter
@@ -633,6 +644,33 @@ of N = 8, 12 and 16, in automatic mode (``lock_stochastic_us``) and with fallbac
 (``lock_bangbang_us``). A run that has not locked after 40 us is printed as 40 us, and so is an automatic run
 in which calibration selected fallback, because it never locked in stochastic mode.
 
+Injection testbench
+-------------------
+
+``benches/injection.sp`` holds hs_line at a fixed code with hs_refbuf, the replica cell on its bias filter,
+hs_divider and the core's taps, in a band near 800 MHz (N = 16) and one near 400 MHz (N = 8) chosen for each
+corner. A first run with the reference held low gives the ring's free period, the reference path's delay and
+the first replaced edge. A second run injects one edge on the ring's own edge. The main run places one
+reference edge in each of five windows, aimed at +40, -40, 0, +20 and -20 ps of skew at the multiplexer
+inputs, and reads the skews actually injected from the waveforms. ``python3 -m hipspan.injection`` fits the
+free-running line edges between windows with one period, extrapolates the train before each window to the
+reference edge (the skew injected, positive for a late ring) and the train after it back to the same edge
+(the skew kept).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - share_800, share_400
+     - slope of the skew kept against the skew injected, 0 for an ideal injection
+   * - offset_ps_800, offset_ps_400
+     - skew kept at zero skew injected, which the replaced cycle carries
+   * - fit_residual_ps_800, fit_residual_ps_400
+     - largest distance of a fitted line edge from its train
+   * - period_ps_800, period_ps_400
+     - free period of the ring at the held code
+
 Multiplexer path testbench
 --------------------------
 
@@ -733,16 +771,20 @@ vfn on purpose. The logic's own power is not in ``power_mw``, because the logic 
 Converter bench
 ---------------
 
-The stdc bench (``benches/stdc.sp``) holds hs_stdc at the loop's 20 ns reference with vnb from hs_bias. The
-bias block and both DACs run with codes near lock at tt (coarse 8 at 400 MHz and 54 at 800 MHz, fine 100),
-and capacitors stand for the gates of the line on vcn, vfn and vbp. vnb has no DC path to the codes. Each
-reference cycle is one skew point. Four cycles settle the bias before the sweep, then 21 cycles sweep the
-skew from -20 to +20 ps in 2 ps steps with the line at 400 MHz, and after one more settling cycle the same
-sweep runs at 800 MHz. The line sends one period a cycle, whose rising edge lies at the skew point, because
-a burst of up to 20 periods before that edge moved the line tap's delay by under 0.01 ps. The retimed
-outputs are read 1.25 ns before the next rising refclk edge. The transient runs at a truncation tolerance
-of 1. Its step error shows false reversals at ss and ff and moves codes by up to two against a tolerance of
-0.1, and 0.3 removes both at 1.4 times the CPU, which the CI run can't carry yet. The deck writes ``stdc_codes.txt`` and ``python3 -m hipspan.stdc`` prints the figures once for each frequency.
+The stdc bench (``benches/stdc.sp``) holds hs_stdc at the loop's 20 ns reference with vnb from hs_bias, and
+drives its taps from the stages that drive them in the core. The reference side is a pad source with 0.2 ns
+edges through 100 ohm, hs_refbuf and the replica hs_delay_cell on the replica bias filter, loaded by the
+converter's tap, the two dummy hs_d2s and the reference pair of an hs_mux. The line side is a line source
+through 100 ohm and two inverter stages, then two hs_delay_cell standing for the third and fourth ring cells,
+loaded by the converter's tap, the output and divider hs_d2s and the feedback pair of the same hs_mux, whose
+select is held high as inside the window. hs_bias and both DACs run at codes near lock at tt (coarse 12 at
+400 MHz and 45 at 800 MHz, fine 100), and capacitors stand for the gates of the two ring cells that are left
+out. Each line frequency is one transient of four settling cycles and 21 skew points from -21 to +21 ps. The
+line path and the reference path differ by 40 to 75 ps and move with corner and mismatch, so the deck
+measures the skew at the taps twice before the sweep and moves the line source by the difference.
+``python3 -m hipspan.stdc`` reads each point's skew from the tap waveforms and judges every figure against
+the measured skews. A point more than 4 ps from its place voids that frequency's figures. The transient runs
+at a truncation tolerance of 1 (design note "Simulator settings for the stdc bench").
 
 .. list-table::
    :header-rows: 1

@@ -27,11 +27,14 @@ Bench
        fourth ring cell with its outputs crossed as in hs_line
      - the converter's line tap, the output and divider hs_d2s, the feedback pair of the same hs_mux
    * - bias
-     - hs_bias with both DACs at coarse 8 (400 MHz) or 54 (800 MHz) and fine 100, vnb from hs_bias
+     - hs_bias with both DACs at coarse 12 (400 MHz) or 45 (800 MHz) and fine 100, vnb from hs_bias
      - the gates of the two ring cells that are left out (170, 20 and 50 fF on vcn, vfn and vbp)
 
-The multiplexer's select is held high, as it is inside the window, so the reference pair steers the tail and
-the feedback pair is cut off. Its outputs carry 25 fF each for the first ring cell's input pair. refclk now
+The multiplexer's select is held high, as it is inside the window. The figures below were taken with the
+multiplexer of the first loop, in which the reference pair then took the whole tail and the feedback pair was
+cut off. With the multiplexer that keeps 47% of its tail on the feedback pair (design note "Injection
+share"), both pairs load both sides, and the bands moved with the range budget, so the bench now holds coarse
+12 and 45 for the codes near 400 and 800 MHz at tt (8 and 54 before). Its outputs carry 25 fF each for the first ring cell's input pair. refclk now
 comes from hs_refbuf, so the edge gates and retime flops are clocked as in the core, and 10 fF stands for the
 divider's reference inputs. The line source sends two periods a reference cycle, and the edge that the gate
 passes is the second rising edge, so it follows a falling edge half a line period before it, as in the ring.
