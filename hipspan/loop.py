@@ -316,8 +316,30 @@ def injected_lock(setup, coarse, guess, start):
         raise SystemExit("loop: the held pre-runs read %.2f ps a code, so a higher code does not move the "
                          "ring's edge earlier" % skew_slope)
 
+    # both runs on one side of the converter's range: a third run where the settled skew reaches zero
     if middle is None:
-        raise SystemExit("loop: the held pre-runs give no converter mid scale")
+        code = int(min(255, max(0, round(upper["code"] - upper["settled"] / skew_slope))))
+        if code in (upper["code"], lower["code"]):
+            raise SystemExit("loop: the held pre-runs give no converter mid scale")
+        third = held_run(setup, coarse, code, start, "held_2")
+        print("held pre-run: code %d, skew %s ps, popcount %s, settles at %.2f ps (ratio %.2f a cycle), "
+              "%.3f MHz free-running, cpu %.0f s"
+              % (third["code"], " ".join("%.2f" % value for value in third["skew"]),
+                 " ".join(str(int(value)) for value in third["popcount"]), third["settled"], third["ratio"],
+                 third["frequency"] / 1e6, third["cpu"]))
+        held["cpu"] += third["cpu"]
+        held["share_skews"].append(third["skew"])
+        runs.append(third)
+        skews = np.concatenate([run["skew"][:-1] for run in runs])
+        counts = np.concatenate([run["popcount"] for run in runs])
+        try:
+            middle = core_offset.core_offset_ps(skews, counts)
+            print("core_offset_ps = %.2f" % middle)
+        except ValueError as error:
+            raise SystemExit("loop: the three held pre-runs give no converter mid scale: %s" % error)
+        if not np.isfinite(third["settled"]):
+            raise SystemExit("loop: the skew at code %d does not settle" % code)
+        upper = third
     lock = upper["code"] + (middle - upper["settled"]) / skew_slope
     print("core: %.1f kHz a code and %.2f ps of skew a code, free-running lock code %.1f, converter mid scale "
           "at %.1f ps of skew, injected lock code %.1f" % (slope / 1e3, skew_slope, predicted, middle, lock))
