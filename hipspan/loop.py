@@ -42,10 +42,11 @@ KEEP_PERIODS = 3
 KI = 12
 KP = 10
 SETTLE = 20e-9
-# the held pre-runs: cycles, and their codes against the first guess. In the CI run the transistor runs
-# at tt and ss walked 4 to 12 codes below the free-running prediction.
+# the held pre-runs: cycles, and their codes against the first guess. The injected lock code lay 4 to 12
+# codes below the free-running prediction with the first multiplexer and 3 to 4 above it with the kept
+# feedback share, so the two runs sit on either side.
 HELD_CYCLES = 4
-HELD_OFFSETS = (-1, -9)
+HELD_OFFSETS = (4, -4)
 # codes that the transistor run may move from its start in cycles 4 to 10
 TRANSISTOR_CODE_SPAN = 2
 
