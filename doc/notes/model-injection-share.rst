@@ -23,9 +23,9 @@ accumulator is approximated, as before, so model_vs_linear stays a check of that
 
 Calibration correlates the end of each eight-cycle hold, where a code's skew has settled to step / (1 - s).
 The model's calibrated G is read at that held step, so the scaled gains carry the factor 1 - s and the loop
-gain at low frequency stays at G Ki = 0.14. What the share changes is the shape. A negative share adds phase
+gain at low frequency stays at its calibrated G Ki (0.14 with two cycles of delay, 0.12 with three). What the share changes is the shape. A negative share adds phase
 lead below the crossover and gain toward the Nyquist rate, where the plant's gain is 1 / (1 + s). With gains
-scaled by calibration, s = -0.5 raises the phase margin from 84.9 to 87.6 deg and lowers the gain margin from
+scaled by calibration and two cycles of delay, s = -0.5 raises the phase margin from 84.9 to 87.6 deg and lowers the gain margin from
 13.4 to 10.9 dB. At |s| of 1 or more the plant's pole z = s lies on or outside the unit circle, a held code
 never settles, and the model gives no loop figures.
 
