@@ -317,9 +317,11 @@ def injected_lock(setup, coarse, guess, start):
         raise SystemExit("loop: the held pre-runs read %.2f ps a code, so a higher code does not move the "
                          "ring's edge earlier" % skew_slope)
 
-    # both runs on one side of the converter's range: a third run where the settled skew reaches zero
+    # both runs on one side of the converter's range: a third run that settles 25 ps beyond the nearest
+    # held skew, which the converter's full scale of about 26 ps either side of its middle reaches
     if middle is None:
-        code = int(min(255, max(0, round(upper["code"] - upper["settled"] / skew_slope))))
+        target = np.min(skews) - 25.0 if np.all(counts > 15.5) else np.max(skews) + 25.0
+        code = int(min(255, max(0, round(upper["code"] + (target - upper["settled"]) / skew_slope))))
         if code in (upper["code"], lower["code"]):
             raise SystemExit("loop: the held pre-runs give no converter mid scale")
         third = held_run(setup, coarse, code, start, "held_2")
@@ -472,7 +474,7 @@ def core_deck(setup, name, kind, coarse, preset, first_edge, stop, cycles, fit=N
                 % (CODES, Q, code_sources("n", "n", N - 1, 4, setup.vdd), setup.vdd))
         vectors += TRANSISTOR_VECTORS
         # the transistor line needs the steps of its own edges
-        options = (".options method=trap\n.tran %.4gp %.6gn"
+        options = (".options method=trap rshunt=1e10\n.tran %.4gp %.6gn"
                    % (1e12 / F_TARGET / STEPS_PER_CYCLE, stop * 1e9))
     else:
         parents = ["netlists/hs_stdc.spice", "benches/behavioural/hs_core_b.spice"]
