@@ -79,9 +79,9 @@ cearly early 0 5f
 clate late 0 5f
 cdiv div 0 5f
 
-* the operating point at ff sample 1 failed every stepping method without a shunt, and converged with 1 Tohm
-* at every node; the node that floats is not found yet
-.options method=trap rshunt=1e12
+* the operating point at ff failed every stepping method without a shunt, and at 1 Tohm in sample 2. it
+* converges with the loop bench's 10 Gohm at every node; the node that floats is not found yet
+.options method=trap rshunt=1e10
 .control
 set num_threads=1
 set wr_singlescale

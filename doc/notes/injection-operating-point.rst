@@ -1,5 +1,5 @@
-Operating point of the injection testbench at ff
-================================================
+Operating point of the injection testbench and the core at ff
+=============================================================
 
 Failure: after the bias and DACs of the range budget and the multiplexer with the kept feedback share were
 merged, the injection testbench at ff sample 1 (``signoff sim signoff/hipspan.toml injection --corner ff``,
@@ -22,7 +22,16 @@ Runs: the deck's circuit with the same start-up file and seed, operating point o
    * - nodeset on the multiplexer's outputs
      - failed
 
-Fix: the deck carries the 1 Tohm shunt, which is far above any leakage path of the line, and the pending row
-injection_operating_point stays until the node that floats is found. The loop bench's transistor decks
-converge without a shunt at every corner and sample on the multiplexer's branch, and keep their restart
-ladder of shunts for a deck that does not.
+The 1 Tohm shunt then let sample 1 through, but in the CI rehearsal of commit 94b2131 sample 2 failed every
+stepping method at 1 Tohm and hung in the transient operating point. With 10 Gohm at every node, the value
+that the loop bench's transistor decks start from, both samples converged at the first attempt (operating
+point only, the same decks and start-up file).
+
+The loop bench's transistor decks had lost their shunt on the multiplexer's branch, where the core at ff
+converged without it. On the merged netlists the free-running core pre-run at ff hung in the transient
+operating point in both samples (over 13 minutes of CPU each) in a run of the loop bench at ff on commit
+eb27693, because a deck without a shunt has no restart ladder.
+
+Fix: the injection testbench carries the 10 Gohm shunt, and the loop bench's transistor decks carry it again
+with their restart ladder (1e10, 1e8, 1e11, 1e7 ohm). The pending row mux_floating_island stays until the
+node that floats is found and given a DC path in the circuit.
