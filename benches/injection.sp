@@ -135,14 +135,15 @@ foreach freq 800 400
   set code = "$&code"
   echo "coarse_code_$freq = $code"
 
-  * free run with the reference held low: period, path delay and the first replaced edge
+  * free run with the reference held low: period, path delay and the first replaced edge. at N = 8 near
+  * 350 MHz a window comes every 23 ns, so the run holds one after 12 ns whatever the divider's first state
   alterparam r1=1u
   alterparam r2=1.1u
   alterparam r3=1.2u
   alterparam r4=1.3u
   alterparam r5=1.4u
   reset
-  tran 20p 36n
+  tran 20p 48n
   let tsrc = -1
   let tmux = -1
   let t1 = -1

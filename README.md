@@ -3,8 +3,10 @@
 hipspan is a clock generator for a system on chip, built in SKY130 at 1.8 V (±5%, −40 to 125 °C). It is a
 multiplying delay-locked loop that multiplies a 50 MHz reference by N = 8 to 16 and drives 400 to 800 MHz into
 250 fF. A ring of an injection multiplexer and four differential delay cells runs at N times the reference, and
-once every N cycles the multiplexer passes the clean reference edge in place of the ring's own edge. The loop
-tunes the line so that the ring's own edge arrives together with the reference edge.
+once every N cycles the multiplexer passes the clean reference edge in place of the ring's own edge. In that
+window it steers 53% of its tail to the reference pair and keeps 47% on the ring's own edge, because the line's
+stages carry a displaced edge further than it was injected. The loop tunes the line so that the ring's own edge
+arrives together with the reference edge.
 
 The skew between the two edges is measured by a stochastic time-to-digital converter: 31 small arbiters whose
 random offsets spread their thresholds over about ±20 ps, so their sum resolves the skew more finely than one gate
