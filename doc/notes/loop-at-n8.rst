@@ -61,3 +61,42 @@ multiplexer changes pairs while that edge is still on its way through the line. 
 
 None of these figures is judged in CI, and deterministic_jitter, period_deviation and model_vs_transistors
 miss at N = 8 as they do at N = 16.
+
+With the kept feedback share
+----------------------------
+
+With the multiplexer that keeps 47% of its tail on the feedback pair, the held pre-runs at N = 8 no longer
+alternate. ``HIPSPAN_N=8 signoff sim signoff/hipspan.toml loop --corner tt`` (schematic, commit 62ed21d with
+the third held pre-run aimed at zero skew, tt sample 1, stopped after the held pre-runs) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held code
+     - Settled skew (ps)
+     - Ratio a cycle
+     - Popcounts
+   * - 210
+     - 86.99
+     - 0.40
+     - 31 in every cycle
+   * - 202
+     - 134.26
+     - 0.29
+     - 31 in every cycle
+   * - 225
+     - 17.26
+     - 0.15
+     - 31 in every cycle
+
+The ring settles at every held code, so the swing is gone. But the injected edge lands late at 400 MHz: a
+fixed point of 87 ps at a code whose free-running ring is 14 ps fast a reference cycle means that each
+injection leaves the ring about 66 ps behind the reference edge (75 ps from the run at code 202). The injection
+testbench reads the same as its offset at 400 MHz (44 to 192 ps over the corners), and the multiplexer path
+testbench as mux_path_400 (17 to 32 ps). The converter read 31 in every held cycle from 19.3 to 172.7 ps of
+skew, so the bench found no converter mid scale and gave no lock code. The loop would lock where the ring
+runs about 70 ps fast a reference cycle, so the replaced cycle would be about 60 ps long at N = 8.
+
+The bench now places its first two held pre-runs four codes either side of the free-running prediction and
+aims a third 25 ps beyond the nearest held skew when both lie on one side of the converter's range. The
+N = 8 run was not repeated with that change.
