@@ -79,9 +79,11 @@ cearly early 0 5f
 clate late 0 5f
 cdiv div 0 5f
 
-* the operating point at ff failed every stepping method without a shunt, and at 1 Tohm in sample 2. it
-* converges with the loop bench's 10 Gohm at every node; the node that floats is not found yet
+* the operating point failed every stepping method without a shunt at ff, and with the loop bench's 10 Gohm
+* at every node in ss sample 2. with the shunt and a differential kick on the ring it converged at once in
+* all six samples; the node that floats is not found yet
 .options method=trap rshunt=1e10
+.ic v(xline.line2_p)=1.6 v(xline.line2_n)=1.0
 .control
 set num_threads=1
 set wr_singlescale

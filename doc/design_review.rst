@@ -171,7 +171,9 @@ zero initial conditions.
        the transistor run started in lock, the replaced cycle is 23 to 32 ps short (dj_ps 29.44 and 37.17 ps
        at tt and ss sample 1 in the CI run of e6ecabe), from the converter's mid scale in the core and the path difference. Poly bleeds on the
        multiplexer's drains brought the path difference within 4 ps at tt and ff at 800 MHz, not at ss, but
-       made the core's operating point fail at tt sample 1, so they are not in the cell.
+       made the core's operating point fail at tt sample 1, so they are not in the cell. With the kept feedback
+       share of M15 the replaced cycle is 6 to 16 ps long and dj_ps reads 11.82 to 15.39 ps at ss and ff in a
+       sim of commit 36e1198, with none at tt, where the runs left their start code by 3 and 4 codes.
    * - M4
      - The stdc bench ran a 7.5 ns reference with an ideal slew bias, unlike the loop.
      - serious
@@ -186,7 +188,9 @@ zero initial conditions.
      - line bench and the tail spread testbench (``make tail_spread``). Covered on the schematic: a
        segmented constant-gm core, parallel tail diodes and scaled DAC units with an nfet cascode drop give
        2.1 to 3.2% tail sigma and 4.4 to 6.2% fine-share sigma, and the three range rows are met in all nine
-       samples. To be rechecked on the drawn line.
+       samples. To be rechecked on the drawn line. With the coarse DAC of M19 the tail sigma at the top
+       code is 2.0 to 3.05% and the fine share sigma at band 0 is 5.0 to 7.0% (``make tail_spread``, 24
+       seeds), and a fourth line sample at ff loses the band overlap (pending row fine_sensitivity_mismatch).
    * - M6
      - The sign arbiter trips at the foot of the ramps and reads a wrong sign at -10 ps.
      - serious
@@ -279,7 +283,7 @@ synthesis or the project's own figures.
        between the reference edge and the ring's own edge (design note "Injection share"). The model's plant
        and the settling run's stand-in keep the measured share (design note "Injection share in the model
        and the stand-in").
-     - injection bench, own rows injection_share_800 and injection_share_400 at tt, ss and ff. SHARE_STATUS
+     - injection bench, own rows injection_share_800 and injection_share_400 at tt, ss and ff. Met at the testbench's codes in every sample (see the README). Open in the core at ff sample 2, whose band 30 keeps -0.82 to -1.15 of the skew in the loop bench's held pre-runs, so that sample does not lock (pending row lock_corners). make loop_n8 no longer swings, but the injected edge lands 66 to 75 ps late at 400 MHz (pending rows mux_path_400 and loop_n8).
    * - M16
      - At N = 8 a band is wider than the trim's reach, so a lock code in the middle keeps the counted step,
        8 to 14% off, and a later band move in lock shifts the code by the wrong step.
@@ -314,7 +318,7 @@ synthesis or the project's own figures.
      - The coarse DAC's base current falls from 16 to 10 units and its reference rises by 1.3 times, and a
        fixed floor in the fine reference keeps the band overlap at the low bands (design note "Range budget
        on the loaded schematic").
-     - line bench, own rows range_budget_low and range_budget_high. RANGE_STATUS
+     - line bench, own rows range_budget_low and range_budget_high. Met in all three samples: 286.6 to 315.2 MHz at ff and 1,054.5 to 1,074.7 MHz at ss. Power of the line near 800 MHz rose from 5.25 to 5.30 mW to 5.39 to 5.43 mW at tt, and the loop draws 9.44 and 9.57 mW. Open: a fourth sample at ff lost the band overlap (pending row fine_sensitivity_mismatch).
    * - M20
      - A fallback run started from the stochastic lock code leaves it by the sign arbiter's offset, so it
        needs held pre-runs of its own, over the plan's CPU share.
@@ -330,4 +334,4 @@ synthesis or the project's own figures.
        converter's mid scale in the core from its held pre-runs (design note "Converter on the core's
        edges").
      - stdc bench (converter_gain, converter_monotonic, sign_polarity, converter_offset) and the loop bench's
-       own row core_offset. STDC_STATUS
+       own row core_offset. The bench runs on the core's stages. converter_gain and converter_monotonic are met there, converter_offset (-20.4 to 14.2 ps) and sign_polarity (wrong signs in five samples) are not, and the core's mid scale lies at -1.1 to -14.4 ps (pending rows converter_offset, sign_polarity, core_offset).

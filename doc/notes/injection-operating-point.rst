@@ -32,6 +32,12 @@ converged without it. On the merged netlists the free-running core pre-run at ff
 operating point in both samples (over 13 minutes of CPU each) in a run of the loop bench at ff on commit
 eb27693, because a deck without a shunt has no restart ladder.
 
-Fix: the injection testbench carries the 10 Gohm shunt, and the loop bench's transistor decks carry it again
+With the 10 Gohm shunt the testbench then failed every stepping method in ss sample 2 and hung in the
+transient operating point again (signoff sim at ss, commit 6a506b2). A differential kick on the ring
+(``.ic`` of 1.6 and 1.0 V on the third cell's outputs, held during the operating point and released at the
+start of the transient) together with the shunt converged at once in all six samples (operating point only,
+the same decks and start-up files).
+
+Fix: the injection testbench carries the 10 Gohm shunt and the kick, and the loop bench's transistor decks carry it again
 with their restart ladder (1e10, 1e8, 1e11, 1e7 ohm). The pending row mux_floating_island stays until the
 node that floats is found and given a DC path in the circuit.

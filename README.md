@@ -29,111 +29,135 @@ lock. Its ports, sequence and registers are in doc/design.rst.
 ## Results
 
 Every figure names its run and says whether it comes from the schematic or the model; nothing is extracted
-yet. Figures not met are listed in `signoff/pending` with their reason. "CI run" is `bash .ci/run` in a clean
-clone of commit e6ecabe with an empty HOME (section CI run below). "sim" is `signoff sim signoff/hipspan.toml
-BENCH --corner C` on the same netlists, with the bench's own samples.
+yet. Figures not met are listed in `signoff/pending` with their reason. "Rehearsal" is `bash .ci/run` in a
+clean clone of commit 94b2131 with an empty HOME (section CI run below). "sim" is `signoff sim
+signoff/hipspan.toml BENCH --corner C` with the bench's own samples, on commit 36e1198 for the loop bench and
+6a506b2 with the differential kick of the next commit for the injection testbench; the later commits change
+only documents and the pending list.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| range_low | at most 400 MHz | 253.1 to 368.1 MHz over the nine samples (368.1 at ff sample 1) | schematic, line bench, CI run |
-| range_high | at least 800 MHz | 877.9 to 990.9 MHz (877.9 at tt sample 2) | schematic, line bench, CI run |
-| band_overlap | at least 16 codes | 69.8 to 123.9 codes (69.8 at ss sample 1) | schematic, line bench, CI run |
-| converter_gain | at least 0.2 code/ps | 0.60 to 0.75 code/ps | schematic, stdc bench at the 20 ns reference, CI run, five samples a corner |
-| converter_monotonic | no reversal | one reversal in ss samples 1 and 2 and ff sample 5, none elsewhere | schematic, stdc bench at trtol 1, CI run |
-| converter_offset (own) | within 6 ps | -7.5 to 3.0 ps; over 6 ps in tt sample 3, ss samples 3 and 4 and ff sample 2 | schematic, stdc bench, CI run |
-| sign_polarity (own) | no wrong sign at 10 ps | none in the fifteen samples | schematic, stdc bench, CI run |
-| window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 310.4, close 327.0 ps at 800 MHz, open 934.9, close 326.7 ps at 400 MHz; ss: 206.5, 425.7, 833.3, 424.9 ps; ff: 385.5, 263.1, 1010.5, 261.9 ps | schematic, window bench, CI run |
-| count_capture, divider_count (own) | no wrong capture, every ratio N | 0 and 0 at tt, ss and ff | schematic, window bench, CI run |
-| mux_path_800, mux_path_400 (own) | at most 4 ps | 8.66 and 23.97 ps at tt, 17.98 and 16.86 ps at ss, 14.01 and 21.51 ps at ff | schematic, mux_path bench, CI run |
-| lock_typical, lock_corners | locked | locked in all six samples (codes 107 and 74 at tt, 69 and 85 at ss, 133 and 116 at ff) | schematic with the stand-in line, loop bench settling run, CI run |
-| deterministic_jitter | at most 20 ps | 29.44 ps at tt sample 1 and 37.17 ps at ss sample 1; none at tt sample 2 and ss sample 2 (left the start code by 3), ff sample 1 (swings between the converter's rails) and ff sample 2 (one cycle at a rail) | schematic, loop bench transistor run, CI run |
-| start_in_lock (own) | at most 2 codes | 1 and 3 codes at tt, 0 and 3 at ss, 1 and 1 at ff | as deterministic_jitter |
-| period_deviation (own) | at most 4 ps | 1.98 and 2.63 ps at tt, 5.23 and 5.54 ps at ss, 26.11 and 5.72 ps at ff | as deterministic_jitter |
-| bias_disturbance (own) | at most 0.5 mV | 0.364 and 0.388 mV at tt, 0.265 and 0.281 mV at ss, 0.117 and 0.120 mV at ff | as deterministic_jitter |
+| range_low | at most 400 MHz | 210.5 to 315.2 MHz over the nine samples (315.2 at ff sample 1) | schematic, line bench, rehearsal |
+| range_high | at least 800 MHz | 979.9 to 1,092.4 MHz (979.9 at tt sample 2) | schematic, line bench, rehearsal |
+| range_budget_low (own) | at most 330 MHz at ff | 286.6 to 315.2 MHz | schematic, line bench, rehearsal |
+| range_budget_high (own) | at least 1,000 MHz at ss | 1,054.5 to 1,074.7 MHz | schematic, line bench, rehearsal |
+| band_overlap | at least 16 codes | 24.9 to 82.0 codes (24.9 at ss sample 1) | schematic, line bench, rehearsal |
+| line power near 800 MHz (printed) | | 5.39 to 5.43 mW at tt, line with bias and DACs | schematic, line bench, rehearsal |
+| converter_gain | at least 0.2 code/ps | 0.376 to 0.725 code/ps | schematic, stdc bench on the core's edges, rehearsal, five samples a corner |
+| converter_monotonic | no reversal | none in the fifteen samples | as converter_gain |
+| converter_offset (own) | within 6 ps | -20.4 to 14.2 ps, 13 of 30 figures outside | as converter_gain |
+| sign_polarity (own) | no wrong sign at 10 ps | 1 to 6 wrong signs in tt samples 2 and 5, ss samples 1 and 5 and ff sample 2 | as converter_gain |
+| injection_share_800, _400 (own) | within 0.5 | see the table below | schematic, injection testbench, sim |
+| window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 333.1, close 299.1 ps at 800 MHz, open 958.0, close 297.0 ps at 400 MHz; ss: 235.9, 387.8, 862.4, 384.4 ps; ff: 402.1, 240.2, 1027.2, 238.7 ps | schematic, window bench, rehearsal |
+| count_capture, divider_count (own) | no wrong capture, every ratio N | 0 and 0 at tt, ss and ff | schematic, window bench, rehearsal |
+| mux_path_800, mux_path_400 (own) | at most 4 ps | 4.85 and 32.32 ps at tt, 11.35 and 16.80 ps at ss, 6.78 and 32.46 ps at ff | schematic, mux_path bench, rehearsal |
+| lock_typical | locked | locked in both samples (codes 87 and 117) | schematic with the stand-in line, loop bench settling run, sim |
+| lock_corners | locked | locked at tt, ss sample 2 and ff sample 1 (codes 100 and 127); ss sample 1 on three codes (107 to 109), ff sample 2 on three codes with 19 pinned cycles | as lock_typical |
+| deterministic_jitter | at most 20 ps | 14.01 and 11.82 ps at ss, 12.90 and 15.39 ps at ff; none at tt, where the runs left their start code by 4 and 3 codes | schematic, loop bench transistor run, sim |
+| start_in_lock (own) | at most 2 codes | 4 and 3 codes at tt, 2 and 2 at ss, 2 and 0 at ff | as deterministic_jitter |
+| period_deviation (own) | at most 4 ps | 1.37 and 1.45 ps at tt, 1.91 and 1.04 ps at ss, 3.87 and 6.47 ps at ff | as deterministic_jitter |
+| bias_disturbance (own) | at most 0.5 mV | 0.237 and 0.238 mV at tt, 0.145 and 0.144 mV at ss, 0.329 and 0.270 mV at ff | as deterministic_jitter |
 | loop_count, loop_sign (own) | no error | none in the six runs | as deterministic_jitter |
-| power | at most 12 mW | 9.360 and 9.362 mW at tt, analog core only | as deterministic_jitter |
-| model_vs_transistors | at most 20% | 93.75 and 17.65% at tt, 33.33 and 17.65% at ss, 18.75 and 18.75% at ff | model against the settling run, loop bench, CI run |
-| loop_bandwidth | 0.5 to 2.5 MHz | 1.230 to 1.780 MHz | model, model bench, CI run |
-| phase_margin | at least 55 deg | 82.71 to 84.94 deg | model, model bench, CI run |
-| model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.13 to 0.31%, 0.01 to 0.03 deg | model, model bench, CI run |
-| lock_time_stochastic | at most 25 us | 19.04 to 22.26 us, the most at ff sample 2 (N = 16) | model with the logic in Icarus, model bench, CI run |
-| lock_time_fallback | at most 25 us | 10.56 to 12.14 us | as lock_time_stochastic |
-| logic_bench, logic_cases | no failure, at least 6 cases | no failure in 12 cases | RTL around the model's plant, logic bench, CI run |
-| logic_reset | no unknown bit | 0 of 280 bits | RTL in Icarus, reset bench, CI run |
-| faults | each caught | divider_wrap_early (count_capture), fine_reference_narrow (lock_time_fallback, 40 us in all six samples) and logic_sticky_read_clear (registers case) caught | signoff's fault check on patched copies, CI run |
+| core_offset (own) | within 6 ps | -1.14 and -9.50 ps at tt, -10.24 and -14.35 ps at ss, -1.52 and -7.10 ps at ff | schematic, loop bench held pre-runs, sim |
+| power | at most 12 mW | 9.440 and 9.570 mW at tt, analog core only | as deterministic_jitter |
+| model_vs_transistors | at most 20% | none at tt sample 1 (the comparison stops at cycle 24), 4.76% at tt sample 2, 4.22 and 3.45% at ss, 6.67 and 19.78% at ff | model against the settling run, loop bench, sim |
+| loop_bandwidth | 0.5 to 2.5 MHz | 1.40 to 1.95 MHz in five samples, 25 MHz at ff sample 2 (share -0.933 at N = 8) | model, model bench, rehearsal |
+| phase_margin | at least 55 deg | 66.83 to 80.96 deg | model, model bench, rehearsal |
+| model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.14 to 0.49%, 0.01 to 0.02 deg | model, model bench, rehearsal |
+| lock_time_stochastic | at most 25 us | 18.24 to 20.18 us in five samples, 40 us at ff sample 2 | model with the logic in Icarus, model bench, rehearsal |
+| lock_time_fallback | at most 25 us | 11.10 to 22.14 us at tt sample 2, ss sample 1 and ff sample 1, 40 us in the other three | as lock_time_stochastic |
+| logic_bench, logic_cases | no failure, at least 6 cases | 2 of 15 cases fail (injection_stochastic, drift_n8_fallback) | RTL around the model's plant, logic bench, rehearsal |
+| logic_reset | no unknown bit | 0 of 281 bits | RTL in Icarus, reset bench, rehearsal |
+| faults | each caught | divider_wrap_early (count_capture) and logic_sticky_read_clear (registers case) caught; fine_reference_narrow not judged, because lock_time_fallback fails without it | signoff's fault check on patched copies, rehearsal |
+
+The injection share is the part of an injected skew that the ring keeps into the next cycle, at a held
+code in the band nearest each frequency (schematic, injection testbench, sim). The offset is the skew that
+the ring keeps when the reference is injected on its own edge, which the replaced cycle carries. The last
+column is the same testbench with the first loop's multiplexer and the bias before the range budget (design
+note "Injection share").
+
+| Corner, sample | share at 800 MHz | share at 400 MHz | offset at 800 MHz (ps) | offset at 400 MHz (ps) | first loop's multiplexer, 800 / 400 MHz |
+|---|---|---|---|---|---|
+| tt 1 | 0.360 | 0.072 | 5.83 | 62.80 | -0.294 / -1.093 |
+| tt 2 | 0.273 | -0.200 | -1.11 | 39.23 | -0.247 / -0.679 |
+| ss 1 | 0.141 | 0.318 | -7.35 | 44.43 | -0.373 / -0.497 |
+| ss 2 | 0.197 | 0.240 | -6.04 | 41.61 | -0.440 / -0.282 |
+| ff 1 | 0.015 | 0.213 | -1.95 | 195.39 | -1.050 / -1.571 |
+| ff 2 | -0.137 | -0.013 | -13.24 | 178.77 | -0.881 / -1.136 |
+
+The share depends on the band. The loop bench's held pre-runs read 0.29 to 0.44 at tt and ss, 0.00 at ff
+sample 1, and -0.82 to -1.15 at ff sample 2, which needs band 30 for 800 MHz against 36 to 38 in the other
+ff runs, so the slow edges of the lowest bands still overshoot.
 
 ### Deterministic jitter
 
-The first loop's dj_ps of 31 to 63 ps at tt and ss came from the period that ends about 1.75 ns after the
-falling reference edge. The multiplexer's reference pair had no tail current while the window was closed, so
-its tail node followed one output and each reference edge moved that load to the other output (design note
-"Falling reference edge"). Drain switches on both input pairs of the multiplexer removed it. The transistor
-runs then left their start code, because the lock code was predicted from the free-running core, which does
-not see the multiplexer path difference. Two held-code transistor pre-runs with injection now give the
-injected lock code. Started there, the transistor run at tt sample 1 stays within one code, and dj_ps is set
-by the replaced cycle alone, which is 23 to 28 ps short (31 to 32 ps at ss sample 1): the loop settles where
-the converter reads mid scale, 6 to 29 ps of skew in the core in the CI run, and the path difference adds to
-it. The attempts are in the design note "Deterministic jitter attempts". At ff and at N = 8 in one tt sample
-the injection overshoots, so the skew alternates in sign from cycle to cycle (design notes "Alternating
-injection at ff sample 1" and "Loop at N = 8").
+The first loop's dj_ps of 31 to 63 ps came first from the period after the falling reference edge, which the
+multiplexer's drain switches removed (design note "Falling reference edge"), and then from the replaced
+cycle, 23 to 32 ps short with the converter's mid scale 6 to 29 ps late in the core. With the kept feedback
+share the replaced cycle is 6 to 16 ps long, the converter's mid scale in the core lies at -1.1 to -14.4 ps,
+and dj_ps reads 11.82 to 15.39 ps at ss and ff, within the limit (sim). It has no figure at tt, because both
+transistor runs left their start code by more than two codes, so the row stays listed. The attempts are in the
+design note "Deterministic jitter attempts".
+
+At N = 8 the injected edge lands 39 to 195 ps late at 400 MHz (the injection testbench's offset), because in
+the window both pairs load the outputs while the window closes on the output crossing. The loop at N = 8
+would lock with the replaced cycle about 60 ps long (design note "Loop at N = 8").
 
 ### Model and logic
 
 The model (hipspan/model.py) updates once a reference cycle from the blocks that the model bench measures
 at the corner and sample: the line over bands, the fine DAC's current at every code, the converter's code
-against skew at the 20 ns reference, and the window edges. The logic bench (hipspan/logic_bench.py) runs
-hs_logic in Icarus under cocotb around that plant with synthetic blocks, and the model bench uses the same
-harness for cold-start lock times at N = 8, 12 and 16. The filter's gains are in steps of 1/256, so that
-calibration finds a fitting ki for every accepted G. The loop bench compares the model, started from the
-settling run's first state, with that run after both phase steps (hipspan/step_compare.py, figure
+against skew at the 20 ns reference, the window edges, and the injection share at the lock points of N = 8
+and N = 16 from two short decks of its own. The plant keeps the share of each cycle's skew, so the open loop
+carries 1 / (1 - s z^-1). The filter acts three reference cycles after the skew that caused it, because the
+converter's reading is registered on the rising edge before it is used (design note "Filter path from the
+falling reference edge"), and calibration sets G Ki to 0.12 within 0.09 to 0.16 and G Kp to 0.125. The logic
+bench (hipspan/logic_bench.py) runs hs_logic in Icarus under cocotb around that plant with synthetic blocks,
+and the model bench uses the same harness for cold-start lock times at N = 8, 12 and 16. The loop bench fits
+the settling run's stand-in, share included, to the core's held pre-runs and compares the model, started from
+the settling run's first state, with that run after both phase steps (hipspan/step_compare.py, figure
 step_error_pct).
+
+One synthesis of hs_logic with the kit's ss library (``make -C rtl timing``, 20 ns, 5% late derate, no
+placement) gives +3.65 ns of setup slack, where the first logic had -7.14 ns on the path from the retimed bits.
+The stock OpenROAD flow, which judges the logic's rows, is not built yet.
 
 ### CI run
 
-`bash .ci/run` in a clean clone of commit e6ecabe, with an empty HOME, took 70.5 minutes on eight cores
-(504 CPU-minutes) and ended in SIGNOFF OPEN: every row that failed is on the pending list, and the three
-faults were caught. The tests passed (282). The stdc bench ran first, the six loop runs started 11 to 18
-minutes in and each took 43 to 48 minutes, and the line, window, multiplexer path, model, logic and reset
-benches filled the cores beside them. The fault step took 283 s. At ff sample 2 four of the transistor decks
-found no operating point at the 10 Gohm shunt and converged after the restart at 1e8 (design note
-"Operating point of the core at ff sample 2").
-
-The same command in a clean clone of commit 795c85f, which differs from e6ecabe in documents, pending
-reasons and a comment of the configuration, took 40.2 minutes (264 CPU-minutes) and ended in SIGNOFF OPEN
-with every figure the same (spec/values.csv of both runs compared line by line). Every bench took about half
-the CPU time of the first run on the same decks. CPU time on this machine varies with its load, and nothing
-else ran beside the second run.
-
-The last CI run is that of commit 16416b1, in which the loop bench also prints ``cpu_s``, the CPU of all its
-ngspice runs: 43.0 minutes (287 CPU-minutes), SIGNOFF OPEN, every figure the same again. Commits after it
-change only documents.
+The rehearsal, `bash .ci/run` in a clean clone of commit 94b2131 with an empty HOME, ran the tests (360
+passed) and every bench, and ended in SIGNOFF FAIL after 4,007 s of signoff, because its loop bench found no
+converter mid scale at tt sample 1 and was then stopped, its injection testbench found no window in three
+runs, and the pending list did not yet match. Those were mended in the commits after it and rerun bench by
+bench (sim): the loop bench places its held pre-runs either side of the prediction with a third where both
+fall on one side, its transistor decks carry the 10 Gohm shunt again, and the injection testbench runs a
+48 ns free run with the shunt and a differential kick. A whole `.ci/run` of the final commit was not made in
+this session. The rehearsal shared the machine with the sim runs, so its time is no CI figure.
 
 ### CPU time
 
-| Bench | Runs | CPU a run, CI run of e6ecabe | CI run of 16416b1 | Plan |
+| Bench | Runs | CPU a run | Run | Plan |
 |---|---|---|---|---|
-| loop | 6 | held pre-runs 872 to 1,472 s, settling run with its calibration run 712 to 1,110 s, transistor run 725 to 972 s; each run's chain 43 to 48 min | 1,726 to 2,305 s in all (cpu_s), of which 491 to 793 s, 520 to 615 s and 442 to 583 s; chains 24 to 30 min | 50 min, chain 45 min |
-| stdc | 15 | 372 to 533 s | 143 to 239 s | 6 min |
-| line | 9 | 77 to 117 s | 47 to 66 s | 5 min |
-| window | 3 | 94 to 136 s | 49 to 58 s | 4 min |
-| mux_path | 3 | 80 to 95 s | 33 to 41 s | |
-| model | 6 | 165 to 247 s | 105 to 139 s | 5 min |
-| logic | 1 | 170 s | 101 s | 5 min with reset and flow |
-| reset | 1 | 0.7 s | 0.4 s | |
-| faults | 3 | 283 s of wall time for the step | 311 s | 40 min for four |
+| loop | 6 | 2,061 to 2,639 s in all (cpu_s), of which held pre-runs 588 to 922 s, settling run 610 to 755 s, transistor run 501 to 694 s | sim, beside other benches | 50 min, chain 45 min |
+| stdc | 15 | 443 to 568 s | rehearsal | 6 min |
+| line | 9 | 65 to 89 s | rehearsal | 5 min |
+| window | 3 | 56 to 62 s | rehearsal | 4 min |
+| mux_path | 3 | 38 to 48 s | rehearsal | |
+| injection | 6 | 148 to 207 s | sim | 3 min |
+| model | 6 | 169 to 297 s, of which the share decks 51 to 104 s | rehearsal | 5 min |
+| logic | 1 | 147 s | rehearsal | 5 min with reset and flow |
+| reset | 1 | 0.7 s | rehearsal | |
+| faults | 3 | 877 s of wall time for the step | rehearsal | 40 min for four |
 
-In the run of e6ecabe the loop bench did not yet print its whole CPU, so its line probes and free-running
-core pre-runs are missing from that column. The same stdc deck also took 508 s in a loaded sim run and 311 s in a hand run an hour later (design
-note "Simulator settings for the stdc bench").
+CPU time on this machine varies two- to threefold with its load, and every figure here was taken with other
+runs beside it.
 
 ### Loop at N = 8
 
-`make loop_n8` (tt, both samples, schematic, commit 4f5a181, outside CI) locked in both samples in the
-settling run (codes 105 and 124) and counted eight line edges in every window of the transistor run with
-the right first correction. Sample 2 gave dj_ps 123.14 and period_dev_ps 70.73, because the period before
-the replaced one is 69 to 71 ps long. Sample 1 swung between the converter's rails, as ff sample 1 does at
-N = 16, and gave no dj_ps. step_error_pct was 142.11 and 22.22, and power 5.41 and 5.50 mW. The whole table
-is in the design note "Loop at N = 8". At N = 16 the same rows read as in the table above.
+`make loop_n8` (tt sample 1, schematic, commit 62ed21d, outside CI) no longer swings: its held pre-runs settle
+at every code (ratios 0.15 to 0.40 a cycle). They settle at 87, 134 and 17 ps of skew at codes 210, 202 and
+225 with the converter at 31 throughout, because the injected edge lands about 66 to 75 ps late at 400 MHz,
+so the bench found no converter mid scale and gave no lock code. The held pre-runs' placement changed after
+that run, and the N = 8 run was not repeated (design note "Loop at N = 8").
 
 ## Use
 
