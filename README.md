@@ -32,7 +32,7 @@ Every figure names its run and says whether it comes from the schematic or the m
 yet. Figures not met are listed in `signoff/pending` with their reason. "Rehearsal" is `bash .ci/run` in a
 clean clone of commit 94b2131 with an empty HOME (section CI run below). "sim" is `signoff sim
 signoff/hipspan.toml BENCH --corner C` with the bench's own samples, on commit 36e1198 for the loop bench and
-6a506b2 with the differential kick of the next commit for the injection testbench; the later commits change
+5c9bcca for the injection testbench; the later commits change
 only documents and the pending list.
 
 | Row | Limit | Figure | Source and run |
