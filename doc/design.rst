@@ -151,14 +151,14 @@ rising edge. At 800 MHz both edges are 150 to 475 ps from the replaced edge at t
 400 MHz the open edge cannot meet 475 ps with a fixed delay, so it is held to the multiplexer's own need
 instead: at least 150 ps after the previous falling edge and 150 ps before the replaced edge.
 
-Outside the window the reference pair of hs_mux has no tail current and its tail floats. Without the drain
-switches, the reference input that is high would hang that tail on one output of the multiplexer, and each
-reference edge would move the load to the other output and shift the ring edge under way (design note
-"Falling reference edge"). The switches leave the unselected pair, its tail and its drains without a DC path
-but leakage, so the loop bench's transistor decks carry a 10 Gohm shunt at every node (design note
-"Operating point of the core at ff sample 2"). Weak bleeds on those nodes were tried and are not in the
-cell, because with them the core's operating point failed at tt sample 1 (design note "Multiplexer path
-difference").
+Outside the window the reference pair of hs_mux has no steered tail current. Without the drain switches,
+the reference input that is high would hang that tail on one output of the multiplexer, and each reference
+edge would move the load to the other output and shift the ring edge under way (design note "Falling
+reference edge"). Weak pfets hold the cut-off drains high and a weak nfet holds the tail low outside the
+window, so the island has a DC path and is set the way its input sets it. The merged core still finds no
+operating point at ff without a shunt, so the loop bench's transistor decks and the injection testbench
+carry a 10 Gohm shunt at every node (design note "Operating point of the injection testbench and the core at
+ff").
 The replica cell switches only at reference edges, so it takes vcn and vbp through
 its own filter (20 kohm and about 0.8 pF each) to keep its kicks off the ring's bias. vfn is not filtered,
 because its weak diode and the filter together would make the fine DAC settle over about 35 ns.
@@ -698,11 +698,14 @@ with ``HIPSPAN_N=8`` (``make loop_n8``, design note "Loop at N = 8"). At each co
    alone draws other mismatch than the same devices in the core, so the band is moved and the pre-run
    repeated (at most three times) until the predicted lock code lies between 32 and 224;
 3. runs two pre-runs of the whole transistor core side by side, with injection on and the fine code held
-   for four reference cycles at one and at nine codes below that prediction. Each gives the core's
+   for four reference cycles at four codes above and four below that prediction. Each gives the core's
    free-running frequency between the injections and the skew at the multiplexer inputs in every cycle.
    Each injection leaves a part of the previous skew, so the skew of the last three cycles is extrapolated
    to the value that it settles to. The skews and popcounts of both runs give the skew at which the
-   converter reads 15.5, and the transistor run starts at the code where the settled skew meets it. The
+   converter reads 15.5 (``core_offset_ps``), and the transistor run starts at the code where the settled
+   skew meets it. Where every held cycle lies on one side of the converter's range, a third pre-run at the
+   code that settles 25 ps beyond the nearest held skew gives the missing side. The settled skews of both
+   runs also give the injection share that the stand-in keeps. The
    free-running lock code misses this code by the multiplexer path difference and the converter's offset.
    The two frequencies give the fine slope and the free-running lock code that the settling run's stand-in
    uses. A skew whose cycle-to-cycle ratio reaches 0.9 does not settle (design note "Alternating injection

@@ -228,5 +228,6 @@ correction, and the skew settled at -17.5 to -19.3 ps, the converter's mid scale
    * - power_mw
      - 9.037
 
-The loop's transistor decks ran without the 10 Gohm shunt, and every operating point converged by true
-gmin stepping.
+The loop's transistor decks ran without the 10 Gohm shunt in that run, and every operating point converged
+by true gmin stepping. On the merged netlists with the bias of the range budget they did not converge at ff,
+and the shunt is back (design note "Operating point of the injection testbench and the core at ff").
