@@ -2,7 +2,7 @@ CONFIG  := signoff/hipspan.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all setup cosim loop loop_n8 test signoff line stdc window model mux_path logic reset lint synth plots clean tail_spread
+.PHONY: all setup cosim loop loop_n8 test signoff line stdc window model mux_path injection logic reset lint synth plots clean tail_spread
 
 all: cosim
 
@@ -26,7 +26,7 @@ loop: cosim
 loop_n8: cosim
 	HIPSPAN_N=8 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_n8
 
-line stdc window model mux_path:
+line stdc window model mux_path injection:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic reset:

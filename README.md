@@ -118,7 +118,7 @@ the settling run's stand-in, share included, to the core's held pre-runs and com
 the settling run's first state, with that run after both phase steps (hipspan/step_compare.py, figure
 step_error_pct).
 
-One synthesis of hs_logic with the kit's ss library (``make -C rtl timing``, 20 ns, 5% late derate, no
+One synthesis of hs_logic with the kit's ss library (`make -C rtl timing`, 20 ns, 5% late derate, no
 placement) gives +3.65 ns of setup slack, where the first logic had -7.14 ns on the path from the retimed bits.
 The stock OpenROAD flow, which judges the logic's rows, is not built yet.
 
@@ -187,7 +187,7 @@ missing.
 | Target | What it runs |
 |---|---|
 | `make cosim` | the filter's co-simulation library (Verilator, through ngspice's d_cosim) |
-| `make line`, `stdc`, `window`, `mux_path`, `model` | one bench at `CORNER=tt` (or `ss`, `ff`) with its samples |
+| `make line`, `stdc`, `window`, `mux_path`, `injection`, `model` | one bench at `CORNER=tt` (or `ss`, `ff`) with its samples |
 | `make logic`, `make reset` | the logic bench around the model and the reset test, in Icarus |
 | `make lint`, `make synth` | Verilator -Wall on every module, and Yosys synthesis of hs_logic with no latch |
 | `make loop_n8` | the loop bench at N = 8 (400 MHz) at `CORNER=tt`, both samples (not in CI; figures in section Loop at N = 8) |
