@@ -85,3 +85,14 @@ The fault reruns the model bench at the six corner samples. The reruns took 140 
 fault check (15.9 CPU-minutes together) and 176 to 227 s in the runs of the table (20.6 CPU-minutes). The
 fault check ran them on one core, one after another, in about 16 minutes.
 In the CI runs of e6ecabe and 795c85f the whole fault step, with this fault, took 283 and 305 s.
+
+With the injection share in the model
+-------------------------------------
+
+In the CI rehearsal of commit 94b2131 signoff's fault check did not judge this slip: lock_time_fallback
+already reads 40 us without it at tt sample 1, ss sample 2 and ff sample 2, where the model's plant keeps
+the measured injection share, so the row cannot go from pass to fail. The slip is listed as pending
+(hipspan:faults:fine_reference_narrow) until lock_time_fallback is met. With the slip applied to the
+netlists of the range budget the line bench read an overlap of -438 to -426 codes at tt and the model bench
+40 us for both lock times at ff (design note "Range budget on the loaded schematic"), so the slip still
+moves the line and the model.
