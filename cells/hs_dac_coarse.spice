@@ -11,7 +11,7 @@ xref_cas gate ibias ref_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 p
 xref_drop gate vdd ibias vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * base current, always on
-* 11 units, so that band 0 starts under 330 MHz at ff on the loaded schematic
+* 10 units, so that band 0 starts under 330 MHz at ff on the loaded schematic
 xbase_src base_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10
 xbase_cas iout ibias base_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10
 
