@@ -32,8 +32,8 @@ Every figure names its run and says whether it comes from the schematic or the m
 yet. Figures not met are listed in `signoff/pending` with their reason. "Rehearsal" is `bash .ci/run` in a
 clean clone of commit 94b2131 with an empty HOME (section CI run below). "sim" is `signoff sim
 signoff/hipspan.toml BENCH --corner C` with the bench's own samples, on commit 36e1198 for the loop bench and
-5c9bcca for the injection testbench; the later commits change
-only documents and the pending list.
+5c9bcca for the injection testbench. The later commits change documents, the pending list, a make target
+and a comment of a cell.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
@@ -99,9 +99,10 @@ and dj_ps reads 11.82 to 15.39 ps at ss and ff, within the limit (sim). It has n
 transistor runs left their start code by more than two codes, so the row stays listed. The attempts are in the
 design note "Deterministic jitter attempts".
 
-At N = 8 the injected edge lands 39 to 195 ps late at 400 MHz (the injection testbench's offset), because in
-the window both pairs load the outputs while the window closes on the output crossing. The loop at N = 8
-would lock with the replaced cycle about 60 ps long (design note "Loop at N = 8").
+At N = 8 the injected edge lands 39 to 195 ps late at 400 MHz (the injection testbench's offset). The design
+note "Multiplexer path difference" traces it to both pairs loading the outputs in the window while the window
+closes on the output crossing. From the held pre-runs at N = 8, the loop would lock with the replaced cycle
+about 60 ps long (design note "Loop at N = 8").
 
 ### Model and logic
 
