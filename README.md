@@ -131,11 +131,14 @@ converter mid scale at tt sample 1 and was then stopped, its injection testbench
 runs, and the pending list did not yet match. Those were mended in the commits after it and rerun bench by
 bench (sim): the loop bench places its held pre-runs either side of the prediction with a third where both
 fall on one side, its transistor decks carry the 10 Gohm shunt again, and the injection testbench runs a
-48 ns free run with the shunt and a differential kick. A second `bash .ci/run` in a clean clone of commit
-b044d8f, whose later commits change documents, the pending list, a make target and a cell comment, was still
-running when this session ended: its tests passed, and its loop runs at tt and ss and its injection testbench
-had printed the same figures as the sim runs, but its ff loop runs, the fault step and its verdict had not
-come. The rehearsal shared the machine with the sim runs, so its time is no CI figure.
+48 ns free run with the shunt and a differential kick.
+
+`bash .ci/run` in a clean clone of commit b044d8f with an empty HOME then passed (exit 0): the tests passed
+(360), and signoff ended in SIGNOFF OPEN after 3,471 s, with every failing row and the fault
+fine_reference_narrow on the pending list and the other two faults caught (fault step 378 s). Its loop,
+injection and other figures are those in the tables above. The later commits change documents, the pending
+list's wording, a make target and a cell comment. Part of the run shared the machine with nothing else, so
+its time is close to a CI figure, about 60 minutes on eight cores.
 
 ### CPU time
 
