@@ -137,8 +137,8 @@ fall on one side, its transistor decks carry the 10 Gohm shunt again, and the in
 (360), and signoff ended in SIGNOFF OPEN after 3,471 s, with every failing row and the fault
 fine_reference_narrow on the pending list and the other two faults caught (fault step 378 s). Its loop,
 injection and other figures are those in the tables above. The later commits change documents, the pending
-list's wording, a make target and a cell comment. Part of the run shared the machine with nothing else, so
-its time is close to a CI figure, about 60 minutes on eight cores.
+list's wording, a make target and a cell comment. No other simulation ran beside it, and it took about
+60 minutes on eight cores.
 
 ### CPU time
 
