@@ -269,6 +269,20 @@ def held_run(setup, coarse, code, start, name):
             "ratio": ratio, "frequency": 1.0 / float(np.mean(free)), "cpu": cpu, "result": result}
 
 
+def report_held(run):
+    print("held pre-run: code %d, skew %s ps, popcount %s, settles at %.2f ps (ratio %.2f a cycle), "
+          "%.3f MHz free-running, cpu %.0f s"
+          % (run["code"], " ".join("%.2f" % value for value in run["skew"]),
+             " ".join(str(int(value)) for value in run["popcount"]), run["settled"], run["ratio"],
+             run["frequency"] / 1e6, run["cpu"]))
+
+
+def held_cycles(runs):
+    """Skew and popcount of every held cycle; the popcount of a cycle is registered at the next edge."""
+    return (np.concatenate([run["skew"][:-1] for run in runs]),
+            np.concatenate([run["popcount"] for run in runs]))
+
+
 def injected_lock(setup, coarse, guess, start):
     """Lock code of the injected core, from two pre-runs with the code held on either side of the guess.
 
@@ -282,14 +296,9 @@ def injected_lock(setup, coarse, guess, start):
         runs = list(pool.map(lambda item: held_run(setup, coarse, item[1], start, "held_%d" % item[0]),
                              enumerate(codes)))
     for run in runs:
-        print("held pre-run: code %d, skew %s ps, popcount %s, settles at %.2f ps (ratio %.2f a cycle), "
-              "%.3f MHz free-running, cpu %.0f s"
-              % (run["code"], " ".join("%.2f" % value for value in run["skew"]),
-                 " ".join(str(int(value)) for value in run["popcount"]), run["settled"], run["ratio"],
-                 run["frequency"] / 1e6, run["cpu"]))
+        report_held(run)
     # converter mid scale in the core, from every held cycle
-    skews = np.concatenate([run["skew"][:-1] for run in runs])
-    counts = np.concatenate([run["popcount"] for run in runs])
+    skews, counts = held_cycles(runs)
     try:
         middle = core_offset.core_offset_ps(skews, counts)
         print("core_offset_ps = %.2f" % middle)
@@ -325,16 +334,11 @@ def injected_lock(setup, coarse, guess, start):
         if code in (upper["code"], lower["code"]):
             raise SystemExit("loop: the held pre-runs give no converter mid scale")
         third = held_run(setup, coarse, code, start, "held_2")
-        print("held pre-run: code %d, skew %s ps, popcount %s, settles at %.2f ps (ratio %.2f a cycle), "
-              "%.3f MHz free-running, cpu %.0f s"
-              % (third["code"], " ".join("%.2f" % value for value in third["skew"]),
-                 " ".join(str(int(value)) for value in third["popcount"]), third["settled"], third["ratio"],
-                 third["frequency"] / 1e6, third["cpu"]))
+        report_held(third)
         held["cpu"] += third["cpu"]
         held["share_skews"].append(third["skew"])
         runs.append(third)
-        skews = np.concatenate([run["skew"][:-1] for run in runs])
-        counts = np.concatenate([run["popcount"] for run in runs])
+        skews, counts = held_cycles(runs)
         try:
             middle = core_offset.core_offset_ps(skews, counts)
             print("core_offset_ps = %.2f" % middle)
