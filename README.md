@@ -142,21 +142,23 @@ list's wording, a make target and a cell comment. No other simulation ran beside
 
 ### CPU time
 
-| Bench | Runs | CPU a run | Run | Plan |
-|---|---|---|---|---|
-| loop | 6 | 2,061 to 2,639 s in all (cpu_s), of which held pre-runs 588 to 922 s, settling run 610 to 755 s, transistor run 501 to 694 s | sim, beside other benches | 50 min, chain 45 min |
-| stdc | 15 | 443 to 568 s | rehearsal | 6 min |
-| line | 9 | 65 to 89 s | rehearsal | 5 min |
-| window | 3 | 56 to 62 s | rehearsal | 4 min |
-| mux_path | 3 | 38 to 48 s | rehearsal | |
-| injection | 6 | 148 to 207 s | sim | 3 min |
-| model | 6 | 169 to 297 s, of which the share decks 51 to 104 s | rehearsal | 5 min |
-| logic | 1 | 147 s | rehearsal | 5 min with reset and flow |
-| reset | 1 | 0.7 s | rehearsal | |
-| faults | 3 | 877 s of wall time for the step | rehearsal | 40 min for four |
+CPU a run in the CI run of b044d8f, against the plan's share:
 
-CPU time on this machine varies two- to threefold with its load, and every figure here was taken with other
-runs beside it.
+| Bench | Runs | CPU a run | Plan |
+|---|---|---|---|
+| loop | 6 | 1,782 to 2,280 s in all (cpu_s), of which held pre-runs 478 to 848 s, settling run 556 to 639 s, transistor run 472 to 628 s | 50 min, chain 45 min |
+| stdc | 15 | 431 to 572 s | 6 min |
+| line | 9 | 67 to 89 s | 5 min |
+| window | 3 | 48 to 57 s | 4 min |
+| mux_path | 3 | 33 to 38 s | |
+| injection | 6 | 143 to 185 s | 3 min |
+| model | 6 | 136 to 258 s | 5 min |
+| logic | 1 | 133 s | 5 min with reset and flow |
+| reset | 1 | 0.4 s | |
+| faults | 3 | 378 s of wall time for the step | 40 min for four |
+
+The stdc bench runs over its share in eleven of fifteen runs (pending row stdc_time). CPU time on this
+machine varies two- to threefold with its load.
 
 ### Loop at N = 8
 
