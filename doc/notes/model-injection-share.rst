@@ -177,3 +177,14 @@ Limits of the model
 The share is measured at one skew of about 80 ps and applied linearly over the whole window. The held runs at
 ff show odd and even cycles that differ (residuals of 10 to 42 ps), so the share at larger skews is not known.
 Between N = 8 and N = 16 it is interpolated over the line frequency.
+
+Share deck off frequency at ff sample 2
+---------------------------------------
+
+Failure: in the CI run of b044d8f (and the rehearsal of 94b2131) the model bench's share deck at the N = 8
+lock point of ff sample 2 ran at 483.5 MHz where the model's own line deck runs at 400 MHz at the same code
+(band 6, fine 192), and read a share of -0.933. The loop figures of that sample then give 25 MHz of bandwidth,
+and both lock times read 40 us. The two decks draw other devices at one seed, and a 20% difference at one
+code is the fine tuning's sensitivity to mismatch that the line bench showed in a fourth ff sample (pending
+row fine_sensitivity_mismatch). Not mended: the fine tails run in weak inversion, and raising their overdrive
+changes hs_delay_cell, which the next milestone draws.
