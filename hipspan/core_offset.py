@@ -35,6 +35,23 @@ def core_offset_ps(skews_ps, popcounts, level=MID_SCALE):
     return measure.code_centre_ps(skews_ps, popcounts, level)
 
 
+def calibration_gain(skews_ps, popcounts, middle_ps, step_ps):
+    """G in popcounts a fine code as hs_logic's calibration reads it, half the difference of the popcount one
+    code either side of the converter's mid scale, with the popcount interpolated between the pairs sorted by
+    skew and step_ps the skew of one fine code.
+    """
+    skews_ps, popcounts = measure._sweep(skews_ps, popcounts, "popcounts")
+    middle_ps = measure._scalar("middle_ps", middle_ps)
+    step_ps = measure._scalar("step_ps", step_ps)
+    if not step_ps > 0:
+        raise ValueError(f"the skew of a fine code must be positive, got {step_ps}")
+    if not skews_ps[0] <= middle_ps - step_ps or not middle_ps + step_ps <= skews_ps[-1]:
+        raise ValueError(f"the pairs span {skews_ps[0]:.2f} to {skews_ps[-1]:.2f} ps, short of a code either side "
+                         f"of {middle_ps:.2f} ps")
+    high, low = np.interp([middle_ps + step_ps, middle_ps - step_ps], skews_ps, popcounts)
+    return float((high - low) / 2)
+
+
 def held_pairs(text):
     """(skew, popcount) pairs from the held pre-run lines of the loop bench's output.
 

@@ -38,7 +38,9 @@ PHASE_STEP_PS = 80.0
 STEPS_PER_CYCLE = 50
 # line periods that the stand-in sends before each replaced edge
 KEEP_PERIODS = 3
-# G Ki = 0.14 and G Kp = 0.12 of the plan at a converter gain G of 3 codes a fine code; the error is in half codes
+# the gains of the held pre-runs, whose filter is held: G Ki = 0.14 and G Kp = 0.12 of the first plan at a
+# converter gain G of 3 codes a fine code, the error in half codes. The settling and transistor runs take the
+# gains that calibration sets for the G read from the held pre-runs.
 KI = 12
 KP = 10
 SETTLE = 20e-9
@@ -320,6 +322,9 @@ def injected_lock(setup, coarse, guess, start):
     if unsettled:
         print("held pre-run: the skew at code %s does not settle, so the injected lock code is not known"
               % " ".join(str(code) for code in unsettled))
+        held["ki"], held["kp"] = KI, KP
+        print("core: no converter gain a code without a settled skew, so the loop runs the first plan's gains")
+        print("loop gains: ki %d, kp %d" % (KI, KP))
         return held
     skew_slope = (upper["settled"] - lower["settled"]) / (upper["code"] - lower["code"])
     if skew_slope >= 0:
@@ -350,6 +355,20 @@ def injected_lock(setup, coarse, guess, start):
     lock = upper["code"] + (middle - upper["settled"]) / skew_slope
     print("core: %.1f kHz a code and %.2f ps of skew a code, free-running lock code %.1f, converter mid scale "
           "at %.1f ps of skew, injected lock code %.1f" % (slope / 1e3, skew_slope, predicted, middle, lock))
+    # the gains that hs_logic's calibration sets for the converter gain that it would read at lock
+    try:
+        gain = core_offset.calibration_gain(skews, counts, middle, -skew_slope)
+    except ValueError as error:
+        raise SystemExit("loop: the held pre-runs give no converter gain a code: %s" % error)
+    gains = model.scaled_gains(gain)
+    if gains is None:
+        raise SystemExit("loop: calibration reads G = %.2f popcounts a code, outside its window, and would select "
+                         "fallback" % gain)
+    held["ki"], held["kp"] = gains
+    print("core: calibration reads G = %.2f popcounts a fine code from the held pre-runs, so ki %d and kp %d "
+          "(G Ki %.3f, G Kp %.3f)" % (gain, gains[0], gains[1], gain * gains[0] / model.GAIN_SCALE,
+                                      gain * gains[1] / model.GAIN_SCALE))
+    print("loop gains: ki %d, kp %d" % gains)
     if not 2 <= lock <= 253:
         raise SystemExit("loop: the injected lock code %.1f is outside the fine range" % lock)
     held["lock"] = lock
@@ -420,7 +439,7 @@ def reference_source(first_edge, vdd, cycles, step_cycle, clear=False):
     return "vref ref_source 0 pwl(%s)" % " ".join(points)
 
 
-def filter_block(setup, first_edge, preset, settling=False, hold=False):
+def filter_block(setup, first_edge, preset, settling=False, hold=False, gains=(KI, KP)):
     reset = first_edge + 2e-9
     if isinstance(preset, tuple):
         # the first code holds until the first reference edge, the second is loaded by it
@@ -437,14 +456,15 @@ def filter_block(setup, first_edge, preset, settling=False, hold=False):
     if settling:
         # the first sequencer's pull-in: gains four times higher for the first cycles, then the calibrated ones
         switch = (first_edge + (BOOST_CYCLES + 0.5) * T_REF) * 1e9
-        for name, gain in (("ki", KI), ("kp", KP)):
+        for name, gain in zip(("ki", "kp"), gains):
+            boosted = min(BOOST * gain, model.GAIN_REGISTER_MAX)
             for bit in range(6):
-                before = setup.vdd * (((BOOST * gain) >> bit) & 1)
+                before = setup.vdd * ((boosted >> bit) & 1)
                 after = setup.vdd * ((gain >> bit) & 1)
                 lines.append("v%s%d %s%d 0 pwl(0 %g %.6gn %g %.6gn %g)"
                              % (name, bit, name, bit, before, switch, before, switch + 0.1, after))
     else:
-        lines += [code_sources("ki", "ki", KI, 6, setup.vdd), code_sources("kp", "kp", KP, 6, setup.vdd)]
+        lines += [code_sources("ki", "ki", gains[0], 6, setup.vdd), code_sources("kp", "kp", gains[1], 6, setup.vdd)]
     digital_in = " ".join("d_" + name for name in FILTER_IN)
     digital_out = " ".join("d_" + name for name in FILTER_OUT)
     lines += ["abridge_in [%s] [%s] filter_in" % (" ".join(FILTER_IN), digital_in),
@@ -464,7 +484,7 @@ VECTORS = ["v(xcore.ref_p)", "v(xcore.ref_n)", "v(xcore.fb_p)", "v(xcore.fb_n)",
            "v(ref_source)", "i(vdd)"] + ["v(%s)" % name for name in FILTER_OUT]
 
 
-def core_deck(setup, name, kind, coarse, preset, first_edge, stop, cycles, fit=None, hold=False):
+def core_deck(setup, name, kind, coarse, preset, first_edge, stop, cycles, fit=None, hold=False, gains=(KI, KP)):
     """kind transistor: hs_core; kind behavioural: hs_core_b with the fitted oscillator and divider."""
     reference = reference_source(first_edge, setup.vdd, cycles,
                                  STEP_CYCLE if kind != "transistor" else cycles + 1, kind == "transistor") \
@@ -506,7 +526,7 @@ quit
 .endc
 .end
 """ % (kind, setup.includes(parents), setup.vdd, reference, core, code_sources("c", "c", coarse, 6, setup.vdd),
-       filter_block(setup, first_edge, preset, kind != "transistor", hold), options, name, " ".join(vectors))
+       filter_block(setup, first_edge, preset, kind != "transistor", hold, gains), options, name, " ".join(vectors))
 
 
 BIAS_NETS = ["vcn", "vfn", "vbp"]
@@ -622,8 +642,9 @@ def settling_run(setup, coarse, preset, fit):
     estimate = first_edge + fit["reference_delay"]
     stop = first_edge + 2 * T_REF + 2e-9
     build_oscillator(setup, fit, preset, estimate, CYCLES)
+    gains = (fit["ki"], fit["kp"])
     _, calibration_cpu = run_ngspice(setup, "calibration", core_deck(setup, "calibration", "behavioural", coarse, preset,
-                                                                      first_edge, stop, CYCLES, fit))
+                                                                      first_edge, stop, CYCLES, fit, gains=gains))
     time, data = read_run(setup, "calibration")
     reference = measure.edge_times(time, data["v(xcore.ref_p)"] - data["v(xcore.ref_n)"], 0.0, rising=True)
     reference = reference[reference > first_edge - 1e-9][0]
@@ -638,7 +659,7 @@ def settling_run(setup, coarse, preset, fit):
 
     stop = first_edge + CYCLES * T_REF + 2e-9
     _, cpu = run_ngspice(setup, "settling", core_deck(setup, "settling", "behavioural", coarse, preset, first_edge, stop,
-                                                      CYCLES, placed))
+                                                      CYCLES, placed, gains=gains))
     time, data = read_run(setup, "settling")
     # the stand-in sends KEEP_PERIODS rising edges a cycle, so fewer means that it stopped
     line = measure.edge_times(time, data["v(xcore.fb_p)"] - data["v(xcore.fb_n)"], 0.0, rising=True)
@@ -655,12 +676,12 @@ def settling_run(setup, coarse, preset, fit):
     return locked, details, pinned, result, cpu + calibration_cpu
 
 
-def transistor_run(setup, coarse, preset, code, start):
+def transistor_run(setup, coarse, preset, code, start, gains):
     """Ten reference cycles on transistors, started at the settled code with the first edge in the window."""
     first_edge = start["edge"] - start["reference_delay"] - PHASE_STEP_PS * 1e-12
     stop = first_edge + TRANSISTOR_CYCLES * T_REF + 2e-9
     _, cpu = run_ngspice(setup, "transistor", core_deck(setup, "transistor", "transistor", coarse, (preset, code), first_edge,
-                                                        stop, TRANSISTOR_CYCLES + 2))
+                                                        stop, TRANSISTOR_CYCLES + 2, gains=gains))
     time, data = read_run(setup, "transistor", TRANSISTOR_VECTORS)
     result = trajectory(setup, time, data, first_edge, stop)
     write_trace(setup, "transistor", result)
@@ -759,13 +780,16 @@ def main():
         print("transistor run: the held pre-runs give no injected lock code, so it starts at the free-running one")
     code = int(round(held["lock"] if held["lock"] is not None else predicted))
     preset = int(round(predicted)) - 1
-    fit = {"frequency": held["frequency"], "slope": held["slope"], "code0": held["code0"]}
+    fit = {"frequency": held["frequency"], "slope": held["slope"], "code0": held["code0"], "ki": held["ki"],
+           "kp": held["kp"]}
     fit.update({key: start[key] for key in ("open_ps", "close_ps", "vhigh", "vlow", "edge_ps", "sel_edge_ps",
                                             "reference_delay")})
-    # the stand-in injects as the core does at a held code. The code changes at the first edge of each pre-run
-    # and the fine DAC settles over about 35 ns, so the first two skews are left out, as the held runs' own
-    # ratio leaves them out.
-    fit["share"], share_residual = model.injection_share(held["share_skews"], skip=2)
+    # the stand-in injects as the core does at a held code. The first skew of each pre-run is the phase step,
+    # injected while the code changes, and large skews keep more, so it is left out. Without the second one
+    # too, the skews that remain move by about as much as the edges are read to, and at ff sample 2 that
+    # fitted a share of -0.964 to a core whose transistor run locked (design note "Settling run at the
+    # calibrated gains").
+    fit["share"], share_residual = model.injection_share(held["share_skews"], skip=1)
     print("stand-in fit: injection share %.3f a cycle from both held pre-runs, residual %.2f ps"
           % (fit["share"], share_residual))
     print("core: band %d, %.1f kHz a code (line alone %.1f), predicted lock code %.2f, preset %d, transistor "
@@ -783,7 +807,7 @@ def main():
         settling = pool.submit(settling_run, setup, coarse, preset, fit) if stage != "transistor" else None
         transistor = None
         if stage != "settling":
-            transistor = pool.submit(transistor_run, setup, coarse, 128, code, start)
+            transistor = pool.submit(transistor_run, setup, coarse, 128, code, start, (fit["ki"], fit["kp"]))
         check = transistor.result() if transistor else None
         if settling:
             report_settling(*settling.result())

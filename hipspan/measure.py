@@ -247,11 +247,13 @@ def code_centre_ps(skews_ps, codes, level=15.5):
     return float(np.mean(crossings))
 
 
-def settled_skew_ps(skews_ps, least_step_ps=1.0, damping=0.9):
+def settled_skew_ps(skews_ps, least_step_ps=3.0, damping=0.9):
     """Skew that a held code settles to, from its last three cycles, and the cycle-to-cycle ratio.
 
     Each injection leaves a part of the previous skew, so the skew follows x[k+1] = a x[k] + b and settles
-    at b / (1 - a). A ratio at or beyond +-damping never settles inside a short run.
+    at b / (1 - a). A ratio at or beyond +-damping never settles inside a short run. The core's edges are
+    read to a ps or two, so a step below least_step_ps is taken as settled: a ratio of two such steps is
+    the reading's wobble, not the injection's.
     """
     skews_ps = _array("skews_ps", skews_ps, 3)
     first, second, third = skews_ps[-3:]

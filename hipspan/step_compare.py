@@ -30,15 +30,20 @@ class Schedule:
     delay: int = model.LOOP_DELAY
 
     @classmethod
-    def settling_run(cls):
+    def settling_run(cls, fit):
+        """The settling run's schedule at the gains that the loop bench set from its held pre-runs (fit)."""
         # imported here, because the loop bench imports this module
         from hipspan import loop
-        return cls(loop.N, loop.STEP_CYCLE, loop.PHASE_STEP_PS, loop.KI, loop.KP, loop.BOOST, loop.BOOST_CYCLES)
+        return cls(loop.N, loop.STEP_CYCLE, loop.PHASE_STEP_PS, int(fit["ki"]), int(fit["kp"]), loop.BOOST,
+                   loop.BOOST_CYCLES)
 
     def gains(self, cycle):
-        """ki and kp of the update at a reference edge; edge 0 is the filter's reset."""
-        scale = self.boost if cycle <= self.boost_cycles else 1
-        return self.ki * scale, self.kp * scale
+        """ki and kp of the update at a reference edge; edge 0 is the filter's reset. The boosted gains stop at
+        the largest that the 6-bit gain inputs hold."""
+        if cycle <= self.boost_cycles:
+            return (min(self.ki * self.boost, model.GAIN_REGISTER_MAX),
+                    min(self.kp * self.boost, model.GAIN_REGISTER_MAX))
+        return self.ki, self.kp
 
 
 def read_trace(path):
@@ -79,24 +84,31 @@ def check_filter(trace, schedule):
     """Raises ValueError unless every update of the trace follows the filter's arithmetic at the schedule's gains."""
     # the popcount port shows the reading registered at its edge, which a three-cycle filter uses an edge later
     lag = schedule.delay - 2
+    # the preset leaves the integrator's hidden lowest bit at 0
+    integral = 2 * int(trace["integ"][0])
     for cycle in range(1, len(trace["cycle"])):
         ki, kp = schedule.gains(cycle)
         used = trace["popcount"][cycle - lag]
-        integ, fine = filter_update(trace["integ"][cycle - 1], used, ki, kp)
-        if integ != trace["integ"][cycle] or fine != trace["fine"][cycle]:
+        integral, fine = filter_step(integral, used, ki, kp)
+        if integral >> 1 != trace["integ"][cycle] or fine != trace["fine"][cycle]:
             raise ValueError(f"cycle {cycle}: integrator {trace['integ'][cycle]} and code {trace['fine'][cycle]} "
                              f"do not follow from popcount {used} at ki {ki}, kp {kp} "
-                             f"(expected {integ} and {fine})")
+                             f"(expected {integral >> 1} and {fine})")
+
+
+def filter_step(integral, popcount, ki, kp):
+    """One stochastic-mode update of hs_filter with valid asserted, on its whole 17-bit integrator in 1/512
+    codes: the new integrator and fine code."""
+    error = 2 * int(popcount) - model.ARBITERS
+    integral = min(max(int(integral) + ki * error, 0), FILTER_MAX)
+    fine = min(max(integral + kp * error, 0), FILTER_MAX) >> 9
+    return integral, fine
 
 
 def filter_update(integ, popcount, ki, kp):
-    """One stochastic-mode update of hs_filter with valid asserted: the new integrator and fine code.
-
-    The filter keeps 17 bits in 1/512 codes and shows the upper 16 as integ, so the lowest bit is taken as 0,
-    which holds for the loop bench's even gains."""
-    error = 2 * int(popcount) - model.ARBITERS
-    integral = min(max(2 * int(integ) + ki * error, 0), FILTER_MAX)
-    fine = min(max(integral + kp * error, 0), FILTER_MAX) >> 9
+    """filter_step on the integrator as hs_filter shows it (integ, its upper 16 bits), for an integrator whose
+    lowest bit is 0: the new shown integrator and fine code."""
+    integral, fine = filter_step(2 * int(integ), popcount, ki, kp)
     return integral >> 1, fine
 
 
@@ -199,6 +211,7 @@ def run_model(first, fit, thresholds_ps, offset_ps, schedule, cycles):
                    schedule.n_ratio - 1, 0)
 
     codes, integrators, popcounts, skews = [fine], [integ], [int(first.get("popcount", 0))], []
+    integral = 2 * integ
     for cycle in range(cycles):
         if cycle == schedule.step_cycle:
             plant.step(schedule.step_ps * 1e-12)
@@ -209,9 +222,9 @@ def run_model(first, fit, thresholds_ps, offset_ps, schedule, cycles):
             break
         popcount = bin(seen["q"] & ((1 << model.ARBITERS) - 1)).count("1")
         used = popcount if schedule.delay == 2 else popcounts[-1]
-        integ, fine = filter_update(integ, used, *schedule.gains(cycle + 1))
+        integral, fine = filter_step(integral, used, *schedule.gains(cycle + 1))
         codes.append(fine)
-        integrators.append(integ)
+        integrators.append(integral >> 1)
         popcounts.append(popcount)
     return {"fine": np.array(codes), "integ": np.array(integrators), "popcount": np.array(popcounts),
             "skew_ps": np.array(skews)}
@@ -245,7 +258,7 @@ def worst(steps):
 
 def compare(trace_path, fit, schedule=None, window=WINDOW_CYCLES):
     """The model against one settling run: both steps' figures, the model run and the converter it used."""
-    schedule = schedule or Schedule.settling_run()
+    schedule = schedule or Schedule.settling_run(fit)
     trace = read_trace(trace_path)
     needed = schedule.step_cycle + window + 1
     if len(trace["cycle"]) < needed:
@@ -270,7 +283,7 @@ def step_error_pct(trace_path, fit, schedule=None):
 
 def read_fit(folder):
     """The stand-in's fit of a finished loop run: its line and injection share from hs_settling_top.v, its
-    window from command.log."""
+    window and the loop's gains from command.log."""
     folder = Path(folder)
     top = folder / "hs_settling_top.v"
     log = folder / "command.log"
@@ -289,6 +302,10 @@ def read_fit(folder):
     if not found:
         raise ValueError(f"{log}: no stand-in fit line")
     fit["open_ps"], fit["close_ps"] = float(found.group(1)), float(found.group(2))
+    found = re.search(r"^loop gains: ki (\d+), kp (\d+)$", log.read_text(), re.MULTILINE)
+    if not found:
+        raise ValueError(f"{log}: no loop gains line")
+    fit["ki"], fit["kp"] = int(found.group(1)), int(found.group(2))
     # a stand-in built without SHARE ran the oscillator's default, the ideal injection
     found = re.search(r"\.SHARE\(([^)]*)\)", text)
     fit["share"] = float(found.group(1)) if found else 0.0

@@ -94,3 +94,25 @@ def test_held_pre_runs_of_the_core():
     # the crossing lies between 13.96 ps (12) and the phase step's 89.85 ps (31)
     assert core_offset_ps(skews, counts) == pytest.approx(13.96 + 3.5 / 19 * (89.85 - 13.96))
     assert core_offset_ps(skews, counts) == pytest.approx(27.94, abs=0.005)
+
+
+# calibration gain
+
+def test_calibration_gain_known_answer():
+    skews, counts = pairs(9.7)
+    keep = np.abs(skews - 9.7) < 30
+    # 0.5 code a ps and 3 ps a fine code, so 1.5 popcounts a fine code
+    assert core_offset.calibration_gain(skews[keep], counts[keep], 9.7, 3.0) == pytest.approx(1.5)
+
+
+def test_calibration_gain_is_half_the_difference_a_code_either_side():
+    skews = np.array([-20.0, -4.0, 0.0, 2.0, 12.0])
+    counts = np.array([0, 8, 15, 17, 31])
+    # 11.5 popcounts at -2 ps and 19.8 at 4 ps
+    assert core_offset.calibration_gain(skews, counts, 1.0, 3.0) == pytest.approx((19.8 - 11.5) / 2)
+
+
+@pytest.mark.parametrize("middle, step", [(1.0, 0.0), (1.0, -3.0), (-18.0, 3.0), (11.0, 3.0)])
+def test_calibration_gain_refuses(middle, step):
+    with pytest.raises(ValueError):
+        core_offset.calibration_gain(np.array([-20.0, 0.0, 12.0]), np.array([0, 15, 31]), middle, step)

@@ -525,7 +525,7 @@ def test_bias_bad():
 
 @pytest.mark.parametrize("ratio", [-0.5, 0.3, -0.85])
 def test_settled_skew_known_answer(ratio):
-    skews = 12.0 + 40.0 * ratio ** np.arange(5)
+    skews = 12.0 + 200.0 * ratio ** np.arange(5)
     settled, found = settled_skew_ps(skews)
     assert settled == pytest.approx(12.0, abs=1e-9)
     assert found == pytest.approx(ratio)
@@ -540,6 +540,8 @@ def test_settled_skew_uses_the_last_three_in_order():
 
 def test_settled_skew_already_steady():
     assert settled_skew_ps([5.0, 4.2, 4.5]) == (4.5, 0.0)
+    # a phase step absorbed at once, then a wobble of 2 ps in the reading (ff sample 2 of the CI run of b044d8f)
+    assert settled_skew_ps([80.59, -30.65, -32.04, -34.32, -32.44]) == (-32.44, 0.0)
 
 
 @pytest.mark.parametrize("skews", [

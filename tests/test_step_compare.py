@@ -1,4 +1,5 @@
 import dataclasses
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,23 @@ RUN = Path(__file__).parent / "data" / "loop_tt_sample_1"
 TRACE = RUN / "settling_trace.csv"
 # the recorded run's filter acted on the retimed bits directly, two cycles after the skew
 SCHEDULE = Schedule(n_ratio=16, step_cycle=10, step_ps=80.0, ki=12, kp=10, boost=4, boost_cycles=8, delay=2)
+# the recorded run's log predates the loop gains line, which the bench now prints
+GAINS_LINE = "loop gains: ki 12, kp 10\n"
+
+
+def recorded(folder):
+    """The recorded run in a folder of its own, its log with the gains line that its run used."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "command.log").write_text((RUN / "command.log").read_text() + GAINS_LINE)
+    for name in ("hs_settling_top.v", "settling_trace.csv"):
+        (folder / name).write_text((RUN / name).read_text())
+    return folder
+
+
+def recorded_fit():
+    with tempfile.TemporaryDirectory() as folder:
+        return step_compare.read_fit(recorded(folder))
 
 
 def write_trace(path, trace):
@@ -32,7 +50,30 @@ def scaled(thresholds, gain):
 # the bench's constants
 
 def test_schedule_is_the_settling_run():
-    assert Schedule.settling_run() == dataclasses.replace(SCHEDULE, delay=3)
+    assert Schedule.settling_run({"ki": 12, "kp": 10}) == dataclasses.replace(SCHEDULE, delay=3)
+    assert Schedule.settling_run(recorded_fit()) == dataclasses.replace(SCHEDULE, delay=3)
+
+
+def test_boosted_gains_stop_at_the_register_width():
+    schedule = dataclasses.replace(SCHEDULE, ki=23, kp=24)
+    assert schedule.gains(1) == (63, 63)
+    assert schedule.gains(9) == (23, 24)
+
+
+def test_odd_gains_keep_the_hidden_bit():
+    # ki 7 leaves the lowest integrator bit set, which the shown integrator drops
+    integral, fine = step_compare.filter_step(2 * 27776, 18, 7, 7)
+    assert integral == 55587 and integral >> 1 == 27793
+    integral, fine = step_compare.filter_step(integral, 17, 7, 7)
+    assert integral == 55608 and fine == 108
+
+
+def test_gains_line_is_read_and_required(tmp_path):
+    folder = recorded(tmp_path / "run")
+    assert step_compare.read_fit(folder)["ki"] == 12 and step_compare.read_fit(folder)["kp"] == 10
+    (folder / "command.log").write_text((RUN / "command.log").read_text())
+    with pytest.raises(ValueError, match="loop gains"):
+        step_compare.read_fit(folder)
 
 
 def test_gains_boosted_through_cycle_eight():
@@ -88,7 +129,7 @@ def test_transfer_without_both_ends_fails():
 # line offset
 
 def test_line_offset_known():
-    fit = step_compare.read_fit(RUN)
+    fit = recorded_fit()
     fine = np.array([100, 97, 98, 99, 98, 97, 98, 98, 99, 97, 98, 98])
     skews = np.concatenate([[80.0], step_compare.line_skew_ps(fit, fine[:-1], 16) + 1.7])
     skews[10] -= 80
@@ -97,7 +138,7 @@ def test_line_offset_known():
 
 
 def test_line_offset_known_with_a_share():
-    fit = dict(step_compare.read_fit(RUN), share=-0.4)
+    fit = dict(recorded_fit(), share=-0.4)
     fine = np.array([100, 97, 98, 99, 98, 97, 98, 98, 99, 97, 98, 98])
     # the plant's own skew keeps -0.4 of the one before, and the offset adds 1.7 ps to every reading
     plant = [80.0 - 1.7]
@@ -150,7 +191,7 @@ def test_step_errors_measure_the_move_from_the_step():
 # the model against runs
 
 def test_model_against_itself_is_zero(tmp_path):
-    fit = step_compare.read_fit(RUN)
+    fit = recorded_fit()
     result = step_compare.compare(TRACE, fit, SCHEDULE)
     own = write_trace(tmp_path / "settling_trace.csv", result["run"])
     again = step_compare.compare(own, fit, SCHEDULE)
@@ -161,7 +202,7 @@ def test_model_against_itself_is_zero(tmp_path):
 
 def test_three_cycle_model_against_itself_is_zero(tmp_path):
     three = dataclasses.replace(SCHEDULE, delay=3)
-    fit = step_compare.read_fit(RUN)
+    fit = recorded_fit()
     fitted = step_compare.compare(TRACE, fit, SCHEDULE)
     trace = step_compare.read_trace(TRACE)
     first = {name: trace[name][0] for name in ("fine", "integ", "skew_ps", "popcount")}
@@ -178,11 +219,11 @@ def test_three_cycle_model_against_itself_is_zero(tmp_path):
 
 def test_two_cycle_trace_fails_the_three_cycle_filter():
     with pytest.raises(ValueError, match="do not follow"):
-        step_compare.compare(TRACE, step_compare.read_fit(RUN), dataclasses.replace(SCHEDULE, delay=3))
+        step_compare.compare(TRACE, recorded_fit(), dataclasses.replace(SCHEDULE, delay=3))
 
 
 def test_model_follows_the_transistor_trace():
-    fit = step_compare.read_fit(RUN)
+    fit = recorded_fit()
     result = step_compare.compare(TRACE, fit, SCHEDULE)
     trace = step_compare.read_trace(TRACE)
     assert result["offset_ps"] == pytest.approx(-1.41, abs=0.01)
@@ -193,11 +234,11 @@ def test_model_follows_the_transistor_trace():
 
 
 def test_stand_in_without_a_share_injected_ideally():
-    assert step_compare.read_fit(RUN)["share"] == 0.0
+    assert recorded_fit()["share"] == 0.0
 
 
 def test_share_read_from_the_stand_in(tmp_path):
-    (tmp_path / "command.log").write_text((RUN / "command.log").read_text())
+    (tmp_path / "command.log").write_text((RUN / "command.log").read_text() + GAINS_LINE)
     top = (RUN / "hs_settling_top.v").read_text().replace(".KEEP(3))", ".KEEP(3),\n .SHARE(-0.350000))")
     assert ".SHARE(" in top
     (tmp_path / "hs_settling_top.v").write_text(top)
@@ -209,7 +250,7 @@ def test_share_read_from_the_stand_in(tmp_path):
 
 @pytest.mark.parametrize("share", [-0.4, 0.3])
 def test_model_with_a_share_against_itself(tmp_path, share):
-    fit = dict(step_compare.read_fit(RUN), share=share)
+    fit = dict(recorded_fit(), share=share)
     result = step_compare.compare(TRACE, fit, SCHEDULE)
     own = write_trace(tmp_path / "settling_trace.csv", result["run"])
     assert step_compare.compare(own, fit, SCHEDULE)["step_error_pct"] <= 100 * 0.005 / 80 + 1e-9
@@ -220,7 +261,7 @@ def test_model_with_a_share_against_itself(tmp_path, share):
 
 @pytest.mark.parametrize("gain", [1.5, 1 / 1.5])
 def test_converter_gain_off_by_half_fails(gain):
-    fit = step_compare.read_fit(RUN)
+    fit = recorded_fit()
     fitted = step_compare.compare(TRACE, fit, SCHEDULE)
     assert fitted["step_error_pct"] < 20
     trace = step_compare.read_trace(TRACE)
@@ -237,7 +278,7 @@ def test_short_trace_fails(tmp_path):
     short = tmp_path / "settling_trace.csv"
     short.write_text("\n".join(lines[:16]) + "\n")
     with pytest.raises(ValueError, match="needs 19"):
-        step_compare.compare(short, step_compare.read_fit(RUN), SCHEDULE)
+        step_compare.compare(short, recorded_fit(), SCHEDULE)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -255,7 +296,7 @@ def test_garbled_trace_fails(tmp_path, old, new, message):
     garbled = tmp_path / "settling_trace.csv"
     garbled.write_text(text.replace(old, new, 1))
     with pytest.raises(ValueError, match=message):
-        step_compare.compare(garbled, step_compare.read_fit(RUN), SCHEDULE)
+        step_compare.compare(garbled, recorded_fit(), SCHEDULE)
 
 
 def test_missing_trace_fails(tmp_path):
@@ -272,14 +313,13 @@ def test_fit_without_its_log_line_fails(tmp_path):
 
 def test_entry_prints_the_figure(tmp_path, capsys):
     # the recorded run with its trace remade by the three-cycle model, which the entry judges against itself
-    for name in ("command.log", "hs_settling_top.v"):
-        (tmp_path / name).write_text((RUN / name).read_text())
-    fit = step_compare.read_fit(RUN)
+    recorded(tmp_path)
+    fit = recorded_fit()
     fitted = step_compare.compare(TRACE, fit, SCHEDULE)
     trace = step_compare.read_trace(TRACE)
     first = {name: trace[name][0] for name in ("fine", "integ", "skew_ps", "popcount")}
     run = step_compare.run_model(first, fit, fitted["thresholds_ps"], fitted["offset_ps"],
-                                 Schedule.settling_run(), len(trace["cycle"]))
+                                 Schedule.settling_run(fit), len(trace["cycle"]))
     write_trace(tmp_path / "settling_trace.csv", run)
     assert step_compare.main([str(tmp_path)]) == 0
     figures = [line for line in capsys.readouterr().out.splitlines() if line.startswith("step_error_pct = ")]
@@ -287,12 +327,12 @@ def test_entry_prints_the_figure(tmp_path, capsys):
     assert len(figures) == 1 and float(figures[0].split("=")[1]) <= 0.01
 
 
-def test_entry_fails_on_a_two_cycle_run(capsys):
-    assert step_compare.main([str(RUN)]) == 1
+def test_entry_fails_on_a_two_cycle_run(tmp_path, capsys):
+    assert step_compare.main([str(recorded(tmp_path))]) == 1
     assert "step_error_pct" not in capsys.readouterr().out
 
 
 def test_entry_fails_on_an_unfinished_run(tmp_path, capsys):
-    (tmp_path / "command.log").write_text((RUN / "command.log").read_text())
+    (tmp_path / "command.log").write_text((RUN / "command.log").read_text() + GAINS_LINE)
     assert step_compare.main([str(tmp_path)]) == 1
     assert "step_error_pct" not in capsys.readouterr().out
