@@ -131,9 +131,10 @@ otherwise. A positive error means that the line edge was late and raises the fin
    * - popcount port
      - the popcount registered at the edge, used by the update at the next edge
    * - gains in the loop bench
-     - ki = 12, kp = 10, so G Ki = 0.14 and G Kp = 0.12 at G = 3 converter codes a fine code, stable to
-       G = 12.0 with three cycles of delay; four times higher for the first eight cycles of the settling run,
-       stable to G = 3.0 only
+     - as calibration sets them (G Ki = 0.12, G Kp = 0.125) for the G that the held pre-runs read, half the
+       popcount difference one fine code either side of the converter's mid scale; four times higher, up to
+       63, for the first eight cycles of the settling run. The held pre-runs hold the filter at ki = 12 and
+       kp = 10
 
 In ngspice the filter is co-simulated through d_cosim. The co-simulation top ``hs_filter_cosim`` has one
 59-bit input vector (q, clock, reset, fallback, valid, early, late, hold, preset, ki, kp) and one 29-bit
@@ -701,11 +702,14 @@ with ``HIPSPAN_N=8`` (``make loop_n8``, design note "Loop at N = 8"). At each co
    for four reference cycles at four codes above and four below that prediction. Each gives the core's
    free-running frequency between the injections and the skew at the multiplexer inputs in every cycle.
    Each injection leaves a part of the previous skew, so the skew of the last three cycles is extrapolated
-   to the value that it settles to. The skews and popcounts of both runs give the skew at which the
+   to the value that it settles to. The core's edges are read to a ps or two, so a run whose last steps are
+   below 3 ps has settled at its last skew. The skews and popcounts of both runs give the skew at which the
    converter reads 15.5 (``core_offset_ps``), and the transistor run starts at the code where the settled
    skew meets it. Where every held cycle lies on one side of the converter's range, a third pre-run at the
-   code that settles 25 ps beyond the nearest held skew gives the missing side. The settled skews of both
-   runs also give the injection share that the stand-in keeps. The
+   code that settles 25 ps beyond the nearest held skew gives the missing side. The skews of every held
+   cycle after the first give the injection share that the stand-in keeps, and the popcounts one fine code
+   either side of the mid scale give the converter gain G that calibration would read, from which the
+   settling and transistor runs take calibration's ki and kp. The
    free-running lock code misses this code by the multiplexer path difference and the converter's offset.
    The two frequencies give the fine slope and the free-running lock code that the settling run's stand-in
    uses. A skew whose cycle-to-cycle ratio reaches 0.9 does not settle (design note "Alternating injection
@@ -714,8 +718,8 @@ with ``HIPSPAN_N=8`` (``make loop_n8``, design note "Loop at N = 8"). At each co
 4. runs the settling run: 60 reference cycles with the reference path, bias, DACs and converter on
    transistors, the line and divider as the event-driven stand-in ``benches/behavioural/hs_osc_b.v`` fitted
    in steps 2 and 3, and the filter's source co-simulated in Icarus. It starts one fine code below the
-   free-running lock code with a phase error of 80 ps. The gains are four times higher for the first eight
-   cycles, as in the first sequencer's pull-in. hs_logic's pull-in, one code a cycle with no boost, is not in
+   free-running lock code with a phase error of 80 ps. The gains are four times higher (at most 63) for the
+   first eight cycles, as in the first sequencer's pull-in. hs_logic's pull-in, one code a cycle with no boost, is not in
    this run, because it co-simulates hs_filter. At cycle 10 the reference steps 80 ps the other way. The lock window (the last 32 cycles) starts after the step has been absorbed. The stand-in sends
    the circuit only the last three line periods before each replaced edge, because nothing else in the run
    reads the line. Two short cycles first place the stand-in's events so that its line crossings land where

@@ -283,7 +283,7 @@ synthesis or the project's own figures.
        between the reference edge and the ring's own edge (design note "Injection share"). The model's plant
        and the settling run's stand-in keep the measured share (design note "Injection share in the model
        and the stand-in").
-     - injection bench, own rows injection_share_800 and injection_share_400 at tt, ss and ff. Met at the testbench's codes in every sample (see the README). Open in the core at ff sample 2, whose band 30 keeps -0.82 to -1.15 of the skew in the loop bench's held pre-runs, so that sample does not lock (pending row lock_corners). make loop_n8 no longer swings, but the injected edge lands 66 to 75 ps late at 400 MHz (pending rows mux_path_400 and loop_n8).
+     - injection bench, own rows injection_share_800 and injection_share_400 at tt, ss and ff. Met at the testbench's codes in every sample (see the README). In the core the loop bench's held pre-runs keep 0.30 to 0.44 at tt and ss and -0.003 and 0.043 at ff, and the settling run locks in all six samples at calibration's gains (design note "Settling run at the calibrated gains"; the -0.82 to -1.15 first read at ff sample 2 was a fit to the wobble of settled skews). make loop_n8 no longer swings, but the injected edge lands 66 to 75 ps late at 400 MHz (pending rows mux_path_400 and loop_n8).
    * - M16
      - At N = 8 a band is wider than the trim's reach, so a lock code in the middle keeps the counted step,
        8 to 14% off, and a later band move in lock shifts the code by the wrong step.

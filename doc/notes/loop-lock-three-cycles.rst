@@ -21,3 +21,7 @@ injection testbench's codes (-0.14 to 0.02 at ff), but not at the lowest bands, 
 Not mended in this change. The loop bench's gains follow the plan's G Ki and G Kp with two cycles of delay,
 and the share at low bands needs the line's edge rate or the feedback share to follow the band. Both stay on
 the pending list under lock_corners.
+
+The ff sample 2 diagnosis above is wrong: the share of -0.964 was fitted to the wobble of settled skews, and
+both samples settled and locked once the stand-in's share and the settling run's gains were mended (design
+note "Settling run at the calibrated gains").

@@ -171,6 +171,11 @@ SHARE from the stand-in's top and fits the line offset with the share, since a s
 trace as (1 - s) o. A stand-in top without SHARE ran the oscillator's default, the ideal injection, so the
 settling trace of tt sample 1 in the test data still gives 12.50%.
 
+That fit was later changed to every skew but the first of each held pre-run. The vfn node settles within
+about 3 ns of the code change in the held pre-runs of the CI run of b044d8f, and at ff sample 2 the last
+three skews moved only by the wobble of the edge reading, which the fit turned into a share of -0.964
+(design note "Settling run at the calibrated gains").
+
 Limits of the model
 -------------------
 
