@@ -31,9 +31,8 @@ lock. Its ports, sequence and registers are in doc/design.rst.
 Every figure names its run and says whether it comes from the schematic or the model; nothing is extracted
 yet. Figures not met are listed in `signoff/pending` with their reason. "Rehearsal" is `bash .ci/run` in a
 clean clone of commit 94b2131 with an empty HOME (section CI run below). "sim" is `signoff sim
-signoff/hipspan.toml BENCH --corner C` with the bench's own samples, on commit 36e1198 for the loop bench and
-5c9bcca for the injection testbench. The later commits change documents, the pending list, a make target
-and a comment of a cell.
+signoff/hipspan.toml BENCH --corner C` with the bench's own samples, on commit a3b0dac for the loop bench and
+5c9bcca for the injection testbench. The CI run of a195a55 (section CI run) gave the same loop figures.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
@@ -51,16 +50,16 @@ and a comment of a cell.
 | window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 333.1, close 299.1 ps at 800 MHz, open 958.0, close 297.0 ps at 400 MHz; ss: 235.9, 387.8, 862.4, 384.4 ps; ff: 402.1, 240.2, 1027.2, 238.7 ps | schematic, window bench, rehearsal |
 | count_capture, divider_count (own) | no wrong capture, every ratio N | 0 and 0 at tt, ss and ff | schematic, window bench, rehearsal |
 | mux_path_800, mux_path_400 (own) | at most 4 ps | 4.85 and 32.32 ps at tt, 11.35 and 16.80 ps at ss, 6.78 and 32.46 ps at ff | schematic, mux_path bench, rehearsal |
-| lock_typical | locked | locked in both samples (codes 87 and 117) | schematic with the stand-in line, loop bench settling run, sim |
-| lock_corners | locked | locked at tt, ss sample 2 and ff sample 1 (codes 100 and 127); ss sample 1 on three codes (107 to 109), ff sample 2 on three codes with 19 pinned cycles | as lock_typical |
-| deterministic_jitter | at most 20 ps | 14.01 and 11.82 ps at ss, 12.90 and 15.39 ps at ff; none at tt, where the runs left their start code by 4 and 3 codes | schematic, loop bench transistor run, sim |
-| start_in_lock (own) | at most 2 codes | 4 and 3 codes at tt, 2 and 2 at ss, 2 and 0 at ff | as deterministic_jitter |
-| period_deviation (own) | at most 4 ps | 1.37 and 1.45 ps at tt, 1.91 and 1.04 ps at ss, 3.87 and 6.47 ps at ff | as deterministic_jitter |
-| bias_disturbance (own) | at most 0.5 mV | 0.237 and 0.238 mV at tt, 0.145 and 0.144 mV at ss, 0.329 and 0.270 mV at ff | as deterministic_jitter |
+| lock_typical | locked | locked in both samples (codes 87 to 88 and 117 to 118) | schematic with the stand-in line, loop bench settling run at calibration's gains, sim |
+| lock_corners | locked | locked in all six samples, on two adjacent codes each (107 to 108 and 99 to 100 at ss, 126 to 127 and 70 to 71 at ff) | as lock_typical |
+| deterministic_jitter | at most 20 ps | 12.13 ps at tt sample 1, 12.39 and 10.35 ps at ss, 13.56 and 16.91 ps at ff; none at tt sample 2, where the run left its start code by 3 codes | schematic, loop bench transistor run, sim |
+| start_in_lock (own) | at most 2 codes | 2 and 3 codes at tt, 1 and 1 at ss, 2 and 1 at ff | as deterministic_jitter |
+| period_deviation (own) | at most 4 ps | 1.00 and 1.38 ps at tt, 1.97 and 1.41 ps at ss, 4.01 and 6.62 ps at ff | as deterministic_jitter |
+| bias_disturbance (own) | at most 0.5 mV | 0.226 and 0.239 mV at tt, 0.145 and 0.144 mV at ss, 0.329 and 0.271 mV at ff | as deterministic_jitter |
 | loop_count, loop_sign (own) | no error | none in the six runs | as deterministic_jitter |
 | core_offset (own) | within 6 ps | -1.14 and -9.50 ps at tt, -10.24 and -14.35 ps at ss, -1.52 and -7.10 ps at ff | schematic, loop bench held pre-runs, sim |
-| power | at most 12 mW | 9.440 and 9.570 mW at tt, analog core only | as deterministic_jitter |
-| model_vs_transistors | at most 20% | none at tt sample 1 (the comparison stops at cycle 24), 4.76% at tt sample 2, 4.22 and 3.45% at ss, 6.67 and 19.78% at ff | model against the settling run, loop bench, sim |
+| power | at most 12 mW | 9.433 and 9.570 mW at tt, analog core only | as deterministic_jitter |
+| model_vs_transistors | at most 20% | none at tt (the co-simulated filter skips one update, cycle 13 in sample 1 and 39 in sample 2), 4.00 and 0.37% at ss, 33.33 and 8.70% at ff | model against the settling run, loop bench, sim |
 | loop_bandwidth | 0.5 to 2.5 MHz | 1.40 to 1.95 MHz in five samples, 25 MHz at ff sample 2 (share -0.933 at N = 8) | model, model bench, rehearsal |
 | phase_margin | at least 55 deg | 66.83 to 80.96 deg | model, model bench, rehearsal |
 | model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.14 to 0.49%, 0.01 to 0.02 deg | model, model bench, rehearsal |
@@ -85,9 +84,10 @@ note "Injection share").
 | ff 1 | 0.015 | 0.213 | -1.95 | 195.39 | -1.050 / -1.571 |
 | ff 2 | -0.137 | -0.013 | -13.24 | 178.77 | -0.881 / -1.136 |
 
-The share depends on the band. The loop bench's held pre-runs read 0.29 to 0.44 at tt and ss, 0.00 at ff
-sample 1, and -0.82 to -1.15 at ff sample 2, which needs band 30 for 800 MHz against 36 to 38 in the other
-ff runs, so the slow edges of the lowest bands still overshoot.
+The share depends on the band. The loop bench's held pre-runs keep 0.30 to 0.44 at tt and ss and -0.003
+and 0.043 at ff, where sample 2 needs band 30 for 800 MHz against 36 in sample 1 (sim). A first fit to the
+last three held skews read -0.82 to -1.15 at ff sample 2, which was the wobble of settled skews read to a
+ps or two (design note "Settling run at the calibrated gains").
 
 ### Deterministic jitter
 
@@ -95,8 +95,8 @@ The first loop's dj_ps of 31 to 63 ps came first from the period after the falli
 multiplexer's drain switches removed (design note "Falling reference edge"), and then from the replaced
 cycle, 23 to 32 ps short with the converter's mid scale 6 to 29 ps late in the core. With the kept feedback
 share the replaced cycle is 6 to 16 ps long, the converter's mid scale in the core lies at -1.1 to -14.4 ps,
-and dj_ps reads 11.82 to 15.39 ps at ss and ff, within the limit (sim). It has no figure at tt, because both
-transistor runs left their start code by more than two codes, so the row stays listed. The attempts are in the
+and dj_ps reads 10.35 to 16.91 ps in five samples, within the limit (sim). It has no figure at tt sample 2,
+because that transistor run left its start code by three codes, so the row stays listed. The attempts are in the
 design note "Deterministic jitter attempts".
 
 At N = 8 the injected edge lands 39 to 195 ps late at 400 MHz (the injection testbench's offset). The design
@@ -135,29 +135,38 @@ fall on one side, its transistor decks carry the 10 Gohm shunt again, and the in
 
 `bash .ci/run` in a clean clone of commit b044d8f with an empty HOME then passed (exit 0): the tests passed
 (360), and signoff ended in SIGNOFF OPEN after 3,471 s, with every failing row and the fault
-fine_reference_narrow on the pending list and the other two faults caught (fault step 378 s). Its loop,
-injection and other figures are those in the tables above. The later commits change documents, the pending
-list's wording, a make target and a cell comment. No other simulation ran beside it, and it took about
-60 minutes on eight cores.
+fine_reference_narrow on the pending list and the other two faults caught (fault step 378 s). Its
+injection and other figures are those in the tables above, except the loop bench's.
+
+The loop bench then took calibration's gains for the converter gain that its held pre-runs read, and the
+stand-in's share without the phase step (design note "Settling run at the calibrated gains"). `bash .ci/run`
+in a clean clone of commit a195a55 with an empty HOME passed (exit 0): 369 tests passed, and signoff ended in
+SIGNOFF OPEN after 4,571 s of CI (spec 3,950 s, faults 550 s), with lock_corners met in all six samples,
+every failing row and the fault fine_reference_narrow on the pending list, and the other two faults caught.
+Its loop figures equal the sim runs of a3b0dac in the table above. No other simulation ran beside it. The
+later commit changes the README and the pending list's wording, and adds the pending rows injection_time and
+model_time, which name no check of signoff.
 
 ### CPU time
 
-CPU a run in the CI run of b044d8f, against the plan's share:
+CPU a run in the CI run of a195a55, against the plan's share:
 
 | Bench | Runs | CPU a run | Plan |
 |---|---|---|---|
-| loop | 6 | 1,782 to 2,280 s in all (cpu_s), of which held pre-runs 478 to 848 s, settling run 556 to 639 s, transistor run 472 to 628 s | 50 min, chain 45 min |
-| stdc | 15 | 431 to 572 s | 6 min |
-| line | 9 | 67 to 89 s | 5 min |
-| window | 3 | 48 to 57 s | 4 min |
-| mux_path | 3 | 33 to 38 s | |
-| injection | 6 | 143 to 185 s | 3 min |
-| model | 6 | 136 to 258 s | 5 min |
-| logic | 1 | 133 s | 5 min with reset and flow |
-| reset | 1 | 0.4 s | |
-| faults | 3 | 378 s of wall time for the step | 40 min for four |
+| loop | 6 | 2,511 to 3,456 s in all (cpu_s), of which held pre-runs 717 to 1,001 s, settling run 753 to 1,019 s, transistor run 586 to 958 s | 50 min, chain 45 min |
+| stdc | 15 | 410 to 572 s | 6 min |
+| line | 9 | 68 to 92 s | 5 min |
+| window | 3 | 63 to 76 s | 4 min |
+| mux_path | 3 | 50 to 68 s | |
+| injection | 6 | 171 to 300 s | 3 min |
+| model | 6 | 220 to 364 s | 5 min |
+| logic | 1 | 177 s | 5 min with reset and flow |
+| reset | 1 | 0.5 s | |
+| faults | 3 | 550 s of wall time for the step | 40 min for four |
 
-The stdc bench runs over its share in eleven of fifteen runs (pending row stdc_time). CPU time on this
+The stdc bench runs over its share in twelve of fifteen runs (pending row stdc_time), the injection testbench in
+four of six (injection_time), the model bench in two of six (model_time), and the loop bench in both ff
+runs (loop_time). CPU time on this
 machine varies two- to threefold with its load.
 
 ### Loop at N = 8
