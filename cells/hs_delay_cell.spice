@@ -1,4 +1,4 @@
-.subckt hs_delay_cell in_p in_n vcn vfn vbp out_p out_n vdd vss wire=1
+.subckt hs_delay_cell in_p in_n vcn vfn vbp out_p out_n vdd vss
 
 * input pair
 * low vt keeps the tail node out of triode at full current
@@ -15,10 +15,5 @@ xload_n out_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=2
 * 2x min l for flicker noise, fine part about 8% of the coarse current
 xcoarse tail vcn vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xfine tail vfn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* est wire
-cwire_p out_p vss {wire*32f}
-cwire_n out_n vss {wire*32f}
-cwire_tail tail vss {wire*12f}
 
 .ends hs_delay_cell

@@ -1,4 +1,4 @@
-.subckt hs_mux ref_p ref_n fb_p fb_n sel sel_b vcn vfn vbp out_p out_n vdd vss wire=1
+.subckt hs_mux ref_p ref_n fb_p fb_n sel sel_b vcn vfn vbp out_p out_n vdd vss
 
 * reference pair
 * low vt as in the delay cell
@@ -50,16 +50,5 @@ xfine_fb fb_tail vfn vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.3 ad=0.551 as=0.5
 xhold_ref_dn ref_dn sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_ref_dp ref_dp sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xhold_ref_tail ref_tail sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* est wire
-cwire_p out_p vss {wire*32f}
-cwire_n out_n vss {wire*32f}
-cwire_ref ref_tail vss {wire*3f}
-cwire_fb fb_tail vss {wire*5f}
-cwire_tail tail vss {wire*10f}
-cwire_ref_dn ref_dn vss {wire*2f}
-cwire_ref_dp ref_dp vss {wire*2f}
-cwire_fb_dn fb_dn vss {wire*2f}
-cwire_fb_dp fb_dp vss {wire*2f}
 
 .ends hs_mux
