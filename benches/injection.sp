@@ -17,6 +17,9 @@ vrs ref_src 0 pwl(0 0 0.4n 0 0.6n {vdd} 3n {vdd} 3.2n 0
 rrs ref_src ref_in 100
 xrefbuf ref_in refclk ref_cp ref_cn vdd 0 hs_refbuf
 xreplica ref_cp ref_cn vcn_rep vfn vbp_rep ref_p ref_n vdd 0 hs_delay_cell
+* route from the replica to the ring's reference inputs, estimated
+croute_ref_p ref_p 0 32f
+croute_ref_n ref_n 0 32f
 xfilter_vcn vcn vcn_rep 0 sky130_fd_pr__res_high_po_0p35 l=18
 xfilter_vbp vbp vbp_rep 0 sky130_fd_pr__res_high_po_0p35 l=18
 xhold_vcn vcn_rep 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -83,7 +86,7 @@ cdiv div 0 5f
 * at every node in ss sample 2. with the shunt and a differential kick on the ring it converged at once in
 * all six samples; the node that floats is not found yet
 .options method=trap rshunt=1e10
-.ic v(xline.line2_p)=1.6 v(xline.line2_n)=1.0
+.ic v(xline.xring.line2_p)=1.6 v(xline.xring.line2_n)=1.0
 .control
 set num_threads=1
 set wr_singlescale

@@ -45,7 +45,10 @@ vref src_ref 0 {vdd}
 vref_b src_ref_b 0 0
 rref src_ref ref_in 1k
 rref_b src_ref_b ref_in_b 1k
-xref ref_in ref_in_b vcn vfn vbp ref_p ref_n vdd 0 hs_delay_cell wire={wire_on}
+xref ref_in ref_in_b vcn vfn vbp ref_p ref_n vdd 0 hs_delay_cell
+* route from the replica to the ring's reference inputs, estimated
+croute_ref_p ref_p 0 32f
+croute_ref_n ref_n 0 32f
 
 * the line on its own supply, to read its power
 vdd_line vdd vdd_line 0
@@ -61,9 +64,21 @@ ctap_out tap_out 0 5f
 ctap_div tap_div 0 5f
 ctap_stdc tap_stdc 0 5f
 
+* the ring's schematic before drawing, bare (wire_on=0) and with its estimated wire loads (wire_on=1),
+* on the line's bias and its own supply, which is off except in its own runs
+vdd_estimate vdd_estimate 0 0
+xestimate ref_p ref_n sel sel_b vcn vfn vbp fbe_p fbe_n vdd_estimate 0 hs_ring_estimate wire={wire_on}
+.include $ROOT/netlists/hs_ring_estimate.spice
+xtap_est_out fbe_p fbe_n tap_est_out vdd 0 hs_d2s
+xtap_est_div fbe_p fbe_n tap_est_div vdd 0 hs_d2s
+xtap_est_stdc fbe_p fbe_n tap_est_stdc vdd 0 hs_d2s
+ctap_est_out tap_est_out 0 5f
+ctap_est_div tap_est_div 0 5f
+ctap_est_stdc tap_est_stdc 0 5f
+
 * The ring starts by itself from the operating point, but a differential kick on one stage
 * brings every run to full swing at once and shortens each run.
-.ic v(xline.line2_p)=1.6 v(xline.line2_n)=1.0
+.ic v(xline.xring.line2_p)=1.6 v(xline.xring.line2_n)=1.0 v(xestimate.line2_p)=1.6 v(xestimate.line2_n)=1.0
 
 .control
 set num_threads=1
@@ -104,7 +119,7 @@ let stage = 0
 let fskew = vector(4)
 let band400 = 0
 let band800 = 0
-let fbare = vector(2)
+let festimate_ring = vector(4)
 let power800 = 0
 let fpower = 0
 let power_fine = 0
@@ -120,6 +135,7 @@ compose steps values 30 25 24 20 16 15 12 10 8
 * that are run as transients. A transient keeps the step, length and read window that its band edge
 * has in a sweep of every band, because the read window moves the figures at ss.
 let run = 0
+let item = 0
 let total = 128
 while run lt total
   let kind = 0
@@ -162,6 +178,10 @@ while run lt total
         alterparam wire_on=0
         reset
       end
+      if item eq 7
+        alterparam wire_on=1
+        reset
+      end
       if item lt 4
         let coarse = band400*(item lt 2) + band800*(item ge 2)
         let fine = 120 + 16*(item % 2)
@@ -176,8 +196,8 @@ while run lt total
         let festimate = 800
       end
       if item ge 5
-        let coarse = 63*(item - 5)
-        let fine = 255*(item - 5)
+        let coarse = 63*((item - 5) % 2)
+        let fine = 255*((item - 5) % 2)
       end
     end
   end
@@ -196,6 +216,8 @@ while run lt total
   alter vf5 dc = vs*(floor(fine/32) % 2)
   alter vf6 dc = vs*(floor(fine/64) % 2)
   alter vf7 dc = vs*(floor(fine/128) % 2)
+  let estimate_on = (kind eq 2)*(item ge 5)
+  alter vdd_estimate dc = vs*estimate_on
 
   if kind eq 0
     op
@@ -219,7 +241,7 @@ while run lt total
     tran 10p $&tstop 0 $&tmax
 
     * period of fb_p - fb_n from interpolated rising crossings after tread
-    let dv = v(fb_p) - v(fb_n)
+    let dv = (v(fb_p) - v(fb_n))*(1 - estimate_on) + (v(fbe_p) - v(fbe_n))*estimate_on
     let n = length(dv)
     let before = dv[0,n-2]
     let after = dv[1,n-1]
@@ -266,7 +288,7 @@ while run lt total
         let power800 = line_power
       end
       if item ge 5
-        let fbare[item - 5] = frequency
+        let festimate_ring[item - 5] = frequency
       end
     end
     if frequency gt 100
@@ -387,7 +409,7 @@ while run lt total
         end
       end
     end
-    let total = 128 + plan_count + 7*(stage eq 4)
+    let total = 128 + plan_count + 9*(stage eq 4)
   end
   let run = run + 1
 end
@@ -407,8 +429,12 @@ let skew800 = 20000*(fskew[3]/fskew[2] - 1)/16
 
 let fmin = flo[0]
 let fmax = fhi[63]
-let fmin_bare = fbare[0]
-let fmax_bare = fbare[1]
+let fmin_bare = festimate_ring[0]
+let fmax_bare = festimate_ring[1]
+let fmin_loaded = festimate_ring[2]
+let fmax_loaded = festimate_ring[3]
+let ratio_low = fmin/fmin_bare
+let ratio_high = fmax/fmax_bare
 
 echo "coarse f_fine0_mhz f_fine255_mhz supply_fine0_ma supply_fine255_ma transient_fine0 transient_fine255" > line_bands.txt
 let k = 0
@@ -432,6 +458,10 @@ if stopped eq 0
   echo "skew_code_ps_800 = $&skew800"
   echo "fmin_bare_mhz = $&fmin_bare"
   echo "fmax_bare_mhz = $&fmax_bare"
+  echo "fmin_loaded_mhz = $&fmin_loaded"
+  echo "fmax_loaded_mhz = $&fmax_loaded"
+  echo "ratio_low = $&ratio_low"
+  echo "ratio_high = $&ratio_high"
   echo "power_800_mw = $&power800"
   echo "power_800_at_mhz = $&fpower"
 else

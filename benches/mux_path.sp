@@ -9,6 +9,9 @@ vrs ref_src 0 pwl(0 0 0.4n 0 0.6n {vdd} 3n {vdd} 3.2n 0 {tref-0.1n} 0 {tref+0.1n
 rrs ref_src ref_in 100
 xrefbuf ref_in refclk ref_cp ref_cn vdd 0 hs_refbuf
 xreplica ref_cp ref_cn vcn vfn vbp ref_p ref_n vdd 0 hs_delay_cell
+* route from the replica to the ring's reference inputs, estimated
+croute_ref_p ref_p 0 32f
+croute_ref_n ref_n 0 32f
 
 * codes from the logic through 1k
 vc0 src_c0 0 {c0b*vdd}
@@ -122,10 +125,10 @@ foreach freq 800 400
   let tfb = -1
   let tfbout = -1
   meas tran tin when v(ref_p)=v(ref_n) rise=2
-  meas tran tout when v(xline.line0_p)=v(xline.line0_n) rise=1 td=tin
+  meas tran tout when v(xline.xring.line0_p)=v(xline.xring.line0_n) rise=1 td=tin
   let early = tin - (1.5 * $period)
   meas tran tfb when v(fb_p)=v(fb_n) rise=1 td=early
-  meas tran tfbout when v(xline.line0_p)=v(xline.line0_n) rise=1 td=tfb
+  meas tran tfbout when v(xline.xring.line0_p)=v(xline.xring.line0_n) rise=1 td=tfb
   let tedge = -1
   let near = tin - (0.5 * $period)
   meas tran tedge when v(fb_p)=v(fb_n) rise=1 td=near

@@ -87,6 +87,9 @@ vref ref_src 0 pulse({vdd} 0 0.2n 200p 200p 9.8n 20n)
 rref ref_src ref_in 100
 xrefbuf ref_in refclk ref_cp ref_cn vdd 0 hs_refbuf
 xreplica ref_cp ref_cn vcn_rep vfn vbp_rep ref_p ref_n vdd 0 hs_delay_cell
+* route from the replica to the ring's reference inputs, estimated
+croute_ref_p ref_p 0 32f
+croute_ref_n ref_n 0 32f
 xfilter_vcn vcn vcn_rep 0 sky130_fd_pr__res_high_po_0p35 l=18
 xfilter_vbp vbp vbp_rep 0 sky130_fd_pr__res_high_po_0p35 l=18
 xhold_vcn vcn_rep 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -111,6 +114,13 @@ xdrive2nn drive_n drive1_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.1
 xdrive2np drive_n drive1_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcell3 drive_n drive_p vcn vfn vbp line3_p line3_n vdd 0 hs_delay_cell
 xcell4 line3_p line3_n vcn vfn vbp fb_n fb_p vdd 0 hs_delay_cell
+* the ring's routes between the stages, estimated
+croute_line3_p line3_p 0 32f
+croute_line3_n line3_n 0 32f
+croute_fb_p fb_p 0 32f
+croute_fb_n fb_n 0 32f
+croute_mux_p mux_p 0 32f
+croute_mux_n mux_n 0 32f
 
 * the multiplexer's input pairs load both sides. the select is held as inside the window, where the
 * reference pair steers the tail and the feedback pair is cut off.

@@ -51,9 +51,9 @@ xconv fb_p fb_n clk vdd 0 hs_d2s
 xdiv clk n0 n1 n2 n3 inj_en ref sel sel_b valid early late cnt0 cnt1 cnt2 cnt3 wrap0 wrap1 div vdd_div 0 hs_divider
 xmux ref_p ref_n fb_p fb_n sel sel_b vcn vfn vbp out_p out_n vdd 0 hs_mux
 
-* est wire load, next delay cell and flag bridges
-cout_p out_p 0 10f
-cout_n out_n 0 10f
+* est wire load, the route to the next delay cell and its input, and flag bridges
+cout_p out_p 0 42f
+cout_n out_n 0 42f
 cvalid valid 0 5f
 cearly early 0 5f
 clate late 0 5f

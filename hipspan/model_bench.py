@@ -150,6 +150,9 @@ vref_b src_ref_b 0 0
 rref src_ref ref_in 1k
 rref_b src_ref_b ref_in_b 1k
 xreplica ref_in ref_in_b vcn vfn vbp ref_p ref_n vdd 0 hs_delay_cell
+* route from the replica to the ring's reference inputs, estimated
+croute_ref_p ref_p 0 32f
+croute_ref_n ref_n 0 32f
 xline ref_p ref_n sel_line sel_line_b c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 fb_p fb_n vcn vfn vbp vnb vdd 0 hs_line
 
 * taps: output, divider and converter, each with its next stage's input as load
@@ -161,7 +164,7 @@ ctap_div tap_div 0 5f
 ctap_stdc tap_stdc 0 5f
 
 * a differential kick brings every run to full swing at once
-.ic v(xline.line2_p)=1.6 v(xline.line2_n)=1.0
+.ic v(xline.xring.line2_p)=1.6 v(xline.xring.line2_n)=1.0
 .options method=trap
 
 .control
@@ -537,6 +540,9 @@ vref ref_source 0 pwl(%s)
 rref ref_source ref_in 100
 xrefbuf ref_in refclk ref_cp ref_cn vdd 0 hs_refbuf
 xreplica ref_cp ref_cn vcn_rep vfn vbp_rep ref_p ref_n vdd 0 hs_delay_cell
+* route from the replica to the ring's reference inputs, estimated
+croute_ref_p ref_p 0 32f
+croute_ref_n ref_n 0 32f
 xfilter_vcn vcn vcn_rep 0 sky130_fd_pr__res_high_po_0p35 l=18
 xfilter_vbp vbp vbp_rep 0 sky130_fd_pr__res_high_po_0p35 l=18
 xhold_vcn vcn_rep 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -564,7 +570,7 @@ rinj src_inj inj_en 1k
 
 * a differential kick brings the ring to full swing at once; the shunt ties down the multiplexer's
 * deselected island as in the loop bench's transistor decks
-.ic v(xline.line2_p)=1.6 v(xline.line2_n)=1.0
+.ic v(xline.xring.line2_p)=1.6 v(xline.xring.line2_n)=1.0
 .options method=trap rshunt=1e10
 
 .control

@@ -5,6 +5,9 @@
 * reference path
 xrefbuf ref_in refclk ref_cp ref_cn vdd vss hs_refbuf
 xreplica ref_cp ref_cn vcn_rep vfn vbp_rep ref_p ref_n vdd vss hs_delay_cell
+* route from the replica to the ring's reference inputs, estimated
+croute_ref_p ref_p vss 32f
+croute_ref_n ref_n vss 32f
 
 * replica bias filter
 * the replica switches only at reference edges, and its tail and loads kick the bias nets that they sit on,
