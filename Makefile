@@ -1,8 +1,13 @@
 CONFIG  := signoff/hipspan.toml
 CORNER  ?= tt
 PYTHON  ?= python3
+export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup cosim loop loop_n8 test signoff line stdc window model mux_path injection logic reset lint synth plots clean tail_spread
+# drawn in this order, each by layout/CELL.tcl where it exists, so that hs_ring finds its subcells
+LAYOUT_CELLS := hs_delay_cell hs_mux hs_ring
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all setup cosim layout loop loop_n8 test signoff line stdc window model mux_path injection logic reset lint synth plots clean tail_spread
 
 all: cosim
 
@@ -17,6 +22,13 @@ setup:
 
 cosim:
 	$(MAKE) -C rtl cosim
+
+layout:
+	mkdir -p build/layout
+	for cell in $(LAYOUT_CELLS); do \
+		if [ -f layout/$$cell.tcl ]; then rm -f build/layout/$$cell.gds; $(MAGIC) layout/$$cell.tcl </dev/null || exit 1; \
+		test -f build/layout/$$cell.gds || { echo "layout/$$cell.tcl wrote no build/layout/$$cell.gds"; exit 1; }; fi; \
+	done
 
 # the main job: the transistor loop at one corner with both mismatch samples
 loop: cosim
