@@ -92,8 +92,10 @@ while run lt 2
   alter vf6 dc = level
   alter vf7 dc = level
 
-  * 24 ns read after 10 ns, about 50 steps a cycle or more at either end of the range
-  tran 10p 24n 0 15p
+  * read after 10 ns, over at least seven cycles at the lowest code and fifteen at the highest,
+  * with about 50 steps a cycle or more at either end of the range
+  let tstop = 40n - 16n*run
+  tran 10p $&tstop 0 15p
 
   * period of fb_p - fb_n from interpolated rising crossings after 10 ns
   let dv = v(fb_p) - v(fb_n)
