@@ -97,15 +97,15 @@ set errors = 0
 * vectors belong to the plot that made them, so what crosses runs is kept in variables
 op
 let supply = v(vdd)
-set code800 = 46
-set code400 = 12
+set code800 = 43
+set code400 = 10
 if supply > 1.85
-  set code800 = 38
-  set code400 = 2
+  set code800 = 39
+  set code400 = 6
 end
 if supply < 1.75
-  set code800 = 41
-  set code400 = 8
+  set code800 = 34
+  set code400 = 5
 end
 
 * injected skews aimed at, ps; from the second on each misses by the share of the one before

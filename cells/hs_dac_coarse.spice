@@ -6,14 +6,16 @@
 * The cascode gate sits one triode drop below the source gate. The drop is an nmos rather than a
 * kit resistor, because with the resistor the operating point could settle with this node far
 * outside the supply after a code change.
-xref_src ref_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8
-xref_cas gate ibias ref_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=8 m=8
+* 11 units, so that a unit is 1/11 of the reference. the drawn ring needs less current than the loaded
+* schematic did, and 1/8 gave steps past the fine range at the carries
+xref_src ref_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=11 m=11
+xref_cas gate ibias ref_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=11 m=11
 xref_drop gate vdd ibias vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * base current, always on
-* 10 units, so that band 0 starts under 330 MHz at ff on the loaded schematic
-xbase_src base_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10
-xbase_cas iout ibias base_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=10 m=10
+* 14 units, the base of 10 units at 1/8 kept, so that band 0 starts under 330 MHz at ff
+xbase_src base_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=14 m=14
+xbase_cas iout ibias base_mid vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=14 m=14
 
 * bit 0
 xinv_n0 on0 c0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
