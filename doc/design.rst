@@ -24,10 +24,12 @@ and two dummy converters.
 Blocks
 ------
 
-Every analog block is one SPICE subcircuit in ``cells/`` on sky130_fd_pr devices, with junction areas and
-estimated wire loads. The blocks with a ``wire`` parameter scale their estimated wire loads by it, so the line
-bench can print the bare frequency beside the loaded one. The parents in ``netlists/`` are netlists of leaf
-blocks only.
+Every analog block is one SPICE subcircuit in ``cells/`` on sky130_fd_pr devices, with junction areas. The
+blocks not yet drawn carry estimated wire loads scaled by a ``wire`` parameter. hs_ring, hs_mux and
+hs_delay_cell are drawn in Magic by the scripts in ``layout/`` (``make layout``), their schematics hold devices
+only, and every bench simulates their extraction (capacitance only). ``netlists/hs_ring_estimate.spice`` keeps
+the ring's schematic with its estimated loads, which the line bench runs bare and loaded beside the drawn
+ring. The parents in ``netlists/`` are netlists of leaf blocks only.
 
 .. list-table::
    :header-rows: 1
@@ -49,14 +51,19 @@ blocks only.
        reference) and 47% stays on the feedback pair. The reference pair reaches the outputs through drain
        switches on sel, so outside the window it is cut from the outputs, and weak devices hold its drains
        high and its tail low, which gives it a DC path
+   * - hs_ring
+     - ref_p ref_n sel sel_b vcn vfn vbp fb_p fb_n vdd vss
+     - hs_mux and four hs_delay_cell in one row with the crossed return route from the fourth cell to the
+       multiplexer's feedback inputs, drawn as one cell so that its extraction holds the routes (62.4 x 20 um)
    * - hs_bias
      - vcn vfn vbp vnb ibias_coarse ibias_fine vdd vss
      - constant-gm reference with start-up, DAC diode loads, replica amplifier for vbp, and vnb (an
        nfet W=2 L=1 diode at 10 uA) for the shapers
    * - hs_dac_coarse
      - c0..c5 iout ibias vdd vss
-     - 6-bit binary-weighted cascoded current steering, own input inverters. A base of 10 units sets
-       band 0 (under 330 MHz at ff) and the reference sets the top band (over 1.0 GHz at ss)
+     - 6-bit binary-weighted cascoded current steering, own input inverters. A unit is 1/11 of the
+       reference. A base of 14 units sets band 0 (under 330 MHz at ff) and the reference sets the top band
+       (over 1.0 GHz at ss), both on the drawn ring
    * - hs_dac_fine
      - f0..f7 iout ibias vdd vss
      - 8-bit binary-weighted cascoded current steering, reference taken from the coarse current plus a
@@ -96,7 +103,8 @@ blocks only.
    * - Parent
      - Contents
    * - hs_line
-     - hs_bias, both DACs, hs_mux and four hs_delay_cell. fb_p and fb_n are the multiplexer's feedback inputs.
+     - hs_bias, both DACs and hs_ring. fb_p and fb_n are the ring's outputs and the multiplexer's feedback
+       inputs.
    * - hs_stdc
      - two hs_d2s taps, two hs_edge_gate, two hs_shaper, 31 hs_arbiter, hs_sign_arbiter and hs_retime.
        q0 to q30 are the arbiters and q31 the sign arbiter, high when the reference edge came first.

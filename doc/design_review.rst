@@ -61,7 +61,11 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
      - blocking
      - Estimated wire loads on every net, so the loaded schematic runs at about 0.6 of its bare form. The
        bare frequency is printed beside the loaded one.
-     - line bench, every corner. Covered now on the schematic. The extracted line is milestone 3.
+     - line bench, every corner. Covered on the extracted line: the bench runs the drawn ring and, on the
+       same bias, its schematic bare and with the estimated loads, and prints the ratio of extracted to bare
+       beside the range rows (0.66 to 0.80 at the bottom, 0.74 to 0.85 at the top). range_low, range_high
+       and band_overlap are met in all nine samples (line bench, extracted ring, commit 02fef82, design note
+       "Range on the drawn ring").
    * - DR7
      - A fixed fine DAC gives 10.9 ps a code at 400 MHz, and a 1% shaper mismatch adds 4.5 to 9 ps of offset.
      - serious
@@ -247,7 +251,10 @@ zero initial conditions.
      - Drawing the multiplexer and cells alone drops the routes between them.
      - serious
      - Draw the ring as one cell, hs_ring.
-     - Open: no block is drawn yet.
+     - Covered. layout/hs_ring.tcl places the multiplexer and four delay cells with the crossed return
+       route, DRC and LVS pass in the drawn configuration, and every bench of the models configuration
+       simulates the extracted hs_ring, hs_mux and hs_delay_cell. The ring's nodes carry 10.5 to 20.4 fF of
+       wiring against the 32 fF estimate (design note "Ring layout").
    * - M14
      - The constant-gm reference has a stable zero-current state that no bench exercises.
      - serious
@@ -318,7 +325,7 @@ synthesis or the project's own figures.
      - The coarse DAC's base current falls from 16 to 10 units and its reference rises by 1.3 times, and a
        fixed floor in the fine reference keeps the band overlap at the low bands (design note "Range budget
        on the loaded schematic").
-     - line bench, own rows range_budget_low and range_budget_high. Met in all three samples: 286.6 to 315.2 MHz at ff and 1,054.5 to 1,074.7 MHz at ss. Power of the line near 800 MHz rose from 5.25 to 5.30 mW to 5.39 to 5.43 mW at tt, and the loop draws 9.44 and 9.57 mW. Open: a fourth sample at ff lost the band overlap (pending row fine_sensitivity_mismatch).
+     - line bench, own rows range_budget_low and range_budget_high. Met in all three samples: 286.6 to 315.2 MHz at ff and 1,054.5 to 1,074.7 MHz at ss. Power of the line near 800 MHz rose from 5.25 to 5.30 mW to 5.39 to 5.43 mW at tt, and the loop draws 9.44 and 9.57 mW. Open: a fourth sample at ff lost the band overlap (pending row fine_sensitivity_mismatch). On the drawn ring the coarse unit became 1/11 of its reference with a base of 14 units, and both budget rows are judged on the extracted line: 287.8 to 302.6 MHz at ff and 1,121.6 to 1,179.3 MHz at ss (line bench, commit 02fef82, design note "Range on the drawn ring").
    * - M20
      - A fallback run started from the stochastic lock code leaves it by the sign arbiter's offset, so it
        needs held pre-runs of its own, over the plan's CPU share.
