@@ -32,13 +32,11 @@ line stdc window model mux_path injection:
 logic reset:
 	signoff sim $(CONFIG) $@
 
-# dc spread of the tail current over fixed seeds, while designing the bias and dacs; not in CI
+# dc spread of the tail current over fixed seeds, with the mean and sigma of every figure
 TAIL_SAMPLES ?= 24
 JOBS ?= 2
 tail_spread:
-	mkdir -p build
-	{ cat $(CONFIG); printf '\n[[bench]]\nname = "tail"\ndeck = "benches/tail_spread.sp"\n'; } > build/tail_spread.toml
-	signoff sim build/tail_spread.toml tail --corner $(CORNER) --samples $(TAIL_SAMPLES) -j $(JOBS) --out build/signoff/tail_spread
+	signoff sim $(CONFIG) tail --corner $(CORNER) --samples $(TAIL_SAMPLES) -j $(JOBS) --out build/signoff/tail_spread
 	$(PYTHON) -m hipspan.spread build/signoff/tail_spread/spec/tail
 
 lint synth:

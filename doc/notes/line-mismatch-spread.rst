@@ -274,3 +274,206 @@ printed a gain of 0.65 codes/ps and an offset of 1.67 ps, the same as in the CI 
 
 With every line sample met, range_high and band_overlap can leave the pending list. The loop and model
 rows that failed for want of a band at N = 16 or a band gap were not rerun with this bias.
+
+Attempt 3 (not taken)
+---------------------
+
+The netlists of the range budget (design note "Range budget on the loaded schematic", commit d1f595b) give,
+with ``make tail_spread CORNER=C JOBS=3`` (24 seeds, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tail sigma, code 0
+     - tail sigma, top code
+     - fine share sigma, band 0
+     - fine share sigma, band 63
+     - bias and DAC supply at the top code
+   * - tt
+     - 4.29 %
+     - 2.54 %
+     - 6.07 %
+     - 4.10 %
+     - 645 uA
+   * - ss
+     - 3.40 %
+     - 1.96 %
+     - 5.00 %
+     - 3.51 %
+     - 686 uA
+   * - ff
+     - 5.08 %
+     - 3.05 %
+     - 7.02 %
+     - 4.73 %
+     - 641 uA
+
+The terms at ff were found by turning mismatch off in every device but one group: each device outside the
+group gets ``mult=1e12``, which the kit's models use only in the mismatch term, while ``m`` keeps the
+device's size. The draws of every device stay those of the full run at the same seed. Relative sigma over
+24 seeds, schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - tail, top code
+     - fine share, band 0
+     - fine share, band 63
+   * - coarse tail diode (5 x W = 3.2, L = 0.3 um)
+     - 2.14 %
+     - 1.99 %
+     - 0.73 %
+   * - core nmos pair
+     - 1.98 %
+     - 0.44 %
+     - 0.53 %
+   * - core pmos pair
+     - 1.30 %
+     - 0.29 %
+     - 0.34 %
+   * - fine tail diode (8 x W = 2, L = 0.3 um)
+     - 0.16 %
+     - 4.84 %
+     - 3.54 %
+   * - fine tails of the five cells
+     - 0.10 %
+     - 2.99 %
+     - 2.17 %
+   * - fine DAC reference device (W = 4.45, L = 1.59 um)
+     - 0.06 %
+     - 1.98 %
+     - 1.27 %
+   * - coarse tails of the five cells
+     - 0.45 %
+     - 0.96 %
+     - 0.49 %
+   * - coarse DAC reference in hs_bias, core resistor, replica, each DAC
+     - 0.5 % or less each
+     - 0.4 % or less each
+     - 0.5 % or less each
+
+The fine devices sit in weak inversion at band 0, so the fine diode and the cells' fine tails set the fine
+share spread there. The cells' fine tails alone give about 3%, and hs_delay_cell was outside this attempt.
+
+Tail diodes of stacked segments do not keep the corner behaviour. Three series segments of L = 0.3 um at
+three times the width (nine times the area) cut the spread to 2.19% at the top code and 3.78% at band 0 at
+ff, but without mismatch the tail current at code 0 moved from 117.9 to 104.8 uA at ss and from 90.2 to
+98.9 uA at ff, and the fine share at band 0 from 8.53 to 7.40% at ss and from 10.5 to 11.3% at ff with the
+fine diode alone stacked. Both diodes therefore stay single L = 0.3 um devices, and their area comes only
+with their current.
+
+The design tried (attempt 3):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Range budget
+     - Attempt 3
+   * - core nmos pair
+     - 4 series x 4 parallel segments, L = 1 um
+     - 8 x 8 segments, same W/L
+   * - core pmos pair and slew source
+     - W = 32, L = 8 um
+     - W = 64, L = 16 um
+   * - core resistor (res_high_po, W = 1.41 um)
+     - L = 45 um
+     - L = 47 um, current retrimmed
+   * - fine DAC reference device
+     - W = 4.45, L = 1.59 um
+     - 3 in series of W = 14, L = 1.59 um
+   * - coarse tail diode and coarse DAC reference columns
+     - 5 units, 26 columns
+     - 6 units, 31 columns
+   * - coarse DAC units and cascode drop
+     - W = 10 um, drop L = 0.5 um
+     - W = 12 um, drop L = 0.42 um
+   * - fine tail diode and fine DAC reference units
+     - 8 and 75 units
+     - 12 and 50 units
+
+Without mismatch it kept the tail currents and fine shares of the range budget within 1.7% at tt, ss and ff.
+``make tail_spread CORNER=C JOBS=3`` (24 seeds, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tail sigma, code 0
+     - tail sigma, top code
+     - fine share sigma, band 0
+     - fine share sigma, band 63
+     - bias and DAC supply at the top code
+   * - tt
+     - 4.13 %
+     - 2.22 %
+     - 3.93 %
+     - 2.60 %
+     - 754 uA
+   * - ss
+     - 3.26 %
+     - 1.72 %
+     - 3.28 %
+     - 2.25 %
+     - 807 uA
+   * - ff
+     - 4.91 %
+     - 2.67 %
+     - 4.52 %
+     - 2.97 %
+     - 748 uA
+
+The sum of the group terms at ff puts the fine share sigma at band 0 nearer 5.2%, so the 4.52% of these 24
+seeds is a favourable draw. The supply rises by 108 uA at the top code at tt (about 0.19 mW), mostly the
+larger coarse and fine DAC outputs.
+
+The line bench (``signoff sim signoff/hipspan.toml line --corner C --samples 3 -j 3``, schematic, this
+design uncommitted) did not keep the range budget:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmin (MHz)
+     - fmax (MHz)
+     - overlap (codes)
+     - skew at 400 MHz (ps/code)
+     - power near 800 MHz (mW)
+   * - ff, attempt 3
+     - 303.7 to 334.5
+     - 1084.5 to 1101.4
+     - 49.6 to 79.9
+     - 5.28 to 5.91
+     - 4.30 to 4.83
+   * - ss, attempt 3
+     - 239.8 to 252.1
+     - 1058.7 to 1089.5
+     - 13.1 to 32.9
+     - 3.01 (sample 1)
+     - 5.29 (sample 1)
+   * - ff, core and fine reference only
+     - 305.9 to 336.2
+     - 1089.7 to 1105.7
+     - 48.5 to 78.9
+     - 5.21 to 5.86
+     - 4.12 to 4.63
+
+range_budget_low missed at ff sample 2 (334.5 MHz against 330) and band_overlap at ss sample 1 (13.1 codes
+against 16). With the coarse diode and DACs back at the range budget's sizes and only the core and the fine
+reference changed, ff sample 2 again ran at 336.2 MHz. A netlist with other devices draws other mismatch
+values for every device of the line bench, so these samples are not the same devices as before, and the
+range budget's margin of 5% at fmin is about two sigma of the line's spread at code 0 (tail sigma 4.9 to
+5.1% at ff). The change was not taken, and the netlists stay at commit d1f595b.
+
+Open: fmin at ff needs margin against the code-0 spread (the coarse diode carries only 13 uA at band 0, in
+weak inversion) before the bias is enlarged, for example a lower coarse base, and the fine share at band 0
+needs the cells' fine tails at a higher overdrive.
+
+The tail bench is now a CI bench (``tail`` in signoff/hipspan.toml) with the rows tail_spread_top,
+fine_share_spread_bottom and fine_share_spread_top (sigma over mean of 24 seeds, at most 0.03, 0.05 and
+0.05, at tt, ss and ff). ``signoff sim signoff/hipspan.toml tail --corner C --samples 24 -j 3`` on the
+netlists of d1f595b met tail_spread_top at tt and ss (0.0254, 0.0196) and missed it at ff (0.0305), missed
+fine_share_spread_bottom at tt and ff (0.0607, 0.0702) and met it at ss (0.0500), and met
+fine_share_spread_top everywhere (0.0410, 0.0351, 0.0473). A run takes 0.6 to 1.4 s of CPU.

@@ -209,7 +209,7 @@ missing.
 | `make logic`, `make reset` | the logic bench around the model and the reset test, in Icarus |
 | `make lint`, `make synth` | Verilator -Wall on every module, and Yosys synthesis of hs_logic with no latch |
 | `make loop_n8` | the loop bench at N = 8 (400 MHz) at `CORNER=tt`, both samples (not in CI; figures in section Loop at N = 8) |
-| `make tail_spread` | the tail current spread of the bias, both DACs and the cells' tails over 24 fixed seeds, at `CORNER=tt` (not in CI) |
+| `make tail_spread` | the tail current spread of the bias, both DACs and the cells' tails over 24 fixed seeds, at `CORNER=tt`, with the mean and sigma of each figure; CI judges the same bench in rows tail_spread_top and fine_share_spread_bottom and _top |
 | `make signoff` | every check of signoff/hipspan.toml |
 | `make plots` | the PNG plots in `doc/` from run folders; needs matplotlib, which the project does not install |
 
