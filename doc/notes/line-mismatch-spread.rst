@@ -467,7 +467,7 @@ values for every device of the line bench, so these samples are not the same dev
 range budget's margin of 5% at fmin is about two sigma of the line's spread at code 0 (tail sigma 4.9 to
 5.1% at ff). The change was not taken, and the netlists stay at commit d1f595b.
 
-Open: fmin at ff needs margin against the code-0 spread (the coarse diode carries only 13 uA at band 0, in
+Open: fmin at ff needs margin against the code-0 spread (the coarse diode carries about 45 uA at band 0, near
 weak inversion) before the bias is enlarged, for example a lower coarse base, and the fine share at band 0
 needs the cells' fine tails at a higher overdrive.
 
