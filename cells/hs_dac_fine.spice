@@ -1,14 +1,13 @@
 .subckt hs_dac_fine f0 f1 f2 f3 f4 f5 f6 f7 iout ibias vdd vss wire=1
 
 * reference
-* units eight times the first cut's width, for eight times its current at the same overdrive.
-* 75 reference units against 64 before the floor in hs_bias, which lowers the skew per fine code
-* at 800 MHz.
+* units eight times the first cut's width. 50 reference units where 75 set the skew per fine code,
+* so that the full scale grows by 3/2 with the fine tail diode of 12 units instead of 8.
 * The cascode gate sits one triode drop below the source gate. The drop is an nmos rather than a
 * kit resistor, because with the resistor the operating point could settle with this node far
 * outside the supply after a code change.
-xref_src ref_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=75 m=75
-xref_cas gate ibias ref_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=75 m=75
+xref_src ref_mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=50 m=50
+xref_cas gate ibias ref_mid vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=50 m=50
 xref_drop gate vdd ibias vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bit 0

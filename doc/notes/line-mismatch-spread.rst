@@ -463,13 +463,11 @@ design uncommitted) did not keep the range budget:
 range_budget_low missed at ff sample 2 (334.5 MHz against 330) and band_overlap at ss sample 1 (13.1 codes
 against 16). With the coarse diode and DACs back at the range budget's sizes and only the core and the fine
 reference changed, ff sample 2 again ran at 336.2 MHz. A netlist with other devices draws other mismatch
-values for every device of the line bench, so these samples are not the same devices as before, and the
-range budget's margin of 5% at fmin is about two sigma of the line's spread at code 0 (tail sigma 4.9 to
-5.1% at ff). The change was not taken, and the netlists stay at commit d1f595b.
+values for every device of the line bench, so these samples are not the same devices as before. Attempt 4
+below shows where the spread of those samples comes from.
 
-Open: fmin at ff needs margin against the code-0 spread (the coarse diode carries about 45 uA at band 0, near
-weak inversion) before the bias is enlarged, for example a lower coarse base, and the fine share at band 0
-needs the cells' fine tails at a higher overdrive.
+CI rows
+-------
 
 The tail bench is now a CI bench (``tail`` in signoff/hipspan.toml) with the rows tail_spread_top,
 fine_share_spread_bottom and fine_share_spread_top (sigma over mean of 24 seeds, at most 0.03, 0.05 and
@@ -477,3 +475,194 @@ fine_share_spread_bottom and fine_share_spread_top (sigma over mean of 24 seeds,
 netlists of d1f595b met tail_spread_top at tt and ss (0.0254, 0.0196) and missed it at ff (0.0305), missed
 fine_share_spread_bottom at tt and ff (0.0607, 0.0702) and met it at ss (0.0500), and met
 fine_share_spread_top everywhere (0.0410, 0.0351, 0.0473). A run takes 0.6 to 1.4 s of CPU.
+
+Attempt 4
+---------
+
+ff sample 2 of the line bench ran at 333.8 MHz at code 0 in a variant of attempt 3 with a coarse base of 9
+units, so the base did not set it. That sample was rerun (the deck of ``signoff sim``, same seed) with
+mismatch on in one group at a time, as above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch on in
+     - fmin (MHz)
+     - fmax (MHz)
+     - overlap (codes)
+   * - every device
+     - 333.8
+     - 1122.8
+     - 53.8
+   * - replica half cell and its amplifier in hs_bias
+     - 322.8
+     - 1107.2
+     - 43.4
+   * - delay cells, multiplexer and d2s
+     - 284.3
+     - 1072.0
+     - 67.0
+   * - the rest of hs_bias and both DACs
+     - 273.5
+     - 1055.3
+     - 55.3
+
+The replica, whose devices are a quarter of a delay cell at L = 0.15 and 0.3 um, moves fmin by 17% in this
+sample on its own, more than the tail current spread. It sets vbp, the swing of every cell, and the tail
+bench does not see it. This is the same sensitivity as the pending row fine_sensitivity_mismatch.
+
+Attempt 4 therefore keeps the number and order of the device instances of the range budget's netlists, so
+that every seed draws the same normalized values for every device and the line bench's samples are the
+same devices as before, with the bias and DAC terms scaled by their new areas. The core nmos pair keeps its
+four by four segments at twice their width and length (L = 2 um), and the core resistor is shortened to
+35 um, which restores the tail current within 0.8% at tt, ss and ff without mismatch. The fine reference
+stays a single device, because three segments in series lowered the fine share at band 8 at ss from 6.74
+to 6.49% (overlap without mismatch 33.8 to 25.3 codes at ss). The coarse and fine diodes and DACs are as in
+attempt 3, with the coarse base at 10 units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Range budget
+     - Attempt 4
+   * - core nmos pair
+     - 4 x 4 segments of W = 2 and 8, L = 1 um
+     - 4 x 4 segments of W = 4 and 16, L = 2 um
+   * - core pmos pair and slew source
+     - W = 32, L = 8 um
+     - W = 64, L = 16 um
+   * - core resistor (res_high_po, W = 1.41 um)
+     - L = 45 um
+     - L = 35 um
+   * - coarse tail diode and coarse DAC reference columns
+     - 5 units, 26 columns
+     - 6 units, 31 columns
+   * - coarse DAC units and cascode drop
+     - W = 10 um, drop L = 0.5 um
+     - W = 12 um, drop L = 0.42 um
+   * - fine tail diode and fine DAC reference units
+     - 8 and 75 units
+     - 12 and 50 units
+
+Tail bench, ``signoff sim signoff/hipspan.toml tail --corner C --samples 24 -j 3`` (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tail sigma, code 0
+     - tail sigma, top code
+     - fine share sigma, band 0
+     - fine share sigma, band 63
+     - bias and DAC supply at the top code
+   * - tt
+     - 3.81 %
+     - 2.03 %
+     - 5.47 %
+     - 3.69 %
+     - 773 uA
+   * - ss
+     - 3.05 %
+     - 1.60 %
+     - 4.51 %
+     - 3.16 %
+     - 808 uA
+   * - ff
+     - 4.51 %
+     - 2.43 %
+     - 6.33 %
+     - 4.25 %
+     - 768 uA
+
+tail_spread_top and fine_share_spread_top are met at every corner. fine_share_spread_bottom is missed at tt
+and ff, where the fine diode, the cells' fine tails and the coarse diode remain (about 4.0, 3.0 and 1.8% at
+ff from the group terms above). The bias and DACs draw 128 uA more at the top code at tt, about 0.23 mW.
+
+Line bench, ``signoff sim signoff/hipspan.toml line --corner C --samples 3 -j 3`` (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and sample
+     - fmin (MHz)
+     - fmax (MHz)
+     - overlap (codes)
+     - skew at 400 MHz (ps/code)
+     - skew at 800 MHz (ps/code)
+     - power near 800 MHz (mW)
+   * - tt, 1
+     - 225.1
+     - 1009.0
+     - 73.5
+     - 3.78
+     - 3.27
+     - 5.640
+   * - tt, 2
+     - 213.4
+     - 991.2
+     - 81.8
+     - 3.89
+     - 3.35
+     - 5.615
+   * - tt, 3
+     - 212.7
+     - 1007.7
+     - 78.1
+     - 3.88
+     - 2.86
+     - 5.582
+   * - ss, 1
+     - 240.9
+     - 1062.9
+     - 25.8
+     - 3.14
+     - 3.31
+     - 5.339
+   * - ss, 2
+     - 235.1
+     - 1053.2
+     - 54.8
+     - 3.56
+     - 3.56
+     - 5.306
+   * - ss, 3
+     - 242.8
+     - 1066.9
+     - 36.8
+     - 3.40
+     - 3.35
+     - 5.273
+   * - ff, 1
+     - 314.9
+     - 1092.2
+     - 50.4
+     - 5.15
+     - 2.06
+     - 4.668
+   * - ff, 2
+     - 292.7
+     - 1060.7
+     - 46.1
+     - 4.44
+     - 2.25
+     - 4.775
+   * - ff, 3
+     - 287.0
+     - 1068.8
+     - 74.1
+     - 5.16
+     - 2.59
+     - 4.894
+
+Against the range budget's netlists (commit d1f595b, same samples, design note "Range budget on the loaded
+schematic"), fmin at ff is 314.9 MHz at most against 313.2 (range_budget_low, at most 330) and fmax at ss
+1053.2 MHz at least against 1050.1 (range_budget_high, at least 1000). The least overlap is 25.8 codes at ss
+sample 1 against 37.1, still over the row's 16, and the skew per fine code stays within 6 ps at 400 MHz
+(5.16 ps) and 4 ps at 800 MHz (3.56 ps). fmax at tt sample 2 is 991.2 MHz against 978.6 before; the
+budget's row judges ss only. The line's own supply near 800 MHz rises by 0.24 to 0.28 mW at tt (5.58 to
+5.64 mW against 5.34 to 5.36), 0.21 to 0.24 mW at ss and 0.27 to 0.37 mW at ff, which puts the loop near
+9.7 mW at tt against 12. A line run took 65 to 79 s of CPU.
+
+Open: the fine share spread at band 0 needs the cells' fine tails at a higher overdrive (hs_delay_cell) or
+a fine diode several times larger, and the line's own spread at code 0 is set by the replica half cell.
