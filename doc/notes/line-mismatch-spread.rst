@@ -479,9 +479,10 @@ fine_share_spread_top everywhere (0.0410, 0.0351, 0.0473). A run takes 0.6 to 1.
 Attempt 4
 ---------
 
-ff sample 2 of the line bench ran at 333.8 MHz at code 0 in a variant of attempt 3 with a coarse base of 9
-units, so the base did not set it. That sample was rerun (the deck of ``signoff sim``, same seed) with
-mismatch on in one group at a time, as above:
+A variant of attempt 3 with the single fine reference and a coarse base of 9 units, which lowers the
+current at code 0 by 10%, still ran at 333.8 MHz at code 0 in ff sample 2, and ff sample 1 gave an overlap
+of 6.5 codes, so neither the base nor the tail current set these samples. ff sample 2 was rerun (the deck
+of ``signoff sim``, same seed) with mismatch on in one group at a time, as above:
 
 .. list-table::
    :header-rows: 1
@@ -507,18 +508,22 @@ mismatch on in one group at a time, as above:
      - 1055.3
      - 55.3
 
-The replica, whose devices are a quarter of a delay cell at L = 0.15 and 0.3 um, moves fmin by 17% in this
+The replica, whose devices are a quarter of a delay cell at L = 0.15 and 0.3 um, moves fmin by 18% in this
 sample on its own, more than the tail current spread. It sets vbp, the swing of every cell, and the tail
 bench does not see it. This is the same sensitivity as the pending row fine_sensitivity_mismatch.
 
 Attempt 4 therefore keeps the number and order of the device instances of the range budget's netlists, so
 that every seed draws the same normalized values for every device and the line bench's samples are the
-same devices as before, with the bias and DAC terms scaled by their new areas. The core nmos pair keeps its
-four by four segments at twice their width and length (L = 2 um), and the core resistor is shortened to
-35 um, which restores the tail current within 0.8% at tt, ss and ff without mismatch. The fine reference
-stays a single device, because three segments in series lowered the fine share at band 8 at ss from 6.74
-to 6.49% (overlap without mismatch 33.8 to 25.3 codes at ss). The coarse and fine diodes and DACs are as in
-attempt 3, with the coarse base at 10 units.
+same devices as before, with the bias and DAC terms scaled by their new areas. With mismatch on in the
+cells' coarse tails and the replica alone, the tail bench gives the same tail current per seed as before to
+within 3e-5.
+
+The core nmos pair keeps its four by four segments at twice their width and length (L = 2 um), and the
+core resistor is shortened to 35 um, which restores the tail current within 0.8% at tt, ss and ff without
+mismatch. The fine reference stays a single device, because three segments in series lowered the fine
+share at band 8 at ss from 6.74 to 6.49% without mismatch (the line bench without mismatch at ss read an
+overlap of 25.3 codes for attempt 3 against 33.8). The coarse and fine diodes and DACs are as in attempt 3,
+with the coarse base at 10 units.
 
 .. list-table::
    :header-rows: 1
@@ -663,6 +668,9 @@ sample 1 against 37.1, still over the row's 16, and the skew per fine code stays
 budget's row judges ss only. The line's own supply near 800 MHz rises by 0.24 to 0.28 mW at tt (5.58 to
 5.64 mW against 5.34 to 5.36), 0.21 to 0.24 mW at ss and 0.27 to 0.37 mW at ff, which puts the loop near
 9.7 mW at tt against 12. A line run took 65 to 79 s of CPU.
+
+The rows judge the same three samples as before. Other draws of these netlists can still miss
+range_budget_low or band_overlap, as those of attempt 3 did, until the replica's spread is mended.
 
 Open: the fine share spread at band 0 needs the cells' fine tails at a higher overdrive (hs_delay_cell) or
 a fine diode several times larger, and the line's own spread at code 0 is set by the replica half cell.
