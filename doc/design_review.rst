@@ -191,6 +191,10 @@ zero initial conditions.
        samples. To be rechecked on the drawn line. With the coarse DAC of M19 the tail sigma at the top
        code is 2.0 to 3.05% and the fine share sigma at band 0 is 5.0 to 7.0% (``make tail_spread``, 24
        seeds), and a fourth line sample at ff loses the band overlap (pending row fine_sensitivity_mismatch).
+       With the larger core and tail diodes of attempt 4 (design note "Line frequency spread under
+       mismatch") the rows tail_spread_top (2.0 to 2.4%) and fine_share_spread_top (3.2 to 4.3%) are met at
+       tt, ss and ff; fine_share_spread_bottom (4.5 to 6.3%) is pending. The replica half cell sets most of
+       the line's spread at code 0.
    * - M6
      - The sign arbiter trips at the foot of the ramps and reads a wrong sign at -10 ps.
      - serious

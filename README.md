@@ -42,6 +42,9 @@ signoff/hipspan.toml BENCH --corner C` with the bench's own samples, on commit a
 | range_budget_high (own) | at least 1,000 MHz at ss | 1,054.5 to 1,074.7 MHz | schematic, line bench, rehearsal |
 | band_overlap | at least 16 codes | 24.9 to 82.0 codes (24.9 at ss sample 1) | schematic, line bench, rehearsal |
 | line power near 800 MHz (printed) | | 5.39 to 5.43 mW at tt, line with bias and DACs | schematic, line bench, rehearsal |
+| tail_spread_top (own) | sigma/mean at most 0.03 | 0.0203, 0.0160 and 0.0243 at tt, ss and ff | schematic, tail bench, 24 seeds, sim |
+| fine_share_spread_top (own) | sigma/mean at most 0.05 | 0.0369, 0.0316 and 0.0425 | as tail_spread_top |
+| fine_share_spread_bottom (own) | sigma/mean at most 0.05 | 0.0547, 0.0451 and 0.0633, missed at tt and ff (pending) | as tail_spread_top |
 | converter_gain | at least 0.2 code/ps | 0.376 to 0.725 code/ps | schematic, stdc bench on the core's edges, rehearsal, five samples a corner |
 | converter_monotonic | no reversal | none in the fifteen samples | as converter_gain |
 | converter_offset (own) | within 6 ps | -20.4 to 14.2 ps, 13 of 30 figures outside | as converter_gain |
@@ -167,7 +170,8 @@ CPU a run in the CI run of a195a55, against the plan's share:
 The stdc bench runs over its share in twelve of fifteen runs (pending row stdc_time), the injection testbench in
 four of six (injection_time), the model bench in two of six (model_time), and the loop bench in both ff
 runs (loop_time). CPU time on this
-machine varies two- to threefold with its load.
+machine varies two- to threefold with its load. The tail bench, added after that run, took 0.5 to 1.4 s of CPU a run in
+``signoff sim`` at tt, ss and ff (72 runs).
 
 ### Loop at N = 8
 
