@@ -669,6 +669,64 @@ budget's row judges ss only. The line's own supply near 800 MHz rises by 0.24 to
 5.64 mW against 5.34 to 5.36), 0.21 to 0.24 mW at ss and 0.27 to 0.37 mW at ff, which puts the loop near
 9.7 mW at tt against 12. A line run took 65 to 79 s of CPU.
 
+Other benches on attempt 4 (``signoff sim signoff/hipspan.toml B --corner C --samples 2``, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and sample
+     - injection share at N = 8
+     - loop bandwidth (MHz)
+     - phase margin (deg)
+     - lock time, stochastic (us)
+     - lock time, fallback (us)
+   * - tt, 1
+     - 0.770
+     - 2.15
+     - 55.05
+     - 40
+     - 40
+   * - tt, 2
+     - -0.010
+     - 1.43
+     - 76.93
+     - 17.98
+     - 11.40
+   * - ss, 1
+     - 0.377
+     - 1.64
+     - 74.27
+     - 18.22
+     - 40
+   * - ss, 2
+     - 0.354
+     - 1.34
+     - 76.20
+     - 17.68
+     - 19.80
+   * - ff, 1
+     - -0.333
+     - 1.32
+     - 79.10
+     - 40
+     - 14.26
+   * - ff, 2
+     - -0.059
+     - 1.27
+     - 79.41
+     - 19.40
+     - 11.06
+
+The netlists of d1f595b run the same way at tt gave a share of 0.618 and 0.021, 1.86 and 1.63 MHz, 66.8 and
+74.5 deg, 18.24 and 18.54 us and 40 and 11.10 us. The model bench's share at N = 8 moves with the lock code
+of each sample, as in the pending row fine_sensitivity_mismatch, so the samples that miss the lock times
+change: before, ff sample 2 (share -0.933, 25 MHz), tt sample 1 and ss sample 2 (CI rehearsal of 94b2131);
+now tt sample 1 (share 0.770) for both lock times, ss sample 1 for fallback and ff sample 1 (share -0.333)
+for stochastic. loop_bandwidth is met in every sample. The stdc bench at tt (two samples) gave a gain of
+0.535 to 0.726 code/ps, an offset of -13.7 to 8.7 ps and 3 wrong signs in sample 2, within what the pending
+rows converter_offset and sign_polarity already hold. The loop, injection, window and mux_path benches were
+not rerun.
+
 The rows judge the same three samples as before. Other draws of these netlists can still miss
 range_budget_low or band_overlap, as those of attempt 3 did, until the replica's spread is mended.
 
