@@ -92,6 +92,32 @@ and 0.043 at ff, where sample 2 needs band 30 for 800 MHz against 36 in sample 1
 last three held skews read -0.82 to -1.15 at ff sample 2, which was the wobble of settled skews read to a
 ps or two (design note "Settling run at the calibrated gains").
 
+### Drawn blocks
+
+hs_delay_cell, hs_mux and hs_ring are drawn in Magic by the scripts in layout/ (`make layout`) from the kit's
+devices, with hand-drawn wires, in one row frame of 20 um: rails on met1, the bias straps vcn, vfn and vbp on
+met3 across every cell, and the differential signal on two adjacent met2 tracks that meet by abutment. The
+ring places the multiplexer and four delay cells in a row and returns the fourth cell's outputs to the
+multiplexer's feedback inputs on a met4 pair, crossed at its end (design notes "Delay cell layout" and "Ring
+layout"). Pairs are interdigitated (ABBA) and loads common centroid, with dummies. signoff/hipspan_drawn.toml
+judges them (signoff run of the drawn configuration on commit 515701e):
+
+| Cell | Size (um) | Area (um2) | Wiring (fF, extracted) | DRC (KLayout and Magic) | LVS |
+|---|---|---|---|---|---|
+| hs_delay_cell | 8.8 x 20.0 | 181 | 44.2 | 0 | match |
+| hs_mux | 25.2 x 20.0 | 504 | 135.9 | 0 | match |
+| hs_ring | 62.4 x 20.0 | 1,248 | 317.5 | 0 | match |
+
+The ring's nodes carry 10.5 to 20.4 fF of wiring against the 32 fF that the schematic estimated, and the
+extracted line runs at 0.66 to 0.80 of its bare schematic at the lowest code and 0.74 to 0.85 at the highest.
+Every bench of signoff/hipspan.toml simulates the extracted ring, multiplexer and delay cell (capacitance
+only), with the other blocks as schematics. The drawn configuration's rows (the delay cell's delay into its
+next stage at the lowest and highest code, and the ring's free-running frequency at both ends) are met on the
+schematics of the bias, the DACs and the taps in their benches, and stay open until those are drawn. The
+layout fault delay_cell_open_drain leaves one output strip of the delay cell open and is caught by LVS.
+
+![ring layout](doc/ring_layout.png)
+
 ### Deterministic jitter
 
 The first loop's dj_ps of 31 to 63 ps came first from the period after the falling reference edge, which the
@@ -209,6 +235,7 @@ missing.
 | Target | What it runs |
 |---|---|
 | `make cosim` | the filter's co-simulation library (Verilator, through ngspice's d_cosim) |
+| `make layout` | the drawn blocks (hs_delay_cell, hs_mux, hs_ring) from the Magic scripts in layout/, written to build/layout as .mag and .gds |
 | `make line`, `stdc`, `window`, `mux_path`, `injection`, `model` | one bench at `CORNER=tt` (or `ss`, `ff`) with its samples |
 | `make logic`, `make reset` | the logic bench around the model and the reset test, in Icarus |
 | `make lint`, `make synth` | Verilator -Wall on every module, and Yosys synthesis of hs_logic with no latch |
@@ -217,16 +244,17 @@ missing.
 | `make signoff` | every check of signoff/hipspan.toml |
 | `make plots` | the PNG plots in `doc/` from run folders; needs matplotlib, which the project does not install |
 
-`bash .ci/run` installs what it uses, builds, runs the tests and signs off every configuration in `signoff/`.
-The drawn configuration's limits (signoff/hipspan_drawn.limits.toml) are copied from the lock and have no
-configuration of their own until a block is drawn.
+`bash .ci/run` installs what it uses, builds, draws the layouts, runs the tests and signs off every
+configuration in `signoff/`: signoff/hipspan.toml (every row of the specification, with the drawn blocks
+extracted) and signoff/hipspan_drawn.toml (DRC, LVS and one row on each drawn block, with the layout fault).
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a leaf block |
-| netlists/ | the parents (line, converter, core), netlists of leaf blocks |
+| cells/ | one hand-written SPICE subcircuit a leaf block, and hs_ring, the drawn ring |
+| layout/ | the Magic Tcl scripts that draw hs_delay_cell, hs_mux and hs_ring, and the row frame they share |
+| netlists/ | the parents (line, converter, core), netlists of leaf blocks, and the ring's schematic with its estimated wire loads |
 | benches/ | the block benches as plain ngspice decks, the behavioural stand-ins, the reset testbench and the logic bench's Verilog top |
 | rtl/ | the logic in SystemVerilog (filter, sequencer, band search, calibration, lock detect, registers) and the filter's co-simulation wrapper |
 | hipspan/ | the loop bench driver, the model and its bench, the cocotb harness and logic bench, and the measurement code |
