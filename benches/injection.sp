@@ -62,6 +62,10 @@ ren src_en inj_en 1k
 
 .include $ROOT/netlists/hs_line.spice
 xline ref_p ref_n sel sel_b c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 fb_p fb_n vcn vfn vbp vnb vdd 0 hs_line
+* route from the ring's outputs to the output and divider taps and the converter, estimated: the
+* reference route less the ring's drawn return route (17 fF), so that both converter inputs carry one load
+croute_fb_p fb_p 0 15f
+croute_fb_n fb_n 0 15f
 
 * the core's taps: output, divider, converter, and the reference side's dummies and converter tap
 xd2s_out fb_p fb_n clk_line vdd 0 hs_d2s

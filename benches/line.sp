@@ -53,6 +53,10 @@ croute_ref_n ref_n 0 32f
 * the line on its own supply, to read its power
 vdd_line vdd vdd_line 0
 xline ref_p ref_n sel sel_b c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 fb_p fb_n vcn vfn vbp vnb vdd_line 0 hs_line wire={wire_on}
+* route from the ring's outputs to the output and divider taps and the converter, estimated: the
+* reference route less the ring's drawn return route (17 fF), so that both converter inputs carry one load
+croute_fb_p fb_p 0 15f
+croute_fb_n fb_n 0 15f
 .include $ROOT/netlists/hs_line.spice
 
 * taps: output, divider and converter

@@ -797,6 +797,8 @@ def main():
     print("preset_code = %d" % preset)
     print("transistor_start_code = %d" % code)
     print("cpu_held_s = %.0f" % held["cpu"])
+    if stage == "held":
+        return 0
     print("stand-in fit: window opens %.1f ps after the falling edge and closes %.1f ps after the replaced edge, "
           "line %.3f to %.3f V with %.0f ps edges, reference path %.1f ps"
           % (fit["open_ps"], fit["close_ps"], fit["vlow"], fit["vhigh"], fit["edge_ps"],

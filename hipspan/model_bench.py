@@ -154,6 +154,10 @@ xreplica ref_in ref_in_b vcn vfn vbp ref_p ref_n vdd 0 hs_delay_cell
 croute_ref_p ref_p 0 32f
 croute_ref_n ref_n 0 32f
 xline ref_p ref_n sel_line sel_line_b c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 fb_p fb_n vcn vfn vbp vnb vdd 0 hs_line
+* route from the ring's outputs to the output and divider taps and the converter, estimated: the
+* reference route less the ring's drawn return route (17 fF), so that both converter inputs carry one load
+croute_fb_p fb_p 0 15f
+croute_fb_n fb_n 0 15f
 
 * taps: output, divider and converter, each with its next stage's input as load
 xtap_out fb_p fb_n tap_out vdd 0 hs_d2s
@@ -549,6 +553,10 @@ xhold_vcn vcn_rep 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xhold_vbp vbp_rep 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 xline ref_p ref_n sel sel_b c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 fb_p fb_n vcn vfn vbp vnb vdd 0 hs_line
+* route from the ring's outputs to the output and divider taps and the converter, estimated: the
+* reference route less the ring's drawn return route (17 fF), so that both converter inputs carry one load
+croute_fb_p fb_p 0 15f
+croute_fb_n fb_n 0 15f
 
 * taps of the core: output, divider and converter on the line, two dummies and the converter on the reference
 xtap_out fb_p fb_n tap_out vdd 0 hs_d2s

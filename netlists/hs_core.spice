@@ -20,6 +20,10 @@ xhold_vbp vbp_rep vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * line
 xline ref_p ref_n sel sel_b c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 fb_p fb_n vcn vfn vbp vnb vdd vss hs_line
+* route from the ring's outputs to the output and divider taps and the converter, estimated: the
+* reference route less the ring's drawn return route (17 fF), so that both converter inputs carry one load
+croute_fb_p fb_p vss 15f
+croute_fb_n fb_n vss 15f
 
 * output and divider taps
 xd2s_out fb_p fb_n clk_line vdd vss hs_d2s
