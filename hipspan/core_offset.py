@@ -8,6 +8,8 @@ from hipspan import measure
 
 FULL_SCALE = 31
 MID_SCALE = 15.5
+# the first held cycle is the bench's phase step, injected while the code changes
+PHASE_STEP_CYCLES = 1
 HELD_LINE = re.compile(r"held pre-run: code (\d+), skew ([-+0-9.eE ]+) ps, popcount ([0-9 ]+), ")
 
 
@@ -56,7 +58,8 @@ def held_pairs(text):
     """(skew, popcount) pairs from the held pre-run lines of the loop bench's output.
 
     Each run prints one skew more than popcounts, because the popcount of a cycle is registered at the
-    next reference edge, so the last skew has no popcount.
+    next reference edge, so the last skew has no popcount. The first pair of each run is the phase step,
+    which reads a rail and says only on which side the middle lies, so it is left out.
     """
     skews, counts = [], []
     for line in text.splitlines():
@@ -70,8 +73,8 @@ def held_pairs(text):
         if len(skew) != len(count) + 1:
             raise ValueError(f"held pre-run at code {found.group(1)}: {len(skew)} skews and {len(count)} "
                              "popcounts")
-        skews += skew[:-1]
-        counts += count
+        skews += skew[PHASE_STEP_CYCLES:-1]
+        counts += count[PHASE_STEP_CYCLES:]
     if not counts:
         raise ValueError("no held pre-run line")
     return np.array(skews), np.array(counts)

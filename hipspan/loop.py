@@ -280,9 +280,11 @@ def report_held(run):
 
 
 def held_cycles(runs):
-    """Skew and popcount of every held cycle; the popcount of a cycle is registered at the next edge."""
-    return (np.concatenate([run["skew"][:-1] for run in runs]),
-            np.concatenate([run["popcount"] for run in runs]))
+    """Skew and popcount of every held cycle after the phase step; the popcount of a cycle is registered at
+    the next edge. The phase step reads a rail, so a middle interpolated from it is a guess."""
+    skip = core_offset.PHASE_STEP_CYCLES
+    return (np.concatenate([run["skew"][skip:-1] for run in runs]),
+            np.concatenate([run["popcount"][skip:] for run in runs]))
 
 
 def injected_lock(setup, coarse, guess, start):

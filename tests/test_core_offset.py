@@ -57,8 +57,9 @@ held pre-run: code 93, skew 95.02 22.40 8.70 8.20 8.12 ps, popcount 31 25 15 15,
 
 def test_held_pairs_from_loop_output():
     skews, counts = held_pairs(LOG)
-    assert list(skews) == [87.31, 14.20, 11.02, 10.70, 95.02, 22.40, 8.70, 8.20]
-    assert list(counts) == [31, 18, 16, 16, 31, 25, 15, 15]
+    # the phase steps (87.31 and 95.02 ps, both 31) are left out
+    assert list(skews) == [14.20, 11.02, 10.70, 22.40, 8.70, 8.20]
+    assert list(counts) == [18, 16, 16, 25, 15, 15]
     # crossing between 8.70 ps (15) and 10.70 ps (16)
     assert core_offset_ps(skews, counts) == pytest.approx(9.70)
 
@@ -91,9 +92,11 @@ held pre-run: code 67, skew 89.85 -28.39 13.96 6.87 9.94 ps, popcount 31 0 12 8,
 
 def test_held_pre_runs_of_the_core():
     skews, counts = held_pairs(TT_SAMPLE_2)
-    # the crossing lies between 13.96 ps (12) and the phase step's 89.85 ps (31)
-    assert core_offset_ps(skews, counts) == pytest.approx(13.96 + 3.5 / 19 * (89.85 - 13.96))
-    assert core_offset_ps(skews, counts) == pytest.approx(27.94, abs=0.005)
+    # only the phase step's 89.85 ps reads above the middle, so the settled cycles give none, and the loop
+    # bench places a third run beyond them
+    assert list(counts) == [0, 3, 1, 0, 12, 8]
+    with pytest.raises(ValueError, match="every popcount lies below"):
+        core_offset_ps(skews, counts)
 
 
 # calibration gain

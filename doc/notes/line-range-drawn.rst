@@ -98,3 +98,44 @@ plan's 4 ps at N = 16 (3.4 to 3.9 ps on the loaded schematic). The drawn ring ne
 800 MHz than the loaded schematic did, so the fine DAC's floor makes up a larger share of the tail there. It
 is not a row of the specification, but it adds to the deterministic jitter through the fine code's dither,
 and it is listed in signoff/pending as skew_per_code_800 until the loop bench on the drawn ring has been read.
+
+With the route to the taps
+--------------------------
+
+The ring's outputs carry a 15 fF route estimate to the output and divider taps and the converter since the
+loop on the drawn ring was read (design note "Loop on the drawn ring: one load on both converter inputs").
+Same rows in the CI rehearsal of commit 6461f47 (``bash .ci/run`` in a clean clone with an empty HOME):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fmin (MHz)
+     - fmax (MHz)
+     - overlap (codes)
+     - skew at 800 MHz (ps/code)
+     - extracted to bare, bottom and top
+     - line power near 800 MHz (mW)
+   * - tt
+     - 221.6 to 245.4
+     - 979.0 to 1,034.2
+     - 125.3 to 133.6
+     - 6.53 to 6.81
+     - 0.67 to 0.72, 0.76 to 0.78
+     - 4.10 to 4.30
+   * - ss
+     - 266.1 to 298.8
+     - 1,075.6 to 1,128.2
+     - 85.2 to 104.9
+     - 5.79 to 6.15
+     - 0.73 to 0.77, 0.79 to 0.81
+     - 3.72 to 3.92
+   * - ff
+     - 290.7 to 303.8
+     - 1,044.3 to 1,070.1
+     - 115.2 to 128.2
+     - 6.84 to 7.24
+     - 0.66, 0.72 to 0.74
+     - 3.96 to 4.04
+
+The range rows and both budget rows stay met in all nine samples.
