@@ -24,8 +24,9 @@ FINE_CURRENT = "@m.xline.xbias.xfine_diode.msky130_fd_pr__nfet_01v8[id]"
 # the divider makes a window every eighth line edge, so each window run holds one after PROBE_READ
 DIVIDER_N = 8
 WINDOW_FREQUENCIES = (800e6,)
-# the lowest band runs near 200 MHz in some samples, so it gets the longest probe
-PROBE_STOP_LOWEST = 24e-9
+# the lowest band runs near 200 MHz in some samples, so it gets the longest probe: four periods at 200 MHz
+# after PROBE_READ whatever the phase
+PROBE_STOP_LOWEST = 30e-9
 PROBE_STOP = 18e-9
 PROBE_READ = 6e-9
 # 50 steps a cycle at 1 GHz
