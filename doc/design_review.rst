@@ -65,7 +65,9 @@ the cases R1 to R5. Status names the run or test that covers a finding now, or t
        same bias, its schematic bare and with the estimated loads, and prints the ratio of extracted to bare
        beside the range rows (0.66 to 0.80 at the bottom, 0.74 to 0.85 at the top). range_low, range_high
        and band_overlap are met in all nine samples (line bench, extracted ring, commit 02fef82, design note
-       "Range on the drawn ring").
+       "Range on the drawn ring"), and again with the route estimate from the ring's outputs to the taps:
+       221.6 to 303.8 MHz at the bottom, 979.0 to 1,128.2 MHz at the top, overlap at least 85.2 codes (CI
+       rehearsal of commit 6461f47).
    * - DR7
      - A fixed fine DAC gives 10.9 ps a code at 400 MHz, and a 1% shaper mismatch adds 4.5 to 9 ps of offset.
      - serious
@@ -346,3 +348,8 @@ synthesis or the project's own figures.
        edges").
      - stdc bench (converter_gain, converter_monotonic, sign_polarity, converter_offset) and the loop bench's
        own row core_offset. The bench runs on the core's stages. converter_gain and converter_monotonic are met there, converter_offset (-20.4 to 14.2 ps) and sign_polarity (wrong signs in five samples) are not, and the core's mid scale lies at -1.1 to -14.4 ps (pending rows converter_offset, sign_polarity, core_offset).
+       On the drawn ring the fb nets first carried 17 fF of return route against the 34 fF of the
+       reference nets, and the core's mid scale moved to 15 to 44 ps; the route to the taps now carries its
+       own 15 fF estimate, so both converter inputs carry one load (design note "Loop on the drawn ring: one
+       load on both converter inputs"). With the extracted delay cells the stdc bench reads -21.7 to
+       12.1 ps (CI rehearsal of commit 6461f47).

@@ -72,3 +72,75 @@ phase step's 84 ps and the next cycle and says only that the middle lies above 1
 converter offsets of -21.7 to 12.1 ps over its samples (row converter_offset). The fb route was taken,
 because it is the route that the core will have: the taps sit outside the ring. It slows the line by about
 3% at band 32, which the range rows' margins hold.
+
+The phase step in the converter's middle
+----------------------------------------
+
+In the CI rehearsal of commit 6461f47 (``bash .ci/run`` in a clean clone) only tt sample 1 and ss sample 1
+locked. In the other four samples every held cycle after the phase step read the converter at or near its
+lower rail (popcounts 0 to 15), and the middle was interpolated between the phase step's 75 to 86 ps, which
+reads 31, and the nearest held cycle: 19.7 to 35.9 ps. Calibration's emulation then read G = 0.76 to 1.34
+popcounts a code from the same pairs, so the settling runs ran at three to five times the gains that
+hs_logic's calibration would set, and did not lock; the transistor runs left their start code by 6 to 20
+codes.
+
+Cause: the bench took the phase step as a point of the converter's curve. It is injected while the code
+changes and only says on which side of the middle the skew lies.
+
+Fix (commit f23d3be): the held cycles after the phase step alone give the middle and the gain. Where they
+all lie on one side, the bench's third held run, which existed for that case, now runs: 25 ps beyond the
+nearest held skew. Loop bench, ``signoff sim signoff/hipspan.toml loop --corner tt,ss,ff --samples 2`` on
+f23d3be, extracted ring:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - core_offset_ps
+     - G (popcounts a code)
+     - locked
+     - dj_ps
+     - start_code_moves
+   * - tt 1
+     - 4.95
+     - 3.64
+     - yes
+     - 10.91
+     - 2
+   * - tt 2
+     - 19.67
+     - 0.76
+     - no
+     - none
+     - 20
+   * - ss 1
+     - 6.97
+     - 4.81
+     - yes
+     - 14.17
+     - 1
+   * - ss 2
+     - 19.03 (third run at code 137)
+     - 2.73
+     - yes
+     - 29.82
+     - 2
+   * - ff 1
+     - 14.75 (third run at code 89)
+     - 2.28
+     - no, codes 107 to 109
+     - 26.99
+     - 1
+   * - ff 2
+     - 18.22 (third run at code 179)
+     - 3.02
+     - yes
+     - 31.65
+     - 1
+
+Still open: at tt sample 2 both held pre-runs settle slowly (ratio 0.52 and 0.83 a cycle), and the settled
+skews extrapolated from four cycles differ by 1.39 ps a code against about 4 in the other samples, so the
+emulated calibration still reads G = 0.76 and the settling run does not lock. Longer held pre-runs or a skew
+per code taken from the free-running slope and the fitted share are the candidates; neither has been run.
+Where the middle lies 15 to 19 ps late, the replaced cycle carries it, and dj_ps is 27 to 32 ps (rows
+deterministic_jitter, core_offset and converter_offset, pending).

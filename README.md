@@ -28,69 +28,68 @@ lock. Its ports, sequence and registers are in doc/design.rst.
 
 ## Results
 
-Every figure names its run and says whether it comes from the schematic or the model; nothing is extracted
-yet. Figures not met are listed in `signoff/pending` with their reason. "Rehearsal" is `bash .ci/run` in a
-clean clone of commit 94b2131 with an empty HOME (section CI run below). "sim" is `signoff sim
-signoff/hipspan.toml BENCH --corner C` with the bench's own samples, on commit a3b0dac for the loop bench and
-5c9bcca for the injection testbench. The CI run of a195a55 (section CI run) gave the same loop figures.
+Every figure names its run and says whether it comes from the model, the schematic or an extracted layout.
+The ring (hs_ring: the multiplexer and four delay cells with their routes) and the replica delay cell are
+simulated from their extracted layouts (capacitance only) in every bench; the other blocks are schematics.
+Figures not met are listed in `signoff/pending` with their reason. "Rehearsal" is `bash .ci/run` in a clean
+clone of commit 6461f47 with an empty HOME (section CI run below). "sim" is `signoff sim
+signoff/hipspan.toml BENCH --corner C` with the bench's own samples: the loop bench on commit f23d3be, whose
+held pre-runs leave the phase step out of the converter's middle and gain, and the model bench at tt on
+commit 4f752ba, whose lowest band's probe runs longer (its tt sample 1 stopped in the rehearsal).
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| range_low | at most 400 MHz | 210.5 to 315.2 MHz over the nine samples (315.2 at ff sample 1) | schematic, line bench, rehearsal |
-| range_high | at least 800 MHz | 979.9 to 1,092.4 MHz (979.9 at tt sample 2) | schematic, line bench, rehearsal |
-| range_budget_low (own) | at most 330 MHz at ff | 286.6 to 315.2 MHz | schematic, line bench, rehearsal |
-| range_budget_high (own) | at least 1,000 MHz at ss | 1,054.5 to 1,074.7 MHz | schematic, line bench, rehearsal |
-| band_overlap | at least 16 codes | 24.9 to 82.0 codes (24.9 at ss sample 1) | schematic, line bench, rehearsal |
-| line power near 800 MHz (printed) | | 5.39 to 5.43 mW at tt, line with bias and DACs | schematic, line bench, rehearsal |
-| tail_spread_top (own) | sigma/mean at most 0.03 | 0.0203, 0.0160 and 0.0243 at tt, ss and ff | schematic, tail bench, 24 seeds, sim |
-| fine_share_spread_top (own) | sigma/mean at most 0.05 | 0.0369, 0.0316 and 0.0425 | as tail_spread_top |
-| fine_share_spread_bottom (own) | sigma/mean at most 0.05 | 0.0547, 0.0451 and 0.0633, missed at tt and ff (pending) | as tail_spread_top |
-| converter_gain | at least 0.2 code/ps | 0.376 to 0.725 code/ps | schematic, stdc bench on the core's edges, rehearsal, five samples a corner |
+| range_low | at most 400 MHz | 221.6 to 303.8 MHz over the nine samples (303.8 at ff sample 1) | extracted ring, line bench, rehearsal |
+| range_high | at least 800 MHz | 979.0 to 1,128.2 MHz (979.0 at tt sample 1) | extracted ring, line bench, rehearsal |
+| range_budget_low (own) | at most 330 MHz at ff | 290.7 to 303.8 MHz | extracted ring, line bench, rehearsal |
+| range_budget_high (own) | at least 1,000 MHz at ss | 1,075.6 to 1,128.2 MHz | extracted ring, line bench, rehearsal |
+| band_overlap | at least 16 codes | 85.2 to 133.6 codes (85.2 at ss sample 3) | extracted ring, line bench, rehearsal |
+| line power near 800 MHz (printed) | | 4.10 to 4.30 mW at tt, line with bias and DACs | extracted ring, line bench, rehearsal |
+| tail_spread_top (own) | sigma/mean at most 0.03 | 0.0180 to 0.0257 at tt, ss and ff | schematic, tail bench, 24 seeds, rehearsal |
+| fine_share_spread_top (own) | sigma/mean at most 0.05 | 0.0333 to 0.0453 | as tail_spread_top |
+| fine_share_spread_bottom (own) | sigma/mean at most 0.05 | 0.0547, 0.0453 and 0.0632 at tt, ss and ff, missed at tt and ff (pending) | as tail_spread_top |
+| converter_gain | at least 0.2 code/ps | 0.239 to 0.775 code/ps | stdc bench on the core's edges, extracted delay cells, rehearsal, five samples a corner |
 | converter_monotonic | no reversal | none in the fifteen samples | as converter_gain |
-| converter_offset (own) | within 6 ps | -20.4 to 14.2 ps, 13 of 30 figures outside | as converter_gain |
-| sign_polarity (own) | no wrong sign at 10 ps | 1 to 6 wrong signs in tt samples 2 and 5, ss samples 1 and 5 and ff sample 2 | as converter_gain |
-| injection_share_800, _400 (own) | within 0.5 | see the table below | schematic, injection testbench, sim |
-| window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 333.1, close 299.1 ps at 800 MHz, open 958.0, close 297.0 ps at 400 MHz; ss: 235.9, 387.8, 862.4, 384.4 ps; ff: 402.1, 240.2, 1027.2, 238.7 ps | schematic, window bench, rehearsal |
+| converter_offset (own) | within 6 ps | -21.7 to 12.1 ps, 14 of 29 figures outside, none at ff sample 2 and 400 MHz | as converter_gain |
+| sign_polarity (own) | no wrong sign at 10 ps | 1 to 6 wrong signs in tt samples 2 and 5, ss samples 2, 4 and 5 and ff sample 2 | as converter_gain |
+| injection_share_800, _400 (own) | within 0.5 | see the table below | extracted ring, injection testbench, rehearsal |
+| window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 316.7, close 313.2 ps at 800 MHz, open 941.8, close 311.0 ps at 400 MHz; ss: 215.3, 405.5, 842.2, 402.2 ps; ff: 389.3, 252.4, 1014.3, 251.1 ps | schematic, window bench, rehearsal |
 | count_capture, divider_count (own) | no wrong capture, every ratio N | 0 and 0 at tt, ss and ff | schematic, window bench, rehearsal |
-| mux_path_800, mux_path_400 (own) | at most 4 ps | 4.85 and 32.32 ps at tt, 11.35 and 16.80 ps at ss, 6.78 and 32.46 ps at ff | schematic, mux_path bench, rehearsal |
-| lock_typical | locked | locked in both samples (codes 87 to 88 and 117 to 118) | schematic with the stand-in line, loop bench settling run at calibration's gains, sim |
-| lock_corners | locked | locked in all six samples, on two adjacent codes each (107 to 108 and 99 to 100 at ss, 126 to 127 and 70 to 71 at ff) | as lock_typical |
-| deterministic_jitter | at most 20 ps | 12.13 ps at tt sample 1, 12.39 and 10.35 ps at ss, 13.56 and 16.91 ps at ff; none at tt sample 2, where the run left its start code by 3 codes | schematic, loop bench transistor run, sim |
-| start_in_lock (own) | at most 2 codes | 2 and 3 codes at tt, 1 and 1 at ss, 2 and 1 at ff | as deterministic_jitter |
-| period_deviation (own) | at most 4 ps | 1.00 and 1.38 ps at tt, 1.97 and 1.41 ps at ss, 4.01 and 6.62 ps at ff | as deterministic_jitter |
-| bias_disturbance (own) | at most 0.5 mV | 0.226 and 0.239 mV at tt, 0.145 and 0.144 mV at ss, 0.329 and 0.271 mV at ff | as deterministic_jitter |
+| mux_path_800, mux_path_400 (own) | at most 4 ps | 4.40 and 114.39 ps at tt, 24.20 and 23.06 ps at ss, 4.90 and 100.44 ps at ff | extracted ring, mux_path bench, rehearsal |
+| lock_typical | locked | tt sample 1 locked (codes 149 to 150); tt sample 2 did not (calibration's emulation read G = 0.76 from slowly settling held pre-runs) | extracted ring, loop bench settling run at calibration's gains, sim |
+| lock_corners | locked | locked at ss (codes 126 to 127 and 153 to 154) and ff sample 2 (199); ff sample 1 ends on three codes (107 to 109), tt sample 2 as above | as lock_typical |
+| deterministic_jitter | at most 20 ps | 10.91 ps at tt sample 1, 14.17 and 29.82 ps at ss, 26.99 and 31.65 ps at ff; none at tt sample 2 | extracted ring, loop bench transistor run, sim |
+| deterministic_jitter_slow_extracted (stretch) | at most 8 ps at ss | 14.17 and 29.82 ps | as deterministic_jitter |
+| start_in_lock (own) | at most 2 codes | 2 and 20 codes at tt, 1 and 2 at ss, 1 and 1 at ff | as deterministic_jitter |
+| period_deviation (own) | at most 4 ps | 2.12 and 1.91 ps at tt, 1.10 and 0.94 ps at ss, 7.10 and 7.18 ps at ff | as deterministic_jitter |
+| bias_disturbance (own) | at most 0.5 mV | 0.363 and 0.155 mV at tt, 0.350 and 0.355 mV at ss, 0.508 and 0.494 mV at ff | as deterministic_jitter |
 | loop_count, loop_sign (own) | no error | none in the six runs | as deterministic_jitter |
-| core_offset (own) | within 6 ps | -1.14 and -9.50 ps at tt, -10.24 and -14.35 ps at ss, -1.52 and -7.10 ps at ff | schematic, loop bench held pre-runs, sim |
-| power | at most 12 mW | 9.433 and 9.570 mW at tt, analog core only | as deterministic_jitter |
-| model_vs_transistors | at most 20% | none at tt (the co-simulated filter skips one update, cycle 13 in sample 1 and 39 in sample 2), 4.00 and 0.37% at ss, 33.33 and 8.70% at ff | model against the settling run, loop bench, sim |
-| loop_bandwidth | 0.5 to 2.5 MHz | 1.40 to 1.95 MHz in five samples, 25 MHz at ff sample 2 (share -0.933 at N = 8) | model, model bench, rehearsal |
-| phase_margin | at least 55 deg | 66.83 to 80.96 deg | model, model bench, rehearsal |
-| model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.14 to 0.49%, 0.01 to 0.02 deg | model, model bench, rehearsal |
-| lock_time_stochastic | at most 25 us | 18.24 to 20.18 us in five samples, 40 us at ff sample 2 | model with the logic in Icarus, model bench, rehearsal |
-| lock_time_fallback | at most 25 us | 11.10 to 22.14 us at tt sample 2, ss sample 1 and ff sample 1, 40 us in the other three | as lock_time_stochastic |
+| core_offset (own) | within 6 ps | 4.95 and 19.67 ps at tt, 6.97 and 19.03 ps at ss, 14.75 and 18.22 ps at ff | extracted ring, loop bench held pre-runs, sim |
+| power | at most 12 mW | 8.146 and 8.021 mW at tt, analog core only | as deterministic_jitter |
+| model_vs_transistors | at most 20% | 8.00 and 9.38% at tt, 8.70 and 14.29% at ss, 30.71 and 18.52% at ff | model against the settling run, loop bench, sim |
+| loop_bandwidth | 0.5 to 2.5 MHz | 1.38 to 1.99 MHz in five samples, 25 MHz at ff sample 1 (share -0.634 at N = 8) | model, model bench, rehearsal and sim at tt |
+| phase_margin | at least 55 deg | 71.38 to 79.02 deg | model, model bench, rehearsal and sim at tt |
+| model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.17 to 0.53%, 0.01 to 0.02 deg | model, model bench, rehearsal and sim at tt |
+| lock_time_stochastic | at most 25 us | 17.28 to 19.08 us in all six samples | model with the logic in Icarus, model bench, rehearsal and sim at tt |
+| lock_time_fallback | at most 25 us | 11.26 to 20.04 us in four samples, 40 us at tt sample 2 and ff sample 1 | as lock_time_stochastic |
 | logic_bench, logic_cases | no failure, at least 6 cases | 2 of 15 cases fail (injection_stochastic, drift_n8_fallback) | RTL around the model's plant, logic bench, rehearsal |
 | logic_reset | no unknown bit | 0 of 281 bits | RTL in Icarus, reset bench, rehearsal |
 | faults | each caught | divider_wrap_early (count_capture) and logic_sticky_read_clear (registers case) caught; fine_reference_narrow not judged, because lock_time_fallback fails without it | signoff's fault check on patched copies, rehearsal |
 
 The injection share is the part of an injected skew that the ring keeps into the next cycle, at a held
-code in the band nearest each frequency (schematic, injection testbench, sim). The offset is the skew that
-the ring keeps when the reference is injected on its own edge, which the replaced cycle carries. The last
-column is the same testbench with the first loop's multiplexer and the bias before the range budget (design
-note "Injection share").
+code in the band nearest each frequency (extracted ring, injection testbench, rehearsal). The offset is the
+skew that the ring keeps when the reference is injected on its own edge, which the replaced cycle carries.
 
-| Corner, sample | share at 800 MHz | share at 400 MHz | offset at 800 MHz (ps) | offset at 400 MHz (ps) | first loop's multiplexer, 800 / 400 MHz |
-|---|---|---|---|---|---|
-| tt 1 | 0.360 | 0.072 | 5.83 | 62.80 | -0.294 / -1.093 |
-| tt 2 | 0.273 | -0.200 | -1.11 | 39.23 | -0.247 / -0.679 |
-| ss 1 | 0.141 | 0.318 | -7.35 | 44.43 | -0.373 / -0.497 |
-| ss 2 | 0.197 | 0.240 | -6.04 | 41.61 | -0.440 / -0.282 |
-| ff 1 | 0.015 | 0.213 | -1.95 | 195.39 | -1.050 / -1.571 |
-| ff 2 | -0.137 | -0.013 | -13.24 | 178.77 | -0.881 / -1.136 |
+| Corner, sample | share at 800 MHz | share at 400 MHz | offset at 800 MHz (ps) | offset at 400 MHz (ps) |
+|---|---|---|---|---|
+| tt 1 | 0.360 | 0.129 | -0.47 | 111.73 |
+| tt 2 | 0.400 | 0.173 | -2.70 | 103.52 |
+| ss 1 | 0.196 | 0.181 | -2.88 | 89.33 |
+| ss 2 | 0.148 | 0.196 | -10.39 | 75.85 |
+| ff 1 | 0.004 | 0.021 | -19.40 | 133.11 |
+| ff 2 | 0.085 | 0.101 | -21.88 | 130.07 |
 
-The share depends on the band. The loop bench's held pre-runs keep 0.30 to 0.44 at tt and ss and -0.003
-and 0.043 at ff, where sample 2 needs band 30 for 800 MHz against 36 in sample 1 (sim). A first fit to the
-last three held skews read -0.82 to -1.15 at ff sample 2, which was the wobble of settled skews read to a
-ps or two (design note "Settling run at the calibrated gains").
+The share depends on the band. The loop bench's held pre-runs keep 0.28 to 0.49 at tt and ss and 0.068 and 0.076 at ff (loop bench, extracted ring, sim of f23d3be).
 
 ### Drawn blocks
 
@@ -111,7 +110,9 @@ judges them (signoff run of the drawn configuration on commit 515701e):
 The ring's nodes carry 10.5 to 20.4 fF of wiring against the 32 fF that the schematic estimated, and the
 extracted line runs at 0.66 to 0.80 of its bare schematic at the lowest code and 0.74 to 0.85 at the highest.
 Every bench of signoff/hipspan.toml simulates the extracted ring, multiplexer and delay cell (capacitance
-only), with the other blocks as schematics. The drawn configuration's rows (the delay cell's delay into its
+only), with the other blocks as schematics. The routes outside the ring are estimates until the core is
+drawn: 32 fF from the replica to the ring's reference inputs, and 15 fF from the ring's outputs to the taps,
+so that both converter inputs carry one load. The drawn configuration's rows (the delay cell's delay into its
 next stage at the lowest and highest code, and the ring's free-running frequency at both ends) are met on the
 schematics of the bias, the DACs and the taps in their benches, and stay open until those are drawn. The
 layout fault delay_cell_open_drain leaves one output strip of the delay cell open and is caught by LVS.
@@ -124,9 +125,12 @@ The first loop's dj_ps of 31 to 63 ps came first from the period after the falli
 multiplexer's drain switches removed (design note "Falling reference edge"), and then from the replaced
 cycle, 23 to 32 ps short with the converter's mid scale 6 to 29 ps late in the core. With the kept feedback
 share the replaced cycle is 6 to 16 ps long, the converter's mid scale in the core lies at -1.1 to -14.4 ps,
-and dj_ps reads 10.35 to 16.91 ps in five samples, within the limit (sim). It has no figure at tt sample 2,
-because that transistor run left its start code by three codes, so the row stays listed. The attempts are in the
-design note "Deterministic jitter attempts".
+and dj_ps read 10.35 to 16.91 ps in five samples on the schematic ring (sim of a3b0dac). On the extracted
+ring it reads 10.91 and 14.17 ps where the converter's middle in the core lies within 7 ps (tt sample 1, ss
+sample 1) and 26.99 to 31.65 ps where it lies 14.8 to 19.0 ps late (ss sample 2, ff), with none at tt
+sample 2, whose settling run did not lock (sim of f23d3be). The converter's offset sets it, so the row stays
+listed with converter_offset and core_offset. The attempts are in the design note "Deterministic jitter
+attempts".
 
 At N = 8 the injected edge lands 39 to 195 ps late at 400 MHz (the injection testbench's offset). The design
 note "Multiplexer path difference" traces it to both pairs loading the outputs in the window while the window
@@ -154,50 +158,43 @@ The stock OpenROAD flow, which judges the logic's rows, is not built yet.
 
 ### CI run
 
-The rehearsal, `bash .ci/run` in a clean clone of commit 94b2131 with an empty HOME, ran the tests (360
-passed) and every bench, and ended in SIGNOFF FAIL after 4,007 s of signoff, because its loop bench found no
-converter mid scale at tt sample 1 and was then stopped, its injection testbench found no window in three
-runs, and the pending list did not yet match. Those were mended in the commits after it and rerun bench by
-bench (sim): the loop bench places its held pre-runs either side of the prediction with a third where both
-fall on one side, its transistor decks carry the 10 Gohm shunt again, and the injection testbench runs a
-48 ns free run with the shunt and a differential kick.
+The rehearsal, `bash .ci/run` in a clean clone of commit 6461f47 with an empty HOME, ran the tests (372
+passed) and both configurations. signoff/hipspan.toml ended after 4,350 s of CI in SIGNOFF FAIL (spec 3,673
+s, faults 630 s), and signoff/hipspan_drawn.toml after 4,371 s in SIGNOFF OPEN (DRC, LVS, extraction and its
+fault passed, its rows open on the undrawn bias, DACs and taps). The models configuration failed for three
+reasons, each mended after it: the model bench's lowest band at tt sample 1 ran two periods in its read
+window and stopped the model rows there (its probe now runs 30 ns); the loop bench's held pre-runs took the
+converter's middle and gain from the phase step at tt sample 2, ss sample 2 and ff, so calibration's gains
+came out three to five times too high and four of six settling runs did not lock (the phase step is now
+left out, design note "Loop on the drawn ring: one load on both converter inputs"); and the pending list did
+not yet match. The loop and model benches were rerun after it (sim, section Results), and their figures set
+the pending list.
 
-`bash .ci/run` in a clean clone of commit b044d8f with an empty HOME then passed (exit 0): the tests passed
-(360), and signoff ended in SIGNOFF OPEN after 3,471 s, with every failing row and the fault
-fine_reference_narrow on the pending list and the other two faults caught (fault step 378 s). Its
-injection and other figures are those in the tables above, except the loop bench's.
-
-The loop bench then took calibration's gains for the converter gain that its held pre-runs read, and the
-stand-in's share without the phase step (design note "Settling run at the calibrated gains"). `bash .ci/run`
-in a clean clone of commit a195a55 with an empty HOME passed (exit 0): 369 tests passed, and signoff ended in
-SIGNOFF OPEN after 4,571 s of CI (spec 3,950 s, faults 550 s), with lock_corners met in all six samples,
-every failing row and the fault fine_reference_narrow on the pending list, and the other two faults caught.
-Its loop figures equal the sim runs of a3b0dac in the table above. No other simulation ran beside it. The
-later commit changes the README and the pending list's wording, and adds the pending rows injection_time and
-model_time, which name no check of signoff.
+Earlier runs on the schematic ring: `bash .ci/run` in clean clones of b044d8f and a195a55 passed (SIGNOFF
+OPEN after 3,471 s and 4,571 s of CI).
 
 ### CPU time
 
-CPU a run in the CI run of a195a55, against the plan's share:
+CPU a run in the rehearsal of 6461f47, against the plan's share:
 
 | Bench | Runs | CPU a run | Plan |
 |---|---|---|---|
-| loop | 6 | 2,511 to 3,456 s in all (cpu_s), of which held pre-runs 717 to 1,001 s, settling run 753 to 1,019 s, transistor run 586 to 958 s | 50 min, chain 45 min |
-| stdc | 15 | 410 to 572 s | 6 min |
-| line | 9 | 68 to 92 s | 5 min |
-| window | 3 | 63 to 76 s | 4 min |
-| mux_path | 3 | 50 to 68 s | |
-| injection | 6 | 171 to 300 s | 3 min |
-| model | 6 | 220 to 364 s | 5 min |
-| logic | 1 | 177 s | 5 min with reset and flow |
+| loop | 6 | 2,282 to 2,873 s in all (cpu_s), of which held pre-runs 637 to 896 s, settling run 691 to 799 s, transistor run 574 to 795 s | 50 min, chain 45 min |
+| stdc | 15 | 418 to 583 s | 6 min |
+| line | 9 | 164 to 219 s | 5 min |
+| window | 3 | 69 to 79 s | 4 min |
+| mux_path | 3 | 47 to 60 s | |
+| injection | 6 | 208 to 281 s | 3 min |
+| model | 6 | 226 to 366 s | 5 min |
+| tail | 72 | 0.8 to 1.5 s | |
+| logic | 1 | 136 s | 5 min with reset and flow |
 | reset | 1 | 0.5 s | |
-| faults | 3 | 550 s of wall time for the step | 40 min for four |
+| faults | 3 | 630 s of wall time for the step | 40 min for four |
 
-The stdc bench runs over its share in twelve of fifteen runs (pending row stdc_time), the injection testbench in
-four of six (injection_time), the model bench in two of six (model_time), and the loop bench in both ff
-runs (loop_time). CPU time on this
-machine varies two- to threefold with its load. The tail bench, added after that run, took 0.5 to 1.4 s of CPU a run in
-``signoff sim`` at tt, ss and ff (72 runs).
+The stdc bench runs over its share in every run but one (pending row stdc_time), the injection testbench in
+five of six (injection_time) and the model bench in two of six (model_time). The line bench, which now runs
+the extracted ring beside its bare and loaded schematics, stays within its share. CPU time on this machine
+varies two- to threefold with its load.
 
 ### Loop at N = 8
 
