@@ -31,14 +31,14 @@ layout:
 	done
 
 # the main job: the transistor loop at one corner with both mismatch samples
-loop: cosim
+loop: cosim layout
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the same at N = 8 (400 MHz), outside CI; its figures are recorded in the README
-loop_n8: cosim
+loop_n8: cosim layout
 	HIPSPAN_N=8 signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/loop_n8
 
-line stdc window model mux_path injection:
+line stdc window model mux_path injection: layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic reset:
@@ -47,7 +47,7 @@ logic reset:
 # dc spread of the tail current over fixed seeds, with the mean and sigma of every figure
 TAIL_SAMPLES ?= 24
 JOBS ?= 2
-tail_spread:
+tail_spread: layout
 	signoff sim $(CONFIG) tail --corner $(CORNER) --samples $(TAIL_SAMPLES) -j $(JOBS) --out build/signoff/tail_spread
 	$(PYTHON) -m hipspan.spread build/signoff/tail_spread/spec/tail
 
@@ -57,7 +57,7 @@ lint synth:
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	signoff run $(CONFIG)
 
 plots:
