@@ -619,8 +619,10 @@ makes the secant low and the gains high. Such a step also saturates the dither, 
 fallback as calibration does, when more than a quarter of the dither cycles read a popcount of 0 or 31 (the
 probability of that is taken from the thresholds and the edge noise). The patch
 ``tests/faults/fine_tail_width.patch`` (fine tails ten times too wide) does this at every ratio of tt sample 1
-in a hand run. It is not a [[fault]] of the configuration, because lock_time_stochastic already misses at ff
-sample 2 without it; the model-row fault is ``fine_reference_narrow``.
+in a hand run. It was taken out of the configuration's [[fault]] list when lock_time_stochastic missed at ff
+sample 2 without it; that row is met in all six samples since the CI run of commit 9666f5e, but the fault has
+not been put back or rerun (pending row fault_fine_tail_width). The model-row fault is
+``fine_reference_narrow``.
 
 The bench runs three decks at each corner and sample, each with its own mismatch draw, because a draw follows
 the deck and not the device. None of its figures is compared with a run of another deck.

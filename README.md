@@ -35,7 +35,9 @@ Figures not met are listed in `signoff/pending` with their reason. "Rehearsal" i
 clone of commit 6461f47 with an empty HOME (section CI run below). "sim" is `signoff sim
 signoff/hipspan.toml BENCH --corner C` with the bench's own samples: the loop bench on commit f23d3be, whose
 held pre-runs leave the phase step out of the converter's middle and gain, and the model bench at tt on
-commit 4f752ba, whose lowest band's probe runs longer (its tt sample 1 stopped in the rehearsal).
+commit 4f752ba, whose lowest band's probe runs longer (its tt sample 1 stopped in the rehearsal). The model
+rows come from the CI run of commit 9666f5e (section CI run), in which the longer probe moved the lock points
+of N = 8 at ff.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
@@ -67,11 +69,11 @@ commit 4f752ba, whose lowest band's probe runs longer (its tt sample 1 stopped i
 | core_offset (own) | within 6 ps | 4.95 and 19.67 ps at tt, 6.97 and 19.03 ps at ss, 14.75 and 18.22 ps at ff | extracted ring, loop bench held pre-runs, sim |
 | power | at most 12 mW | 8.146 and 8.021 mW at tt, analog core only | as deterministic_jitter |
 | model_vs_transistors | at most 20% | 8.00 and 9.38% at tt, 8.70 and 14.29% at ss, 30.71 and 18.52% at ff | model against the settling run, loop bench, sim |
-| loop_bandwidth | 0.5 to 2.5 MHz | 1.38 to 1.99 MHz in five samples, 25 MHz at ff sample 1 (share -0.634 at N = 8) | model, model bench, rehearsal and sim at tt |
-| phase_margin | at least 55 deg | 71.38 to 79.02 deg | model, model bench, rehearsal and sim at tt |
-| model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.17 to 0.53%, 0.01 to 0.02 deg | model, model bench, rehearsal and sim at tt |
-| lock_time_stochastic | at most 25 us | 17.28 to 19.08 us in all six samples | model with the logic in Icarus, model bench, rehearsal and sim at tt |
-| lock_time_fallback | at most 25 us | 11.26 to 20.04 us in four samples, 40 us at tt sample 2 and ff sample 1 | as lock_time_stochastic |
+| loop_bandwidth | 0.5 to 2.5 MHz | 1.38 to 1.99 MHz in all six samples | model, model bench, CI run of 9666f5e |
+| phase_margin | at least 55 deg | 71.38 to 77.91 deg | model, model bench, CI run of 9666f5e |
+| model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.21 to 0.53%, 0.01 to 0.02 deg | model, model bench, CI run of 9666f5e |
+| lock_time_stochastic | at most 25 us | 17.28 to 19.08 us in all six samples | model with the logic in Icarus, model bench, CI run of 9666f5e |
+| lock_time_fallback | at most 25 us | 10.62 to 20.04 us in five samples, 40 us at tt sample 2 (share 0.403 at N = 8) | as lock_time_stochastic |
 | logic_bench, logic_cases | no failure, at least 6 cases | 2 of 15 cases fail (injection_stochastic, drift_n8_fallback) | RTL around the model's plant, logic bench, rehearsal |
 | logic_reset | no unknown bit | 0 of 281 bits | RTL in Icarus, reset bench, rehearsal |
 | faults | each caught | divider_wrap_early (count_capture) and logic_sticky_read_clear (registers case) caught; fine_reference_narrow not judged, because lock_time_fallback fails without it | signoff's fault check on patched copies, rehearsal |
@@ -169,6 +171,13 @@ came out three to five times too high and four of six settling runs did not lock
 left out, design note "Loop on the drawn ring: one load on both converter inputs"); and the pending list did
 not yet match. The loop and model benches were rerun after it (sim, section Results), and their figures set
 the pending list.
+
+`bash .ci/run` in a clean clone of commit 9666f5e with an empty HOME then ran the tests (372 passed) and ended
+after 5,158 s: signoff/hipspan_drawn.toml in SIGNOFF OPEN, and signoff/hipspan.toml in SIGNOFF FAIL for one
+reason only, the pending row loop_bandwidth, under which nothing failed any more (the longer probe moved the
+lock points of N = 8 at ff, and the row is met in all six samples). Every failing item was on the pending
+list and both other faults were caught. The row was removed after the run, with the figures of the model
+rows; .ci/run was not repeated on that commit. Its loop figures equal the sim of f23d3be.
 
 Earlier runs on the schematic ring: `bash .ci/run` in clean clones of b044d8f and a195a55 passed (SIGNOFF
 OPEN after 3,471 s and 4,571 s of CI).
