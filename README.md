@@ -184,26 +184,27 @@ OPEN after 3,471 s and 4,571 s of CI).
 
 ### CPU time
 
-CPU a run in the rehearsal of 6461f47, against the plan's share:
+CPU a run in the CI run of 9666f5e (5,158 s of CI in all), against the plan's share:
 
 | Bench | Runs | CPU a run | Plan |
 |---|---|---|---|
-| loop | 6 | 2,282 to 2,873 s in all (cpu_s), of which held pre-runs 637 to 896 s, settling run 691 to 799 s, transistor run 574 to 795 s | 50 min, chain 45 min |
-| stdc | 15 | 418 to 583 s | 6 min |
-| line | 9 | 164 to 219 s | 5 min |
-| window | 3 | 69 to 79 s | 4 min |
-| mux_path | 3 | 47 to 60 s | |
-| injection | 6 | 208 to 281 s | 3 min |
-| model | 6 | 226 to 366 s | 5 min |
+| loop | 6 | 2,458 to 3,431 s in all (cpu_s), of which held pre-runs 708 to 1,439 s (three held runs at ff), settling run 666 to 774 s, transistor run 567 to 793 s | 50 min, chain 45 min |
+| stdc | 15 | 474 to 696 s | 6 min |
+| line | 9 | 181 to 219 s | 5 min |
+| window | 3 | 60 to 76 s | 4 min |
+| mux_path | 3 | 54 to 64 s | |
+| injection | 6 | 210 to 282 s | 3 min |
+| model | 6 | 269 to 423 s | 5 min |
 | tail | 72 | 0.8 to 1.5 s | |
-| logic | 1 | 136 s | 5 min with reset and flow |
+| logic | 1 | 129 s | 5 min with reset and flow |
 | reset | 1 | 0.5 s | |
-| faults | 3 | 630 s of wall time for the step | 40 min for four |
+| faults | 3 | 797 s of wall time for the step | 40 min for four |
 
-The stdc bench runs over its share in every run but one (pending row stdc_time), the injection testbench in
-five of six (injection_time) and the model bench in two of six (model_time). The line bench, which now runs
-the extracted ring beside its bare and loaded schematics, stays within its share. CPU time on this machine
-varies two- to threefold with its load.
+The stdc bench runs over its share in all fifteen runs (pending row stdc_time), the injection testbench in all
+six (injection_time), the model bench in four of six (model_time), and the loop bench in both ff runs, where
+its third held pre-run adds about 450 s (loop_time). The line bench, which now runs the extracted ring beside
+its bare and loaded schematics, stays within its share. CPU time on this machine varies two- to threefold
+with its load; the CI rehearsal of 6461f47 took 4,371 s in all.
 
 ### Loop at N = 8
 
