@@ -10,6 +10,10 @@ FULL_SCALE = 31
 MID_SCALE = 15.5
 # the first held cycle is the bench's phase step, injected while the code changes
 PHASE_STEP_CYCLES = 1
+# calibration holds each polarity of its dither for eight cycles and correlates the readings of the last
+# four, counted in cycles since the code changed
+DITHER_HOLD = 8
+CORRELATED_CYCLES = (5, 6, 7, 8)
 HELD_LINE = re.compile(r"held pre-run: code (\d+), skew ([-+0-9.eE ]+) ps, popcount ([0-9 ]+), ")
 
 
@@ -37,21 +41,31 @@ def core_offset_ps(skews_ps, popcounts, level=MID_SCALE):
     return measure.code_centre_ps(skews_ps, popcounts, level)
 
 
-def calibration_gain(skews_ps, popcounts, middle_ps, step_ps):
+def calibration_gain(skews_ps, popcounts, middle_ps, step_ps, share=0.0):
     """G in popcounts a fine code as hs_logic's calibration reads it, half the difference of the popcount one
     code either side of the converter's mid scale, with the popcount interpolated between the pairs sorted by
-    skew and step_ps the skew of one fine code.
+    skew and step_ps the settled skew of one fine code.
+
+    With a share s the skew does not settle within a hold. In the dither's steady state the skew k cycles
+    into a hold lies at a fraction 1 - 2 s^k / (1 + s^8) of the settled step from the middle, and only the
+    correlated cycles are read.
     """
     skews_ps, popcounts = measure._sweep(skews_ps, popcounts, "popcounts")
     middle_ps = measure._scalar("middle_ps", middle_ps)
     step_ps = measure._scalar("step_ps", step_ps)
+    share = measure._scalar("share", share)
     if not step_ps > 0:
         raise ValueError(f"the skew of a fine code must be positive, got {step_ps}")
+    if not abs(share) < 1:
+        raise ValueError(f"a share of {share} never settles")
     if not skews_ps[0] <= middle_ps - step_ps or not middle_ps + step_ps <= skews_ps[-1]:
         raise ValueError(f"the pairs span {skews_ps[0]:.2f} to {skews_ps[-1]:.2f} ps, short of a code either side "
                          f"of {middle_ps:.2f} ps")
-    high, low = np.interp([middle_ps + step_ps, middle_ps - step_ps], skews_ps, popcounts)
-    return float((high - low) / 2)
+    cycles = np.array(CORRELATED_CYCLES, dtype=float)
+    reached = step_ps * (1 - 2 * share ** cycles / (1 + share ** DITHER_HOLD))
+    high = np.interp(middle_ps + reached, skews_ps, popcounts)
+    low = np.interp(middle_ps - reached, skews_ps, popcounts)
+    return float(np.mean(high - low) / 2)
 
 
 def held_pairs(text):

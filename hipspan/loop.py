@@ -25,8 +25,22 @@ import numpy as np
 from hipspan import core_offset, measure, model, step_compare, wave
 
 T_REF = 20e-9
-# 16 in CI; make loop_n8 runs the bench at the other end of the range
-N = int(os.environ.get("HIPSPAN_N", "16"))
+RATIOS = range(8, 17)
+
+
+def ratio(text):
+    """N from HIPSPAN_N: 16 in CI, and make loop_n8 runs the bench at the other end of the range."""
+    try:
+        value = int(text)
+    except ValueError:
+        raise SystemExit("loop: HIPSPAN_N=%r is not a whole number" % text) from None
+    if value not in RATIOS:
+        raise SystemExit("loop: HIPSPAN_N=%d is outside the ratios %d to %d that hipspan multiplies by"
+                         % (value, RATIOS[0], RATIOS[-1]))
+    return value
+
+
+N = ratio(os.environ.get("HIPSPAN_N", "16"))
 F_TARGET = N / T_REF
 CYCLES = 60
 STEP_CYCLE = 10
@@ -49,6 +63,9 @@ SETTLE = 20e-9
 # feedback share, so the two runs sit on either side.
 HELD_CYCLES = 4
 HELD_OFFSETS = (4, -4)
+# a fitted share above this has not settled within the held cycles, so they are run again this much longer
+UNSETTLED_SHARE = 0.6
+HELD_EXTRA_CYCLES = 8
 # codes that the transistor run may move from its start in cycles 4 to 10
 TRANSISTOR_CODE_SPAN = 2
 
@@ -239,25 +256,20 @@ def find_lock_code(setup):
 
 # pre-runs with injection on and the code held
 
-def held_run(setup, coarse, code, start, name):
+def held_run(setup, coarse, code, start, name, cycles=HELD_CYCLES):
     first_edge = start["edge"] - start["reference_delay"] - PHASE_STEP_PS * 1e-12
-    stop = first_edge + HELD_CYCLES * T_REF + 12e-9
+    stop = first_edge + cycles * T_REF + 12e-9
     _, cpu = run_ngspice(setup, name, core_deck(setup, name, "transistor", coarse, (128, code), first_edge, stop,
-                                                HELD_CYCLES + 1, hold=True))
+                                                cycles + 1, hold=True))
     time, data = read_run(setup, name, TRANSISTOR_VECTORS)
     result = trajectory(setup, time, data, first_edge, stop)
-    if len(result["reference"]) < HELD_CYCLES + 1 or np.any(result["code"] != code):
+    if len(result["reference"]) < cycles + 1 or np.any(result["code"] != code):
         raise SystemExit("loop: the held pre-run %s did not hold code %d over %d cycles (codes %s)"
-                         % (name, code, HELD_CYCLES, " ".join(str(int(value)) for value in result["code"])))
+                         % (name, code, cycles, " ".join(str(int(value)) for value in result["code"])))
 
-    skew = result["skew"][:HELD_CYCLES + 1]
-    if len(skew) < HELD_CYCLES + 1 or not np.all(np.isfinite(skew)):
+    skew = result["skew"][:cycles + 1]
+    if len(skew) < cycles + 1 or not np.all(np.isfinite(skew)):
         raise SystemExit("loop: no line edge near the reference in the held pre-run %s" % name)
-    try:
-        settled, ratio = measure.settled_skew_ps(skew)
-    except ValueError as error:
-        print("held pre-run: code %d, %s" % (code, error))
-        settled, ratio = float("nan"), float("nan")
 
     # free-running periods once the code has been applied for a cycle
     found, rising = windows(setup, time, data)
@@ -267,16 +279,39 @@ def held_run(setup, coarse, code, start, name):
     if len(free) < 8:
         raise SystemExit("loop: too few free-running periods in the held pre-run %s" % name)
     # the popcount of a cycle is registered at the next reference edge
-    return {"code": code, "skew": skew, "popcount": result["popcount"][1:HELD_CYCLES + 1], "settled": settled,
-            "ratio": ratio, "frequency": 1.0 / float(np.mean(free)), "cpu": cpu, "result": result}
+    return {"code": code, "skew": skew, "popcount": result["popcount"][1:cycles + 1],
+            "frequency": 1.0 / float(np.mean(free)), "cpu": cpu, "result": result}
 
 
 def report_held(run):
-    print("held pre-run: code %d, skew %s ps, popcount %s, settles at %.2f ps (ratio %.2f a cycle), "
-          "%.3f MHz free-running, cpu %.0f s"
+    print("held pre-run: code %d, skew %s ps, popcount %s, %.3f MHz free-running, cpu %.0f s"
           % (run["code"], " ".join("%.2f" % value for value in run["skew"]),
-             " ".join(str(int(value)) for value in run["popcount"]), run["settled"], run["ratio"],
-             run["frequency"] / 1e6, run["cpu"]))
+             " ".join(str(int(value)) for value in run["popcount"]), run["frequency"] / 1e6, run["cpu"]))
+
+
+def held_runs(setup, coarse, codes, start, cycles, prefix):
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(codes)) as pool:
+        runs = list(pool.map(lambda item: held_run(setup, coarse, item[1], start, "%s_%d" % (prefix, item[0]),
+                                                   cycles), enumerate(codes)))
+    for run in runs:
+        report_held(run)
+    return runs
+
+
+def fit_held(runs):
+    """The joint fit of every held run; None where the runs fit a share that never settles."""
+    try:
+        share, settled, residual = measure.settled_skews_ps([run["skew"] for run in runs],
+                                                            skip=core_offset.PHASE_STEP_CYCLES)
+    except ValueError as error:
+        print("held fit: %s" % error)
+        return None
+    for run, skew in zip(runs, settled):
+        run["settled"] = skew
+    print("held fit: share %.3f a cycle over %d runs, settled skews %s ps at codes %s, residual %.2f ps"
+          % (share, len(runs), " ".join("%.2f" % skew for skew in settled),
+             " ".join(str(run["code"]) for run in runs), residual))
+    return share
 
 
 def held_cycles(runs):
@@ -291,16 +326,24 @@ def injected_lock(setup, coarse, guess, start):
     """Lock code of the injected core, from two pre-runs with the code held on either side of the guess.
 
     The free-running core misses the injected lock code by the multiplexer path difference and the
-    converter's offset. Each run gives the skew that its code settles to, and the skews and popcounts of
-    both runs give the skew where the converter reads mid scale. The lock code is where the settled skew
-    meets it.
+    converter's offset. One share and the skew that each code settles to are fitted to both runs together,
+    and the skews and popcounts of both runs give the skew where the converter reads mid scale. The lock
+    code is where the settled skew meets it.
     """
     codes = [int(min(255, max(0, round(guess) + offset))) for offset in HELD_OFFSETS]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(lambda item: held_run(setup, coarse, item[1], start, "held_%d" % item[0]),
-                             enumerate(codes)))
-    for run in runs:
-        report_held(run)
+    cycles = HELD_CYCLES
+    runs = held_runs(setup, coarse, codes, start, cycles, "held")
+    share = fit_held(runs)
+    # a share this high has not settled in four cycles, so both codes are held again for eight more
+    if share is not None and share > UNSETTLED_SHARE:
+        cycles = HELD_CYCLES + HELD_EXTRA_CYCLES
+        print("held fit: a share of %.3f is above %.1f, so both codes are held again for %d cycles"
+              % (share, UNSETTLED_SHARE, cycles))
+        extra_cpu = sum(run["cpu"] for run in runs)
+        runs = held_runs(setup, coarse, codes, start, cycles, "held_long")
+        runs[0]["cpu"] += extra_cpu
+        share = fit_held(runs)
+
     # converter mid scale in the core, from every held cycle
     skews, counts = held_cycles(runs)
     try:
@@ -316,15 +359,13 @@ def injected_lock(setup, coarse, guess, start):
         raise SystemExit("loop: the fine code does not raise the core's frequency in band %d" % coarse)
     predicted = upper["code"] + (F_TARGET - upper["frequency"]) / slope
     held = {"lock": None, "predicted": predicted, "slope": slope, "code0": upper["code"],
-            "frequency": upper["frequency"], "cpu": sum(run["cpu"] for run in runs)}
-    held["share_skews"] = [run["skew"] for run in runs]
+            "frequency": upper["frequency"], "cpu": sum(run["cpu"] for run in runs), "share": share}
 
-    # a skew that keeps alternating at a held code means that the injection overshoots
-    unsettled = [run["code"] for run in runs if not np.isfinite(run["settled"])]
-    if unsettled:
-        print("held pre-run: the skew at code %s does not settle, so the injected lock code is not known"
-              % " ".join(str(code) for code in unsettled))
-        held["ki"], held["kp"] = KI, KP
+    # a skew that keeps alternating or drifting at a held code means that the injection does not settle
+    if share is None:
+        print("held pre-run: the skew at codes %s does not settle, so the injected lock code is not known"
+              % " ".join(str(run["code"]) for run in runs))
+        held["ki"], held["kp"], held["share"] = KI, KP, 0.0
         print("core: no converter gain a code without a settled skew, so the loop runs the first plan's gains")
         print("loop gains: ki %d, kp %d" % (KI, KP))
         return held
@@ -340,26 +381,31 @@ def injected_lock(setup, coarse, guess, start):
         code = int(min(255, max(0, round(upper["code"] + (target - upper["settled"]) / skew_slope))))
         if code in (upper["code"], lower["code"]):
             raise SystemExit("loop: the held pre-runs give no converter mid scale")
-        third = held_run(setup, coarse, code, start, "held_2")
+        third = held_run(setup, coarse, code, start, "held_2", cycles)
         report_held(third)
         held["cpu"] += third["cpu"]
-        held["share_skews"].append(third["skew"])
         runs.append(third)
+        share = fit_held(runs)
+        if share is None:
+            raise SystemExit("loop: the three held pre-runs do not settle")
+        held["share"] = share
         skews, counts = held_cycles(runs)
         try:
             middle = core_offset.core_offset_ps(skews, counts)
             print("core_offset_ps = %.2f" % middle)
         except ValueError as error:
             raise SystemExit("loop: the three held pre-runs give no converter mid scale: %s" % error)
-        if not np.isfinite(third["settled"]):
-            raise SystemExit("loop: the skew at code %d does not settle" % code)
-        upper = third
+        # the settled skews of all three runs, refitted together, on one line
+        skew_slope, crossing = np.polyfit([run["code"] for run in runs], [run["settled"] for run in runs], 1)
+        if skew_slope >= 0:
+            raise SystemExit("loop: the three held pre-runs read %.2f ps a code" % skew_slope)
+        upper = {"code": 0, "settled": crossing}
     lock = upper["code"] + (middle - upper["settled"]) / skew_slope
     print("core: %.1f kHz a code and %.2f ps of skew a code, free-running lock code %.1f, converter mid scale "
           "at %.1f ps of skew, injected lock code %.1f" % (slope / 1e3, skew_slope, predicted, middle, lock))
     # the gains that hs_logic's calibration sets for the converter gain that it would read at lock
     try:
-        gain = core_offset.calibration_gain(skews, counts, middle, -skew_slope)
+        gain = core_offset.calibration_gain(skews, counts, middle, -skew_slope, held["share"])
     except ValueError as error:
         raise SystemExit("loop: the held pre-runs give no converter gain a code: %s" % error)
     gains = model.scaled_gains(gain)
@@ -367,7 +413,8 @@ def injected_lock(setup, coarse, guess, start):
         raise SystemExit("loop: calibration reads G = %.2f popcounts a code, outside its window, and would select "
                          "fallback" % gain)
     held["ki"], held["kp"] = gains
-    print("core: calibration reads G = %.2f popcounts a fine code from the held pre-runs, so ki %d and kp %d "
+    print("core: calibration reads G = %.2f popcounts a fine code from the held pre-runs in the cycles that it "
+          "correlates, so ki %d and kp %d "
           "(G Ki %.3f, G Kp %.3f)" % (gain, gains[0], gains[1], gain * gains[0] / model.GAIN_SCALE,
                                       gain * gains[1] / model.GAIN_SCALE))
     print("loop gains: ki %d, kp %d" % gains)
@@ -771,6 +818,7 @@ def compare_model(setup, fit):
 
 
 def main():
+    started = time.monotonic()
     setup = Setup()
     stage = os.environ.get("HIPSPAN_LOOP_STAGE", "all")
     coarse, guess, line_slope, start = find_lock_code(setup)
@@ -786,14 +834,9 @@ def main():
            "kp": held["kp"]}
     fit.update({key: start[key] for key in ("open_ps", "close_ps", "vhigh", "vlow", "edge_ps", "sel_edge_ps",
                                             "reference_delay")})
-    # the stand-in injects as the core does at a held code. The first skew of each pre-run is the phase step,
-    # injected while the code changes, and large skews keep more, so it is left out. Without the second one
-    # too, the skews that remain move by about as much as the edges are read to, and at ff sample 2 that
-    # fitted a share of -0.964 to a core whose transistor run locked (design note "Settling run at the
-    # calibrated gains").
-    fit["share"], share_residual = model.injection_share(held["share_skews"], skip=1)
-    print("stand-in fit: injection share %.3f a cycle from both held pre-runs, residual %.2f ps"
-          % (fit["share"], share_residual))
+    # the stand-in injects as the core does at a held code, with the share of the held runs' joint fit
+    fit["share"] = held["share"]
+    print("stand-in fit: injection share %.3f a cycle from the held pre-runs" % fit["share"])
     print("core: band %d, %.1f kHz a code (line alone %.1f), predicted lock code %.2f, preset %d, transistor "
           "run from code %d" % (coarse, held["slope"] / 1e3, line_slope / 1e3, predicted, preset, code))
     print("preset_code = %d" % preset)
@@ -817,6 +860,7 @@ def main():
             report_settling(*settling.result())
             compare_model(setup, fit)
     print("cpu_s = %.0f" % sum(CPU_SPENT))
+    print("chain_wall_s = %.0f" % (time.monotonic() - started))
     if check is None:
         return 0
 

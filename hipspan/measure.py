@@ -247,23 +247,38 @@ def code_centre_ps(skews_ps, codes, level=15.5):
     return float(np.mean(crossings))
 
 
-def settled_skew_ps(skews_ps, least_step_ps=3.0, damping=0.9):
-    """Skew that a held code settles to, from its last three cycles, and the cycle-to-cycle ratio.
+def settled_skews_ps(runs, skip=1, most_share=0.95, least_spread_ps=1.0):
+    """One share s and the settled skew of each held run, fitted together by least squares.
 
-    Each injection leaves a part of the previous skew, so the skew follows x[k+1] = a x[k] + b and settles
-    at b / (1 - a). A ratio at or beyond +-damping never settles inside a short run. The core's edges are
-    read to a ps or two, so a step below least_step_ps is taken as settled: a ratio of two such steps is
-    the reading's wobble, not the injection's.
+    Each run holds one code, and its skew follows x[k+1] = s x[k] + b with its own b, so it settles at
+    b / (1 - s). Every pair of successive skews after the first skip of each run is a regressor. The share
+    is the injection's, common to every run at one band. Skews that move less than least_spread_ps about
+    their run's mean show no share, which is then taken as 0. Returns (share, settled, rms residual in ps).
     """
-    skews_ps = _array("skews_ps", skews_ps, 3)
-    first, second, third = skews_ps[-3:]
-    if abs(second - first) < least_step_ps:
-        return float(third), 0.0
-    ratio = float((third - second) / (second - first))
-    if abs(ratio) >= damping:
-        raise ValueError(f"the skew moves {first:.2f}, {second:.2f}, {third:.2f} ps, a ratio of {ratio:.2f} "
-                         "a cycle, and does not settle")
-    return float((third - ratio * second) / (1 - ratio)), ratio
+    x, y, columns = [], [], []
+    for index, run in enumerate(runs):
+        skews = _array("skews_ps", run, skip + 3)
+        before, after = skews[skip:-1], skews[skip + 1:]
+        x.append(before)
+        y.append(after)
+        columns.append(np.full(len(before), index))
+    if len(x) < 1:
+        raise ValueError("no held run")
+    x, y, columns = np.concatenate(x), np.concatenate(y), np.concatenate(columns)
+    design = np.column_stack([x] + [(columns == index).astype(float) for index in range(len(runs))])
+    centred = x - np.array([np.mean(x[columns == index]) for index in range(len(runs))])[columns]
+    if np.sqrt(np.sum(centred ** 2)) < least_spread_ps:
+        # every run already settled: no share is visible, and each settles where it sits
+        share = 0.0
+        offsets = np.array([np.mean(y[columns == index]) for index in range(len(runs))])
+    else:
+        solution = np.linalg.lstsq(design, y, rcond=None)[0]
+        share, offsets = float(solution[0]), solution[1:]
+    if not abs(share) < most_share:
+        raise ValueError(f"the held runs fit a share of {share:.2f} a cycle, so their skew does not settle")
+    residual = y - share * x - offsets[columns]
+    rms = float(np.sqrt(np.sum(residual ** 2) / max(len(y) - design.shape[1], 1)))
+    return share, [float(offset / (1 - share)) for offset in offsets], rms
 
 
 def _signs(skews_ps, signs):

@@ -119,3 +119,22 @@ def test_calibration_gain_is_half_the_difference_a_code_either_side():
 def test_calibration_gain_refuses(middle, step):
     with pytest.raises(ValueError):
         core_offset.calibration_gain(np.array([-20.0, 0.0, 12.0]), np.array([0, 15, 31]), middle, step)
+
+
+def test_calibration_gain_reads_the_correlated_cycles_of_a_slow_settle():
+    # a linear converter of 1.25 popcounts a ps and 4 ps a code reads G = 5 at a share of 0
+    skews = np.array([-30.0, -10.0, 10.0, 30.0])
+    counts = np.array([0.0, 3.0, 28.0, 31.0])
+    assert core_offset.calibration_gain(skews, counts, 0.0, 4.0) == pytest.approx(5.0)
+    # at 0.83 the correlated cycles 5 to 8 of each hold lie at 0.50 of the settled step
+    fraction = np.mean(1 - 2 * 0.83 ** np.arange(5, 9) / (1 + 0.83 ** 8))
+    assert fraction == pytest.approx(0.50, abs=0.01)
+    assert core_offset.calibration_gain(skews, counts, 0.0, 4.0, 0.83) == pytest.approx(5.0 * fraction)
+    # a negative share overshoots and comes back, so it reads close to the settled step
+    assert core_offset.calibration_gain(skews, counts, 0.0, 4.0, -0.3) == pytest.approx(5.0, abs=0.05)
+
+
+@pytest.mark.parametrize("share", [1.0, -1.2, float("nan"), "x"])
+def test_calibration_gain_refuses_a_share_that_never_settles(share):
+    with pytest.raises(ValueError):
+        core_offset.calibration_gain(np.array([-20.0, 0.0, 12.0]), np.array([0, 15, 31]), 1.0, 3.0, share)
