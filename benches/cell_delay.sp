@@ -2,40 +2,16 @@ hipspan cell delay: one delay cell between a driver stage and its next stage, lo
 
 vdd vdd 0 {vdd}
 
-* codes from the logic through 1k
-vc0 src_c0 0 0
-vc1 src_c1 0 0
-vc2 src_c2 0 0
-vc3 src_c3 0 0
-vc4 src_c4 0 0
-vc5 src_c5 0 0
-rc0 src_c0 c0 1k
-rc1 src_c1 c1 1k
-rc2 src_c2 c2 1k
-rc3 src_c3 c3 1k
-rc4 src_c4 c4 1k
-rc5 src_c5 c5 1k
-vf0 src_f0 0 0
-vf1 src_f1 0 0
-vf2 src_f2 0 0
-vf3 src_f3 0 0
-vf4 src_f4 0 0
-vf5 src_f5 0 0
-vf6 src_f6 0 0
-vf7 src_f7 0 0
-rf0 src_f0 f0 1k
-rf1 src_f1 f1 1k
-rf2 src_f2 f2 1k
-rf3 src_f3 f3 1k
-rf4 src_f4 f4 1k
-rf5 src_f5 f5 1k
-rf6 src_f6 f6 1k
-rf7 src_f7 f7 1k
+* the bench bias's code switches through 1k, as from the dacs' input inverters, first at the lowest code
+* (coarse 0, fine 0)
+vdac_on src_dac_on 0 {vdd}
+vdac_off src_dac_off 0 0
+rdac_on src_dac_on dac_on 1k
+rdac_off src_dac_off dac_off 1k
 
-* bias and dacs as in the line
-xbias vcn vfn vbp vnb ibias_coarse ibias_fine vdd 0 hs_bias
-xdac_coarse c0 c1 c2 c3 c4 c5 vcn ibias_coarse vdd 0 hs_dac_coarse
-xdac_fine f0 f1 f2 f3 f4 f5 f6 f7 vfn ibias_fine vdd 0 hs_dac_fine
+* bias made in the bench from kit devices, at the sizes of hs_bias and both dacs, so that the tails
+* carry the lowest and highest code's currents of the corner
+.include $ROOT/benches/bench_bias.spice
 
 * driver input between the supply and vbp, the swing of a ring stage, with 50 ps edges
 vstep step 0 pwl(0 0 1n 0 1.05n 1 3.5n 1 3.55n 0 6n 0 6.05n 1 8.5n 1 8.55n 0)
@@ -57,20 +33,8 @@ let failed = 0
 let run = 0
 while run lt 2
   if run eq 1
-    alter vc0 dc = vs
-    alter vc1 dc = vs
-    alter vc2 dc = vs
-    alter vc3 dc = vs
-    alter vc4 dc = vs
-    alter vc5 dc = vs
-    alter vf0 dc = vs
-    alter vf1 dc = vs
-    alter vf2 dc = vs
-    alter vf3 dc = vs
-    alter vf4 dc = vs
-    alter vf5 dc = vs
-    alter vf6 dc = vs
-    alter vf7 dc = vs
+    alter vdac_on dc = 0
+    alter vdac_off dc = vs
   end
   tran 1p 9n 0 5p
 

@@ -2,35 +2,12 @@ hipspan ring: free-running frequency at the lowest and highest code
 
 vdd vdd 0 {vdd}
 
-* code, select and reference inputs through 1k source resistance, as from the logic
-vc0 src_c0 0 0
-vc1 src_c1 0 0
-vc2 src_c2 0 0
-vc3 src_c3 0 0
-vc4 src_c4 0 0
-vc5 src_c5 0 0
-rc0 src_c0 c0 1k
-rc1 src_c1 c1 1k
-rc2 src_c2 c2 1k
-rc3 src_c3 c3 1k
-rc4 src_c4 c4 1k
-rc5 src_c5 c5 1k
-vf0 src_f0 0 0
-vf1 src_f1 0 0
-vf2 src_f2 0 0
-vf3 src_f3 0 0
-vf4 src_f4 0 0
-vf5 src_f5 0 0
-vf6 src_f6 0 0
-vf7 src_f7 0 0
-rf0 src_f0 f0 1k
-rf1 src_f1 f1 1k
-rf2 src_f2 f2 1k
-rf3 src_f3 f3 1k
-rf4 src_f4 f4 1k
-rf5 src_f5 f5 1k
-rf6 src_f6 f6 1k
-rf7 src_f7 f7 1k
+* the bench bias's code switches through 1k, as from the dacs' input inverters, first at the lowest code
+* (coarse 0, fine 0)
+vdac_on src_dac_on 0 {vdd}
+vdac_off src_dac_off 0 0
+rdac_on src_dac_on dac_on 1k
+rdac_off src_dac_off dac_off 1k
 
 * select held on the feedback pair
 vsel src_sel 0 0
@@ -45,21 +22,23 @@ rref src_ref ref_in 1k
 rref_b src_ref_b ref_in_b 1k
 xref ref_in ref_in_b vcn vfn vbp ref_p ref_n vdd 0 hs_delay_cell
 
-* bias and dacs as in the line, with their estimated wire loads until they are drawn
-xbias vcn vfn vbp vnb ibias_coarse ibias_fine vdd 0 hs_bias wire=1
-xdac_coarse c0 c1 c2 c3 c4 c5 vcn ibias_coarse vdd 0 hs_dac_coarse wire=1
-xdac_fine f0 f1 f2 f3 f4 f5 f6 f7 vfn ibias_fine vdd 0 hs_dac_fine wire=1
+* bias made in the bench from kit devices, at the sizes of hs_bias and both dacs, so that the ring's
+* tails carry the lowest and highest code's currents of the corner
+.include $ROOT/benches/bench_bias.spice
 
 xring ref_p ref_n sel sel_b vcn vfn vbp fb_p fb_n vdd 0 hs_ring
 
-* taps: output, divider and converter
-xtap_out fb_p fb_n tap_out vdd 0 hs_d2s
-xtap_div fb_p fb_n tap_div vdd 0 hs_d2s
-xtap_stdc fb_p fb_n tap_stdc vdd 0 hs_d2s
-* est input of the output buffer, divider and edge gate
-ctap_out tap_out 0 5f
-ctap_div tap_div 0 5f
-ctap_stdc tap_stdc 0 5f
+* taps: the input stages of the output, divider and converter hs_d2s up to their first inverter. The
+* three are alike on the same inputs, so each device stands for all three at m = 3
+xtap_pair_p tap_left fb_p tap_tail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
+xtap_pair_n tap_right fb_n tap_tail 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
+xtap_tail tap_tail vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=3 m=3
+xtap_load_l tap_left tap_left vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=3 m=3
+xtap_load_r tap_right tap_left vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 mult=3 m=3
+xtap_buf1n tap_mid tap_right 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=3 m=3
+xtap_buf1p tap_mid tap_right vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=3 m=3
+* est wire, 1f in each tap
+ctap_right tap_right 0 3f
 
 * a differential kick on one stage brings the ring to full swing at once
 .ic v(xring.line2_p)=1.6 v(xring.line2_n)=1.0
@@ -76,21 +55,9 @@ let frequency = 0
 let count = 0
 let run = 0
 while run lt 2
-  let level = vs*run
-  alter vc0 dc = level
-  alter vc1 dc = level
-  alter vc2 dc = level
-  alter vc3 dc = level
-  alter vc4 dc = level
-  alter vc5 dc = level
-  alter vf0 dc = level
-  alter vf1 dc = level
-  alter vf2 dc = level
-  alter vf3 dc = level
-  alter vf4 dc = level
-  alter vf5 dc = level
-  alter vf6 dc = level
-  alter vf7 dc = level
+  let level = vs*(1 - run)
+  alter vdac_on dc = level
+  alter vdac_off dc = vs - level
 
   * read after 10 ns, over at least seven cycles at the lowest code and fifteen at the highest,
   * with about 50 steps a cycle or more at either end of the range
