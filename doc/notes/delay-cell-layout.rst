@@ -80,10 +80,13 @@ previous stage's out_p carries 11.1 fF and its out_n 10.4 fF. The couplings acro
 Delay bench
 -----------
 
-benches/cell_delay.sp drives the cell from another hs_delay_cell and loads it with a third, with hs_bias and
-both dacs as in hs_line and the codes through 1k. The driver's inputs swing from vdd down to vbp, the swing of
-a ring stage. The bench reads the delay between the differential crossings of the cell's inputs and outputs,
-averaged over one falling and one rising edge, at code 0 and at coarse 63 with fine 255.
+benches/cell_delay.sp drives the cell from another hs_delay_cell and loads it with a third. Its bias is made
+in the bench from kit devices at the sizes of hs_bias and both DACs, with the DACs' coded units switched
+through 1k (design note "Bias in the drawn blocks' benches"), so the bench holds drawn cells only. Until
+commit 6300991 it held hs_bias and both DACs as schematics, and signoff held its rows open. The driver's
+inputs swing from vdd down to vbp, the swing of a ring stage. The bench reads the delay between the
+differential crossings of the cell's inputs and outputs, averaged over one falling and one rising edge, at
+code 0 and at coarse 63 with fine 255.
 
 ``signoff run signoff/hipspan_drawn.toml`` (commit 3a798d7), extracted delay cell, bias and dacs as
 schematics, no mismatch; schematic figures from ``signoff sim ... cell_delay --corner C --schematic``; the
@@ -126,9 +129,12 @@ Each run took 5 to 6 s of CPU (3.7 to 4.1 s on the schematic). The row cell_dela
 at every corner with at least 28% margin. The row cell_delay_low, first written as at least 303 ps at every
 corner, is missed at ss.
 
-With the coarse DAC unit at 1/11 of its reference and the bias of the tail spread work (signoff run of the
-drawn configuration on commit 02fef82), the extracted cell takes 347.10 and 86.15 ps at tt, 264.58 and
-78.01 ps at ss, and 377.06 and 86.43 ps at ff (lowest and highest code).
+With the coarse DAC unit at 1/11 of its reference (signoff run of the drawn configuration on commit
+02fef82), the extracted cell took 347.10 and 86.15 ps at tt, 264.58 and 78.01 ps at ss, and 377.06 and
+86.43 ps at ff (lowest and highest code). With the bias and DACs of the tail spread work, made in the bench
+from kit devices, ``signoff run signoff/hipspan_drawn.toml -j 1`` on commit e938d83 judged the rows on the
+extracted cell and met all three: 344.08 and 85.65 ps at tt, 266.05 and 78.43 ps at ss, and 375.35 and
+85.87 ps at ff. Each run took 3.2 to 3.7 s of CPU.
 
 Failures met
 ------------
@@ -145,8 +151,8 @@ out_p and out_n removed, so the extracted junctions and the wiring to the suppli
 for the rest. The cell is not changed for this: the low end of the range is set by the coarse DAC's base
 current. The bound of 303 ps came from the range budget of 330 MHz, which the plan sets at ff alone. The row
 cell_delay_low now asks at least 250 ps at every corner, which a ring of five stages needs to come down to
-the specification's 400 MHz, and cell_delay_budget_low asks the 303 ps at ff. Both are met on the bias's
-schematic, and the extracted line meets range_low at ss with 274.8 to 309.1 MHz (design note "Range on the
+the specification's 400 MHz, and cell_delay_budget_low asks the 303 ps at ff. Both are met (section Delay
+bench), and the extracted line meets range_low at ss with 274.8 to 309.1 MHz (design note "Range on the
 drawn ring").
 
 Drawn at twice the size

@@ -103,18 +103,26 @@ DRC and LVS
 error in the KLayout deck or in Magic's full rules, and netgen matches each layout uniquely (hs_mux 34 devices
 and 20 nets, hs_ring 64 devices and 30 nets after merging). The whole configuration then ran with
 ``signoff run signoff/hipspan_drawn.toml -j 2``: lock, drc, lvs and pex pass, and spec is open (see below).
+Since the benches make their own bias the whole configuration passes (commit e938d83).
 
 Ring bench
 ----------
 
-benches/ring_frequency.sp runs the ring with hs_bias, both DACs, a replica hs_delay_cell holding the
-reference inputs, select held on the feedback pair and three hs_d2s taps with 5 fF each. It prints the
+benches/ring_frequency.sp runs the ring with a replica hs_delay_cell holding the reference inputs, select
+held on the feedback pair, and the input stages of the three hs_d2s taps on its outputs. Its bias is made in
+the bench from kit devices at the sizes of hs_bias and both DACs (design note "Bias in the drawn blocks'
+benches"), so every cell in the bench is drawn and signoff judges the rows on the layout. It prints the
 free-running frequency at the lowest code (coarse 0, fine 0) and the highest (coarse 63, fine 255), read over
-7 to 19 cycles after 10 ns. The bias, the DACs and the taps are schematics with their estimated wire loads,
-because they are not drawn yet. For that reason the four rows stand in signoff/pending and read "met on the
-schematic".
+7 to 19 cycles after 10 ns.
 
-The bare and loaded columns come from the same deck on a temporary copy in build/ring_estimate, with
+``signoff run signoff/hipspan_drawn.toml -j 1`` on commit e938d83 (extracted ring, no mismatch) read 242.35,
+299.50 and 293.02 MHz at the lowest code and 1,052.48, 1,150.63 and 1,084.22 MHz at the highest at tt, ss
+and ff, so all four rows are met: range_low (at most 400 MHz), range_high (at least 800 MHz), the budget's
+330 MHz at ff and its 1.0 GHz at ss. Each run took 8.3 to 8.8 s of CPU.
+
+The table below is the first run (commit 73b3973), before the coarse DAC unit of 1/11 and the bias of the
+tail spread work, when the bench still held hs_bias, the DACs and three hs_d2s taps as schematics with their
+estimated wire loads. The bare and loaded columns come from the same deck on a temporary copy in build/ring_estimate, with
 hs_ring_estimate at wire=0 and wire=1 (``signoff sim`` at each corner). They are not rows.
 
 .. list-table::
@@ -155,7 +163,7 @@ hs_ring_estimate at wire=0 and wire=1 (``signoff sim`` at each corner). They are
 
 The extracted figures come from ``signoff run signoff/hipspan_drawn.toml -j 2`` with the bench as
 committed in 73b3973, without mismatch. Each run took 13.7 to 14.8 s of CPU, and the
-estimate runs 8.6 to 10.1 s. Every row holds on the extracted ring: range_low (at most 400 MHz) at 236.7 to
+estimate runs 8.6 to 10.1 s. Every row held on the extracted ring: range_low (at most 400 MHz) at 236.7 to
 296.3 MHz, range_high (at least 800 MHz) at 1276.4 to 1377.2 MHz, the budget's 330 MHz at ff at 287.2 MHz and
 its 1.0 GHz at ss at 1377.2 MHz. The extracted ring carries 10 to 20 fF of wire on each stage instead of the
 estimated 32 fF, so its top end is 21 to 28% above the loaded schematic. At ff the lowest code runs at 0.66 of
