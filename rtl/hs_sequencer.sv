@@ -59,14 +59,16 @@ module hs_sequencer (
 
     localparam logic [3:0] RUNNING_CYCLES = 4'd8;
     localparam logic [8:0] BIAS_LIMIT     = 9'd200;
-    localparam logic [8:0] PULLIN_LIMIT   = 9'd256;
+    localparam logic [8:0] PULLIN_LIMIT   = 9'd384;
     localparam logic [3:0] QUIET_CYCLES   = 4'd8;
     localparam logic [8:0] FLAG_RANGE     = 9'd24;
     localparam logic [5:0] SLIP_STEPS     = 6'd4;
     localparam logic [5:0] SLIP_QUIET     = 6'd32;
     localparam logic [3:0] SLIP_GAP       = 4'd8;
     localparam logic [7:0] WIDEN_STEP     = 8'd8;
-    localparam logic [1:0] WIDEN_LIMIT    = 2'd2;
+    localparam logic [1:0] WIDEN_LIMIT    = 2'd3;
+    localparam logic [8:0] REVERSAL_GAP   = 9'd3;
+    localparam logic [8:0] REVERSAL_SPAN  = 9'd16;
 
     typedef enum logic [2:0] {STARTUP, SEARCH, PULLIN, CALIBRATE, TRACK, MANUAL} state_t;
 
@@ -84,6 +86,8 @@ module hs_sequencer (
     logic        trim_started;
     logic [12:0] first_sum;
     logic [7:0]  step_trimmed;
+    logic        step_known;
+    logic [5:0]  step_band;
     logic [7:0]  start_code;
     logic [5:0]  start_band;
     logic [7:0]  anchor;
@@ -109,6 +113,8 @@ module hs_sequencer (
     logic [12:0] window_second;
     logic [3:0]  held;
     logic [1:0]  widened;
+    logic        reversed;
+    logic [7:0]  reversal_code;
 
     logic        saturated;
     logic        raise;
@@ -120,11 +126,21 @@ module hs_sequencer (
     logic        move_up;
     logic        move_down;
     logic        beyond_end;
+    logic [5:0]  move_band;
+    logic signed [6:0]  band_offset;
+    logic signed [13:0] step_change;
+    logic signed [13:0] step_shifted;
+    logic [7:0]  step_move;
     logic [7:0]  moved_down;
     logic [7:0]  moved_up;
     logic        pullin_step;
     logic        track_move;
     logic        reversal;
+    logic        settled_reversal;
+    logic [7:0]  reversal_mid;
+    logic        reversals_near;
+    logic        reversals_apart;
+    logic [7:0]  reversal_landing;
     logic        restart_now;
     logic        pullin_expired;
     logic        may_raise;
@@ -185,8 +201,18 @@ module hs_sequencer (
     assign top_rail    = current == 8'd255;
     assign bottom_rail = current == 8'd0;
     assign step_used   = trimmed ? step_trimmed : step;
-    assign moved_down  = current > step_used ? current - step_used : 8'd0;
-    assign moved_up    = 9'(current) + 9'(step_used) > 9'd255 ? 8'd255 : current + step_used;
+
+    // The bands are about equal in frequency, so a band is worth fewer fine codes the higher it lies, about
+    // 1/32 less a band at 400 MHz. A measured step belongs to the pair of bands that it was measured on, and
+    // a move between other bands takes 1/32 of it off for each band above that pair.
+    assign move_band    = top_rail ? band : band - 6'd1;
+    assign band_offset  = $signed({1'b0, move_band}) - $signed({1'b0, step_band});
+    assign step_change  = 14'(band_offset) * $signed({9'd0, step_used[7:5]});
+    assign step_shifted = $signed({6'd0, step_used}) - step_change;
+    assign step_move    = !(trimmed && step_known) ? step_used
+                        : step_shifted < 14'sd1 ? 8'd1 : step_shifted > 14'sd255 ? 8'd255 : step_shifted[7:0];
+    assign moved_down  = current > step_move ? current - step_move : 8'd0;
+    assign moved_up    = 9'(current) + 9'(step_move) > 9'd255 ? 8'd255 : current + step_move;
     assign pullin_step = state == PULLIN && !running;
     assign track_move  = (state == CALIBRATE && running) || state == TRACK;
     assign move_up     = ((pullin_step && step_up) || track_move) && top_rail;
@@ -196,6 +222,20 @@ module hs_sequencer (
     // the first valid cycle after a slip holds an edge that was not injected, so its sign is
     // not used and a reversal needs three valid cycles in a row
     assign reversal    = valid && valid_before && sign_seen && sign != sign_before;
+
+    // With a positive injection share an edge that slipped into the window decays toward its settled skew
+    // and can cross zero on its own, far from the lock code. Fallback pull-in therefore ends at the second
+    // reversal within one run of valid cycles, when the code has walked back across the lock code. The
+    // delay takes the walk at least 3 codes past the lock code each way, so two reversals closer than that
+    // come from a negative share's alternating decay, and the later one counts as the first again. Two
+    // reversals within 16 codes straddle the lock code, and the filter starts midway between them.
+    assign reversals_near   = 9'(code) <= 9'(reversal_code) + REVERSAL_SPAN
+                           && 9'(reversal_code) <= 9'(code) + REVERSAL_SPAN;
+    assign reversals_apart  = 9'(code) >= 9'(reversal_code) + REVERSAL_GAP
+                           || 9'(reversal_code) >= 9'(code) + REVERSAL_GAP;
+    assign settled_reversal = state == PULLIN && fallback && reversal && reversed && reversals_apart;
+    assign reversal_mid     = 8'((9'(code) + 9'(reversal_code) + 9'd1) >> 1);
+    assign reversal_landing = reversals_near ? reversal_mid : code;
     assign lost        = beyond_end || (state == TRACK && lock_lost);
     assign restart_now = restart || lost;
 
@@ -313,6 +353,8 @@ module hs_sequencer (
                     code_next = moved_up;
                 else if (caught)
                     code_next = code - anchor + origin;
+                else if (settled_reversal)
+                    code_next = reversal_landing;
                 else if (step_up)
                     code_next = code + 8'd1;
                 else if (step_down)
@@ -351,6 +393,8 @@ module hs_sequencer (
             trimmed      <= 1'b0;
             first_sum    <= '0;
             step_trimmed <= '0;
+            step_known   <= 1'b0;
+            step_band    <= '0;
             start_code   <= 8'd128;
             start_band   <= 6'd32;
             anchor       <= 8'd128;
@@ -376,6 +420,8 @@ module hs_sequencer (
             bias_restart <= 1'b0;
             held         <= '0;
             widened      <= '0;
+            reversed     <= 1'b0;
+            reversal_code <= 8'd128;
         end else if (restart_now) begin
             state        <= STARTUP;
             timer        <= '0;
@@ -389,10 +435,12 @@ module hs_sequencer (
             trim_started <= 1'b0;
             trimmed      <= 1'b0;
             step_pending <= 1'b0;
+            step_known   <= 1'b0;
             measure_move <= 1'b0;
             running_cycles <= '0;
             bias_restart <= 1'b0;
             resuming     <= resume;
+            reversed     <= 1'b0;
         end else begin
             code         <= code_next;
             resuming     <= 1'b0;
@@ -402,6 +450,12 @@ module hs_sequencer (
             // the readings of the first two cycles after a jump of the codes still belong to the old ones
             stale <= state != PULLIN || pullin_expired || move_up || move_down || caught;
             stale_before <= stale;
+            if (state != PULLIN || !fallback || !valid || move_up || move_down || caught)
+                reversed <= 1'b0;
+            else if (reversal) begin
+                reversed      <= 1'b1;
+                reversal_code <= code;
+            end
             if (anchor_reset) begin
                 anchor  <= code_next;
                 origin  <= code_next;
@@ -483,7 +537,7 @@ module hs_sequencer (
                     sign_seen   <= valid && valid_before && !stale && !stale_before;
                     sign_before <= sign;
                     if (fallback) begin
-                        if (reversal) begin
+                        if (settled_reversal) begin
                             run   <= 1'b1;
                             state <= TRACK;
                         end
@@ -527,6 +581,7 @@ module hs_sequencer (
                         measure_stage <= 2'd0;
                         since_move    <= '0;
                         first_sum     <= {current, 5'd0};
+                        step_band     <= move_band;
                     end else if (measure_second) begin
                         window_second <= lock_sum;
                         measure_stage <= 2'd2;
@@ -538,18 +593,22 @@ module hs_sequencer (
                     end else if (measure_move && measure_stage == 2'd2) begin
                         measure_move <= 1'b0;
                         step_pending <= 1'b0;
-                        if (step_drifted != 17'd0 && step_drifted <= 17'd255)
+                        if (step_drifted != 17'd0 && step_drifted <= 17'd255) begin
                             step_trimmed <= step_drifted[7:0];
+                            step_known   <= 1'b1;
+                        end
                     end else if (trim_start && !trim_move) begin
                         trim_started <= 1'b1;
                         trimmed      <= 1'b1;
                         step_trimmed <= step;
+                        step_known   <= 1'b0;
                         step_pending <= 1'b1;
                     end else if (trim_start) begin
                         trim_started <= 1'b1;
                         first_sum    <= lock_sum;
                         band         <= trim_up ? band + 6'd1 : band - 6'd1;
                         trim_band    <= trim_up ? band + 6'd1 : band - 6'd1;
+                        step_band    <= trim_up ? band : band - 6'd1;
                         run          <= 1'b0;
                         quiet        <= '0;
                         timer        <= '0;
@@ -562,11 +621,15 @@ module hs_sequencer (
                         trimmed <= 1'b1;
                         if (band != trim_band) begin
                             step_trimmed <= step;
+                            step_known   <= 1'b0;
                             step_pending <= 1'b1;
-                        end else if (step_measured != 9'd0 && step_measured <= 9'd255)
+                        end else if (step_measured != 9'd0 && step_measured <= 9'd255) begin
                             step_trimmed <= step_measured[7:0];
-                        else
+                            step_known   <= 1'b1;
+                        end else begin
                             step_trimmed <= step;
+                            step_known   <= 1'b0;
+                        end
                     end
 
                 default: ;
