@@ -582,6 +582,13 @@ module hs_sequencer (
                         since_move    <= '0;
                         first_sum     <= {current, 5'd0};
                         step_band     <= move_band;
+                        // the bang-bang filter slews a counted step's error back at a quarter of a code a
+                        // cycle, so fallback takes the new band through pull-in at a code a cycle
+                        if (fallback) begin
+                            run       <= 1'b0;
+                            sign_seen <= 1'b0;
+                            state     <= PULLIN;
+                        end
                     end else if (measure_second) begin
                         window_second <= lock_sum;
                         measure_stage <= 2'd2;
