@@ -177,7 +177,7 @@ edge. The popcount, the gain products and the saturating adds do not fit in the 
 the logic registers every reading again on the rising edge and the filter updates a cycle later: the code
 acts three reference cycles after the skew that caused it. One synthesis of ``hs_logic`` with the kit's ss
 Liberty (100 C, 1.60 V), a 20 ns clock, ``q`` 1 ns after the falling edge and a 5% late derate
-(``make -C rtl timing``) leaves 3.65 ns of setup slack, and 5.40 ns on the half cycle from ``q`` to the
+(``make -C rtl timing``) leaves 3.64 ns of setup slack, and 4.91 ns on the half cycle from ``q`` to the
 partial counts (design note "Filter path from the falling reference edge").
 
 The divider samples ref on every rising line edge. On the falling line edge after the first one that sees
@@ -366,19 +366,28 @@ walks the phase of the line into the window at a rate that the window can catch,
 itself are not counted. Such slips come once in 13 cycles or more, so two slips less than 8 cycles apart are
 always counted. The code at which the slip steps ended (or the counted code) can itself be off toward the
 side that the flags step to, and the walk then keeps only the rest of the 24 codes. For that reason each 16
-cycles in which the code is held at the limit move the limit 8 codes further, twice at most, and each widening
-takes one cycle off the 8-cycle gap below which slips always count. Once the window holds the reference for
+cycles in which the code is held at the limit move the limit 8 codes further, three times at most, and each
+widening takes one cycle off the 8-cycle gap below which slips always count. Once the window holds the reference for
 two cycles in a row, the code drops the widening at once, because the offset only served the walk. A slip
 against the sign of the last one, once that one's four steps are done, ends the slip search, because the lock
 frequency then lies within those steps and the line edge sits next to a capture boundary (design note "Pull-in
 slips that alternate about the lock frequency"). In
 stochastic mode the filter takes over with the preset gains after eight valid unsaturated cycles in a row.
-After 256 cycles without that, fallback is selected and pull-in starts again from the band and code of the
-search, because a stuck converter will have run the code far away. In fallback, pull-in ends at the first sign
-reversal between valid cycles. The first valid cycle after invalid ones is not used for the sign, because its
-edge slipped in without being injected, and neither are the first two cycles after pull-in is entered or the
-codes jump (a band move, an expired limit, the drop of the widening), because their readings still come from
-the codes before. A code that reaches a rail during pull-in moves the band, as in tracking.
+After 384 cycles without that, fallback is selected and pull-in starts again from the band and code of the
+search, because a stuck converter will have run the code far away. The first valid cycle after invalid ones
+is not used for the sign, because its edge slipped in without being injected, and neither are the first two
+cycles after pull-in is entered or the codes jump (a band move, an expired limit, the drop of the widening),
+because their readings still come from the codes before. A code that reaches a rail during pull-in moves the
+band, as in tracking.
+
+In fallback, pull-in ends at the second sign reversal between valid cycles within one run of valid cycles.
+With a positive injection share the skew of an edge that slipped into the window decays toward its settled
+value and can cross zero by itself far from the lock code, so the first reversal alone does not mean lock
+(design note "Fallback pull-in with a positive injection share"). The second reversal comes once the code
+has walked back across the lock code. A reversal less than 3 codes from the one before counts as the first
+again, because with three cycles of delay a real crossing carries the walk further than that. When the two
+reversal codes lie within 16 codes of each other the filter starts midway between them, and otherwise at the
+code of the second. An invalid cycle, a band move and the drop of the widening start the count again.
 
 **Gain calibration.** In automatic mode the filter runs at the preset gains until the error summed over the
 last 32 cycles is within 32 half codes, which is a mean within half a code. The sum is judged every eight
@@ -465,12 +474,19 @@ where W are the window sums of 32 codes and t_1 the cycles from the move to the 
 window between the two is passed over, and a second window that is not steady starts the pair again.
 ``lock`` rises again after the second window. While the step is measured, by the trim or by such a move, the
 rule of 64 equal signs in fallback waits, because the bang-bang loop slews back from a step that was up to 15%
-off over more cycles than that (design note "Coarse step at N = 8 where the trim cannot move").
+off over more cycles than that (design note "Coarse step at N = 8 where the trim cannot move"). In fallback
+the measuring move also takes the new band through pull-in, as the trim does, so the code walks back at one
+code a cycle instead of the filter's quarter code, and the windows of the measurement start once pull-in
+has ended.
 
 In tracking, a fine code of 255 moves the band up by one and a code of 0 moves it down, and the filter is
-reloaded with the code shifted by the measured step, so the line frequency is kept. A move beyond band 0 or
-63 is a loss of lock, as are 16 invalid cycles in a row, and 64 equal signs in a row in fallback. A loss of
-lock sets the sticky bit and restarts the sequence.
+reloaded with the code shifted by the measured step, so the line frequency is kept. The bands are about equal
+in frequency, so a band is worth fewer fine codes the higher it lies, about 1/32 less a band near 400 MHz. A
+measured step belongs to the pair of bands that it was measured on, and a move between other bands takes
+1/32 of the step, rounded down to a whole code, off it for each band above that pair (and adds it for each
+band below). The counted step is used as it is. The step register shows the measured step. A move beyond
+band 0 or 63 is a loss of lock, as are 16 invalid cycles in a row, and 64 equal signs in a row in fallback. A
+loss of lock sets the sticky bit and restarts the sequence.
 
 Registers
 ~~~~~~~~~

@@ -96,3 +96,46 @@ the measured injection share, so the row cannot go from pass to fail. The slip i
 netlists of the range budget the line bench read an overlap of -438 to -426 codes at tt and the model bench
 40 us for both lock times at ff (design note "Range budget on the loaded schematic"), so the slip still
 moves the line and the model.
+
+With the fallback pull-in that waits for a second reversal
+----------------------------------------------------------
+
+Since commit 93d3745 lock_time_fallback is met without the slip in all six samples, 10.70 to 11.62 us
+(``signoff sim signoff/hipspan.toml model --corner tt,ss,ff -j 2``, extracted ring, model with the logic in
+Icarus). The model bench was then run on a copy of that commit's tree with the patch applied by ``patch
+-p1``, at ff and at tt (``--corner ff -j 2`` and ``--corner tt -j 1``). The drawn ring's fine DAC reaches
+20.1 to 21.3 uA under the slip at band 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - lock_bangbang_us with the slip
+     - lock_stochastic_us with the slip
+     - Note
+     - CPU (s)
+   * - ff 1
+     - 17.84
+     - 40.00
+     - every ratio reached, calibration selects fallback at N = 12
+     - 295.0
+   * - ff 2
+     - 13.40
+     - 24.80
+     - every ratio reached
+     - 311.2
+   * - tt 1
+     - 40.00
+     - 40.00
+     - no band reaches 600 MHz (N = 12), which loses lock in both modes
+     - 223.0
+   * - tt 2
+     - none
+     - none
+     - the bench stops with "no band reaches 400.0 MHz" before its share decks, so both rows read not measured
+     - not printed
+
+The slip does not bite at ff, where the bands still overlap under it, and it bites at tt: lock_time_fallback
+reads 40 us at tt sample 1 and is not measured at tt sample 2. signoff's fault check reruns the row at all six
+samples, so it would now see the row go from met to missed and catch the slip. The fault check itself was not
+run. The four model-bench runs above took about 14 CPU-minutes with the stop at tt sample 2.

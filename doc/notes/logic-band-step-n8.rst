@@ -39,3 +39,28 @@ With a span of 64 the measured step was within -2.0 to +1.0% in automatic mode, 
 within 18.8 ps in lock, and -2.0 to +4.3% in fallback. Still missed in fallback: the skew in lock reached 20.2
 to 22.7 ps in three runs and 37.6 ps in one (3.4 ps, position 0.9, slower), against 20 ps, and that run held
 lock low for 289 cycles across the measurement against the bench's 256.
+
+The fallback pull-in of the design note "Fallback pull-in with a positive injection share" and the third
+widening of the flag range (commit 93d3745) moved these runs: the skew in lock reached 21.9 ps (3.4 ps,
+position 0.2, slower), 30.1 ps (3.4 ps, position 0.9, slower) and 20.8 ps (4.0 ps, position 0.8, faster),
+and the run at 3.4 ps, position 0.9, slower held lock low for 257 cycles (``python3 -m hipspan.logic_bench``,
+RTL with the model, 124.5 s of CPU before the widening and 132.8 s after it).
+
+6. The worst skew came 3 to 6 cycles after the second band move, before the loop could answer, so it was the
+   code shift itself. The synthetic bands are equal in frequency and the fine step is a fixed share of the
+   frequency, so a band is worth fewer codes the higher it lies: 162.0, then 157.7 codes in the 3.4 ps run at
+   position 0.9 (2.7% a band), against a measured 167. The transistor line should behave alike to first
+   order, since its coarse DAC is linear in current and its fine reference follows the coarse current plus a
+   floor, but the rate of 1/32 a band has not been read from the line bench. The sequencer now records the
+   pair of bands of a measured step and takes 1/32 of the step (rounded down) off it for each band that a
+   later move lies above that pair, or adds it for each band below. The step register still shows the
+   measured step, which the case checks against the first move. The skew in lock then stayed within 7.1 to
+   13.0 ps in fallback and 5.8 to 10.8 ps in automatic mode, and the only miss left was the lock drop of 257
+   cycles (same command, commit 93d3745).
+7. That run's measuring move left the code 29 codes from its landing (a counted step of 185 against 162), and
+   the bang-bang filter slewed back at a quarter of a code a cycle for about 120 cycles before the first
+   steady window. In fallback the measuring move now takes the new band through pull-in at one code a cycle,
+   as the trim does, and the measurement's windows start when pull-in has ended. The longest lock drop fell
+   to 149 cycles (114 to 149 over the 20 runs), the skew in lock stayed within 7.0 to 12.3 ps and the step
+   within -2.1 to +1.2% of the plant's, and every case of the bench passed (same command, commit 032a934,
+   132.9 s of CPU).

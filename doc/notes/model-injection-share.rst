@@ -144,7 +144,8 @@ bench) locked in fallback at N = 12 in 10.4 us at shares 0 and -0.2. At -0.35 it
 20.7 us, and at -0.47 and -0.6 it did not lock within 40 us.
 The injection share that the plan allows (0.5 in magnitude) is therefore not enough for this pull-in, and the
 fallback pull-in's end needs a criterion that an alternating skew does not meet, such as two reversals of the
-mean of two cycles.
+mean of two cycles. Pull-in in fallback now ends at a second reversal at least 3 codes from the first (design
+note "Fallback pull-in with a positive injection share").
 
 Share with three cycles of delay
 --------------------------------
