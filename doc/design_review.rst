@@ -353,3 +353,96 @@ synthesis or the project's own figures.
        own 15 fF estimate, so both converter inputs carry one load (design note "Loop on the drawn ring: one
        load on both converter inputs"). With the extracted delay cells the stdc bench reads -21.7 to
        12.1 ps (CI rehearsal of commit 6461f47).
+
+Review after the third milestone
+--------------------------------
+
+The drawn ring, the loop on its extraction and the repairs of M15 to M21 were read at a design review, which
+found M26 and M27. The landed design then went with the specification and the plan to one reviewer who had
+no part in it, who found M22 to M25 from the project's own figures and netlists. M28 came from the line
+bench run at the crossings of process and temperature outside CI. The fixes of M22 to M28 were reviewed once
+more by another reviewer, who found R6 to R10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - M22
+     - At 400 MHz both hand-overs of the select window fall on the multiplexer's output crossings, because
+       the window is timed by a fixed delay from the multiplexer inputs and the multiplexer's own delay there
+       is about 300 ps. mux_path_400 reads 23 to 114 ps.
+     - blocking
+     - Both window edges are taken from the ring's own phase after the multiplexer output, with the clock
+       tap chosen by N or a divider delay small enough for one tap (R10).
+     - Open: window bench rows at the multiplexer output, mux_path_400 and make loop_n8 (pending rows
+       mux_path_400 and loop_n8).
+   * - M23
+     - The drawn ring's skew per fine code near 800 MHz is 6.5 to 7.2 ps against the budget's 4, so the
+       deterministic jitter budget sums to about 21 ps.
+     - blocking
+     - The fine span is chosen by N, narrower at N = 16 (R8), with a line row for the skew per code at
+       several code pairs.
+     - Open: pending row skew_per_code_800.
+   * - M24
+     - The held pre-runs' settled skews came from three-point ratios, which at tt sample 2 read 0.52 and 0.83
+       and 1.39 ps a code, so the emulated calibration read G = 0.76 and the settling run did not lock. The
+       emulation also took each dither hold as settled.
+     - serious
+     - One share and the settled skews of every held run are fitted together by least squares over every
+       cycle after the phase step, a share above 0.6 holds both codes for eight more cycles, and the
+       emulation reads the correlated cycles 5 to 8 of each hold in the dither's steady state. The injection
+       testbench finds the loop's lock band and code by its own probe and injects over plus and minus 40 ps
+       (design note "Held pre-runs: one share and both settled skews fitted together").
+     - Unit tests of the fit at shares 0.3 and 0.8 with 1 ps of reading noise (tests/test_measure.py).
+       Loop bench at tt, ss and ff on commit ac10157: shares 0.05 to 0.49, 3.50 to 5.86 ps a code, G 2.99
+       to 4.41, all six samples locked. Injection rows at the lock point: see the README.
+   * - M25
+     - The fallback pair in the loop chain and the stdc bench's 118 to 174 CPU-minutes leave no room in CI
+       for milestone 4.
+     - serious
+     - The stdc sweep steps 2 ps within 10 ps of zero skew and 4 ps beyond, the loop bench's time-out is 60
+       minutes, and the fallback pair will run beside the stochastic pair from the sign arbiter's threshold
+       read in the same held pre-runs.
+     - The CI run in the README, with every bench's CPU and each loop chain's wall time (chain_wall_s). The
+       fallback pair is milestone 4 (pending row fallback_loop_run).
+   * - M26
+     - lock_typical, lock_corners, lock_time_fallback and logic_bench, once met, missed on the drawn ring.
+     - blocking
+     - M24's fit in the loop bench. In the logic, fallback pull-in ends at the second sign reversal in one
+       run of valid cycles, the stochastic pull-in limit is 384 cycles, a third widening of the flag range,
+       and the band move in lock scales the measured step by the bands between (design notes "Fallback
+       pull-in with a positive injection share", "Stochastic pull-in limit with three cycles of delay" and
+       "Coarse step at N = 8 where the trim cannot move").
+     - Met: lock_typical and lock_corners in all six samples (loop bench on commit ac10157),
+       lock_time_fallback 10.70 to 11.62 us in all six samples (model bench on commit 032a934), logic_bench
+       0 of 15 cases failed.
+   * - M27
+     - No row of the drawn configuration was judged, because its benches held the undrawn bias, DACs and
+       taps.
+     - serious
+     - The ring and cell delay benches make their bias in the bench from kit devices at the sizes of hs_bias
+       and both DACs and load the ring with the taps' input stages (design note "Bias in the drawn blocks'
+       benches").
+     - Met: signoff/hipspan_drawn.toml judges all seven rows (ring 242.4 to 1,150.6 MHz, cell delay 78.4 to
+       375.4 ps at tt, ss and ff).
+   * - M28
+     - The slow corner is hot and the fast corner cold, and the line runs about 2.2 times faster at 125 C
+       than at -40 C, so the range misses at the crossings (535 MHz at ff, 125 C and 1.71 V at the bottom,
+       461 to 512 MHz at ss and -40 C at the top).
+     - blocking
+     - The bias holds the line's frequency at a fixed code within about 20% from -40 to 125 C, with range
+       rows at the crossings (R6, R7).
+     - Open: pending row crossings.
+   * - R6 to R10
+     - A coarse range wide enough for process and temperature together cannot meet the code step and overlap
+       rows (R6); two crossing rows do not cover the box (R7); the fine span cut by band conflicts with M28
+       (R8); a temperature drift walks the band with one measured step (R9); a later window tap opens too
+       late at ss (R10).
+     - serious to blocking
+     - As given in each fix above.
+     - Open with M22, M23 and M28.
