@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -15,6 +16,16 @@ SETTLE_EDGES = 3
 LEAST_EDGES = 3
 # reference crossings before this are the first pulse, which only times the reference path
 FIRST_INJECTION = 5e-9
+
+# band search of hs_band_search: line cycles counted over 32 reference cycles of 50 MHz, six bits
+REFERENCE_MHZ = 50.0
+COUNT_CYCLES = 32
+COARSE_TOP = 63
+FINE_TOP = 255
+FINE_MIDDLE = 128
+# the deck's first fine probe is this far from mid scale, toward the target
+FINE_STRIDE = 48
+PROBE_FILE = "probes.txt"
 
 
 def pooled_period(groups):
@@ -99,6 +110,142 @@ def share(before, after):
     return float(slope), float(offset)
 
 
+def line_count(mhz):
+    """Line cycles in the band search's count window, taken at its floor."""
+    return math.floor(COUNT_CYCLES * mhz / REFERENCE_MHZ)
+
+
+def band_search(frequency_at, ratio):
+    """Band that hs_band_search picks at fine code 128 and the bands it tries, in order.
+
+    frequency_at(band) gives the line frequency in MHz at fine code 128. Each bit from the top is kept
+    while the count is below N times the window, a tie reading as too fast, and of the last band kept and
+    the one above it, the one whose count is nearer the target is chosen, an equal distance keeping the
+    lower band.
+    """
+    target = COUNT_CYCLES * ratio
+    trial, weight = 32, 32
+    kept = rejected = None
+    tried = []
+    while weight >= 1:
+        tried.append(trial)
+        count = line_count(frequency_at(trial))
+        if count < target:
+            kept = count
+        else:
+            rejected = count
+            trial -= weight
+        weight //= 2
+        if weight:
+            trial += weight
+    above = 0 < trial < COARSE_TOP and target - kept > rejected - target
+    return (trial + 1 if above else trial), tried
+
+
+def rounded_code(value):
+    return int(min(FINE_TOP, max(0, math.floor(value + 0.5))))
+
+
+def first_fine_code(mhz, target_mhz):
+    return FINE_MIDDLE - FINE_STRIDE if mhz > target_mhz else FINE_MIDDLE + FINE_STRIDE
+
+
+def secant_code(code_a, mhz_a, code_b, mhz_b, target_mhz):
+    """Fine code at the target frequency on the line through two probes, which must rise with the code."""
+    slope = (mhz_b - mhz_a) / (code_b - code_a)
+    if not slope > 0:
+        raise ValueError(f"the line frequency does not rise from fine code {code_a} to {code_b} "
+                         f"({mhz_a:.3f} to {mhz_b:.3f} MHz)")
+    return code_b + (target_mhz - mhz_b) / slope
+
+
+def read_probes(path, frequency):
+    """Probes (coarse, fine, MHz) and the held line (band, fine code, lock code) of one frequency."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    probes, held = [], None
+    for number, line in enumerate(path.read_text(errors="replace").splitlines()[1:], 2):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            kind, mhz_key = fields[0], int(fields[1])
+            if kind == "probe" and len(fields) == 5:
+                record = (int(fields[2]), int(fields[3]), float(fields[4]))
+            elif kind == "held" and len(fields) == 5:
+                record = (int(fields[2]), int(fields[3]), float(fields[4]))
+            else:
+                raise ValueError
+        except (ValueError, IndexError):
+            raise ValueError(f"{path}:{number}: {line.strip()!r} is not a probe or held line") from None
+        if not all(math.isfinite(value) for value in record):
+            raise ValueError(f"{path}:{number}: a value is not finite")
+        if mhz_key != frequency:
+            continue
+        if kind == "probe":
+            if held is not None:
+                raise ValueError(f"{path}:{number}: a probe after the held codes at {frequency} MHz")
+            probes.append(record)
+        elif held is None:
+            held = record
+        else:
+            raise ValueError(f"{path}:{number}: held codes twice at {frequency} MHz")
+    if held is None:
+        raise ValueError(f"{path}: no held codes at {frequency} MHz")
+    return probes, held
+
+
+def lock_point(probes, frequency):
+    """Band and held fine code that the deck's probes give, by the same rule as the deck.
+
+    The band search replays over the probes at fine code 128 in the order the deck ran them, then the
+    chosen band is probed at 128 if the search has not, then at 176 or 80 toward the target, then at the
+    secant's code. The lock code is the secant through the last two probes.
+    """
+    ratio = frequency / REFERENCE_MHZ
+    if ratio != int(ratio):
+        raise ValueError(f"{frequency} MHz is not a multiple of the {REFERENCE_MHZ:g} MHz reference")
+    queue = list(probes)
+    measured = {}
+
+    def take(coarse, fine):
+        if not queue:
+            raise ValueError(f"the probes end before band {coarse} at fine code {fine}")
+        got = queue.pop(0)
+        if got[:2] != (coarse, fine):
+            raise ValueError(f"the deck probed band {got[0]} at fine code {got[1]} where the rule asks for "
+                             f"band {coarse} at fine code {fine}")
+        measured[(coarse, fine)] = got[2]
+        return got[2]
+
+    band, _ = band_search(lambda coarse: take(coarse, FINE_MIDDLE), int(ratio))
+    middle = measured.get((band, FINE_MIDDLE))
+    if middle is None:
+        middle = take(band, FINE_MIDDLE)
+    first = first_fine_code(middle, frequency)
+    first_mhz = take(band, first)
+    second = rounded_code(secant_code(FINE_MIDDLE, middle, first, first_mhz, frequency))
+    second_mhz = take(band, second)
+    if queue:
+        raise ValueError(f"{len(queue)} probes left over at {frequency} MHz")
+    if second == first:
+        lock = secant_code(FINE_MIDDLE, middle, first, first_mhz, frequency)
+    else:
+        lock = secant_code(first, first_mhz, second, second_mhz, frequency)
+    return band, rounded_code(lock), lock
+
+
+def check_lock_point(path, frequency):
+    probes, held = read_probes(path, frequency)
+    band, code, lock = lock_point(probes, frequency)
+    if (band, code) != held[:2] or abs(lock - held[2]) > 0.01:
+        raise ValueError(f"the deck held band {held[0]} and fine code {held[1]} (lock code {held[2]:.3f}) at "
+                         f"{frequency} MHz where its probes give band {band} and fine code {code} "
+                         f"(lock code {lock:.3f})")
+    return band, code, lock
+
+
 def measure_file(path):
     time, data = read_wrdata(path, VECTORS)
     half = data["v(mid)"]
@@ -116,20 +263,35 @@ def main(arguments):
     if not arguments:
         raise SystemExit("usage: python3 -m hipspan.injection FILE:MHZ ... (files in $SIGNOFF_DIR)")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    requests = []
     for argument in arguments:
         path, _, frequency = argument.rpartition(":")
         if not path or not frequency.isdigit():
             raise SystemExit(f"injection: {argument!r} is not FILE:MHZ")
+        requests.append((path, int(frequency)))
+
+    # every frequency is read and printed before a failure ends the run
+    failures = []
+    for path, frequency in requests:
         try:
             result = measure_file(folder / path)
         except ValueError as error:
-            raise SystemExit(f"injection: {path}: {error}")
-        for before, after in zip(result["before"], result["after"]):
-            print(f"injection at {frequency} MHz: skew {before:+.2f} ps, after {after:+.2f} ps")
-        print(f"period_ps_{frequency} = {result['period']:.2f}")
-        print(f"fit_residual_ps_{frequency} = {result['residual']:.2f}")
-        print(f"offset_ps_{frequency} = {result['offset']:.2f}")
-        print(f"share_{frequency} = {result['share']:.3f}")
+            failures.append(f"{path}: {error}")
+        else:
+            for before, after in zip(result["before"], result["after"]):
+                print(f"injection at {frequency} MHz: skew {before:+.2f} ps, after {after:+.2f} ps")
+            print(f"period_ps_{frequency} = {result['period']:.2f}")
+            print(f"fit_residual_ps_{frequency} = {result['residual']:.2f}")
+            print(f"offset_ps_{frequency} = {result['offset']:.2f}")
+            print(f"share_{frequency} = {result['share']:.3f}")
+        try:
+            band, code, lock = check_lock_point(folder / PROBE_FILE, frequency)
+        except ValueError as error:
+            failures.append(f"{PROBE_FILE} at {frequency} MHz: {error}")
+        else:
+            print(f"lock point at {frequency} MHz: band {band}, fine code {code} (lock code {lock:.2f})")
+    if failures:
+        raise SystemExit("injection: " + "; ".join(failures))
 
 
 if __name__ == "__main__":
