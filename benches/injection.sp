@@ -127,7 +127,9 @@ foreach freq 800 400
     set divide = 0
   end
   let cycle = 20n / $ratio
-  let step = cycle / 50
+  * 25 ps steps are the loop bench's 50 a cycle at 800 MHz. at 400 MHz 50 steps a cycle read the share
+  * 0.11 lower than 100 or 200 steps did, so it takes 100
+  let step = 25p
   let probe_stop = 1.5n + 3.5 * cycle
   set step = "$&step"
   set probe_stop = "$&probe_stop"
