@@ -658,15 +658,24 @@ in which calibration selected fallback, because it never locked in stochastic mo
 Injection testbench
 -------------------
 
-``benches/injection.sp`` holds hs_line at a fixed code with hs_refbuf, the replica cell on its bias filter,
-hs_divider and the core's taps, in a band near 800 MHz (N = 16) and one near 400 MHz (N = 8) chosen for each
-corner. A first run with the reference held low gives the ring's free period, the reference path's delay and
-the first replaced edge. A second run injects one edge on the ring's own edge. The main run places one
-reference edge in each of five windows, aimed at +40, -40, 0, +20 and -20 ps of skew at the multiplexer
-inputs, and reads the skews actually injected from the waveforms. ``python3 -m hipspan.injection`` fits the
-free-running line edges between windows with one period, extrapolates the train before each window to the
-reference edge (the skew injected, positive for a late ring) and the train after it back to the same edge
-(the skew kept).
+``benches/injection.sp`` holds hs_line with hs_refbuf, the replica cell on its bias filter, hs_divider and the
+core's taps at the loop's lock point for N = 16 (800 MHz) and N = 8 (400 MHz), which it finds by its own
+probe. Short free runs of the line with the window shut give its frequency at a code. The band is the one that
+hs_band_search picks at fine code 128: six bits from the top, each kept while the line makes fewer than 32 N
+cycles in 32 reference cycles (a tie reads as too fast), then the nearer in count of the last band kept and the
+one above it. Two more runs in that band, at fine code 176 or 80 toward the target and then at the secant's
+code, give the lock code by the secant through the last two, and the bench holds the nearest code. The probes
+and the held codes are written to ``probes.txt``, and the post script replays the same rule over them and
+fails the run if it picks another band or code.
+
+A free run at the held codes with the reference held low gives the ring's period, the reference path's delay
+and the ring's own edge at the first window. An aiming run injects one edge on that edge and one about 60 ps
+early in the next window, which gives a first share and offset. The main run places one reference edge in
+each of five windows, aimed at +40, -40, 0, +20 and -20 ps of skew at the multiplexer inputs with the skew
+that the last injection is expected to leave added, and reads the skews actually injected from the waveforms.
+``python3 -m hipspan.injection`` fits the free-running line edges between windows with one period,
+extrapolates the train before each window to the reference edge (the skew injected, positive for a late
+ring) and the train after it back to the same edge (the skew kept). Every run takes 25 ps steps.
 
 .. list-table::
    :header-rows: 1
@@ -681,6 +690,16 @@ reference edge (the skew injected, positive for a late ring) and the train after
      - largest distance of a fitted line edge from its train
    * - period_ps_800, period_ps_400
      - free period of the ring at the held code
+   * - band_800, band_400, fine_code_800, fine_code_400
+     - held codes at the lock point
+   * - lock_code_800, lock_code_400
+     - fine code at which the free-running line runs at N times 50 MHz, by the secant
+   * - ring_mhz_800, ring_mhz_400
+     - frequency of the free run at the held codes
+   * - aim_share_800, aim_offset_ps_800 (and at 400)
+     - share and offset from the aiming run, which only place the main run's edges
+   * - probes_800, probes_400
+     - line probes run to find the lock point
 
 Multiplexer path testbench
 --------------------------
