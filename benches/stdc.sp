@@ -155,15 +155,22 @@ set wr_singlescale
 set wr_vecnames
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(vdd_dut) v(ref_p) v(ref_n) v(fb_p) v(fb_n)
 
-* one run a line frequency, one reference cycle a skew point. cycles -3 to 0 settle the converter and
-* its bias at zero skew, and cycles -2 and 0 measure the line path against the reference path.
+* one run a line frequency, one reference cycle a skew point. cycles -2 to 0 settle the converter and
+* its bias at zero skew, and cycles -2 and 0 measure the line path against the reference path. the first
+* reference edge comes 10.3 ns after the operating point.
 let vsupply_level = @vsupply[dc]
-let t0 = 70.3n
 let tref = 20n
-let npoint = 21
-* the end points lie 1 ps outside +-20 ps, so that the skews measured at the taps still span it
-let skew = (vector(npoint)*2 - 20)*1p
+let first = -2
+let t0 = 10.3n - first*tref
+* 2 ps steps within 10 ps of zero skew and 4 ps beyond. the end points lie 1 ps outside +-20 ps, so that
+* the skews measured at the taps still span it.
+let npoint = 17
+let skew = (vector(npoint)*2 - 16)*1p
 let skew[0] = -21p
+let skew[1] = -18p
+let skew[2] = -14p
+let skew[npoint - 3] = 14p
+let skew[npoint - 2] = 18p
 let skew[npoint - 1] = 21p
 let tstop = t0 + (npoint + 1)*tref
 let edge = 100p
@@ -207,11 +214,11 @@ while f lt 2
     * the line sends two periods a cycle and its second rising edge sits at the skew point, so the edge
     * that the gate passes follows a falling edge half a period before it, as in the ring
     let delay = $line_delay
-    let wave = vector(16*(npoint + 4) + 2)
+    let wave = vector(16*(npoint + 1 - first) + 2)
     let wave[0] = 0
     let wave[1] = 0
     let n = 2
-    let k = -3
+    let k = first
     while k le npoint
       let trise = t0 + k*tref + delay
       if k gt 0
@@ -234,7 +241,7 @@ while f lt 2
     let window = vector(7)
     let window[0] = 0
     let window[1] = vsupply_level
-    let window[2] = t0 - 3*tref + $ref_delay - 0.3n - 25p
+    let window[2] = t0 + first*tref + $ref_delay - 0.3n - 25p
     let window[3] = 50p
     let window[4] = 50p
     let window[5] = 0.55n

@@ -392,6 +392,78 @@ def test_sign_threshold():
     assert sign_threshold_ps(SKEWS[order], (SKEWS > 7).astype(float)[order]) == pytest.approx(7.0)
 
 
+# the deck's sweep: 2 ps steps within 10 ps of zero skew, 4 ps beyond, ends 1 ps outside +-20 ps
+UNEVEN = np.array([-21, -18, -14, -10, -8, -6, -4, -2, 0, 2, 4, 6, 8, 10, 14, 18, 21], dtype=float)
+
+
+def test_uneven_sweep_known_slope():
+    gain, reversals = converter_gain(UNEVEN, 15.5 + 0.4 * UNEVEN)
+    assert gain == pytest.approx(0.4)
+    assert reversals == 0
+    assert code_centre_ps(UNEVEN, 15.5 + 0.5 * (UNEVEN - 3)) == pytest.approx(3.0)
+    # a centre in the 4 ps steps
+    assert code_centre_ps(UNEVEN, 15.5 + 0.5 * (UNEVEN + 16)) == pytest.approx(-16.0)
+    assert code_centre_ps(UNEVEN, 15 + (UNEVEN - 12) / 4) == pytest.approx(14.0)
+
+
+def test_uneven_sweep_gain_from_the_end_steps():
+    # 0.5 code/ps, but 2 codes more at 21 ps, so that the gain reads the 18 to 21 ps step at 20 ps
+    codes = 15.5 + 0.5 * UNEVEN
+    codes[-1] += 2
+    gain, _ = converter_gain(UNEVEN, codes)
+    assert gain == pytest.approx((25.5 + 4 / 3 - 5.5) / 40)
+    gain, _ = converter_gain(UNEVEN[::-1], (15.5 + 0.8 * UNEVEN)[::-1])
+    assert gain == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("index", [1, 14, 15])
+def test_uneven_sweep_reversal(index):
+    codes = 15.5 + 0.4 * UNEVEN
+    codes[index] = codes[index - 1] - 0.5
+    gain, reversals = converter_gain(UNEVEN, codes)
+    assert reversals == 1
+    codes = 15.5 + 0.4 * UNEVEN
+    codes[index], codes[index + 1] = codes[index + 1], codes[index]
+    assert converter_gain(UNEVEN, codes)[1] == 1
+
+
+def test_uneven_sweep_signs():
+    signs = (UNEVEN > 12).astype(float)
+    assert sign_threshold_ps(UNEVEN, signs) == pytest.approx(12.0)
+    assert sign_errors(UNEVEN, signs) == 1
+    signs = (UNEVEN > -12).astype(float)
+    assert sign_threshold_ps(UNEVEN, signs) == pytest.approx(-12.0)
+    assert sign_errors(UNEVEN, signs) == 1
+    assert sign_errors(UNEVEN, (UNEVEN > 0).astype(float)) == 0
+    # threshold beyond the sweep's end, half the last step out
+    assert sign_threshold_ps(UNEVEN, np.zeros(len(UNEVEN))) == pytest.approx(22.5)
+    assert sign_threshold_ps(UNEVEN, np.ones(len(UNEVEN))) == pytest.approx(-22.5)
+
+
+GARBLED = [np.where(UNEVEN == 14, 10, UNEVEN), np.where(UNEVEN == -14, np.nan, UNEVEN), UNEVEN[:-1],
+           UNEVEN[:-1].tolist() + ["x"]]
+
+
+@pytest.mark.parametrize("skews", GARBLED)
+def test_uneven_sweep_garbled_gain(skews):
+    with pytest.raises(ValueError):
+        converter_gain(skews, 15.5 + 0.4 * UNEVEN)
+
+
+@pytest.mark.parametrize("skews", [UNEVEN[1:], UNEVEN[:-1], UNEVEN[2:-2]])
+def test_uneven_sweep_short_of_20_ps(skews):
+    with pytest.raises(ValueError, match="not -20 to"):
+        converter_gain(skews, 15.5 + 0.4 * skews)
+
+
+@pytest.mark.parametrize("skews", GARBLED)
+def test_uneven_sweep_garbled_centre(skews):
+    with pytest.raises(ValueError):
+        code_centre_ps(skews, 15.5 + 0.4 * UNEVEN)
+    with pytest.raises(ValueError):
+        sign_errors(skews, (UNEVEN > 0).astype(float))
+
+
 def test_signs_garbled():
     with pytest.raises(ValueError, match="0 or 1"):
         sign_errors(SKEWS, np.full(21, 0.5))

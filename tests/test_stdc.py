@@ -3,8 +3,8 @@ import pytest
 
 from hipspan import stdc
 
-# the deck's sweep, whose end points lie 1 ps outside +-20 ps
-SKEWS = np.concatenate([[-21], np.arange(-18, 19, 2), [21]])
+# the deck's sweep: 2 ps steps within 10 ps of zero skew, 4 ps beyond, end points 1 ps outside +-20 ps
+SKEWS = np.concatenate([[-21, -18, -14], np.arange(-10, 11, 2), [14, 18, 21]])
 PADS_NS = 90.3 + 20 * np.arange(len(SKEWS))
 REFERENCE_PATH_NS = 0.545
 EDGE_NS = 0.3
@@ -92,6 +92,23 @@ def test_figures_follow_the_tap_skews(tmp_path, capsys):
     assert found[(400, "gain_code_per_ps")] == pytest.approx(gain, abs=1e-4)
     assert found[(400, "sign_threshold_ps")] == pytest.approx(1.03 * -3.0 + 0.5, abs=1e-3)
     assert found[(400, "tap_skew_error_ps")] == pytest.approx(1.13, abs=1e-3)
+
+
+def test_reversal_and_sign_in_the_wide_steps(tmp_path, capsys):
+    codes_400 = 15 + (SKEWS - 4) // 2
+    codes_400[SKEWS == 14] = codes_400[SKEWS == 10][0] - 1
+    codes_800 = np.clip(15 + SKEWS + 6, 0, 31)
+    # the sign turns between 10 and 14 ps, so the point at 10 ps is wrong; the taps read 1% wide, because
+    # a point measured under 10 ps is not judged
+    taps = 1.01 * SKEWS
+    assert run(tmp_path, taps, taps, (codes_400, codes_800, SKEWS > 12, SKEWS > -12)) == 0
+    found = figures(capsys.readouterr().out)
+    assert found[(400, "reversals")] == 1
+    assert found[(800, "reversals")] == 0
+    assert found[(400, "sign_errors")] == 1
+    assert found[(800, "sign_errors")] == 1
+    assert found[(400, "sign_threshold_ps")] == pytest.approx(12.12, abs=1e-3)
+    assert found[(800, "sign_threshold_ps")] == pytest.approx(-12.12, abs=1e-3)
 
 
 @pytest.mark.parametrize("skew", [7.0, -7.0])
