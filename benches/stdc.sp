@@ -155,12 +155,14 @@ set wr_singlescale
 set wr_vecnames
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(vdd_dut) v(ref_p) v(ref_n) v(fb_p) v(fb_n)
 
-* one run a line frequency, one reference cycle a skew point. cycles -2 to 0 settle the converter and
+* one run a line frequency, one reference cycle a skew point. cycles -3 to 0 settle the converter and
 * its bias at zero skew, and cycles -2 and 0 measure the line path against the reference path. the first
 * reference edge comes 10.3 ns after the operating point.
 let vsupply_level = @vsupply[dc]
 let tref = 20n
-let first = -2
+* with three settling cycles vnb and the line path had not settled at the first point, which then read up
+* to two codes lower and 1.1 ps further from its skew
+let first = -3
 let t0 = 10.3n - first*tref
 * 2 ps steps within 10 ps of zero skew and 4 ps beyond. the end points lie 1 ps outside +-20 ps, so that
 * the skews measured at the taps still span it.

@@ -420,8 +420,7 @@ def test_uneven_sweep_gain_from_the_end_steps():
 def test_uneven_sweep_reversal(index):
     codes = 15.5 + 0.4 * UNEVEN
     codes[index] = codes[index - 1] - 0.5
-    gain, reversals = converter_gain(UNEVEN, codes)
-    assert reversals == 1
+    assert converter_gain(UNEVEN, codes)[1] == 1
     codes = 15.5 + 0.4 * UNEVEN
     codes[index], codes[index + 1] = codes[index + 1], codes[index]
     assert converter_gain(UNEVEN, codes)[1] == 1
