@@ -160,8 +160,8 @@ save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v
 * reference edge comes 10.3 ns after the operating point.
 let vsupply_level = @vsupply[dc]
 let tref = 20n
-* with three settling cycles vnb and the line path had not settled at the first point, which then read up
-* to two codes lower and 1.1 ps further from its skew
+* four settling cycles, because with three the first sweep points read up to two codes lower at the same
+* tap skew and lay 1.1 ps further from their skews
 let first = -3
 let t0 = 10.3n - first*tref
 * 2 ps steps within 10 ps of zero skew and 4 ps beyond. the end points lie 1 ps outside +-20 ps, so that
