@@ -164,15 +164,15 @@ let tref = 20n
 * tap skew and lay 1.1 ps further from their skews
 let first = -3
 let t0 = 10.3n - first*tref
-* 2 ps steps within 10 ps of zero skew and 4 ps beyond. the end points lie 1 ps outside +-20 ps, so that
-* the skews measured at the taps still span it.
-let npoint = 17
-let skew = (vector(npoint)*2 - 16)*1p
+* 2 ps steps within 11 ps of zero skew and 4 ps beyond. the points nearest +-10 ps and the end points lie
+* 1 ps outside +-10 and +-20 ps, so that the skews measured at the taps still reach them.
+let npoint = 18
+let skew = (vector(npoint)*2 - 17)*1p
 let skew[0] = -21p
-let skew[1] = -18p
-let skew[2] = -14p
-let skew[npoint - 3] = 14p
-let skew[npoint - 2] = 18p
+let skew[1] = -19p
+let skew[2] = -15p
+let skew[npoint - 3] = 15p
+let skew[npoint - 2] = 19p
 let skew[npoint - 1] = 21p
 let tstop = t0 + (npoint + 1)*tref
 let edge = 100p

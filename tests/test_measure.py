@@ -392,8 +392,8 @@ def test_sign_threshold():
     assert sign_threshold_ps(SKEWS[order], (SKEWS > 7).astype(float)[order]) == pytest.approx(7.0)
 
 
-# the deck's sweep: 2 ps steps within 10 ps of zero skew, 4 ps beyond, ends 1 ps outside +-20 ps
-UNEVEN = np.array([-21, -18, -14, -10, -8, -6, -4, -2, 0, 2, 4, 6, 8, 10, 14, 18, 21], dtype=float)
+# the deck's sweep: 2 ps steps within 11 ps of zero skew, 4 ps beyond, ends 1 ps outside +-20 ps
+UNEVEN = np.concatenate([[-21, -19, -15], np.arange(-11, 12, 2), [15, 19, 21]]).astype(float)
 
 
 def test_uneven_sweep_known_slope():
@@ -407,16 +407,16 @@ def test_uneven_sweep_known_slope():
 
 
 def test_uneven_sweep_gain_from_the_end_steps():
-    # 0.5 code/ps, but 2 codes more at 21 ps, so that the gain reads the 18 to 21 ps step at 20 ps
+    # 0.5 code/ps, but 2 codes more at 21 ps, so that the gain reads the 19 to 21 ps step at 20 ps
     codes = 15.5 + 0.5 * UNEVEN
     codes[-1] += 2
     gain, _ = converter_gain(UNEVEN, codes)
-    assert gain == pytest.approx((25.5 + 4 / 3 - 5.5) / 40)
+    assert gain == pytest.approx((26.5 - 5.5) / 40)
     gain, _ = converter_gain(UNEVEN[::-1], (15.5 + 0.8 * UNEVEN)[::-1])
     assert gain == pytest.approx(0.8)
 
 
-@pytest.mark.parametrize("index", [1, 14, 15])
+@pytest.mark.parametrize("index", [2, 15, 16])
 def test_uneven_sweep_reversal(index):
     codes = 15.5 + 0.4 * UNEVEN
     codes[index] = codes[index - 1] - 0.5
@@ -428,18 +428,20 @@ def test_uneven_sweep_reversal(index):
 
 def test_uneven_sweep_signs():
     signs = (UNEVEN > 12).astype(float)
-    assert sign_threshold_ps(UNEVEN, signs) == pytest.approx(12.0)
+    assert sign_threshold_ps(UNEVEN, signs) == pytest.approx(13.0)
     assert sign_errors(UNEVEN, signs) == 1
     signs = (UNEVEN > -12).astype(float)
-    assert sign_threshold_ps(UNEVEN, signs) == pytest.approx(-12.0)
+    assert sign_threshold_ps(UNEVEN, signs) == pytest.approx(-13.0)
     assert sign_errors(UNEVEN, signs) == 1
+    # the points at +-9 ps are not judged
+    assert sign_errors(UNEVEN, (UNEVEN > 10).astype(float)) == 0
     assert sign_errors(UNEVEN, (UNEVEN > 0).astype(float)) == 0
     # threshold beyond the sweep's end, half the last step out
-    assert sign_threshold_ps(UNEVEN, np.zeros(len(UNEVEN))) == pytest.approx(22.5)
-    assert sign_threshold_ps(UNEVEN, np.ones(len(UNEVEN))) == pytest.approx(-22.5)
+    assert sign_threshold_ps(UNEVEN, np.zeros(len(UNEVEN))) == pytest.approx(22.0)
+    assert sign_threshold_ps(UNEVEN, np.ones(len(UNEVEN))) == pytest.approx(-22.0)
 
 
-GARBLED = [np.where(UNEVEN == 14, 10, UNEVEN), np.where(UNEVEN == -14, np.nan, UNEVEN), UNEVEN[:-1],
+GARBLED = [np.where(UNEVEN == 15, 11, UNEVEN), np.where(UNEVEN == -15, np.nan, UNEVEN), UNEVEN[:-1],
            UNEVEN[:-1].tolist() + ["x"]]
 
 

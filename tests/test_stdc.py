@@ -3,8 +3,8 @@ import pytest
 
 from hipspan import stdc
 
-# the deck's sweep: 2 ps steps within 10 ps of zero skew, 4 ps beyond, end points 1 ps outside +-20 ps
-SKEWS = np.concatenate([[-21, -18, -14], np.arange(-10, 11, 2), [14, 18, 21]])
+# the deck's sweep: 2 ps steps within 11 ps of zero skew, 4 ps beyond, end points 1 ps outside +-20 ps
+SKEWS = np.concatenate([[-21, -19, -15], np.arange(-11, 12, 2), [15, 19, 21]])
 PADS_NS = 90.3 + 20 * np.arange(len(SKEWS))
 REFERENCE_PATH_NS = 0.545
 EDGE_NS = 0.3
@@ -68,14 +68,14 @@ def figures(output):
 def test_known_sweep(tmp_path, capsys):
     assert run(tmp_path) == 0
     found = figures(capsys.readouterr().out)
-    assert found[(400, "offset_ps")] == pytest.approx(5.0)
+    assert found[(400, "offset_ps")] == pytest.approx(6.0)
     assert found[(800, "offset_ps")] == pytest.approx(-5.5)
     assert found[(400, "gain_code_per_ps")] == pytest.approx(0.5)
     assert found[(800, "gain_code_per_ps")] == pytest.approx(30 / 40)
     assert found[(400, "sign_errors")] == 0
     assert found[(800, "sign_errors")] == 0
-    assert found[(400, "sign_threshold_ps")] == pytest.approx(-3.0)
-    assert found[(800, "sign_threshold_ps")] == pytest.approx(9.0)
+    assert found[(400, "sign_threshold_ps")] == pytest.approx(-2.0)
+    assert found[(800, "sign_threshold_ps")] == pytest.approx(10.0)
     assert found[(400, "reversals")] == 0
     assert found[(400, "tap_skew_error_ps")] == pytest.approx(0, abs=1e-3)
 
@@ -84,22 +84,21 @@ def test_figures_follow_the_tap_skews(tmp_path, capsys):
     # the line path stretches the sweep by 3% and shifts it by 0.5 ps
     assert run(tmp_path, taps_400=1.03 * SKEWS + 0.5, taps_800=1.03 * SKEWS - 0.5) == 0
     found = figures(capsys.readouterr().out)
-    assert found[(400, "offset_ps")] == pytest.approx(1.03 * 5.0 + 0.5, abs=1e-3)
+    assert found[(400, "offset_ps")] == pytest.approx(1.03 * 6.0 + 0.5, abs=1e-3)
     assert found[(800, "offset_ps")] == pytest.approx(1.03 * -5.5 - 0.5, abs=1e-3)
     taps = 1.03 * SKEWS + 0.5
     codes = 15 + (SKEWS - 4) // 2
     gain = (np.interp(20, taps, codes) - np.interp(-20, taps, codes)) / 40
     assert found[(400, "gain_code_per_ps")] == pytest.approx(gain, abs=1e-4)
-    assert found[(400, "sign_threshold_ps")] == pytest.approx(1.03 * -3.0 + 0.5, abs=1e-3)
+    assert found[(400, "sign_threshold_ps")] == pytest.approx(1.03 * -2.0 + 0.5, abs=1e-3)
     assert found[(400, "tap_skew_error_ps")] == pytest.approx(1.13, abs=1e-3)
 
 
 def test_reversal_and_sign_in_the_wide_steps(tmp_path, capsys):
     codes_400 = 15 + (SKEWS - 4) // 2
-    codes_400[SKEWS == 14] = codes_400[SKEWS == 10][0] - 1
+    codes_400[SKEWS == 15] = codes_400[SKEWS == 11][0] - 1
     codes_800 = np.clip(15 + SKEWS + 6, 0, 31)
-    # the sign turns between 10 and 14 ps, so the point at 10 ps is wrong; the taps read 1% wide, because
-    # a point measured under 10 ps is not judged
+    # the sign turns between 11 and 15 ps, so the point at 11 ps is wrong
     taps = 1.01 * SKEWS
     assert run(tmp_path, taps, taps, (codes_400, codes_800, SKEWS > 12, SKEWS > -12)) == 0
     found = figures(capsys.readouterr().out)
@@ -107,8 +106,8 @@ def test_reversal_and_sign_in_the_wide_steps(tmp_path, capsys):
     assert found[(800, "reversals")] == 0
     assert found[(400, "sign_errors")] == 1
     assert found[(800, "sign_errors")] == 1
-    assert found[(400, "sign_threshold_ps")] == pytest.approx(12.12, abs=1e-3)
-    assert found[(800, "sign_threshold_ps")] == pytest.approx(-12.12, abs=1e-3)
+    assert found[(400, "sign_threshold_ps")] == pytest.approx(13.13, abs=1e-3)
+    assert found[(800, "sign_threshold_ps")] == pytest.approx(-13.13, abs=1e-3)
 
 
 @pytest.mark.parametrize("skew", [7.0, -7.0])
@@ -126,7 +125,7 @@ def test_taps_off_the_sweep(tmp_path, capsys):
     found = figures(capsys.readouterr().out)
     assert (800, "offset_ps") not in found
     assert found[(800, "tap_skew_error_ps")] == pytest.approx(4.5, abs=1e-3)
-    assert found[(400, "offset_ps")] == pytest.approx(5.0)
+    assert found[(400, "offset_ps")] == pytest.approx(6.0)
 
 
 def test_taps_out_of_order(tmp_path, capsys):
