@@ -796,9 +796,10 @@ through 100 ohm and two inverter stages, then two hs_delay_cell standing for the
 loaded by the converter's tap, the output and divider hs_d2s and the feedback pair of the same hs_mux, whose
 select is held high as inside the window. hs_bias and both DACs run at codes near lock at tt (coarse 12 at
 400 MHz and 45 at 800 MHz, fine 100), and capacitors stand for the gates of the two ring cells that are left
-out. Each line frequency is one transient of four settling cycles and 17 skew points, in 2 ps steps from -10
-to +10 ps and in 4 ps steps beyond, with the end points at -21 and +21 ps so that the measured skews span
-+-20 ps. The steps are centred on zero skew, where the offset and sign rows set their limits. The line path
+out. Each line frequency is one transient of four settling cycles and 18 skew points, in 2 ps steps from -11
+to +11 ps and in 4 ps steps beyond, with the end points at -21 and +21 ps. The points at +-11 and +-21 ps lie
+1 ps outside the limits of the sign and gain rows, so that the measured skews still reach them. The steps are
+centred on zero skew, where the offset and sign rows set their limits. The line path
 and the reference path differ by 40 to 75 ps and move with corner and mismatch, so the deck measures the skew
 at the taps twice before the sweep and moves the line source by the difference.
 ``python3 -m hipspan.stdc`` reads each point's skew from the tap waveforms and judges every figure against

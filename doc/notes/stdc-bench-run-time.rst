@@ -126,34 +126,38 @@ machine ran other simulations), so it is still over the plan's 360 s a run on a 
 Sweep steps
 -----------
 
-The sweep steps 2 ps from -10 to +10 ps and 4 ps beyond: -21, -18 and -14 ps, the eleven points from -10 to
-+10 ps, and 14, 18 and 21 ps. That is 17 points a line frequency against 21. The end points stay 1 ps outside
-+-20 ps, so that the measured tap skews still span the range of converter_gain, and the points at 18 and
-21 ps, between which the gain reads the code at +-20 ps, are those of the 2 ps sweep.
+The sweep steps 2 ps within 11 ps of zero skew and 4 ps beyond: -21, -19 and -15 ps, the twelve odd points
+from -11 to +11 ps, and 15, 19 and 21 ps. That is 18 points a line frequency against 21. The tap skews lie up
+to about 1 ps from their points (a stretch of about 3% and the cycle before, design note "Converter on the
+core's edges"), so the points that the rows need sit 1 ps outside their limits: the end points at +-21 ps,
+so that the measured skews span the +-20 ps of converter_gain, and the points at +-11 ps, so that a point
+near 10 ps still reads at least 10 ps and is judged by sign_polarity.
 
 The steps are centred on zero skew, not on the converter's own middle, which lies at -21.7 to 12.1 ps on the
 core's edges:
 
 * converter_offset and sign_polarity set their limits on the skew axis, at +-6 ps and from +-10 ps. With the
-  fine steps on zero skew the offset is interpolated over 2 ps wherever it can pass, and the 10 ps points
-  stay on the grid. An offset that lies in the 4 ps steps misses its row by at least 4 ps, so the coarser
-  interpolation there cannot change the verdict.
-* A sign that turns once, beyond 10 ps, is wrong at the 10 ps point, so sign_polarity gives the same verdict
-  as over 2 ps steps. Only the count of wrong signs falls.
+  fine steps on zero skew the offset is interpolated over 2 ps wherever it can pass, and the first points
+  beyond +-10 ps are 2 ps from the last points inside. An offset that lies in the 4 ps steps misses its row
+  by more than 5 ps, so the coarser interpolation there cannot change the verdict.
 * The converter's middle is known only once its codes are in. Finding it in the same run takes cycles of
   search before the sweep, or a stop and a new line waveform at every point, which costs what the coarser
   steps save, and it puts every sample and frequency on a grid of its own.
 
-Two things are judged more coarsely than before. converter_monotonic sees a reversal beyond 10 ps only across
-4 ps, and where the converter's middle lies more than 10 ps from zero (tt and ff sample 2 at 400 MHz, ss
-sample 1 at 800 MHz in the CI rehearsal of 6461f47) its steepest part falls in the 4 ps steps. A 10 ps point
-whose tap skew reads under 10 ps is not judged for its sign, and the first judged point is then 14 ps instead
-of 12 ps (tt sample 2 at 800 MHz read -9.44 ps at its -10 ps point).
+converter_monotonic sees a reversal beyond 11 ps only across 4 ps. Where the converter's middle lies more
+than 11 ps from zero (for example tt sample 2 at 400 MHz, at -21.7 ps, and ss sample 1 at 800 MHz, at
+12.1 ps in the CI rehearsal of 6461f47), its steepest part falls in the 4 ps steps.
+
+The first cut (commit 263aad0) stepped 2 ps from -10 to +10 ps, with 14, 18 and 21 ps beyond, 17 points. Its
+points at +-10 ps read under 10 ps at the taps in 11 of 28 cases at tt and ff (-9.23 to -9.99 and 9.40 to
+9.86 ps), and sign_polarity then judged nothing nearer than 14 ps. At ff sample 2 and 800 MHz the point at
+-9.96 ps carried a wrong sign that no point judged, so the sample read no wrong sign there against one in
+the CI rehearsal. The odd grid costs one more cycle a frequency.
 
 hipspan/measure.py takes every figure against the measured tap skews and interpolates between neighbouring
 points, so it accepts uneven steps unchanged. Its tests now cover the deck's sweep: a known slope and centre,
-also inside the 4 ps steps, a reversal and a sign threshold in the 4 ps steps, sweeps that stop short of
-+-20 ps, and garbled sweeps.
+also inside the 4 ps steps, a reversal and a sign threshold in the 4 ps steps, the points at +-9 ps left
+unjudged, sweeps that stop short of +-20 ps, and garbled sweeps.
 
 Where the time goes now
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -183,31 +187,33 @@ lines that the deck prints:
 
 The operating points and the post-processing take about 2% of the run. A settling, calibration or skew cycle
 costs about the same, and a calibration stop adds nothing, because the transient resumes where it stopped.
-The run time therefore follows the simulated cycles. With 17 points each frequency runs 430.3 ns instead of
-510.3 ns, 15.7% less. A hand run of signoff's deck of tt sample 1 after the change with ``rusage all`` read
+The run time therefore follows the simulated cycles. With 18 points each frequency runs 450.3 ns instead of
+510.3 ns, 11.8% less. A hand run of signoff's deck of tt sample 1 with 17 points and ``rusage all`` read
 92,673 transient iterations, 17,268 accepted and 6,053 rejected time points, about 2,150 iterations and 400
-accepted points a cycle, and device evaluation 251 of 344 s of analysis. The step limit, trtol and the other
-tolerances were left as they are, since design note "Simulator settings for the stdc bench" found none that
-keeps every code with a useful cut.
+accepted points a cycle, with device evaluation 251 of 344 s of analysis. The step limit, trtol and
+the other tolerances were left as they are, since design note "Simulator settings for the stdc bench" found
+none that keeps every code with a useful cut.
 
 Settling cycles
 ~~~~~~~~~~~~~~~
 
-Three settling cycles instead of four would have saved one more cycle a frequency (commit 263aad0, tt
-samples 1 and 2, ``signoff sim signoff/hipspan.toml stdc --corner tt -j 2``, stopped after two samples,
-331.3 and 326.1 s). Both samples then moved codes at the first points: at 800 MHz sample 2 read 3 against 5
-at -21 ps at the same tap skew, so its gain rose from 0.640 to 0.670 code/ps, and at 400 MHz its first point
-lay 2.23 ps from its skew against 1.19 ps. vnb keeps 0.62 of its remaining step each cycle (design note
-"Converter common-path offset"), so the first points of a shorter settle see another slew bias. The bench
-keeps four.
+Three settling cycles instead of four would have saved one more cycle a frequency (commit 263aad0, 17
+points, tt samples 1 and 2, ``signoff sim signoff/hipspan.toml stdc --corner tt -j 2``, stopped after two
+samples, 331.3 and 326.1 s). Both samples then moved codes at the first points. At 800 MHz sample 2 read 3
+against 5 at -21 ps at the same tap skew, so its gain rose from 0.640 to 0.670 code/ps, and at 400 MHz its
+first point lay 2.23 ps from its skew against 1.19 ps. With four settling cycles (commit c9373cd, the same
+17 points) the codes of samples 1 and 2 were those of the 21-point sweep at every shared skew but three, each
+by one code. vnb keeps 0.62 of its remaining step each cycle (design note "Converter common-path offset"), so
+the first points of a shorter settle see another slew bias. The bench keeps four.
 
 Before and after
 ~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/hipspan.toml stdc --corner tt -j 2`` on commit d1bdfba (before) and on commit c9373cd
+``signoff sim signoff/hipspan.toml stdc --corner tt -j 2`` on commit d1bdfba (before) and on commit d973007
 (after), extracted ring cells, the other blocks as schematics, the same five mismatch draws. Pairs are
-400/800 MHz. Both runs ran beside four other workers' simulations: the load average rose from 0.4 to 7
-during the first and stayed at 7 to 12 during the second.
+400/800 MHz. The runs shared the machine with other simulations. Its load average rose from 0.4 to 7 during
+the 21-point run, stayed at 7 to 12 during the 17-point run (commit c9373cd) and fell from 10 to 1.4 during
+the 18-point run.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +228,7 @@ during the first and stayed at 7 to 12 during the second.
      - Tap skew error (ps)
      - CPU (s)
    * - 1
-     - before
+     - 21 points
      - 0.690/0.685
      - 0/0
      - 0/0
@@ -231,7 +237,7 @@ during the first and stayed at 7 to 12 during the second.
      - 1.19/0.96
      - 539.1
    * - 1
-     - after
+     - 17 points
      - 0.690/0.685
      - 0/0
      - 0/0
@@ -239,8 +245,17 @@ during the first and stayed at 7 to 12 during the second.
      - -1.32/7.22
      - 1.17/0.77
      - 335.1
+   * - 1
+     - 18 points
+     - 0.680/0.676
+     - 0/0
+     - 0/0
+     - -3.9/4.0
+     - -1.77/7.94
+     - 1.33/0.90
+     - 350.6
    * - 2
-     - before
+     - 21 points
      - 0.328/0.640
      - 0/0
      - 6/0
@@ -249,7 +264,7 @@ during the first and stayed at 7 to 12 during the second.
      - 1.19/1.12
      - 528.9
    * - 2
-     - after
+     - 17 points
      - 0.337/0.640
      - 0/0
      - 4/0
@@ -257,8 +272,17 @@ during the first and stayed at 7 to 12 during the second.
      - -21.57/-5.28
      - 1.72/1.12
      - 333.6
+   * - 2
+     - 18 points
+     - 0.316/0.635
+     - 0/0
+     - 4/0
+     - -24.3/-7.5
+     - -21.79/-5.77
+     - 1.72/1.12
+     - 342.8
    * - 3
-     - before
+     - 21 points
      - 0.701/0.763
      - 0/0
      - 0/0
@@ -267,7 +291,7 @@ during the first and stayed at 7 to 12 during the second.
      - 1.36/1.38
      - 443.1
    * - 3
-     - after
+     - 17 points
      - 0.701/0.763
      - 0/0
      - 0/0
@@ -275,8 +299,17 @@ during the first and stayed at 7 to 12 during the second.
      - -5.39/0.97
      - 1.39/1.38
      - 316.9
+   * - 3
+     - 18 points
+     - 0.689/0.758
+     - 0/0
+     - 0/0
+     - -2.3/3.8
+     - -6.07/1.73
+     - 1.42/0.89
+     - 348.0
    * - 4
-     - before
+     - 21 points
      - 0.725/0.735
      - 0/0
      - 0/0
@@ -285,7 +318,7 @@ during the first and stayed at 7 to 12 during the second.
      - 0.98/1.26
      - 456.8
    * - 4
-     - after
+     - 17 points
      - 0.716/0.735
      - 0/0
      - 0/0
@@ -293,8 +326,17 @@ during the first and stayed at 7 to 12 during the second.
      - 7.52/8.01
      - 0.98/1.19
      - 327.5
+   * - 4
+     - 18 points
+     - 0.736/0.724
+     - 0/0
+     - 0/0
+     - 9.8/10.5
+     - 6.72/7.18
+     - 1.01/1.07
+     - 324.9
    * - 5
-     - before
+     - 21 points
      - 0.685/0.650
      - 0/0
      - 0/1
@@ -303,7 +345,7 @@ during the first and stayed at 7 to 12 during the second.
      - 0.82/1.07
      - 411.3
    * - 5
-     - after
+     - 17 points
      - 0.686/0.650
      - 0/0
      - 0/1
@@ -311,15 +353,36 @@ during the first and stayed at 7 to 12 during the second.
      - 3.64/8.13
      - 0.73/1.07
      - 392.1
+   * - 5
+     - 18 points
+     - 0.681/0.650
+     - 0/0
+     - 0/1
+     - 6.1/13.9
+     - 2.75/8.52
+     - 0.78/1.09
+     - 330.7
 
-Every verdict is the same. Of the 170 codes at the skews that both sweeps hold, 163 are equal and 7 differ by
-one (tt samples 2, 4 and 5 at 400 MHz), which is the step error of trtol 1 (a full run at trtol 0.5 moved 8
-of 42 codes by one). The gain moved by at most 0.009 code/ps (tt sample 2 at 400 MHz, 0.328 to 0.337, whose
-code sits at 31 from -4 ps on, and tt sample 4 at 400 MHz, 0.725 to 0.716), the offset by at most 0.16 ps,
-and the sign threshold only where it lies in the 4 ps steps or beyond the sweep. Sample 2 reads 4 wrong signs at 400 MHz against 6,
-because fewer points lie beyond 10 ps. The largest tap skew error rose from 1.38 to 1.72 ps (tt sample 2 at
-400 MHz, first point), still within the 4 ps that voids a frequency.
+Every row's verdict is the same, and so is every figure's verdict but one. The 17-point run reads the codes at
+the skews of the 21-point sweep. 163 of their 170 shared codes are equal and 7 differ by one (tt samples 2, 4
+and 5 at 400 MHz), which is the step error of trtol 1 (a full run at trtol 0.5 moved 8 of 42 codes by one).
+Its gains moved by at most 0.009 code/ps and its offsets by at most 0.16 ps.
 
-The CPU fell from 411.3 to 539.1 s a run to 316.9 to 392.1 s, more than the 15.7% of simulated time because
-the machine's load differed between the runs. Sample 5 ran beside a hand run of the same deck and read
-392.1 s, over the plan's 360 s. @FF@
+The 18-point run reads the codes 1 ps away from those skews. The code is an integer that rises by about 1.4
+a 2 ps step, so a figure interpolated from it moves by up to about half a step when the points move. The
+gains moved by -0.012 to +0.011 code/ps (-3.7 to +1.4%), the offsets by -0.88 to +0.78 ps and the sign
+thresholds by -1.2 to +1.2 ps, and by 2.1 ps where the threshold lies in the 4 ps steps (tt sample 5 at
+800 MHz). tt sample 3 at 400 MHz read an offset of -6.07 ps against -5.38 ps, across the row's limit of
+-6 ps. Its codes are 14, 15 and 17 at -7.20, -5.84 and -4.94 ps in the two runs together, so the crossing lies
+near -5.4 ps, and the 18-point figure interpolates over the three-code step from -7.20 to -4.94 ps. Sample 2
+reads 4 wrong signs at 400 MHz against 6, because fewer points lie beyond 10 ps, and sample 5 reads one at
+800 MHz in all three runs. The largest tap skew error rose from 1.38 to 1.72 ps (tt sample 2 at 400 MHz,
+first point), within the 4 ps that voids a frequency.
+
+The CPU fell from 411.3 to 539.1 s a run to 324.9 to 350.6 s. The simulated time fell by 11.8%, and the
+rest of the difference is the machine's load. Hand runs of signoff's deck of tt sample 1 with ``rusage all``
+read 110,090 transient iterations with 21 points (392.2 s of CPU at a load average of 2 to 5) and 92,673
+with 17 points, 15.8% fewer, in step with the simulated time. The CI run of commit 9666f5e, at the load of a
+whole CI, took 474 to 696 s a run with 21 points, so the bench can still exceed 360 s there.
+
+@FF@

@@ -43,8 +43,8 @@ edges. The added stages are 112 MOSFETs against about 1,100 in the converter, bi
 inverters that drove refclk before are gone.
 
 Each line frequency is one transient from its own operating point: four settling cycles at zero skew and the
-skew points, 21 in 2 ps steps when the figures below were taken and 17 since the sweep steps 4 ps beyond
-10 ps (design note "Run time of the stdc bench", section "Sweep steps"). The codes are no longer changed in the middle of a run, because the replica
+skew points, 21 in 2 ps steps when the figures below were taken and 18 since the sweep steps 4 ps beyond
+11 ps (design note "Run time of the stdc bench", section "Sweep steps"). The codes are no longer changed in the middle of a run, because the replica
 filter's 16 ns time constant would need about four more cycles to settle after a coarse step.
 
 Skew at the taps

@@ -111,3 +111,6 @@ The ss confirmation was not run, because no candidate passed at tt. ``bypass=1``
 tolerances, chgtol below twice the default, and other options (``xmu``, ``maxord``) were not tried. Samples 2
 and 3 of the tolerance and gear candidates were not run, because each failed at sample 1 or could not reach
 25%.
+
+The sweep has since been cut to 18 points a frequency, and three settling cycles were tried in place of four
+(design note "Run time of the stdc bench", section "Sweep steps").
