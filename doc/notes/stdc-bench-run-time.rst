@@ -3,8 +3,9 @@ Run time of the stdc bench
 
 Failure: the stdc bench took 474 to 696 s of CPU a run in the CI run of commit 9666f5e (15 runs, a clean
 clone run with ``.ci/run``), against 360 s a run in the plan's CPU budget, and 562 to 758 s in an earlier CI
-run. Since its sweep steps 4 ps beyond 10 ps (section "Sweep steps") it took @TTCPU@ s at tt and @FFCPU@ s at
-ff in runs beside other simulations, and it has not been run in CI.
+run. Since its sweep steps 4 ps beyond 11 ps (section "Sweep steps") it took 324.9 to 350.6 s at tt and 357.1
+to 440.9 s at ff in runs beside other simulations, over the budget in four of the five ff runs. It has not
+been run in CI or at ss since.
 
 Where the time goes
 -------------------
@@ -127,11 +128,11 @@ Sweep steps
 -----------
 
 The sweep steps 2 ps within 11 ps of zero skew and 4 ps beyond: -21, -19 and -15 ps, the twelve odd points
-from -11 to +11 ps, and 15, 19 and 21 ps. That is 18 points a line frequency against 21. The tap skews lie up
-to about 1 ps from their points (a stretch of about 3% and the cycle before, design note "Converter on the
-core's edges"), so the points that the rows need sit 1 ps outside their limits: the end points at +-21 ps,
-so that the measured skews span the +-20 ps of converter_gain, and the points at +-11 ps, so that a point
-near 10 ps still reads at least 10 ps and is judged by sign_polarity.
+from -11 to +11 ps, and 15, 19 and 21 ps. That is 18 points a line frequency against 21. The tap skews lie
+up to 0.8 ps nearer zero than their points near +-10 ps (design note "Converter on the core's edges"), so the
+points that the rows need sit 1 ps outside their limits: the end points at +-21 ps, so that the measured
+skews span the +-20 ps of converter_gain, and the points at +-11 ps, so that a point near 10 ps still reads at
+least 10 ps and is judged by sign_polarity.
 
 The steps are centred on zero skew, not on the converter's own middle, which lies at -21.7 to 12.1 ps on the
 core's edges:
@@ -199,8 +200,8 @@ Settling cycles
 
 Three settling cycles instead of four would have saved one more cycle a frequency (commit 263aad0, 17
 points, tt samples 1 and 2, ``signoff sim signoff/hipspan.toml stdc --corner tt -j 2``, stopped after two
-samples, 331.3 and 326.1 s). Both samples then moved codes at the first points. At 800 MHz sample 2 read 3
-against 5 at -21 ps at the same tap skew, so its gain rose from 0.640 to 0.670 code/ps, and at 400 MHz its
+samples, 331.3 and 326.1 s). Sample 2 then moved codes at its first points. At 800 MHz it read 3 against 5
+at -21 ps at the same tap skew, so its gain rose from 0.640 to 0.670 code/ps, and at 400 MHz its
 first point lay 2.23 ps from its skew against 1.19 ps. With four settling cycles (commit c9373cd, the same
 17 points) the codes of samples 1 and 2 were those of the 21-point sweep at every shared skew but three, each
 by one code. vnb keeps 0.62 of its remaining step each cycle (design note "Converter common-path offset"), so
@@ -385,4 +386,69 @@ read 110,090 transient iterations with 21 points (392.2 s of CPU at a load avera
 with 17 points, 15.8% fewer, in step with the simulated time. The CI run of commit 9666f5e, at the load of a
 whole CI, took 474 to 696 s a run with 21 points, so the bench can still exceed 360 s there.
 
-@FF@
+At ff
+~~~~
+
+``signoff sim signoff/hipspan.toml stdc --corner ff -j 2`` on commit d973007 (18 points), extracted ring
+cells, at a load average of 2 to 4. ff was not run with 21 points here. In the CI rehearsal of commit 6461f47
+(21 points) ff sample 2 read 6 and 1 wrong signs and no offset at 400 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Gain (code/ps)
+     - Reversals
+     - Sign errors
+     - Sign threshold (ps)
+     - Offset (ps)
+     - Tap skew error (ps)
+     - CPU (s)
+   * - 1
+     - 0.700/0.709
+     - 0/0
+     - 0/0
+     - -5.9/-0.1
+     - -4.12/2.50
+     - 1.42/1.19
+     - 387.9
+   * - 2
+     - 0.251/0.600
+     - 0/0
+     - 4/1
+     - -22.1/-13.1
+     - none/-10.50
+     - 1.91/0.73
+     - 421.3
+   * - 3
+     - 0.706/0.724
+     - 0/0
+     - 0/0
+     - -4.2/2.2
+     - -6.66/-0.44
+     - 1.91/1.34
+     - 357.1
+   * - 4
+     - 0.721/0.706
+     - 0/0
+     - 0/0
+     - 8.3/8.9
+     - 3.24/4.81
+     - 1.74/2.26
+     - 411.6
+   * - 5
+     - 0.651/0.653
+     - 0/0
+     - 0/0
+     - 4.0/7.8
+     - 2.09/5.50
+     - 2.01/0.77
+     - 440.9
+
+converter_gain and converter_monotonic are met. ff sample 2 at 400 MHz has no offset, because its code stays
+above 15.5 from -21.7 to 20.7 ps, as in the rehearsal, and its 800 MHz offset of -10.50 ps and sample 3's
+-6.66 ps at 400 MHz miss the row. ff sample 2 reads 4 and 1 wrong signs. At 800 MHz its wrong sign lies at
+-11 ps, and the 17-point sweep (commit c9373cd, ff samples 1 and 2 only, 363.5 and 391.3 s) missed it, because
+its -10 ps point read -9.96 ps. The largest tap skew error is 2.26 ps (ff sample 4 at 800 MHz). The bench took
+357.1 to 440.9 s of CPU a run at ff, over the plan's 360 s in four of five runs, so it stays on the pending
+list.
