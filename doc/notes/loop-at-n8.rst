@@ -100,3 +100,30 @@ runs about 70 ps fast a reference cycle, so the replaced cycle would be about 60
 The bench now places its first two held pre-runs four codes either side of the free-running prediction and
 aims a third 25 ps beyond the nearest held skew when both lie on one side of the converter's range. The
 N = 8 run was not repeated with that change.
+
+With the held pre-runs' joint fit, ``make loop_n8`` was run again at tt with both samples (commit 6a3afdd,
+extracted ring):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - share
+     - settled skews (ps) at codes
+     - popcounts of the held cycles
+   * - tt 1
+     - 0.219
+     - 85.68, 131.21, 63.84 at 170, 162, 174
+     - 31 in every cycle
+   * - tt 2
+     - 0.235
+     - 52.68, 101.85, 35.32 at 195, 187, 198
+     - 31, except 25 at 39.2 ps
+
+The ring settles at every held code, with about 6 ps a code, and the third run, aimed 25 ps beyond the nearest
+held skew, still lies above the converter's middle in both samples, so the bench stops without a lock code.
+The injected edge lands late at 400 MHz: the injection testbench at the loop's lock point reads an offset of
+64.0 to 136.1 ps at tt, ss and ff (commit 47d3c5e), and the window's hand-overs fall on the multiplexer's
+output crossings at 400 MHz (pending rows mux_path_400 and loop_n8). A third run aimed by the fitted skew
+per code at the converter's middle of the other samples would land the code near 184 in sample 2; it was not
+run, because the late injected edge is the cause to mend.
