@@ -124,6 +124,5 @@ The ring settles at every held code, with about 6 ps a code, and the third run, 
 held skew, still lies above the converter's middle in both samples, so the bench stops without a lock code.
 The injected edge lands late at 400 MHz: the injection testbench at the loop's lock point reads an offset of
 64.0 to 136.1 ps at tt, ss and ff (commit 47d3c5e), and the window's hand-overs fall on the multiplexer's
-output crossings at 400 MHz (pending rows mux_path_400 and loop_n8). A third run aimed by the fitted skew
-per code at the converter's middle of the other samples would land the code near 184 in sample 2; it was not
-run, because the late injected edge is the cause to mend.
+output crossings at 400 MHz (pending rows mux_path_400 and loop_n8). The late injected edge is the cause to mend,
+not the placement of the held runs.
