@@ -78,20 +78,23 @@ of N = 8 at ff.
 | logic_reset | no unknown bit | 0 of 281 bits | RTL in Icarus, reset bench, rehearsal |
 | faults | each caught | divider_wrap_early (count_capture) and logic_sticky_read_clear (registers case) caught; fine_reference_narrow not judged, because lock_time_fallback fails without it | signoff's fault check on patched copies, rehearsal |
 
-The injection share is the part of an injected skew that the ring keeps into the next cycle, at a held
-code in the band nearest each frequency (extracted ring, injection testbench, rehearsal). The offset is the
-skew that the ring keeps when the reference is injected on its own edge, which the replaced cycle carries.
+The injection share is the part of an injected skew that the ring keeps into the next cycle, with the code
+held at the loop's lock band and code, which the injection testbench finds by its own probe as the band search
+would (extracted ring, injection testbench, CI run). The offset is the skew that the ring keeps when the
+reference is injected on its own edge, which the replaced cycle carries.
 
-| Corner, sample | share at 800 MHz | share at 400 MHz | offset at 800 MHz (ps) | offset at 400 MHz (ps) |
-|---|---|---|---|---|
-| tt 1 | 0.360 | 0.129 | -0.47 | 111.73 |
-| tt 2 | 0.400 | 0.173 | -2.70 | 103.52 |
-| ss 1 | 0.196 | 0.181 | -2.88 | 89.33 |
-| ss 2 | 0.148 | 0.196 | -10.39 | 75.85 |
-| ff 1 | 0.004 | 0.021 | -19.40 | 133.11 |
-| ff 2 | 0.085 | 0.101 | -21.88 | 130.07 |
+| Corner, sample | 800 MHz: band, code | share | offset (ps) | 400 MHz: band, code | share | offset (ps) |
+|---|---|---|---|---|---|---|
+| tt 1 | 45, 163 | 0.358 | -0.46 | 11, 156 | 0.089 | 98.67 |
+| tt 2 | 43, 159 | 0.388 | -2.50 | 10, 176 | 0.162 | 99.59 |
+| ss 1 | 37, 135 | 0.095 | -9.12 | 7, 82 | 0.207 | 68.54 |
+| ss 2 | 35, 161 | 0.129 | -12.95 | 6, 113 | 0.200 | 63.97 |
+| ff 1 | 40, 121 | 0.025 | -20.08 | 6, 95 | 0.083 | 136.09 |
+| ff 2 | 39, 140 | 0.096 | -22.05 | 6, 98 | 0.158 | 131.22 |
 
-The share depends on the band. The loop bench's held pre-runs keep 0.28 to 0.49 at tt and ss and 0.068 and 0.076 at ff (loop bench, extracted ring, sim of f23d3be).
+The loop bench's held pre-runs, fitted together, keep 0.46 and 0.49 at tt, 0.27 and 0.29 at ss and 0.07 and
+0.08 at ff (loop bench, extracted ring, CI run). The two benches hold the code at different points and read
+the share from different edges, and at tt sample 2 they differ by 0.10.
 
 ### Drawn blocks
 
@@ -114,10 +117,23 @@ extracted line runs at 0.66 to 0.80 of its bare schematic at the lowest code and
 Every bench of signoff/hipspan.toml simulates the extracted ring, multiplexer and delay cell (capacitance
 only), with the other blocks as schematics. The routes outside the ring are estimates until the core is
 drawn: 32 fF from the replica to the ring's reference inputs, and 15 fF from the ring's outputs to the taps,
-so that both converter inputs carry one load. The drawn configuration's rows (the delay cell's delay into its
-next stage at the lowest and highest code, and the ring's free-running frequency at both ends) are met on the
-schematics of the bias, the DACs and the taps in their benches, and stay open until those are drawn. The
-layout fault delay_cell_open_drain leaves one output strip of the delay cell open and is caught by LVS.
+so that both converter inputs carry one load.
+
+The drawn configuration's benches hold only drawn cells: the ring and the delay cell make their bias in the
+bench from kit devices at the sizes of hs_bias and both DACs, with the same constant-gm reference, and the
+ring drives the input stages of its three taps (design note "Bias in the drawn blocks' benches"). Its rows
+are judged on the extracted blocks (no mismatch, CI run):
+
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| ring_range_low | at most 400 MHz | 242.35 | 299.50 | 293.02 |
+| ring_range_high | at least 800 MHz | 1,052.48 | 1,150.63 | 1,084.22 |
+| ring_budget_low, _high (own) | at most 330 MHz at ff, at least 1,000 MHz at ss | | 1,150.63 | 293.02 |
+| cell_delay_high (own) | at most 100 ps | 85.65 | 78.43 | 85.87 |
+| cell_delay_low (own) | at least 250 ps | 344.08 | 266.05 | 375.35 |
+| cell_delay_budget_low (own) | at least 303 ps at ff | | | 375.35 |
+
+The layout fault delay_cell_open_drain leaves one output strip of the delay cell open and is caught by LVS.
 
 ![ring layout](doc/ring_layout.png)
 
@@ -125,19 +141,17 @@ layout fault delay_cell_open_drain leaves one output strip of the delay cell ope
 
 The first loop's dj_ps of 31 to 63 ps came first from the period after the falling reference edge, which the
 multiplexer's drain switches removed (design note "Falling reference edge"), and then from the replaced
-cycle, 23 to 32 ps short with the converter's mid scale 6 to 29 ps late in the core. With the kept feedback
-share the replaced cycle is 6 to 16 ps long, the converter's mid scale in the core lies at -1.1 to -14.4 ps,
-and dj_ps read 10.35 to 16.91 ps in five samples on the schematic ring (sim of a3b0dac). On the extracted
-ring it reads 10.91 and 14.17 ps where the converter's middle in the core lies within 7 ps (tt sample 1, ss
-sample 1) and 26.99 to 31.65 ps where it lies 14.8 to 19.0 ps late (ss sample 2, ff), with none at tt
-sample 2, whose settling run did not lock (sim of f23d3be). The converter's offset sets it, so the row stays
-listed with converter_offset and core_offset. The attempts are in the design note "Deterministic jitter
-attempts".
+cycle, 23 to 32 ps short with the converter's mid scale 6 to 29 ps late in the core. On the extracted ring
+dj_ps reads 4.46 and 14.17 ps where the converter's middle in the core lies within 7 ps (tt sample 1, ss
+sample 1), 15.75 ps at tt sample 2 (19.7 ps late), and 27.08 to 32.51 ps where it lies 14.8 to 18.3 ps late
+(ss sample 2, ff), where the replaced cycle is 23.6 to 29.0 ps short (loop bench, CI run). The converter's
+offset sets it, so the row stays listed with converter_offset and core_offset. The attempts are in the design
+note "Deterministic jitter attempts".
 
-At N = 8 the injected edge lands 39 to 195 ps late at 400 MHz (the injection testbench's offset). The design
-note "Multiplexer path difference" traces it to both pairs loading the outputs in the window while the window
-closes on the output crossing. From the held pre-runs at N = 8, the loop would lock with the replaced cycle
-about 60 ps long (design note "Loop at N = 8").
+At N = 8 the injected edge lands 64.0 to 136.1 ps late at 400 MHz (the injection testbench's offset at the
+lock point above). The design note "Multiplexer path difference" traces it to both pairs loading the outputs
+in the window while the window closes on the output crossing. `make loop_n8` finds no converter middle at
+N = 8 (section Loop at N = 8).
 
 ### Model and logic
 
@@ -154,8 +168,18 @@ the settling run's stand-in, share included, to the core's held pre-runs and com
 the settling run's first state, with that run after both phase steps (hipspan/step_compare.py, figure
 step_error_pct).
 
+The loop bench fits one injection share and the settled skew of each held pre-run together, by least squares
+over every held cycle after the phase step, and holds both codes for eight more cycles where the share comes
+out above 0.6. Calibration's emulation reads the popcount where the skew lies in the cycles 5 to 8 of each
+dither hold that hs_gain_cal correlates (design note "Held pre-runs: one share and both settled skews fitted
+together"). In the logic, fallback pull-in ends at the second sign reversal in one run of valid cycles,
+because with a positive share a slipped edge crosses zero on its own far from lock; the stochastic pull-in
+limit is 384 cycles; and a band move in lock scales the measured coarse step by the bands between (design
+notes "Fallback pull-in with a positive injection share", "Stochastic pull-in limit with three cycles of
+delay" and "Coarse step at N = 8 where the trim cannot move").
+
 One synthesis of hs_logic with the kit's ss library (`make -C rtl timing`, 20 ns, 5% late derate, no
-placement) gives +3.65 ns of setup slack, where the first logic had -7.14 ns on the path from the retimed bits.
+placement) gives +3.64 ns of setup slack, where the first logic had -7.14 ns on the path from the retimed bits.
 The stock OpenROAD flow, which judges the logic's rows, is not built yet.
 
 ### CI run
@@ -208,11 +232,12 @@ with its load; the CI rehearsal of 6461f47 took 4,371 s in all.
 
 ### Loop at N = 8
 
-`make loop_n8` (tt sample 1, schematic, commit 62ed21d, outside CI) no longer swings: its held pre-runs settle
-at every code (ratios 0.15 to 0.40 a cycle). They settle at 87, 134 and 17 ps of skew at codes 210, 202 and
-225 with the converter at 31 throughout, because the injected edge lands about 66 to 75 ps late at 400 MHz,
-so the bench found no converter mid scale and gave no lock code. The held pre-runs' placement changed after
-that run, and the N = 8 run was not repeated (design note "Loop at N = 8").
+`make loop_n8` (tt, both samples, extracted ring, commit 6a3afdd, outside CI) does not swing: the held
+pre-runs at N = 8 fit a share of 0.22 and 0.24 and settle at every code, about 6 ps a code. They settle at
+63.8 to 131.2 ps of skew in sample 1 and 35.3 to 101.9 ps in sample 2, and the converter reads 31 in every
+held cycle but one (25 at 39.2 ps), so the bench finds no converter middle and stops without a lock code. The
+injected edge lands 64.0 to 136.1 ps late at 400 MHz, because the select window's hand-overs fall on the
+multiplexer's output crossings there (design note "Loop at N = 8", pending rows mux_path_400 and loop_n8).
 
 ## Use
 
@@ -227,9 +252,12 @@ make setup loop
 ```
 
 It runs the two samples side by side. Each runs two line probes and a free-running core pre-run, then two
-held-code core pre-runs side by side, then the settling run and the ten transistor cycles side by side, every
-ngspice run on one thread. One sample took 52 minutes on a loaded eight-core machine (tt sample 1, a hand run
-of the loop bench with signoff's seed and start-up file). The tests are
+held-code core pre-runs side by side (held again for twelve cycles where the fitted share is above 0.6, and a
+third where the held cycles lie on one side of the converter's middle), then the settling run and the ten
+transistor cycles side by side, every ngspice run on one thread. Both samples took 22.4 and 22.7 minutes of
+wall time and 2,211 and 2,237 s of CPU on a loaded eight-core machine (`signoff sim signoff/hipspan.toml loop
+--corner tt` on commit ac10157, figures chain_wall_s and cpu_s). A ratio outside 8 to 16 in HIPSPAN_N is
+refused before any run. The tests are
 
 ```
 make setup test
