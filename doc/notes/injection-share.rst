@@ -321,8 +321,8 @@ Results
 ``signoff sim signoff/hipspan.toml injection --corner C -j 1`` at tt, ss and ff, one corner at a time, on the
 deck of commit d1c3887 (extracted ring, samples 1 and 2, hs_mux and the ring unchanged). ss and ff ran on
 commit 47d3c5e, which changes only documents and row descriptions. The ring figures are the free
-run at the held codes. The CPU is the deck's whole run (``cpu_s``) with the machine loaded by four other
-workers' runs.
+run at the held codes. The CPU is the deck's whole run (``cpu_s``) with the machine loaded by other
+simulations.
 
 .. list-table::
    :header-rows: 1
