@@ -68,21 +68,9 @@ ctap_out tap_out 0 5f
 ctap_div tap_div 0 5f
 ctap_stdc tap_stdc 0 5f
 
-* the ring's schematic before drawing, bare (wire_on=0) and with its estimated wire loads (wire_on=1),
-* on the line's bias and its own supply, which is off except in its own runs
-vdd_estimate vdd_estimate 0 0
-xestimate ref_p ref_n sel sel_b vcn vfn vbp fbe_p fbe_n vdd_estimate 0 hs_ring_estimate wire={wire_on}
-.include $ROOT/netlists/hs_ring_estimate.spice
-xtap_est_out fbe_p fbe_n tap_est_out vdd 0 hs_d2s
-xtap_est_div fbe_p fbe_n tap_est_div vdd 0 hs_d2s
-xtap_est_stdc fbe_p fbe_n tap_est_stdc vdd 0 hs_d2s
-ctap_est_out tap_est_out 0 5f
-ctap_est_div tap_est_div 0 5f
-ctap_est_stdc tap_est_stdc 0 5f
-
 * The ring starts by itself from the operating point, but a differential kick on one stage
 * brings every run to full swing at once and shortens each run.
-.ic v(xline.xring.line2_p)=1.6 v(xline.xring.line2_n)=1.0 v(xestimate.line2_p)=1.6 v(xestimate.line2_n)=1.0
+.ic v(xline.xring.line2_p)=1.6 v(xline.xring.line2_n)=1.0
 
 .control
 set num_threads=1
@@ -123,7 +111,6 @@ let stage = 0
 let fskew = vector(4)
 let band400 = 0
 let band800 = 0
-let festimate_ring = vector(4)
 let power800 = 0
 let fpower = 0
 let power_fine = 0
@@ -178,14 +165,6 @@ while run lt total
         let dist = abs(middle - 800)
         let band800 = vecmax(index*(dist eq vecmin(dist)))
       end
-      if item eq 5
-        alterparam wire_on=0
-        reset
-      end
-      if item eq 7
-        alterparam wire_on=1
-        reset
-      end
       if item lt 4
         let coarse = band400*(item lt 2) + band800*(item ge 2)
         let fine = 120 + 16*(item % 2)
@@ -198,10 +177,6 @@ while run lt total
         let fine = fine - (fine - 255)*(fine gt 255)
         let power_fine = fine
         let festimate = 800
-      end
-      if item ge 5
-        let coarse = 63*((item - 5) % 2)
-        let fine = 255*((item - 5) % 2)
       end
     end
   end
@@ -220,8 +195,6 @@ while run lt total
   alter vf5 dc = vs*(floor(fine/32) % 2)
   alter vf6 dc = vs*(floor(fine/64) % 2)
   alter vf7 dc = vs*(floor(fine/128) % 2)
-  let estimate_on = (kind eq 2)*(item ge 5)
-  alter vdd_estimate dc = vs*estimate_on
 
   if kind eq 0
     op
@@ -238,14 +211,14 @@ while run lt total
       let tmax = 8e-12
     end
     * band edges run 18 ns and are read after 6 ns, or 24 ns after a band below 450 MHz and
-    * for band 0. The slope and bare runs take 24 ns and are read after 10 ns.
+    * for band 0. The slope and power runs take 24 ns and are read after 10 ns.
     let slow = (festimate lt 450) or ((kind eq 1) and (coarse eq 0))
     let tstop = 18n + 6n*((kind eq 2) or slow)
     let tread = 6n + 4n*(kind eq 2)
     tran 10p $&tstop 0 $&tmax
 
     * period of fb_p - fb_n from interpolated rising crossings after tread
-    let dv = (v(fb_p) - v(fb_n))*(1 - estimate_on) + (v(fbe_p) - v(fbe_n))*estimate_on
+    let dv = v(fb_p) - v(fb_n)
     let n = length(dv)
     let before = dv[0,n-2]
     let after = dv[1,n-1]
@@ -290,9 +263,6 @@ while run lt total
       if item eq 4
         let fpower = frequency
         let power800 = line_power
-      end
-      if item ge 5
-        let festimate_ring[item - 5] = frequency
       end
     end
     if frequency gt 100
@@ -413,7 +383,7 @@ while run lt total
         end
       end
     end
-    let total = 128 + plan_count + 9*(stage eq 4)
+    let total = 128 + plan_count + 5*(stage eq 4)
   end
   let run = run + 1
 end
@@ -433,12 +403,6 @@ let skew800 = 20000*(fskew[3]/fskew[2] - 1)/16
 
 let fmin = flo[0]
 let fmax = fhi[63]
-let fmin_bare = festimate_ring[0]
-let fmax_bare = festimate_ring[1]
-let fmin_loaded = festimate_ring[2]
-let fmax_loaded = festimate_ring[3]
-let ratio_low = fmin/fmin_bare
-let ratio_high = fmax/fmax_bare
 
 echo "coarse f_fine0_mhz f_fine255_mhz supply_fine0_ma supply_fine255_ma transient_fine0 transient_fine255" > line_bands.txt
 let k = 0
@@ -460,12 +424,6 @@ if stopped eq 0
   echo "overlap_codes = $&least"
   echo "skew_code_ps_400 = $&skew400"
   echo "skew_code_ps_800 = $&skew800"
-  echo "fmin_bare_mhz = $&fmin_bare"
-  echo "fmax_bare_mhz = $&fmax_bare"
-  echo "fmin_loaded_mhz = $&fmin_loaded"
-  echo "fmax_loaded_mhz = $&fmax_loaded"
-  echo "ratio_low = $&ratio_low"
-  echo "ratio_high = $&ratio_high"
   echo "power_800_mw = $&power800"
   echo "power_800_at_mhz = $&fpower"
 else

@@ -28,8 +28,9 @@ Every analog block is one SPICE subcircuit in ``cells/`` on sky130_fd_pr devices
 blocks not yet drawn carry estimated wire loads scaled by a ``wire`` parameter. hs_ring, hs_mux and
 hs_delay_cell are drawn in Magic by the scripts in ``layout/`` (``make layout``), their schematics hold devices
 only, and every bench simulates their extraction (capacitance only). ``netlists/hs_ring_estimate.spice`` keeps
-the ring's schematic with its estimated loads, which the line bench runs bare and loaded beside the drawn
-ring. The parents in ``netlists/`` are netlists of leaf blocks only.
+the ring's schematic with its estimated loads. The line bench ran it bare and loaded beside the drawn ring
+until the CI budget of the third milestone's repairs took those runs out of CI (design note "Range on the
+drawn ring" keeps their figures). The parents in ``netlists/`` are netlists of leaf blocks only.
 
 .. list-table::
    :header-rows: 1

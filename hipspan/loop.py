@@ -201,9 +201,12 @@ quit
 
 
 def probe(setup, points, name):
-    text, _ = run_ngspice(setup, name, probe_deck(setup, points))
+    # each point on its own ngspice, side by side, so that the probes do not lengthen the chain
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(points)) as pool:
+        texts = list(pool.map(lambda item: run_ngspice(setup, "%s_%d" % (name, item[0]),
+                                                       probe_deck(setup, [item[1]]))[0], enumerate(points)))
     frequencies = {}
-    for line in text.splitlines():
+    for line in "\n".join(texts).splitlines():
         fields = line.split()
         if len(fields) == 4 and fields[0] == "probe":
             frequencies[(int(fields[1]), int(fields[2]))] = 5.0 / float(fields[3])

@@ -139,3 +139,14 @@ Same rows in the CI rehearsal of commit 6461f47 (``bash .ci/run`` in a clean clo
      - 3.96 to 4.04
 
 The range rows and both budget rows stay met in all nine samples.
+
+Schematic ring out of CI
+------------------------
+
+The bare and loaded schematic ring took four of the line bench's transients, and its devices and three
+taps stayed in the matrix of every other run, powered off. The CI budget of the third milestone's repairs
+took it out of the bench: the rows judge the extracted ring alone, and the figures above stay those of the
+runs named. Without it the line bench took 310 to 334 s of CPU a run (``signoff sim signoff/hipspan.toml
+line --corner tt``, three samples, beside four other simulations), against 445 to 530 s a run at tt, ss and
+ff in a CI run on the same day with eight simulations at once, which is not a like-for-like load. tt sample
+1's highest frequency moved from 979.0 to 976.9 MHz.

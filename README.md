@@ -113,7 +113,8 @@ judges them (signoff run of the drawn configuration on commit 515701e):
 | hs_ring | 62.4 x 20.0 | 1,248 | 317.5 | 0 | match |
 
 The ring's nodes carry 10.5 to 20.4 fF of wiring against the 32 fF that the schematic estimated, and the
-extracted line runs at 0.66 to 0.80 of its bare schematic at the lowest code and 0.74 to 0.85 at the highest.
+extracted line ran at 0.66 to 0.80 of its bare schematic at the lowest code and 0.74 to 0.85 at the highest
+(line bench of the milestone 3 rehearsal; the bench no longer runs the schematic ring, to save CI time).
 Every bench of signoff/hipspan.toml simulates the extracted ring, multiplexer and delay cell (capacitance
 only), with the other blocks as schematics. The routes outside the ring are estimates until the core is
 drawn: 32 fF from the replica to the ring's reference inputs, and 15 fF from the ring's outputs to the taps,
