@@ -710,7 +710,15 @@ def main():
                               float(np.mean([np.mean(values) for values in closes])),
                               source={"line": "line.sp", "fine_level": "line.sp", "window": "window.sp",
                                       "converter": "converter.sp"})
-        shares = [measure_share(setup, params, ratio) for ratio in SHARE_RATIOS]
+        # a ratio that no band reaches has no lock point to inject at, so the model keeps the shares measured
+        shares, unreached = [], []
+        for ratio in SHARE_RATIOS:
+            try:
+                shares.append(measure_share(setup, params, ratio))
+            except ValueError as error:
+                unreached.append((ratio, str(error)))
+        if not shares:
+            raise BenchError("no injection share: %s" % "; ".join("ratio %d: %s" % item for item in unreached))
         params = dataclasses.replace(params, injection_share=[(share["frequency"], share["share"])
                                                               for share in shares],
                                      source=dict(params.source, injection_share="share_*.sp"))
@@ -749,6 +757,8 @@ def main():
     print("converter (converter deck): thresholds %.1f to %.1f ps, median %.1f ps, sign %.1f ps, %d misfit "
           "decisions" % (thresholds[:31].min(), thresholds[:31].max(), np.median(thresholds[:31]), thresholds[31],
                          misfits))
+    for ratio, reason in unreached:
+        print("injection share at ratio %d not measured: %s" % (ratio, reason))
     for share in shares:
         print("injection share (share decks, ratio %d's lock point, band %d, code %d, %.1f MHz): skews %s ps, "
               "share %.3f, residual %.2f ps, cpu %.1f s"

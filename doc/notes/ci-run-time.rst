@@ -81,3 +81,75 @@ on a quiet machine and missed on a loaded one.
 The loop bench then printed its whole CPU (``cpu_s``), and ``bash .ci/run`` in a clean clone of commit
 16416b1 took 43.0 minutes and 287 CPU-minutes, SIGNOFF OPEN, with every figure the same. The loop bench took
 1,726 to 2,305 s of CPU a run, within the plan's 50 minutes, and its chains 24 to 30 minutes.
+
+Repairs after the third milestone
+---------------------------------
+
+Failure: the CI run has to fit 70 minutes on eight cores so that the fourth milestone fits 90, and the
+loop bench's chains their 60-minute time-out. On this machine this time, neither held.
+
+``bash .ci/run`` in a clean clone of commit e443cf5 (empty HOME, nothing else running) was stopped after 52
+minutes. signoff runs the benches in the order of the specification's rows, so the line bench (445 to 530 s
+of CPU a run) and the stdc bench (960 to 1,083 s a run) took the eight cores first, and the six loop chains
+started 33 to 47 minutes into CI. In tt sample 1's chain the line probes took 6.4 minutes and the core's
+free-running pre-run 7.3. The same stdc deck took 883 to 915 s a run at tt with four other simulations
+beside it, where the previous round's ``signoff sim`` took 325 to 351 s (pending row stdc_time), so this
+machine ran the same deck about 2.5 times slower than then.
+
+Changes, each checked on one bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Check
+     - Effect
+   * - the loop bench's line probes, one ngspice a point, side by side
+     - ff sample 2: a deck of both fine points and the two single-point decks give the same periods,
+       6.21866 and 6.20047 ns, with signoff's ngspice start-up folder set
+     - probes 6.4 minutes to about 3 in the chain, with the same band and first guess
+   * - the schematic ring, bare and loaded, out of the line bench (design note "Range on the drawn ring")
+     - ``signoff sim`` at tt, three samples: fmin 221.5 to 245.3 MHz, fmax 976.9 to 1,031.8 MHz, overlap
+       125.2 to 133.7 codes
+     - 445 to 530 s a run to 205 to 246 s in the next CI run
+   * - the drawn configuration beside the models configuration at the lowest priority
+     - CI run of e2aa968, stopped
+     - its ring bench got no CPU beside the loop's eight simulations and passed its 10-minute time-out at
+       all three corners, so the configurations run one after the other again
+
+The held stage alone at ff (``HIPSPAN_LOOP_STAGE=held``, both samples, scratch clone of e2aa968) shows
+where the rest of the chain goes. Both held pairs, four codes either side of the free-running lock code,
+settle below the converter's range (-40.9 and -12.4 ps at ff sample 1, -52.8 and -22.8 ps at ff sample 2,
+every popcount under 15.5), so each chain runs a third held pre-run; ff sample 1 also runs a second
+free-running pre-run, because band 38 put its lock code at 248.7 and band 40 at 104.9. Each pre-run took
+about 5 minutes and each held run about 14 (830 to 870 s of CPU), which puts the ff chains near 63 and 68
+minutes with the settling and transistor runs, over the time-out.
+
+``bash .ci/run`` in a clean clone of commit ec1ce1e (empty HOME, nothing else running) then ran the tests
+(438 passed) and signoff/hipspan.toml's specification step in 5,343 s. The line bench took 205 to 246 s a
+run and the stdc bench 567 to 714 s, so the loop chains started 19 to 30 minutes into CI, and the machine
+ran faster than in the stopped run. The chains at tt and ss locked with the same figures as before (tt
+sample 1 dj_ps 4.46 ps, ss sample 2 29.93 ps) and took 2,726 to 3,241 s (chain_wall_s), ss sample 2 with
+a third held pre-run. Both ff chains passed the loop bench's 60-minute time-out in their settling and
+transistor runs, after 2 minutes of probes, one or two free-running pre-runs (6 and 11 minutes), the held
+pair (17 to 18 minutes) and a third held pre-run (13 to 15 minutes), so the ff rows of lock_corners,
+loop_count, loop_sign, start_in_lock, deterministic_jitter and model_vs_transistors had no value and the
+configuration ended in SIGNOFF FAIL. Not mended.
+
+What would mend it, not yet done. Two serial steps of the chain are spent where a better first guess would
+spare them:
+
+- Five of the six chains ran a second free-running pre-run (5 to 8 minutes), because the band that the line
+  alone put nearest 800 MHz at fine code 128 ran the core at 740.4 to 786.2 MHz (tt sample 1: band 40 at 742.5
+  MHz, then band 45; ss sample 1: band 32, then 37). The probe reads six bands 13 apart and interpolates
+  between them, and the line alone draws other mismatch and loads than the core.
+- The injected lock code lies below the free-running one in every chain (tt 1.8 and 5.0 codes, ss 4.9 and
+  10.3, ff about 11 and 15 from the held pair's skew per code in the scratch
+  run above and the previous round's core_offset), because the injected edge passes the multiplexer
+  late and the converter's middle lies at positive skew (core_offset). The held pair four codes either side
+  of the free-running code misses the middle where the gap passes about four codes, which a third held
+  pre-run (11 to 15 minutes) then finds: ss sample 2 and both ff samples.
+
+A probe of the bands next to the interpolated one, and a held pair centred below the free-running code by
+the gap that the pre-run's own figures predict, would spare both. Either changes the band or the held
+codes of every chain, so it needs the six loop runs again before it lands.

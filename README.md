@@ -31,51 +31,49 @@ lock. Its ports, sequence and registers are in doc/design.rst.
 Every figure names its run and says whether it comes from the model, the schematic or an extracted layout.
 The ring (hs_ring: the multiplexer and four delay cells with their routes) and the replica delay cell are
 simulated from their extracted layouts (capacitance only) in every bench; the other blocks are schematics.
-Figures not met are listed in `signoff/pending` with their reason. "Rehearsal" is `bash .ci/run` in a clean
-clone of commit 6461f47 with an empty HOME (section CI run below). "sim" is `signoff sim
-signoff/hipspan.toml BENCH --corner C` with the bench's own samples: the loop bench on commit f23d3be, whose
-held pre-runs leave the phase step out of the converter's middle and gain, and the model bench at tt on
-commit 4f752ba, whose lowest band's probe runs longer (its tt sample 1 stopped in the rehearsal). The model
-rows come from the CI run of commit 9666f5e (section CI run), in which the longer probe moved the lock points
-of N = 8 at ff.
+Figures not met are listed in `signoff/pending` with their reason. "CI run" is `bash .ci/run` in a clean
+clone of commit ec1ce1e with an empty HOME (section CI run below), which ended in SIGNOFF FAIL because both
+loop chains at ff passed the loop bench's 60-minute time-out. "sim" is `signoff sim signoff/hipspan.toml loop
+--corner C` with both samples on commit ac10157, whose held pre-runs and logic are those of ec1ce1e: its
+figures at tt and ss equal the CI run's, and its ff figures are the last that the loop bench gave at ff.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| range_low | at most 400 MHz | 221.6 to 303.8 MHz over the nine samples (303.8 at ff sample 1) | extracted ring, line bench, rehearsal |
-| range_high | at least 800 MHz | 979.0 to 1,128.2 MHz (979.0 at tt sample 1) | extracted ring, line bench, rehearsal |
-| range_budget_low (own) | at most 330 MHz at ff | 290.7 to 303.8 MHz | extracted ring, line bench, rehearsal |
-| range_budget_high (own) | at least 1,000 MHz at ss | 1,075.6 to 1,128.2 MHz | extracted ring, line bench, rehearsal |
-| band_overlap | at least 16 codes | 85.2 to 133.6 codes (85.2 at ss sample 3) | extracted ring, line bench, rehearsal |
-| line power near 800 MHz (printed) | | 4.10 to 4.30 mW at tt, line with bias and DACs | extracted ring, line bench, rehearsal |
-| tail_spread_top (own) | sigma/mean at most 0.03 | 0.0180 to 0.0257 at tt, ss and ff | schematic, tail bench, 24 seeds, rehearsal |
+| range_low | at most 400 MHz | 221.5 to 303.7 MHz over the nine samples (303.7 at ff sample 1) | extracted ring, line bench, CI run |
+| range_high | at least 800 MHz | 976.9 to 1,125.4 MHz (976.9 at tt sample 1) | extracted ring, line bench, CI run |
+| range_budget_low (own) | at most 330 MHz at ff | 290.6 to 303.7 MHz | extracted ring, line bench, CI run |
+| range_budget_high (own) | at least 1,000 MHz at ss | 1,073.2 to 1,125.4 MHz | extracted ring, line bench, CI run |
+| band_overlap | at least 16 codes | 85.1 to 133.7 codes (85.1 at ss sample 3) | extracted ring, line bench, CI run |
+| line power near 800 MHz (printed) | | 4.11 to 4.31 mW at tt, line with bias and DACs | extracted ring, line bench, CI run |
+| tail_spread_top (own) | sigma/mean at most 0.03 | 0.0221, 0.0180 and 0.0257 at tt, ss and ff | schematic, tail bench, 24 seeds, CI run |
 | fine_share_spread_top (own) | sigma/mean at most 0.05 | 0.0333 to 0.0453 | as tail_spread_top |
 | fine_share_spread_bottom (own) | sigma/mean at most 0.05 | 0.0547, 0.0453 and 0.0632 at tt, ss and ff, missed at tt and ff (pending) | as tail_spread_top |
-| converter_gain | at least 0.2 code/ps | 0.239 to 0.775 code/ps | stdc bench on the core's edges, extracted delay cells, rehearsal, five samples a corner |
+| converter_gain | at least 0.2 code/ps | 0.251 to 0.775 code/ps | stdc bench on the core's edges, extracted delay cells, CI run, five samples a corner |
 | converter_monotonic | no reversal | none in the fifteen samples | as converter_gain |
-| converter_offset (own) | within 6 ps | -21.7 to 12.1 ps, 14 of 29 figures outside, none at ff sample 2 and 400 MHz | as converter_gain |
-| sign_polarity (own) | no wrong sign at 10 ps | 1 to 6 wrong signs in tt samples 2 and 5, ss samples 2, 4 and 5 and ff sample 2 | as converter_gain |
-| injection_share_800, _400 (own) | within 0.5 | see the table below | extracted ring, injection testbench, rehearsal |
-| window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 316.7, close 313.2 ps at 800 MHz, open 941.8, close 311.0 ps at 400 MHz; ss: 215.3, 405.5, 842.2, 402.2 ps; ff: 389.3, 252.4, 1014.3, 251.1 ps | schematic, window bench, rehearsal |
-| count_capture, divider_count (own) | no wrong capture, every ratio N | 0 and 0 at tt, ss and ff | schematic, window bench, rehearsal |
-| mux_path_800, mux_path_400 (own) | at most 4 ps | 4.40 and 114.39 ps at tt, 24.20 and 23.06 ps at ss, 4.90 and 100.44 ps at ff | extracted ring, mux_path bench, rehearsal |
-| lock_typical | locked | tt sample 1 locked (codes 149 to 150); tt sample 2 did not (calibration's emulation read G = 0.76 from slowly settling held pre-runs) | extracted ring, loop bench settling run at calibration's gains, sim |
-| lock_corners | locked | locked at ss (codes 126 to 127 and 153 to 154) and ff sample 2 (199); ff sample 1 ends on three codes (107 to 109), tt sample 2 as above | as lock_typical |
-| deterministic_jitter | at most 20 ps | 10.91 ps at tt sample 1, 14.17 and 29.82 ps at ss, 26.99 and 31.65 ps at ff; none at tt sample 2 | extracted ring, loop bench transistor run, sim |
-| deterministic_jitter_slow_extracted (stretch) | at most 8 ps at ss | 14.17 and 29.82 ps | as deterministic_jitter |
-| start_in_lock (own) | at most 2 codes | 2 and 20 codes at tt, 1 and 2 at ss, 1 and 1 at ff | as deterministic_jitter |
-| period_deviation (own) | at most 4 ps | 2.12 and 1.91 ps at tt, 1.10 and 0.94 ps at ss, 7.10 and 7.18 ps at ff | as deterministic_jitter |
-| bias_disturbance (own) | at most 0.5 mV | 0.363 and 0.155 mV at tt, 0.350 and 0.355 mV at ss, 0.508 and 0.494 mV at ff | as deterministic_jitter |
-| loop_count, loop_sign (own) | no error | none in the six runs | as deterministic_jitter |
-| core_offset (own) | within 6 ps | 4.95 and 19.67 ps at tt, 6.97 and 19.03 ps at ss, 14.75 and 18.22 ps at ff | extracted ring, loop bench held pre-runs, sim |
-| power | at most 12 mW | 8.146 and 8.021 mW at tt, analog core only | as deterministic_jitter |
-| model_vs_transistors | at most 20% | 8.00 and 9.38% at tt, 8.70 and 14.29% at ss, 30.71 and 18.52% at ff | model against the settling run, loop bench, sim |
-| loop_bandwidth | 0.5 to 2.5 MHz | 1.38 to 1.99 MHz in all six samples | model, model bench, CI run of 9666f5e |
-| phase_margin | at least 55 deg | 71.38 to 77.91 deg | model, model bench, CI run of 9666f5e |
-| model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.21 to 0.53%, 0.01 to 0.02 deg | model, model bench, CI run of 9666f5e |
-| lock_time_stochastic | at most 25 us | 17.28 to 19.08 us in all six samples | model with the logic in Icarus, model bench, CI run of 9666f5e |
-| lock_time_fallback | at most 25 us | 10.62 to 20.04 us in five samples, 40 us at tt sample 2 (share 0.403 at N = 8) | as lock_time_stochastic |
-| logic_bench, logic_cases | no failure, at least 6 cases | 2 of 15 cases fail (injection_stochastic, drift_n8_fallback) | RTL around the model's plant, logic bench, rehearsal |
-| logic_reset | no unknown bit | 0 of 281 bits | RTL in Icarus, reset bench, rehearsal |
+| converter_offset (own) | within 6 ps | -21.8 to 12.2 ps, 14 of 29 figures outside, none at ff sample 2 and 400 MHz | as converter_gain |
+| sign_polarity (own) | no wrong sign at 10 ps | 1 to 4 wrong signs in tt samples 2 and 5, ss samples 2, 4 and 5 and ff sample 2 | as converter_gain |
+| injection_share_800, _400 (own) | within 0.5 | 0.025 to 0.388 at 800 MHz, 0.083 to 0.207 at 400 MHz; see the table below | extracted ring, injection testbench, CI run |
+| window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 316.7, close 313.2 ps at 800 MHz, open 941.8, close 311.0 ps at 400 MHz; ss: 215.3, 405.5, 842.2, 402.2 ps; ff: 389.3, 252.4, 1014.3, 251.1 ps | schematic, window bench, CI run |
+| count_capture, divider_count (own) | no wrong capture, every ratio N | 0 and 0 at tt, ss and ff | schematic, window bench, CI run |
+| mux_path_800, mux_path_400 (own) | at most 4 ps | 4.40 and 114.39 ps at tt, 24.20 and 23.06 ps at ss, 4.90 and 100.44 ps at ff | extracted ring, mux_path bench, CI run |
+| lock_typical | locked | both tt samples locked (codes 149 and 147) | extracted ring, loop bench settling run at calibration's gains, CI run |
+| lock_corners | locked | locked at ss (codes 127 and 153); at ff no value in the CI run (time-out), locked in sim (codes 108 to 109 and 199) | as lock_typical; ff from sim |
+| deterministic_jitter | at most 20 ps | 4.46 and 15.75 ps at tt, 14.17 and 29.93 ps at ss (CI run), 27.08 and 32.51 ps at ff (sim) | extracted ring, loop bench transistor run |
+| deterministic_jitter_slow_extracted (stretch) | at most 8 ps at ss | 14.17 and 29.93 ps | as deterministic_jitter, CI run |
+| start_in_lock (own) | at most 2 codes | 1 and 2 codes at tt, 1 and 2 at ss (CI run); met at ff in sim | as deterministic_jitter |
+| period_deviation (own) | at most 4 ps | 1.89 and 1.58 ps at tt, 1.10 and 0.94 ps at ss (CI run), 6.98 and 7.55 ps at ff (sim) | as deterministic_jitter |
+| bias_disturbance (own) | at most 0.5 mV | 0.363 and 0.357 mV at tt, 0.350 and 0.356 mV at ss (CI run), 0.509 and 0.491 mV at ff (sim) | as deterministic_jitter |
+| loop_count, loop_sign (own) | no error | none in the four runs at tt and ss (CI run) and the two at ff (sim) | as deterministic_jitter |
+| core_offset (own) | within 6 ps | 4.95 and 19.67 ps at tt, 6.97 and 18.32 ps at ss (CI run), 14.75 and 18.22 ps at ff (sim) | extracted ring, loop bench held pre-runs |
+| power | at most 12 mW | 8.154 and 8.088 mW at tt, analog core only | as deterministic_jitter, CI run |
+| model_vs_transistors | at most 20% | 8.33 and 6.68% at tt, 3.70 and 6.67% at ss (CI run), 45.45 and 22.73% at ff (sim) | model against the settling run, loop bench |
+| loop_bandwidth | 0.5 to 2.5 MHz | 1.38 to 1.99 MHz in all six samples | model, model bench, CI run |
+| phase_margin | at least 55 deg | 71.38 to 77.91 deg | model, model bench, CI run |
+| model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.21 to 0.53%, 0.01 to 0.02 deg | model, model bench, CI run |
+| lock_time_stochastic | at most 25 us | 17.28 to 19.08 us in all six samples | model with the logic in Icarus, model bench, CI run |
+| lock_time_fallback | at most 25 us | 10.70 to 11.62 us in all six samples | as lock_time_stochastic |
+| logic_bench, logic_cases | no failure, at least 6 cases | 0 of 15 cases fail | RTL around the model's plant, logic bench, CI run |
+| logic_reset | no unknown bit | 0 of 281 bits | RTL in Icarus, reset bench, CI run |
 | faults | each caught | divider_wrap_early (count_capture) and logic_sticky_read_clear (registers case) caught; fine_reference_narrow not judged, because lock_time_fallback fails without it | signoff's fault check on patched copies, rehearsal |
 
 The injection share is the part of an injected skew that the ring keeps into the next cycle, with the code
@@ -93,7 +91,7 @@ reference is injected on its own edge, which the replaced cycle carries.
 | ff 2 | 39, 140 | 0.096 | -22.05 | 6, 98 | 0.158 | 131.22 |
 
 The loop bench's held pre-runs, fitted together, keep 0.46 and 0.49 at tt, 0.27 and 0.29 at ss and 0.07 and
-0.08 at ff (loop bench, extracted ring, CI run). The two benches hold the code at different points and read
+0.08 at ff (loop bench, extracted ring; tt and ss from the CI run, ff from sim). The two benches hold the code at different points and read
 the share from different edges, and at tt sample 2 they differ by 0.10.
 
 ### Drawn blocks
@@ -145,7 +143,8 @@ multiplexer's drain switches removed (design note "Falling reference edge"), and
 cycle, 23 to 32 ps short with the converter's mid scale 6 to 29 ps late in the core. On the extracted ring
 dj_ps reads 4.46 and 14.17 ps where the converter's middle in the core lies within 7 ps (tt sample 1, ss
 sample 1), 15.75 ps at tt sample 2 (19.7 ps late), and 27.08 to 32.51 ps where it lies 14.8 to 18.3 ps late
-(ss sample 2, ff), where the replaced cycle is 23.6 to 29.0 ps short (loop bench, CI run). The converter's
+(ss sample 2, ff), where the replaced cycle is 23.6 to 29.0 ps short (loop bench; tt and ss from the CI run,
+ff from sim). The converter's
 offset sets it, so the row stays listed with converter_offset and core_offset. The attempts are in the design
 note "Deterministic jitter attempts".
 
@@ -185,6 +184,21 @@ The stock OpenROAD flow, which judges the logic's rows, is not built yet.
 
 ### CI run
 
+`bash .ci/run` in a clean clone of commit ec1ce1e with an empty HOME, on eight cores with nothing else
+running, ran the tests (438 passed) and the specification step of signoff/hipspan.toml in 5,343 s, which
+ended in SIGNOFF FAIL: both loop chains at ff passed the loop bench's 60-minute time-out in their settling
+and transistor runs, so lock_corners, loop_count, loop_sign, start_in_lock, deterministic_jitter and
+model_vs_transistors had no value at ff. Every other failing item was on the pending list. FAULTS_TEXT
+DRAWN_TEXT The whole run took TOTAL_TEXT, against the 70 minutes that the repairs of the third milestone aim
+at (pending row ci_time). The loop chains started 19 to 30 minutes into CI, because signoff runs the line
+and stdc benches first, and took 45 to 54 minutes at tt and ss; at ff each ran a third held pre-run and ff
+sample 1 a second free-running pre-run (design note "CI run time", section Repairs after the third
+milestone, with what would spare both). A run of e443cf5 on the same day, before the line probes ran side
+by side and the schematic ring left the line bench, was stopped after 52 minutes with its stdc runs at
+960 to 1,083 s of CPU, where the same deck took 325 to 351 s in the previous round.
+
+Earlier runs on the drawn ring:
+
 The rehearsal, `bash .ci/run` in a clean clone of commit 6461f47 with an empty HOME, ran the tests (372
 passed) and both configurations. signoff/hipspan.toml ended after 4,350 s of CI in SIGNOFF FAIL (spec 3,673
 s, faults 630 s), and signoff/hipspan_drawn.toml after 4,371 s in SIGNOFF OPEN (DRC, LVS, extraction and its
@@ -209,27 +223,27 @@ OPEN after 3,471 s and 4,571 s of CI).
 
 ### CPU time
 
-CPU a run in the CI run of 9666f5e (5,158 s of CI in all), against the plan's share:
+CPU a run in the CI run of ec1ce1e, against the plan's share:
 
 | Bench | Runs | CPU a run | Plan |
 |---|---|---|---|
-| loop | 6 | 2,458 to 3,431 s in all (cpu_s), of which held pre-runs 708 to 1,439 s (three held runs at ff), settling run 666 to 774 s, transistor run 567 to 793 s | 50 min, chain 45 min |
-| stdc | 15 | 474 to 696 s | 6 min |
-| line | 9 | 181 to 219 s | 5 min |
-| window | 3 | 60 to 76 s | 4 min |
-| mux_path | 3 | 54 to 64 s | |
-| injection | 6 | 210 to 282 s | 3 min |
-| model | 6 | 269 to 423 s | 5 min |
-| tail | 72 | 0.8 to 1.5 s | |
-| logic | 1 | 129 s | 5 min with reset and flow |
-| reset | 1 | 0.5 s | |
-| faults | 3 | 797 s of wall time for the step | 40 min for four |
+| loop | 6 | at tt and ss 3,181 to 3,620 s in all (cpu_s), of which held pre-runs 813 to 1,331 s (three held runs at ss sample 2), settling run 922 to 1,084 s, transistor run 767 to 1,013 s; chain wall time (chain_wall_s) 2,726 to 3,241 s; both ff chains stopped by the time-out at 3,600 s | 50 min, chain 45 min |
+| stdc | 15 | 567 to 714 s | 6 min |
+| line | 9 | 205 to 246 s | 5 min |
+| window | 3 | 77 to 85 s | 4 min |
+| mux_path | 3 | 88 to 100 s | |
+| injection | 6 | 360 to 645 s | 3 min |
+| model | 6 | 341 to 575 s | 5 min |
+| tail | 72 | 0.8 to 1.6 s | |
+| logic | 1 | 168 s | 5 min with reset and flow |
+| reset | 1 | 0.6 s | |
+| faults | 3 | FAULT_WALL s of wall time for the step | 40 min for four |
 
 The stdc bench runs over its share in all fifteen runs (pending row stdc_time), the injection testbench in all
-six (injection_time), the model bench in four of six (model_time), and the loop bench in both ff runs, where
-its third held pre-run adds about 450 s (loop_time). The line bench, which now runs the extracted ring beside
-its bare and loaded schematics, stays within its share. CPU time on this machine varies two- to threefold
-with its load; the CI rehearsal of 6461f47 took 4,371 s in all.
+six (injection_time), the model bench in all six (model_time), and the loop bench in every run, its chains over
+45 minutes in all six (loop_time). The line bench stays within its share. CPU time on this machine varies two-
+to threefold with its load and from day to day: the same stdc deck took 883 to 915 s a run beside four other
+simulations on the day of this run.
 
 ### Loop at N = 8
 
