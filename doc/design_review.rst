@@ -410,7 +410,7 @@ more by another reviewer, who found R6 to R10.
        read in the same held pre-runs.
      - The CI run in the README, with every bench's CPU and each loop chain's wall time (chain_wall_s). The
        fallback pair is milestone 4 (pending row fallback_loop_run). Open: the CI run of ec1ce1e took
-       TOTAL_TEXT, and both ff loop chains passed the 60-minute time-out after a second free-running
+       6,535 s (109 minutes), and both ff loop chains passed the 60-minute time-out after a second free-running
        pre-run and a third held pre-run (pending rows ci_time and loop_time).
    * - M26
      - lock_typical, lock_corners, lock_time_fallback and logic_bench, once met, missed on the drawn ring.

@@ -714,14 +714,16 @@ def main():
         shares, unreached = [], []
         for ratio in SHARE_RATIOS:
             try:
-                shares.append(measure_share(setup, params, ratio))
+                model.lock_point(params, ratio)
             except ValueError as error:
                 unreached.append((ratio, str(error)))
-        if not shares:
-            raise BenchError("no injection share: %s" % "; ".join("ratio %d: %s" % item for item in unreached))
-        params = dataclasses.replace(params, injection_share=[(share["frequency"], share["share"])
-                                                              for share in shares],
-                                     source=dict(params.source, injection_share="share_*.sp"))
+                continue
+            shares.append(measure_share(setup, params, ratio))
+        # where neither ratio is reached the plant keeps no share, an ideal injection, and says so
+        if shares:
+            params = dataclasses.replace(params, injection_share=[(share["frequency"], share["share"])
+                                                                  for share in shares],
+                                         source=dict(params.source, injection_share="share_*.sp"))
         (setup.folder / "model_params.json").write_text(json.dumps({
             "coarse_codes": COARSE_PROBES, "fine_codes": FINE_PROBES, "frequency_hz": table.tolist(),
             "fine_current_a": level.tolist(), "thresholds_ps": thresholds[:31].tolist(),
@@ -799,7 +801,10 @@ def main():
     print("stochastic_fallbacks = %d" % stochastic_fallbacks)
     for share in shares:
         print("injection_share_n%d = %.3f" % (share["ratio"], share["share"]))
-    print("injection_share = %.3f" % max((share["share"] for share in shares), key=abs))
+    if shares:
+        print("injection_share = %.3f" % max((share["share"] for share in shares), key=abs))
+    else:
+        print("injection share: neither ratio's lock point is reached, so the plant keeps none (ideal injection)")
     print("cpu_line_s = %.1f" % line_cpu)
     print("cpu_window_s = %.1f" % window_cpu)
     print("cpu_converter_s = %.1f" % converter_cpu)

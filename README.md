@@ -74,7 +74,7 @@ figures at tt and ss equal the CI run's, and its ff figures are the last that th
 | lock_time_fallback | at most 25 us | 10.70 to 11.62 us in all six samples | as lock_time_stochastic |
 | logic_bench, logic_cases | no failure, at least 6 cases | 0 of 15 cases fail | RTL around the model's plant, logic bench, CI run |
 | logic_reset | no unknown bit | 0 of 281 bits | RTL in Icarus, reset bench, CI run |
-| faults | each caught | divider_wrap_early (count_capture) and logic_sticky_read_clear (registers case) caught; fine_reference_narrow not judged, because lock_time_fallback fails without it | signoff's fault check on patched copies, rehearsal |
+| faults | each caught | divider_wrap_early (count_capture) and logic_sticky_read_clear (registers case) caught; fine_reference_narrow not judged, because its slip stopped the model bench in two samples (mended after the run, section CI run) | signoff's fault check on patched copies, CI run |
 
 The injection share is the part of an injected skew that the ring keeps into the next cycle, with the code
 held at the loop's lock band and code, which the injection testbench finds by its own probe as the band search
@@ -188,8 +188,16 @@ The stock OpenROAD flow, which judges the logic's rows, is not built yet.
 running, ran the tests (438 passed) and the specification step of signoff/hipspan.toml in 5,343 s, which
 ended in SIGNOFF FAIL: both loop chains at ff passed the loop bench's 60-minute time-out in their settling
 and transistor runs, so lock_corners, loop_count, loop_sign, start_in_lock, deterministic_jitter and
-model_vs_transistors had no value at ff. Every other failing item was on the pending list. FAULTS_TEXT
-DRAWN_TEXT The whole run took TOTAL_TEXT, against the 70 minutes that the repairs of the third milestone aim
+model_vs_transistors had no value at ff. Every other failing item was on the pending list. The fault step
+took 1,098 s: divider_wrap_early and logic_sticky_read_clear were caught, and fine_reference_narrow was not
+judged, because its slip stopped the model bench at tt sample 2 and ss sample 2 (no band reached 400 and
+800 MHz) while tt sample 1 and ss sample 1 read 40 us, so the row had no value. The model bench now keeps
+the share of the ratios that it reaches and judges the cold start at the others (`signoff sim signoff/hipspan.toml model` at tt, ss and ff on a copy with the slip applied, after the
+run: lock_time_fallback reads 40 us in all four samples at tt and ss and 17.84 and 13.40 us at ff, each a
+figure, so the slip now fails the row in four of six samples; the fault step itself was not rerun, and the
+sims ran on the form of the change before its catch was narrowed to the lock point search).
+signoff/hipspan_drawn.toml then ended in SIGNOFF PASS in 21 s (DRC, LVS, extraction, its eight rows and its
+fault). The whole run took 6,535 s (109 minutes), against the 70 minutes that the repairs of the third milestone aim
 at (pending row ci_time). The loop chains started 19 to 30 minutes into CI, because signoff runs the line
 and stdc benches first, and took 45 to 54 minutes at tt and ss; at ff each ran a third held pre-run and ff
 sample 1 a second free-running pre-run (design note "CI run time", section Repairs after the third
@@ -237,7 +245,7 @@ CPU a run in the CI run of ec1ce1e, against the plan's share:
 | tail | 72 | 0.8 to 1.6 s | |
 | logic | 1 | 168 s | 5 min with reset and flow |
 | reset | 1 | 0.6 s | |
-| faults | 3 | FAULT_WALL s of wall time for the step | 40 min for four |
+| faults | 3 | 1,098 s of wall time for the step | 40 min for four |
 
 The stdc bench runs over its share in all fifteen runs (pending row stdc_time), the injection testbench in all
 six (injection_time), the model bench in all six (model_time), and the loop bench in every run, its chains over
