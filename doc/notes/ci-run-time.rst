@@ -107,7 +107,7 @@ Changes, each checked on one bench:
    * - the loop bench's line probes, one ngspice a point, side by side
      - ff sample 2: a deck of both fine points and the two single-point decks give the same periods,
        6.21866 and 6.20047 ns, with signoff's ngspice start-up folder set
-     - probes 6.4 minutes to about 3 in the chain, with the same band and first guess
+     - probes 6.4 minutes to 1.5 to 2 in the chains of the next CI run, with the same band and first guess
    * - the schematic ring, bare and loaded, out of the line bench (design note "Range on the drawn ring")
      - ``signoff sim`` at tt, three samples: fmin 221.5 to 245.3 MHz, fmax 976.9 to 1,031.8 MHz, overlap
        125.2 to 133.7 codes
@@ -147,7 +147,7 @@ spare them:
   10.3, ff about 11 and 15 from the held pair's skew per code in the scratch
   run above and the previous round's core_offset), because the injected edge passes the multiplexer
   late and the converter's middle lies at positive skew (core_offset). The held pair four codes either side
-  of the free-running code misses the middle where the gap passes about four codes, which a third held
+  of the first guess misses the middle where the gap is about ten codes or more, which a third held
   pre-run (11 to 15 minutes) then finds: ss sample 2 and both ff samples.
 
 A probe of the bands next to the interpolated one, and a held pair centred below the free-running code by
