@@ -18,4 +18,7 @@ of a share run still stops the bench. Checked after the run with ``signoff sim s
 at tt, ss and ff on a copy with the slip applied: lock_time_fallback 40 us in all four samples at tt and ss
 (tt sample 2 reaches neither ratio), 17.84 and 13.40 us at ff. Those sims ran on the first form of the
 change, which caught a failure of the whole share measurement; the landed form catches only the lock point
-search, which is where both samples stopped. The fault step itself has not been rerun.
+search, which is where both samples stopped. The fault step itself has not been rerun. Without the slip, the landed form at tt
+(``signoff sim signoff/hipspan.toml model --corner tt``, commit c604271) gives the CI run's figures: bandwidth
+1.4547 and 1.9890 MHz, phase margin 75.10 and 71.38 deg, lock times 17.84 and 17.28 us (stochastic) and 11.20
+and 11.62 us (fallback), injection share 0.369 and 0.403.
