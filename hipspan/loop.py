@@ -10,7 +10,7 @@ co-simulates hs_filter (design note "Logic in the loop co-simulation").
 Lock is judged over the last 32 of 60 cycles, after the step has been absorbed: a saturated cycle moves the fine
 code by about 1.3 codes at the calibrated gains, so a window that holds the step often shows three codes (design
 note "Phase step inside the lock window"). The second run has every block on transistors for ten reference
-cycles, started at the injected lock code of two held-code pre-runs, and shows the divider's count and a
+cycles, started at the injected lock code of three held-code pre-runs, and shows the divider's count and a
 correction of the right sign.
 """
 import os
@@ -58,11 +58,20 @@ KEEP_PERIODS = 3
 KI = 12
 KP = 10
 SETTLE = 20e-9
-# the held pre-runs: cycles, and their codes against the first guess. The injected lock code lay 4 to 12
-# codes below the free-running prediction with the first multiplexer and 3 to 4 above it with the kept
-# feedback share, so the two runs sit on either side.
+# the core ran 0.93 to 0.98 of the line alone's frequency at the same band and fine code 128 in the six
+# chains of the CI run of commit ec1ce1e (0.93 in both first samples, 0.97 to 0.98 in the others). A band
+# moves the core by about 1.3% near 800 MHz and the fine range holds about 1.5% either side of the target,
+# so the first pre-runs take every second band from the one where the line alone runs at the target over
+# CORE_RATIO.
+CORE_RATIO = 0.99
+CORE_BANDS = (0, 2, 4)
+# the held pre-runs: cycles, and their codes against the first guess, side by side. The injected lock code
+# lay 1.8 to 15 codes below the free-running prediction in the six chains of the CI run of commit ec1ce1e
+# (the injected edge passes the multiplexer late and the converter's middle lies at positive skew), and the
+# converter's full scale spans about 7 to 10 codes at 3.5 to 5.9 ps a code, so the three runs from 2 codes
+# above to 14 below put a run within reach of the middle on either side of it.
 HELD_CYCLES = 4
-HELD_OFFSETS = (4, -4)
+HELD_OFFSETS = (2, -6, -14)
 # a fitted share above this has not settled within the held cycles, so they are run again this much longer
 UNSETTLED_SHARE = 0.6
 HELD_EXTRA_CYCLES = 8
@@ -232,28 +241,42 @@ def line_shape(setup):
 
 
 def find_lock_code(setup):
-    """Band and first guess of the lock code from the line alone and a free-running pre-run of the core.
+    """Band and first guess of the lock code from the line alone and free-running pre-runs of the core.
 
-    The line alone draws other mismatch than the same devices in the core, so its band table is only the
-    first guess: each pre-run on the whole core moves the band until the predicted code is well inside the
-    fine range.
+    The line alone draws other mismatch than the same devices in the core, and the core runs 0.93 to 0.98
+    of its frequency at the same band and fine code, so the first pre-runs run side by side at every second
+    band above the one that the line alone puts at the target over CORE_RATIO. Where none predicts a code
+    well inside the fine range, the nearest moves the band by its own ratio, one pre-run at a time.
     """
     bands, table, coarse, slope = line_shape(setup)
-    for attempt in range(3):
-        start = pre_run(setup, coarse, 128)
+    lowest = int(round(float(np.interp(F_TARGET / CORE_RATIO, table, bands))))
+    first = sorted({int(min(63, max(0, lowest + step))) for step in CORE_BANDS})
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(first)) as pool:
+        starts = list(pool.map(lambda item: pre_run(setup, item[1], 128, "transistor_start_%d" % item[0]),
+                               enumerate(first)))
+    found = []
+    for band, start in zip(first, starts):
         predicted = 128 + (F_TARGET - start["frequency"]) / slope
         print("core: band %d at %.2f MHz with fine code 128, predicted lock code %.1f"
-              % (coarse, start["frequency"] / 1e6, predicted))
+              % (band, start["frequency"] / 1e6, predicted))
+        found.append((abs(predicted - 128), band, predicted, start))
+    _, coarse, predicted, start = min(found, key=lambda item: item[0])
+    for attempt in range(2):
         if 32 <= predicted <= 224:
             break
         ratio = start["frequency"] / np.interp(coarse, bands, table)
         target = int(min(63, max(0, round(float(np.interp(F_TARGET / ratio, table, bands))))))
-        if target == coarse:
+        if target == coarse or target in first:
             break
         coarse = target
+        start = pre_run(setup, coarse, 128)
+        predicted = 128 + (F_TARGET - start["frequency"]) / slope
+        print("core: band %d at %.2f MHz with fine code 128, predicted lock code %.1f"
+              % (coarse, start["frequency"] / 1e6, predicted))
     if not 32 <= predicted <= 224:
         raise SystemExit("loop: no band of the core holds %.0f MHz near mid fine code (band %d runs at %.1f MHz "
                          "at fine code 128)" % (F_TARGET / 1e6, coarse, start["frequency"] / 1e6))
+    print("core: band %d chosen, predicted lock code %.1f" % (coarse, predicted))
     return coarse, predicted, slope, start
 
 
@@ -326,21 +349,21 @@ def held_cycles(runs):
 
 
 def injected_lock(setup, coarse, guess, start):
-    """Lock code of the injected core, from two pre-runs with the code held on either side of the guess.
+    """Lock code of the injected core, from pre-runs with the code held at and below the guess, side by side.
 
     The free-running core misses the injected lock code by the multiplexer path difference and the
-    converter's offset. One share and the skew that each code settles to are fitted to both runs together,
-    and the skews and popcounts of both runs give the skew where the converter reads mid scale. The lock
-    code is where the settled skew meets it.
+    converter's offset. One share and the skew that each code settles to are fitted to every run together,
+    and the skews and popcounts of every run give the skew where the converter reads mid scale. The lock
+    code is where the line through the settled skews meets it.
     """
     codes = [int(min(255, max(0, round(guess) + offset))) for offset in HELD_OFFSETS]
     cycles = HELD_CYCLES
     runs = held_runs(setup, coarse, codes, start, cycles, "held")
     share = fit_held(runs)
-    # a share this high has not settled in four cycles, so both codes are held again for eight more
+    # a share this high has not settled in four cycles, so every code is held again for eight more
     if share is not None and share > UNSETTLED_SHARE:
         cycles = HELD_CYCLES + HELD_EXTRA_CYCLES
-        print("held fit: a share of %.3f is above %.1f, so both codes are held again for %d cycles"
+        print("held fit: a share of %.3f is above %.1f, so every code is held again for %d cycles"
               % (share, UNSETTLED_SHARE, cycles))
         extra_cpu = sum(run["cpu"] for run in runs)
         runs = held_runs(setup, coarse, codes, start, cycles, "held_long")
@@ -356,13 +379,14 @@ def injected_lock(setup, coarse, guess, start):
         middle = None
         print("held pre-run: no converter mid scale, so core_offset_ps is not given: %s" % error)
 
-    upper, lower = runs
-    slope = (upper["frequency"] - lower["frequency"]) / (upper["code"] - lower["code"])
+    slope, intercept = np.polyfit([run["code"] for run in runs], [run["frequency"] for run in runs], 1)
     if slope <= 0:
         raise SystemExit("loop: the fine code does not raise the core's frequency in band %d" % coarse)
-    predicted = upper["code"] + (F_TARGET - upper["frequency"]) / slope
-    held = {"lock": None, "predicted": predicted, "slope": slope, "code0": upper["code"],
-            "frequency": upper["frequency"], "cpu": sum(run["cpu"] for run in runs), "share": share}
+    code0 = runs[len(runs) // 2]["code"]
+    frequency = intercept + slope * code0
+    predicted = code0 + (F_TARGET - frequency) / slope
+    held = {"lock": None, "predicted": predicted, "slope": slope, "code0": code0,
+            "frequency": frequency, "cpu": sum(run["cpu"] for run in runs), "share": share}
 
     # a skew that keeps alternating or drifting at a held code means that the injection does not settle
     if share is None:
@@ -372,38 +396,37 @@ def injected_lock(setup, coarse, guess, start):
         print("core: no converter gain a code without a settled skew, so the loop runs the first plan's gains")
         print("loop gains: ki %d, kp %d" % (KI, KP))
         return held
-    skew_slope = (upper["settled"] - lower["settled"]) / (upper["code"] - lower["code"])
+    skew_slope, crossing = np.polyfit([run["code"] for run in runs], [run["settled"] for run in runs], 1)
     if skew_slope >= 0:
         raise SystemExit("loop: the held pre-runs read %.2f ps a code, so a higher code does not move the "
                          "ring's edge earlier" % skew_slope)
 
-    # both runs on one side of the converter's range: a third run that settles 25 ps beyond the nearest
+    # every run on one side of the converter's range: one more run that settles 25 ps beyond the nearest
     # held skew, which the converter's full scale of about 26 ps either side of its middle reaches
     if middle is None:
         target = np.min(skews) - 25.0 if np.all(counts > 15.5) else np.max(skews) + 25.0
-        code = int(min(255, max(0, round(upper["code"] + (target - upper["settled"]) / skew_slope))))
-        if code in (upper["code"], lower["code"]):
+        code = int(min(255, max(0, round((target - crossing) / skew_slope))))
+        if code in codes:
             raise SystemExit("loop: the held pre-runs give no converter mid scale")
-        third = held_run(setup, coarse, code, start, "held_2", cycles)
-        report_held(third)
-        held["cpu"] += third["cpu"]
-        runs.append(third)
+        extra = held_run(setup, coarse, code, start, "held_%d" % len(runs), cycles)
+        report_held(extra)
+        held["cpu"] += extra["cpu"]
+        runs.append(extra)
         share = fit_held(runs)
         if share is None:
-            raise SystemExit("loop: the three held pre-runs do not settle")
+            raise SystemExit("loop: the %d held pre-runs do not settle" % len(runs))
         held["share"] = share
         skews, counts = held_cycles(runs)
         try:
             middle = core_offset.core_offset_ps(skews, counts)
             print("core_offset_ps = %.2f" % middle)
         except ValueError as error:
-            raise SystemExit("loop: the three held pre-runs give no converter mid scale: %s" % error)
-        # the settled skews of all three runs, refitted together, on one line
+            raise SystemExit("loop: the %d held pre-runs give no converter mid scale: %s" % (len(runs), error))
+        # the settled skews of every run, refitted together, on one line
         skew_slope, crossing = np.polyfit([run["code"] for run in runs], [run["settled"] for run in runs], 1)
         if skew_slope >= 0:
-            raise SystemExit("loop: the three held pre-runs read %.2f ps a code" % skew_slope)
-        upper = {"code": 0, "settled": crossing}
-    lock = upper["code"] + (middle - upper["settled"]) / skew_slope
+            raise SystemExit("loop: the %d held pre-runs read %.2f ps a code" % (len(runs), skew_slope))
+    lock = (middle - crossing) / skew_slope
     print("core: %.1f kHz a code and %.2f ps of skew a code, free-running lock code %.1f, converter mid scale "
           "at %.1f ps of skew, injected lock code %.1f" % (slope / 1e3, skew_slope, predicted, middle, lock))
     # the gains that hs_logic's calibration sets for the converter gain that it would read at lock

@@ -169,7 +169,7 @@ the settling run's first state, with that run after both phase steps (hipspan/st
 step_error_pct).
 
 The loop bench fits one injection share and the settled skew of each held pre-run together, by least squares
-over every held cycle after the phase step, and holds both codes for eight more cycles where the share comes
+over every held cycle after the phase step, and holds every code for eight more cycles where the share comes
 out above 0.6. Calibration's emulation reads the popcount where the skew lies in the cycles 5 to 8 of each
 dither hold that hs_gain_cal correlates (design note "Held pre-runs: one share and both settled skews fitted
 together"). In the logic, fallback pull-in ends at the second sign reversal in one run of valid cycles,
@@ -274,10 +274,12 @@ On a fresh machine, the main job (the transistor loop at the typical corner, bot
 make setup loop
 ```
 
-It runs the two samples side by side. Each runs two line probes and a free-running core pre-run, then two
-held-code core pre-runs side by side (held again for twelve cycles where the fitted share is above 0.6, and a
-third where the held cycles lie on one side of the converter's middle), then the settling run and the ten
-transistor cycles side by side, every ngspice run on one thread. Both samples took 22.4 and 22.7 minutes of
+It runs the two samples side by side. Each runs two line probes, free-running core pre-runs at three bands
+two apart side by side (one more where none puts the lock code well inside the fine range), then three
+held-code core pre-runs side by side, 2 codes above to 14 below the free-running lock code (held again for
+twelve cycles where the fitted share is above 0.6, and a fourth where the held cycles lie on one side of the
+converter's middle), then the settling run and the ten transistor cycles side by side, every ngspice run on one
+thread. Both samples took 22.4 and 22.7 minutes of
 wall time and 2,211 and 2,237 s of CPU on a loaded eight-core machine (`signoff sim signoff/hipspan.toml loop
 --corner tt` on commit ac10157, figures chain_wall_s and cpu_s). A ratio outside 8 to 16 in HIPSPAN_N is
 refused before any run. The tests are
