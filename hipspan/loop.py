@@ -15,6 +15,7 @@ correction of the right sign.
 """
 import os
 import concurrent.futures
+import fcntl
 import subprocess
 import sys
 import time
@@ -118,11 +119,39 @@ SHUNTS = ["1e10", "1e8", "1e11", "1e7"]
 SHUNT_FAILED = "Transient op started"
 # CPU of every ngspice run of the bench, probes and pre-runs included
 CPU_SPENT = []
+# the machine's one gate for starting an ngspice run, and the memory that a start waits for
+START_GATE = Path(os.environ.get("TMPDIR", "/tmp")) / "hipspan_ngspice_start.lock"
+START_MEMORY = 2.5e9
+
+
+def available_memory():
+    with open("/proc/meminfo") as handle:
+        for line in handle:
+            if line.startswith("MemAvailable:"):
+                return int(line.split()[1]) * 1024
+    raise SystemExit("loop: /proc/meminfo gives no MemAvailable")
 
 
 def start_ngspice(setup, deck, log):
-    return subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=setup.folder,
-                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    """Starts one ngspice once the machine has room for it.
+
+    A core deck with mismatch takes 1.4 to 1.6 GB, most of it when its devices are set up, and the six
+    chains with the other benches beside them ran the machine out of memory, so every start of every chain
+    on the machine passes one gate: it waits for START_MEMORY to be free and holds the gate until the run
+    has set up its devices (its log reaches the analysis) or has ended, so that the next start sees its
+    memory taken.
+    """
+    with open(START_GATE, "w") as gate:
+        fcntl.flock(gate, fcntl.LOCK_EX)
+        while available_memory() < START_MEMORY:
+            time.sleep(2)
+        process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=setup.folder,
+                                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+        # the child is left unreaped here, so that run_ngspice still reads its CPU time
+        while (os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOHANG | os.WNOWAIT) is None
+               and not (log.exists() and "Doing analysis" in log.read_text(errors="replace"))):
+            time.sleep(0.5)
+    return process
 
 
 def run_ngspice(setup, name, text):
@@ -595,13 +624,15 @@ rref ref_source ref_in 100
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save %s
 run
 wrdata %s_waves.txt %s
 quit
 .endc
 .end
 """ % (kind, setup.includes(parents), setup.vdd, reference, core, code_sources("c", "c", coarse, 6, setup.vdd),
-       filter_block(setup, first_edge, preset, kind != "transistor", hold, gains), options, name, " ".join(vectors))
+       filter_block(setup, first_edge, preset, kind != "transistor", hold, gains), options, " ".join(vectors), name,
+       " ".join(vectors))
 
 
 BIAS_NETS = ["vcn", "vfn", "vbp"]

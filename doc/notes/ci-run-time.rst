@@ -136,20 +136,54 @@ pair (17 to 18 minutes) and a third held pre-run (13 to 15 minutes), so the ff r
 loop_count, loop_sign, start_in_lock, deterministic_jitter and model_vs_transistors had no value and the
 configuration ended in SIGNOFF FAIL. Not mended.
 
-What would mend it, not yet done. Two serial steps of the chain are spent where a better first guess would
-spare them:
+Two serial steps of the chain were spent where a better first guess would spare them:
 
 - Five of the six chains ran a second free-running pre-run (5 to 8 minutes), because the band that the line
   alone put nearest 800 MHz at fine code 128 ran the core at 740.4 to 786.2 MHz (tt sample 1: band 40 at 742.5
-  MHz, then band 45; ss sample 1: band 32, then 37). The probe reads six bands 13 apart and interpolates
-  between them, and the line alone draws other mismatch and loads than the core.
+  MHz, then band 45; ss sample 1: band 32, then 37). The line alone draws other mismatch and loads than the
+  core: at the band that the probe chose, the core ran 0.93 of the line alone's frequency in both first
+  samples and 0.97 to 0.98 in the others (the probe's own fine points at that band against the core's
+  pre-run).
 - The injected lock code lies below the free-running one in every chain (tt 1.8 and 5.0 codes, ss 4.9 and
-  10.3, ff about 11 and 15 from the held pair's skew per code in the scratch
-  run above and the previous round's core_offset), because the injected edge passes the multiplexer
-  late and the converter's middle lies at positive skew (core_offset). The held pair four codes either side
-  of the first guess misses the middle where the gap is about ten codes or more, which a third held
-  pre-run (11 to 15 minutes) then finds: ss sample 2 and both ff samples.
+  10.3, ff about 11 and 15 from the held pair's skew per code in the scratch run above and the previous
+  round's core_offset), because the injected edge passes the multiplexer late and the converter's middle
+  lies at positive skew (core_offset). The held pair four codes either side of the first guess missed the
+  middle where the gap is about ten codes or more, which a third held pre-run (11 to 15 minutes) then
+  found: ss sample 2 and both ff samples.
 
-A probe of the bands next to the interpolated one, and a held pair centred below the free-running code by
-the gap that the pre-run's own figures predict, would spare both. Either changes the band or the held
-codes of every chain, so it needs the six loop runs again before it lands.
+Fix, both side by side, so that the chain keeps one serial step each:
+
+- The first free-running pre-runs run at three bands two apart, from the band where the line alone runs at
+  the target over 0.99. A band moves the core by about 1.3% near 800 MHz and the fine range holds about 1.5%
+  either side of the target, so the three cover a core 1 to 8% slower than the line alone; the bench takes
+  the one whose predicted code lies nearest mid scale. Where none lies within codes 32 to 224, the nearest
+  moves the band by its own ratio, as before.
+- The held pre-runs are three, at 2 codes above, 6 below and 14 below the free-running lock code. The
+  converter's full scale spans 7 to 10 codes at 3.5 to 5.9 ps a code, so for a gap of 0 to about 16 codes
+  one run settles within reach of the middle on either side. The joint fit, the line through the settled
+  skews and calibration's emulation take every run; a fourth run is aimed 25 ps beyond the nearest held
+  skew where every held cycle still lies on one side of the middle.
+
+Checked with ``signoff sim signoff/hipspan.toml loop --corner ff`` (both samples, extracted ring, commit
+0e39178, nothing else running): bands 38, 40 and 42 in both samples, band 40 chosen in sample 1 (predicted
+code 104.9, where the CI run of ec1ce1e reached it after a second pre-run) and 38 in sample 2 (197.0, as
+before); the three held runs found the converter's middle at 14.76 and 18.78 ps (14.75 and 18.22 on commit
+ac10157) and injected lock codes 94.2 and 183.0, 9.4 and 10.4 codes below the free-running ones; both
+settling runs locked (codes 108 to 109 and 199), and the transistor runs counted 16 in every window with no
+sign error and dj_ps 28.06 and 32.66 ps (27.08 and 32.51 on ac10157). The model's step comparison read
+118.52 and 18.10 percent (45.45 and 22.73 on ac10157; the row model_vs_transistors stays pending at ff, its
+cause not found). Each chain took 1,723 and 1,726 s
+(chain_wall_s), 4,171 and 4,227 s of CPU (cpu_s), of which 1,621 and 1,633 s in the three held runs.
+
+Failure: ``bash .ci/run`` in a clean clone of commit 0e39178 (empty HOME) lost both tt loop chains: the
+kernel's out-of-memory killer ended ngspice on tt sample 1's first held run 26 minutes into CI, and tt sample
+2's chain stopped the same way, while the six chains' pre-runs and held runs, three at a time each, ran beside
+the stdc and model benches. A core deck with mismatch takes 1.4 to 1.6 GB (1,387,668 kB at most for tt sample
+1's pre-run at band 45, 1,553,360 kB without its ``save`` line, same waves to the byte), most of it when its
+devices are set up, and the machine has 23 GB. The ss and ff chains of the same run locked and took 2,509 to
+2,791 s (chain_wall_s), within the 60-minute time-out, the ff chains with one pre-run step and one held step.
+The run was stopped in its fault step.
+
+Fix: every ngspice start of the loop bench passes one gate on the machine (a file lock): it waits until
+2.5 GB is free and holds the gate until the run's log reaches its analysis, so the next start sees that
+memory taken. The core decks save only the vectors that they write.
