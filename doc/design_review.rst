@@ -411,7 +411,10 @@ more by another reviewer, who found R6 to R10.
      - The CI run in the README, with every bench's CPU and each loop chain's wall time (chain_wall_s). The
        fallback pair is milestone 4 (pending row fallback_loop_run). Open: the CI run of ec1ce1e took
        6,535 s (109 minutes), and both ff loop chains passed the 60-minute time-out after a second free-running
-       pre-run and a third held pre-run (pending rows ci_time and loop_time).
+       pre-run and a third held pre-run (pending rows ci_time and loop_time). With the pre-runs at three
+       bands and three held pre-runs side by side (commit 0e39178) the ss and ff chains took 2,509 to 2,791
+       s in CI, and the out-of-memory killer ended both tt chains; commit a7ce8b4 gates every ngspice start
+       of the loop bench on free memory, with no whole CI run of it yet.
    * - M26
      - lock_typical, lock_corners, lock_time_fallback and logic_bench, once met, missed on the drawn ring.
      - blocking
