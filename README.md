@@ -187,7 +187,7 @@ The stock OpenROAD flow, which judges the logic's rows, is not built yet.
 `bash .ci/run` in a clean clone of commit 0e39178 (the loop bench's pre-runs at three bands and three held
 pre-runs, side by side) with an empty HOME ran the tests (438 passed) and the specification step of
 signoff/hipspan.toml in 4,909 s, which ended in SIGNOFF FAIL: the kernel's out-of-memory killer ended both tt
-loop chains in their held pre-runs, with about twenty ngspice runs of 1.4 to 1.6 GB each on the machine's
+loop chains in their held pre-runs, with about twenty ngspice runs of 0.9 to 1.6 GB each (1.35 GB for a core deck) on the machine's
 23 GB, so lock_typical and the loop rows at tt had no value. The ss and ff chains locked (settling-run codes
 126 to 127 and 56 to 57 at ss, 108 to 109 and 199 at ff) and took 2,509 to 2,791 s (chain_wall_s), the ff
 chains within the 60-minute time-out with no second pre-run and no further held run; dj_ps read 11.31 and
