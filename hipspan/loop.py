@@ -18,6 +18,7 @@ import concurrent.futures
 import fcntl
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -119,39 +120,48 @@ SHUNTS = ["1e10", "1e8", "1e11", "1e7"]
 SHUNT_FAILED = "Transient op started"
 # CPU of every ngspice run of the bench, probes and pre-runs included
 CPU_SPENT = []
-# the machine's one gate for starting an ngspice run, and the memory that a start waits for
-START_GATE = Path(os.environ.get("TMPDIR", "/tmp")) / "hipspan_ngspice_start.lock"
-START_MEMORY = 2.5e9
+# each chain runs one ngspice as its own job; runs beside it, in every chain on the machine together, hold
+# one of EXTRA_SLOTS slot files
+EXTRA_SLOTS = 6
+SLOT_FILE = str(Path(os.environ.get("TMPDIR", "/tmp")) / "hipspan_ngspice_slot_%d.lock")
+OWN_RUN = threading.Lock()
 
 
-def available_memory():
-    with open("/proc/meminfo") as handle:
-        for line in handle:
-            if line.startswith("MemAvailable:"):
-                return int(line.split()[1]) * 1024
-    raise SystemExit("loop: /proc/meminfo gives no MemAvailable")
+class Slot:
+    """The chain's own run, or one of the machine's EXTRA_SLOTS runs beside the chains' own, until released.
+
+    A core deck with mismatch takes 1.4 to 1.6 GB. The six chains, each with up to three runs side by side,
+    ran the machine out of memory beside the other benches, and a gate that waited for free memory still let
+    about twenty runs share the eight cores and slowed the model bench past its time-out. With one run a
+    chain and six beside them, two a chain for six chains, the loop bench holds at most twelve runs and about
+    17 GB, and no chain waits for another's to start its next run.
+    """
+
+    def __init__(self):
+        self.handle = None
+        while True:
+            if OWN_RUN.acquire(blocking=False):
+                return
+            for index in range(EXTRA_SLOTS):
+                handle = open(SLOT_FILE % index, "w")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    self.handle = handle
+                    return
+                except BlockingIOError:
+                    handle.close()
+            time.sleep(1)
+
+    def release(self):
+        if self.handle is None:
+            OWN_RUN.release()
+        else:
+            self.handle.close()
 
 
 def start_ngspice(setup, deck, log):
-    """Starts one ngspice once the machine has room for it.
-
-    A core deck with mismatch takes 1.4 to 1.6 GB, most of it when its devices are set up, and the six
-    chains with the other benches beside them ran the machine out of memory, so every start of every chain
-    on the machine passes one gate: it waits for START_MEMORY to be free and holds the gate until the run
-    has set up its devices (its log reaches the analysis) or has ended, so that the next start sees its
-    memory taken.
-    """
-    with open(START_GATE, "w") as gate:
-        fcntl.flock(gate, fcntl.LOCK_EX)
-        while available_memory() < START_MEMORY:
-            time.sleep(2)
-        process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=setup.folder,
-                                   stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-        # the child is left unreaped here, so that run_ngspice still reads its CPU time
-        while (os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOHANG | os.WNOWAIT) is None
-               and not (log.exists() and "Doing analysis" in log.read_text(errors="replace"))):
-            time.sleep(0.5)
-    return process
+    return subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=setup.folder,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
 
 
 def run_ngspice(setup, name, text):
@@ -159,6 +169,7 @@ def run_ngspice(setup, name, text):
     log = setup.folder / (name + ".log")
     shunts = SHUNTS if "rshunt=%s" % SHUNTS[0] in text else [None]
     cpu = 0.0
+    slot = Slot()
     for index, shunt in enumerate(shunts):
         if shunt is not None:
             text = text.replace("rshunt=%s" % shunts[index - 1] if index else "rshunt=%s" % shunt,
@@ -183,6 +194,7 @@ def run_ngspice(setup, name, text):
             break
         if finished:
             break
+    slot.release()
     cpu += usage.ru_utime + usage.ru_stime
     process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace") if log.exists() else ""
@@ -403,10 +415,9 @@ def injected_lock(setup, coarse, guess, start):
     skews, counts = held_cycles(runs)
     try:
         middle = core_offset.core_offset_ps(skews, counts)
-        print("core_offset_ps = %.2f" % middle)
     except ValueError as error:
         middle = None
-        print("held pre-run: no converter mid scale, so core_offset_ps is not given: %s" % error)
+        print("held pre-run: no converter mid scale yet: %s" % error)
 
     slope, intercept = np.polyfit([run["code"] for run in runs], [run["frequency"] for run in runs], 1)
     if slope <= 0:
@@ -419,6 +430,8 @@ def injected_lock(setup, coarse, guess, start):
 
     # a skew that keeps alternating or drifting at a held code means that the injection does not settle
     if share is None:
+        if middle is not None:
+            print("core_offset_ps = %.2f" % middle)
         print("held pre-run: the skew at codes %s does not settle, so the injected lock code is not known"
               % " ".join(str(run["code"]) for run in runs))
         held["ki"], held["kp"], held["share"] = KI, KP, 0.0
@@ -448,13 +461,44 @@ def injected_lock(setup, coarse, guess, start):
         skews, counts = held_cycles(runs)
         try:
             middle = core_offset.core_offset_ps(skews, counts)
-            print("core_offset_ps = %.2f" % middle)
         except ValueError as error:
             raise SystemExit("loop: the %d held pre-runs give no converter mid scale: %s" % (len(runs), error))
         # the settled skews of every run, refitted together, on one line
         skew_slope, crossing = np.polyfit([run["code"] for run in runs], [run["settled"] for run in runs], 1)
         if skew_slope >= 0:
             raise SystemExit("loop: the %d held pre-runs read %.2f ps a code" % (len(runs), skew_slope))
+    # cycles short of a code beyond the middle on one side give calibration no popcount there, so one more
+    # run is aimed two codes' skew beyond the middle on that side
+    step = -skew_slope
+    if np.min(skews) > middle - step or np.max(skews) < middle + step:
+        low = np.min(skews) > middle - step
+        held_codes = [run["code"] for run in runs]
+        code = int(round((middle + (-2 if low else 2) * step - crossing) / skew_slope))
+        while code in held_codes:
+            code += 1 if low else -1
+        if not 0 <= code <= 255:
+            raise SystemExit("loop: no fine code settles a code beyond the converter's middle on its %s side"
+                             % ("early" if low else "late"))
+        print("held pre-run: the held cycles span %.2f to %.2f ps, short of a code (%.2f ps) %s the converter's "
+              "middle at %.2f ps, so code %d is held too" % (np.min(skews), np.max(skews), step,
+                                                            "below" if low else "above", middle, code))
+        extra = held_run(setup, coarse, code, start, "held_%d" % len(runs), cycles)
+        report_held(extra)
+        held["cpu"] += extra["cpu"]
+        runs.append(extra)
+        share = fit_held(runs)
+        if share is None:
+            raise SystemExit("loop: the %d held pre-runs do not settle" % len(runs))
+        held["share"] = share
+        skews, counts = held_cycles(runs)
+        try:
+            middle = core_offset.core_offset_ps(skews, counts)
+        except ValueError as error:
+            raise SystemExit("loop: the %d held pre-runs give no converter mid scale: %s" % (len(runs), error))
+        skew_slope, crossing = np.polyfit([run["code"] for run in runs], [run["settled"] for run in runs], 1)
+        if skew_slope >= 0:
+            raise SystemExit("loop: the %d held pre-runs read %.2f ps a code" % (len(runs), skew_slope))
+    print("core_offset_ps = %.2f" % middle)
     lock = (middle - crossing) / skew_slope
     print("core: %.1f kHz a code and %.2f ps of skew a code, free-running lock code %.1f, converter mid scale "
           "at %.1f ps of skew, injected lock code %.1f" % (slope / 1e3, skew_slope, predicted, middle, lock))

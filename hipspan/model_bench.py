@@ -3,6 +3,7 @@
 A mismatch draw follows the deck, not the device, so the line, window and converter decks each draw other
 devices than the same blocks inside the core. Nothing in this bench is compared with a run of another deck.
 """
+import concurrent.futures
 import dataclasses
 import json
 import os
@@ -696,11 +697,13 @@ def worst_lock(lanes, stochastic=False):
 def main():
     try:
         setup = Setup()
-        line_output, line_cpu = run_ngspice(setup, "line", line_deck(setup))
+        # the three block decks are independent, so they run side by side, each ngspice on one thread
+        decks = [("line", line_deck(setup)), ("window", window_deck(setup)), ("converter", converter_deck(setup))]
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+            (line_output, line_cpu), (_, window_cpu), (_, converter_cpu) = pool.map(
+                lambda deck: run_ngspice(setup, *deck), decks)
         table, level = read_line(setup, line_output)
-        _, window_cpu = run_ngspice(setup, "window", window_deck(setup))
         opens, closes = read_windows(setup)
-        _, converter_cpu = run_ngspice(setup, "converter", converter_deck(setup))
         skews, words = read_converter(setup)
         thresholds, misfits = fit_thresholds(skews, words)
         # the line, window and converter fits come from three decks with three mismatch draws, so the model
@@ -711,14 +714,16 @@ def main():
                               source={"line": "line.sp", "fine_level": "line.sp", "window": "window.sp",
                                       "converter": "converter.sp"})
         # a ratio that no band reaches has no lock point to inject at, so the model keeps the shares measured
-        shares, unreached = [], []
+        reached, unreached = [], []
         for ratio in SHARE_RATIOS:
             try:
                 model.lock_point(params, ratio)
             except ValueError as error:
                 unreached.append((ratio, str(error)))
                 continue
-            shares.append(measure_share(setup, params, ratio))
+            reached.append(ratio)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(reached))) as pool:
+            shares = list(pool.map(lambda ratio: measure_share(setup, params, ratio), reached))
         # where neither ratio is reached the plant keeps no share, an ideal injection, and says so
         if shares:
             params = dataclasses.replace(params, injection_share=[(share["frequency"], share["share"])

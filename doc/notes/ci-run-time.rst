@@ -187,3 +187,24 @@ The run was stopped in its fault step.
 Fix: every ngspice start of the loop bench passes one gate on the machine (a file lock): it waits until
 2.5 GB is free and holds the gate until the run's log reaches its analysis, so the next start sees that
 memory taken. The core decks save only the vectors that they write.
+
+Failure: ``bash .ci/run`` in a clean clone of commit a7ce8b4 (the memory gate) ended after 7,116 s, four
+minutes short of CI's 120, in SIGNOFF FAIL. The model bench passed its 15-minute time-out in four of its six
+runs, where it takes 341 to 575 s of CPU, so loop_bandwidth, phase_margin, model_vs_linear_bandwidth and
+_margin, lock_time_stochastic and lock_time_fallback had no value there, and the fault fine_reference_narrow
+could catch nothing, because its row failed without it. tt sample 2's loop chain gave no lock figure. The
+memory gate let about twenty runs share the eight cores whenever memory was free.
+
+Cause: more runs than cores cost CPU as well as wall time. The model bench's line deck (ff sample 1, 131 s of
+CPU alone) took 145 to 157 s of CPU a run with eight copies side by side and 206 to 218 s with sixteen, whose
+424 s of wall time is 37 percent longer than two rounds of eight (run by hand on this machine, nothing else
+running). So the twenty runs of the out-of-memory failure and of the memory gate spent about a third more
+CPU on the same decks, and every other bench got less of a core.
+
+Fix: each chain runs one ngspice as its own job, as signoff counts it, and the runs beside it hold one of
+six slot files shared by every chain on the machine (a count, never a wait for memory or time), two runs a
+chain for six chains. The loop bench then holds at most twelve runs, about 17 GB at 1.39 GB a core deck,
+beside signoff's other two jobs, and no chain waits for another to start its next run. A unit test runs
+twelve runs side by side in one process on a stand-in ngspice and sees at most seven running. The model
+bench runs its line, window and converter decks side by side, and then the share decks of both ratios, so
+that its wall time is about that of its line deck and one share pair, not of all its decks.

@@ -289,8 +289,9 @@ It runs the two samples side by side. Each runs two line probes, free-running co
 two apart side by side (one more where none puts the lock code well inside the fine range), then three
 held-code core pre-runs side by side, 2 codes above to 14 below the free-running lock code (held again for
 twelve cycles where the fitted share is above 0.6, and a fourth where the held cycles lie on one side of the
-converter's middle), then the settling run and the ten transistor cycles side by side, every ngspice run on one
-thread. Both samples took 22.4 and 22.7 minutes of
+converter's middle or reach less than a code beyond it on one side), then the settling run and the ten transistor cycles side by side, every ngspice run on one
+thread. Each sample runs one ngspice as its own job, and the runs beside it take one of six slots shared by
+every loop chain on the machine, so that the runs never outnumber the cores by much (design note "CI run time"). Both samples took 22.4 and 22.7 minutes of
 wall time and 2,211 and 2,237 s of CPU on a loaded eight-core machine (`signoff sim signoff/hipspan.toml loop
 --corner tt` on commit ac10157, figures chain_wall_s and cpu_s). A ratio outside 8 to 16 in HIPSPAN_N is
 refused before any run. The tests are
