@@ -413,8 +413,11 @@ more by another reviewer, who found R6 to R10.
        6,535 s (109 minutes), and both ff loop chains passed the 60-minute time-out after a second free-running
        pre-run and a third held pre-run (pending rows ci_time and loop_time). With the pre-runs at three
        bands and three held pre-runs side by side (commit 0e39178) the ss and ff chains took 2,509 to 2,791
-       s in CI, and the out-of-memory killer ended both tt chains; commit a7ce8b4 gates every ngspice start
-       of the loop bench on free memory, with no whole CI run of it yet.
+       s in CI, and the out-of-memory killer ended both tt chains; a gate on free memory (a7ce8b4) let about
+       twenty runs share the cores, and CI took 7,116 s. With one run a chain and six slots beside them
+       (commit 2331115) CI passed in 5,826 s (97 minutes), every chain within its time-out (2,531 to 3,330
+       s); still open, because it is over 70 minutes and the specification step alone holds 81 minutes of
+       all eight cores' CPU.
    * - M26
      - lock_typical, lock_corners, lock_time_fallback and logic_bench, once met, missed on the drawn ring.
      - blocking
@@ -425,7 +428,8 @@ more by another reviewer, who found R6 to R10.
        "Coarse step at N = 8 where the trim cannot move").
      - Met: lock_typical and lock_corners in all six samples (loop bench on commit ac10157),
        lock_time_fallback 10.70 to 11.62 us in all six samples (model bench on commit 032a934), logic_bench
-       0 of 15 cases failed.
+       0 of 15 cases failed. All four met again in the CI run of 2331115 (lock codes 150 and 68 at tt, 127
+       and 57 at ss, 108 and 199 at ff; tt sample 2 with a fourth held pre-run).
    * - M27
      - No row of the drawn configuration was judged, because its benches held the undrawn bias, DACs and
        taps.

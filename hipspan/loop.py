@@ -134,7 +134,7 @@ class Slot:
     ran the machine out of memory beside the other benches, and a gate that waited for free memory still let
     about twenty runs share the eight cores and slowed the model bench past its time-out. With one run a
     chain and six beside them, two a chain for six chains, the loop bench holds at most twelve runs and about
-    17 GB, and no chain waits for another's to start its next run.
+    17 GB, and a chain's own run never waits for a slot.
     """
 
     def __init__(self):

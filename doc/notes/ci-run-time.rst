@@ -204,7 +204,26 @@ CPU on the same decks, and every other bench got less of a core.
 Fix: each chain runs one ngspice as its own job, as signoff counts it, and the runs beside it hold one of
 six slot files shared by every chain on the machine (a count, never a wait for memory or time), two runs a
 chain for six chains. The loop bench then holds at most twelve runs, about 17 GB at 1.39 GB a core deck,
-beside signoff's other two jobs, and no chain waits for another to start its next run. A unit test runs
-twelve runs side by side in one process on a stand-in ngspice and sees at most seven running. The model
-bench runs its line, window and converter decks side by side, and then the share decks of both ratios, so
-that its wall time is about that of its line deck and one share pair, not of all its decks.
+beside signoff's other two jobs, and a chain's own run never waits for a slot. A unit test runs twelve
+runs side by side in one process on a stand-in ngspice and sees at most seven running. The model bench
+runs its line, window and converter decks side by side, and then the share decks of both ratios, so that
+its wall time is about that of its line deck and one share pair, not of all its decks: at ff (``signoff
+sim``, two samples) the same figures in at most 4.3 minutes beside a loop sim of six runs, against about 7
+minutes with nothing else running.
+
+``bash .ci/run`` in a clean clone of commit 2331115 (empty HOME, nothing else running) passed in 5,826 s:
+tests 439 passed, the specification step 5,146 s in SIGNOFF OPEN, the fault step 608 s with all three faults
+caught (1,491 s in the run of a7ce8b4, whose model runs had passed their time-out), and the drawn
+configuration in SIGNOFF PASS. No run passed a time-out and the out-of-memory killer ended nothing. The six
+loop chains started 15 to 31 minutes into CI, locked, and took 2,531 to 3,330 s (chain_wall_s) and 3,020 to
+4,054 s of CPU (cpu_s); the model bench 363 to 459 s of CPU a run, the stdc bench 530 to 794 s. The benches
+printed 38,784 CPU-seconds in the specification step, 22,063 of them in the loop chains: 81 minutes of all
+eight cores, so the 70-minute aim needs less CPU, not only other scheduling. Not mended: the run stays over
+70 minutes (pending row ci_time).
+
+The slots went to the chains that asked first. ff sample 2, the last chain to start (31 minutes in), waited
+for slots in its probes (6 minutes), its third free-running pre-run (started 6 minutes after the other two)
+and its third held pre-run (started after the other two had ended, 14 minutes later), and took 3,330 s
+against the time-out's 3,600. A free slot that goes to the chain holding the fewest runs, with the chains'
+waiting runs named in a folder by the runs that their chain holds and their arrival, was written and passed
+a unit test after this run, but has not been run in CI, so it was not committed.

@@ -32,10 +32,9 @@ Every figure names its run and says whether it comes from the model, the schemat
 The ring (hs_ring: the multiplexer and four delay cells with their routes) and the replica delay cell are
 simulated from their extracted layouts (capacitance only) in every bench; the other blocks are schematics.
 Figures not met are listed in `signoff/pending` with their reason. "CI run" is `bash .ci/run` in a clean
-clone of commit ec1ce1e with an empty HOME (section CI run below), which ended in SIGNOFF FAIL because both
-loop chains at ff passed the loop bench's 60-minute time-out. "sim" is `signoff sim signoff/hipspan.toml loop
---corner C` with both samples on commit ac10157, whose held pre-runs and logic are those of ec1ce1e: its
-figures at tt and ss equal the CI run's, and its ff figures are the last that the loop bench gave at ff.
+clone of commit 2331115 with an empty HOME (section CI run below), which passed: SIGNOFF OPEN and SIGNOFF
+PASS. Its figures of the line, stdc, tail, window, mux_path, injection, model and logic benches equal those of
+the CI run of ec1ce1e.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
@@ -56,17 +55,17 @@ figures at tt and ss equal the CI run's, and its ff figures are the last that th
 | window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 316.7, close 313.2 ps at 800 MHz, open 941.8, close 311.0 ps at 400 MHz; ss: 215.3, 405.5, 842.2, 402.2 ps; ff: 389.3, 252.4, 1014.3, 251.1 ps | schematic, window bench, CI run |
 | count_capture, divider_count (own) | no wrong capture, every ratio N | 0 and 0 at tt, ss and ff | schematic, window bench, CI run |
 | mux_path_800, mux_path_400 (own) | at most 4 ps | 4.40 and 114.39 ps at tt, 24.20 and 23.06 ps at ss, 4.90 and 100.44 ps at ff | extracted ring, mux_path bench, CI run |
-| lock_typical | locked | both tt samples locked (codes 149 and 147) | extracted ring, loop bench settling run at calibration's gains, CI run |
-| lock_corners | locked | locked at ss (codes 127 and 153); at ff no value in the CI run (time-out), locked in sim (codes 108 to 109 and 199) | as lock_typical; ff from sim |
-| deterministic_jitter | at most 20 ps | 4.46 and 15.75 ps at tt, 14.17 and 29.93 ps at ss (CI run), 27.08 and 32.51 ps at ff (sim) | extracted ring, loop bench transistor run |
-| deterministic_jitter_slow_extracted (stretch) | at most 8 ps at ss | 14.17 and 29.93 ps | as deterministic_jitter, CI run |
-| start_in_lock (own) | at most 2 codes | 1 and 2 codes at tt, 1 and 2 at ss (CI run); met at ff in sim | as deterministic_jitter |
-| period_deviation (own) | at most 4 ps | 1.89 and 1.58 ps at tt, 1.10 and 0.94 ps at ss (CI run), 6.98 and 7.55 ps at ff (sim) | as deterministic_jitter |
-| bias_disturbance (own) | at most 0.5 mV | 0.363 and 0.357 mV at tt, 0.350 and 0.356 mV at ss (CI run), 0.509 and 0.491 mV at ff (sim) | as deterministic_jitter |
-| loop_count, loop_sign (own) | no error | none in the four runs at tt and ss (CI run) and the two at ff (sim) | as deterministic_jitter |
-| core_offset (own) | within 6 ps | 4.95 and 19.67 ps at tt, 6.97 and 18.32 ps at ss (CI run), 14.75 and 18.22 ps at ff (sim) | extracted ring, loop bench held pre-runs |
-| power | at most 12 mW | 8.154 and 8.088 mW at tt, analog core only | as deterministic_jitter, CI run |
-| model_vs_transistors | at most 20% | 8.33 and 6.68% at tt, 3.70 and 6.67% at ss (CI run), 45.45 and 22.73% at ff (sim) | model against the settling run, loop bench |
+| lock_typical | locked | both tt samples locked (codes 150 and 68) | extracted ring, loop bench settling run at calibration's gains, CI run |
+| lock_corners | locked | all six samples locked: at ss codes 127 and 57, at ff 108 and 199 | as lock_typical |
+| deterministic_jitter | at most 20 ps | 8.07 and 18.00 ps at tt, 11.31 and 33.35 ps at ss, 28.06 and 32.66 ps at ff (pending) | extracted ring, loop bench transistor run, CI run |
+| deterministic_jitter_slow_extracted (stretch) | at most 8 ps at ss | 11.31 and 33.35 ps | as deterministic_jitter |
+| start_in_lock (own) | at most 2 codes | 1 code in five samples, 0 at ss sample 2 | as deterministic_jitter |
+| period_deviation (own) | at most 4 ps | 1.80 and 1.57 ps at tt, 0.85 and 1.02 ps at ss, 7.27 and 7.32 ps at ff (pending) | as deterministic_jitter |
+| bias_disturbance (own) | at most 0.5 mV | 0.364 and 0.476 mV at tt, 0.350 and 0.792 mV at ss, 0.512 and 0.494 mV at ff (pending) | as deterministic_jitter |
+| loop_count, loop_sign (own) | no error | none in the six runs | as deterministic_jitter |
+| core_offset (own) | within 6 ps | 9.89 and 18.71 ps at tt, 2.39 and 17.05 ps at ss, 14.76 and 18.78 ps at ff (pending) | extracted ring, loop bench held pre-runs, CI run |
+| power | at most 12 mW | 8.149 and 8.079 mW at tt, analog core only | as deterministic_jitter |
+| model_vs_transistors | at most 20% | 4.40 and 9.38% at tt, 2.78 and 4.55% at ss, 118.52 and 18.10% at ff (pending) | model against the settling run, loop bench, CI run |
 | loop_bandwidth | 0.5 to 2.5 MHz | 1.38 to 1.99 MHz in all six samples | model, model bench, CI run |
 | phase_margin | at least 55 deg | 71.38 to 77.91 deg | model, model bench, CI run |
 | model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.21 to 0.53%, 0.01 to 0.02 deg | model, model bench, CI run |
@@ -74,7 +73,7 @@ figures at tt and ss equal the CI run's, and its ff figures are the last that th
 | lock_time_fallback | at most 25 us | 10.70 to 11.62 us in all six samples | as lock_time_stochastic |
 | logic_bench, logic_cases | no failure, at least 6 cases | 0 of 15 cases fail | RTL around the model's plant, logic bench, CI run |
 | logic_reset | no unknown bit | 0 of 281 bits | RTL in Icarus, reset bench, CI run |
-| faults | each caught | divider_wrap_early (count_capture) and logic_sticky_read_clear (registers case) caught; fine_reference_narrow not judged, because its slip stopped the model bench in two samples (mended after the run, section CI run) | signoff's fault check on patched copies, CI run |
+| faults | each caught | divider_wrap_early (count_capture), fine_reference_narrow (lock_time_fallback) and logic_sticky_read_clear (registers case) caught | signoff's fault check on patched copies, CI run |
 
 The injection share is the part of an injected skew that the ring keeps into the next cycle, with the code
 held at the loop's lock band and code, which the injection testbench finds by its own probe as the band search
@@ -90,9 +89,9 @@ reference is injected on its own edge, which the replaced cycle carries.
 | ff 1 | 40, 121 | 0.025 | -20.08 | 6, 95 | 0.083 | 136.09 |
 | ff 2 | 39, 140 | 0.096 | -22.05 | 6, 98 | 0.158 | 131.22 |
 
-The loop bench's held pre-runs, fitted together, keep 0.46 and 0.49 at tt, 0.27 and 0.29 at ss and 0.07 and
-0.08 at ff (loop bench, extracted ring; tt and ss from the CI run, ff from sim). The two benches hold the code at different points and read
-the share from different edges, and at tt sample 2 they differ by 0.10.
+The loop bench's held pre-runs, fitted together, keep 0.48 and 0.36 at tt, 0.22 and 0.30 at ss and 0.07 and
+0.10 at ff (loop bench, extracted ring, CI run; tt sample 2 over four held runs in band 44). The two benches
+hold the code at different points and read the share from different edges.
 
 ### Drawn blocks
 
@@ -141,10 +140,9 @@ The layout fault delay_cell_open_drain leaves one output strip of the delay cell
 The first loop's dj_ps of 31 to 63 ps came first from the period after the falling reference edge, which the
 multiplexer's drain switches removed (design note "Falling reference edge"), and then from the replaced
 cycle, 23 to 32 ps short with the converter's mid scale 6 to 29 ps late in the core. On the extracted ring
-dj_ps reads 4.46 and 14.17 ps where the converter's middle in the core lies within 7 ps (tt sample 1, ss
-sample 1), 15.75 ps at tt sample 2 (19.7 ps late), and 27.08 to 32.51 ps where it lies 14.8 to 18.3 ps late
-(ss sample 2, ff), where the replaced cycle is 23.6 to 29.0 ps short (loop bench; tt and ss from the CI run,
-ff from sim). The converter's
+dj_ps reads 8.07 and 11.31 ps where the converter's middle in the core lies 9.9 and 2.4 ps late (tt sample 1,
+ss sample 1), 18.00 ps at tt sample 2 (18.7 ps late), and 28.06 to 33.35 ps where it lies 14.8 to 18.8 ps
+late (ss sample 2, ff), where the replaced cycle is 23.1 to 32.3 ps short (loop bench, CI run). The converter's
 offset sets it, so the row stays listed with converter_offset and core_offset. The attempts are in the design
 note "Deterministic jitter attempts".
 
@@ -184,16 +182,26 @@ The stock OpenROAD flow, which judges the logic's rows, is not built yet.
 
 ### CI run
 
-`bash .ci/run` in a clean clone of commit 0e39178 (the loop bench's pre-runs at three bands and three held
-pre-runs, side by side) with an empty HOME ran the tests (438 passed) and the specification step of
-signoff/hipspan.toml in 4,909 s, which ended in SIGNOFF FAIL: the kernel's out-of-memory killer ended both tt
-loop chains in their held pre-runs, with about twenty ngspice runs of 0.9 to 1.6 GB each (1.35 GB for a core deck) on the machine's
-23 GB, so lock_typical and the loop rows at tt had no value. The ss and ff chains locked (settling-run codes
-126 to 127 and 56 to 57 at ss, 108 to 109 and 199 at ff) and took 2,509 to 2,791 s (chain_wall_s), the ff
-chains within the 60-minute time-out with no second pre-run and no further held run; dj_ps read 11.31 and
-33.35 ps at ss and 28.06 and 32.66 ps at ff. The run was stopped in its fault step. Commit a7ce8b4 puts every
-ngspice start of the loop bench through one gate on the machine that waits for free memory (design note "CI
-run time"); its CI run had not ended when this section was written, so no whole CI run of it is reported here.
+`bash .ci/run` in a clean clone of commit 2331115 with an empty HOME, on eight cores with nothing else
+running, passed in 5,826 s (97 minutes): the tests (439 passed), signoff/hipspan.toml in SIGNOFF OPEN after
+5,804 s of CI (specification step 5,146 s, every failing item on the pending list; fault step 608 s, all
+three faults caught) and signoff/hipspan_drawn.toml in SIGNOFF PASS in 22 s. All six loop chains locked
+(settling-run lock codes 150 and 68 at tt, 127 and 57 at ss, 108 and 199 at ff) with no count or sign error
+and took 2,531 to 3,330 s (chain_wall_s), within the 60-minute time-out; ff sample 2, which started last,
+waited for slots for its probes, third pre-run and third held pre-run and took the longest. tt sample 2
+ran a fourth held pre-run (code 65), because its held cycles reached no lower than 13.95 ps, less than a
+code below the converter's middle at 18.57 ps (design note "Held pre-runs on one side of the converter's
+range"); it locked, and its transistor run read dj_ps 18.00 ps. The run misses the 70 minutes that the
+repairs of the third milestone aim at (pending row ci_time).
+
+In earlier runs on the same loop bench, `bash .ci/run` of commit 0e39178 lost both tt chains to the
+kernel's out-of-memory killer, with about twenty ngspice runs of 0.9 to 1.6 GB each (1.35 GB for a core
+deck) on the machine's 23 GB, and was stopped in its fault step; that of commit a7ce8b4, whose gate waited
+for free memory, ended after 7,116 s in SIGNOFF FAIL: the model bench passed its 15-minute time-out in four
+of six runs beside about twenty simulations, and tt sample 2's chain stopped without a converter gain. The
+ss and ff loop figures of the first and tt sample 1's of the second equal those of the run of 2331115. Commit 2331115 counts the loop bench's runs instead: one
+a chain as its own job and six slots on the machine for the runs beside them, and the model bench runs its
+decks side by side (design note "CI run time").
 
 `bash .ci/run` in a clean clone of commit ec1ce1e with an empty HOME, on eight cores with nothing else
 running, ran the tests (438 passed) and the specification step of signoff/hipspan.toml in 5,343 s, which
@@ -242,27 +250,29 @@ OPEN after 3,471 s and 4,571 s of CI).
 
 ### CPU time
 
-CPU a run in the CI run of ec1ce1e, against the plan's share:
+CPU a run in the CI run of 2331115, against the plan's share:
 
 | Bench | Runs | CPU a run | Plan |
 |---|---|---|---|
-| loop | 6 | at tt and ss 3,181 to 3,620 s in all (cpu_s), of which held pre-runs 813 to 1,331 s (three held runs at ss sample 2), settling run 922 to 1,084 s, transistor run 767 to 1,013 s; chain wall time (chain_wall_s) 2,726 to 3,241 s; both ff chains stopped by the time-out at 3,600 s | 50 min, chain 45 min |
-| stdc | 15 | 567 to 714 s | 6 min |
-| line | 9 | 205 to 246 s | 5 min |
-| window | 3 | 77 to 85 s | 4 min |
-| mux_path | 3 | 88 to 100 s | |
-| injection | 6 | 360 to 645 s | 3 min |
-| model | 6 | 341 to 575 s | 5 min |
-| tail | 72 | 0.8 to 1.6 s | |
-| logic | 1 | 168 s | 5 min with reset and flow |
-| reset | 1 | 0.6 s | |
-| faults | 3 | 1,098 s of wall time for the step | 40 min for four |
+| loop | 6 | 3,020 to 4,054 s in all (cpu_s), of which settling run 599 to 859 s and transistor run 574 to 773 s; chain wall time (chain_wall_s) 2,531 to 3,330 s | 50 min, chain 45 min |
+| stdc | 15 | 530 to 794 s | 6 min |
+| line | 9 | 149 to 208 s | 5 min |
+| window | 3 | 85 to 97 s | 4 min |
+| mux_path | 3 | 52 to 76 s | |
+| injection | 6 | 286 to 449 s | 3 min |
+| model | 6 | 363 to 459 s | 5 min |
+| tail | 72 | 0.9 to 1.7 s | |
+| logic | 1 | 174 s | 5 min with reset and flow |
+| reset | 1 | 0.5 s | |
+| faults | 3 | 608 s of wall time for the step | 40 min for four |
 
 The stdc bench runs over its share in all fifteen runs (pending row stdc_time), the injection testbench in all
 six (injection_time), the model bench in all six (model_time), and the loop bench in every run, its chains over
 45 minutes in all six (loop_time). The line bench stays within its share. CPU time on this machine varies two-
 to threefold with its load and from day to day: the same stdc deck took 883 to 915 s a run beside four other
-simulations on the day of this run.
+simulations on the day of the run of ec1ce1e. More runs than cores cost CPU too: the model bench's line deck
+took 131 s of CPU alone, 145 to 157 s a run with eight copies side by side and 206 to 218 s with sixteen
+(design note "CI run time").
 
 ### Loop at N = 8
 
@@ -291,10 +301,11 @@ held-code core pre-runs side by side, 2 codes above to 14 below the free-running
 twelve cycles where the fitted share is above 0.6, and a fourth where the held cycles lie on one side of the
 converter's middle or reach less than a code beyond it on one side), then the settling run and the ten transistor cycles side by side, every ngspice run on one
 thread. Each sample runs one ngspice as its own job, and the runs beside it take one of six slots shared by
-every loop chain on the machine, so that the runs never outnumber the cores by much (design note "CI run time"). Both samples took 22.4 and 22.7 minutes of
-wall time and 2,211 and 2,237 s of CPU on a loaded eight-core machine (`signoff sim signoff/hipspan.toml loop
---corner tt` on commit ac10157, figures chain_wall_s and cpu_s). A ratio outside 8 to 16 in HIPSPAN_N is
-refused before any run. The tests are
+every loop chain on the machine, so that the loop bench holds at most twelve runs at once (design note "CI
+run time"). In the CI run of 2331115 the tt chains took 2,851 and 3,289 s of wall time and 4,033 and 4,054 s of CPU
+beside the other benches (chain_wall_s and cpu_s); `signoff sim signoff/hipspan.toml loop --corner tt` with
+nothing else running, on the commit before it, took 1,394 s and 3,354 s at tt sample 1. A ratio outside 8 to
+16 in HIPSPAN_N is refused before any run. The tests are
 
 ```
 make setup test
