@@ -70,6 +70,10 @@ xbias_amp_load vbp bias_amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=
 xbias_amp_tail bias_amp_tail bias_vn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias_decap_vbp vbp 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
+* bias decoupling
+xbias_decap_vcn vcn 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xbias_decap_vfn vfn 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
 * est routes from the bias and dacs, as hs_bias and the dacs carry them
 croute_vcn vcn 0 35f
 croute_vfn vfn 0 35f

@@ -80,6 +80,13 @@ xamp_tail amp_tail vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd
 * replica loop compensation
 xdecap_vbp vbp vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
+* bias decoupling
+* the multiplexer's tails and the replica kick vcn and vfn at each reference edge through their gate-drain
+* capacitance; about 0.4 pF on each, as on vbp. With the fine diode's gm at ss (0.21 mS at band 36 and fine
+* code 32, 0.11 mS at band 0) vfn settles a code step with a time constant of about 2.6 to 5.2 ns there.
+xdecap_vcn vcn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xdecap_vfn vfn vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
 * est wire
 cwire_vcn vcn vss {wire*25f}
 cwire_vfn vfn vss {wire*25f}

@@ -24,7 +24,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hipspan import core_offset, measure, model, step_compare, wave
+from hipspan import core_offset, machine, measure, model, step_compare, wave
 
 T_REF = 20e-9
 RATIOS = range(8, 17)
@@ -124,7 +124,30 @@ CPU_SPENT = []
 # one of EXTRA_SLOTS slot files
 EXTRA_SLOTS = 6
 SLOT_FILE = str(Path(os.environ.get("TMPDIR", "/tmp")) / "hipspan_ngspice_slot_%d.lock")
+# a run that waits for a slot leaves a file here, named by the runs that its chain holds and its arrival
+WAIT_FOLDER = Path(os.environ.get("TMPDIR", "/tmp")) / "hipspan_ngspice_waiting"
 OWN_RUN = threading.Lock()
+HELD_LOCK = threading.Lock()
+HELD = [0]
+
+
+def held_runs_now(change=0):
+    with HELD_LOCK:
+        HELD[0] += change
+        return HELD[0]
+
+
+def waiters():
+    """The waiting runs in the order that free slots go to them: the runs of the chain that holds the fewest
+    first, and of those the one that came first. A file whose process has ended is removed."""
+    names = []
+    for name in sorted(os.listdir(WAIT_FOLDER)):
+        pid = int(name.split("_")[2])
+        if pid != os.getpid() and not Path("/proc/%d" % pid).exists():
+            (WAIT_FOLDER / name).unlink(missing_ok=True)
+            continue
+        names.append(name)
+    return names
 
 
 class Slot:
@@ -134,25 +157,74 @@ class Slot:
     ran the machine out of memory beside the other benches, and a gate that waited for free memory still let
     about twenty runs share the eight cores and slowed the model bench past its time-out. With one run a
     chain and six beside them, two a chain for six chains, the loop bench holds at most twelve runs and about
-    17 GB, and a chain's own run never waits for a slot.
+    17 GB, and a chain's own run never waits for a slot. A free slot goes to the chain that holds the fewest
+    runs, because the chains that started first otherwise kept the slots while a later chain ran its third
+    held pre-run alone after the other two. A run beside the chain's own also waits for room on the machine
+    (hipspan.machine), because runs beyond the cores cost CPU.
     """
 
     def __init__(self):
         self.handle = None
-        while True:
-            if OWN_RUN.acquire(blocking=False):
-                return
-            for index in range(EXTRA_SLOTS):
-                handle = open(SLOT_FILE % index, "w")
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                    self.handle = handle
+        self.gate = None
+        if self.own():
+            return
+        WAIT_FOLDER.mkdir(exist_ok=True)
+        arrival = "%020d_%d_%d" % (time.time_ns(), os.getpid(), threading.get_ident())
+        mine = None
+        try:
+            while True:
+                name = "%02d_%s" % (held_runs_now(), arrival)
+                if name != mine:
+                    (WAIT_FOLDER / name).touch()
+                    if mine:
+                        (WAIT_FOLDER / mine).unlink(missing_ok=True)
+                    mine = name
+                if self.own():
                     return
-                except BlockingIOError:
-                    handle.close()
-            time.sleep(1)
+                gate = machine.Gate()
+                room = gate.enter()
+                if room:
+                    if self.take(waiters().index(mine), room):
+                        self.gate = gate
+                        return
+                    gate.leave()
+                time.sleep(1)
+        finally:
+            if mine:
+                (WAIT_FOLDER / mine).unlink(missing_ok=True)
+
+    def own(self):
+        if OWN_RUN.acquire(blocking=False):
+            held_runs_now(1)
+            return True
+        return False
+
+    def take(self, rank, room):
+        """A free slot, where fewer runs wait before this one than slots are free and runs may start."""
+        free = []
+        for index in range(EXTRA_SLOTS):
+            handle = open(SLOT_FILE % index, "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                free.append(handle)
+            except BlockingIOError:
+                handle.close()
+        if rank < min(len(free), room):
+            self.handle = free.pop(0)
+            held_runs_now(1)
+        for handle in free:
+            handle.close()
+        return self.handle is not None
+
+    def started(self):
+        """The run has started, so the machine's gate is left."""
+        if self.gate is not None:
+            self.gate.leave()
+            self.gate = None
 
     def release(self):
+        self.started()
+        held_runs_now(-1)
         if self.handle is None:
             OWN_RUN.release()
         else:
@@ -177,6 +249,7 @@ def run_ngspice(setup, name, text):
         deck.write_text(text)
         log.unlink(missing_ok=True)
         process = start_ngspice(setup, deck, log)
+        slot.started()
         last = index == len(shunts) - 1
         while not last:
             finished, status, usage = os.wait4(process.pid, os.WNOHANG)
@@ -389,6 +462,28 @@ def held_cycles(runs):
             np.concatenate([run["popcount"][skip:] for run in runs]))
 
 
+def one_more_held(setup, coarse, code, start, cycles, runs, held):
+    """One more held pre-run, and every run refitted together: the share, the converter's middle and the line
+    through the settled skews."""
+    extra = held_run(setup, coarse, code, start, "held_%d" % len(runs), cycles)
+    report_held(extra)
+    held["cpu"] += extra["cpu"]
+    runs.append(extra)
+    share = fit_held(runs)
+    if share is None:
+        raise SystemExit("loop: the %d held pre-runs do not settle" % len(runs))
+    held["share"] = share
+    skews, counts = held_cycles(runs)
+    try:
+        middle = core_offset.core_offset_ps(skews, counts)
+    except ValueError as error:
+        raise SystemExit("loop: the %d held pre-runs give no converter mid scale: %s" % (len(runs), error))
+    skew_slope, crossing = np.polyfit([run["code"] for run in runs], [run["settled"] for run in runs], 1)
+    if skew_slope >= 0:
+        raise SystemExit("loop: the %d held pre-runs read %.2f ps a code" % (len(runs), skew_slope))
+    return skews, counts, middle, skew_slope, crossing
+
+
 def injected_lock(setup, coarse, guess, start):
     """Lock code of the injected core, from pre-runs with the code held at and below the guess, side by side.
 
@@ -450,23 +545,8 @@ def injected_lock(setup, coarse, guess, start):
         code = int(min(255, max(0, round((target - crossing) / skew_slope))))
         if code in codes:
             raise SystemExit("loop: the held pre-runs give no converter mid scale")
-        extra = held_run(setup, coarse, code, start, "held_%d" % len(runs), cycles)
-        report_held(extra)
-        held["cpu"] += extra["cpu"]
-        runs.append(extra)
-        share = fit_held(runs)
-        if share is None:
-            raise SystemExit("loop: the %d held pre-runs do not settle" % len(runs))
-        held["share"] = share
-        skews, counts = held_cycles(runs)
-        try:
-            middle = core_offset.core_offset_ps(skews, counts)
-        except ValueError as error:
-            raise SystemExit("loop: the %d held pre-runs give no converter mid scale: %s" % (len(runs), error))
-        # the settled skews of every run, refitted together, on one line
-        skew_slope, crossing = np.polyfit([run["code"] for run in runs], [run["settled"] for run in runs], 1)
-        if skew_slope >= 0:
-            raise SystemExit("loop: the %d held pre-runs read %.2f ps a code" % (len(runs), skew_slope))
+        skews, counts, middle, skew_slope, crossing = one_more_held(setup, coarse, code, start, cycles, runs,
+                                                                    held)
     # cycles short of a code beyond the middle on one side give calibration no popcount there, so one more
     # run is aimed two codes' skew beyond the middle on that side
     step = -skew_slope
@@ -482,22 +562,8 @@ def injected_lock(setup, coarse, guess, start):
         print("held pre-run: the held cycles span %.2f to %.2f ps, short of a code (%.2f ps) %s the converter's "
               "middle at %.2f ps, so code %d is held too" % (np.min(skews), np.max(skews), step,
                                                             "below" if low else "above", middle, code))
-        extra = held_run(setup, coarse, code, start, "held_%d" % len(runs), cycles)
-        report_held(extra)
-        held["cpu"] += extra["cpu"]
-        runs.append(extra)
-        share = fit_held(runs)
-        if share is None:
-            raise SystemExit("loop: the %d held pre-runs do not settle" % len(runs))
-        held["share"] = share
-        skews, counts = held_cycles(runs)
-        try:
-            middle = core_offset.core_offset_ps(skews, counts)
-        except ValueError as error:
-            raise SystemExit("loop: the %d held pre-runs give no converter mid scale: %s" % (len(runs), error))
-        skew_slope, crossing = np.polyfit([run["code"] for run in runs], [run["settled"] for run in runs], 1)
-        if skew_slope >= 0:
-            raise SystemExit("loop: the %d held pre-runs read %.2f ps a code" % (len(runs), skew_slope))
+        skews, counts, middle, skew_slope, crossing = one_more_held(setup, coarse, code, start, cycles, runs,
+                                                                    held)
     print("core_offset_ps = %.2f" % middle)
     lock = (middle - crossing) / skew_slope
     print("core: %.1f kHz a code and %.2f ps of skew a code, free-running lock code %.1f, converter mid scale "

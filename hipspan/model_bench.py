@@ -15,7 +15,7 @@ from statistics import NormalDist
 
 import numpy as np
 
-from hipspan import harness, measure, model, wave
+from hipspan import harness, machine, measure, model, wave
 
 COARSE_PROBES = [0, 21, 42, 63]
 FINE_PROBES = [0, 128, 255]
@@ -79,13 +79,17 @@ class Setup:
         return "\n".join(lines)
 
 
-def run_ngspice(setup, name, text):
-    """Runs a deck; returns its log and the CPU seconds of ngspice."""
+def run_ngspice(setup, name, text, beside=False):
+    """Runs a deck; returns its log and the CPU seconds of ngspice. A run beside the bench's own waits for
+    room on the machine."""
     deck = setup.folder / (name + ".sp")
     log = setup.folder / (name + ".log")
     deck.write_text(text)
-    process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=setup.folder,
-                               stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+
+    def start():
+        return subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=setup.folder,
+                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
+    process = machine.start_beside(start) if beside else start()
     _, status, usage = os.wait4(process.pid, 0)
     code = os.waitstatus_to_exitcode(status)
     output = log.read_text(errors="replace") if log.exists() else ""
@@ -124,11 +128,19 @@ def code_drivers(setup, prefix, width, control):
     return "\n".join(lines)
 
 
-def line_deck(setup):
+# the line deck in parts side by side: the fine DAC current at two halves of the codes (an operating point
+# each, 78 s of CPU at ff sample 1 for all 256) and the probe runs (45 s). Every part holds the same netlist
+# and so the same mismatch draw: the parts gave the same currents and probe waves as the whole deck.
+LINE_PARTS = {"line_levels_low": (range(0, model.FINE_CODES // 2), False),
+              "line_levels_high": (range(model.FINE_CODES // 2, model.FINE_CODES), False),
+              "line": (range(0), True)}
+
+
+def line_deck(setup, codes=range(model.FINE_CODES), probes=True):
     levels = ["alter vfine dc = %d\nop\nlet current = %s\necho level %d $&current\ndestroy all"
-              % (code, FINE_CURRENT, code) for code in range(model.FINE_CODES)]
+              % (code, FINE_CURRENT, code) for code in codes]
     runs = []
-    for index, (coarse, fine) in enumerate((c, f) for c in COARSE_PROBES for f in FINE_PROBES):
+    for index, (coarse, fine) in enumerate((c, f) for c in COARSE_PROBES for f in FINE_PROBES if probes):
         runs.append("\n".join(["alter vcoarse dc = %d" % coarse, "alter vfine dc = %d" % fine,
                                "tran 10p %.6gn 0 %.6gp" % ((PROBE_STOP_LOWEST if coarse == 0 else PROBE_STOP) * 1e9,
                                                             PROBE_STEP * 1e12),
@@ -643,19 +655,19 @@ def share_skews(references, lines, count):
     return skews[-count:]
 
 
-def measure_share(setup, params, n_ratio):
+def measure_share(setup, params, n_ratio, beside=False):
     """Injection share at the model's lock point of a ratio, from a free-running pass and an injected one."""
     coarse, fine = model.lock_point(params, n_ratio)
     frequency = params.line_frequency(coarse, fine)
     tag = "share_%d" % n_ratio
     _, free_cpu = run_ngspice(setup, tag + "_free", share_deck(setup, tag + "_free", coarse, fine, frequency, [],
-                                                               share_free_stop(frequency)))
+                                                               share_free_stop(frequency)), beside)
     replaced, period, delay = free_pass(setup, *read_share_run(setup, tag + "_free"))
     # the run repeats the free pass up to the first edge, which leads the ring's own edge by SHARE_START_PS
     first = replaced - delay - SHARE_START_PS * 1e-12
     edges = [first + index * SHARE_DIVIDE * period for index in range(SHARE_INJECTIONS)]
     _, run_cpu = run_ngspice(setup, tag, share_deck(setup, tag, coarse, fine, 1 / period, edges,
-                                                    edges[-1] + delay + 1e-9))
+                                                    edges[-1] + delay + 1e-9), beside)
     _, references, lines, _, _ = read_share_run(setup, tag)
     skews = share_skews(references[references > first], lines, SHARE_INJECTIONS)
     share, residual = model.injection_share([skews])
@@ -697,11 +709,15 @@ def worst_lock(lanes, stochastic=False):
 def main():
     try:
         setup = Setup()
-        # the three block decks are independent, so they run side by side, each ngspice on one thread
-        decks = [("line", line_deck(setup)), ("window", window_deck(setup)), ("converter", converter_deck(setup))]
+        # the block decks are independent, so they run side by side, each ngspice on one thread
+        decks = [("converter", converter_deck(setup)), ("window", window_deck(setup))]
+        decks += [(name, line_deck(setup, *part)) for name, part in LINE_PARTS.items()]
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
-            (line_output, line_cpu), (_, window_cpu), (_, converter_cpu) = pool.map(
-                lambda deck: run_ngspice(setup, *deck), decks)
+            outputs = list(pool.map(lambda item: run_ngspice(setup, *item[1], beside=item[0] > 0),
+                                    enumerate(decks)))
+        (_, converter_cpu), (_, window_cpu) = outputs[:2]
+        line_output = "\n".join(output for output, _ in outputs[2:])
+        line_cpu = sum(cpu for _, cpu in outputs[2:])
         table, level = read_line(setup, line_output)
         opens, closes = read_windows(setup)
         skews, words = read_converter(setup)
@@ -711,7 +727,7 @@ def main():
         params = model.Params(COARSE_PROBES, FINE_PROBES, table, level, thresholds[:31], thresholds[31],
                               float(np.mean([np.mean(values) for values in opens])),
                               float(np.mean([np.mean(values) for values in closes])),
-                              source={"line": "line.sp", "fine_level": "line.sp", "window": "window.sp",
+                              source={"line": "line.sp", "fine_level": "line_levels_*.sp", "window": "window.sp",
                                       "converter": "converter.sp"})
         # a ratio that no band reaches has no lock point to inject at, so the model keeps the shares measured
         reached, unreached = [], []
@@ -723,7 +739,8 @@ def main():
                 continue
             reached.append(ratio)
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(reached))) as pool:
-            shares = list(pool.map(lambda ratio: measure_share(setup, params, ratio), reached))
+            shares = list(pool.map(lambda item: measure_share(setup, params, item[1], item[0] > 0),
+                                   enumerate(reached)))
         # where neither ratio is reached the plant keeps no share, an ideal injection, and says so
         if shares:
             params = dataclasses.replace(params, injection_share=[(share["frequency"], share["share"])
