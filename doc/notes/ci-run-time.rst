@@ -227,3 +227,57 @@ and its third held pre-run (started after the other two had ended, 14 minutes la
 against the time-out's 3,600. A free slot that goes to the chain holding the fewest runs, with the chains'
 waiting runs named in a folder by the runs that their chain holds and their arrival, was written and passed
 a unit test after this run, but has not been run in CI, so it was not committed.
+
+Runs beyond the cores
+---------------------
+
+Failure: ``bash .ci/run`` in a clean clone of commit 5e0b3d3 (empty HOME, nothing else running) passed in
+5,067 s (84 minutes: specification step 4,513 s, fault step 477 s), still over the 70 minutes.
+
+Cause, measured on this machine with nothing else running, on the decks of that run:
+
+- The stdc deck of tt sample 1 took 397 s of CPU alone and 487 to 527 s a copy with eight copies side by
+  side (1.23 to 1.33 times), where it took 581 s in the CI run. With the line deck's 1.15 and 1.6 times at
+  eight and sixteen copies (section above), every run beyond the cores costs CPU, and eight runs already
+  cost about a quarter more than one.
+- In the CI run of 2331115 every loop run got 55 to 60% of a core (tt sample 1: held pre-runs of 530 to
+  551 s of CPU in 885 s of wall time, settling run 859 s in 1,493 s), so about fourteen runs shared the eight
+  cores for most of the specification step: signoff's eight jobs, up to six loop runs in the slots and the
+  model bench's decks beside its own.
+- The model bench's line deck (ff sample 1) took 128 s of CPU alone, 78 s of it in the 256 operating points
+  of the fine DAC current and 45 s in the twelve probe runs, and it set the bench's wall time. The fault
+  step runs the model bench corner after corner, two samples at a time, so that line deck was on its
+  critical path three times (10.1 minutes in the run of 2331115).
+
+Fixes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Check
+     - Effect
+   * - A run beside a bench's own (the loop chains' runs in the slots, the model bench's decks beyond its
+       first) starts only while fewer ngspice processes than the cores and two run on the machine
+       (hipspan/machine.py); the count and the start are made under one file lock. A bench's own run never
+       waits.
+     - unit tests: a stand-in ngspice beside three other runs with room for five runs two at once; the
+       count sees a process named ngspice
+     - CI run below
+   * - A free slot goes to the waiting run of the chain that holds the fewest runs, and of those to the
+       one that came first (the fix written after the run of 2331115)
+     - unit tests: the order of the waiting runs, a stale run's file removed, twelve runs of one chain see
+       seven running
+     - CI run below
+   * - The model bench's line deck in three parts side by side (fine DAC current at codes 0 to 127 and 128
+       to 255, and the probe runs), each with the same netlist and so the same mismatch draw
+     - the two level parts and the probe part of ff sample 1's deck gave the same currents and probe
+       waves as the whole deck; ``make model CORNER=ff`` gave the same figures to the last digit as the CI
+       run of 2331115 in 2.2 minutes of wall time for both samples
+     - CI run below
+
+The count of two runs beyond the cores was chosen with a rough model of the schedule (signoff's eight jobs
+in the order of the rows, each bench's CPU alone estimated from the runs above, a run's CPU 1.28 times its
+CPU alone with eight runs and 0.045 more for each run beyond), which was written for this choice and not kept: it put the specification step about
+six minutes sooner than with no count, with no chain longer, and sooner still at eight, where the chains
+came within a few minutes of their time-out.
