@@ -180,6 +180,12 @@ zero initial conditions.
        made the core's operating point fail at tt sample 1, so they are not in the cell. With the kept feedback
        share of M15 the replaced cycle is 6 to 16 ps long and dj_ps reads 11.82 to 15.39 ps at ss and ff in a
        sim of commit 36e1198, with none at tt, where the runs left their start code by 3 and 4 codes.
+       bias_disturbance, met on the schematic ring in the CI runs of e6ecabe, 795c85f and 16416b1, missed on
+       the drawn ring (0.792 mV at ss sample 2 on vfn and 0.512 mV at ff sample 1 on vcn in the CI run of
+       2331115) and was left on the pending list from 9666f5e, against the rule on met rows. With 0.4 pF on
+       vcn and vfn in hs_bias (design note "Bias disturbance on the drawn ring") it reads 0.235 to 0.407 mV
+       and dj_ps 3.65 to 17.35 ps in all six samples (signoff run of the specification step on commit
+       5ea3dd2, other mismatch draws than before); both rows are met and off the pending list.
    * - M4
      - The stdc bench ran a 7.5 ns reference with an ideal slew bias, unlike the loop.
      - serious
@@ -352,7 +358,10 @@ synthesis or the project's own figures.
        reference nets, and the core's mid scale moved to 15 to 44 ps; the route to the taps now carries its
        own 15 fF estimate, so both converter inputs carry one load (design note "Loop on the drawn ring: one
        load on both converter inputs"). With the extracted delay cells the stdc bench reads -21.7 to
-       12.1 ps (CI rehearsal of commit 6461f47).
+       12.1 ps (CI rehearsal of commit 6461f47). With the bias decoupling of M3 (other mismatch draws) the
+       stdc bench reads -18.4 to 13.4 ps, 14 of 30 figures outside, and the core's mid scale lies at -3.6
+       to 7.9 ps, outside 6 ps at tt sample 1 and ff sample 1 (signoff run of the specification step on
+       commit 5ea3dd2). Open.
 
 Review after the third milestone
 --------------------------------

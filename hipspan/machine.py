@@ -56,12 +56,17 @@ class Gate:
             self.handle = None
 
 
-def start_beside(start):
-    """Starts a run beside the bench's own once the machine has room, and returns what start returned."""
-    gate = Gate()
-    while not gate.enter():
+def start_run(start, own):
+    """Starts a run as the bench's own where the lock own is free, and else beside it once the machine has
+    room, whichever comes first, so that a bench whose runs beside wait still runs one at a time. Returns
+    what start returned and whether the run holds own, which the caller releases when the run ends."""
+    while True:
+        if own.acquire(blocking=False):
+            return start(), True
+        gate = Gate()
+        if gate.enter():
+            try:
+                return start(), False
+            finally:
+                gate.leave()
         time.sleep(1)
-    try:
-        return start()
-    finally:
-        gate.leave()

@@ -10,6 +10,7 @@ import os
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 from statistics import NormalDist
 
@@ -79,9 +80,14 @@ class Setup:
         return "\n".join(lines)
 
 
-def run_ngspice(setup, name, text, beside=False):
-    """Runs a deck; returns its log and the CPU seconds of ngspice. A run beside the bench's own waits for
-    room on the machine."""
+# the bench's own run, which signoff counts as its job; runs beside it wait for room on the machine or for
+# this to be free, so that the bench never waits on the other benches alone (ss sample 1 passed its 15-minute
+# time-out in a CI run while its second share pair waited for room beside the loop chains)
+OWN_RUN = threading.Lock()
+
+
+def run_ngspice(setup, name, text):
+    """Runs a deck as the bench's own run or beside it; returns its log and the CPU seconds of ngspice."""
     deck = setup.folder / (name + ".sp")
     log = setup.folder / (name + ".log")
     deck.write_text(text)
@@ -89,8 +95,12 @@ def run_ngspice(setup, name, text, beside=False):
     def start():
         return subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck)], cwd=setup.folder,
                                 stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
-    process = machine.start_beside(start) if beside else start()
-    _, status, usage = os.wait4(process.pid, 0)
+    process, own = machine.start_run(start, OWN_RUN)
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        if own:
+            OWN_RUN.release()
     code = os.waitstatus_to_exitcode(status)
     output = log.read_text(errors="replace") if log.exists() else ""
     errors = [line for line in output.splitlines() if "error" in line.lower()]
@@ -655,19 +665,19 @@ def share_skews(references, lines, count):
     return skews[-count:]
 
 
-def measure_share(setup, params, n_ratio, beside=False):
+def measure_share(setup, params, n_ratio):
     """Injection share at the model's lock point of a ratio, from a free-running pass and an injected one."""
     coarse, fine = model.lock_point(params, n_ratio)
     frequency = params.line_frequency(coarse, fine)
     tag = "share_%d" % n_ratio
     _, free_cpu = run_ngspice(setup, tag + "_free", share_deck(setup, tag + "_free", coarse, fine, frequency, [],
-                                                               share_free_stop(frequency)), beside)
+                                                               share_free_stop(frequency)))
     replaced, period, delay = free_pass(setup, *read_share_run(setup, tag + "_free"))
     # the run repeats the free pass up to the first edge, which leads the ring's own edge by SHARE_START_PS
     first = replaced - delay - SHARE_START_PS * 1e-12
     edges = [first + index * SHARE_DIVIDE * period for index in range(SHARE_INJECTIONS)]
     _, run_cpu = run_ngspice(setup, tag, share_deck(setup, tag, coarse, fine, 1 / period, edges,
-                                                    edges[-1] + delay + 1e-9), beside)
+                                                    edges[-1] + delay + 1e-9))
     _, references, lines, _, _ = read_share_run(setup, tag)
     skews = share_skews(references[references > first], lines, SHARE_INJECTIONS)
     share, residual = model.injection_share([skews])
@@ -713,8 +723,7 @@ def main():
         decks = [("converter", converter_deck(setup)), ("window", window_deck(setup))]
         decks += [(name, line_deck(setup, *part)) for name, part in LINE_PARTS.items()]
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
-            outputs = list(pool.map(lambda item: run_ngspice(setup, *item[1], beside=item[0] > 0),
-                                    enumerate(decks)))
+            outputs = list(pool.map(lambda deck: run_ngspice(setup, *deck), decks))
         (_, converter_cpu), (_, window_cpu) = outputs[:2]
         line_output = "\n".join(output for output, _ in outputs[2:])
         line_cpu = sum(cpu for _, cpu in outputs[2:])
@@ -739,8 +748,7 @@ def main():
                 continue
             reached.append(ratio)
         with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(reached))) as pool:
-            shares = list(pool.map(lambda item: measure_share(setup, params, item[1], item[0] > 0),
-                                   enumerate(reached)))
+            shares = list(pool.map(lambda ratio: measure_share(setup, params, ratio), reached))
         # where neither ratio is reached the plant keeps no share, an ideal injection, and says so
         if shares:
             params = dataclasses.replace(params, injection_share=[(share["frequency"], share["share"])

@@ -279,5 +279,6 @@ Fixes:
 The count of two runs beyond the cores was chosen with a rough model of the schedule (signoff's eight jobs
 in the order of the rows, each bench's CPU alone estimated from the runs above, a run's CPU 1.28 times its
 CPU alone with eight runs and 0.045 more for each run beyond), which was written for this choice and not kept: it put the specification step about
-six minutes sooner than with no count, with no chain longer, and sooner still at eight, where the chains
-came within a few minutes of their time-out.
+six minutes sooner than with no count, with no chain longer, and two minutes sooner again at eight. The count
+keeps two places beyond the cores so that the chains' runs beside their own still start while signoff's other
+jobs hold the cores.

@@ -139,12 +139,15 @@ The layout fault delay_cell_open_drain leaves one output strip of the delay cell
 
 The first loop's dj_ps of 31 to 63 ps came first from the period after the falling reference edge, which the
 multiplexer's drain switches removed (design note "Falling reference edge"), and then from the replaced
-cycle, 23 to 32 ps short with the converter's mid scale 6 to 29 ps late in the core. On the extracted ring
-dj_ps reads 8.07 and 11.31 ps where the converter's middle in the core lies 9.9 and 2.4 ps late (tt sample 1,
-ss sample 1), 18.00 ps at tt sample 2 (18.7 ps late), and 28.06 to 33.35 ps where it lies 14.8 to 18.8 ps
-late (ss sample 2, ff), where the replaced cycle is 23.1 to 32.3 ps short (loop bench, CI run). The converter's
-offset sets it, so the row stays listed with converter_offset and core_offset. The attempts are in the design
-note "Deterministic jitter attempts".
+cycle, 23 to 32 ps short with the converter's mid scale 6 to 29 ps late in the core. On the extracted ring it
+read 8.07 to 33.35 ps in the CI run of 2331115, with the converter's middle in the core 2.4 to 18.8 ps late
+and a reference edge moving vcn or vfn by up to 0.792 mV. With 0.4 pF on vcn and vfn in hs_bias (design note
+"Bias disturbance on the drawn ring") dj_ps reads 8.66 and 9.52 ps at tt, 3.96 and 3.65 ps at ss and 17.35 and
+13.16 ps at ff, the converter's middle in the core lies at -3.6 to 7.9 ps and the bias moves by at most
+0.407 mV (loop bench, CI run). The capacitors also changed the mismatch draws of every device after them, so
+the fall is not shown to be theirs alone. At ff the replaced cycle still sets dj_ps and the period deviation
+(7.71 and 5.58 ps against 4, pending). The earlier attempts are in the design note "Deterministic jitter
+attempts".
 
 At N = 8 the injected edge lands 64.0 to 136.1 ps late at 400 MHz (the injection testbench's offset at the
 lock point above). The design note "Multiplexer path difference" traces it to both pairs loading the outputs
@@ -299,13 +302,15 @@ It runs the two samples side by side. Each runs two line probes, free-running co
 two apart side by side (one more where none puts the lock code well inside the fine range), then three
 held-code core pre-runs side by side, 2 codes above to 14 below the free-running lock code (held again for
 twelve cycles where the fitted share is above 0.6, and a fourth where the held cycles lie on one side of the
-converter's middle or reach less than a code beyond it on one side), then the settling run and the ten transistor cycles side by side, every ngspice run on one
-thread. Each sample runs one ngspice as its own job, and the runs beside it take one of six slots shared by
-every loop chain on the machine, so that the loop bench holds at most twelve runs at once (design note "CI
-run time"). In the CI run of 2331115 the tt chains took 2,851 and 3,289 s of wall time and 4,033 and 4,054 s of CPU
-beside the other benches (chain_wall_s and cpu_s); `signoff sim signoff/hipspan.toml loop --corner tt` with
-nothing else running, on the commit before it, took 1,394 s and 3,354 s at tt sample 1. A ratio outside 8 to
-16 in HIPSPAN_N is refused before any run. The tests are
+converter's middle or reach less than a code beyond it on one side), then the settling run and the ten
+transistor cycles side by side, every ngspice run on one thread. Each sample runs one ngspice as its own job.
+A run beside it takes one of six slots shared by every loop chain on the machine, the waiting run of the
+chain that holds the fewest runs first, and starts only while fewer ngspice runs than the cores and two run
+on the machine (hipspan/machine.py), because runs beyond the cores cost CPU (design note "CI run time"). The
+model bench's decks beyond its first wait for the same room. `make loop CORNER=ss` with nothing else running,
+on the netlists and loop bench of commit 5ea3dd2 before it was committed, took 1,012 and 1,126 s of wall time
+and 2,403 and 2,695 s of CPU (chain_wall_s and cpu_s); the chains' times in CI are in section CPU time. A
+ratio outside 8 to 16 in HIPSPAN_N is refused before any run. The tests are
 
 ```
 make setup test
