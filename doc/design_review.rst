@@ -426,7 +426,11 @@ more by another reviewer, who found R6 to R10.
        twenty runs share the cores, and CI took 7,116 s. With one run a chain and six slots beside them
        (commit 2331115) CI passed in 5,826 s (97 minutes), every chain within its time-out (2,531 to 3,330
        s); still open, because it is over 70 minutes and the specification step alone holds 81 minutes of
-       all eight cores' CPU.
+       all eight cores' CPU. With the runs beside the benches' own held to two beyond the cores and the
+       model bench's line deck in three parts (commit 5ea3dd2) the specification step alone took 67 minutes
+       and 61.6 minutes of the eight cores' CPU; the CI run of 5b73b68 was stopped when the model bench passed its
+       time-out beside the loop chains (mended in 2a90a3b), and that of 2a90a3b had not ended when this was
+       written. Open (pending row ci_time).
    * - M26
      - lock_typical, lock_corners, lock_time_fallback and logic_bench, once met, missed on the drawn ring.
      - blocking
@@ -447,7 +451,7 @@ more by another reviewer, who found R6 to R10.
        and both DACs and load the ring with the taps' input stages (design note "Bias in the drawn blocks'
        benches").
      - Met: signoff/hipspan_drawn.toml judges all seven rows (ring 242.4 to 1,150.6 MHz, cell delay 78.4 to
-       375.4 ps at tt, ss and ff).
+       375.4 ps at tt, ss and ff; with the bias decoupling of M3 in the bench bias 78.3 to 368.5 ps).
    * - M28
      - The slow corner is hot and the fast corner cold, and the line runs about 2.2 times faster at 125 C
        than at -40 C, so the range misses at the crossings (535 MHz at ff, 125 C and 1.71 V at the bottom,

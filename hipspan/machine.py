@@ -2,9 +2,10 @@
 
 Eight copies of the stdc deck side by side took 1.23 to 1.33 times its CPU alone, and sixteen copies of the
 model bench's line deck 1.6 times, so runs beyond the cores cost CPU as well as wall time (design note "CI
-run time"). A bench's own run, which signoff counts as its job, never waits; a run beside it starts only
-while fewer than MACHINE_RUNS ngspice processes run on the machine. The count and the start of the run are
-made under one file lock, so that two benches never both take the last place.
+run time"). A bench's own run, which signoff counts as its job, never waits; a run beside it starts while
+fewer than MACHINE_RUNS ngspice processes run on the machine, or as the bench's own run once that is free.
+The count and the start of the run are made under one file lock, so that two benches never both take the
+last place.
 """
 import fcntl
 import os

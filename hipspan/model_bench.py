@@ -82,7 +82,7 @@ class Setup:
 
 # the bench's own run, which signoff counts as its job; runs beside it wait for room on the machine or for
 # this to be free, so that the bench never waits on the other benches alone (ss sample 1 passed its 15-minute
-# time-out in a CI run while its second share pair waited for room beside the loop chains)
+# time-out in the CI run of commit 5b73b68 while its second share pair waited for room beside the loop chains)
 OWN_RUN = threading.Lock()
 
 

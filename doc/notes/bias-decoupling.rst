@@ -31,12 +31,11 @@ the first vfn filter, whose 35 ns constant made the pre-run read the line slow, 
 Run
 ---
 
-``make loop CORNER=ss`` (both samples, extracted ring, the netlists and loop bench of commit 5ea3dd2, nothing else
-running): bias_move_mv
-0.235 and 0.355 mV (0.350 and 0.792 mV in the CI run of 2331115), both locked, dj_ps 3.96 and 3.65 ps.
-``signoff run signoff/hipspan.toml --only spec`` in a clean clone of the same commit then met the row in all
-six samples, 0.235 to 0.407 mV (0.407 mV at ff sample 1), and deterministic_jitter in all six, 3.65 to 17.35
-ps, with the stretch row at ss (3.65 and 3.96 ps against 8).
+``make loop CORNER=ss`` (both samples, extracted ring, the netlists and loop bench of commit 5ea3dd2, nothing
+else running): bias_move_mv 0.235 and 0.355 mV (0.350 and 0.792 mV in the CI run of 2331115), both locked,
+dj_ps 3.96 and 3.65 ps. ``signoff run signoff/hipspan.toml --only spec`` in a clean clone of the same commit
+then met the row in all six samples, 0.235 to 0.407 mV (0.407 mV at ff sample 1), and deterministic_jitter in
+all six, 3.65 to 17.35 ps, with the stretch row at ss (3.65 and 3.96 ps against 8).
 
 The tail bench's operating points, which a capacitor cannot move, moved too (fine_share_spread_bottom at ff
 from 6.32% in the CI run of 2331115 to 5.39%), so the two capacitors changed the mismatch draws of the devices

@@ -276,9 +276,28 @@ Fixes:
        run of 2331115 in 2.2 minutes of wall time for both samples
      - CI run below
 
-The count of two runs beyond the cores was chosen with a rough model of the schedule (signoff's eight jobs
-in the order of the rows, each bench's CPU alone estimated from the runs above, a run's CPU 1.28 times its
-CPU alone with eight runs and 0.045 more for each run beyond), which was written for this choice and not kept: it put the specification step about
-six minutes sooner than with no count, with no chain longer, and two minutes sooner again at eight. The count
-keeps two places beyond the cores so that the chains' runs beside their own still start while signoff's other
-jobs hold the cores.
+The count of two runs beyond the cores was chosen with a rough model of the schedule (signoff's eight jobs in
+the order of the rows, each bench's CPU alone estimated from the runs above, a run's CPU 1.28 times its CPU
+alone with eight runs and 0.045 more for each run beyond), which was written for this choice and not kept: it
+put the specification step about six minutes sooner than with no count, with no chain longer, and two minutes
+sooner again at eight. The count keeps two places beyond the cores so that the chains' runs beside their own
+still start while signoff's other jobs hold the cores.
+
+``signoff run signoff/hipspan.toml --only spec`` in a clean clone of commit 5ea3dd2 (nothing else running)
+then took 4,041 s (67 minutes) and 29,546 CPU-seconds, 61.6 minutes of all eight cores, against 4,513 s and
+38,784 CPU-seconds for the same step of 5e0b3d3: stdc 352 to 469 s a run (530 to 794 s), the loop chains
+2,546 to 3,319 s of CPU (3,020 to 4,054 s) and 1,620 to 2,870 s of wall time. The line bench ended 4 minutes
+in and the stdc bench 20, so the chains started 11 to 20 minutes in (15 to 31 before), and the model bench's
+runs took 4.5 to 10.3 minutes. Every other bench had ended 59 minutes in; the last 8 minutes ran only the
+last chains' settling and transistor runs, ff sample 2's settling run having waited for room behind the
+injection testbench.
+
+Failure: ``bash .ci/run`` in a clean clone of commit 5b73b68 (the same benches) was stopped 69 minutes into
+its specification step, because the model bench at ss sample 1 had passed its 15-minute time-out: its second
+share pair waited from 7 minutes in until the time-out for room on the machine, which the loop chains' runs
+held. The same decks ran about a third slower than in the spec run an hour before (stdc 489 to 663 s a run),
+with the same code and count of runs.
+
+Fix: the model bench keeps an own run as the loop chains do. A run beside it starts when the machine has
+room or when the bench's own run is free, whichever comes first, so the bench always has one run going
+(unit tests in tests/test_machine.py; ``make model CORNER=ff`` gave the same figures).

@@ -31,54 +31,57 @@ lock. Its ports, sequence and registers are in doc/design.rst.
 Every figure names its run and says whether it comes from the model, the schematic or an extracted layout.
 The ring (hs_ring: the multiplexer and four delay cells with their routes) and the replica delay cell are
 simulated from their extracted layouts (capacitance only) in every bench; the other blocks are schematics.
-Figures not met are listed in `signoff/pending` with their reason. "CI run" is `bash .ci/run` in a clean
-clone of commit 2331115 with an empty HOME (section CI run below), which passed: SIGNOFF OPEN and SIGNOFF
-PASS. Its figures of the line, stdc, tail, window, mux_path, injection, model and logic benches equal those of
-the CI run of ec1ce1e.
+Figures not met are listed in `signoff/pending` with their reason. "Spec run" is `signoff run
+signoff/hipspan.toml --only spec` in a clean clone of commit 5ea3dd2, the specification step of CI on its own
+(section CI run below); the later commits change no netlist, deck or bench figure. Commit 5ea3dd2 put 0.4 pF on
+vcn and vfn in hs_bias, and with them every device that the netlists expand after them draws other mismatch,
+so every sample's figures differ from the runs before it (design note "Bias disturbance on the drawn ring").
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| range_low | at most 400 MHz | 221.5 to 303.7 MHz over the nine samples (303.7 at ff sample 1) | extracted ring, line bench, CI run |
-| range_high | at least 800 MHz | 976.9 to 1,125.4 MHz (976.9 at tt sample 1) | extracted ring, line bench, CI run |
-| range_budget_low (own) | at most 330 MHz at ff | 290.6 to 303.7 MHz | extracted ring, line bench, CI run |
-| range_budget_high (own) | at least 1,000 MHz at ss | 1,073.2 to 1,125.4 MHz | extracted ring, line bench, CI run |
-| band_overlap | at least 16 codes | 85.1 to 133.7 codes (85.1 at ss sample 3) | extracted ring, line bench, CI run |
-| line power near 800 MHz (printed) | | 4.11 to 4.31 mW at tt, line with bias and DACs | extracted ring, line bench, CI run |
-| tail_spread_top (own) | sigma/mean at most 0.03 | 0.0221, 0.0180 and 0.0257 at tt, ss and ff | schematic, tail bench, 24 seeds, CI run |
-| fine_share_spread_top (own) | sigma/mean at most 0.05 | 0.0333 to 0.0453 | as tail_spread_top |
-| fine_share_spread_bottom (own) | sigma/mean at most 0.05 | 0.0547, 0.0453 and 0.0632 at tt, ss and ff, missed at tt and ff (pending) | as tail_spread_top |
-| converter_gain | at least 0.2 code/ps | 0.251 to 0.775 code/ps | stdc bench on the core's edges, extracted delay cells, CI run, five samples a corner |
+| range_low | at most 400 MHz | 223.4 to 299.0 MHz over the nine samples (299.0 at ff sample 1) | extracted ring, line bench, spec run |
+| range_high | at least 800 MHz | 981.3 to 1,125.8 MHz (981.3 at tt sample 1) | extracted ring, line bench, spec run |
+| range_budget_low (own) | at most 330 MHz at ff | 288.3 to 299.0 MHz | extracted ring, line bench, spec run |
+| range_budget_high (own) | at least 1,000 MHz at ss | 1,077.5 to 1,125.8 MHz | extracted ring, line bench, spec run |
+| band_overlap | at least 16 codes | 87.9 to 135.2 codes (87.9 at ss sample 3) | extracted ring, line bench, spec run |
+| line power near 800 MHz (printed) | | 4.11 to 4.29 mW at tt, line with bias and DACs | extracted ring, line bench, CI run of 5b73b68 (stopped) |
+| tail_spread_top (own) | sigma/mean at most 0.03 | 0.0171 to 0.0246 at tt, ss and ff (0.0246 at ff) | schematic, tail bench, 24 seeds, spec run |
+| fine_share_spread_top (own) | sigma/mean at most 0.05 | 0.0280 to 0.0376 | as tail_spread_top |
+| fine_share_spread_bottom (own) | sigma/mean at most 0.05 | 0.0387 to 0.0539, missed at ff (0.0539, pending) | as tail_spread_top |
+| converter_gain | at least 0.2 code/ps | 0.400 to 0.775 code/ps | stdc bench on the core's edges, extracted delay cells, spec run, five samples a corner |
 | converter_monotonic | no reversal | none in the fifteen samples | as converter_gain |
-| converter_offset (own) | within 6 ps | -21.8 to 12.2 ps, 14 of 29 figures outside, none at ff sample 2 and 400 MHz | as converter_gain |
-| sign_polarity (own) | no wrong sign at 10 ps | 1 to 4 wrong signs in tt samples 2 and 5, ss samples 2, 4 and 5 and ff sample 2 | as converter_gain |
-| injection_share_800, _400 (own) | within 0.5 | 0.025 to 0.388 at 800 MHz, 0.083 to 0.207 at 400 MHz; see the table below | extracted ring, injection testbench, CI run |
-| window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 316.7, close 313.2 ps at 800 MHz, open 941.8, close 311.0 ps at 400 MHz; ss: 215.3, 405.5, 842.2, 402.2 ps; ff: 389.3, 252.4, 1014.3, 251.1 ps | schematic, window bench, CI run |
-| count_capture, divider_count (own) | no wrong capture, every ratio N | 0 and 0 at tt, ss and ff | schematic, window bench, CI run |
-| mux_path_800, mux_path_400 (own) | at most 4 ps | 4.40 and 114.39 ps at tt, 24.20 and 23.06 ps at ss, 4.90 and 100.44 ps at ff | extracted ring, mux_path bench, CI run |
-| lock_typical | locked | both tt samples locked (codes 150 and 68) | extracted ring, loop bench settling run at calibration's gains, CI run |
-| lock_corners | locked | all six samples locked: at ss codes 127 and 57, at ff 108 and 199 | as lock_typical |
-| deterministic_jitter | at most 20 ps | 8.07 and 18.00 ps at tt, 11.31 and 33.35 ps at ss, 28.06 and 32.66 ps at ff (pending) | extracted ring, loop bench transistor run, CI run |
-| deterministic_jitter_slow_extracted (stretch) | at most 8 ps at ss | 11.31 and 33.35 ps | as deterministic_jitter |
-| start_in_lock (own) | at most 2 codes | 1 code in five samples, 0 at ss sample 2 | as deterministic_jitter |
-| period_deviation (own) | at most 4 ps | 1.80 and 1.57 ps at tt, 0.85 and 1.02 ps at ss, 7.27 and 7.32 ps at ff (pending) | as deterministic_jitter |
-| bias_disturbance (own) | at most 0.5 mV | 0.364 and 0.476 mV at tt, 0.350 and 0.792 mV at ss, 0.512 and 0.494 mV at ff (pending) | as deterministic_jitter |
+| converter_offset (own) | within 6 ps | -18.4 to 13.4 ps, 14 of 30 figures outside (pending) | as converter_gain |
+| sign_polarity (own) | no wrong sign at 10 ps | up to 4 wrong signs, in 4 of 18 figures (4 at ff sample 2; pending) | as converter_gain |
+| injection_share_800, _400 (own) | within 0.5 | 0.041 to 0.372 at 800 MHz, 0.150 to 0.296 at 400 MHz | extracted ring, injection testbench, spec run |
+| window rows (own) | 150 to 475 ps (open at 400 MHz to 1100 ps) | tt: open 316.7, close 313.2 ps at 800 MHz, open 941.8, close 311.0 ps at 400 MHz; ss: 215.3, 405.5, 842.2, 402.2 ps; ff: 389.3, 252.4, 1014.3, 251.1 ps | schematic, window bench, spec run (the same as in the CI run of 2331115) |
+| count_capture, divider_count (own) | no wrong capture, every ratio N | 0 and 0 at tt, ss and ff | schematic, window bench, spec run |
+| mux_path_800, mux_path_400 (own) | at most 4 ps | 4.78 to 23.50 ps at 800 MHz (23.50 at ss), 23.59 to 114.84 ps at 400 MHz (114.84 at tt) (pending) | extracted ring, mux_path bench, spec run |
+| lock_typical | locked | both tt samples locked (codes 202 and 195) | extracted ring, loop bench settling run at calibration's gains, spec run |
+| lock_corners | locked | all six samples locked: at ss codes 172 and 80, at ff 102 and 158 | as lock_typical |
+| deterministic_jitter | at most 20 ps | 8.66 and 9.52 ps at tt, 3.96 and 3.65 ps at ss, 17.35 and 13.16 ps at ff | extracted ring, loop bench transistor run, spec run |
+| deterministic_jitter_slow_extracted (stretch) | at most 8 ps at ss | 3.96 and 3.65 ps | as deterministic_jitter |
+| start_in_lock (own) | at most 2 codes | 2 codes in four samples, 1 at ff | as deterministic_jitter |
+| period_deviation (own) | at most 4 ps | 2.65 and 1.75 ps at tt, 0.78 and 1.07 ps at ss, 7.71 and 5.58 ps at ff (pending) | as deterministic_jitter |
+| bias_disturbance (own) | at most 0.5 mV | 0.291 and 0.268 mV at tt, 0.235 and 0.355 mV at ss, 0.407 and 0.378 mV at ff | as deterministic_jitter |
 | loop_count, loop_sign (own) | no error | none in the six runs | as deterministic_jitter |
-| core_offset (own) | within 6 ps | 9.89 and 18.71 ps at tt, 2.39 and 17.05 ps at ss, 14.76 and 18.78 ps at ff (pending) | extracted ring, loop bench held pre-runs, CI run |
-| power | at most 12 mW | 8.149 and 8.079 mW at tt, analog core only | as deterministic_jitter |
-| model_vs_transistors | at most 20% | 4.40 and 9.38% at tt, 2.78 and 4.55% at ss, 118.52 and 18.10% at ff (pending) | model against the settling run, loop bench, CI run |
-| loop_bandwidth | 0.5 to 2.5 MHz | 1.38 to 1.99 MHz in all six samples | model, model bench, CI run |
-| phase_margin | at least 55 deg | 71.38 to 77.91 deg | model, model bench, CI run |
-| model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.21 to 0.53%, 0.01 to 0.02 deg | model, model bench, CI run |
-| lock_time_stochastic | at most 25 us | 17.28 to 19.08 us in all six samples | model with the logic in Icarus, model bench, CI run |
-| lock_time_fallback | at most 25 us | 10.70 to 11.62 us in all six samples | as lock_time_stochastic |
-| logic_bench, logic_cases | no failure, at least 6 cases | 0 of 15 cases fail | RTL around the model's plant, logic bench, CI run |
-| logic_reset | no unknown bit | 0 of 281 bits | RTL in Icarus, reset bench, CI run |
-| faults | each caught | divider_wrap_early (count_capture), fine_reference_narrow (lock_time_fallback) and logic_sticky_read_clear (registers case) caught | signoff's fault check on patched copies, CI run |
+| core_offset (own) | within 6 ps | 7.91 and 3.86 ps at tt, -3.59 and -1.62 ps at ss, 7.82 and 5.99 ps at ff (pending) | extracted ring, loop bench held pre-runs, spec run |
+| power | at most 12 mW | 8.145 and 8.067 mW at tt, analog core only | as deterministic_jitter |
+| model_vs_transistors | at most 20% | 4.71 and 5.60% at tt, 8.57 and 8.70% at ss, 6.98 and 22.11% at ff (pending) | model against the settling run, loop bench, spec run |
+| loop_bandwidth | 0.5 to 2.5 MHz | 1.28 to 1.84 MHz in all six samples | model, model bench, spec run |
+| phase_margin | at least 55 deg | 73.01 to 77.95 deg | model, model bench, spec run |
+| model_vs_linear_bandwidth, _margin | at most 10%, 5 deg | 0.18 to 0.44%, 0.01 to 0.02 deg | model, model bench, spec run |
+| lock_time_stochastic | at most 25 us | 16.80 to 18.78 us in all six samples | model with the logic in Icarus, model bench, spec run |
+| lock_time_fallback | at most 25 us | 10.56 to 11.76 us in all six samples | as lock_time_stochastic |
+| logic_bench, logic_cases | no failure, at least 6 cases | 0 of 15 cases fail | RTL around the model's plant, logic bench, spec run |
+| logic_reset | no unknown bit | 0 of 281 bits | RTL in Icarus, reset bench, spec run |
+| faults | each caught | divider_wrap_early (count_capture), fine_reference_narrow (lock_time_fallback, 40 us in all six samples) and logic_sticky_read_clear (registers case) caught | signoff's fault check on patched copies, signoff run --only faults in the clean clone of commit 5ea3dd2, stopped in its clean reruns |
 
 The injection share is the part of an injected skew that the ring keeps into the next cycle, with the code
 held at the loop's lock band and code, which the injection testbench finds by its own probe as the band search
-would (extracted ring, injection testbench, CI run). The offset is the skew that the ring keeps when the
-reference is injected on its own edge, which the replaced cycle carries.
+would. The offset is the skew that the ring keeps when the reference is injected on its own edge, which the
+replaced cycle carries. The table is from the CI run of 2331115, with the mismatch draws before the bias
+decoupling (extracted ring, injection testbench); the spec run reads 0.041 to 0.372 at 800 MHz and 0.150 to
+0.296 at 400 MHz, and its per-sample table is not copied here.
 
 | Corner, sample | 800 MHz: band, code | share | offset (ps) | 400 MHz: band, code | share | offset (ps) |
 |---|---|---|---|---|---|---|
@@ -89,9 +92,9 @@ reference is injected on its own edge, which the replaced cycle carries.
 | ff 1 | 40, 121 | 0.025 | -20.08 | 6, 95 | 0.083 | 136.09 |
 | ff 2 | 39, 140 | 0.096 | -22.05 | 6, 98 | 0.158 | 131.22 |
 
-The loop bench's held pre-runs, fitted together, keep 0.48 and 0.36 at tt, 0.22 and 0.30 at ss and 0.07 and
-0.10 at ff (loop bench, extracted ring, CI run; tt sample 2 over four held runs in band 44). The two benches
-hold the code at different points and read the share from different edges.
+The loop bench's held pre-runs, fitted together, keep 0.462 and 0.494 at tt, 0.253 and -0.115 at ss and
+0.107 and 0.026 at ff (loop bench, extracted ring, spec run). The two benches hold the code at different
+points and read the share from different edges.
 
 ### Drawn blocks
 
@@ -120,16 +123,17 @@ so that both converter inputs carry one load.
 The drawn configuration's benches hold only drawn cells: the ring and the delay cell make their bias in the
 bench from kit devices at the sizes of hs_bias and both DACs, with the same constant-gm reference, and the
 ring drives the input stages of its three taps (design note "Bias in the drawn blocks' benches"). Its rows
-are judged on the extracted blocks (no mismatch, CI run):
+are judged on the extracted blocks (no mismatch, `signoff run signoff/hipspan_drawn.toml` on the working tree
+of commit 5ea3dd2, SIGNOFF PASS; the bench bias carries the same 0.4 pF on vcn and vfn as hs_bias):
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| ring_range_low | at most 400 MHz | 242.35 | 299.50 | 293.02 |
-| ring_range_high | at least 800 MHz | 1,052.48 | 1,150.63 | 1,084.22 |
-| ring_budget_low, _high (own) | at most 330 MHz at ff, at least 1,000 MHz at ss | | 1,150.63 | 293.02 |
-| cell_delay_high (own) | at most 100 ps | 85.65 | 78.43 | 85.87 |
-| cell_delay_low (own) | at least 250 ps | 344.08 | 266.05 | 375.35 |
-| cell_delay_budget_low (own) | at least 303 ps at ff | | | 375.35 |
+| ring_range_low | at most 400 MHz | 242.37 | 299.50 | 293.10 |
+| ring_range_high | at least 800 MHz | 1,052.51 | 1,150.64 | 1,084.32 |
+| ring_budget_low, _high (own) | at most 330 MHz at ff, at least 1,000 MHz at ss | | 1,150.64 | 293.10 |
+| cell_delay_high (own) | at most 100 ps | 85.39 | 78.32 | 85.37 |
+| cell_delay_low (own) | at least 250 ps | 339.95 | 263.98 | 368.49 |
+| cell_delay_budget_low (own) | at least 303 ps at ff | | | 368.49 |
 
 The layout fault delay_cell_open_drain leaves one output strip of the delay cell open and is caught by LVS.
 
@@ -185,17 +189,27 @@ The stock OpenROAD flow, which judges the logic's rows, is not built yet.
 
 ### CI run
 
-`bash .ci/run` in a clean clone of commit 2331115 with an empty HOME, on eight cores with nothing else
-running, passed in 5,826 s (97 minutes): the tests (439 passed), signoff/hipspan.toml in SIGNOFF OPEN after
-5,804 s of CI (specification step 5,146 s, every failing item on the pending list; fault step 608 s, all
-three faults caught) and signoff/hipspan_drawn.toml in SIGNOFF PASS in 22 s. All six loop chains locked
-(settling-run lock codes 150 and 68 at tt, 127 and 57 at ss, 108 and 199 at ff) with no count or sign error
-and took 2,531 to 3,330 s (chain_wall_s), within the 60-minute time-out; ff sample 2, which started last,
-waited for slots for its probes, third pre-run and third held pre-run and took the longest. tt sample 2
-ran a fourth held pre-run (code 65), because its held cycles reached no lower than 13.95 ps, less than a
-code below the converter's middle at 18.57 ps (design note "Held pre-runs on one side of the converter's
-range"); it locked, and its transistor run read dj_ps 18.00 ps. The run misses the 70 minutes that the
-repairs of the third milestone aim at (pending row ci_time).
+`bash .ci/run` in a clean clone of commit 2a90a3b with an empty HOME, on eight cores with nothing else
+running, passed its tests (444) and had run 57 minutes of its specification step when this was written: the
+stdc bench took 500 to 606 s of CPU a run, the six model bench runs ended in 4.1 to 6.7 minutes each, every
+loop chain had started, and tt sample 1's had locked with the spec run's figures (dj_ps 8.66 ps,
+bias_move_mv 0.291 mV) in 2,285 s. Its end is not recorded here.
+
+The specification step of commit 5ea3dd2 alone (`signoff run signoff/hipspan.toml --only spec` in a clean
+clone, nothing else running, the spec run of the Results) took 4,041 s (67 minutes) and 29,546 CPU-seconds,
+61.6 minutes of all eight cores. The line bench ended 4 minutes in and the stdc bench 20 minutes in, the six
+loop chains started 11 to 20 minutes in, locked, and took 1,620 to 2,870 s (chain_wall_s); every other bench
+had ended 59 minutes in, and the last chain, ff sample 2, ended after 67. Its items were those of the Results,
+with deterministic_jitter and bias_disturbance met in every sample and still on the pending list, which the
+next commit mended. `bash .ci/run` of that commit (5b73b68) was stopped 69 minutes into its specification step:
+the model bench at ss sample 1 had passed its 15-minute time-out, its second share pair waiting for room
+beside the loop chains, and the same decks ran about a third slower than an hour before (stdc 489 to 663 s
+of CPU a run against 352 to 469 s). The model bench's runs beside its own now also take its own run when that
+is free (design note "CI run time").
+
+In the CI run of 5e0b3d3 (passed in 5,067 s, 84 minutes) and that of 2331115 (passed in 5,826 s, 97
+minutes), before the bias decoupling, all six loop chains locked as well; the loop chains started 15 to 31
+minutes in and took 2,389 to 3,330 s, with about fourteen runs on the eight cores.
 
 In earlier runs on the same loop bench, `bash .ci/run` of commit 0e39178 lost both tt chains to the
 kernel's out-of-memory killer, with about twenty ngspice runs of 0.9 to 1.6 GB each (1.35 GB for a core
@@ -253,29 +267,31 @@ OPEN after 3,471 s and 4,571 s of CI).
 
 ### CPU time
 
-CPU a run in the CI run of 2331115, against the plan's share:
+CPU a run in the spec run (commit 5ea3dd2, specification step alone, nothing else running), against the
+plan's share:
 
 | Bench | Runs | CPU a run | Plan |
 |---|---|---|---|
-| loop | 6 | 3,020 to 4,054 s in all (cpu_s), of which settling run 599 to 859 s and transistor run 574 to 773 s; chain wall time (chain_wall_s) 2,531 to 3,330 s | 50 min, chain 45 min |
-| stdc | 15 | 530 to 794 s | 6 min |
-| line | 9 | 149 to 208 s | 5 min |
-| window | 3 | 85 to 97 s | 4 min |
-| mux_path | 3 | 52 to 76 s | |
-| injection | 6 | 286 to 449 s | 3 min |
-| model | 6 | 363 to 459 s | 5 min |
-| tail | 72 | 0.9 to 1.7 s | |
-| logic | 1 | 174 s | 5 min with reset and flow |
-| reset | 1 | 0.5 s | |
-| faults | 3 | 608 s of wall time for the step | 40 min for four |
+| loop | 6 | 2,546 to 3,319 s in all (cpu_s), of which settling run 621 to 742 s; chain wall time (chain_wall_s) 1,620 to 2,870 s | 50 min, chain 45 min |
+| stdc | 15 | 352 to 469 s | 6 min |
+| line | 9 | 102 to 150 s | 5 min |
+| window | 3 | 51 to 63 s | 4 min |
+| mux_path | 3 | 47 to 68 s | |
+| injection | 6 | 304 to 442 s | 3 min |
+| model | 6 | 223 to 324 s | 5 min |
+| tail | 72 | about 1 s (68 s in all) | |
+| logic | 1 | 131 s | 5 min with reset and flow |
+| reset | 1 | below 1 s | |
+| faults | 3 | 477 s of wall time for the step in the CI run of 5e0b3d3 | 40 min for four |
 
-The stdc bench runs over its share in all fifteen runs (pending row stdc_time), the injection testbench in all
-six (injection_time), the model bench in all six (model_time), and the loop bench in every run, its chains over
-45 minutes in all six (loop_time). The line bench stays within its share. CPU time on this machine varies two-
-to threefold with its load and from day to day: the same stdc deck took 883 to 915 s a run beside four other
-simulations on the day of the run of ec1ce1e. More runs than cores cost CPU too: the model bench's line deck
-took 131 s of CPU alone, 145 to 157 s a run with eight copies side by side and 206 to 218 s with sixteen
-(design note "CI run time").
+The stdc bench runs over its share in most of its fifteen runs (pending row stdc_time), the injection
+testbench in all six (injection_time), the model bench in at least one (model_time), and the loop bench in
+both ff chains, ff sample 2's chain over 45 minutes (loop_time). CPU time on this machine varies with its
+load and from hour to hour: the same stdc deck took 397 s alone at tt sample 1, 487 to 527 s a copy with
+eight copies side by side, 352 to 469 s a run in the spec run and 489 to 663 s in the CI run of 5b73b68 an
+hour later, with the same code and the same count of runs. Runs beyond the cores cost CPU as well: the model
+bench's line deck took 131 s of CPU alone, 145 to 157 s a run with eight copies side by side and 206 to 218 s
+with sixteen, so the benches' runs beside their own wait for room (design note "CI run time").
 
 ### Loop at N = 8
 
