@@ -32,7 +32,8 @@ def stand_ins(fake):
     return count
 
 
-def test_chains_share_the_extra_slots_and_each_keeps_its_own_run(tmp_path, monkeypatch):
+def stand_in(tmp_path, monkeypatch):
+    """The stand-in ngspice on PATH, and the slot, waiting and gate files in tmp_path."""
     binary = tmp_path / "bin"
     binary.mkdir()
     fake = binary / "ngspice"
@@ -45,8 +46,11 @@ def test_chains_share_the_extra_slots_and_each_keeps_its_own_run(tmp_path, monke
     monkeypatch.setattr(loop, "SLOT_FILE", str(tmp_path / "slot_%d.lock"))
     monkeypatch.setattr(loop, "WAIT_FOLDER", tmp_path / "waiting")
     monkeypatch.setattr(machine, "GATE_FILE", str(tmp_path / "gate.lock"))
-    # the machine's count is the stand-in's runs alone, whatever else runs here
-    monkeypatch.setattr(machine, "running", lambda: len(list(runs.iterdir())))
+    return fake, runs
+
+
+def run_watched(tmp_path, runs, pool, count):
+    """count runs of one chain through the pool, and the counts of stand-ins seen running meanwhile."""
     setup = types.SimpleNamespace(folder=tmp_path)
     highest = []
     stop = threading.Event()
@@ -58,11 +62,19 @@ def test_chains_share_the_extra_slots_and_each_keeps_its_own_run(tmp_path, monke
 
     watcher = threading.Thread(target=watch)
     watcher.start()
-    # one process stands for one chain here, so twelve runs side by side keep 1 + EXTRA_SLOTS running
-    with concurrent.futures.ThreadPoolExecutor(max_workers=12) as pool:
-        texts = list(pool.map(lambda index: loop.run_ngspice(setup, "run_%d" % index, "deck")[0], range(12)))
+    texts = list(pool.map(lambda index: loop.run_ngspice(setup, "run_%d" % index, "deck")[0], range(count)))
     stop.set()
     watcher.join()
+    return texts, highest
+
+
+def test_chains_share_the_extra_slots_and_each_keeps_its_own_run(tmp_path, monkeypatch):
+    fake, runs = stand_in(tmp_path, monkeypatch)
+    # the machine's count is the stand-in's runs alone, whatever else runs here
+    monkeypatch.setattr(machine, "running", lambda: len(list(runs.iterdir())))
+    # one process stands for one chain here, so twelve runs side by side keep 1 + EXTRA_SLOTS running
+    with concurrent.futures.ThreadPoolExecutor(max_workers=12) as pool:
+        texts, highest = run_watched(tmp_path, runs, pool, 12)
     assert all("done" in text for text in texts)
     assert max(highest) == 1 + loop.EXTRA_SLOTS
     assert len(loop.CPU_SPENT) >= 12
@@ -87,36 +99,12 @@ def test_free_slots_go_first_to_the_chain_that_holds_the_fewest_runs(tmp_path, m
 
 
 def test_runs_beside_wait_for_room_on_the_machine(tmp_path, monkeypatch):
-    binary = tmp_path / "bin"
-    binary.mkdir()
-    fake = binary / "ngspice"
-    fake.write_text(FAKE)
-    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
-    runs = tmp_path / "runs"
-    runs.mkdir()
-    monkeypatch.setenv("PATH", "%s:%s" % (binary, os.environ["PATH"]))
-    monkeypatch.setenv("FAKE_RUNS", str(runs))
-    monkeypatch.setattr(loop, "SLOT_FILE", str(tmp_path / "slot_%d.lock"))
-    monkeypatch.setattr(loop, "WAIT_FOLDER", tmp_path / "waiting")
-    monkeypatch.setattr(machine, "GATE_FILE", str(tmp_path / "gate.lock"))
+    fake, runs = stand_in(tmp_path, monkeypatch)
     # three other runs on the machine and room for five: the chain's own run and one beside it
     monkeypatch.setattr(machine, "MACHINE_RUNS", 5)
     monkeypatch.setattr(machine, "running", lambda: 3 + stand_ins(fake))
-    setup = types.SimpleNamespace(folder=tmp_path)
-    highest = []
-    stop = threading.Event()
-
-    def watch():
-        while not stop.is_set():
-            highest.append(len(list(runs.iterdir())))
-            time.sleep(0.02)
-
-    watcher = threading.Thread(target=watch)
-    watcher.start()
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
-        texts = list(pool.map(lambda index: loop.run_ngspice(setup, "run_%d" % index, "deck")[0], range(4)))
-    stop.set()
-    watcher.join()
+        texts, highest = run_watched(tmp_path, runs, pool, 4)
     assert all("done" in text for text in texts)
     assert max(highest) == 2
 
